@@ -1,0 +1,50 @@
+PDK_ROOT ?= /opt/pdk
+PDK ?= ihp-sg13g2
+export PDK_ROOT PDK
+
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIG := signoff/bogvco.toml
+CORNER ?= tt
+
+.PHONY: all netlists deps test lock osc signoff pending clean
+
+all: netlists
+
+deps: build/deps.stamp
+
+build/deps.stamp: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $@
+
+netlists: $(NETLISTS)
+
+# xschem exits 0 on a missing symbol, so the netlist is checked for its subcircuit and for errors
+build/xschem/%.spice: xschem/%.sch xschem/%.sym
+	mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
+	  -o $(CURDIR)/build/xschem -N $*.spice $(CURDIR)/xschem/$*.sch > build/xschem/$*.log 2>&1
+	@if grep -qi 'error\|not found' build/xschem/$*.log; then cat build/xschem/$*.log; rm -f $@; exit 1; fi
+	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
+
+test: deps netlists
+	$(PYTHON) -m pytest -q tests
+
+lock: deps netlists
+	signoff sim $(CONFIG) lock --corner $(CORNER)
+
+osc: deps netlists
+	signoff sim $(CONFIG) osc --corner $(CORNER)
+
+signoff: deps netlists
+	signoff run $(CONFIG)
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build

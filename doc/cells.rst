@@ -1,0 +1,130 @@
+Cells and interfaces
+====================
+
+Every analog block is one xschem leaf cell in ``xschem/``, netlisted into ``build/xschem/CELL.spice``.
+The oscillator, the divider chain and the whole IP are hand-written SPICE in ``spice/`` above the
+leaf cells. Port order in each table is the ``.subckt`` order, which the cell's symbol sets.
+
+Conventions
+-----------
+
+=============  ==============================================================================
+Item           Convention
+=============  ==============================================================================
+vcc            2.5 V supply of the HBT ring, CML dividers, pump, converter, bias and buffer
+vddl           1.2 V supply of the PFD, level shifter inputs, CML-to-CMOS output and counter
+gnd            0 V, also the substrate of every npn13G2 (S) and rppd body
+CML pair       ``NAME_p`` and ``NAME_n``, high level vcc, low level vcc - 0.3 V on each side
+CMOS signal    rail to rail in the vddl domain unless the name ends in ``_h`` (vcc domain)
+Bias current   each ``ib_*`` pin takes 20 uA sourced from vcc by the bias cell; the receiving
+               cell holds the pin between 0.5 V and vcc - 0.5 V with its own diode-connected
+               sg13_hv_nmos
+Wire loads     kit ``cparasitic`` elements on every net that leaves a device, sized from the
+               expected wire length at 0.1 fF/um
+Junctions      MOS junction areas are the kit's pre-layout values from w and ng; npn13G2 junctions
+               come from its own model
+=============  ==============================================================================
+
+The control voltage rises with frequency. ``vctrl = vmid + 0.22 V`` gives C = 0.1 and
+``vctrl = vmid - 0.22 V`` gives C = 0.9, where C is the share of the combiner's current that flows
+in the Vx (five-stage) pair.
+
+Oscillator (``spice/vco.sp``)
+-----------------------------
+
+Subcircuit ``vco``: five ``ecl_inv``, one ``combiner``, ``band_dac``, ``vtoc`` and the tap buffer.
+
+==========  =====  ===============================================================
+Port        Dir    Function
+==========  =====  ===============================================================
+vcc         supply 2.5 V
+vddl        supply 1.2 V
+gnd         supply 0 V
+vctrl       in     control voltage from the loop filter, input current below 100 nA
+vmid        in     converter reference, about 1.5 V, from the bias cell
+band0..2    in     band code, CMOS, bit 0 first
+ib_dac      in     20 uA bias for the band DAC
+ib_vtoc     in     20 uA bias for the converter
+tap_p/n     out    CML clock tapped after inverter 4 through the tap buffer, which
+                   drives ``div2`` and ``outbuf``
+==========  =====  ===============================================================
+
+Converter (``vtoc``)
+--------------------
+
+==========  =====  ===============================================================
+Port        Dir    Function
+==========  =====  ===============================================================
+vcc, gnd    supply
+vctrl       in     control voltage
+vmid        in     reference voltage
+ib          in     20 uA bias
+cx          out    current sourced from vcc, Ix = C * Ic, into the combiner's Vx diode
+cy          out    current sourced from vcc, Iy = (1 - C) * Ic, into the combiner's Vy diode
+==========  =====  ===============================================================
+
+Ic is 60 uA. The outputs hold their current for node voltages from 0.8 V to vcc - 0.6 V. The
+combiner holds the translinear diodes, so that the split of its lower pair follows Ix / Iy.
+
+Divider (``spice/divider.sp``)
+------------------------------
+
+Subcircuit ``divider``: ``div2``, ``div23``, ``cml2cmos`` and ``swallow``. N = 2 * (10 + S).
+
+==========  =====  ===============================================================
+Port        Dir    Function
+==========  =====  ===============================================================
+vcc, vddl,  supply
+gnd
+clk_p/n     in     CML clock from the tap buffer
+s0..2       in     swallow count S, CMOS, bit 0 first, 0 to 4
+ib_div2     in     20 uA bias
+ib_div23    in     20 uA bias
+ib_c2c      in     20 uA bias
+div         out    divided clock, CMOS, one rising edge every N input cycles
+==========  =====  ===============================================================
+
+Detector and pump
+-----------------
+
+``pfd``: vddl gnd ref div arm clr off up dn tri hold
+
+==========  =====  ===============================================================
+Port        Dir    Function
+==========  =====  ===============================================================
+vddl, gnd   supply
+ref         in     reference, CMOS, after the 50 ohm input
+div         in     divided clock
+arm         in     enables the hold flop (lock detected)
+clr         in     clears the hold flop (watchdog)
+off         in     holds the pump during start-up
+up, dn      out    detector pulses, CMOS
+tri         out    tri-states the pump: hold flop or ``off``
+hold        out    state of the hold flop, to the logic
+==========  =====  ===============================================================
+
+``lvlshift``: vcc vddl gnd up dn up_h up_hb dn_h dn_hb. Two matched channels, UP and DN skew
+within 50 ps.
+
+``cp``: vcc vddl gnd up_h up_hb dn_h dn_hb tri preset icp0 icp1 icp2 vmid ib vctrl.
+Icp = (4 + code) * 6.25 uA. ``tri``, ``preset`` and ``icp*`` are vddl-domain CMOS inputs,
+level-shifted inside the cell. ``preset`` drives vctrl to vmid through a follower.
+
+``lpf``: vctrl gnd. Series rppd and cap_cmim from vctrl to gnd, with a second cap_cmim across.
+
+Bias (``bias``)
+---------------
+
+vcc vddl gnd rst_n vmid ib_dac ib_vtoc ib_cp ib_div2 ib_div23 ib_c2c ib_out
+
+``rst_n`` is vddl-domain CMOS. While it is low the vmid filter is bypassed. Each ``ib_*`` output
+sources 20 uA.
+
+Output buffer (``outbuf``)
+--------------------------
+
+vcc vddl gnd in_p in_n en ib clk_p clk_n
+
+``in_p/n`` is the tap clock. ``en`` is vddl-domain CMOS and is retimed by two CML flops on the
+tap clock, so that the gate opens and closes only while the clock is low. ``clk_p/n`` have
+on-chip 50 ohm back-termination to vcc and drive 50 ohm to vcc on each side outside the IP.
