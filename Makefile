@@ -1,5 +1,5 @@
 PDK_ROOT ?= /opt/pdk
-PDK ?= ihp-sg13g2
+override PDK := ihp-sg13g2
 export PDK_ROOT PDK
 
 PYTHON ?= python3
@@ -28,7 +28,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
 	  -o $(CURDIR)/build/xschem -N $*.spice $(CURDIR)/xschem/$*.sch > build/xschem/$*.log 2>&1
-	@if grep -qi 'error\|not found' build/xschem/$*.log; then cat build/xschem/$*.log; rm -f $@; exit 1; fi
+	@if grep -qi 'error\|not found' build/xschem/$*.log || grep -q 'IS MISSING' $@; then cat build/xschem/$*.log; rm -f $@; exit 1; fi
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
 
 test: deps netlists
