@@ -1,0 +1,124 @@
+import numpy as np
+import pytest
+
+from bogvco import measure
+from bogvco.spice import BenchError
+
+
+def sine(frequency, stop, steps_per_cycle=50, phase=0.0):
+    time = np.arange(0.0, stop, 1.0 / (frequency * steps_per_cycle))
+    return time, np.sin(2 * np.pi * frequency * time + phase)
+
+
+def test_crossings_of_a_known_sine():
+    time, value = sine(1e9, 10.5e-9)
+    rising = measure.crossings(time, value, 0.0)
+    falling = measure.crossings(time, value, 0.0, rising=False)
+    assert rising[0] == pytest.approx(1e-9, abs=1e-13)
+    assert np.diff(rising) == pytest.approx(1e-9, abs=1e-13)
+    assert falling[0] == pytest.approx(0.5e-9, abs=1e-13)
+
+
+def test_crossings_reject_garbled_input():
+    with pytest.raises(BenchError):
+        measure.crossings([0.0, 1.0], [0.0], 0.0)
+    with pytest.raises(BenchError):
+        measure.crossings([0.0, 0.0, 1.0], [0.0, 1.0, 2.0], 0.5)
+
+
+def test_frequency_catches_a_factor_of_two():
+    time, value = sine(3e9, 20e-9)
+    assert measure.frequency(time, value, 0.0, 2e-9) == pytest.approx(3e9, rel=1e-4)
+
+
+def test_frequency_needs_enough_cycles():
+    time, value = sine(1e9, 5e-9)
+    with pytest.raises(BenchError):
+        measure.frequency(time, value, 0.0, 0.0)
+
+
+def test_phase_error_sign_follows_the_lagging_clock():
+    reference = np.arange(10) * 8e-9
+    lagging = reference + 1e-9
+    leading = reference - 0.3e-9
+    assert np.allclose(measure.phase_errors(reference, lagging), 1e-9)
+    assert np.allclose(measure.phase_errors(reference, leading), -0.3e-9)
+
+
+def test_phase_error_missing_edge_fails():
+    reference = np.arange(10) * 8e-9
+    with pytest.raises(BenchError):
+        measure.phase_errors(reference, reference[:3])
+
+
+def test_settled_error_picks_the_largest_magnitude_in_either_order():
+    errors = np.zeros(30)
+    errors[-5] = -120e-12
+    errors[-3] = 80e-12
+    assert measure.settled_error(errors) == pytest.approx(120e-12)
+    assert measure.settled_error(-errors) == pytest.approx(120e-12)
+    errors[2] = 1e-9
+    assert measure.settled_error(errors) == pytest.approx(120e-12)
+
+
+def test_correction_of_a_shrinking_and_a_growing_error():
+    shrinking = 1e-9 * 0.9 ** np.arange(20)
+    assert measure.correction_pct(shrinking) == pytest.approx(100 * (1 - 0.9 ** 10))
+    growing = 1e-9 * 1.05 ** np.arange(20)
+    assert measure.correction_pct(growing) < 0
+    with pytest.raises(BenchError):
+        measure.correction_pct(shrinking[:5])
+
+
+def test_count_of_24_cycles_and_of_a_wrong_ratio():
+    reference = np.arange(12) * 8e-9 + 0.1e-9
+    edges = np.arange(0, 300) / 3e9
+    assert np.allclose(measure.cycle_counts(edges, reference), 24.0)
+    assert measure.count_error(edges, reference, 24) == 0
+    assert measure.count_error(edges, reference, 25) == 1
+    fast = np.arange(0, 300) / 3.125e9
+    assert measure.count_error(fast, reference, 24) == 1
+
+
+def test_count_outside_the_record_fails():
+    edges = np.arange(0, 30) / 3e9
+    with pytest.raises(BenchError):
+        measure.cycle_counts(edges, np.array([0.0, 8e-9, 16e-9]))
+
+
+def test_fit_recovers_the_law_and_its_error():
+    weights = np.array([0.1, 0.3, 0.5, 0.7, 0.9])
+    delay = 40e-12
+    frequencies = measure.law(weights, delay)
+    fitted, error = measure.fit_delay(weights, frequencies)
+    assert fitted == pytest.approx(delay, rel=1e-12)
+    assert error == pytest.approx(0.0, abs=1e-9)
+    bent = frequencies * np.array([1.0, 1.0, 1.2, 1.0, 1.0])
+    _, error = measure.fit_delay(weights, bent)
+    assert 5.0 < error < 20.0
+    assert measure.fit_delay(weights, bent)[1] == pytest.approx(measure.fit_delay(weights[::-1], bent[::-1])[1])
+
+
+def test_fit_error_is_the_largest_relative_error():
+    weights = np.array([0.1, 0.9])
+    frequencies = measure.law(weights, 40e-12) * np.array([1.1, 1.0])
+    delay, error = measure.fit_delay(weights, frequencies)
+    worst = np.max(np.abs(measure.law(weights, delay) - frequencies) / frequencies) * 100
+    assert error == pytest.approx(worst)
+    assert 4.0 < error < 5.0
+
+
+def test_cover_and_overlap_of_known_bands():
+    bands = [(2.0, 2.6), (2.4, 3.0), (2.9, 3.5), (3.3, 4.0)]
+    assert measure.cover(bands, 3.0) == (2.0, 4.0)
+    assert measure.cover(list(reversed(bands)), 3.0) == (2.0, 4.0)
+    shares = measure.overlaps(bands)
+    assert shares == pytest.approx([0.2 / 0.6, 0.1 / 0.6, 0.2 / 0.6])
+
+
+def test_cover_stops_at_a_gap():
+    bands = [(2.0, 2.5), (2.6, 3.2), (3.1, 3.8)]
+    assert measure.cover(bands, 3.0) == (2.6, 3.8)
+    assert measure.overlaps(bands)[0] < 0
+    with pytest.raises(BenchError):
+        measure.cover(bands, 2.55)

@@ -1,0 +1,56 @@
+import numpy as np
+import pytest
+
+from bogvco import spice
+from bogvco.spice import BenchError
+
+RC_DECK = """rc step
+v1 in 0 pulse(0 1 0 1p 1p 1 2)
+r1 in out 1k
+c1 out 0 1p
+.control
+tran 1p 5n
+write rc.raw v(out) v(in)
+.endc
+.end
+"""
+
+
+def test_rc_step_has_its_known_time_constant(tmp_path):
+    spice.run(RC_DECK, tmp_path, "rc")
+    plot = spice.read_raw(tmp_path / "rc.raw")[0]
+    time = spice.vector(plot, "time")
+    out = spice.vector(plot, "v(out)")
+    assert np.interp(1e-9, time, out) == pytest.approx(1 - np.exp(-1), abs=0.01)
+    assert np.interp(2e-9, time, out) == pytest.approx(1 - np.exp(-2), abs=0.01)
+
+
+def test_a_failing_deck_is_an_error(tmp_path):
+    with pytest.raises(BenchError):
+        spice.run("broken\nr1 a 0 nokit_resistor_model\n.control\nop\n.endc\n.end\n", tmp_path, "broken")
+
+
+def test_missing_raw_file_fails(tmp_path):
+    with pytest.raises(BenchError):
+        spice.read_raw(tmp_path / "none.raw")
+
+
+def test_cut_off_raw_file_fails(tmp_path):
+    spice.run(RC_DECK, tmp_path, "rc")
+    data = (tmp_path / "rc.raw").read_bytes()
+    (tmp_path / "cut.raw").write_bytes(data[: len(data) - 100])
+    with pytest.raises(BenchError):
+        spice.read_raw(tmp_path / "cut.raw")
+
+
+def test_garbled_header_fails(tmp_path):
+    (tmp_path / "bad.raw").write_text("Title: x\nNo. Variables: two\nBinary:\n")
+    with pytest.raises(BenchError):
+        spice.read_raw(tmp_path / "bad.raw")
+
+
+def test_missing_vector_fails():
+    with pytest.raises(BenchError):
+        spice.vector({"time": np.arange(3.0)}, "v(out)")
+    with pytest.raises(BenchError):
+        spice.vector({"v(out)": np.array([0.0, np.nan])}, "v(out)")
