@@ -1,0 +1,107 @@
+blk_outbuf output buffer, enable toggled at 16 clock phases
+.param freq=3.0g
+.param period={1/freq}
+.param hold={6.0625*period}
+.param start={4*period}
+.csparam period={period}
+.csparam hold={hold}
+.csparam start={start}
+.options method=trap
+
+* supplies
+vvcc vcc 0 {vdd}
+vload vcc_load 0 {vdd}
+vtap vcc_tap 0 {vdd}
+vvddl vddl 0 {vddl}
+vbuf vddl_buf 0 {vddl}
+ibias vcc ib 20u
+
+* tap buffer replica, 300 mV CML
+vclk_p base_p 0 pulse(1.45 1.75 0 20p 20p {period/2-20p} {period})
+vclk_n base_n 0 pulse(1.75 1.45 0 20p 20p {period/2-20p} {period})
+rsrc_p base_p drv_p 50
+rsrc_n base_n drv_n 50
+xq1 tap_n drv_p tap_tail 0 npn13G2 Nx=1
+xq2 tap_p drv_n tap_tail 0 npn13G2 Nx=1
+itap tap_tail 0 600u
+xr1 vcc_tap tap_p 0 rppd w=0.5u l=0.70u m=1 b=0
+xr2 vcc_tap tap_n 0 rppd w=0.5u l=0.70u m=1 b=0
+ctap_p tap_p 0 20f
+ctap_n tap_n 0 20f
+
+* enable through a kit buffer, 16 edges stepping by 1/16 period
+ven en_src 0 pulse(0 {vddl} {start} 100p 100p {hold-100p} {2*hold})
+xen en en_src vddl_buf 0 sg13g2_buf_1
+
+xdut vcc vddl 0 tap_p tap_n en ib clk_p clk_n outbuf
+
+* 50 ohm to vcc per side and the pad
+rload_p clk_p vcc_load 50
+rload_n clk_n vcc_load 50
+cpad_p clk_p 0 0.3p
+cpad_n clk_n 0 0.3p
+
+.control
+let tstep = period/50
+let tstop = start + 15*hold + 5*period
+tran $&tstep $&tstop 0 $&tstep
+
+* zero crossings of clk_p - clk_n
+let vd = v(clk_p) - v(clk_n)
+let stamp = time
+let points = length(vd)
+let tfirst = start - 2*period
+let bursts = 0
+let last = -1
+let narrowest = 1
+let high = 1
+let low = -1
+let k = 1
+while k < points
+  if stamp[k] > tfirst
+    if (vd[k-1] < 0 & vd[k] >= 0) | (vd[k-1] >= 0 & vd[k] < 0)
+      let cross = stamp[k-1] + (stamp[k] - stamp[k-1]) * vd[k-1] / (vd[k-1] - vd[k])
+      if last > 0
+        let width = cross - last
+        if width < narrowest
+          let narrowest = width
+        end
+        if width > 2*period
+          let bursts = bursts + 1
+        else
+          let middle = (cross + last)/2
+          let j = k
+          while stamp[j] > middle
+            let j = j - 1
+          end
+          if vd[k] < 0 & vd[j] < high
+            let high = vd[j]
+          end
+          if vd[k] >= 0 & vd[j] > low
+            let low = vd[j]
+          end
+        end
+      else
+        let bursts = 1
+      end
+      let last = cross
+    end
+  end
+  let k = k + 1
+end
+
+* every enable must give one burst, and a disabled output must rest with clk_p low
+let resting = vd[points-1]
+if bursts <> 8 | resting > -0.1
+  echo error: expected 8 bursts ending low, saw $&bursts bursts, final vd $&resting
+  let narrowest = 0
+end
+
+* swing is the smallest settled level, taken halfway through each pulse
+let min_pulse_frac = narrowest/period
+let swing_mvpp = 1000*(high - low)
+let icc = -1000*(i(vvcc) + i(vload))
+meas tran supply_ma avg icc from=$&start to=$&tstop
+print min_pulse_frac swing_mvpp
+.endc
+.end
