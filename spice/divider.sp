@@ -1,0 +1,15 @@
+* divider chain: cml /2, cml /2/3 prescaler, cml-to-cmos converter and swallow counter, n = 2*(10+s)
+.subckt divider vcc vddl gnd clk_p clk_n s0 s1 s2 ib_div2 ib_div23 ib_c2c div
+xdiv2 vcc gnd clk_p clk_n ib_div2 half_p half_n div2
+xdiv23 vcc gnd half_p half_n mod ib_div23 pre_p pre_n div23
+xc2c vcc vddl gnd pre_p pre_n ib_c2c pre cml2cmos
+xswallow vddl gnd pre s0 s1 s2 mod div swallow
+
+* routing between the cells, 0.1 fF/um
+xw_half_p half_p gnd cparasitic c=4f
+xw_half_n half_n gnd cparasitic c=4f
+xw_pre_p pre_p gnd cparasitic c=3f
+xw_pre_n pre_n gnd cparasitic c=3f
+xw_pre pre gnd cparasitic c=5f
+xw_mod mod gnd cparasitic c=6f
+.ends
