@@ -11,25 +11,25 @@ C {devices/ipin.sym} -900 -380 0 0 {name=p4 lab=vmid}
 C {devices/ipin.sym} -900 -340 0 0 {name=p5 lab=ib}
 C {devices/opin.sym} -900 -300 0 0 {name=p6 lab=cx}
 C {devices/opin.sym} -900 -260 0 0 {name=p7 lab=cy}
-C {sg13g2_pr/sg13_hv_pmos.sym} -400 -500 0 0 {name=M4 l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -400 -500 0 0 {name=M4 l=1u w=60u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -380 -470 0 1 {name=l8 sig_type=std_logic lab=x2}
 C {devices/lab_pin.sym} -420 -500 0 0 {name=l9 sig_type=std_logic lab=x2}
 C {devices/lab_pin.sym} -380 -530 0 1 {name=l10 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} -380 -500 0 1 {name=l11 sig_type=std_logic lab=vcc}
 T {weak inversion for low vsg, l = 1 um puts the mirror pole above 100 MHz} -310 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -400 -300 0 0 {name=M5 l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -400 -300 0 0 {name=M5 l=1u w=60u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -380 -270 0 1 {name=l12 sig_type=std_logic lab=cx}
 C {devices/lab_pin.sym} -420 -300 0 0 {name=l13 sig_type=std_logic lab=x2}
 C {devices/lab_pin.sym} -380 -330 0 1 {name=l14 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} -380 -300 0 1 {name=l15 sig_type=std_logic lab=vcc}
 T {ix, copy of m4} -310 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -500 0 0 {name=M6 l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -500 0 0 {name=M6 l=1u w=60u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -470 0 1 {name=l16 sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} 380 -500 0 0 {name=l17 sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} 420 -530 0 1 {name=l18 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 420 -500 0 1 {name=l19 sig_type=std_logic lab=vcc}
 T {low vsg at 58 uA keeps q1 out of saturation at vctrl = 1.8 V} 490 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -300 0 0 {name=M7 l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -300 0 0 {name=M7 l=1u w=60u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -270 0 1 {name=l20 sig_type=std_logic lab=cy}
 C {devices/lab_pin.sym} 380 -300 0 0 {name=l21 sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} 420 -330 0 1 {name=l22 sig_type=std_logic lab=vcc}
@@ -74,7 +74,7 @@ C {devices/lab_pin.sym} 920 -470 0 1 {name=l46 sig_type=std_logic lab=k}
 C {devices/lab_pin.sym} 880 -500 0 0 {name=l47 sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} 920 -530 0 1 {name=l48 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 920 -500 0 1 {name=l49 sig_type=std_logic lab=vcc}
-T {one finger of m6, a quarter of ic1} 990 -520 0 0 0.2 0.2 {}
+T {one finger of m6, a sixth of ic1} 990 -520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 -200 0 0 {name=M9 l=4u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 -230 0 1 {name=l50 sig_type=std_logic lab=k}
 C {devices/lab_pin.sym} 880 -200 0 0 {name=l51 sig_type=std_logic lab=k}
@@ -92,19 +92,19 @@ C {devices/lab_pin.sym} 1320 -130 0 1 {name=l58 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 1280 -100 0 0 {name=l59 sig_type=std_logic lab=b5}
 C {devices/lab_pin.sym} 1320 -70 0 1 {name=l60 sig_type=std_logic lab=e5}
 C {devices/lab_pin.sym} 1320 -100 0 1 {name=l61 sig_type=std_logic lab=gnd}
-T {replica of q1 at a quarter of its current} 1390 -120 0 0 0.2 0.2 {}
+T {replica of q1 at a sixth of its current} 1390 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -500 0 0 {name=M11 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -470 0 1 {name=l62 sig_type=std_logic lab=b5}
 C {devices/lab_pin.sym} 1280 -500 0 0 {name=l63 sig_type=std_logic lab=b5}
 C {devices/lab_pin.sym} 1320 -530 0 1 {name=l64 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 1320 -500 0 1 {name=l65 sig_type=std_logic lab=vcc}
 T {carries the base current of q3} 1390 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 300 0 0 {name=M12 l=4u w=8u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 300 0 0 {name=M12 l=4u w=12u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1320 330 0 1 {name=l66 sig_type=std_logic lab=vctrl}
 C {devices/lab_pin.sym} 1280 300 0 0 {name=l67 sig_type=std_logic lab=b5}
 C {devices/lab_pin.sym} 1320 270 0 1 {name=l68 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 1320 300 0 1 {name=l69 sig_type=std_logic lab=vcc}
-T {four times m11, returns the base current of q1 to vctrl} 1390 280 0 0 0.2 0.2 {}
+T {six times m11, returns the base current of q1 to vctrl} 1390 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} -900 700 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
 C {devices/lab_pin.sym} -900 670 0 0 {name=l70 sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} -900 730 0 0 {name=l71 sig_type=std_logic lab=gnd}
