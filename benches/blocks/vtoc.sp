@@ -22,6 +22,7 @@ hy mid 0 vmy -1
 set num_threads=1
 
 * transfer from vctrl = 1.2 to 1.8 V, index 8 is vmid - 0.22 V
+save all @n.xdut.xm2.nsg13_hv_nmos[vdss] @n.xdut.xm3.nsg13_hv_nmos[vdss]
 dc vctrl 1.2 1.8 0.01
 let ix = i(vmx)
 let iy = i(vmy)
@@ -47,11 +48,14 @@ let vbc_q1_max = vecmax(vbc1)
 let vbc_q2_max = vecmax(vbc2)
 let vsink_e1_min = vecmin(v(xdut.e1))
 let vsink_e2_min = vecmin(v(xdut.e2))
+let sat_e1 = v(xdut.e1) - @n.xdut.xm2.nsg13_hv_nmos[vdss]
+let sat_e2 = v(xdut.e2) - @n.xdut.xm3.nsg13_hv_nmos[vdss]
+let sink_margin_min = min(vecmin(sat_e1), vecmin(sat_e2))
 let vib = v(ib)[30]
 print c_m220 c_m110 c_0 c_p110 c_p220
 print slope_m220 slope_m110 slope_0 slope_p110 slope_p220 slope_end_ratio
 print ic_ua iin_max_na iin_min_na vib
-print vbc_q1_max vbc_q2_max vsink_e1_min vsink_e2_min
+print vbc_q1_max vbc_q2_max vsink_e1_min vsink_e2_min sink_margin_min
 let emit_lo_v = 0.8 - (v(cx)[52] - 0.5)
 let emit_hi_v = v(vcc)[0] - 0.6 - (v(cy)[52] - 0.5)
 set emit_lo = $&emit_lo_v
