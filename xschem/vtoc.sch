@@ -65,9 +65,8 @@ C {devices/lab_pin.sym} 20 270 0 1 {name=l38 sig_type=std_logic lab=e1}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l39 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l40 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l41 sig_type=std_logic lab=gnd}
-T {three fingers for 30 uA, vdsat near 0.25
-V for low noise, emitter stays above
-0.48 V} 90 280 0 0 0.2 0.2 {}
+T {30 uA in three fingers, vdsat about 0.25 V
+for low noise, emitter above 0.48 V} 90 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 300 0 0 {name=M3 l=4u w=30u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 270 0 1 {name=l42 sig_type=std_logic lab=e2}
 C {devices/lab_pin.sym} 780 300 0 0 {name=l43 sig_type=std_logic lab=ib}
