@@ -2,11 +2,13 @@ blk_outbuf output buffer, enable toggled at 16 clock phases
 .param freq=3.0g
 .param period={1/freq}
 .param hold={6.0625*period}
-.param start={4*period}
+.param start={8*period}
 .csparam period={period}
 .csparam hold={hold}
 .csparam start={start}
-.options method=trap
+* the emitter nodes of an idle latch pair float at dc, and the operating point
+* fails at fast, hot, low supply without a shunt to ground
+.options method=trap rshunt=1e12
 
 * supplies
 vvcc vcc 0 {vdd}
@@ -50,7 +52,7 @@ tran $&tstep $&tstop 0 $&tstep
 let vd = v(clk_p) - v(clk_n)
 let stamp = time
 let points = length(vd)
-let tfirst = start - 2*period
+let tfirst = start
 let bursts = 0
 let last = -1
 let narrowest = 1
