@@ -7,12 +7,12 @@ E {}
 C {iopin.sym} -400 -600 0 1 {name=p1 lab=vcc}
 C {iopin.sym} -400 -560 0 1 {name=p2 lab=vddl}
 C {iopin.sym} -400 -520 0 1 {name=p3 lab=gnd}
-C {iopin.sym} -400 -480 0 1 {name=p4 lab=in_p}
-C {iopin.sym} -400 -440 0 1 {name=p5 lab=in_n}
-C {iopin.sym} -400 -400 0 1 {name=p6 lab=en}
-C {iopin.sym} -400 -360 0 1 {name=p7 lab=ib}
-C {iopin.sym} -400 -320 0 1 {name=p8 lab=clk_p}
-C {iopin.sym} -400 -280 0 1 {name=p9 lab=clk_n}
+C {ipin.sym} -400 -480 0 0 {name=p4 lab=in_p}
+C {ipin.sym} -400 -440 0 0 {name=p5 lab=in_n}
+C {ipin.sym} -400 -400 0 0 {name=p6 lab=en}
+C {ipin.sym} -400 -360 0 0 {name=p7 lab=ib}
+C {opin.sym} -400 -320 0 0 {name=p8 lab=clk_p}
+C {opin.sym} -400 -280 0 0 {name=p9 lab=clk_n}
 T {bias} -40 -330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -150 0 0 {name=M1 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -180 0 1 {name=l1 sig_type=std_logic lab=ib}

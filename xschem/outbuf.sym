@@ -22,21 +22,21 @@ T {vddl} -95 -66 0 0 0.2 0.2 {}
 B 5 -122.5 -32.5 -117.5 -27.5 {name=gnd dir=inout}
 L 4 -120 -30 -100 -30 {}
 T {gnd} -95 -36 0 0 0.2 0.2 {}
-B 5 -122.5 -2.5 -117.5 2.5 {name=in_p dir=inout}
+B 5 -122.5 -2.5 -117.5 2.5 {name=in_p dir=in}
 L 4 -120 0 -100 0 {}
 T {in_p} -95 -6 0 0 0.2 0.2 {}
-B 5 -122.5 27.5 -117.5 32.5 {name=in_n dir=inout}
+B 5 -122.5 27.5 -117.5 32.5 {name=in_n dir=in}
 L 4 -120 30 -100 30 {}
 T {in_n} -95 24 0 0 0.2 0.2 {}
-B 5 -122.5 57.5 -117.5 62.5 {name=en dir=inout}
+B 5 -122.5 57.5 -117.5 62.5 {name=en dir=in}
 L 4 -120 60 -100 60 {}
 T {en} -95 54 0 0 0.2 0.2 {}
-B 5 -122.5 87.5 -117.5 92.5 {name=ib dir=inout}
+B 5 -122.5 87.5 -117.5 92.5 {name=ib dir=in}
 L 4 -120 90 -100 90 {}
 T {ib} -95 84 0 0 0.2 0.2 {}
-B 5 117.5 -32.5 122.5 -27.5 {name=clk_p dir=inout}
+B 5 117.5 -32.5 122.5 -27.5 {name=clk_p dir=out}
 L 4 100 -30 120 -30 {}
 T {clk_p} 95 -36 0 1 0.2 0.2 {}
-B 5 117.5 27.5 122.5 32.5 {name=clk_n dir=inout}
+B 5 117.5 27.5 122.5 32.5 {name=clk_n dir=out}
 L 4 100 30 120 30 {}
 T {clk_n} 95 24 0 1 0.2 0.2 {}

@@ -6,8 +6,7 @@ blk_outbuf output buffer, enable toggled at 16 clock phases
 .csparam period={period}
 .csparam hold={hold}
 .csparam start={start}
-* the emitter nodes of an idle latch pair float at dc, and the operating point
-* fails at fast, hot, low supply without a shunt to ground
+* a shunt on every node lets the operating point converge at fast, hot, low supply
 .options method=trap rshunt=1e12
 
 * supplies
