@@ -68,13 +68,18 @@ halfway through each pulse, high minus low. The current is taken from vcc, exter
 | tt | 2.4 GHz | 0.491 | 395 | 9.99 |
 | ss | 3.0 GHz | 0.488 | 433 | 9.84 |
 | ss | 3.6 GHz | 0.485 | 445 | 9.83 |
+| ss | 2.4 GHz | 0.491 | 415 | 9.86 |
 | ff | 3.0 GHz | 0.489 | 382 | 10.16 |
 | ff | 3.6 GHz | 0.487 | 388 | 10.15 |
+| ff | 2.4 GHz | 0.492 | 383 | 10.17 |
+
+The 2.4 and 3.6 GHz rows set the deck's parameter `freq` with the `--at` option of `signoff sim`.
 
 Hand runs of the same deck outside the sign-off command gave a narrowest pulse of at least 0.483 of
 a period at 3.6 GHz for slow models at −40 °C and 2.375 V, fast models at 125 °C and 2.375 V, and
 both device sets against the opposite passives. At ss and 3.6 GHz the gate settles 0.27 of a period
-before the next rising edge.
+before the next rising edge. In a hand-run AC deck (tt) each input loads the tap buffer with about
+4 fF at 3 GHz, wire load included.
 
 A copy of the testbench with a single enable edge was bisected to within 10 fs of the point where
 the first output pulse moves by one cycle (tt, 3.0 GHz). The first flop then stays metastable for
