@@ -1,0 +1,25 @@
+* bogvco interpolating ring oscillator: three-stage ring 5-1-2 and five-stage ring 5-1-2-3-4,
+* merged by the combiner into inverter 5, f ~ 1/((6+4C) td)
+.subckt vco vcc vddl gnd vctrl vmid band0 band1 band2 ib_dac ib_vtoc tap_p tap_n
+xdac vcc vddl gnd band0 band1 band2 ib_dac vtail band0_hb band1_hb band2_hb band_dac
+xconv vcc gnd vctrl vmid ib_vtoc cx cy vtoc
+
+* ring, each ecl_inv inverts
+xcomb vcc gnd x_p x_n y_p y_n cx cy vtail band0_hb band1_hb band2_hb z_p z_n combiner
+xinv5 vcc gnd z_p z_n vtail band0_hb band1_hb band2_hb a_p a_n ecl_inv
+xinv1 vcc gnd a_p a_n vtail band0_hb band1_hb band2_hb b_p b_n ecl_inv
+xinv2 vcc gnd b_p b_n vtail band0_hb band1_hb band2_hb y_p y_n ecl_inv
+xinv3 vcc gnd y_p y_n vtail band0_hb band1_hb band2_hb d_p d_n ecl_inv
+xinv4 vcc gnd d_p d_n vtail band0_hb band1_hb band2_hb x_p x_n ecl_inv
+
+* tap buffer after inverter 4
+xtap vcc gnd x_p x_n vtail band0_hb band1_hb band2_hb tap_p tap_n ecl_inv
+
+* routing between the cells, 0.1 fF/um
+xw_vtail vtail gnd cparasitic c=30f
+xw_band0_hb band0_hb gnd cparasitic c=30f
+xw_band1_hb band1_hb gnd cparasitic c=30f
+xw_band2_hb band2_hb gnd cparasitic c=30f
+xw_cx cx gnd cparasitic c=5f
+xw_cy cy gnd cparasitic c=5f
+.ends
