@@ -94,7 +94,7 @@ C {devices/lab_pin.sym} 20 290 0 1 {name=l19 sig_type=std_logic lab=start}
 C {devices/lab_pin.sym} -20 260 0 0 {name=l20 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l21 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 20 260 0 1 {name=l22 sig_type=std_logic lab=vcc}
-T {weak pull-up, below 1 uA} -40 310 0 0 0.2 0.2 {}
+T {weak pull-up, 0.5 to 1.2 uA} -40 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 280 260 0 0 {name=MS2
 w=1u
 l=2u

@@ -67,6 +67,11 @@ dc vcc 2.375 2.625 0.125
 let iref_supply_pct = 100*(i(vpcp)[2] - i(vpcp)[0])/i(vpcp)[1]
 echo "iref_supply_pct = $&iref_supply_pct"
 
+* supply to vmid at 1 MHz, set by the follower's resistor load
+ac dec 10 100k 10Meg
+let vmid_psr_db = db(v(vmid)[10])
+echo "vmid_psr_db = $&vmid_psr_db"
+
 * start-up with a 1 us ramp
 tran 1n 4u
 meas tran vrel find v(vmid) at=1.999u > /dev/null
