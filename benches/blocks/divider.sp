@@ -53,10 +53,10 @@ alterparam sw0=0
 alterparam sw1=1
 alterparam sw2=0
 reset
-tran 6.6p 26n 0 6.6p
+tran 6.6p 20n 0 6.6p
 let half = 0.5*v(vddl)[0]
-meas tran t1 when v(div)=$&half rise=2 > /dev/null
-meas tran t2 when v(div)=$&half rise=3 > /dev/null
+meas tran t1 when v(div)=$&half rise=1 from=2.5n > /dev/null
+meas tran t2 when v(div)=$&half rise=2 from=2.5n > /dev/null
 let div_period_ns = (t2 - t1)/1n
 print div_period_ns
 meas tran ivcc avg i(vvcc) from=$&t1 to=$&t2 > /dev/null
@@ -71,10 +71,10 @@ print vcc_ma vddl_ma prescaler_ma
 alterparam fin=2.5g
 alterparam sw1=0
 reset
-tran 8p 26n 0 8p
+tran 8p 20n 0 8p
 let half = 0.5*v(vddl)[0]
-meas tran t1 when v(div)=$&half rise=2 > /dev/null
-meas tran t2 when v(div)=$&half rise=3 > /dev/null
+meas tran t1 when v(div)=$&half rise=1 from=2.5n > /dev/null
+meas tran t2 when v(div)=$&half rise=2 from=2.5n > /dev/null
 let n_2g5 = (t2 - t1)*2.5g
 print n_2g5
 
@@ -82,10 +82,10 @@ print n_2g5
 alterparam fin=3.6g
 alterparam sw2=1
 reset
-tran 5.5p 26n 0 5.5p
+tran 5.5p 19n 0 5.5p
 let half = 0.5*v(vddl)[0]
-meas tran t1 when v(div)=$&half rise=1 > /dev/null
-meas tran t2 when v(div)=$&half rise=2 > /dev/null
+meas tran t1 when v(div)=$&half rise=1 from=2.5n > /dev/null
+meas tran t2 when v(div)=$&half rise=2 from=2.5n > /dev/null
 let n_3g6 = (t2 - t1)*3.6g
 print n_3g6
 let clock = v(xdut.half_p) - v(xdut.half_n)
@@ -101,7 +101,7 @@ print modulus_loop_ns modulus_slack_ns
 * 3.6 GHz, s = 0: converter duty at 900 MHz
 alterparam sw2=0
 reset
-tran 5.5p 10n 0 5.5p
+tran 5.5p 6n 0 5.5p
 let half = 0.5*v(vddl)[0]
 meas tran tr1 when v(xdut.pre)=$&half rise=3 > /dev/null
 meas tran tf1 when v(xdut.pre)=$&half fall=1 from=$&tr1 > /dev/null
