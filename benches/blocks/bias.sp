@@ -73,7 +73,7 @@ let vmid_psr_db = db(v(vmid)[10])
 echo "vmid_psr_db = $&vmid_psr_db"
 
 * start-up with a 1 us ramp
-tran 1n 4u
+tran 0.5n 4u
 meas tran vrel find v(vmid) at=1.999u > /dev/null
 let outside = abs(i(vpcp) - $ib_final) gt 0.01*$ib_final
 let vmid_release_v = vrel
@@ -86,7 +86,7 @@ echo "startup_us = $&startup_us"
 * fast ramp
 alterparam tramp=10n
 reset
-tran 1n 3u
+tran 0.2n 3u
 meas tran vrel find v(vmid) at=1.009u > /dev/null
 let outside = abs(i(vpcp) - $ib_final) gt 0.01*$ib_final
 let vmid_error_fast_mv = (vrel - $vmid_final)*1e3
@@ -97,7 +97,7 @@ echo "startup_fast_us = $&startup_fast_us"
 * slow ramp
 alterparam tramp=100u
 reset
-tran 100n 102u
+tran 50n 102u
 meas tran vrel find v(vmid) at=100.999u > /dev/null
 let outside = abs(i(vpcp) - $ib_final) gt 0.01*$ib_final
 let vmid_error_slow_mv = (vrel - $vmid_final)*1e3
