@@ -33,6 +33,9 @@ vccref vcc_ref 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 xqref vcc_ref vmid qref_e 0 npn13G2 Nx=1
 xreref qref_e 0 0 rppd w=1u l=100u b=0
 
+* pump preset follower gate
+xmpreset 0 vmid 0 0 sg13_hv_nmos w=20u l=1u ng=4
+
 .control
 set filetype=binary
 
