@@ -152,7 +152,7 @@ C {lab_pin.sym} 20 1250 0 1 {name=l37 sig_type=std_logic lab=a}
 C {lab_pin.sym} -20 1280 0 0 {name=l38 sig_type=std_logic lab=g_p}
 C {lab_pin.sym} 20 1310 0 1 {name=l39 sig_type=std_logic lab=cs}
 C {lab_pin.sym} 20 1280 0 1 {name=l40 sig_type=std_logic lab=gnd}
-T {fully steered by 0.3 v at 100 ua a side} -40 1350 0 0 0.2 0.2 {}
+T {fully steered by 0.25 v, about 85 ua a side} -40 1350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 1280 0 0 {name=Min
 l=0.13u
 w=4u
@@ -178,7 +178,7 @@ C {lab_pin.sym} 1020 1310 0 1 {name=l45 sig_type=std_logic lab=a}
 C {lab_pin.sym} 980 1280 0 0 {name=l46 sig_type=std_logic lab=a}
 C {lab_pin.sym} 1020 1250 0 1 {name=l47 sig_type=std_logic lab=vddl}
 C {lab_pin.sym} 1020 1280 0 1 {name=l48 sig_type=std_logic lab=vddl}
-T {mirror load, keeps node a near 0.6 v} 960 1350 0 0 0.2 0.2 {}
+T {mirror load, node a near 0.5 v} 960 1350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1280 0 0 {name=Mlo
 l=0.13u
 w=6u
@@ -204,7 +204,7 @@ C {lab_pin.sym} 2020 1250 0 1 {name=l53 sig_type=std_logic lab=cs}
 C {lab_pin.sym} 1980 1280 0 0 {name=l54 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 2020 1310 0 1 {name=l55 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 2020 1280 0 1 {name=l56 sig_type=std_logic lab=gnd}
-T {10 units, about 200 ua, slews o in about 60 ps} 1960 1350 0 0 0.2 0.2 {}
+T {10 units, about 170 ua at its low vds} 1960 1350 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2500 1280 0 0 {name=CW_a
 model=cparasitic C=1f spiceprefix=X
 }

@@ -108,7 +108,7 @@ C {lab_pin.sym} 1020 230 0 1 {name=l27 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 980 260 0 0 {name=l28 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 1020 290 0 1 {name=l29 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1020 260 0 1 {name=l30 sig_type=std_logic lab=gnd}
-T {3 units, about 78 ua at its high vds} 960 330 0 0 0.2 0.2 {}
+T {3 units, about 85 ua at its high vds} 960 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1500 260 0 0 {name=Cref
 model=cap_cmim
 w=5u
