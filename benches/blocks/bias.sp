@@ -28,9 +28,10 @@ xldc2c ld_c2c ld_c2c 0 0 sg13_hv_nmos w=2u l=1u ng=1
 vpout ib_out ld_out 0
 xldout ld_out ld_out 0 0 sg13_hv_nmos w=2u l=1u ng=1
 
-* converter reference base, about 30 uA in the npn, collector on its own supply
+* converter reference side: npn13G2 into a pMOS diode as in the converter, about 30 uA
 vccref vcc_ref 0 dc {vdd} pwl(0 0 {tramp} {vdd})
-xqref vcc_ref vmid qref_e 0 npn13G2 Nx=1
+xmref qref_c qref_c vcc_ref vcc_ref sg13_hv_pmos w=60u l=1u ng=6
+xqref qref_c vmid qref_e 0 npn13G2 Nx=1
 xreref qref_e 0 0 rppd w=1u l=100u b=0
 
 * pump preset follower gate
