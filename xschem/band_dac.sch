@@ -88,7 +88,7 @@ C {devices/lab_pin.sym} 180 200 0 0 {name=l48 sig_type=std_logic lab=vtail}
 C {devices/lab_pin.sym} 220 230 0 1 {name=l49 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 220 200 0 1 {name=l50 sig_type=std_logic lab=gnd}
 T {master, (6 + code) x 5 uA, each tail
-is 19 of these fingers} 270 180 0 0 0.2 0.2 {}
+is 37 fingers of 7 um} 270 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -800 520 0 0 {name=M12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -780 490 0 1 {name=l51 sig_type=std_logic lab=vddl}
 C {devices/lab_pin.sym} -820 520 0 0 {name=l52 sig_type=std_logic lab=band0}

@@ -40,7 +40,8 @@ C {devices/lab_pin.sym} 20 70 0 1 {name=l13 sig_type=std_logic lab=out_p}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l14 sig_type=std_logic lab=y_n}
 C {devices/lab_pin.sym} 20 130 0 1 {name=l15 sig_type=std_logic lab=ey}
 C {devices/lab_pin.sym} 20 100 0 1 {name=l16 sig_type=std_logic lab=gnd}
-T {quad not degenerated, see notes} 70 80 0 0 0.2 0.2 {}
+T {quad not degenerated, it takes
+the full ring swing} 70 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} -600 350 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=8}
 C {devices/lab_pin.sym} -580 320 0 1 {name=l17 sig_type=std_logic lab=ex}
 C {devices/lab_pin.sym} -620 350 0 0 {name=l18 sig_type=std_logic lab=cx}
@@ -77,9 +78,9 @@ T {y diode} 370 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -1000 750 0 0 {name=R9 w=1u l=25.50u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -1000 720 0 0 {name=l37 sig_type=std_logic lab=k}
 C {devices/lab_pin.sym} -1000 780 0 0 {name=l38 sig_type=std_logic lab=gnd}
-T {6.7 kohm sets the diodes at 0.4 V,
-the tail at about 0.37 V} -930 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -370 600 0 0 {name=M1 l=0.9u w=266u ng=38 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {6.7 kohm holds the diodes near 0.4 V
+and the tail at 0.3 to 0.4 V over corners} -930 730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -370 600 0 0 {name=M1 l=0.9u w=259u ng=37 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -350 570 0 1 {name=l39 sig_type=std_logic lab=t}
 C {devices/lab_pin.sym} -390 600 0 0 {name=l40 sig_type=std_logic lab=vtail}
 C {devices/lab_pin.sym} -350 630 0 1 {name=l41 sig_type=std_logic lab=gnd}

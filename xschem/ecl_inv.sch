@@ -26,12 +26,12 @@ C {devices/lab_pin.sym} -320 300 0 0 {name=l6 sig_type=std_logic lab=in_n}
 C {devices/lab_pin.sym} -280 330 0 1 {name=l7 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} -280 300 0 1 {name=l8 sig_type=std_logic lab=gnd}
 T {matches q1} -230 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -450 550 0 0 {name=M1 l=0.9u w=266u ng=38 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -450 550 0 0 {name=M1 l=0.9u w=259u ng=37 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -430 520 0 1 {name=l9 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} -470 550 0 0 {name=l10 sig_type=std_logic lab=vtail}
 C {devices/lab_pin.sym} -430 580 0 1 {name=l11 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} -430 550 0 1 {name=l12 sig_type=std_logic lab=gnd}
-T {19 x the dac master, twice minimum length
+T {18.5 x the dac master, twice minimum length
 for flicker noise} -380 530 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 100 300 0 0 {name=C1 model=cap_cmim w=6.3u l=6.3u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 270 0 0 {name=l13 sig_type=std_logic lab=out_p}

@@ -94,31 +94,33 @@ let weights[2] = 0.5
 let weights[3] = 0.55
 let weights[4] = 0.9
 let freqs = vector(5)
-let figures = vector(5)
+let figures = vector(6)
 let index = 0
 while index < 5
   let w = weights[index]
   alterparam weight = $&w
   reset
-  tran 4p 8n 0 4p
+  tran 4p 9n 0 4p
   let tap = v(tap_p) - v(tap_n)
   meas tran t1 when tap=0 rise=1 td=3n > /dev/null
-  meas tran t2 when tap=0 rise=11 td=3n > /dev/null
-  let freqs[index] = 10/(t2 - t1)
+  meas tran t2 when tap=0 rise=9 td=3n > /dev/null
+  let freqs[index] = 8/(t2 - t1)
   if index = 2
+    meas tran tstart when tap=0.15 rise=1 > /dev/null
     meas tran tap_hi max v(tap_p) from=$&t1 to=$&t2 > /dev/null
     meas tran tap_lo min v(tap_p) from=$&t1 to=$&t2 > /dev/null
     meas tran iring avg i(vring) from=$&t1 to=$&t2 > /dev/null
     meas tran itapbuf avg i(vtapbuf) from=$&t1 to=$&t2 > /dev/null
-    meas tran iwhole avg i(vwhole) from=$&t1 to=$&t2 > /dev/null
-    let whole = v(whole_p) - v(whole_n)
-    meas tran w1 when whole=0 rise=1 td=3n > /dev/null
-    meas tran w2 when whole=0 rise=11 td=3n > /dev/null
     let figures[0] = (tap_hi - tap_lo)/1m
     let figures[1] = -iring/1m
     let figures[2] = -itapbuf/1m
-    let figures[3] = 10/(w2 - w1)/1g
-    let figures[4] = -iwhole/1m
+    let figures[3] = tstart/1n
+    let whole = v(whole_p) - v(whole_n)
+    meas tran w1 when whole=0 rise=1 td=3n > /dev/null
+    meas tran w2 when whole=0 rise=9 td=3n > /dev/null
+    meas tran iwhole avg i(vwhole) from=$&w1 to=$&w2 > /dev/null
+    let figures[4] = 8/(w2 - w1)/1g
+    let figures[5] = -iwhole/1m
   end
   let index = index + 1
 end
@@ -130,8 +132,9 @@ let dfdc_ghz = (freqs[3] - freqs[1])/0.1/1g
 let tap_swing_mv = figures[0]
 let ring_ma = figures[1]
 let tap_buffer_ma = figures[2]
-let vco_vmid_ghz = figures[3]
-let vco_ma = figures[4]
-print f_c01_ghz f_c05_ghz f_c09_ghz dfdc_ghz tap_swing_mv ring_ma tap_buffer_ma vco_vmid_ghz vco_ma
+let start_ns = figures[3]
+let vco_vmid_ghz = figures[4]
+let vco_ma = figures[5]
+print f_c01_ghz f_c05_ghz f_c09_ghz dfdc_ghz tap_swing_mv ring_ma tap_buffer_ma start_ns vco_vmid_ghz vco_ma
 .endc
 .end
