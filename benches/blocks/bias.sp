@@ -72,6 +72,14 @@ dc vcc 2.375 2.625 0.125
 let iref_supply_pct = 100*(i(vpcp)[2] - i(vpcp)[0])/i(vpcp)[1]
 echo "iref_supply_pct = $&iref_supply_pct"
 
+* ib_out from 0.5 V to vcc - 0.5 V, its load diode shifted by the probe
+dc vpout -1.2 1.6 0.01
+let top = v(vcc)[0] - 0.5
+meas dc ilow find i(vpout) when v(ib_out)=0.5 > /dev/null
+meas dc ihigh find i(vpout) when v(ib_out)=$&top > /dev/null
+let ib_compliance_pct = 100*(ihigh - ilow)/ilow
+echo "ib_compliance_pct = $&ib_compliance_pct"
+
 * supply to vmid at 1 MHz, set by the follower's resistor load
 ac dec 10 100k 10Meg
 let vmid_psr_db = db(v(vmid)[10])
