@@ -119,8 +119,6 @@ echo "vmid_error_slow_mv = $&vmid_error_slow_mv"
 echo "startup_slow_us = $&startup_slow_us"
 
 * vmid noise, 10 kHz to 20 MHz
-alterparam tramp=1u
-reset
 noise v(vmid) vcc dec 20 10k 20Meg
 let vmid_noise_uv = onoise_total*1e6
 echo "vmid_noise_uv = $&vmid_noise_uv"
@@ -128,8 +126,8 @@ setplot previous
 let vmid_nsd_3meg_nv = onoise_spectrum[50]*1e9
 echo "vmid_nsd_3meg_nv = $&vmid_nsd_3meg_nv"
 
-* Jitter share is an estimate: the spectrum is weighted by the closed loop's 1 - H for a
-* 3.2 MHz crossover with the zero and pole a factor of 4 away, Kvco = 2.7 GHz/V, 3.0 GHz out.
+* The jitter share is an estimate. The spectrum is weighted by Kvco/f (2.7 GHz/V, planned) and by
+* 1 - H of a loop with a 3.2 MHz crossover and its zero and pole a factor of 4 away, at 3.0 GHz.
 let s = j(2*pi*frequency)
 let wc = 2*pi*3.2e6
 let loop = (1 + 4*s/wc)/(s*s*(1 + s/(4*wc)))
