@@ -8,4 +8,4 @@ The trapezoidal rule at 1 ns steps did not settle to the right state after the s
 offset was numerical, since the two finer runs agree.
 
 The bench now steps at 0.5 ns for the 1 µs ramp, 0.2 ns for the 10 ns ramp and 50 ns for the
-100 µs ramp. A run takes 11 s to 18 s of CPU time at each corner.
+100 µs ramp. A run takes 10 s to 18 s of CPU time at each corner.
