@@ -18,38 +18,38 @@ C {devices/ipin.sym} -1400 -200 0 0 {name=p11 lab=band1_hb}
 C {devices/ipin.sym} -1400 -160 0 0 {name=p12 lab=band2_hb}
 C {devices/opin.sym} -1400 -120 0 0 {name=p13 lab=out_p}
 C {devices/opin.sym} -1400 -80 0 0 {name=p14 lab=out_n}
-C {sg13g2_pr/npn13G2.sym} -700 100 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=4}
+C {sg13g2_pr/npn13G2.sym} -700 100 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} -680 70 0 1 {name=l1 sig_type=std_logic lab=out_n}
 C {devices/lab_pin.sym} -720 100 0 0 {name=l2 sig_type=std_logic lab=x_p}
 C {devices/lab_pin.sym} -680 130 0 1 {name=l3 sig_type=std_logic lab=ex}
 C {devices/lab_pin.sym} -680 100 0 1 {name=l4 sig_type=std_logic lab=gnd}
-T {four emitters keep the ohmic drop
-from weighting the pairs} -630 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} -500 100 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=4}
+T {one emitter, least collector
+capacitance on the output} -630 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} -500 100 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} -480 70 0 1 {name=l5 sig_type=std_logic lab=out_p}
 C {devices/lab_pin.sym} -520 100 0 0 {name=l6 sig_type=std_logic lab=x_n}
 C {devices/lab_pin.sym} -480 130 0 1 {name=l7 sig_type=std_logic lab=ex}
 C {devices/lab_pin.sym} -480 100 0 1 {name=l8 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/npn13G2.sym} -200 100 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=4}
+C {sg13g2_pr/npn13G2.sym} -200 100 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} -180 70 0 1 {name=l9 sig_type=std_logic lab=out_n}
 C {devices/lab_pin.sym} -220 100 0 0 {name=l10 sig_type=std_logic lab=y_p}
 C {devices/lab_pin.sym} -180 130 0 1 {name=l11 sig_type=std_logic lab=ey}
 C {devices/lab_pin.sym} -180 100 0 1 {name=l12 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 0 100 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=4}
+C {sg13g2_pr/npn13G2.sym} 0 100 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 20 70 0 1 {name=l13 sig_type=std_logic lab=out_p}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l14 sig_type=std_logic lab=y_n}
 C {devices/lab_pin.sym} 20 130 0 1 {name=l15 sig_type=std_logic lab=ey}
 C {devices/lab_pin.sym} 20 100 0 1 {name=l16 sig_type=std_logic lab=gnd}
 T {quad not degenerated, it takes
 the full ring swing} 70 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} -600 350 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=8}
+C {sg13g2_pr/npn13G2.sym} -600 350 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} -580 320 0 1 {name=l17 sig_type=std_logic lab=ex}
 C {devices/lab_pin.sym} -620 350 0 0 {name=l18 sig_type=std_logic lab=cx}
 C {devices/lab_pin.sym} -580 380 0 1 {name=l19 sig_type=std_logic lab=t}
 C {devices/lab_pin.sym} -580 350 0 1 {name=l20 sig_type=std_logic lab=gnd}
-T {lower pair, 8 emitters against
-ohmic error in the split} -530 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} -100 350 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=8}
+T {lower pair, one emitter, larger ones
+load ex and ey and skew f(C)} -530 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} -100 350 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} -80 320 0 1 {name=l21 sig_type=std_logic lab=ey}
 C {devices/lab_pin.sym} -120 350 0 0 {name=l22 sig_type=std_logic lab=cy}
 C {devices/lab_pin.sym} -80 380 0 1 {name=l23 sig_type=std_logic lab=t}
@@ -89,7 +89,8 @@ T {same tail as ecl_inv} -300 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 500 100 0 0 {name=C1 model=cap_cmim w=5.1u l=5.1u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 70 0 0 {name=l43 sig_type=std_logic lab=out_p}
 C {devices/lab_pin.sym} 500 130 0 0 {name=l44 sig_type=std_logic lab=out_n}
-T {40 fF, the quad adds collector capacitance} 570 80 0 0 0.2 0.2 {}
+T {40 fF, smaller than the inverters'
+so the combiner adds little delay} 570 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 -700 0 0 {name=R1 w=1u l=1.76u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 600 -730 0 0 {name=l45 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 600 -670 0 0 {name=l46 sig_type=std_logic lab=out_n}

@@ -33,10 +33,10 @@ C {devices/lab_pin.sym} -430 580 0 1 {name=l11 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} -430 550 0 1 {name=l12 sig_type=std_logic lab=gnd}
 T {18.5 x the dac master, twice minimum length
 for flicker noise} -380 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 100 300 0 0 {name=C1 model=cap_cmim w=6.3u l=6.3u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 100 300 0 0 {name=C1 model=cap_cmim w=6.6u l=6.6u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 270 0 0 {name=l13 sig_type=std_logic lab=out_p}
 C {devices/lab_pin.sym} 100 330 0 0 {name=l14 sig_type=std_logic lab=out_n}
-T {60 fF across the outputs sets td
+T {66 fF across the outputs sets td
 near 40 ps at band 4} 170 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 -500 0 0 {name=R1 w=1u l=1.76u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 400 -530 0 0 {name=l15 sig_type=std_logic lab=vcc}
