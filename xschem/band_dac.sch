@@ -4,17 +4,17 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -1400 -600 0 0 {name=p1 lab=vcc}
-C {devices/iopin.sym} -1400 -560 0 0 {name=p2 lab=vddl}
-C {devices/iopin.sym} -1400 -520 0 0 {name=p3 lab=gnd}
-C {devices/ipin.sym} -1400 -480 0 0 {name=p4 lab=band0}
-C {devices/ipin.sym} -1400 -440 0 0 {name=p5 lab=band1}
-C {devices/ipin.sym} -1400 -400 0 0 {name=p6 lab=band2}
-C {devices/ipin.sym} -1400 -360 0 0 {name=p7 lab=ib_dac}
-C {devices/opin.sym} -1400 -320 0 0 {name=p8 lab=vtail}
-C {devices/opin.sym} -1400 -280 0 0 {name=p9 lab=band0_hb}
-C {devices/opin.sym} -1400 -240 0 0 {name=p10 lab=band1_hb}
-C {devices/opin.sym} -1400 -200 0 0 {name=p11 lab=band2_hb}
+C {devices/iopin.sym} -1000 -600 0 0 {name=p1 lab=vcc}
+C {devices/iopin.sym} -1000 -560 0 0 {name=p2 lab=vddl}
+C {devices/iopin.sym} -1000 -520 0 0 {name=p3 lab=gnd}
+C {devices/ipin.sym} -1000 -480 0 0 {name=p4 lab=band0}
+C {devices/ipin.sym} -1000 -440 0 0 {name=p5 lab=band1}
+C {devices/ipin.sym} -1000 -400 0 0 {name=p6 lab=band2}
+C {devices/ipin.sym} -1000 -360 0 0 {name=p7 lab=ib_dac}
+C {devices/opin.sym} -1000 -320 0 0 {name=p8 lab=vtail}
+C {devices/opin.sym} -1000 -280 0 0 {name=p9 lab=band0_hb}
+C {devices/opin.sym} -1000 -240 0 0 {name=p10 lab=band1_hb}
+C {devices/opin.sym} -1000 -200 0 0 {name=p11 lab=band2_hb}
 C {sg13g2_pr/sg13_hv_nmos.sym} -800 0 0 0 {name=M1 l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -780 -30 0 1 {name=l1 sig_type=std_logic lab=ib_dac}
 C {devices/lab_pin.sym} -820 0 0 0 {name=l2 sig_type=std_logic lab=ib_dac}

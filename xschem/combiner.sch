@@ -4,20 +4,20 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -1400 -600 0 0 {name=p1 lab=vcc}
-C {devices/iopin.sym} -1400 -560 0 0 {name=p2 lab=gnd}
-C {devices/ipin.sym} -1400 -520 0 0 {name=p3 lab=x_p}
-C {devices/ipin.sym} -1400 -480 0 0 {name=p4 lab=x_n}
-C {devices/ipin.sym} -1400 -440 0 0 {name=p5 lab=y_p}
-C {devices/ipin.sym} -1400 -400 0 0 {name=p6 lab=y_n}
-C {devices/ipin.sym} -1400 -360 0 0 {name=p7 lab=cx}
-C {devices/ipin.sym} -1400 -320 0 0 {name=p8 lab=cy}
-C {devices/ipin.sym} -1400 -280 0 0 {name=p9 lab=vtail}
-C {devices/ipin.sym} -1400 -240 0 0 {name=p10 lab=band0_hb}
-C {devices/ipin.sym} -1400 -200 0 0 {name=p11 lab=band1_hb}
-C {devices/ipin.sym} -1400 -160 0 0 {name=p12 lab=band2_hb}
-C {devices/opin.sym} -1400 -120 0 0 {name=p13 lab=out_p}
-C {devices/opin.sym} -1400 -80 0 0 {name=p14 lab=out_n}
+C {devices/iopin.sym} -1000 -600 0 0 {name=p1 lab=vcc}
+C {devices/iopin.sym} -1000 -560 0 0 {name=p2 lab=gnd}
+C {devices/ipin.sym} -1000 -520 0 0 {name=p3 lab=x_p}
+C {devices/ipin.sym} -1000 -480 0 0 {name=p4 lab=x_n}
+C {devices/ipin.sym} -1000 -440 0 0 {name=p5 lab=y_p}
+C {devices/ipin.sym} -1000 -400 0 0 {name=p6 lab=y_n}
+C {devices/ipin.sym} -1000 -360 0 0 {name=p7 lab=cx}
+C {devices/ipin.sym} -1000 -320 0 0 {name=p8 lab=cy}
+C {devices/ipin.sym} -1000 -280 0 0 {name=p9 lab=vtail}
+C {devices/ipin.sym} -1000 -240 0 0 {name=p10 lab=band0_hb}
+C {devices/ipin.sym} -1000 -200 0 0 {name=p11 lab=band1_hb}
+C {devices/ipin.sym} -1000 -160 0 0 {name=p12 lab=band2_hb}
+C {devices/opin.sym} -1000 -120 0 0 {name=p13 lab=out_p}
+C {devices/opin.sym} -1000 -80 0 0 {name=p14 lab=out_n}
 C {sg13g2_pr/npn13G2.sym} -700 100 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} -680 70 0 1 {name=l1 sig_type=std_logic lab=out_n}
 C {devices/lab_pin.sym} -720 100 0 0 {name=l2 sig_type=std_logic lab=x_p}
@@ -94,21 +94,19 @@ so the combiner adds little delay} 570 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 -700 0 0 {name=R1 w=1u l=1.76u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 600 -730 0 0 {name=l45 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 600 -670 0 0 {name=l46 sig_type=std_logic lab=out_n}
-T {526 ohm base load, 6 of the 6 + code units} 670 -720 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 900 -700 0 0 {name=R2 w=1u l=1.76u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 900 -730 0 0 {name=l47 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 900 -670 0 0 {name=l48 sig_type=std_logic lab=out_p}
-T {matches r1} 970 -720 0 0 0.2 0.2 {}
+T {526 ohm base load on each side,
+6 of the 6 + code units} 1220 -720 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 580 -500 0 0 {name=M10 l=0.4u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 600 -530 0 1 {name=l49 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 560 -500 0 0 {name=l50 sig_type=std_logic lab=band0_hb}
 C {devices/lab_pin.sym} 600 -470 0 1 {name=l51 sig_type=std_logic lab=s0_n}
 C {devices/lab_pin.sym} 600 -500 0 1 {name=l52 sig_type=std_logic lab=vcc}
-T {switch, 480 ohm on, counted in the segment} 650 -520 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 750 -440 0 0 {name=R3 w=1u l=10.08u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 750 -470 0 0 {name=l53 sig_type=std_logic lab=s0_n}
 C {devices/lab_pin.sym} 750 -410 0 0 {name=l54 sig_type=std_logic lab=out_n}
-T {1 unit with the switch} 820 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 830 -440 0 0 {name=CS0_N model=cparasitic C=1f spiceprefix=X}
 C {devices/lab_pin.sym} 830 -470 0 0 {name=l55 sig_type=std_logic lab=s0_n}
 C {devices/lab_pin.sym} 830 -410 0 0 {name=l56 sig_type=std_logic lab=gnd}
@@ -123,16 +121,16 @@ C {devices/lab_pin.sym} 1050 -410 0 0 {name=l62 sig_type=std_logic lab=out_p}
 C {sg13g2_pr/cap_cpara.sym} 1130 -440 0 0 {name=CS0_P model=cparasitic C=1f spiceprefix=X}
 C {devices/lab_pin.sym} 1130 -470 0 0 {name=l63 sig_type=std_logic lab=s0_p}
 C {devices/lab_pin.sym} 1130 -410 0 0 {name=l64 sig_type=std_logic lab=gnd}
+T {band0: 1 unit of 3.16 kohm, the switch's
+480 ohm on-resistance counted in} 1220 -500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 580 -300 0 0 {name=M12 l=0.4u w=24u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 600 -330 0 1 {name=l65 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 560 -300 0 0 {name=l66 sig_type=std_logic lab=band1_hb}
 C {devices/lab_pin.sym} 600 -270 0 1 {name=l67 sig_type=std_logic lab=s1_n}
 C {devices/lab_pin.sym} 600 -300 0 1 {name=l68 sig_type=std_logic lab=vcc}
-T {switch, 240 ohm on, counted in the segment} 650 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 750 -240 0 0 {name=R5 w=1u l=4.88u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 750 -270 0 0 {name=l69 sig_type=std_logic lab=s1_n}
 C {devices/lab_pin.sym} 750 -210 0 0 {name=l70 sig_type=std_logic lab=out_n}
-T {2 units with the switch} 820 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 830 -240 0 0 {name=CS1_N model=cparasitic C=1f spiceprefix=X}
 C {devices/lab_pin.sym} 830 -270 0 0 {name=l71 sig_type=std_logic lab=s1_n}
 C {devices/lab_pin.sym} 830 -210 0 0 {name=l72 sig_type=std_logic lab=gnd}
@@ -147,16 +145,16 @@ C {devices/lab_pin.sym} 1050 -210 0 0 {name=l78 sig_type=std_logic lab=out_p}
 C {sg13g2_pr/cap_cpara.sym} 1130 -240 0 0 {name=CS1_P model=cparasitic C=1f spiceprefix=X}
 C {devices/lab_pin.sym} 1130 -270 0 0 {name=l79 sig_type=std_logic lab=s1_p}
 C {devices/lab_pin.sym} 1130 -210 0 0 {name=l80 sig_type=std_logic lab=gnd}
+T {band1: 2 units of 3.16 kohm, the switch's
+240 ohm on-resistance counted in} 1220 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 580 -100 0 0 {name=M14 l=0.4u w=48u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 600 -130 0 1 {name=l81 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 560 -100 0 0 {name=l82 sig_type=std_logic lab=band2_hb}
 C {devices/lab_pin.sym} 600 -70 0 1 {name=l83 sig_type=std_logic lab=s2_n}
 C {devices/lab_pin.sym} 600 -100 0 1 {name=l84 sig_type=std_logic lab=vcc}
-T {switch, 120 ohm on, counted in the segment} 650 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 750 -40 0 0 {name=R7 w=1u l=2.31u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 750 -70 0 0 {name=l85 sig_type=std_logic lab=s2_n}
 C {devices/lab_pin.sym} 750 -10 0 0 {name=l86 sig_type=std_logic lab=out_n}
-T {4 units with the switch} 820 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 830 -40 0 0 {name=CS2_N model=cparasitic C=1f spiceprefix=X}
 C {devices/lab_pin.sym} 830 -70 0 0 {name=l87 sig_type=std_logic lab=s2_n}
 C {devices/lab_pin.sym} 830 -10 0 0 {name=l88 sig_type=std_logic lab=gnd}
@@ -171,6 +169,8 @@ C {devices/lab_pin.sym} 1050 -10 0 0 {name=l94 sig_type=std_logic lab=out_p}
 C {sg13g2_pr/cap_cpara.sym} 1130 -40 0 0 {name=CS2_P model=cparasitic C=1f spiceprefix=X}
 C {devices/lab_pin.sym} 1130 -70 0 0 {name=l95 sig_type=std_logic lab=s2_p}
 C {devices/lab_pin.sym} 1130 -10 0 0 {name=l96 sig_type=std_logic lab=gnd}
+T {band2: 4 units of 3.16 kohm, the switch's
+120 ohm on-resistance counted in} 1220 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} -600 800 0 0 {name=CEX model=cparasitic C=2f spiceprefix=X}
 C {devices/lab_pin.sym} -600 770 0 0 {name=l97 sig_type=std_logic lab=ex}
 C {devices/lab_pin.sym} -600 830 0 0 {name=l98 sig_type=std_logic lab=gnd}
