@@ -79,8 +79,8 @@ C {sg13g2_pr/rppd.sym} -1000 750 0 0 {name=R9 w=1u l=29.35u model=rppd body=gnd 
 C {devices/lab_pin.sym} -1000 720 0 0 {name=l37 sig_type=std_logic lab=k}
 C {devices/lab_pin.sym} -1000 780 0 0 {name=l38 sig_type=std_logic lab=gnd}
 T {7.7 kohm holds the diodes near 0.46 V, the tail
-at 0.28 to 0.4 V and the lower pair within
-40 mV of saturation over corners} -930 730 0 0 0.2 0.2 {}
+at 0.28 to 0.4 V and the forward vbc of the
+lower pair below 40 mV over corners} -930 730 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -370 600 0 0 {name=M1 l=0.9u w=259u ng=37 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -350 570 0 1 {name=l39 sig_type=std_logic lab=t}
 C {devices/lab_pin.sym} -390 600 0 0 {name=l40 sig_type=std_logic lab=vtail}
