@@ -1,0 +1,48 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -100 -20 100 -20 {}
+L 4 -100 160 100 160 {}
+L 4 -100 -20 -100 160 {}
+L 4 100 -20 100 160 {}
+B 5 -122.5 -2.5 -117.5 2.5 {name=vddl dir=inout}
+L 4 -120 0 -100 0 {}
+T {vddl} -95 -6 0 0 0.2 0.2 {}
+B 5 -122.5 17.5 -117.5 22.5 {name=gnd dir=inout}
+L 4 -120 20 -100 20 {}
+T {gnd} -95 14 0 0 0.2 0.2 {}
+B 5 -122.5 37.5 -117.5 42.5 {name=ref dir=in}
+L 4 -120 40 -100 40 {}
+T {ref} -95 34 0 0 0.2 0.2 {}
+B 5 -122.5 57.5 -117.5 62.5 {name=div dir=in}
+L 4 -120 60 -100 60 {}
+T {div} -95 54 0 0 0.2 0.2 {}
+B 5 -122.5 77.5 -117.5 82.5 {name=arm dir=in}
+L 4 -120 80 -100 80 {}
+T {arm} -95 74 0 0 0.2 0.2 {}
+B 5 -122.5 97.5 -117.5 102.5 {name=clr dir=in}
+L 4 -120 100 -100 100 {}
+T {clr} -95 94 0 0 0.2 0.2 {}
+B 5 -122.5 117.5 -117.5 122.5 {name=off dir=in}
+L 4 -120 120 -100 120 {}
+T {off} -95 114 0 0 0.2 0.2 {}
+B 5 117.5 -2.5 122.5 2.5 {name=up dir=out}
+L 4 100 0 120 0 {}
+T {up} 95 -6 0 1 0.2 0.2 {}
+B 5 117.5 17.5 122.5 22.5 {name=dn dir=out}
+L 4 100 20 120 20 {}
+T {dn} 95 14 0 1 0.2 0.2 {}
+B 5 117.5 37.5 122.5 42.5 {name=tri dir=out}
+L 4 100 40 120 40 {}
+T {tri} 95 34 0 1 0.2 0.2 {}
+B 5 117.5 57.5 122.5 62.5 {name=hold dir=out}
+L 4 100 60 120 60 {}
+T {hold} 95 54 0 1 0.2 0.2 {}
+T {@symname} 0 165 0 0 0.25 0.25 {hcenter=true}
+T {@name} 0 -40 0 0 0.2 0.2 {hcenter=true}
