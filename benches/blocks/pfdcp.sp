@@ -90,8 +90,11 @@ foreach case 0 p100 m100 p1000 m1000
   echo "up_width_ps_$case = $&upw"
   echo "dn_width_ps_$case = $&dnw"
   echo "charge_fc_$case = $&qfc"
+  set q_$case = "$&qfc"
   let start = start + 8n
 end
+let gain = ($q_p1000 - $q_m1000)/2
+echo "charge_gain_ua = $&gain"
 
 * reset pulse and level shifter delay, aligned edges at 28 ns
 meas tran tupr when v(up)=$&half rise=1 from=26n > /dev/null
