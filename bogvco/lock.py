@@ -55,9 +55,9 @@ aosc vctrl clock oscillator
 .model oscillator d_osc(cntl_array=[{controls}] freq_array=[{frequencies}] duty_cycle=0.5
 + init_phase=0 rise_delay=1e-12 fall_delay=1e-12)
 adac [clock] [level] unit_dac
-.model unit_dac dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=20p t_fall=20p)
-btap_p tap_p gnd v = v(vcc) - 0.3 + 0.3 * v(level)
-btap_n tap_n gnd v = v(vcc) - 0.3 * v(level)
+.model unit_dac dac_bridge(out_low=0 out_high=1 out_undef=0 t_rise=20p t_fall=20p)
+etap_p tap_p gnd poly(2) vcc gnd level gnd -0.3 1 0.3
+etap_n tap_n gnd poly(2) vcc gnd level gnd 0 1 -0.3
 rload_dac ib_dac gnd 40k
 rload_vtoc ib_vtoc gnd 40k
 .ends
@@ -73,6 +73,7 @@ class Bench:
         self.vco_table = vco_table
         self.runs = 0
         self.cpu = {}
+        self.nodeset = None
 
     def deck(self, name, band, stop, vctrl, forced, reference_delay, off, saves):
         corner = self.corner
@@ -89,6 +90,8 @@ class Bench:
         cells = self.folder / "bench_cells.sp"
         cells.write_text(kit.stdcell_text(["sg13g2_tiehi", "sg13g2_tielo"], defined))
         includes.append(f".include {cells}")
+        if self.nodeset is not None:
+            includes.append(f".include {self.nodeset}")
 
         period = 1.0 / REFERENCE
         if reference_delay is None:
@@ -104,6 +107,8 @@ class Bench:
             initial = f".ic v(vctrl)={vctrl:.6f} " + " ".join(
                 f"v(xpll.xfilter.{node})={vctrl:.6f}" for node in self.filter_nodes())
         step = 1.0 / (3.6e9 * STEPS_PER_CYCLE)
+        # idle latch emitters and the kit flip-flops leave the operating point without a unique
+        # solution; 1 Gohm from every node to ground settles it and leaks 1.5 nA from vctrl
         save = " ".join(saves)
         # a behavioural oscillator edge landing exactly on the stop time aborts the run
         stop += 1.234e-12
@@ -127,7 +132,7 @@ xpll vcc vddl 0 ref rst_n band0 band1 band2 icp0 icp1 icp2 s0 s1 s2 preset off a
 {control}
 {initial}
 
-.options method=trap reltol=1e-4
+.options method=trap reltol=1e-4 rshunt=1e9
 .control
 tran 1p {stop:.4e} 0 {step:.4e}
 write {name}.raw {save}
@@ -163,6 +168,19 @@ write {name}.raw {save}
         self.runs += 1
         return spice.read_raw(self.folder / f"{name}.raw")[0]
 
+    def reference_op(self, band, vctrl):
+        """Operating point of the open loop, whose node voltages start every later run."""
+        self.folder.mkdir(parents=True, exist_ok=True)
+        deck = self.deck("reference", band=band, stop=1e-9, vctrl=vctrl, forced=True,
+                         reference_delay=None, off=1, saves=[])
+        deck = re.sub(r"^tran .*$", "op", deck, flags=re.M).replace("write reference.raw \n", "write reference.raw\n")
+        spice.run(deck, self.folder, "reference")
+        plot = spice.read_raw(self.folder / "reference.raw")[0]
+        exclude = ["vctrl"] + [f"xpll.xfilter.{node}" for node in self.filter_nodes()]
+        path = self.folder / "nodeset.sp"
+        path.write_text(spice.nodesets(plot, exclude))
+        self.nodeset = path
+
     def open_loop(self, band, vctrl):
         """Tap frequency with the pump tri-stated and vctrl forced."""
         name = f"open_b{band}_{vctrl * 1000:.0f}mv"
@@ -177,6 +195,7 @@ write {name}.raw {save}
     def select_band(self):
         """Band and control voltage for N = 24, from the oscillator's own slope here."""
         target = RATIO * REFERENCE
+        self.reference_op(4, 1.5)
         _, vmid = self.open_loop(4, 1.5)
         band = 4
         tried = []

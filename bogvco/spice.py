@@ -154,3 +154,19 @@ def vector(plot, name):
     if values.size == 0 or not np.all(np.isfinite(values)):
         raise BenchError(f"vector {name} is empty or not finite")
     return values
+
+
+def nodesets(plot, exclude=()):
+    """.nodeset lines for every node voltage of an operating point, to start later runs near it."""
+    skip = {name.lower() for name in exclude}
+    lines = []
+    for key, values in plot.items():
+        if not (key.startswith("v(") and key.endswith(")")):
+            continue
+        node = key[2:-1]
+        if node in skip or values.size != 1 or not np.isfinite(values[0]):
+            continue
+        lines.append(f".nodeset v({node})={values[0]:.6g}")
+    if not lines:
+        raise BenchError("operating point has no node voltages")
+    return "\n".join(lines) + "\n"

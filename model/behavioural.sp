@@ -12,8 +12,8 @@ adiv clock divided counter
 .model counter d_fdiv(div_factor=ratio high_cycles={ratio/2} i_count=3
 + rise_delay=1p fall_delay=1p)
 adac [divided] [level] unit_dac
-.model unit_dac dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=50p t_fall=50p)
-bdiv div gnd v = v(vddl) * v(level)
+.model unit_dac dac_bridge(out_low=0 out_high=1 out_undef=0 t_rise=50p t_fall=50p)
+ediv div gnd poly(2) vddl gnd level gnd 0 0 0 0 1
 rload_div2 ib_div2 gnd 40k
 rload_div23 ib_div23 gnd 40k
 rload_c2c ib_c2c gnd 40k
@@ -36,19 +36,25 @@ adn one ddiv zero reset ddn ddn_n flop
 aand [dup ddn] reset gate
 .model gate d_and(rise_delay=170p fall_delay=170p)
 adac [dup ddn doff zero] [lup ldn ltri lhold] unit_dac
-.model unit_dac dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=40p t_fall=40p)
-bup up gnd v = v(vddl) * v(lup)
-bdn dn gnd v = v(vddl) * v(ldn)
-btri tri gnd v = v(vddl) * v(ltri)
-bhold hold gnd v = v(vddl) * v(lhold)
+.model unit_dac dac_bridge(out_low=0 out_high=1 out_undef=0 t_rise=40p t_fall=40p)
+eup up gnd poly(2) vddl gnd lup gnd 0 0 0 0 1
+edn dn gnd poly(2) vddl gnd ldn gnd 0 0 0 0 1
+etri tri gnd poly(2) vddl gnd ltri gnd 0 0 0 0 1
+ehold hold gnd poly(2) vddl gnd lhold gnd 0 0 0 0 1
 .ends
 
 * level shifter to the pump's supply
 .subckt lvlshift_beh vcc vddl gnd up dn up_h up_hb dn_h dn_hb
-bup_h up_h gnd v = v(vcc) * 0.5 * (1 + tanh(20 * (v(up) - 0.5 * v(vddl))))
-bup_hb up_hb gnd v = v(vcc) - v(up_h)
-bdn_h dn_h gnd v = v(vcc) * 0.5 * (1 + tanh(20 * (v(dn) - 0.5 * v(vddl))))
-bdn_hb dn_hb gnd v = v(vcc) - v(dn_h)
+bup_in sup gnd v = v(up) / v(vddl)
+bdn_in sdn gnd v = v(dn) / v(vddl)
+aadc [sup sdn] [dup ddn] sense_adc
+.model sense_adc adc_bridge(in_low=0.45 in_high=0.55 rise_delay=1p fall_delay=1p)
+adac [dup ddn] [lup ldn] unit_dac
+.model unit_dac dac_bridge(out_low=0 out_high=1 out_undef=0 t_rise=40p t_fall=40p)
+eup_h up_h gnd poly(2) vcc gnd lup gnd 0 0 0 0 1
+eup_hb up_hb gnd poly(2) vcc gnd lup gnd 0 1 0 0 -1
+edn_h dn_h gnd poly(2) vcc gnd ldn gnd 0 0 0 0 1
+edn_hb dn_hb gnd poly(2) vcc gnd ldn gnd 0 1 0 0 -1
 .ends
 
 * pump: (4 + code) * 6.25 uA, steered by the shifted pulses, none while tri-stated

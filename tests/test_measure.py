@@ -122,3 +122,28 @@ def test_cover_stops_at_a_gap():
     assert measure.overlaps(bands)[0] < 0
     with pytest.raises(BenchError):
         measure.cover(bands, 2.55)
+
+
+COMBINER = """.subckt combiner vcc gnd x_p x_n y_p y_n cx cy vtail out_p out_n
+XQ1 out_n x_p ex gnd npn13G2 Nx=1
+XQ5 ex cx t gnd npn13G2 Nx=1
+XQ6 ey cy t gnd npn13G2 Nx=1
+XQ7 cx cx k gnd npn13G2 Nx=1
+XQ9 cy cy k gnd npn13G2 Nx=1
+.ends
+"""
+
+
+def test_weight_pair_is_found_by_its_bases():
+    from bogvco import netlist
+    assert netlist.weight_pair(COMBINER) == ("xq5", "xq6")
+    swapped = COMBINER.replace("XQ5 ex cx", "XQ5 ex cy").replace("XQ6 ey cy", "XQ6 ey cx")
+    assert netlist.weight_pair(swapped) == ("xq6", "xq5")
+
+
+def test_weight_pair_missing_fails():
+    from bogvco import netlist
+    with pytest.raises(BenchError):
+        netlist.weight_pair(COMBINER.replace("XQ6 ey cy t", "XQ6 ey q t"))
+    with pytest.raises(BenchError):
+        netlist.weight_pair("* nothing\n")

@@ -54,3 +54,24 @@ def test_missing_vector_fails():
         spice.vector({"time": np.arange(3.0)}, "v(out)")
     with pytest.raises(BenchError):
         spice.vector({"v(out)": np.array([0.0, np.nan])}, "v(out)")
+
+
+DIVIDER_DECK = """divider
+v1 top 0 3
+r1 top mid 1k
+r2 mid 0 2k
+.control
+op
+write op.raw
+.endc
+.end
+"""
+
+
+def test_nodesets_carry_the_operating_point(tmp_path):
+    spice.run(DIVIDER_DECK, tmp_path, "op")
+    text = spice.nodesets(spice.read_raw(tmp_path / "op.raw")[0], exclude=["top"])
+    assert ".nodeset v(mid)=2\n" in text
+    assert "v(top)" not in text
+    with pytest.raises(BenchError):
+        spice.nodesets({"time": np.arange(3.0)})

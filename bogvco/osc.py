@@ -1,0 +1,215 @@
+"""Oscillator bench: band cover, overlap and the Td fit over eight bands and five values of C."""
+
+import pathlib
+import sys
+
+import numpy as np
+
+from . import kit, measure, netlist, spice
+from .spice import BenchError
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+WEIGHTS = (0.1, 0.3, 0.5, 0.7, 0.9)
+BANDS = range(8)
+CENTRE = 3.0e9
+SWEEP = np.round(np.arange(1.10, 1.901, 0.02), 3)
+STOP = 12e-9
+SETTLE = 4e-9
+CYCLES = 8
+STEP = 1.0 / (4.5e9 * 50)
+
+
+class Bench:
+    def __init__(self, corner):
+        self.corner = corner
+        self.folder = corner["dir"] / "osc"
+        self.folder.mkdir(parents=True, exist_ok=True)
+        cells = corner["netlist"].read_text()
+        pair = netlist.weight_pair(cells)
+        self.probes = [f"@q.xvco.xcomb.{name}.qnpn13g2[ic]" for name in pair]
+        extra = self.folder / "bench_cells.sp"
+        extra.write_text(kit.stdcell_text(["sg13g2_tiehi", "sg13g2_tielo"], cells))
+        self.extra = extra
+        self.nodeset = None
+
+    def deck(self, name, band, control, loads=True, probes=True):
+        ties = {"rst_n": 1, "en": 1}
+        ties.update({f"band{bit}": (band >> bit) & 1 for bit in range(3)})
+        tie_lines = "\n".join(
+            f"xtie_{net} {net} vddl 0 {'sg13g2_tiehi' if value else 'sg13g2_tielo'}"
+            for net, value in ties.items())
+        return f"""bogvco oscillator bench {name}
+.include {self.corner['header']}
+.include {self.corner['netlist']}
+.include {ROOT / 'spice' / 'vco.sp'}
+.include {self.extra}
+{f".include {self.nodeset}" if self.nodeset else ""}
+
+vcc vcc 0 {{vdd}}
+vddl vddl 0 {{vddl}}
+{tie_lines}
+
+xbias vcc vddl 0 rst_n vmid ib_dac ib_vtoc ib_cp ib_div2 ib_div23 ib_c2c ib_out bias
+* bias outputs of blocks outside this bench, into diodes like their own
+xload_cp ib_cp ib_cp 0 0 sg13_hv_nmos w=10u l=0.5u ng=1
+xload_div23 ib_div23 ib_div23 0 0 sg13_hv_nmos w=10u l=0.5u ng=1
+xload_c2c ib_c2c ib_c2c 0 0 sg13_hv_nmos w=10u l=0.5u ng=1
+
+vctl vctrl 0 1.5
+xvco vcc vddl 0 vctrl vmid band0 band1 band2 ib_dac ib_vtoc tap_p tap_n vco
+
+{self.loads() if loads else self.diodes()}
+
+* 1 Gohm from every node settles the operating point of the idle latch emitters
+.options method=trap reltol=1e-4 rshunt=1e9
+.control
+{self.save_line() if probes else ''}
+{control}
+.endc
+.end
+"""
+
+    def save_line(self):
+        return f"save v(tap_p) v(tap_n) v(vmid) v(vctrl) {' '.join(self.probes)}"
+
+    @staticmethod
+    def loads():
+        return """* tap into the divide-by-2 and the output buffer, wires as in the top level
+xw_tap_p tap_p 0 cparasitic c=15f
+xw_tap_n tap_n 0 cparasitic c=15f
+xdiv2 vcc 0 tap_p tap_n ib_div2 half_p half_n div2
+xw_half_p half_p 0 cparasitic c=5f
+xw_half_n half_n 0 cparasitic c=5f
+xout vcc vddl 0 tap_p tap_n en ib_out clk_p clk_n outbuf
+rclk_p clk_p vcc 50
+rclk_n clk_n vcc 50
+cpad_p clk_p 0 0.3p
+cpad_n clk_n 0 0.3p"""
+
+    @staticmethod
+    def diodes():
+        return """* the latches of the tap loads have no unique DC state, so the weight runs leave them out
+xload_div2 ib_div2 ib_div2 0 0 sg13_hv_nmos w=10u l=0.5u ng=1
+xload_out ib_out ib_out 0 0 sg13_hv_nmos w=10u l=0.5u ng=1"""
+
+    def weight_curve(self):
+        """C against vctrl from operating points at band 4; the ring sits at its balance point."""
+        lines = []
+        for index, value in enumerate(SWEEP):
+            lines += [f"alter vctl dc = {value:.4f}", "op",
+                      f"let weight = {self.probes[0]} / ({self.probes[0]} + {self.probes[1]})",
+                      f"write weight{index}.raw v(vctrl) weight v(vmid)"]
+        spice.run(self.deck("weight", 4, "\n".join(lines), loads=False), self.folder, "weight")
+        vctrl, weight, vmid = [], [], []
+        for index in range(len(SWEEP)):
+            plot = spice.read_raw(self.folder / f"weight{index}.raw")[0]
+            vctrl.append(float(spice.vector(plot, "v(vctrl)")[0]))
+            weight.append(float(spice.vector(plot, "weight")[0]))
+            vmid.append(float(spice.vector(plot, "v(vmid)")[0]))
+        return np.array(vctrl), np.array(weight), float(np.median(vmid))
+
+    def reference_op(self):
+        """Operating point at band 4 and vctrl = 1.5 V, whose node voltages start the band runs."""
+        spice.run(self.deck("reference", 4, "op\nwrite reference.raw", probes=False), self.folder, "reference")
+        plot = spice.read_raw(self.folder / "reference.raw")[0]
+        path = self.folder / "nodeset.sp"
+        path.write_text(spice.nodesets(plot, ["vctrl"]))
+        self.nodeset = path
+
+    def band(self, band, controls):
+        lines = []
+        for index, value in enumerate(controls):
+            lines += [f"alter vctl dc = {value:.6f}",
+                      f"tran 1p {STOP:.4e} 0 {STEP:.4e}",
+                      f"let weight = {self.probes[0]} / ({self.probes[0]} + {self.probes[1]})",
+                      f"write band{band}_{index}.raw v(tap_p) v(tap_n) weight"]
+        name = f"band{band}"
+        spice.run(self.deck(name, band, "\n".join(lines)), self.folder, name)
+        points = []
+        for index in range(len(controls)):
+            plot = spice.read_raw(self.folder / f"band{band}_{index}.raw")[0]
+            time = spice.vector(plot, "time")
+            tap = spice.vector(plot, "v(tap_p)") - spice.vector(plot, "v(tap_n)")
+            weight = spice.vector(plot, "weight")[time >= SETTLE]
+            points.append((float(np.mean(weight)), measure.frequency(time, tap, 0.0, SETTLE, CYCLES)))
+        return points
+
+
+def controls_for(vctrl, weight, targets):
+    """vctrl that gives each C, and dC/dV there, from the swept curve."""
+    order = np.argsort(weight)
+    results = []
+    for target in targets:
+        if not weight.min() <= target <= weight.max():
+            raise BenchError(f"C = {target} lies outside the swept {weight.min():.3f} to {weight.max():.3f}")
+        value = float(np.interp(target, weight[order], vctrl[order]))
+        slope = float(np.interp(value, vctrl, np.gradient(weight, vctrl)))
+        results.append((value, slope))
+    return results
+
+
+def slopes(weights, frequencies):
+    """df/dC at each point, central differences inside, one-sided at the ends."""
+    return np.gradient(np.asarray(frequencies, dtype=float), np.asarray(weights, dtype=float))
+
+
+def main():
+    try:
+        corner = spice.corner_from_env()
+        bench = Bench(corner)
+        vctrl, weight, vmid = bench.weight_curve()
+        targets = controls_for(vctrl, weight, WEIGHTS)
+        bench.reference_op()
+        curves = []
+        for band in BANDS:
+            points = bench.band(band, [value for value, _ in targets])
+            curves.append(points)
+    except BenchError as error:
+        print(f"osc bench failed: {error}", file=sys.stderr)
+        return 1
+
+    rows = []
+    intervals = []
+    fits = []
+    for band, points in enumerate(curves):
+        weights = np.array([point[0] for point in points])
+        frequencies = np.array([point[1] for point in points])
+        if np.any(np.diff(frequencies) >= 0):
+            print(f"note: band {band} frequency is not monotonic in C", file=sys.stderr)
+        intervals.append((frequencies.min(), frequencies.max()))
+        fits.append(measure.fit_delay(weights, frequencies))
+        for (target, (value, dcdv)), c, f, dfdc in zip(zip(WEIGHTS, targets), weights, frequencies,
+                                                        slopes(weights, frequencies)):
+            rows.append((band, target, c, value, f, dfdc, dcdv))
+
+    try:
+        low, high = measure.cover(intervals, CENTRE)
+        shares = measure.overlaps(intervals)
+    except BenchError as error:
+        print(f"osc bench failed: {error}", file=sys.stderr)
+        return 1
+
+    with open(bench.folder / "curves.csv", "w") as stream:
+        stream.write("band,c_target,c,vctrl,f_hz,dfdc_hz,dcdv_per_v\n")
+        for row in rows:
+            stream.write(",".join(f"{value:.6g}" for value in row) + "\n")
+
+    print(f"cover_low_ghz = {low / 1e9:.4f}")
+    print(f"cover_high_ghz = {high / 1e9:.4f}")
+    for share in shares:
+        print(f"overlap = {share:.4f}")
+    for delay, error in fits:
+        print(f"fit_error_pct = {error:.3f}")
+    print(f"vmid_v = {vmid:.4f}")
+    for band, delay_error in enumerate(fits):
+        print(f"td_b{band}_ps = {delay_error[0] * 1e12:.3f}")
+    for band, target, c, value, f, dfdc, dcdv in rows:
+        label = f"b{band}_c{round(target * 10)}"
+        print(f"f_{label}_ghz = {f / 1e9:.4f}")
+        print(f"dfdc_{label}_ghz = {dfdc / 1e9:.4f}")
+        print(f"dcdv_{label}_per_v = {dcdv:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
