@@ -193,7 +193,10 @@ write {name}.raw {save}
         return measure.frequency(time, tap, 0.0, 10e-9), vmid
 
     def select_band(self):
-        """Band and control voltage for N = 24, from the oscillator's own slope here."""
+        """Band and control voltage for N = 24, from the oscillator's own slope here.
+
+        Returns the band, vctrl, the local slope, vmid and the points measured in that band.
+        """
         target = RATIO * REFERENCE
         self.reference_op(4, 1.5)
         _, vmid = self.open_loop(4, 1.5)
@@ -209,7 +212,13 @@ write {name}.raw {save}
             vctrl = low_v + (target - low_f) / slope
             tried.append(band)
             if abs(vctrl - vmid) <= WINDOW:
-                return band, vctrl, slope, vmid
+                points = [(low_v, low_f), (high_v, high_f)]
+                for value in (vctrl - 0.03, vctrl + 0.03):
+                    points.append((value, self.open_loop(band, value)[0]))
+                points.sort()
+                local = (points[2][1] - points[1][1]) / (points[2][0] - points[1][0])
+                vctrl = points[1][0] + (target - points[1][1]) / local
+                return band, vctrl, local, vmid, points
             band += 1 if vctrl > vmid else -1
             if band < 0 or band > 7 or band in tried:
                 break
@@ -226,50 +235,78 @@ write {name}.raw {save}
             raise BenchError(f"first divided-clock edge at {edges[0] * 1e9:.2f} ns leaves no room for the reference to lead")
         return float(edges[0])
 
-    def settle(self, band, vctrl, first_edge, stop):
-        return self.simulate("settle", band=band, stop=stop, vctrl=vctrl, forced=False,
+    def settle(self, name, band, vctrl, first_edge, stop):
+        return self.simulate(name, band=band, stop=stop, vctrl=vctrl, forced=False,
                              reference_delay=first_edge - PHASE_LEAD, off=0,
                              saves=["v(ref)", "v(div)", "v(xpll.tap_p)", "v(xpll.tap_n)", "v(vctrl)"])
 
 
-def figures(plot, vddl):
+def fitted_table(points):
+    """Behavioural oscillator's frequency against vctrl, through the measured points,
+    continued at the end slopes."""
+    controls = [value for value, _ in points]
+    frequencies = [frequency for _, frequency in points]
+    low_slope = (frequencies[1] - frequencies[0]) / (controls[1] - controls[0])
+    high_slope = (frequencies[-1] - frequencies[-2]) / (controls[-1] - controls[-2])
+    controls = [controls[0] - 1.0] + controls + [controls[-1] + 1.0]
+    frequencies = ([frequencies[0] - low_slope] + frequencies + [frequencies[-1] + high_slope])
+    return controls, [max(frequency, 1e8) for frequency in frequencies]
+
+
+def edges(plot, vddl):
     time = spice.vector(plot, "time")
     reference = measure.crossings(time, spice.vector(plot, "v(ref)"), 0.5 * vddl)
     divided = measure.crossings(time, spice.vector(plot, "v(div)"), 0.5 * vddl)
     tap = spice.vector(plot, "v(xpll.tap_p)") - spice.vector(plot, "v(xpll.tap_n)")
-    oscillator = measure.crossings(time, tap, 0.0)
-    errors = measure.phase_errors(reference, divided)
-    return {
-        "phase_error_ps": measure.settled_error(errors) * 1e12,
-        "count_error": measure.count_error(oscillator, reference[-11:], RATIO),
-        "correction_pct": measure.correction_pct(errors),
-        "initial_error_ps": errors[0] * 1e12,
-    }, errors
+    return reference, divided, measure.crossings(time, tap, 0.0)
 
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--behavioural", default="", help="blocks to swap for stand-ins, for bring-up")
+    parser.add_argument("--form", choices=("whole", "split"), default="split",
+                        help="whole: one settling run on transistors; split: settling run with the "
+                             "oscillator and divider fitted, and ten cycles on transistors")
     parser.add_argument("--stop", type=float, default=1.5e-6)
-    parser.add_argument("--preset", default="", help="BAND,VCTRL,KVCO_GHZ_PER_V in place of the band selection")
     options = parser.parse_args(arguments)
+    figures = {}
     try:
         corner = spice.corner_from_env()
-        behavioural = [block for block in options.behavioural.split(",") if block]
         bench = Bench(corner)
-        if options.preset:
-            band, vctrl, slope = (float(value) for value in options.preset.split(","))
-            band, slope, vmid = int(band), slope * 1e9, float("nan")
-        else:
-            band, vctrl, slope, vmid = bench.select_band()
-        if "vco" in behavioural:
-            bench = Bench(corner, behavioural, ([vctrl - 1.0, vctrl + 1.0],
-                                                [RATIO * REFERENCE - slope, RATIO * REFERENCE + slope]))
-        elif behavioural:
-            bench = Bench(corner, behavioural)
+        band, vctrl, slope, vmid, points = bench.select_band()
         first = bench.first_divided_edge(band, vctrl)
-        plot = bench.settle(band, vctrl, first, options.stop)
-        results, errors = figures(plot, corner["vddl"])
+        if options.form == "whole":
+            reference, divided, oscillator = edges(bench.settle("settle", band, vctrl, first, options.stop),
+                                                   corner["vddl"])
+            errors = measure.phase_errors(reference, divided)
+            figures["phase_error_ps"] = measure.settled_error(errors) * 1e12
+            figures["count_error"] = measure.count_error(oscillator, reference[-11:], RATIO)
+            figures["correction_pct"] = measure.correction_pct(errors)
+            figures["initial_error_ps"] = errors[0] * 1e12
+            figures["cpu_settle_min"] = bench.cpu["settle"] / 60
+        else:
+            short = bench.settle("short", band, vctrl, first, first + 10.6 / REFERENCE)
+            reference, divided, oscillator = edges(short, corner["vddl"])
+            errors = measure.phase_errors(reference, divided)
+            figures["count_error"] = measure.count_error(oscillator, reference[:11], RATIO)
+            figures["correction_pct"] = measure.correction_pct(errors)
+            figures["initial_error_ps"] = errors[0] * 1e12
+            figures["cpu_short_min"] = bench.cpu["short"] / 60
+
+            fitted = Bench(corner, ("vco", "divider"), fitted_table(points))
+            fitted.nodeset = fitted.folder / "nodeset_fitted.sp"
+            kept = [line for line in bench.nodeset.read_text().splitlines()
+                    if not line.startswith((".nodeset v(xpll.xvco.", ".nodeset v(xpll.xdivider."))]
+            fitted.nodeset.write_text("\n".join(kept) + "\n")
+            fitted_first = fitted.first_divided_edge(band, vctrl)
+            reference, divided, _ = edges(fitted.settle("settle", band, vctrl, fitted_first, options.stop),
+                                          corner["vddl"])
+            settle_errors = measure.phase_errors(reference, divided)
+            figures["phase_error_ps"] = measure.settled_error(settle_errors) * 1e12
+            figures["settle_correction_pct"] = measure.correction_pct(settle_errors)
+            figures["cpu_settle_min"] = fitted.cpu["settle"] / 60
+            np.savetxt(bench.folder / "phase_errors_short.csv", errors,
+                       header="phase error per reference cycle, transistors (s)")
+            errors = settle_errors
         np.savetxt(bench.folder / "phase_errors.csv", errors, header="phase error per reference cycle (s)")
     except BenchError as error:
         print(f"lock bench failed: {error}", file=sys.stderr)
@@ -278,9 +315,8 @@ def main(arguments=None):
     print(f"vctrl_lock_v = {vctrl:.4f}")
     print(f"vmid_v = {vmid:.4f}")
     print(f"kvco_ghz_per_v = {slope / 1e9:.4f}")
-    for name, value in results.items():
+    for name, value in figures.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
-    print(f"cpu_settle_min = {bench.cpu['settle'] / 60:.2f}")
     return 0
 
 

@@ -25,9 +25,12 @@ Junctions      MOS junction areas are the kit's pre-layout values from w and ng;
                come from its own model
 =============  ==============================================================================
 
-The control voltage rises with frequency. ``vctrl = vmid + 0.22 V`` gives C = 0.1 and
-``vctrl = vmid - 0.22 V`` gives C = 0.9, where C is the share of the combiner's current that flows
-in the Vx (five-stage) pair.
+The frequency rises with the control voltage. C is the share of the combiner's tail current
+that flows in its Vx (five-stage) pair, and the benches measure it as the collector current of
+that lower-pair transistor over the sum of both. The converter sources Ix and Iy with
+Ix / (Ix + Iy) = 0.5 at vctrl = vmid, 0.1 at vmid + 0.22 V and 0.9 at vmid - 0.22 V. The
+combiner's translinear diodes have a 2:1 area ratio (X to Y), which straightens f against vctrl,
+so the lower pair splits its tail as Ix / 2 to Iy and C is about one third at vctrl = vmid.
 
 Oscillator (``spice/vco.sp``)
 -----------------------------
@@ -48,6 +51,19 @@ ib_vtoc     in     20 uA bias for the converter
 tap_p/n     out    CML clock tapped after inverter 4 through the tap buffer, which
                    drives ``div2`` and ``outbuf``
 ==========  =====  ===============================================================
+
+Leaf cells of the oscillator:
+
+=========  ==========================================================================
+Cell       Ports
+=========  ==========================================================================
+ecl_inv    vcc gnd in_p in_n vtail band0_hb band1_hb band2_hb out_p out_n (inverts)
+combiner   vcc gnd x_p x_n y_p y_n cx cy vtail band0_hb band1_hb band2_hb out_p out_n
+band_dac   vcc vddl gnd band0 band1 band2 ib_dac vtail band0_hb band1_hb band2_hb
+=========  ==========================================================================
+
+``band*_hb`` are active-low segment enables in the vcc domain. ``vtail`` is the gate of the
+DAC's master device, to which every ring tail is a ratio.
 
 Converter (``vtoc``)
 --------------------
@@ -84,10 +100,27 @@ ib_c2c      in     20 uA bias
 div         out    divided clock, CMOS, one rising edge every N input cycles
 ==========  =====  ===============================================================
 
+Leaf cells of the divider:
+
+=========  ================================================
+Cell       Ports
+=========  ================================================
+div2       vcc gnd in_p in_n ib out_p out_n
+div23      vcc gnd in_p in_n mod ib out_p out_n
+cml2cmos   vcc vddl gnd in_p in_n ib out
+swallow    vddl gnd clk s0 s1 s2 mod div
+=========  ================================================
+
+The modulus switches an sg13_hv nMOS in the tail of a small level stage inside ``div23`` rather
+than in the latch tails, so that the latches never lose their held state while the modulus
+changes.
+
 Detector and pump
 -----------------
 
-``pfd``: vddl gnd ref div arm clr off up dn tri hold
+``pfd``: vddl gnd ref div arm clr off up dn tri hold. The hold flop samples DN about 1.75 ns
+after a rising div edge at tt (five kit delay cells), so that the pump is tri-stated within 3 ns
+of a missing reference edge at ss.
 
 ==========  =====  ===============================================================
 Port        Dir    Function
@@ -117,8 +150,8 @@ Bias (``bias``)
 
 vcc vddl gnd rst_n vmid ib_dac ib_vtoc ib_cp ib_div2 ib_div23 ib_c2c ib_out
 
-``rst_n`` is vddl-domain CMOS. While it is low the vmid filter is bypassed. Each ``ib_*`` output
-sources 20 uA.
+``rst_n`` is vddl-domain CMOS. While it is low the vmid filter is bypassed. vmid is buffered by a
+resistor-loaded pMOS follower after the filter. Each ``ib_*`` output sources 20 uA.
 
 Output buffer (``outbuf``)
 --------------------------

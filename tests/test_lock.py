@@ -1,0 +1,32 @@
+import pytest
+
+from bogvco import lock
+from bogvco.spice import BenchError
+
+
+def test_levels_tie_the_band_pump_code_and_swallow_count():
+    text = lock.levels(5, off=1)
+    assert "xtie_band0 band0 vddl 0 sg13g2_tiehi" in text
+    assert "xtie_band1 band1 vddl 0 sg13g2_tielo" in text
+    assert "xtie_band2 band2 vddl 0 sg13g2_tiehi" in text
+    assert "xtie_icp2 icp2 vddl 0 sg13g2_tiehi" in text
+    assert "xtie_s1 s1 vddl 0 sg13g2_tiehi" in text
+    assert "xtie_s0 s0 vddl 0 sg13g2_tielo" in text
+    assert "xtie_off off vddl 0 sg13g2_tiehi" in text
+    assert "xtie_off off vddl 0 sg13g2_tielo" in lock.levels(5, off=0)
+
+
+def test_top_level_swaps_only_the_named_blocks():
+    table = ([0.5, 2.5], [1e9, 5e9])
+    text = lock.top_netlist(("vco", "divider"), table)
+    assert " vco_beh\n" in text and " divider_beh\n" in text
+    assert " pfd\n" in text and " cp\n" in text
+    assert "cntl_array=[0.5 2.5]" in text
+    with pytest.raises(BenchError):
+        lock.top_netlist(("nokit",), table)
+
+
+def test_fitted_table_continues_the_end_slopes():
+    controls, frequencies = lock.fitted_table([(1.4, 2.8e9), (1.5, 3.0e9), (1.6, 3.3e9)])
+    assert controls == pytest.approx([0.4, 1.4, 1.5, 1.6, 2.6])
+    assert frequencies == pytest.approx([0.8e9, 2.8e9, 3.0e9, 3.3e9, 6.3e9])
