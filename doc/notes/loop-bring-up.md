@@ -1,0 +1,13 @@
+# Bring-up of the loop from behavioural blocks
+
+The loop was first closed at tt with every block behavioural (d_osc oscillator fitted to
+2.7 GHz/V, d_fdiv divider, XSPICE detector with a 170 ps reset, ideal pump, filter and bias). It
+settled from a 940 ps lead to 4.2 ps within 1 us, with a 98% correction over the first ten
+cycles. With the transistor filter in place of its stand-in it settled to 3.4 ps.
+
+Swapping further blocks with the behavioural oscillator and divider still in place did not reach
+a verdict on the loop: the mixed decks failed at the operating point (see the notes on the loop's
+operating point and on the behavioural outputs), or, with the transistor detector, the d_fdiv
+stand-in stopped after its first output edge. The loop was then run with every block on
+transistors, where the operating point was settled by the reference run, so each block's own
+bench and the whole loop stand in for the remaining swap steps.
