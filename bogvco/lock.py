@@ -19,12 +19,14 @@ PUMP_CODE = 4
 STEPS_PER_CYCLE = 50
 PHASE_LEAD = 1e-9
 WINDOW = 0.15
+FITTED_STEP = 50e-12
+RELTOL = 1e-3
 BLOCKS = ("bias", "vco", "divider", "pfd", "lvlshift", "cp", "lpf", "outbuf")
 
 
-def levels(band, off):
+def levels(band, off, clear=0):
     """Logic outputs as levels, each from a kit tie cell."""
-    values = {"rst_n": 1, "preset": 0, "off": off, "arm": 0, "clr": 0, "en": 1}
+    values = {"rst_n": 1, "preset": 0, "off": off, "arm": 0, "clr": clear, "en": 1}
     for bit in range(3):
         values[f"band{bit}"] = (band >> bit) & 1
         values[f"icp{bit}"] = (PUMP_CODE >> bit) & 1
@@ -37,23 +39,54 @@ def levels(band, off):
 
 
 def top_netlist(behavioural, vco_table):
-    """The IP's top level with the named blocks swapped for their behavioural stand-ins."""
+    """The IP's top level with the named blocks swapped for their behavioural stand-ins.
+
+    With both the oscillator and the divider swapped, one oscillator at the divided rate stands
+    in for the pair, so that nothing switches at the oscillator's rate. The tap then sits at a
+    static level, and the output buffer on it draws its static current only.
+    """
     text = (ROOT / "spice" / "pll.sp").read_text()
     for block in behavioural:
         if block not in BLOCKS:
             raise BenchError(f"unknown block {block}")
+    chain = "vco" in behavioural and "divider" in behavioural
+    for block in behavioural:
         pattern = rf"^(x\S+\s.*\s){block}\s*$"
-        text, count = re.subn(pattern, rf"\g<1>{block}_beh", text, flags=re.M)
+        if chain and block == "divider":
+            text, count = re.subn(pattern, "", text, flags=re.M)
+        elif chain and block == "vco":
+            text, count = re.subn(rf"^(x\S+\s.*\s)tap_p tap_n {block}\s*$",
+                                  r"\g<1>tap_p tap_n div vco_divider_beh", text, flags=re.M)
+        else:
+            text, count = re.subn(pattern, rf"\g<1>{block}_beh", text, flags=re.M)
         if count != 1:
             raise BenchError(f"block {block} found {count} times in the top level")
     if "vco" in behavioural:
         controls = " ".join(f"{value:.6g}" for value in vco_table[0])
         frequencies = " ".join(f"{value:.6g}" for value in vco_table[1])
-        text += f"""
+        if chain:
+            divided = " ".join(f"{value / RATIO:.6g}" for value in vco_table[1])
+            text += f"""
+.subckt vco_divider_beh vcc vddl gnd vctrl vmid band0 band1 band2 ib_dac ib_vtoc tap_p tap_n div
+* one oscillator at the divided rate: its phase is the oscillator's phase over N
+aosc vctrl divided oscillator
+.model oscillator d_osc(cntl_array=[{controls}] freq_array=[{divided}]
++ duty_cycle=0.5 init_phase=180 rise_delay=1e-12 fall_delay=1e-12)
+adac [divided] [level] unit_dac
+.model unit_dac dac_bridge(out_low=0 out_high=1 out_undef=0 t_rise=50p t_fall=50p)
+ediv div gnd poly(2) vddl gnd level gnd 0 0 0 0 1
+etap_p tap_p gnd vcc gnd 1
+etap_n tap_n gnd poly(1) vcc gnd -0.3 1
+rload_dac ib_dac gnd 40k
+rload_vtoc ib_vtoc gnd 40k
+.ends
+"""
+        else:
+            text += f"""
 .subckt vco_beh vcc vddl gnd vctrl vmid band0 band1 band2 ib_dac ib_vtoc tap_p tap_n
 aosc vctrl clock oscillator
-.model oscillator d_osc(cntl_array=[{controls}] freq_array=[{frequencies}] duty_cycle=0.5
-+ init_phase=0 rise_delay=1e-12 fall_delay=1e-12)
+.model oscillator d_osc(cntl_array=[{controls}] freq_array=[{frequencies}]
++ duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)
 adac [clock] [level] unit_dac
 .model unit_dac dac_bridge(out_low=0 out_high=1 out_undef=0 t_rise=20p t_fall=20p)
 etap_p tap_p gnd poly(2) vcc gnd level gnd -0.3 1 0.3
@@ -75,7 +108,7 @@ class Bench:
         self.cpu = {}
         self.nodeset = None
 
-    def deck(self, name, band, stop, vctrl, forced, reference_delay, off, saves):
+    def deck(self, name, band, stop, vctrl, forced, reference_delay, off, saves, clear=0):
         corner = self.corner
         includes = [f".include {corner['header']}", f".include {corner['netlist']}"]
         for block, path in (("vco", "spice/vco.sp"), ("divider", "spice/divider.sp")):
@@ -107,6 +140,8 @@ class Bench:
             initial = f".ic v(vctrl)={vctrl:.6f} " + " ".join(
                 f"v(xpll.xfilter.{node})={vctrl:.6f}" for node in self.filter_nodes())
         step = 1.0 / (3.6e9 * STEPS_PER_CYCLE)
+        if "vco" in self.behavioural and "divider" in self.behavioural:
+            step = FITTED_STEP
         # idle latch emitters and the kit flip-flops leave the operating point without a unique
         # solution; 1 Gohm from every node to ground settles it and leaks 1.5 nA from vctrl
         save = " ".join(saves)
@@ -117,7 +152,7 @@ class Bench:
 
 vcc vcc 0 {{vdd}}
 vddl vddl 0 {{vddl}}
-{levels(band, off)}
+{levels(band, off, clear)}
 
 {reference}
 rref ref_source ref 50
@@ -132,7 +167,7 @@ xpll vcc vddl 0 ref rst_n band0 band1 band2 icp0 icp1 icp2 s0 s1 s2 preset off a
 {control}
 {initial}
 
-.options method=trap reltol=1e-4 rshunt=1e9
+.options method=trap reltol={RELTOL} rshunt=1e9
 .control
 tran 1p {stop:.4e} 0 {step:.4e}
 write {name}.raw {save}
@@ -169,16 +204,24 @@ write {name}.raw {save}
         return spice.read_raw(self.folder / f"{name}.raw")[0]
 
     def reference_op(self, band, vctrl):
-        """Operating point of the open loop, whose node voltages start every later run."""
+        """Operating point of the open loop, from which every later run starts.
+
+        It is the first point of a transient, because only there do .ic lines hold: the detector's
+        flip-flops have no unique DC state, and the loop starts with them cleared.
+        """
         self.folder.mkdir(parents=True, exist_ok=True)
-        deck = self.deck("reference", band=band, stop=1e-9, vctrl=vctrl, forced=True,
-                         reference_delay=None, off=1, saves=[])
-        deck = re.sub(r"^tran .*$", "op", deck, flags=re.M).replace("write reference.raw \n", "write reference.raw\n")
+        deck = self.deck("reference", band=band, stop=1e-12, vctrl=vctrl, forced=True,
+                         reference_delay=None, off=1, saves=[], clear=1)
+        deck = deck.replace("write reference.raw \n", "write reference.raw\n")
+        clear = kit.flop_clear_lines(self.corner["netlist"].read_text(), "pfd", "xpll.xpfd",
+                                     self.corner["vddl"])
+        deck = deck.replace("\n.options ", "\n" + clear + ".options ", 1)
         spice.run(deck, self.folder, "reference")
         plot = spice.read_raw(self.folder / "reference.raw")[0]
+        start = {name: values[:1] for name, values in plot.items()}
         exclude = ["vctrl"] + [f"xpll.xfilter.{node}" for node in self.filter_nodes()]
-        path = self.folder / "nodeset.sp"
-        path.write_text(spice.nodesets(plot, exclude))
+        path = self.folder / "initial.sp"
+        path.write_text(spice.nodesets(start, exclude, card=".ic"))
         self.nodeset = path
 
     def open_loop(self, band, vctrl):
@@ -273,6 +316,7 @@ def main(arguments=None):
         corner = spice.corner_from_env()
         bench = Bench(corner)
         band, vctrl, slope, vmid, points = bench.select_band()
+        bench.reference_op(band, vctrl)
         first = bench.first_divided_edge(band, vctrl)
         if options.form == "whole":
             reference, divided, oscillator = edges(bench.settle("settle", band, vctrl, first, options.stop),
@@ -293,9 +337,9 @@ def main(arguments=None):
             figures["cpu_short_min"] = bench.cpu["short"] / 60
 
             fitted = Bench(corner, ("vco", "divider"), fitted_table(points))
-            fitted.nodeset = fitted.folder / "nodeset_fitted.sp"
+            fitted.nodeset = fitted.folder / "initial_fitted.sp"
             kept = [line for line in bench.nodeset.read_text().splitlines()
-                    if not line.startswith((".nodeset v(xpll.xvco.", ".nodeset v(xpll.xdivider."))]
+                    if not line.startswith((".ic v(xpll.xvco.", ".ic v(xpll.xdivider."))]
             fitted.nodeset.write_text("\n".join(kept) + "\n")
             fitted_first = fitted.first_divided_edge(band, vctrl)
             reference, divided, _ = edges(fitted.settle("settle", band, vctrl, fitted_first, options.stop),

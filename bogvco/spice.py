@@ -156,17 +156,18 @@ def vector(plot, name):
     return values
 
 
-def nodesets(plot, exclude=()):
-    """.nodeset lines for every node voltage of an operating point, to start later runs near it."""
+def nodesets(plot, exclude=(), card=".nodeset"):
+    """.nodeset (or .ic) lines for every node voltage of an operating point, to start later runs
+    near it (or at it). Inner nodes of compact models, named with '#', are left out."""
     skip = {name.lower() for name in exclude}
     lines = []
     for key, values in plot.items():
         if not (key.startswith("v(") and key.endswith(")")):
             continue
         node = key[2:-1]
-        if node in skip or values.size != 1 or not np.isfinite(values[0]):
+        if node in skip or "#" in node or values.size != 1 or not np.isfinite(values[0]):
             continue
-        lines.append(f".nodeset v({node})={values[0]:.6g}")
+        lines.append(f"{card} v({node})={values[0]:.6g}")
     if not lines:
         raise BenchError("operating point has no node voltages")
     return "\n".join(lines) + "\n"

@@ -14,14 +14,18 @@ def test_levels_tie_the_band_pump_code_and_swallow_count():
     assert "xtie_s0 s0 vddl 0 sg13g2_tielo" in text
     assert "xtie_off off vddl 0 sg13g2_tiehi" in text
     assert "xtie_off off vddl 0 sg13g2_tielo" in lock.levels(5, off=0)
+    assert "xtie_clr clr vddl 0 sg13g2_tiehi" in lock.levels(5, off=0, clear=1)
 
 
 def test_top_level_swaps_only_the_named_blocks():
     table = ([0.5, 2.5], [1e9, 5e9])
-    text = lock.top_netlist(("vco", "divider"), table)
-    assert " vco_beh\n" in text and " divider_beh\n" in text
+    text = lock.top_netlist(("vco",), table)
+    assert " vco_beh\n" in text and " divider\n" in text
     assert " pfd\n" in text and " cp\n" in text
     assert "cntl_array=[0.5 2.5]" in text
+    chain = lock.top_netlist(("vco", "divider"), table)
+    assert "tap_p tap_n div vco_divider_beh\n" in chain
+    assert " divider\n" not in chain and "xdivider" not in chain
     with pytest.raises(BenchError):
         lock.top_netlist(("nokit",), table)
 
@@ -30,3 +34,20 @@ def test_fitted_table_continues_the_end_slopes():
     controls, frequencies = lock.fitted_table([(1.4, 2.8e9), (1.5, 3.0e9), (1.6, 3.3e9)])
     assert controls == pytest.approx([0.4, 1.4, 1.5, 1.6, 2.6])
     assert frequencies == pytest.approx([0.8e9, 2.8e9, 3.0e9, 3.3e9, 6.3e9])
+
+
+def test_flop_clear_lines_cover_every_reset_flop():
+    from bogvco import kit
+    cells = """.subckt pfd vddl gnd ref div
+xup upq upqn ref vddl rstb vddl gnd sg13g2_dfrbp_1
+xdn dnq dnqn div vddl rstb vddl gnd sg13g2_dfrbp_1
+xinv a b vddl gnd sg13g2_inv_1
+.ends
+"""
+    text = kit.flop_clear_lines(cells, "pfd", "xpll.xpfd", 1.2)
+    assert text == (".ic v(xpll.xpfd.xup.net5)=0 v(xpll.xpfd.xup.net2)=1.2\n"
+                    ".ic v(xpll.xpfd.xdn.net5)=0 v(xpll.xpfd.xdn.net2)=1.2\n")
+    with pytest.raises(BenchError):
+        kit.flop_clear_lines(cells.replace("sg13g2_dfrbp_1", "sg13g2_inv_1"), "pfd", "x", 1.2)
+    with pytest.raises(BenchError):
+        kit.flop_clear_lines(cells, "nokit", "x", 1.2)

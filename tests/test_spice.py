@@ -73,5 +73,7 @@ def test_nodesets_carry_the_operating_point(tmp_path):
     text = spice.nodesets(spice.read_raw(tmp_path / "op.raw")[0], exclude=["top"])
     assert ".nodeset v(mid)=2\n" in text
     assert "v(top)" not in text
+    assert ".ic v(mid)=2\n" in spice.nodesets(spice.read_raw(tmp_path / "op.raw")[0], card=".ic")
+    assert "#" not in spice.nodesets({"v(a#inner)": np.array([1.0]), "v(b)": np.array([2.0])})
     with pytest.raises(BenchError):
         spice.nodesets({"time": np.arange(3.0)})
