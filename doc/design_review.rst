@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by reading the specification and the plan and
-working cases by arithmetic; no simulation was run in either round. Each finding below was checked
-against the plan and the plan was changed. No limit was eased. The last column names the test or
-run that covers the case, or says that the part is not built yet; such cases also stand in
-``signoff/pending``.
+Two rounds of review found the cases below before design work, by reading the specification and
+the bogvco architecture and working cases by arithmetic; no simulation was run in either round.
+The first round's fixes are in the architecture, and the second round's in the description of the
+logic. No limit was eased. The last column names the test or run that covers the case, or says
+that the part is not built yet; such cases also stand in ``signoff/pending``.
 
 First round
 -----------

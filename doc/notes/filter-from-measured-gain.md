@@ -1,6 +1,6 @@
 # Filter sized from the measured oscillator gain
 
-The first filter (3.79 kOhm, 53.9 pF, 3.39 pF) was sized for the 2.7 GHz/V of the plan. The lock
+The first filter (3.79 kOhm, 53.9 pF, 3.39 pF) was sized for the 2.7 GHz/V of the loop budget in the bogvco architecture (Budgets). The lock
 bench's open-loop runs at tt, band 4, on the whole transistor loop measured 2.831, 3.113 and
 3.444 GHz at vctrl of 1.398, 1.500 and 1.598 V, which is 3.07 GHz/V near the lock point
 (schematic). With the pump's charge gain of 46.6 uA from blk_pfdcp at tt, the first filter put

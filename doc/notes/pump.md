@@ -170,7 +170,7 @@ falls by about that much when the preset opens, unless the preset lasts longer. 
 vctrl within 16 mV while both currents flow to the dump, and falls 60 to 80 mV below it while one
 current alone flows to vctrl for a long time (hand-run operating point, tt, code 4), which only
 happens during acquisition. The hold flop samples DN 1.75 ns after the divided-clock edge at tt,
-less than the 2 ns of the plan, so that tri comes within the 3 ns of the architecture's budget at
+less than the 2 ns of the bogvco architecture (Operation), so that tri comes within the 3 ns of its budget (Budgets) at
 ss. Opening the preset puts 44 fC (tt) to 50 fC (ss) into the filter, 9.5 mV on C2 at once and
 0.8 mV after sharing with C1 (hand-run copy of the bench's chain, schematic), which the loop then
 removes.
