@@ -21,7 +21,28 @@ PHASE_LEAD = 1e-9
 WINDOW = 0.15
 FITTED_STEP = 50e-12
 RELTOL = 1e-3
-BLOCKS = ("bias", "vco", "divider", "pfd", "lvlshift", "cp", "lpf", "outbuf")
+OPEN_STOP = 12e-9
+OPEN_SETTLE = 4e-9
+
+INSTANCES = {"bias": "xbias", "vco": "xvco", "divider": "xdivider", "pfd": "xpfd",
+             "lvlshift": "xshift", "cp": "xpump", "lpf": "xfilter", "outbuf": "xout"}
+BLOCKS = tuple(INSTANCES)
+
+# nets between blocks that each block drives or holds at its bias input
+DRIVEN = {"bias": ["xpll.vmid"],
+          "vco": ["xpll.tap_p", "xpll.tap_n", "xpll.ib_dac", "xpll.ib_vtoc"],
+          "divider": ["div", "xpll.ib_div2", "xpll.ib_div23", "xpll.ib_c2c"],
+          "pfd": ["xpll.up", "xpll.dn", "xpll.tri", "hold"],
+          "lvlshift": ["xpll.up_h", "xpll.up_hb", "xpll.dn_h", "xpll.dn_hb"],
+          "cp": ["xpll.ib_cp"],
+          "lpf": [],
+          "outbuf": ["xpll.ib_out", "clk_p", "clk_n"]}
+
+# the whole loop has no reliable DC solution (idle latch emitters, kit flip-flops, metastable
+# ring), so its start is stitched from the operating points of these groups, each with the
+# other blocks held static
+GROUPS = (("bias", "vco", "lpf"), ("bias", "divider"), ("bias", "pfd", "lvlshift", "cp", "lpf"),
+          ("bias", "outbuf"))
 
 
 def levels(band, off, clear=0):
@@ -38,19 +59,19 @@ def levels(band, off, clear=0):
     return "\n".join(lines)
 
 
-def top_netlist(behavioural, vco_table):
-    """The IP's top level with the named blocks swapped for their behavioural stand-ins.
+def top_netlist(stand_ins, vco_table=None):
+    """The IP's top level with blocks swapped for stand-ins.
 
-    With both the oscillator and the divider swapped, one oscillator at the divided rate stands
-    in for the pair, so that nothing switches at the oscillator's rate. The tap then sits at a
-    static level, and the output buffer on it draws its static current only.
+    stand_ins maps a block to "beh" (behavioural) or "static" (outputs held). With both the
+    oscillator and the divider behavioural, one oscillator at the divided rate stands in for the
+    pair, so that nothing switches at the oscillator's rate; the tap then sits at a static level.
     """
     text = (ROOT / "spice" / "pll.sp").read_text()
-    for block in behavioural:
-        if block not in BLOCKS:
-            raise BenchError(f"unknown block {block}")
-    chain = "vco" in behavioural and "divider" in behavioural
-    for block in behavioural:
+    for block, kind in stand_ins.items():
+        if block not in BLOCKS or kind not in ("beh", "static"):
+            raise BenchError(f"unknown stand-in {block} {kind}")
+    chain = stand_ins.get("vco") == "beh" and stand_ins.get("divider") == "beh"
+    for block, kind in stand_ins.items():
         pattern = rf"^(x\S+\s.*\s){block}\s*$"
         if chain and block == "divider":
             text, count = re.subn(pattern, "", text, flags=re.M)
@@ -58,15 +79,13 @@ def top_netlist(behavioural, vco_table):
             text, count = re.subn(rf"^(x\S+\s.*\s)tap_p tap_n {block}\s*$",
                                   r"\g<1>tap_p tap_n div vco_divider_beh", text, flags=re.M)
         else:
-            text, count = re.subn(pattern, rf"\g<1>{block}_beh", text, flags=re.M)
+            text, count = re.subn(pattern, rf"\g<1>{block}_{kind}", text, flags=re.M)
         if count != 1:
             raise BenchError(f"block {block} found {count} times in the top level")
-    if "vco" in behavioural:
+    if chain:
         controls = " ".join(f"{value:.6g}" for value in vco_table[0])
-        frequencies = " ".join(f"{value:.6g}" for value in vco_table[1])
-        if chain:
-            divided = " ".join(f"{value / RATIO:.6g}" for value in vco_table[1])
-            text += f"""
+        divided = " ".join(f"{value / RATIO:.6g}" for value in vco_table[1])
+        text += f"""
 .subckt vco_divider_beh vcc vddl gnd vctrl vmid band0 band1 band2 ib_dac ib_vtoc tap_p tap_n div
 * one oscillator at the divided rate: its phase is the oscillator's phase over N
 aosc vctrl divided oscillator
@@ -81,50 +100,81 @@ rload_dac ib_dac gnd 40k
 rload_vtoc ib_vtoc gnd 40k
 .ends
 """
-        else:
-            text += f"""
-.subckt vco_beh vcc vddl gnd vctrl vmid band0 band1 band2 ib_dac ib_vtoc tap_p tap_n
-aosc vctrl clock oscillator
-.model oscillator d_osc(cntl_array=[{controls}] freq_array=[{frequencies}]
-+ duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)
-adac [clock] [level] unit_dac
-.model unit_dac dac_bridge(out_low=0 out_high=1 out_undef=0 t_rise=20p t_fall=20p)
-etap_p tap_p gnd poly(2) vcc gnd level gnd -0.3 1 0.3
-etap_n tap_n gnd poly(2) vcc gnd level gnd 0 1 -0.3
-rload_dac ib_dac gnd 40k
-rload_vtoc ib_vtoc gnd 40k
-.ends
-"""
+    elif stand_ins.get("vco") == "beh" or stand_ins.get("divider") == "beh":
+        raise BenchError("the oscillator and divider are swapped together")
     return text
 
 
+def start_lines(plots, groups):
+    """.ic lines for the whole loop, each node taken from the group that holds its block."""
+    owner = {}
+    for group in groups:
+        for block in group:
+            owner.setdefault(block, group)
+    chosen = {}
+    for group, plot in zip(groups, plots):
+        for key, values in plot.items():
+            if not (key.startswith("v(") and key.endswith(")")):
+                continue
+            node = key[2:-1]
+            blocks = [block for block in BLOCKS
+                      if node.startswith(f"xpll.{INSTANCES[block]}.") or node in DRIVEN[block]]
+            if blocks:
+                if owner.get(blocks[0]) != group:
+                    continue
+            elif group is not groups[0]:
+                continue
+            chosen[key] = values[:1]
+    return chosen
+
+
 class Bench:
-    def __init__(self, corner, behavioural=(), vco_table=None):
+    def __init__(self, corner, stand_ins=None, vco_table=None):
         self.corner = corner
         self.folder = corner["dir"] / "lock"
-        self.behavioural = tuple(behavioural)
+        self.stand_ins = dict(stand_ins or {})
         self.vco_table = vco_table
-        self.runs = 0
         self.cpu = {}
-        self.nodeset = None
+        self.start = None
+        self.defined = corner["netlist"].read_text()
 
-    def deck(self, name, band, stop, vctrl, forced, reference_delay, off, saves, clear=0):
+    def deck(self, name, band, stop, vctrl, forced, reference_delay, off, saves, clear=0,
+             stand_ins=None, first_point=False):
+        stand_ins = self.stand_ins if stand_ins is None else stand_ins
         corner = self.corner
         includes = [f".include {corner['header']}", f".include {corner['netlist']}"]
         for block, path in (("vco", "spice/vco.sp"), ("divider", "spice/divider.sp")):
-            if block not in self.behavioural:
+            if block not in stand_ins:
                 includes.append(f".include {ROOT / path}")
-        if self.behavioural:
+        if "beh" in stand_ins.values():
             includes.append(f".include {ROOT / 'model' / 'behavioural.sp'}")
-        top = self.folder / "pll_top.sp"
-        top.write_text(top_netlist(self.behavioural, self.vco_table))
+        if "static" in stand_ins.values():
+            includes.append(f".include {ROOT / 'model' / 'static.sp'}")
+        top = self.folder / f"{name}_top.sp"
+        top.write_text(top_netlist(stand_ins, self.vco_table))
         includes.append(f".include {top}")
-        defined = corner["netlist"].read_text()
         cells = self.folder / "bench_cells.sp"
-        cells.write_text(kit.stdcell_text(["sg13g2_tiehi", "sg13g2_tielo"], defined))
+        cells.write_text(kit.stdcell_text(["sg13g2_tiehi", "sg13g2_tielo"], self.defined))
         includes.append(f".include {cells}")
-        if self.nodeset is not None:
-            includes.append(f".include {self.nodeset}")
+
+        initial = []
+        if first_point:
+            if "pfd" not in stand_ins:
+                initial.append(kit.flop_clear_lines(self.defined, "pfd", "xpll.xpfd", corner["vddl"]))
+            analysis = "tran 1p 2p"
+        else:
+            if self.start is None:
+                raise BenchError("no start state")
+            initial.append(f".include {self.start}")
+            # a behavioural oscillator edge landing exactly on the stop time aborts the run
+            stop += 1.234e-12
+            step = 1.0 / (3.6e9 * STEPS_PER_CYCLE)
+            if stand_ins.get("vco") == "beh":
+                step = FITTED_STEP
+            analysis = f"tran 1p {stop:.4e} 0 {step:.4e}"
+        if not forced:
+            initial.append(f".ic v(vctrl)={vctrl:.6f} " + " ".join(
+                f"v(xpll.xfilter.{node})={vctrl:.6f}" for node in self.filter_nodes()))
 
         period = 1.0 / REFERENCE
         if reference_delay is None:
@@ -132,21 +182,7 @@ class Bench:
         else:
             reference = (f"vref ref_source 0 pulse(0 {{vddl}} {reference_delay:.6e} 100p 100p "
                          f"{period / 2 - 100e-12:.6e} {period:.6e})")
-        if forced:
-            control = f"vforce vctrl 0 {vctrl:.6f}"
-            initial = ""
-        else:
-            control = ""
-            initial = f".ic v(vctrl)={vctrl:.6f} " + " ".join(
-                f"v(xpll.xfilter.{node})={vctrl:.6f}" for node in self.filter_nodes())
-        step = 1.0 / (3.6e9 * STEPS_PER_CYCLE)
-        if "vco" in self.behavioural and "divider" in self.behavioural:
-            step = FITTED_STEP
-        # idle latch emitters and the kit flip-flops leave the operating point without a unique
-        # solution; 1 Gohm from every node to ground settles it and leaks 1.5 nA from vctrl
-        save = " ".join(saves)
-        # a behavioural oscillator edge landing exactly on the stop time aborts the run
-        stop += 1.234e-12
+        control = f"vforce vctrl 0 {vctrl:.6f}" if forced else ""
         return f"""bogvco lock bench {name}
 {chr(10).join(includes)}
 
@@ -165,31 +201,23 @@ cpad_n clk_n 0 0.3p
 xpll vcc vddl 0 ref rst_n band0 band1 band2 icp0 icp1 icp2 s0 s1 s2 preset off arm clr en
 + clk_p clk_n div hold vctrl pll
 {control}
-{initial}
+{chr(10).join(initial)}
 
+* 1 Gohm from every node settles the idle latch emitters; it leaks 1.5 nA from vctrl
 .options method=trap reltol={RELTOL} rshunt=1e9
 .control
-tran 1p {stop:.4e} 0 {step:.4e}
-write {name}.raw {save}
+{analysis}
+write {name}.raw {' '.join(saves)}
 .endc
 .end
 """
 
     def filter_nodes(self):
         """Inner nodes of the loop filter, which start at the preset voltage too."""
-        if "lpf" in self.behavioural:
-            return ["zero"]
-        text = self.corner["netlist"].read_text()
-        match = re.search(r"^\.subckt\s+lpf\s+(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
-        if match is None:
-            raise BenchError("lpf is not in the netlist")
-        ports = {port.lower() for port in match.group(1).split()}
+        ports, lines = _subckt(self.defined, "lpf")
         nodes = set()
-        for line in match.group(2).splitlines():
-            fields = line.split()
-            if not fields or fields[0].startswith("*") or fields[0].startswith("."):
-                continue
-            for field in fields[1:3]:
+        for line in lines:
+            for field in line.split()[1:3]:
                 if "=" not in field and field.lower() not in ports:
                     nodes.add(field.lower())
         return sorted(nodes)
@@ -200,40 +228,34 @@ write {name}.raw {save}
         spice.run(self.deck(name, **settings), self.folder, name)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         self.cpu[name] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-        self.runs += 1
         return spice.read_raw(self.folder / f"{name}.raw")[0]
 
-    def reference_op(self, band, vctrl):
-        """Operating point of the open loop, from which every later run starts.
-
-        It is the first point of a transient, because only there do .ic lines hold: the detector's
-        flip-flops have no unique DC state, and the loop starts with them cleared.
-        """
-        self.folder.mkdir(parents=True, exist_ok=True)
-        deck = self.deck("reference", band=band, stop=1e-12, vctrl=vctrl, forced=True,
-                         reference_delay=None, off=1, saves=[], clear=1)
-        deck = deck.replace("write reference.raw \n", "write reference.raw\n")
-        clear = kit.flop_clear_lines(self.corner["netlist"].read_text(), "pfd", "xpll.xpfd",
-                                     self.corner["vddl"])
-        deck = deck.replace("\n.options ", "\n" + clear + ".options ", 1)
-        spice.run(deck, self.folder, "reference")
-        plot = spice.read_raw(self.folder / "reference.raw")[0]
-        start = {name: values[:1] for name, values in plot.items()}
+    def start_state(self, band, vctrl):
+        """Start of every later run: each group's operating point at this band and vctrl, with
+        the pump held and the detector's flip-flops cleared. Later runs hold every node there
+        by .ic for their own operating point, which then only solves the devices' inner nodes."""
+        plots = []
+        for index, group in enumerate(GROUPS):
+            stand_ins = {block: "static" for block in BLOCKS if block not in group}
+            plots.append(self.simulate(f"start{index}", band=band, stop=0, vctrl=vctrl, forced=True,
+                                       reference_delay=None, off=1, saves=[], clear=1,
+                                       stand_ins=stand_ins, first_point=True))
+        chosen = start_lines(plots, GROUPS)
         exclude = ["vctrl"] + [f"xpll.xfilter.{node}" for node in self.filter_nodes()]
-        path = self.folder / "initial.sp"
-        path.write_text(spice.nodesets(start, exclude, card=".ic"))
-        self.nodeset = path
+        path = self.folder / "start.sp"
+        path.write_text(spice.nodesets(chosen, exclude, card=".ic"))
+        self.start = path
 
     def open_loop(self, band, vctrl):
         """Tap frequency with the pump tri-stated and vctrl forced."""
         name = f"open_b{band}_{vctrl * 1000:.0f}mv"
-        plot = self.simulate(name, band=band, stop=25e-9, vctrl=vctrl, forced=True,
+        plot = self.simulate(name, band=band, stop=OPEN_STOP, vctrl=vctrl, forced=True,
                              reference_delay=None, off=1,
                              saves=["v(xpll.tap_p)", "v(xpll.tap_n)", "v(xpll.vmid)"])
         time = spice.vector(plot, "time")
         tap = spice.vector(plot, "v(xpll.tap_p)") - spice.vector(plot, "v(xpll.tap_n)")
         vmid = float(spice.vector(plot, "v(xpll.vmid)")[-1])
-        return measure.frequency(time, tap, 0.0, 10e-9), vmid
+        return measure.frequency(time, tap, 0.0, OPEN_SETTLE), vmid
 
     def select_band(self):
         """Band and control voltage for N = 24, from the oscillator's own slope here.
@@ -241,7 +263,7 @@ write {name}.raw {save}
         Returns the band, vctrl, the local slope, vmid and the points measured in that band.
         """
         target = RATIO * REFERENCE
-        self.reference_op(4, 1.5)
+        self.start_state(4, 1.5)
         _, vmid = self.open_loop(4, 1.5)
         band = 4
         tried = []
@@ -275,13 +297,23 @@ write {name}.raw {save}
         if edges.size == 0:
             raise BenchError("no divided-clock edge within 14 ns")
         if edges[0] < PHASE_LEAD + 0.2e-9:
-            raise BenchError(f"first divided-clock edge at {edges[0] * 1e9:.2f} ns leaves no room for the reference to lead")
+            raise BenchError(f"first divided-clock edge at {edges[0] * 1e9:.2f} ns leaves no room "
+                             "for the reference to lead")
         return float(edges[0])
 
     def settle(self, name, band, vctrl, first_edge, stop):
         return self.simulate(name, band=band, stop=stop, vctrl=vctrl, forced=False,
                              reference_delay=first_edge - PHASE_LEAD, off=0,
                              saves=["v(ref)", "v(div)", "v(xpll.tap_p)", "v(xpll.tap_n)", "v(vctrl)"])
+
+
+def _subckt(text, name):
+    match = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
+    if match is None:
+        raise BenchError(f"{name} is not in the netlist")
+    lines = [line for line in match.group(2).splitlines()
+             if line.strip() and not line.lstrip().startswith(("*", "."))]
+    return {port.lower() for port in match.group(1).split()}, lines
 
 
 def fitted_table(points):
@@ -316,7 +348,7 @@ def main(arguments=None):
         corner = spice.corner_from_env()
         bench = Bench(corner)
         band, vctrl, slope, vmid, points = bench.select_band()
-        bench.reference_op(band, vctrl)
+        bench.start_state(band, vctrl)
         first = bench.first_divided_edge(band, vctrl)
         if options.form == "whole":
             reference, divided, oscillator = edges(bench.settle("settle", band, vctrl, first, options.stop),
@@ -335,22 +367,21 @@ def main(arguments=None):
             figures["correction_pct"] = measure.correction_pct(errors)
             figures["initial_error_ps"] = errors[0] * 1e12
             figures["cpu_short_min"] = bench.cpu["short"] / 60
+            np.savetxt(bench.folder / "phase_errors_short.csv", errors,
+                       header="phase error per reference cycle, transistors (s)")
 
-            fitted = Bench(corner, ("vco", "divider"), fitted_table(points))
-            fitted.nodeset = fitted.folder / "initial_fitted.sp"
-            kept = [line for line in bench.nodeset.read_text().splitlines()
+            fitted = Bench(corner, {"vco": "beh", "divider": "beh"}, fitted_table(points))
+            fitted.start = fitted.folder / "start_fitted.sp"
+            kept = [line for line in bench.start.read_text().splitlines()
                     if not line.startswith((".ic v(xpll.xvco.", ".ic v(xpll.xdivider."))]
-            fitted.nodeset.write_text("\n".join(kept) + "\n")
+            fitted.start.write_text("\n".join(kept) + "\n")
             fitted_first = fitted.first_divided_edge(band, vctrl)
             reference, divided, _ = edges(fitted.settle("settle", band, vctrl, fitted_first, options.stop),
                                           corner["vddl"])
-            settle_errors = measure.phase_errors(reference, divided)
-            figures["phase_error_ps"] = measure.settled_error(settle_errors) * 1e12
-            figures["settle_correction_pct"] = measure.correction_pct(settle_errors)
+            errors = measure.phase_errors(reference, divided)
+            figures["phase_error_ps"] = measure.settled_error(errors) * 1e12
+            figures["settle_correction_pct"] = measure.correction_pct(errors)
             figures["cpu_settle_min"] = fitted.cpu["settle"] / 60
-            np.savetxt(bench.folder / "phase_errors_short.csv", errors,
-                       header="phase error per reference cycle, transistors (s)")
-            errors = settle_errors
         np.savetxt(bench.folder / "phase_errors.csv", errors, header="phase error per reference cycle (s)")
     except BenchError as error:
         print(f"lock bench failed: {error}", file=sys.stderr)

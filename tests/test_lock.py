@@ -18,16 +18,34 @@ def test_levels_tie_the_band_pump_code_and_swallow_count():
 
 
 def test_top_level_swaps_only_the_named_blocks():
-    table = ([0.5, 2.5], [1e9, 5e9])
-    text = lock.top_netlist(("vco",), table)
-    assert " vco_beh\n" in text and " divider\n" in text
-    assert " pfd\n" in text and " cp\n" in text
-    assert "cntl_array=[0.5 2.5]" in text
-    chain = lock.top_netlist(("vco", "divider"), table)
+    table = ([0.5, 2.5], [1.2e9, 4.8e9])
+    text = lock.top_netlist({"pfd": "static", "outbuf": "static"})
+    assert " pfd_static\n" in text and " outbuf_static\n" in text
+    assert " vco\n" in text and " cp\n" in text
+    chain = lock.top_netlist({"vco": "beh", "divider": "beh"}, table)
     assert "tap_p tap_n div vco_divider_beh\n" in chain
-    assert " divider\n" not in chain and "xdivider" not in chain
+    assert "xdivider" not in chain
+    assert "freq_array=[5e+07 2e+08]" in chain
     with pytest.raises(BenchError):
-        lock.top_netlist(("nokit",), table)
+        lock.top_netlist({"nokit": "static"})
+    with pytest.raises(BenchError):
+        lock.top_netlist({"vco": "beh"}, table)
+
+
+def test_start_takes_each_node_from_its_own_group():
+    import numpy as np
+    groups = (("bias", "vco"), ("bias", "divider"))
+    first = {"v(xpll.xvco.a_p)": np.array([2.5, 0]), "v(xpll.xdivider.q)": np.array([0.1]),
+             "v(xpll.tap_p)": np.array([2.3]), "v(div)": np.array([0.0]), "v(ref)": np.array([0.0]),
+             "v(xpll.xbias.n1)": np.array([0.9]), "i(vcc)": np.array([1.0])}
+    second = {"v(xpll.xvco.a_p)": np.array([9.0]), "v(xpll.xdivider.q)": np.array([1.1]),
+              "v(xpll.tap_p)": np.array([2.5]), "v(div)": np.array([1.2]), "v(ref)": np.array([5.0]),
+              "v(xpll.xbias.n1)": np.array([7.0])}
+    chosen = lock.start_lines([first, second], groups)
+    assert chosen["v(xpll.xvco.a_p)"][0] == 2.5 and chosen["v(xpll.tap_p)"][0] == 2.3
+    assert chosen["v(xpll.xdivider.q)"][0] == 1.1 and chosen["v(div)"][0] == 1.2
+    assert chosen["v(xpll.xbias.n1)"][0] == 0.9 and chosen["v(ref)"][0] == 0.0
+    assert "i(vcc)" not in chosen and len(chosen["v(xpll.xvco.a_p)"]) == 1
 
 
 def test_fitted_table_continues_the_end_slopes():
