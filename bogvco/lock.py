@@ -159,8 +159,13 @@ class Bench:
 
         initial = []
         if first_point:
+            # flip-flops have no unique DC state: the detector starts cleared, and so does the
+            # counter, whose cleared state holds div low as the detector's group assumes
             if "pfd" not in stand_ins:
                 initial.append(kit.flop_clear_lines(self.defined, "pfd", "xpll.xpfd", corner["vddl"]))
+            if "divider" not in stand_ins:
+                initial.append(kit.flop_clear_lines(self.defined, "swallow", "xpll.xdivider.xswallow",
+                                                    corner["vddl"]))
             analysis = "tran 1p 2p"
         else:
             if self.start is None:

@@ -12,7 +12,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 WEIGHTS = (0.1, 0.3, 0.5, 0.7, 0.9)
 BANDS = range(8)
 CENTRE = 3.0e9
-SWEEP = np.round(np.arange(1.10, 1.901, 0.02), 3)
+SWEEP = np.round(np.arange(-0.50, 0.401, 0.02), 3)
 STOP = 12e-9
 SETTLE = 4e-9
 CYCLES = 8
@@ -93,20 +93,27 @@ xload_div2 ib_div2 ib_div2 0 0 sg13_hv_nmos w=10u l=0.5u ng=1
 xload_out ib_out ib_out 0 0 sg13_hv_nmos w=10u l=0.5u ng=1"""
 
     def weight_curve(self):
-        """C against vctrl from operating points at band 4; the ring sits at its balance point."""
+        """C against vctrl from operating points at band 4, over vmid - 0.5 V to vmid + 0.4 V.
+
+        The ring sits at its balance point, and the latch loads are left out.
+        """
+        spice.run(self.deck("vmid", 4, "op\nwrite vmid.raw v(vmid)", loads=False), self.folder, "vmid")
+        vmid = float(spice.vector(spice.read_raw(self.folder / "vmid.raw")[0], "v(vmid)")[0])
         lines = []
-        for index, value in enumerate(SWEEP):
-            lines += [f"alter vctl dc = {value:.4f}", "op",
+        for index, offset in enumerate(SWEEP):
+            lines += [f"alter vctl dc = {vmid + offset:.4f}", "op",
                       f"let weight = {self.probes[0]} / ({self.probes[0]} + {self.probes[1]})",
-                      f"write weight{index}.raw v(vctrl) weight v(vmid)"]
+                      f"write weight{index}.raw v(vctrl) weight"]
         spice.run(self.deck("weight", 4, "\n".join(lines), loads=False), self.folder, "weight")
-        vctrl, weight, vmid = [], [], []
-        for index in range(len(SWEEP)):
+        vctrl, weight = [], []
+        for index, offset in enumerate(SWEEP):
             plot = spice.read_raw(self.folder / f"weight{index}.raw")[0]
-            vctrl.append(float(spice.vector(plot, "v(vctrl)")[0]))
+            value = float(spice.vector(plot, "v(vctrl)")[0])
+            if abs(value - vmid - offset) > 1e-3:
+                raise BenchError(f"operating point at vctrl = {vmid + offset:.3f} V not reached")
+            vctrl.append(value)
             weight.append(float(spice.vector(plot, "weight")[0]))
-            vmid.append(float(spice.vector(plot, "v(vmid)")[0]))
-        return np.array(vctrl), np.array(weight), float(np.median(vmid))
+        return np.array(vctrl), np.array(weight), vmid
 
     def reference_op(self):
         """Operating point at band 4 and vctrl = 1.5 V, whose node voltages start the band runs."""
