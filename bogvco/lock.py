@@ -87,10 +87,11 @@ def top_netlist(stand_ins, vco_table=None):
         divided = " ".join(f"{value / RATIO:.6g}" for value in vco_table[1])
         text += f"""
 .subckt vco_divider_beh vcc vddl gnd vctrl vmid band0 band1 band2 ib_dac ib_vtoc tap_p tap_n div
-* one oscillator at the divided rate: its phase is the oscillator's phase over N
+* one oscillator at the divided rate: its phase is the oscillator's phase over N; it starts
+* low and rises half a period later, so the detector sees no edge at the start
 aosc vctrl divided oscillator
 .model oscillator d_osc(cntl_array=[{controls}] freq_array=[{divided}]
-+ duty_cycle=0.5 init_phase=180 rise_delay=1e-12 fall_delay=1e-12)
++ duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)
 adac [divided] [level] unit_dac
 .model unit_dac dac_bridge(out_low=0 out_high=1 out_undef=0 t_rise=50p t_fall=50p)
 ediv div gnd poly(2) vddl gnd level gnd 0 0 0 0 1
