@@ -30,9 +30,9 @@ class Bench:
         extra = self.folder / "bench_cells.sp"
         extra.write_text(kit.stdcell_text(["sg13g2_tiehi", "sg13g2_tielo"], cells))
         self.extra = extra
-        self.nodeset = None
+        self.start = None
 
-    def deck(self, name, band, control, loads=True, probes=True):
+    def deck(self, name, band, control, loads=True, probes=True, static_taps=False, vctrl=1.5):
         ties = {"rst_n": 1, "en": 1}
         ties.update({f"band{bit}": (band >> bit) & 1 for bit in range(3)})
         tie_lines = "\n".join(
@@ -43,7 +43,7 @@ class Bench:
 .include {self.corner['netlist']}
 .include {ROOT / 'spice' / 'vco.sp'}
 .include {self.extra}
-{f".include {self.nodeset}" if self.nodeset else ""}
+{f".include {self.start}" if self.start and not static_taps else ""}
 
 vcc vcc 0 {{vdd}}
 vddl vddl 0 {{vddl}}
@@ -55,8 +55,8 @@ xload_cp ib_cp ib_cp 0 0 sg13_hv_nmos w=10u l=0.5u ng=1
 xload_div23 ib_div23 ib_div23 0 0 sg13_hv_nmos w=10u l=0.5u ng=1
 xload_c2c ib_c2c ib_c2c 0 0 sg13_hv_nmos w=10u l=0.5u ng=1
 
-vctl vctrl 0 1.5
-xvco vcc vddl 0 vctrl vmid band0 band1 band2 ib_dac ib_vtoc tap_p tap_n vco
+vctl vctrl 0 {vctrl:.6f}
+{self.oscillator(static_taps)}
 
 {self.loads() if loads else self.diodes()}
 
@@ -68,6 +68,16 @@ xvco vcc vddl 0 vctrl vmid band0 band1 band2 ib_dac ib_vtoc tap_p tap_n vco
 .endc
 .end
 """
+
+    @staticmethod
+    def oscillator(static_taps):
+        if not static_taps:
+            return "xvco vcc vddl 0 vctrl vmid band0 band1 band2 ib_dac ib_vtoc tap_p tap_n vco"
+        return """* the tap held at its balance point, where the ring's own operating point puts it
+etap_p tap_p 0 poly(1) vcc 0 -0.15 1
+etap_n tap_n 0 poly(1) vcc 0 -0.15 1
+rload_dac ib_dac 0 40k
+rload_vtoc ib_vtoc 0 40k"""
 
     def save_line(self):
         return f"save v(tap_p) v(tap_n) v(vmid) v(vctrl) {' '.join(self.probes)}"
@@ -115,26 +125,37 @@ xload_out ib_out ib_out 0 0 sg13_hv_nmos w=10u l=0.5u ng=1"""
             weight.append(float(spice.vector(plot, "weight")[0]))
         return np.array(vctrl), np.array(weight), vmid
 
-    def reference_op(self):
-        """Operating point at band 4 and vctrl = 1.5 V, whose node voltages start the band runs."""
-        spice.run(self.deck("reference", 4, "op\nwrite reference.raw", probes=False), self.folder, "reference")
-        plot = spice.read_raw(self.folder / "reference.raw")[0]
-        path = self.folder / "nodeset.sp"
-        path.write_text(spice.nodesets(plot, ["vctrl"]))
-        self.nodeset = path
+    def load_state(self):
+        """Operating point of the latch loads with the tap held, kept by .ic in the band runs.
+
+        The latches of the divide-by-2 and the retimer have no unique DC state, and together
+        with the ring's metastable balance point the loaded oscillator has no reliable
+        operating point of its own; with the loads held there, the band runs solve only the
+        oscillator and bias.
+        """
+        spice.run(self.deck("loads", 4, "tran 1p 2p\nwrite loads.raw", probes=False, static_taps=True),
+                  self.folder, "loads")
+        plot = spice.read_raw(self.folder / "loads.raw")[0]
+        held = {key: values[:1] for key, values in plot.items()
+                if key.startswith(("v(xdiv2.", "v(xout.", "v(half_", "v(clk_", "v(ib_div2)", "v(ib_out)"))}
+        path = self.folder / "loads.ic"
+        path.write_text(spice.nodesets(held, card=".ic"))
+        self.start = path
 
     def band(self, band, controls):
-        lines = []
-        for index, value in enumerate(controls):
-            lines += [f"alter vctl dc = {value:.6f}",
-                      f"tran 1p {STOP:.4e} 0 {STEP:.4e}",
-                      f"let weight = {self.probes[0]} / ({self.probes[0]} + {self.probes[1]})",
-                      f"write band{band}_{index}.raw v(tap_p) v(tap_n) weight"]
-        name = f"band{band}"
-        spice.run(self.deck(name, band, "\n".join(lines)), self.folder, name)
+        """Frequency and C at each control voltage, one run each.
+
+        Each point is its own run: an operating point that starts from the end of an
+        oscillating run does not converge.
+        """
         points = []
-        for index in range(len(controls)):
-            plot = spice.read_raw(self.folder / f"band{band}_{index}.raw")[0]
+        for index, value in enumerate(controls):
+            name = f"band{band}_{index}"
+            control = (f"tran 1p {STOP:.4e} 0 {STEP:.4e}\n"
+                       f"let weight = {self.probes[0]} / ({self.probes[0]} + {self.probes[1]})\n"
+                       f"write {name}.raw v(tap_p) v(tap_n) weight")
+            spice.run(self.deck(name, band, control, vctrl=value), self.folder, name)
+            plot = spice.read_raw(self.folder / f"{name}.raw")[0]
             time = spice.vector(plot, "time")
             tap = spice.vector(plot, "v(tap_p)") - spice.vector(plot, "v(tap_n)")
             weight = spice.vector(plot, "weight")[time >= SETTLE]
@@ -166,7 +187,7 @@ def main():
         bench = Bench(corner)
         vctrl, weight, vmid = bench.weight_curve()
         targets = controls_for(vctrl, weight, WEIGHTS)
-        bench.reference_op()
+        bench.load_state()
         curves = []
         for band in BANDS:
             points = bench.band(band, [value for value, _ in targets])
