@@ -23,6 +23,7 @@ FITTED_STEP = 50e-12
 RELTOL = 1e-3
 OPEN_STOP = 12e-9
 OPEN_SETTLE = 4e-9
+SETTLED = 0.003
 
 INSTANCES = {"bias": "xbias", "vco": "xvco", "divider": "xdivider", "pfd": "xpfd",
              "lvlshift": "xshift", "cp": "xpump", "lpf": "xfilter", "outbuf": "xout"}
@@ -261,6 +262,11 @@ write {name}.raw {' '.join(saves)}
         time = spice.vector(plot, "time")
         tap = spice.vector(plot, "v(xpll.tap_p)") - spice.vector(plot, "v(xpll.tap_n)")
         vmid = float(spice.vector(plot, "v(xpll.vmid)")[-1])
+        middle = 0.5 * (OPEN_SETTLE + OPEN_STOP)
+        early = measure.frequency(time[time <= middle], tap[time <= middle], 0.0, OPEN_SETTLE, 8)
+        late = measure.frequency(time[time >= middle], tap[time >= middle], 0.0, middle, 8)
+        if abs(late - early) > SETTLED * late:
+            raise BenchError(f"{name}: frequency still moving ({early / 1e9:.4f} then {late / 1e9:.4f} GHz)")
         return measure.frequency(time, tap, 0.0, OPEN_SETTLE), vmid
 
     def select_band(self):
@@ -293,6 +299,9 @@ write {name}.raw {' '.join(saves)}
             band += 1 if vctrl > vmid else -1
             if band < 0 or band > 7 or band in tried:
                 break
+            # the band DAC's level shifters and tail line take tens of ns to move, so each
+            # band starts from its own operating point
+            self.start_state(band, vmid)
         raise BenchError(f"no band reaches {target / 1e9:.3f} GHz within vmid +- {WINDOW} V; tried {tried}")
 
     def first_divided_edge(self, band, vctrl):
