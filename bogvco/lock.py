@@ -138,6 +138,7 @@ class Bench:
         self.vco_table = vco_table
         self.cpu = {}
         self.start = None
+        self.groups = {}
         self.defined = corner["netlist"].read_text()
 
     def deck(self, name, band, stop, vctrl, forced, reference_delay, off, saves, clear=0,
@@ -240,13 +241,21 @@ write {name}.raw {' '.join(saves)}
     def start_state(self, band, vctrl):
         """Start of every later run: each group's operating point at this band and vctrl, with
         the pump held and the detector's flip-flops cleared. Later runs hold every node there
-        by .ic for their own operating point, which then only solves the devices' inner nodes."""
+        by .ic for their own operating point, which then only solves the devices' inner nodes.
+
+        Only the oscillator's group sees the band and vctrl; the others are taken once.
+        """
         plots = []
         for index, group in enumerate(GROUPS):
+            if index > 0 and index in self.groups:
+                plots.append(self.groups[index])
+                continue
             stand_ins = {block: "static" for block in BLOCKS if block not in group}
-            plots.append(self.simulate(f"start{index}", band=band, stop=0, vctrl=vctrl, forced=True,
-                                       reference_delay=None, off=1, saves=[], clear=1,
-                                       stand_ins=stand_ins, first_point=True))
+            plot = self.simulate(f"start{index}", band=band, stop=0, vctrl=vctrl, forced=True,
+                                 reference_delay=None, off=1, saves=[], clear=1,
+                                 stand_ins=stand_ins, first_point=True)
+            self.groups[index] = plot
+            plots.append(plot)
         chosen = start_lines(plots, GROUPS)
         exclude = ["vctrl"] + [f"xpll.xfilter.{node}" for node in self.filter_nodes()]
         path = self.folder / "start.sp"
@@ -254,8 +263,10 @@ write {name}.raw {' '.join(saves)}
         self.start = path
 
     def open_loop(self, band, vctrl):
-        """Tap frequency with the pump tri-stated and vctrl forced."""
+        """Tap frequency with the pump tri-stated and vctrl forced, from the operating point
+        there, because the converter and the band DAC take tens of ns to follow a step."""
         name = f"open_b{band}_{vctrl * 1000:.0f}mv"
+        self.start_state(band, vctrl)
         plot = self.simulate(name, band=band, stop=OPEN_STOP, vctrl=vctrl, forced=True,
                              reference_delay=None, off=1,
                              saves=["v(xpll.tap_p)", "v(xpll.tap_n)", "v(xpll.vmid)"])
@@ -275,7 +286,6 @@ write {name}.raw {' '.join(saves)}
         Returns the band, vctrl, the local slope, vmid and the points measured in that band.
         """
         target = RATIO * REFERENCE
-        self.start_state(4, 1.5)
         _, vmid = self.open_loop(4, 1.5)
         band = 4
         tried = []
@@ -299,9 +309,6 @@ write {name}.raw {' '.join(saves)}
             band += 1 if vctrl > vmid else -1
             if band < 0 or band > 7 or band in tried:
                 break
-            # the band DAC's level shifters and tail line take tens of ns to move, so each
-            # band starts from its own operating point
-            self.start_state(band, vmid)
         raise BenchError(f"no band reaches {target / 1e9:.3f} GHz within vmid +- {WINDOW} V; tried {tried}")
 
     def first_divided_edge(self, band, vctrl):
