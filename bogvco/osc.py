@@ -12,7 +12,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 WEIGHTS = (0.1, 0.3, 0.5, 0.7, 0.9)
 BANDS = range(8)
 CENTRE = 3.0e9
-SWEEP = np.round(np.arange(-0.50, 0.401, 0.02), 3)
+SWEEP = np.round(np.arange(-0.50, 0.401, 0.03), 3)
 STOP = 12e-9
 SETTLE = 4e-9
 CYCLES = 8
@@ -32,7 +32,8 @@ class Bench:
         self.extra = extra
         self.start = None
 
-    def deck(self, name, band, control, loads=True, probes=True, static_taps=False, vctrl=1.5):
+    def deck(self, name, band, control, loads=True, probes=True, static_taps=False, vctrl=1.5,
+             guess=None):
         ties = {"rst_n": 1, "en": 1}
         ties.update({f"band{bit}": (band >> bit) & 1 for bit in range(3)})
         tie_lines = "\n".join(
@@ -43,7 +44,8 @@ class Bench:
 .include {self.corner['netlist']}
 .include {ROOT / 'spice' / 'vco.sp'}
 .include {self.extra}
-{f".include {self.start}" if self.start and not static_taps else ""}
+{f".include {self.start}" if self.start and loads and not static_taps else ""}
+{f".include {guess}" if guess else ""}
 
 vcc vcc 0 {{vdd}}
 vddl vddl 0 {{vddl}}
@@ -63,7 +65,7 @@ vctl vctrl 0 {vctrl:.6f}
 * 1 Gohm from every node settles the operating point of the idle latch emitters
 .options method=trap reltol=1e-4 rshunt=1e9
 .control
-{self.save_line() if probes else ''}
+{self.save_line(loads is False) if probes else ''}
 {control}
 .endc
 .end
@@ -79,8 +81,9 @@ etap_n tap_n 0 poly(1) vcc 0 -0.15 1
 rload_dac ib_dac 0 40k
 rload_vtoc ib_vtoc 0 40k"""
 
-    def save_line(self):
-        return f"save v(tap_p) v(tap_n) v(vmid) v(vctrl) {' '.join(self.probes)}"
+    def save_line(self, everything=False):
+        nodes = "all" if everything else "v(tap_p) v(tap_n) v(vmid) v(vctrl)"
+        return f"save {nodes} {' '.join(self.probes)}"
 
     @staticmethod
     def loads():
@@ -102,20 +105,22 @@ cpad_n clk_n 0 0.3p"""
 xload_div2 ib_div2 ib_div2 0 0 sg13_hv_nmos w=10u l=0.5u ng=1
 xload_out ib_out ib_out 0 0 sg13_hv_nmos w=10u l=0.5u ng=1"""
 
-    def weight_curve(self):
-        """C against vctrl from operating points at band 4, over vmid - 0.5 V to vmid + 0.4 V.
+    def weight_curve(self, band):
+        """C against vctrl from operating points over vmid - 0.5 V to vmid + 0.4 V.
 
-        The ring sits at its balance point, and the latch loads are left out.
+        The ring sits at its balance point, and the latch loads are left out. Each band has its
+        own sweep, because the combiner's split moves by up to 0.02 with its tail current.
         """
-        spice.run(self.deck("vmid", 4, "op\nwrite vmid.raw v(vmid)", loads=False), self.folder, "vmid")
+        spice.run(self.deck("vmid", band, "op\nwrite vmid.raw v(vmid)", loads=False), self.folder, "vmid")
         vmid = float(spice.vector(spice.read_raw(self.folder / "vmid.raw")[0], "v(vmid)")[0])
         lines = []
         for index, offset in enumerate(SWEEP):
             lines += [f"alter vctl dc = {vmid + offset:.4f}", "op",
                       f"let weight = {self.probes[0]} / ({self.probes[0]} + {self.probes[1]})",
-                      f"write weight{index}.raw v(vctrl) weight"]
-        spice.run(self.deck("weight", 4, "\n".join(lines), loads=False), self.folder, "weight")
+                      f"write weight{index}.raw"]
+        spice.run(self.deck("weight", band, "\n".join(lines), loads=False), self.folder, "weight")
         vctrl, weight = [], []
+        self.converter = []
         for index, offset in enumerate(SWEEP):
             plot = spice.read_raw(self.folder / f"weight{index}.raw")[0]
             value = float(spice.vector(plot, "v(vctrl)")[0])
@@ -123,6 +128,9 @@ xload_out ib_out ib_out 0 0 sg13_hv_nmos w=10u l=0.5u ng=1"""
                 raise BenchError(f"operating point at vctrl = {vmid + offset:.3f} V not reached")
             vctrl.append(value)
             weight.append(float(spice.vector(plot, "weight")[0]))
+            self.converter.append({key: values[:1] for key, values in plot.items()
+                                   if key.startswith(("v(xvco.xconv.", "v(xbias."))})
+        self.swept = np.array(vctrl)
         return np.array(vctrl), np.array(weight), vmid
 
     def load_state(self):
@@ -154,7 +162,12 @@ xload_out ib_out ib_out 0 0 sg13_hv_nmos w=10u l=0.5u ng=1"""
             control = (f"tran 1p {STOP:.4e} 0 {STEP:.4e}\n"
                        f"let weight = {self.probes[0]} / ({self.probes[0]} + {self.probes[1]})\n"
                        f"write {name}.raw v(tap_p) v(tap_n) weight")
-            spice.run(self.deck(name, band, control, vctrl=value), self.folder, name)
+            # the converter's base-current return settles on a node carrying 0.1 uA, where the
+            # solver loses its way unless it starts from the swept point nearest this vctrl
+            nearest = int(np.argmin(np.abs(self.swept - value)))
+            guess = self.folder / f"{name}.nodeset"
+            guess.write_text(spice.nodesets(self.converter[nearest]))
+            spice.run(self.deck(name, band, control, vctrl=value, guess=guess), self.folder, name)
             plot = spice.read_raw(self.folder / f"{name}.raw")[0]
             time = spice.vector(plot, "time")
             tap = spice.vector(plot, "v(tap_p)") - spice.vector(plot, "v(tap_n)")
@@ -185,13 +198,14 @@ def main():
     try:
         corner = spice.corner_from_env()
         bench = Bench(corner)
-        vctrl, weight, vmid = bench.weight_curve()
-        targets = controls_for(vctrl, weight, WEIGHTS)
         bench.load_state()
         curves = []
+        controls = []
         for band in BANDS:
-            points = bench.band(band, [value for value, _ in targets])
-            curves.append(points)
+            vctrl, weight, vmid = bench.weight_curve(band)
+            targets = controls_for(vctrl, weight, WEIGHTS)
+            controls.append(targets)
+            curves.append(bench.band(band, [value for value, _ in targets]))
     except BenchError as error:
         print(f"osc bench failed: {error}", file=sys.stderr)
         return 1
@@ -199,7 +213,7 @@ def main():
     rows = []
     intervals = []
     fits = []
-    for band, points in enumerate(curves):
+    for band, (points, targets) in enumerate(zip(curves, controls)):
         weights = np.array([point[0] for point in points])
         frequencies = np.array([point[1] for point in points])
         if np.any(np.diff(frequencies) >= 0):

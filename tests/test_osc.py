@@ -1,0 +1,28 @@
+import numpy as np
+import pytest
+
+from bogvco import osc
+from bogvco.spice import BenchError
+
+
+def test_controls_for_a_falling_weight():
+    vctrl = np.linspace(1.0, 2.0, 101)
+    weight = 1.5 - vctrl
+    results = osc.controls_for(vctrl, weight, (0.1, 0.3))
+    assert results[0][0] == pytest.approx(1.4)
+    assert results[1][0] == pytest.approx(1.2)
+    assert results[0][1] == pytest.approx(-1.0)
+
+
+def test_controls_for_a_rising_weight_and_out_of_range():
+    vctrl = np.linspace(1.0, 2.0, 101)
+    weight = 2.0 * (vctrl - 1.0)
+    assert osc.controls_for(vctrl, weight, (0.5,))[0] == pytest.approx((1.25, 2.0))
+    with pytest.raises(BenchError):
+        osc.controls_for(vctrl, weight, (2.5,))
+
+
+def test_slopes_of_a_known_curve():
+    weights = np.array([0.1, 0.3, 0.5, 0.7, 0.9])
+    frequencies = 3e9 - 2e9 * weights
+    assert osc.slopes(weights, frequencies) == pytest.approx(np.full(5, -2e9))
