@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from . import kit, measure, spice
+from . import kit, measure, netlist, spice
 from .spice import BenchError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -222,7 +222,7 @@ write {name}.raw {' '.join(saves)}
 
     def filter_nodes(self):
         """Inner nodes of the loop filter, which start at the preset voltage too."""
-        ports, lines = _subckt(self.defined, "lpf")
+        ports, lines = netlist.subckt(self.defined, "lpf")
         nodes = set()
         for line in lines:
             for field in line.split()[1:3]:
@@ -327,15 +327,6 @@ write {name}.raw {' '.join(saves)}
         return self.simulate(name, band=band, stop=stop, vctrl=vctrl, forced=False,
                              reference_delay=first_edge - PHASE_LEAD, off=0,
                              saves=["v(ref)", "v(div)", "v(xpll.tap_p)", "v(xpll.tap_n)", "v(vctrl)"])
-
-
-def _subckt(text, name):
-    match = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
-    if match is None:
-        raise BenchError(f"{name} is not in the netlist")
-    lines = [line for line in match.group(2).splitlines()
-             if line.strip() and not line.lstrip().startswith(("*", "."))]
-    return {port.lower() for port in match.group(1).split()}, lines
 
 
 def fitted_table(points):

@@ -1,0 +1,89 @@
+# bogvco
+
+bogvco is the transmit clock PLL for serial links on IHP SG13G2. It is an integer-N charge-pump
+loop that multiplies a 125 MHz reference by N = 2(10 + S), S = 0 to 4, to give 2.5 to 3.5 GHz in
+250 MHz steps. The oscillator is Walker's interpolating ECL ring (Walker, A Monolithic High-Speed
+Voltage Controlled Ring Oscillator, section 3): a three-stage and a five-stage ring share
+inverters, and a Gilbert combiner weights them by C, so that f = 1/((6 + 4C) Td). A converter
+turns the control voltage into C, and a three-bit band DAC scales every tail current of the ring.
+
+```
+ref (50 ohm) -> pfd -up/dn-> lvlshift -> cp -> lpf -vctrl-> vtoc -C-> combiner
+                 ^                                                      |
+div <- swallow <- cml2cmos <- div23 <- div2 <- tap <- ring (ecl_inv x5, combiner, band_dac)
+                                               tap -> outbuf (enable retimed) -> clk_p, clk_n
+bias (beta multiplier) -> every tail, pump unit current, converter, vmid
+logic (reference clock): SPI, start-up, band search, lock detect, watchdog
+```
+
+## Results
+
+Figures come from the schematic with junction areas and estimated wire loads; nothing is drawn or
+extracted yet. Each names its bench and corner. The lock figures use the specification's two-run
+form, because the whole loop on transistors took 77 CPU minutes for 1.5 us at tt (below): the
+settling run has the oscillator and divider behavioural, fitted at that corner to the open-loop
+points of the same bench, with every other block on transistors; the ten-cycle run has every
+block on transistors, started at the lock voltage with the reference 1 ns ahead.
+
+| Figure | tt | ss | ff | Limit | Run |
+|---|---|---|---|---|---|
+| Phase error, last 20 reference cycles (ps) | LOCK_TT_PE | LOCK_SS_PE | LOCK_FF_PE | at most 150 | lock bench, settling run (oscillator and divider fitted) |
+| Cycle count less N, 10 cycles | LOCK_TT_CE | LOCK_SS_CE | LOCK_FF_CE | 0 | lock bench, ten cycles on transistors |
+| Correction of a 1 ns error over 10 cycles (%) | LOCK_TT_CO | LOCK_SS_CO | LOCK_FF_CO | at least 10 | lock bench, ten cycles on transistors |
+| Band and lock vctrl (V) | LOCK_TT_B | LOCK_SS_B | LOCK_FF_B | | lock bench, open-loop runs |
+| Oscillator gain at the lock point (GHz/V) | LOCK_TT_K | LOCK_SS_K | LOCK_FF_K | | lock bench, open-loop runs |
+| Band cover, C from 0.1 to 0.9 (GHz) | 1.419 to 5.154 | 1.166 to 4.020 | 1.745 to 6.716 | 2.4 to 3.6 inside | osc bench |
+| Smallest overlap of adjacent bands (band) | 0.682 | 0.702 | 0.669 | at least 0.25 | osc bench |
+| Largest Td fit error of a band (%) | 4.26 | 4.07 | 4.85 | at most 10 | osc bench |
+| CPU time of the lock bench (min) | LOCK_TT_CPU | LOCK_SS_CPU | LOCK_FF_CPU | | lock bench, whole |
+| CPU time of the osc bench (min) | about 10 | about 10 | about 15 | | osc bench, whole |
+
+The whole loop on transistors at tt (lock bench with `--form whole`, run once outside CI) took
+76.7 CPU minutes for its 1.5 us settling run and 83.7 minutes in all, so CI uses the two-run form.
+That run still had an earlier start state, which pulled vctrl 40 mV off at t = 0; its phase error
+over the last 20 cycles was 25.2 ps and its cycle count error 0, and its correction over the first
+ten cycles is not a valid figure (see the note on the lock bench's start state).
+
+Rows not yet built or met are listed with their reasons in `signoff/pending`. The power row has no
+bench yet; the block benches at tt give about 6.1 mA for the ring, combiner and DAC, 1.0 mA for the
+tap buffer, 3.1 mA for the divider chain, 10 mA for the output buffer with its 50 ohm loads and
+0.35 mA for the bias (schematic, blk_vco, blk_divider, blk_outbuf and blk_bias).
+
+![Tuning curves at tt](doc/plots/tuning_tt.png)
+
+![Lock transient at tt](doc/plots/lock_tt.png)
+
+## Use
+
+Two commands set everything up on a fresh machine and run the work. The first runs the main job,
+the closed loop on transistors at the typical corner, and prints its figures. The second runs the
+tests.
+
+```
+make lock
+make test
+```
+
+`make osc` runs the oscillator bench, `make signoff` the whole sign-off and `make pending` prints
+what is not met or not built yet.
+
+## Tools
+
+The project needs the `signoff` command, which judges every row of the specification from the
+project's benches. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF
+OPEN` means that every failing item is listed in `signoff/pending` with its reason. It also needs
+ngspice 45, xschem, GNU make, Python 3.11 with the packages in `requirements.txt`, and the IHP
+SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`).
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| xschem/ | leaf cells, one schematic and symbol each |
+| spice/ | the oscillator, divider and top level above the leaf cells |
+| bogvco/ | bench scripts and measurements (Python) |
+| benches/blocks/ | block testbenches for design work |
+| model/ | behavioural stand-ins of the blocks |
+| signoff/ | sign-off configuration, the copied limits, the pending list |
+| doc/ | cells and interfaces, logic, design review, notes on design failures, plots |
+| tests/ | pytest tests of the measurement code |
