@@ -142,7 +142,7 @@ class Bench:
         self.defined = corner["netlist"].read_text()
 
     def deck(self, name, band, stop, vctrl, forced, reference_delay, off, saves, clear=0,
-             stand_ins=None, first_point=False):
+             stand_ins=None, first_point=False, guess=None):
         stand_ins = self.stand_ins if stand_ins is None else stand_ins
         corner = self.corner
         includes = [f".include {corner['header']}", f".include {corner['netlist']}"]
@@ -180,6 +180,8 @@ class Bench:
             if stand_ins.get("vco") == "beh":
                 step = FITTED_STEP
             analysis = f"tran 1p {stop:.4e} 0 {step:.4e}"
+        if guess is not None:
+            initial.append(f".include {guess}")
         if not forced:
             initial.append(f".ic v(vctrl)={vctrl:.6f} " + " ".join(
                 f"v(xpll.xfilter.{node})={vctrl:.6f}" for node in self.filter_nodes()))
@@ -251,10 +253,16 @@ write {name}.raw {' '.join(saves)}
                 plots.append(self.groups[index])
                 continue
             stand_ins = {block: "static" for block in BLOCKS if block not in group}
+            guess = None
+            if index in self.groups:
+                # the converter's base-current return settles on a node carrying 0.1 uA,
+                # where the solver loses its way unless it starts from the last point
+                guess = self.folder / f"start{index}.nodeset"
+                guess.write_text(spice.nodesets(self.groups[index], ["vctrl"]))
             plot = self.simulate(f"start{index}", band=band, stop=0, vctrl=vctrl, forced=True,
                                  reference_delay=None, off=1, saves=[], clear=1,
-                                 stand_ins=stand_ins, first_point=True)
-            self.groups[index] = plot
+                                 stand_ins=stand_ins, first_point=True, guess=guess)
+            self.groups[index] = {key: values[:1] for key, values in plot.items()}
             plots.append(plot)
         chosen = start_lines(plots, GROUPS)
         exclude = ["vctrl"] + [f"xpll.xfilter.{node}" for node in self.filter_nodes()]
