@@ -115,13 +115,16 @@ xload_out ib_out ib_out 0 0 sg13_hv_nmos w=10u l=0.5u ng=1"""
         vmid = float(spice.vector(spice.read_raw(self.folder / "vmid.raw")[0], "v(vmid)")[0])
         lines = []
         for index, offset in enumerate(SWEEP):
-            lines += [f"alter vctl dc = {vmid + offset:.4f}", "op",
+            lines += [f"echo sweep point {index}", f"alter vctl dc = {vmid + offset:.4f}", "op",
                       f"let weight = {self.probes[0]} / ({self.probes[0]} + {self.probes[1]})",
                       f"write weight{index}.raw"]
-        spice.run(self.deck("weight", band, "\n".join(lines), loads=False), self.folder, "weight")
+        log = spice.run(self.deck("weight", band, "\n".join(lines), loads=False), self.folder, "weight",
+                        tolerate=True)
+        failed = failed_points(log.read_text(errors="replace"), len(SWEEP))
+        first, last = longest_run([index not in failed for index in range(len(SWEEP))])
         vctrl, weight = [], []
         self.converter = []
-        for index, offset in enumerate(SWEEP):
+        for index, offset in list(enumerate(SWEEP))[first:last]:
             plot = spice.read_raw(self.folder / f"weight{index}.raw")[0]
             value = float(spice.vector(plot, "v(vctrl)")[0])
             if abs(value - vmid - offset) > 1e-3:
@@ -174,6 +177,35 @@ xload_out ib_out ib_out 0 0 sg13_hv_nmos w=10u l=0.5u ng=1"""
             weight = spice.vector(plot, "weight")[time >= SETTLE]
             points.append((float(np.mean(weight)), measure.frequency(time, tap, 0.0, SETTLE, CYCLES)))
         return points
+
+
+def failed_points(log, count):
+    """Sweep points whose operating point failed, from the markers echoed before each."""
+    failed = set()
+    for index in range(count):
+        marker = f"sweep point {index}\n"
+        if marker not in log:
+            raise BenchError(f"sweep point {index} never ran")
+        segment = log.split(marker, 1)[1].split("sweep point ", 1)[0].lower()
+        if "failed" in segment or "too small" in segment:
+            failed.add(index)
+    return failed
+
+
+def longest_run(flags):
+    """First index and end of the longest run of true flags."""
+    best = (0, 0)
+    start = None
+    for index, flag in enumerate(list(flags) + [False]):
+        if flag and start is None:
+            start = index
+        elif not flag and start is not None:
+            if index - start > best[1] - best[0]:
+                best = (start, index)
+            start = None
+    if best == (0, 0):
+        raise BenchError("no operating point of the sweep converged")
+    return best
 
 
 def controls_for(vctrl, weight, targets):

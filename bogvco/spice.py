@@ -46,8 +46,12 @@ def prepare_folder(folder):
     return folder
 
 
-def run(deck_text, folder, name):
-    """Run one deck in batch mode; any ngspice error is a failed bench."""
+def run(deck_text, folder, name, tolerate=False):
+    """Run one deck in batch mode; any ngspice error is a failed bench.
+
+    With tolerate, errors inside the run are left to the caller, who must read the log; a
+    non-zero exit still fails.
+    """
     folder = prepare_folder(folder)
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
@@ -62,7 +66,7 @@ def run(deck_text, folder, name):
     problems = [line for line in text.splitlines()
                 if line.lower().startswith(("error", "fatal"))
                 or "simulation(s) aborted" in line or "timestep too small" in line.lower()]
-    if result.returncode != 0 or problems:
+    if result.returncode != 0 or (problems and not tolerate):
         detail = problems[0] if problems else f"exit code {result.returncode}"
         raise BenchError(f"ngspice run {name} failed ({detail}); see {log}")
     return log

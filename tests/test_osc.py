@@ -26,3 +26,18 @@ def test_slopes_of_a_known_curve():
     weights = np.array([0.1, 0.3, 0.5, 0.7, 0.9])
     frequencies = 3e9 - 2e9 * weights
     assert osc.slopes(weights, frequencies) == pytest.approx(np.full(5, -2e9))
+
+
+def test_failed_points_from_the_markers():
+    log = ("sweep point 0\nok\nsweep point 1\nError: Transient op failed, timestep too small\n"
+           "sweep point 2\nfine\n")
+    assert osc.failed_points(log, 3) == {1}
+    with pytest.raises(BenchError):
+        osc.failed_points(log, 4)
+
+
+def test_longest_run_of_converged_points():
+    assert osc.longest_run([False, True, True, False, True]) == (1, 3)
+    assert osc.longest_run([True, True, False, True, True, True]) == (3, 6)
+    with pytest.raises(BenchError):
+        osc.longest_run([False, False])
