@@ -121,11 +121,27 @@ xload_out ib_out ib_out 0 0 sg13_hv_nmos w=10u l=0.5u ng=1"""
         log = spice.run(self.deck("weight", band, "\n".join(lines), loads=False), self.folder, "weight",
                         tolerate=True)
         failed = failed_points(log.read_text(errors="replace"), len(SWEEP))
-        first, last = longest_run([index not in failed for index in range(len(SWEEP))])
+        plots = {index: spice.read_raw(self.folder / f"weight{index}.raw")[0]
+                 for index in range(len(SWEEP)) if index not in failed}
+        if not plots:
+            raise BenchError("no operating point of the sweep converged")
+
+        # a point lost in the sweep gets its own run, started from its nearest neighbour
+        for index in sorted(failed):
+            nearest = min(plots, key=lambda other: abs(other - index))
+            name = f"weight{index}"
+            guess = self.folder / f"{name}.nodeset"
+            guess.write_text(spice.nodesets(plots[nearest], ["vctrl"]))
+            control = (f"op\nlet weight = {self.probes[0]} / ({self.probes[0]} + {self.probes[1]})\n"
+                       f"write {name}.raw")
+            spice.run(self.deck(name, band, control, loads=False, vctrl=vmid + SWEEP[index], guess=guess),
+                      self.folder, name)
+            plots[index] = spice.read_raw(self.folder / f"{name}.raw")[0]
+
         vctrl, weight = [], []
         self.converter = []
-        for index, offset in list(enumerate(SWEEP))[first:last]:
-            plot = spice.read_raw(self.folder / f"weight{index}.raw")[0]
+        for index, offset in enumerate(SWEEP):
+            plot = plots[index]
             value = float(spice.vector(plot, "v(vctrl)")[0])
             if abs(value - vmid - offset) > 1e-3:
                 raise BenchError(f"operating point at vctrl = {vmid + offset:.3f} V not reached")
@@ -190,22 +206,6 @@ def failed_points(log, count):
         if "failed" in segment or "too small" in segment:
             failed.add(index)
     return failed
-
-
-def longest_run(flags):
-    """First index and end of the longest run of true flags."""
-    best = (0, 0)
-    start = None
-    for index, flag in enumerate(list(flags) + [False]):
-        if flag and start is None:
-            start = index
-        elif not flag and start is not None:
-            if index - start > best[1] - best[0]:
-                best = (start, index)
-            start = None
-    if best == (0, 0):
-        raise BenchError("no operating point of the sweep converged")
-    return best
 
 
 def controls_for(vctrl, weight, targets):

@@ -34,10 +34,3 @@ def test_failed_points_from_the_markers():
     assert osc.failed_points(log, 3) == {1}
     with pytest.raises(BenchError):
         osc.failed_points(log, 4)
-
-
-def test_longest_run_of_converged_points():
-    assert osc.longest_run([False, True, True, False, True]) == (1, 3)
-    assert osc.longest_run([True, True, False, True, True, True]) == (3, 6)
-    with pytest.raises(BenchError):
-        osc.longest_run([False, False])
