@@ -413,6 +413,7 @@ def main(arguments=None):
     print(f"kvco_ghz_per_v = {slope / 1e9:.4f}")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"cpu_min = {spice.cpu_minutes():.2f}")
     return 0
 
 

@@ -139,7 +139,7 @@ xload_out ib_out ib_out 0 0 sg13_hv_nmos w=10u l=0.5u ng=1"""
             plots[index] = spice.read_raw(self.folder / f"{name}.raw")[0]
 
         vctrl, weight = [], []
-        self.converter = []
+        self.points = []
         for index, offset in enumerate(SWEEP):
             plot = plots[index]
             value = float(spice.vector(plot, "v(vctrl)")[0])
@@ -147,8 +147,7 @@ xload_out ib_out ib_out 0 0 sg13_hv_nmos w=10u l=0.5u ng=1"""
                 raise BenchError(f"operating point at vctrl = {vmid + offset:.3f} V not reached")
             vctrl.append(value)
             weight.append(float(spice.vector(plot, "weight")[0]))
-            self.converter.append({key: values[:1] for key, values in plot.items()
-                                   if key.startswith(("v(xvco.xconv.", "v(xbias."))})
+            self.points.append({key: values[:1] for key, values in plot.items() if key.startswith("v(")})
         self.swept = np.array(vctrl)
         return np.array(vctrl), np.array(weight), vmid
 
@@ -181,11 +180,12 @@ xload_out ib_out ib_out 0 0 sg13_hv_nmos w=10u l=0.5u ng=1"""
             control = (f"tran 1p {STOP:.4e} 0 {STEP:.4e}\n"
                        f"let weight = {self.probes[0]} / ({self.probes[0]} + {self.probes[1]})\n"
                        f"write {name}.raw v(tap_p) v(tap_n) weight")
-            # the converter's base-current return settles on a node carrying 0.1 uA, where the
-            # solver loses its way unless it starts from the swept point nearest this vctrl
+            # the converter's base-current return settles on a node carrying 0.1 uA, and at ff
+            # the ring's balance point in band 6 has no operating point from a cold guess, so
+            # every node starts from the unloaded operating point nearest this vctrl
             nearest = int(np.argmin(np.abs(self.swept - value)))
             guess = self.folder / f"{name}.nodeset"
-            guess.write_text(spice.nodesets(self.converter[nearest]))
+            guess.write_text(spice.nodesets(self.points[nearest], ["vctrl"]))
             spice.run(self.deck(name, band, control, vctrl=value, guess=guess), self.folder, name)
             plot = spice.read_raw(self.folder / f"{name}.raw")[0]
             time = spice.vector(plot, "time")
@@ -282,6 +282,7 @@ def main():
         print(f"f_{label}_ghz = {f / 1e9:.4f}")
         print(f"dfdc_{label}_ghz = {dfdc / 1e9:.4f}")
         print(f"dcdv_{label}_per_v = {dcdv:.4f}")
+    print(f"cpu_min = {spice.cpu_minutes():.2f}")
     return 0
 
 

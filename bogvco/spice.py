@@ -2,6 +2,7 @@
 
 import os
 import pathlib
+import resource
 import shutil
 import subprocess
 
@@ -70,6 +71,13 @@ def run(deck_text, folder, name, tolerate=False):
         detail = problems[0] if problems else f"exit code {result.returncode}"
         raise BenchError(f"ngspice run {name} failed ({detail}); see {log}")
     return log
+
+
+def cpu_minutes():
+    """CPU time of this bench and every simulation that it has run."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
 def read_raw(path):

@@ -77,3 +77,11 @@ def test_nodesets_carry_the_operating_point(tmp_path):
     assert "#" not in spice.nodesets({"v(a#inner)": np.array([1.0]), "v(b)": np.array([2.0])})
     with pytest.raises(BenchError):
         spice.nodesets({"time": np.arange(3.0)})
+
+
+def test_cpu_minutes_count_the_simulations(tmp_path):
+    before = spice.cpu_minutes()
+    spice.run(RC_DECK.replace("tran 1p 5n", "tran 1p 5n 0 1p"), tmp_path, "rc")
+    after = spice.cpu_minutes()
+    assert after > before
+    assert after - before < 1.0
