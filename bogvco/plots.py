@@ -17,8 +17,8 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "signoff"
 
 
-def tuning(corner, output):
-    source = RUNS / "bogvco.sim.osc" / "spec" / "osc" / corner / "osc" / "curves.csv"
+def tuning(runs, corner, output):
+    source = runs / "spec" / "osc" / corner / "osc" / "curves.csv"
     data = np.genfromtxt(source, delimiter=",", names=True)
     figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
     for band in np.unique(data["band"]):
@@ -34,16 +34,20 @@ def tuning(corner, output):
     figure.savefig(output)
 
 
-def lock(corner, output):
-    folder = RUNS / "bogvco.sim.lock" / "spec" / "lock" / corner / "lock"
-    errors = np.loadtxt(folder / "phase_errors.csv")
+def lock(runs, corner, output):
+    folder = runs / "spec" / "lock" / corner / "lock"
+    settling = np.loadtxt(folder / "phase_errors.csv")
+    short = np.loadtxt(folder / "phase_errors_short.csv")
     figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
-    cycles = np.arange(errors.size)
-    axis.plot(cycles * 8e-3, errors * 1e12, marker=".")
+    axis.plot(np.arange(settling.size) * 8e-3, settling * 1e12, marker=".",
+              label="settling run, oscillator and divider fitted")
+    axis.plot(np.arange(short.size) * 8e-3, short * 1e12, marker="o", fillstyle="none",
+              label="ten cycles, every block on transistors")
     axis.axhline(150, color="0.6", linestyle="--")
     axis.axhline(-150, color="0.6", linestyle="--")
     axis.set_xlabel("time (us)")
     axis.set_ylabel("phase error, div - ref (ps)")
+    axis.legend(fontsize=8)
     axis.set_title(f"Lock transient at {corner}, N = 24, schematic, lock bench")
     axis.grid(alpha=0.3)
     figure.tight_layout()
@@ -53,13 +57,17 @@ def lock(corner, output):
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--osc", type=pathlib.Path, default=RUNS / "bogvco.sim.osc",
+                        help="output folder of the osc bench's signoff sim run")
+    parser.add_argument("--lock", type=pathlib.Path, default=RUNS / "bogvco.sim.lock",
+                        help="output folder of the lock bench's signoff sim run")
     options = parser.parse_args(arguments)
     plots = ROOT / "doc" / "plots"
     plots.mkdir(parents=True, exist_ok=True)
     status = 0
-    for name, function in (("tuning", tuning), ("lock", lock)):
+    for name, function, runs in (("tuning", tuning, options.osc), ("lock", lock, options.lock)):
         try:
-            function(options.corner, plots / f"{name}_{options.corner}.png")
+            function(runs, options.corner, plots / f"{name}_{options.corner}.png")
         except OSError as error:
             print(f"{name} plot not made: {error}", file=sys.stderr)
             status = 1

@@ -27,16 +27,25 @@ block on transistors, started at the lock voltage with the reference 1 ns ahead.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| Phase error, last 20 reference cycles (ps) | LOCK_TT_PE | LOCK_SS_PE | LOCK_FF_PE | at most 150 | lock bench, settling run (oscillator and divider fitted) |
-| Cycle count less N, 10 cycles | LOCK_TT_CE | LOCK_SS_CE | LOCK_FF_CE | 0 | lock bench, ten cycles on transistors |
-| Correction of a 1 ns error over 10 cycles (%) | LOCK_TT_CO | LOCK_SS_CO | LOCK_FF_CO | at least 10 | lock bench, ten cycles on transistors |
-| Band and lock vctrl (V) | LOCK_TT_B | LOCK_SS_B | LOCK_FF_B | | lock bench, open-loop runs |
-| Oscillator gain at the lock point (GHz/V) | LOCK_TT_K | LOCK_SS_K | LOCK_FF_K | | lock bench, open-loop runs |
-| Band cover, C from 0.1 to 0.9 (GHz) | 1.419 to 5.154 | 1.166 to 4.020 | 1.745 to 6.716 | 2.4 to 3.6 inside | osc bench |
-| Smallest overlap of adjacent bands (band) | 0.682 | 0.702 | 0.669 | at least 0.25 | osc bench |
-| Largest Td fit error of a band (%) | 4.26 | 4.07 | 4.85 | at most 10 | osc bench |
-| CPU time of the lock bench (min) | LOCK_TT_CPU | LOCK_SS_CPU | LOCK_FF_CPU | | lock bench, whole |
-| CPU time of the osc bench (min) | about 10 | about 10 | about 15 | | osc bench, whole |
+| Phase error, last 20 reference cycles (ps) | 0.87 | 16.6 | 12.4 | at most 150 | lock bench, settling run (oscillator and divider fitted) |
+| Cycle count less N, 10 cycles | 0 | 0 | 0 | 0 | lock bench, ten cycles on transistors |
+| Correction of a 1 ns error over 10 cycles (%) | 99.2 | 90.1 | 89.2 | at least 10 | lock bench, ten cycles on transistors |
+| Band and lock vctrl (V) | 4, 1.461 | 5, 1.517 | 3, 1.401 | | lock bench, open-loop runs |
+| Oscillator gain at the lock point (GHz/V) | 2.76 | 2.23 | 3.04 | | lock bench, open-loop runs |
+| Band cover, C from 0.1 to 0.9 (GHz) | 1.425 to 5.209 | 1.170 to 4.062 | 1.752 to 6.786 | 2.4 to 3.6 inside | osc bench |
+| Smallest overlap of adjacent bands (band) | 0.668 | 0.688 | 0.655 | at least 0.25 | osc bench |
+| Largest Td fit error of a band (%) | 4.23 | 4.04 | 4.81 | at most 10 | osc bench |
+| CPU time of the lock bench (min) | 20.3 | 24.4 | 25.8 | | lock bench, whole |
+| CPU time of the osc bench (min) | 11.6 | 19.4 | 18.3 | | osc bench, whole |
+
+Each column comes from one `signoff sim signoff/bogvco.toml BENCH --corner CORNER` run of the osc
+and lock benches, five of them sharing the eight cores. The lock bench prints its CPU time as
+`cpu_min` and the osc bench likewise.
+
+The cycle count is weaker than its row suggests. It counts oscillator cycles in each reference
+cycle of a run that starts at the lock voltage, so it reads 24 while the loop holds its phase and
+would not show a wrong modulus. Counting tap cycles between divided-clock edges is listed in
+`signoff/pending` until it is built.
 
 The whole loop on transistors at tt (lock bench with `--form whole`, run once outside CI) took
 76.7 CPU minutes for its 1.5 us settling run and 83.7 minutes in all, so CI uses the two-run form.
@@ -44,7 +53,8 @@ That run still had an earlier start state, which pulled vctrl 40 mV off at t = 0
 over the last 20 cycles was 25.2 ps and its cycle count error 0, and its correction over the first
 ten cycles is not a valid figure (see the note on the lock bench's start state).
 
-Rows not yet built or met are listed with their reasons in `signoff/pending`. The power row has no
+Rows not yet built or met are listed with their reasons in `signoff/pending`. The stretch row of
+model agreement is printed as not measured until the loop model is built. The power row has no
 bench yet; the block benches at tt give about 6.1 mA for the ring, combiner and DAC, 1.0 mA for the
 tap buffer, 3.1 mA for the divider chain, 10 mA for the output buffer with its 50 ohm loads and
 0.35 mA for the bias (schematic, blk_vco, blk_divider, blk_outbuf and blk_bias).
