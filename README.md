@@ -40,7 +40,8 @@ block on transistors, started at the lock voltage with the reference 1 ns ahead.
 
 Each column comes from one `signoff sim signoff/bogvco.toml BENCH --corner CORNER` run of the osc
 and lock benches, five of them sharing the eight cores. The lock bench prints its CPU time as
-`cpu_min` and the osc bench likewise.
+`cpu_min` and the osc bench likewise. The whole of CI (`.ci/run` on a clean clone, eight cores)
+took 26.2 minutes and 121 CPU minutes, and its osc and lock benches gave the same figures.
 
 The cycle count is weaker than its row suggests. It counts oscillator cycles in each reference
 cycle of a run that starts at the lock voltage, so it reads 24 while the loop holds its phase and
