@@ -3,7 +3,6 @@
 import argparse
 import pathlib
 import re
-import resource
 import sys
 
 import numpy as np
@@ -234,10 +233,9 @@ write {name}.raw {' '.join(saves)}
 
     def simulate(self, name, **settings):
         self.folder.mkdir(parents=True, exist_ok=True)
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        before = spice.cpu_minutes()
         spice.run(self.deck(name, **settings), self.folder, name)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.cpu[name] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        self.cpu[name] = spice.cpu_minutes() - before
         return spice.read_raw(self.folder / f"{name}.raw")[0]
 
     def start_state(self, band, vctrl):
@@ -379,7 +377,7 @@ def main(arguments=None):
             figures["count_error"] = measure.count_error(oscillator, reference[-11:], RATIO)
             figures["correction_pct"] = measure.correction_pct(errors)
             figures["initial_error_ps"] = errors[0] * 1e12
-            figures["cpu_settle_min"] = bench.cpu["settle"] / 60
+            figures["cpu_settle_min"] = bench.cpu["settle"]
         else:
             short = bench.settle("short", band, vctrl, first, first + 10.6 / REFERENCE)
             reference, divided, oscillator = edges(short, corner["vddl"])
@@ -387,7 +385,7 @@ def main(arguments=None):
             figures["count_error"] = measure.count_error(oscillator, reference[:11], RATIO)
             figures["correction_pct"] = measure.correction_pct(errors)
             figures["initial_error_ps"] = errors[0] * 1e12
-            figures["cpu_short_min"] = bench.cpu["short"] / 60
+            figures["cpu_short_min"] = bench.cpu["short"]
             np.savetxt(bench.folder / "phase_errors_short.csv", errors,
                        header="phase error per reference cycle, transistors (s)")
 
@@ -402,7 +400,7 @@ def main(arguments=None):
             errors = measure.phase_errors(reference, divided)
             figures["phase_error_ps"] = measure.settled_error(errors) * 1e12
             figures["settle_correction_pct"] = measure.correction_pct(errors)
-            figures["cpu_settle_min"] = fitted.cpu["settle"] / 60
+            figures["cpu_settle_min"] = fitted.cpu["settle"]
         np.savetxt(bench.folder / "phase_errors.csv", errors, header="phase error per reference cycle (s)")
     except BenchError as error:
         print(f"lock bench failed: {error}", file=sys.stderr)
