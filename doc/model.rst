@@ -111,8 +111,13 @@ charge gain, codes 0, 4 and 7 (µA)          23.6, 46.5, 63.7     29.2, 59.0, 81
 R (kΩ), C1 (pF), C2 (pF)                    3.99, 51.6, 3.23     4.46, 56.8, 3.55     3.57, 46.4, 2.91
 in-lock pulse, reset delay (ps)             536, 185             757, 262             389, 135
 hold trip after the divided edge (ns)       1.96                 2.80                 1.44
-CPU time of the bench (min)                 4.5                  9.6                  11.8
+CPU time of the block runs (min)            4.5                  9.6                  11.8
 ==========================================  ===================  ===================  ===================
+
+In the CI run of commit 9a14a09 the block runs took 4.8, 9.8 and 11.6 CPU minutes and the whole
+bench 7.0, 11.5 and 13.4. That run gave bandwidths of 2.00 to 3.37, 2.73 to 3.39 and 2.63 to
+3.93 MHz at tt, ss and ff, and margins of 56.97 to 58.74°. The figures below are from the earlier
+sim runs, which differ from it by up to 0.03 MHz.
 
 Every band and N that can lock meets the bandwidth limits of 1.5 to 5 MHz and the 50° margin at
 all three corners. The lowest bandwidth is 2.01 MHz at tt in band 4 at N = 20, where the lock point

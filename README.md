@@ -26,12 +26,7 @@ settling run has the oscillator and divider behavioural, fitted at that corner t
 points of the same bench, with every other block on transistors; the ten-cycle run has every block
 on transistors, started at the lock voltage with the reference 1 ns ahead.
 
-Unless marked otherwise, the tt and ss columns and the lock and osc figures at ff come from one
-`.ci/run` on a clean clone (commit 0ea6972). In that run the model bench at ff hit its 15-minute
-time-out, so its ff column comes from the block figures of an earlier `signoff sim
-signoff/bogvco.toml model --corner ff` run, evaluated by `bogvco.loopgain` and run through
-`python3 -m bogvco.behaviour` by hand, marked (a). Its CPU time adds the block runs (11.8 min) and
-the behavioural runs (1.7 min) of those two steps.
+Every figure in the tables below comes from one `.ci/run` on a clean clone of commit 9a14a09.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
@@ -43,28 +38,28 @@ the behavioural runs (1.7 min) of those two steps.
 | Band cover, C from 0.1 to 0.9 (GHz) | 1.425 to 5.209 | 1.170 to 4.062 | 1.752 to 6.786 | 2.4 to 3.6 inside | osc bench, schematic |
 | Smallest overlap of adjacent bands (band) | 0.668 | 0.688 | 0.655 | at least 0.25 | osc bench, schematic |
 | Largest Td fit error of a band (%) | 4.23 | 4.04 | 4.81 | at most 10 | osc bench, schematic |
-| Loop bandwidth, every band and N that can lock (MHz) | 2.00 to 3.37 (19 points) | 2.73 to 3.39 (18) | 2.63 to 3.94 (16) (a) | 1.5 to 5 | model bench, loop gain (model) |
-| Phase margin, same points (deg) | 57.3 | 57.0 | 57.0 (a) | at least 50 | model bench, loop gain (model) |
-| Cold start, worst of reset at N = 24 and restart at 20 and 28 (us) | 2.75 | 2.75 | 3.07 (a) | at most 5 | model bench, behavioural loop with the logic (model) |
-| Loss-of-reference flag, worst of four stops (periods) | 13.1 | 13.1 | 13.1 (a) | at most 16 | model bench, behavioural loop (model) |
-| Holdover error at clk_p and clk_n, 2 us after the flag (%) | 0.150 | 0.176 | 0.149 (a) | at most 1 | model bench, behavioural loop (model) |
-| Relock, worst of three short outages and one long (us) | 1.54 | 1.39 | 1.60 (a) | at most 3 | model bench, behavioural loop (model) |
-| CPU time of the lock bench (min) | 24.4 | 29.2 | 30.2 | | lock bench, whole |
-| CPU time of the osc bench (min) | 11.9 | 19.5 | 18.4 | | osc bench, whole |
-| CPU time of the model bench (min) | 5.8 | 11.1 | about 13.5 (a) | | model bench, whole |
+| Loop bandwidth, every band and N that can lock (MHz) | 2.00 to 3.37 (19 points) | 2.73 to 3.39 (18) | 2.63 to 3.93 (16) | 1.5 to 5 | model bench, loop gain (model) |
+| Phase margin, same points (deg) | 57.3 | 57.0 | 57.0 | at least 50 | model bench, loop gain (model) |
+| Cold start, worst of reset at N = 24 and restart at 20 and 28 (us) | 2.75 | 2.75 | 3.07 | at most 5 | model bench, behavioural loop with the logic (model) |
+| Loss-of-reference flag, worst of four stops (periods) | 13.1 | 13.1 | 13.1 | at most 16 | model bench, behavioural loop (model) |
+| Holdover error at clk_p and clk_n, 2 us after the flag (%) | 0.150 | 0.176 | 0.1505 | at most 1 | model bench, behavioural loop (model) |
+| Relock, worst of three short outages and one long (us) | 1.54 | 1.39 | 1.60 | at most 3 | model bench, behavioural loop (model) |
+| CPU time of the lock bench (min) | 22.7 | 28.2 | 27.4 | | lock bench, whole |
+| CPU time of the osc bench (min) | 11.8 | 19.8 | 18.2 | | osc bench, whole |
+| CPU time of the model bench (min) | 7.0 | 11.5 | 13.4 | | model bench, whole |
 
 | Logic figure | Value | Limit | Run |
 |---|---|---|---|
 | Failed checks of the logic bench | 0 | 0 | logic bench (Verilator around its per-slot loop model) |
 | Named checks run | 29 | at least 8 | logic bench |
 | Outputs unknown after reset | 0 | 0 | logic bench, Icarus reset test |
-| CPU time, build included (min) | 0.86 | | logic bench |
+| CPU time, build included (min) | 0.57 | | logic bench |
 
 The planted logic fault (the watchdog counting only from the hold, not from lor) is caught by the
-logic bench. The whole of that CI run took 31.8 minutes on eight cores, with two detector bench
-runs of other work sharing the machine. It failed only on the model bench's ff time-out, which is
-now 30 minutes. The model bench at ff takes about 13.5 CPU minutes, over its 12-minute budget,
-which `signoff/pending` lists. The lock bench's two final runs go side by side, so its wall time is
+logic bench. The whole of that CI run took 28.6 minutes (1714 s) on eight cores, with nothing
+else running, and ended SIGNOFF OPEN with 17 of 25 specification items passed and every failing
+item on `signoff/pending`. The model bench at ff takes 13.4 CPU minutes, over its 12-minute
+budget, which `signoff/pending` lists. The lock bench's two final runs go side by side, so its wall time is
 about its CPU time less the shorter of them (7 to 8 minutes).
 
 The whole loop on transistors at tt (lock bench with `--form whole`, run once outside CI in the

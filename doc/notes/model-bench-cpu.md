@@ -12,7 +12,7 @@ the charge gain moves by 0.1 %, but a step of 100 ps or more shifts the detector
 up to 100 ps, so the step stays at 20 ps. Most of the rest is the PSP devices of the kit
 flip-flops, evaluated at every step.
 
-The bench took 4.5 CPU minutes at tt, 9.6 at ss and 11.8 at ff (model bench, schematic), against
+The bench's block runs took 4.5 CPU minutes at tt, 9.6 at ss and 11.8 at ff (model bench, schematic), against
 5 budgeted for a corner. The oscillator's runs are 3.8, 8.8 and 11.1 of them. Its twelve band runs
 (every band at C = 0.5, band 4 at four more values of C) take 17 to 25 s each, because they are
 the osc bench's own runs with their fixed 12 ns stop; frequencies over 4 to 8 ns and 8 to 12 ns of
