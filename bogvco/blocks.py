@@ -21,10 +21,10 @@ FIT_BAND = (1e4, 3e8)
 RAILS = (0.02, 0.98)
 REPAIRS = 3
 
-# pump windows of one cycle each, the lead at 20 ns and the lag at 36 ns, clear of the
+# pump windows of one cycle each, the reference ahead at 20 ns and behind at 36 ns, clear of the
 # aligned cycles around them
-LEAD_WINDOW = (14e-9, 22e-9)
-LAG_WINDOW = (30e-9, 38e-9)
+AHEAD_WINDOW = (14e-9, 22e-9)
+BEHIND_WINDOW = (30e-9, 38e-9)
 
 # detector cycles: pulse and reset from the aligned edges at 20 ns, trip from the missing
 # reference edge at 28 ns
@@ -254,13 +254,13 @@ def charge(time, current, start, stop):
     return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid)))
 
 
-def charge_gain(lead_charge, lag_charge, offset):
-    """Net charge per cycle over the phase offset; the lead's and lag's static parts cancel."""
-    if not (np.isfinite(lead_charge) and np.isfinite(lag_charge)) or offset <= 0:
+def charge_gain(ahead_charge, behind_charge, offset):
+    """Net charge per cycle over the phase offset; the static parts of the two cycles cancel."""
+    if not (np.isfinite(ahead_charge) and np.isfinite(behind_charge)) or offset <= 0:
         raise BenchError("charge gain needs finite charges and a positive offset")
-    gain = (lead_charge - lag_charge) / (2 * offset)
+    gain = (ahead_charge - behind_charge) / (2 * offset)
     if gain <= 0:
-        raise BenchError(f"charge gain {gain:.3g} A is not positive: a leading reference must charge vctrl")
+        raise BenchError(f"charge gain {gain:.3g} A is not positive: a reference ahead must charge vctrl")
     return gain
 
 
@@ -281,7 +281,9 @@ def pump(runs, vhold):
         plot = runs.run("pump", vhold=vhold, offset=OFFSET, **bits)
         time = spice.vector(plot, "time")
         current = spice.vector(plot, "i(vq)")
-        gains.append(charge_gain(charge(time, current, *LEAD_WINDOW), charge(time, current, *LAG_WINDOW), OFFSET))
+        ahead = charge(time, current, *AHEAD_WINDOW)
+        behind = charge(time, current, *BEHIND_WINDOW)
+        gains.append(charge_gain(ahead, behind, OFFSET))
     return code_gains(PUMP_CODES, gains)
 
 

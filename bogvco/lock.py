@@ -20,7 +20,7 @@ RATIO = 24
 SWALLOW = RATIO // 2 - 10
 PUMP_CODE = 4
 STEPS_PER_CYCLE = 50
-PHASE_LEAD = 1e-9
+PHASE_AHEAD = 1e-9
 WINDOW = 0.15
 FITTED_STEP = 50e-12
 RELTOL = 1e-3
@@ -326,14 +326,14 @@ write {name}.raw {' '.join(saves)}
                                   0.5 * self.corner["vddl"])
         if edges.size == 0:
             raise BenchError("no divided-clock edge within 14 ns")
-        if edges[0] < PHASE_LEAD + 0.2e-9:
+        if edges[0] < PHASE_AHEAD + 0.2e-9:
             raise BenchError(f"first divided-clock edge at {edges[0] * 1e9:.2f} ns leaves no room "
-                             "for the reference to lead")
+                             "for the reference to come ahead of it")
         return float(edges[0])
 
     def settle(self, name, band, vctrl, first_edge, stop):
         return self.simulate(name, band=band, stop=stop, vctrl=vctrl, forced=False,
-                             reference_delay=first_edge - PHASE_LEAD, off=0,
+                             reference_delay=first_edge - PHASE_AHEAD, off=0,
                              saves=["v(ref)", "v(div)", "v(xpll.tap_p)", "v(xpll.tap_n)", "v(vctrl)"])
 
 

@@ -63,7 +63,7 @@ Every run below is on transistors, with the corner's supplies, temperature and m
      - ``benches/model/pump.sp``, codes 0, 4 and 7
      - detector, level shifter, pump and filter with the bias cell, reference and divided clock
        through 50 Ω, filter started at vmid. One cycle with the reference 0.5 ns ahead and one
-       0.5 ns behind, gain = (Q_lead − Q_lag) / (2 × 0.5 ns), so the static charge of a cycle
+       0.5 ns behind, gain = (Q_ahead − Q_behind) / (2 × 0.5 ns), so the static charge of a cycle
        cancels. Codes 1 to 3, 5 and 6 are interpolated linearly
    * - filter R, C1, C2
      - ``benches/model/filter.sp``

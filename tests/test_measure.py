@@ -40,9 +40,9 @@ def test_frequency_needs_enough_cycles():
 def test_phase_error_sign_follows_the_lagging_clock():
     reference = np.arange(10) * 8e-9
     lagging = reference + 1e-9
-    leading = reference - 0.3e-9
+    ahead = reference - 0.3e-9
     assert np.allclose(measure.phase_errors(reference, lagging), 1e-9)
-    assert np.allclose(measure.phase_errors(reference, leading), -0.3e-9)
+    assert np.allclose(measure.phase_errors(reference, ahead), -0.3e-9)
 
 
 def test_phase_error_missing_edge_fails():

@@ -15,7 +15,7 @@ xload_div23 ib_div23 ib_div23 0 0 sg13_hv_nmos w=10u l=0.5u ng=1
 xload_c2c ib_c2c ib_c2c 0 0 sg13_hv_nmos w=10u l=0.5u ng=1
 xload_out ib_out ib_out 0 0 sg13_hv_nmos w=10u l=0.5u ng=1
 
-* reference and divided clock through 50 ohm, aligned except a lead at 20 ns and a lag at 36 ns
+* reference and divided clock through 50 ohm, aligned except the reference ahead at 20 ns and behind at 36 ns
 vref refs 0 pwl(0 0 3.95n 0 4.05n {vddl} 7.95n {vddl} 8.05n 0 11.95n 0 12.05n {vddl}
 + 15.95n {vddl} 16.05n 0 {19.95n-offset} 0 {20.05n-offset} {vddl} 23.95n {vddl} 24.05n 0
 + 27.95n 0 28.05n {vddl} 31.95n {vddl} 32.05n 0 {35.95n+offset} 0 {36.05n+offset} {vddl})

@@ -2,7 +2,7 @@
 
 The loop was first closed at tt with every block behavioural (d_osc oscillator fitted to
 2.7 GHz/V, d_fdiv divider, XSPICE detector with a 170 ps reset, ideal pump, filter and bias). It
-settled from a 940 ps lead to 4.2 ps within 1 us, with a 98% correction over the first ten
+settled from the reference 940 ps ahead to 4.2 ps within 1 us, with a 98% correction over the first ten
 cycles. With the transistor filter in place of its stand-in it settled to 3.4 ps.
 
 Swapping further blocks one at a time, with the behavioural oscillator and divider still in
