@@ -59,8 +59,9 @@ The planted logic fault (the watchdog counting only from the hold, not from lor)
 logic bench. The whole of that CI run took 28.6 minutes (1714 s) on eight cores, with nothing
 else running, and ended SIGNOFF OPEN with 17 of 25 specification items passed and every failing
 item on `signoff/pending`. The model bench at ff takes 13.4 CPU minutes, over its 12-minute
-budget, which `signoff/pending` lists. The lock bench's two final runs go side by side, so its wall time is
-about its CPU time less the shorter of them (7 to 8 minutes).
+budget, which `signoff/pending` lists. The lock bench's two final runs go side by side, so its
+wall time is about its CPU time less the shorter of them, the ten-cycle run, which took 5.8, 6.3
+and 7.5 CPU minutes at tt, ss and ff in that run.
 
 The whole loop on transistors at tt (lock bench with `--form whole`, run once outside CI in the
 first loop) took 76.7 CPU minutes for its 1.5 us settling run and 83.7 minutes in all, so CI uses
