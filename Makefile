@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/bogvco.toml
 CORNER ?= tt
 
-.PHONY: all netlists deps test lock osc model signoff pending clean logic logic-sims logic-bench
+.PHONY: all netlists deps test lock osc model signoff pending clean logic logic-sims logic-bench logic-sta
 
 all: netlists
 
@@ -92,6 +92,21 @@ logic-sims: build/logic/bench/bench build/logic/reset_test.vvp
 
 logic-bench:
 	$(PYTHON) -m bogvco.logic
+
+# OpenSTA on the mapped netlist at the typical and slow Liberty; a missing or negative slack fails
+STA_CORNERS := typ_1p20V_25C slow_1p08V_125C
+
+logic-sta: build/logic/bogvco_logic_cells.v rtl/sta.tcl
+	@for corner in $(STA_CORNERS); do \
+	  LIBERTY=$(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_$$corner.lib \
+	    NETLIST=$< sta -no_splash -exit rtl/sta.tcl > build/logic/sta_$$corner.txt 2>&1 \
+	    || { tail -5 build/logic/sta_$$corner.txt; exit 1; }; \
+	  setup=$$(sed -n 's/^worst slack max //p' build/logic/sta_$$corner.txt); \
+	  hold=$$(sed -n 's/^worst slack min //p' build/logic/sta_$$corner.txt); \
+	  echo "$$corner setup_slack_ns = $$setup hold_slack_ns = $$hold"; \
+	  case "$$setup$$hold" in ""|*-*) echo "$$corner: slack missing or negative"; exit 1;; esac; \
+	  test -n "$$setup" -a -n "$$hold" || { echo "$$corner: slack missing"; exit 1; }; \
+	done
 
 pending:
 	@cat signoff/pending

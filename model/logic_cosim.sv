@@ -2,7 +2,7 @@
 // first node of each bracketed list in the deck is the top bit
 module logic_cosim (
     input  logic [7:0]  in,
-    output logic [16:0] out
+    output logic [17:0] out
 );
 
     bogvco_logic core (
@@ -14,17 +14,18 @@ module logic_cosim (
         .sclk   (in[2]),
         .csn    (in[1]),
         .mosi   (in[0]),
-        .miso   (out[16]),
-        .lock   (out[15]),
-        .lor    (out[14]),
-        .band   (out[13:11]),
-        .icp    (out[10:8]),
-        .s      (out[7:5]),
-        .preset (out[4]),
-        .off    (out[3]),
-        .arm    (out[2]),
-        .clr    (out[1]),
-        .en     (out[0])
+        .miso   (out[17]),
+        .lock   (out[16]),
+        .lor    (out[15]),
+        .band   (out[14:12]),
+        .icp    (out[11:9]),
+        .s      (out[8:6]),
+        .preset (out[5]),
+        .off    (out[4]),
+        .arm    (out[3]),
+        .clr    (out[2]),
+        .en     (out[1]),
+        .align  (out[0])
     );
 
 endmodule

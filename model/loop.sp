@@ -118,7 +118,7 @@ bclk_n clk_n 0 v = {vdd} - {out_swing / 2}
 
 * logic; the first node of each list is the top bit of the wrapper's vector
 alogic [ref_d rst_n div_d hold wide sclk csn mosi]
-+ [miso lock lor band2_d band1_d band0_d icp2_d icp1_d icp0_d s2 s1 s0 preset off arm clr en] logic
++ [miso lock lor band2_d band1_d band0_d icp2_d icp1_d icp0_d s2 s1 s0 preset off arm clr en align_d] logic
 .model logic d_cosim(simulation="./logic_cosim.so" delay={logic_delay})
 
 * flags and divided clock as levels for the record

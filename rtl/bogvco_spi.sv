@@ -10,6 +10,7 @@ module bogvco_spi (
     // status
     input  logic       lock,
     input  logic       lor,
+    input  logic       lor_event,
     input  logic       cal_fail,
     input  logic       busy,
 
@@ -178,7 +179,7 @@ module bogvco_spi (
         endcase
 
       // lor_seen clears on read, and a lor still set marks it again
-      if (lor) lor_seen <= 1'b1;
+      if (lor || lor_event) lor_seen <= 1'b1;
       else if (header_done && frame[7] && frame[6:0] == ADDR_STATUS) lor_seen <= 1'b0;
     end
 

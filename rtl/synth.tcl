@@ -14,4 +14,5 @@ yosys opt_clean
 yosys select -assert-none {t:sg13g2_dl*}
 yosys tee -o $::env(OUT)/stat.txt stat -liberty $::env(LIBERTY)
 yosys check -assert
+yosys autoname
 yosys write_verilog -noattr $::env(OUT)/bogvco_logic_cells.v

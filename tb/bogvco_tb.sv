@@ -14,6 +14,15 @@ module bogvco_tb;
   localparam real SPI_HALF = 33.4;
   localparam real VMID = 1.4977;
   localparam real F_REF = 125.0e6;
+  localparam real TRIP = 2.0;
+
+  // startup states as the RTL encodes them
+  localparam int STATE_CLOSE = 1;
+  localparam int STATE_SETTLE = 2;
+  localparam int STATE_WAIT = 3;
+  localparam int STATE_COUNT = 4;
+  localparam int STATE_GUARD = 5;
+  localparam int STATE_RUN = 7;
 
   logic       rst_n = 1'b0;
   logic       sclk = 1'b0;
@@ -30,31 +39,71 @@ module bogvco_tb;
   logic       arm;
   logic       clr;
   logic       en;
+  logic       align;
   logic       ref_clk;
   logic       div;
   logic       hold;
   logic       wide;
 
+  // reference and divided clock as the logic sees them, each through its own delay
+  logic ref_logic = 1'b0;
+  logic div_logic = 1'b0;
+  real  ref_skew = 0.0;
+  real  div_skew = 0.0;
+  real  div_jitter = 0.0;
+  int unsigned jitter_state = 32'd20261222;
+
+  function automatic real uniform();
+    jitter_state = jitter_state * 32'd1103515245 + 32'd12345;
+    return real'((jitter_state >> 8) & 32'hffff) / 65536.0;
+  endfunction
+
+  always @(ref_clk) begin
+    automatic logic level = ref_clk;
+    if (ref_skew <= 0.0) ref_logic = level;
+    else
+      fork
+        begin
+          #(ref_skew);
+          ref_logic = level;
+        end
+      join_none
+  end
+
+  always @(div) begin
+    automatic logic level = div;
+    automatic real delay = div_skew + div_jitter * (2.0 * uniform() - 1.0);
+    if (delay <= 0.0) div_logic = level;
+    else
+      fork
+        begin
+          #(delay);
+          div_logic = level;
+        end
+      join_none
+  end
+
   bogvco_logic dut (
-      .\ref (ref_clk),
-      .rst_n(rst_n),
-      .div  (div),
-      .hold (hold),
-      .wide (wide),
-      .sclk (sclk),
-      .csn  (csn),
-      .mosi (mosi),
-      .miso (miso),
-      .lock (lock),
-      .lor  (lor),
-      .band (band),
-      .icp  (icp),
-      .s    (s),
+      .\ref  (ref_logic),
+      .rst_n (rst_n),
+      .div   (div_logic),
+      .hold  (hold),
+      .wide  (wide),
+      .sclk  (sclk),
+      .csn   (csn),
+      .mosi  (mosi),
+      .miso  (miso),
+      .lock  (lock),
+      .lor   (lor),
+      .band  (band),
+      .icp   (icp),
+      .s     (s),
       .preset(preset),
-      .off  (off),
-      .arm  (arm),
-      .clr  (clr),
-      .en   (en)
+      .off   (off),
+      .arm   (arm),
+      .clr   (clr),
+      .en    (en),
+      .align (align)
   );
 
   loop_model model (
@@ -68,12 +117,12 @@ module bogvco_tb;
       .preset (preset),
       .off    (off),
       .arm    (arm),
-      .clr    (clr)
+      .clr    (clr),
+      .align  (align)
   );
 
   // records
   real t_release = 0.0;
-  real t_start = 0.0;
   real t_lock_rise = -1.0;
   real t_lock_fall = -1.0;
   real t_en_rise = -1.0;
@@ -83,15 +132,28 @@ module bogvco_tb;
   real t_watch_clr = -1.0;
   real t_watch_preset = -1.0;
   real t_s_change = -1.0;
+  real t_band_change = -1.0;
   real t_off_fall = -1.0;
+  real t_off_rise = -1.0;
+  real t_preset_rise = -1.0;
+  real t_clr_rise = -1.0;
+  real t_arm_fall = -1.0;
   real t_hold_clear = -1.0;
+  real t_align_rise = -1.0;
+  real t_align_fall = -1.0;
+  real t_watch_rise = -1.0;
+  real t_watch_rise_before = -1.0;
   real longest_lock = 0.0;
+  real longest_align = 0.0;
   int  lock_rises = 0;
   int  lock_falls = 0;
   int  en_rises = 0;
   int  en_falls = 0;
   int  lor_rises = 0;
   int  watch_clrs = 0;
+  int  align_rises = 0;
+  int  drops_by_accumulator = 0;
+  int  drops_by_storm = 0;
   int  checks = 0;
   int  failures = 0;
 
@@ -122,18 +184,95 @@ module bogvco_tb;
     watch_clrs++;
   end
   always @(posedge dut.u_watchdog.preset) t_watch_preset = $realtime;
+  always @(posedge dut.u_watchdog.watch_clk) begin
+    t_watch_rise_before = t_watch_rise;
+    t_watch_rise = $realtime;
+  end
   initial forever begin
     @(s);
     t_s_change = $realtime;
   end
+  initial forever begin
+    @(band);
+    t_band_change = $realtime;
+  end
   always @(negedge off) t_off_fall = $realtime;
+  always @(posedge off) t_off_rise = $realtime;
+  always @(posedge preset) t_preset_rise = $realtime;
+  always @(posedge clr) t_clr_rise = $realtime;
+  always @(negedge arm) t_arm_fall = $realtime;
   always @(negedge hold) t_hold_clear = $realtime;
+  always @(posedge align) begin
+    t_align_rise = $realtime;
+    align_rises++;
+  end
+  always @(negedge align) begin
+    t_align_fall = $realtime;
+    if (t_align_fall - t_align_rise > longest_align) longest_align = t_align_fall - t_align_rise;
+  end
 
   bit arm_at_flag = 1'b0;
   always @(posedge lor) begin
     #0.01;
     arm_at_flag = arm;
   end
+
+  // lock rule seen from outside: equal windows in a row before each declaration, judged
+  // half a cycle before the edge that takes the verdict
+  int windows_run = 0;
+  int held_run = 0;
+  int held_run_at_storm = 0;
+  int declarations = 0;
+  int declarations_not_four = 0;
+  int last_run_before_lock = -1;
+
+  always @(negedge ref_logic) begin
+    if (dut.u_lockdet.close || !dut.u_lockdet.released) windows_run = 0;
+    else if (dut.u_lockdet.counted && !dut.u_lockdet.lock) begin
+      if (dut.u_lockdet.discard) windows_run = 0;
+      else if (dut.u_lockdet.window_count == 8'd32 && !dut.u_lockdet.window_wide
+               && !dut.wide_ref)
+        windows_run++;
+      else windows_run = 0;
+    end
+    if (dut.u_lockdet.counted && dut.u_lockdet.lost) drops_by_accumulator++;
+    if (dut.u_lockdet.counted) begin
+      if ((dut.u_lockdet.window_hold || dut.hold_ref)
+          && !(dut.u_lockdet.window_lor || dut.lor_ref || dut.lor_event))
+        held_run++;
+      else held_run = 0;
+    end
+    if (dut.u_lockdet.counted && dut.u_lockdet.storm) begin
+      drops_by_storm++;
+      held_run_at_storm = held_run;
+    end
+  end
+
+  always @(posedge dut.locked) begin
+    declarations++;
+    last_run_before_lock = windows_run;
+    if (windows_run != 4) declarations_not_four++;
+  end
+
+  // settling and count windows of the start-up sequence
+  int settle_entries = 0;
+  int count_entries = 0;
+
+  int state_at_close = 0;
+
+  always @(negedge ref_logic) begin
+    if (dut.sequence_close) state_at_close = int'(dut.u_startup.state);
+    if (dut.u_startup.state == 3'(STATE_SETTLE) && dut.u_startup.timer == 5'd0) settle_entries++;
+    if (dut.u_startup.state == 3'(STATE_COUNT) && dut.u_startup.timer == 5'd0) count_entries++;
+  end
+
+  // the kept band against the opening of the preset, over every sequence of the bench
+  real band_to_open_min = 1.0e9;
+  always @(negedge dut.sequence_preset)
+    if (!dut.u_startup.band_force && $realtime - t_band_change < band_to_open_min)
+      band_to_open_min = $realtime - t_band_change;
+
+  real t_frame_done = 0.0;
 
   task automatic check(input string name, input bit ok, input string reason);
     checks++;
@@ -148,10 +287,12 @@ module bogvco_tb;
     $display("value %s = %0.4f", name, number);
   endtask
 
-  // SPI frame, mode 0; the reference can be stopped after one bit and resumed after another
+  // SPI frame, mode 0; the reference can be stopped after one bit and resumed after another,
+  // and csn can end the frame after a given bit with the reference running
   task automatic spi_frame(input bit read, input logic [6:0] address, input logic [7:0] data,
                            output logic [7:0] answer, input int stop_after = -1,
-                           input int resume_after = -1, input bit cut = 1'b0);
+                           input int resume_after = -1, input bit cut = 1'b0,
+                           input int csn_after = -1);
     logic [15:0] frame;
     logic [15:0] received;
     frame = {read, address, data};
@@ -162,11 +303,13 @@ module bogvco_tb;
     for (int index = 15; index >= 0; index--) begin
       received[index] = miso;
       sclk = 1'b1;
+      if (index == 0) t_frame_done = $realtime;
       #(SPI_HALF);
       sclk = 1'b0;
       if (15 - index == stop_after) model.stop_request = 2;
       if (15 - index == resume_after) model.resume();
       if (cut && 15 - index == stop_after) break;
+      if (15 - index == csn_after) break;
       if (index > 0) mosi = frame[index-1];
       #(SPI_HALF);
     end
@@ -186,26 +329,35 @@ module bogvco_tb;
   endtask
 
   // case start: model settings, then reset held for 200 ns
-  task automatic power_up(input real scale, input real extra = 0.0);
+  task automatic power_up(input real scale, input real extra = 0.0, input real ratio = 0.0,
+                          input real shift = 0.0);
     rst_n = 1'b0;
     csn = 1'b1;
     sclk = 1'b0;
     mosi = 1'b0;
+    ref_skew = 0.0;
+    div_skew = 0.0;
+    div_jitter = 0.0;
     model.td_scale = scale;
     model.drift_per_slot = 0.0;
     model.ref_delay = 0.0;
+    model.ratio = ratio;
     model.ref_stopped = 1'b0;
     model.stop_request = 0;
+    model.stop_countdown = 0;
     model.waiting_return = 1'b0;
     model.v1 = VMID;
     model.v2 = VMID;
     #1;
     // a hold flop that powers up set
     model.hold = 1'b1;
+    if (shift != 0.0) begin
+      model.phase = model.phase_at($realtime) + shift;
+      model.phase_time = $realtime;
+    end
     #(199.0 + extra);
     rst_n = 1'b1;
     t_release = $realtime;
-    t_start = $realtime;
     t_lock_rise = -1.0;
     t_lock_fall = -1.0;
     t_en_rise = -1.0;
@@ -215,15 +367,22 @@ module bogvco_tb;
     t_watch_clr = -1.0;
     t_watch_preset = -1.0;
     t_off_fall = -1.0;
+    t_align_rise = -1.0;
+    t_align_fall = -1.0;
     longest_lock = 0.0;
+    longest_align = 0.0;
     lock_rises = 0;
     lock_falls = 0;
     en_rises = 0;
     en_falls = 0;
     lor_rises = 0;
     watch_clrs = 0;
+    align_rises = 0;
+    drops_by_accumulator = 0;
+    drops_by_storm = 0;
     model.hold_count = 0;
     model.wide_count = 0;
+    model.align_holds = 0;
   endtask
 
   task automatic wait_until_lock(input real timeout, output bit ok);
@@ -254,11 +413,21 @@ module bogvco_tb;
     return (1.0e12 / (target * model.td_ps[code] * model.td_scale) - 6.0) / 4.0;
   endfunction
 
+  // Td scale at which a band needs a given C at N = 24
+  function automatic real scale_for(input int code, input real c);
+    return 1.0e12 / ((6.0 + 4.0 * c) * 3.0e9) / model.td_ps[code];
+  endfunction
+
   task automatic restart_at(input int swallow, output real t_command);
     spi_write(7'h01, 8'(swallow));
     spi_write(7'h00, 8'h13);
     t_command = $realtime - 2.0 * SPI_HALF;
-    t_start = t_command;
+  endtask
+
+  task automatic force_band(input int code, output real t_command);
+    spi_write(7'h03, 8'(code));
+    spi_write(7'h00, 8'h17);
+    t_command = $realtime - 2.0 * SPI_HALF;
   endtask
 
   // outage of the reference, stopping high or low, and its return
@@ -268,6 +437,21 @@ module bogvco_tb;
     #(length);
     model.resume();
   endtask
+
+  // flag delay in watchdog samples (one a divided edge) from the last change of the Gray value,
+  // which is the last falling reference edge
+  function automatic real samples_to_flag();
+    real last_change;
+    last_change = ref_clk ? model.last_ref_edge - PERIOD / 2.0 : model.last_ref_edge;
+    return (t_lor_rise - last_change) / ((t_watch_rise - t_watch_rise_before) / 2.0);
+  endfunction
+
+  // phase of the last reference edge in the watchdog's cycle, from its rising edge before it
+  function automatic real watch_phase();
+    real rise;
+    rise = t_watch_rise <= model.last_ref_edge ? t_watch_rise : t_watch_rise_before;
+    return (model.last_ref_edge - rise) / (t_watch_rise - t_watch_rise_before);
+  endfunction
 
   // ---------------------------------------------------------------- cases
 
@@ -289,14 +473,20 @@ module bogvco_tb;
   // reset released at 16 phases of the reference and the divided clock
   task automatic case_reset_phases();
     int flags;
+    int aligns;
     flags = 0;
+    aligns = 0;
     for (int offset = 0; offset < 16; offset++) begin
       power_up(1.0, 2.0 * real'(offset) + 0.3);
       #(600.0);
       flags += lor_rises;
+      aligns += align_rises;
     end
-    check("reset_no_flag", flags == 0, $sformatf("%0d flags after reset release", flags));
+    check("reset_no_flag", flags == 0 && aligns == 0,
+          $sformatf("%0d flags and %0d align rises after reset release", flags, aligns));
   endtask
+
+  logic [2:0] band_n20 = 3'd7;
 
   task automatic case_restart(input string name, input int swallow);
     bit ok;
@@ -309,6 +499,7 @@ module bogvco_tb;
     wait_until_lock(6000.0, ok);
     #(200.0);
     value({name, "_us"}, ok ? (t_lock_rise - t_command) / 1000.0 : -1.0);
+    if (swallow == 0) band_n20 = band;
     check(name, ok && t_lock_rise - t_command <= 5000.0 && s == 3'(swallow) && en
           && magnitude(divided_error()) < 1e-3,
           $sformatf("lock %0d at %0.0f ns after restart, s %0d, band %0d, en %0d, error %0.4f",
@@ -336,18 +527,21 @@ module bogvco_tb;
     holds = model.hold_count;
     #(10000.0);
     check("R1_steady_lock", ok && lor_rises == 0 && lock_falls == 0 && watch_clrs == clrs
-          && model.hold_count == holds && en,
-          $sformatf("lock %0d, lor rises %0d, lock falls %0d, holds %0d", ok, lor_rises,
-                    lock_falls, model.hold_count - holds));
+          && model.hold_count == holds && en && align_rises == 0,
+          $sformatf("lock %0d, lor rises %0d, lock falls %0d, holds %0d, align rises %0d", ok,
+                    lor_rises, lock_falls, model.hold_count - holds, align_rises));
   endtask
 
+  // in lock the watchdog's samples sit on the reference, so its whole cycle is four reference
+  // periods (two watchdog clocks, four Gray values), and the stop is placed after each of the
+  // eight edges in it
   task automatic case_r2();
     bit  ok;
     bit  all_ok;
     real periods;
+    real samples;
     real shortest;
     real longest;
-    real after_hold;
     int  rises;
     string reason;
     power_up(1.0);
@@ -356,31 +550,32 @@ module bogvco_tb;
     shortest = 1.0e9;
     longest = 0.0;
     reason = "";
-    for (int high = 0; high < 2; high++)
-      for (int phase = 0; phase < 8; phase++) begin
-        #(500.0);
-        @(posedge dut.u_watchdog.watch_clk);
-        repeat (phase) @(posedge ref_clk);
-        rises = lor_rises;
-        model.stop_request = high != 0 ? 1 : 2;
-        `WAIT_FOR(model.ref_stopped, 100.0)
-        #(300.0);
-        periods = (t_lor_rise - model.last_ref_edge) / PERIOD;
-        after_hold = t_lor_rise - model.hold_time;
-        if (lor_rises != rises + 1 || periods < 11.0 || periods > 13.0 || after_hold < 60.0) begin
-          all_ok = 1'b0;
-          reason = {reason, $sformatf(" %s phase %0d: %0.3f periods, %0.1f ns after hold;",
-                                      high != 0 ? "high" : "low", phase, periods, after_hold)};
-        end
-        if (periods < shortest) shortest = periods;
-        if (periods > longest) longest = periods;
-        model.resume();
-        wait_until_lock(3500.0, ok);
-        if (!ok) begin
-          all_ok = 1'b0;
-          reason = {reason, " no relock;"};
-        end
+    for (int edge_index = 0; edge_index < 8; edge_index++) begin
+      #(500.0);
+      @(posedge dut.u_watchdog.watch_clk);
+      rises = lor_rises;
+      model.stop_countdown = edge_index + 1;
+      `WAIT_FOR(model.ref_stopped, 100.0)
+      #(300.0);
+      periods = (t_lor_rise - model.last_ref_edge) / PERIOD;
+      samples = samples_to_flag();
+      if (ref_clk) $display("value R2_edge%0d_high_periods = %0.4f", edge_index, periods);
+      else $display("value R2_edge%0d_low_periods = %0.4f", edge_index, periods);
+      if (lor_rises != rises + 1 || periods < 5.0 || periods > 8.0 || samples <= 7.0
+          || samples > 8.01) begin
+        all_ok = 1'b0;
+        reason = {reason, $sformatf(" edge %0d: %0.3f periods, %0.3f samples, %0d flags;",
+                                    edge_index, periods, samples, lor_rises - rises)};
       end
+      if (periods < shortest) shortest = periods;
+      if (periods > longest) longest = periods;
+      model.resume();
+      wait_until_lock(3500.0, ok);
+      if (!ok) begin
+        all_ok = 1'b0;
+        reason = {reason, " no relock;"};
+      end
+    end
     value("R2_shortest_periods", shortest);
     value("R2_longest_periods", longest);
     check("R2_flag_time", all_ok, reason);
@@ -422,23 +617,30 @@ module bogvco_tb;
     t_miss = model.hold_time;
     #(3000.0);
     value("R8_hold_ns", t_watch_clr - t_miss);
+    value("R8_align_ns", longest_align);
     check("R8_single_miss", ok && model.hold_count == 1 && t_watch_clr > t_miss
           && t_watch_clr - t_miss < 200.0 && !hold && lor_rises == 0 && lock_falls == 0
-          && en_falls == 0 && lock && magnitude(divided_error()) < 1e-3,
-          $sformatf("holds %0d, clr %0.1f ns after the hold, lor %0d, lock falls %0d, en falls %0d",
-                    model.hold_count, t_watch_clr - t_miss, lor_rises, lock_falls, en_falls));
+          && en_falls == 0 && lock && magnitude(divided_error()) < 1e-3 && align_rises == 1
+          && t_align_rise >= t_watch_clr && longest_align <= 3.0 * PERIOD + 1.0,
+          $sformatf("holds %0d, clr %0.1f ns after the hold, lor %0d, lock falls %0d, en falls %0d, align rises %0d for %0.1f ns",
+                    model.hold_count, t_watch_clr - t_miss, lor_rises, lock_falls, en_falls,
+                    align_rises, longest_align));
   endtask
 
   task automatic case_s1();
     bit ok;
     bit locked_first;
     real t_drift;
+    real t_command;
+    real short;
+    real bound;
+    int  rises;
+    int  falls;
     // band 2 locks at C = 0.02, and 2 % slower is out of its reach
     power_up(1.0);
     wait_until_lock(6000.0, ok);
-    model.td_scale = 1.0e12 / (6.08 * 3.0e9) / 53.50;
-    spi_write(7'h03, 8'd2);
-    spi_write(7'h00, 8'h17);
+    model.td_scale = scale_for(2, 0.02);
+    force_band(2, t_command);
     #(100.0);
     wait_until_lock(6000.0, locked_first);
     #(500.0);
@@ -451,19 +653,25 @@ module bogvco_tb;
           $sformatf("first lock %0d, lock falls %0d, lock %0d, en %0d", locked_first, lock_falls,
                     lock, en));
 
-    // a band whose top lies 0.5 % short of the target
-    power_up(1.0e12 / (6.0 * 0.995 * 3.0e9) / 53.50);
+    // a band whose top lies 0.05 % short of the target: the pulses stay short for several
+    // windows, so lock is declared and only the accumulator can drop it
+    short = 0.0005;
+    power_up(1.0e12 / (6.0 * (1.0 - short) * 3.0e9) / 53.50);
     wait_until_lock(6000.0, ok);
+    force_band(2, t_command);
+    #(200.0);
     longest_lock = 0.0;
-    spi_write(7'h03, 8'd2);
-    spi_write(7'h00, 8'h17);
-    lock_rises = 0;
-    #(24000.0);
+    rises = lock_rises;
+    falls = drops_by_accumulator;
+    #(60000.0);
     if (lock && $realtime - t_lock_rise > longest_lock) longest_lock = $realtime - t_lock_rise;
-    value("S1_longest_lock_windows", longest_lock / WINDOW);
-    check("S1_short_band", longest_lock <= 16.0 * WINDOW,
-          $sformatf("lock held for %0.1f windows at most (%0d rises)", longest_lock / WINDOW,
-                    lock_rises));
+    bound = 2.0 / short * PERIOD + 2.0 * WINDOW;
+    value("S1_short_band_lock_windows", longest_lock / WINDOW);
+    check("S1_short_band", lock_rises > rises && drops_by_accumulator > falls
+          && longest_lock <= bound && longest_lock > 0.0 && band == 3'd2,
+          $sformatf("locks after the restart %0d, drops by the accumulator %0d, lock held %0.1f windows at most (bound %0.1f), band %0d",
+                    lock_rises - rises, drops_by_accumulator - falls, longest_lock / WINDOW,
+                    bound / WINDOW, band));
   endtask
 
   task automatic case_s2();
@@ -522,7 +730,9 @@ module bogvco_tb;
   task automatic case_s4();
     bit  ok;
     bit  held;
+    bit  gated;
     real t_return;
+    int  aligns;
     power_up(1.0);
     wait_until_lock(6000.0, ok);
     #(1000.0);
@@ -532,17 +742,26 @@ module bogvco_tb;
     held = 1'b1;
     for (int step = 0; step < 996; step++) begin
       #(1000.0);
-      if (magnitude(model.v2 - VMID) > 1e-4 || !preset || !off) held = 1'b0;
+      if (magnitude(model.v2 - VMID) > 1e-4 || !preset || !off || en || arm) held = 1'b0;
     end
+    aligns = align_rises;
     model.resume();
     `WAIT_FOR(model.first_return_edge > 0.0, 100.0)
     t_return = model.first_return_edge;
-    wait_until_lock(3500.0, ok);
+    gated = 1'b1;
+    while ($realtime - t_return < 3500.0 && !lock) begin
+      #(1.0);
+      if ((en || arm) && !lock) gated = 1'b0;
+    end
+    ok = lock;
+    #(100.0);
     value("S4_preset_after_flag_us", (t_watch_preset - t_lor_rise) / 1000.0);
     value("S4_relock_us", ok ? (t_lock_rise - t_return) / 1000.0 : -1.0);
-    check("S4_long_outage", ok && held && t_lock_rise - t_return <= 3000.0 && en,
-          $sformatf("vctrl held at vmid %0d, relock %0d after %0.0f ns, en %0d", held, ok,
-                    t_lock_rise - t_return, en));
+    check("S4_long_outage", ok && held && gated && t_lock_rise - t_return <= 3000.0 && en
+          && t_en_fall < t_watch_preset && align_rises == aligns,
+          $sformatf("vctrl held at vmid %0d, relock %0d after %0.0f ns, gated until lock %0d, en %0d, en fell %0.1f ns before the preset, align rises %0d",
+                    held, ok, t_lock_rise - t_return, gated, en, t_watch_preset - t_en_fall,
+                    align_rises - aligns));
   endtask
 
   task automatic case_s5(input string name, input real scale, input int expected);
@@ -618,6 +837,7 @@ module bogvco_tb;
                     model.wide_count - wides, model.hold_count - holds, lock_falls, en_falls));
   endtask
 
+  // DN stuck through a flag and then through the long outage's close, which disarms the hold
   task automatic case_f1();
     bit  ok;
     real charge;
@@ -631,17 +851,17 @@ module bogvco_tb;
     #(1.0);
     charge = model.charge_total;
     tristated = 1'b1;
-    for (int step = 0; step < 250; step++) begin
+    for (int step = 0; step < 400; step++) begin
       #(10.0);
       if (!hold || !model.dn) tristated = 1'b0;
     end
     charge = model.charge_total - charge;
     model.resume();
     wait_until_lock(3000.0, ok);
-    check("F1_dn_stuck", ok && tristated && !arm_at_flag && lor_rises == 1
-          && magnitude(charge) < 1e-18,
-          $sformatf("hold and dn held %0d, charge after the hold %0.3g C, arm at flag %0d, relock %0d",
-                    tristated, charge, arm_at_flag, ok));
+    check("F1_dn_stuck", ok && tristated && arm_at_flag && t_arm_fall > t_lor_rise + 2990.0
+          && lor_rises == 1 && magnitude(charge) < 1e-18,
+          $sformatf("hold and dn held %0d, charge after the hold %0.3g C, arm at flag %0d, disarmed %0.0f ns after it, relock %0d",
+                    tristated, charge, arm_at_flag, t_arm_fall - t_lor_rise, ok));
   endtask
 
   task automatic case_f2();
@@ -664,19 +884,21 @@ module bogvco_tb;
     outage(1'b0, 500.0);
     `WAIT_FOR(!lor, 3000.0)
     #(200.0);
-    first_ok = !lock && !arm;
+    first_ok = !lock && arm;
     outage(1'b0, 500.0);
     `WAIT_FOR(model.first_return_edge > 0.0, 100.0)
     t_return = model.first_return_edge;
     wait_until_lock(3000.0, ok);
     check("F2_relock", ok && first_ok && lor_rises == 3 && !lor && !off,
-          $sformatf("second outage unarmed %0d, lor rises %0d, relock %0d", first_ok,
+          $sformatf("second outage in the armed relock %0d, lor rises %0d, relock %0d", first_ok,
                     lor_rises, ok));
   endtask
 
   task automatic case_f3();
     bit  ok;
     real t_return;
+    int  falls;
+    int  flags;
     power_up(1.0);
     wait_until_lock(6000.0, ok);
     #(1000.0);
@@ -689,36 +911,55 @@ module bogvco_tb;
           $sformatf("holds %0d, lock falls %0d, en falls %0d, lor %0d", model.hold_count,
                     lock_falls, en_falls, lor_rises));
 
-    // five missing pulses in a row
+    // three missing pulses in a row, shorter than the flag
     model.stop_request = 2;
     `WAIT_FOR(model.ref_stopped, 100.0)
-    #(4.0 * PERIOD + PERIOD / 2.0 + 1.0);
+    #(2.0 * PERIOD + PERIOD / 2.0 + 1.0);
     model.resume();
     #(3000.0);
     check("F3_burst", lock_falls == 0 && en_falls == 0 && lor_rises == 0 && lock,
           $sformatf("lock falls %0d, en falls %0d, lor %0d", lock_falls, en_falls, lor_rises));
 
-    // 5 us outage with the gate held open
-    outage(1'b0, 5000.0);
+    // five missing pulses leave the Gray value still for 6 periods, which the watchdog flags;
+    // the gate stays open and the accumulator never drops lock
+    falls = lock_falls;
+    model.stop_request = 2;
+    `WAIT_FOR(model.ref_stopped, 100.0)
+    #(4.0 * PERIOD + PERIOD / 2.0 + 1.0);
+    model.resume();
+    `WAIT_FOR(lor, 100.0)
+    wait_until_lock(3000.0, ok);
+    #(1000.0);
+    check("F3_burst_five", ok && en_falls == 0 && drops_by_accumulator == 0 && lock
+          && lock_falls == falls + 1 && lor_rises == 1,
+          $sformatf("relock %0d, en falls %0d, accumulator drops %0d, lock falls %0d, lor %0d, lock %0d at the end", ok,
+                    en_falls, drops_by_accumulator, lock_falls - falls, lor_rises, lock));
+
+    // the longest outage that keeps the gate open, 2.5 us
+    falls = lock_falls;
+    flags = lor_rises;
+    outage(1'b0, 2500.0);
     `WAIT_FOR(model.first_return_edge > 0.0, 100.0)
     t_return = model.first_return_edge;
     wait_until_lock(3000.0, ok);
     #(3000.0);
-    check("F3_outage", ok && en_falls == 0 && lor_rises == 1 && lock && lock_falls == 1,
-          $sformatf("relock %0d after %0.0f ns, en falls %0d, lock falls %0d", ok,
-                    t_lock_rise - t_return, en_falls, lock_falls));
+    check("F3_outage", ok && en_falls == 0 && lor_rises == flags + 1 && lock
+          && lock_falls == falls + 1 && drops_by_accumulator == 0,
+          $sformatf("relock %0d after %0.0f ns, en falls %0d, lock falls %0d, accumulator drops %0d",
+                    ok, t_lock_rise - t_return, en_falls, lock_falls - falls,
+                    drops_by_accumulator));
   endtask
 
   task automatic case_f4();
     bit  ok;
     real v_flag;
     bit  held;
+    real t_command;
     // band 4 forced where it locks near C = 0.3
     power_up(1.0);
     wait_until_lock(6000.0, ok);
     model.td_scale = 1.106;
-    spi_write(7'h03, 8'd4);
-    spi_write(7'h00, 8'h17);
+    force_band(4, t_command);
     #(100.0);
     wait_until_lock(6000.0, ok);
     #(1000.0);
@@ -742,30 +983,66 @@ module bogvco_tb;
                     t_watch_preset - t_lor_rise, held, ok));
   endtask
 
+  task automatic read_registers(output logic [7:0] data[4]);
+    for (int address = 0; address < 4; address++) spi_read(7'(address), data[address]);
+  endtask
+
+  // every writable register written and read back after frames cut by an outage
   task automatic case_f6();
     bit ok;
     logic [7:0] answer;
-    logic [7:0] first;
-    logic [7:0] second;
+    logic [7:0] first[4];
+    logic [7:0] middle[4];
+    logic [7:0] second[4];
     power_up(1.0);
     wait_until_lock(6000.0, ok);
     #(500.0);
     // the reference stops after six bits and returns while csn is high
-    spi_frame(1'b0, 7'h02, 8'h05, answer, 5);
+    spi_frame(1'b0, 7'h01, 8'h03, answer, 5);
     #(400.0);
     model.resume();
     #(300.0);
+    spi_write(7'h00, 8'h0b);
+    spi_write(7'h01, 8'h01);
+    spi_write(7'h02, 8'h05);
+    spi_write(7'h03, 8'h06);
+    read_registers(first);
+
+    // the reference stops in one frame and returns inside the next, which is dropped too
+    spi_frame(1'b0, 7'h02, 8'h02, answer, 5);
+    #(300.0);
+    spi_frame(1'b0, 7'h01, 8'h04, answer, -1, 4);
+    #(300.0);
+    read_registers(middle);
+    spi_write(7'h00, 8'h03);
+    spi_write(7'h01, 8'h02);
+    spi_write(7'h02, 8'h04);
+    spi_write(7'h03, 8'h04);
+    read_registers(second);
+    check("F6_cut_frame", first[0] == 8'h0b && first[1] == 8'h01 && first[2] == 8'h05
+          && first[3] == 8'h06 && middle[0] == 8'h0b && middle[1] == 8'h01
+          && middle[2] == 8'h05 && middle[3] == 8'h06 && second[0] == 8'h03
+          && second[1] == 8'h02 && second[2] == 8'h04 && second[3] == 8'h04,
+          $sformatf("CTRL NDIV ICP BAND %02h %02h %02h %02h, after the second cut %02h %02h %02h %02h, restored %02h %02h %02h %02h",
+                    first[0], first[1], first[2], first[3], middle[0], middle[1], middle[2],
+                    middle[3], second[0], second[1], second[2], second[3]));
+  endtask
+
+  task automatic case_csn_cut();
+    logic [7:0] answer;
+    logic [7:0] icp_read;
+    logic [7:0] ndiv_read;
+    power_up(1.0);
+    #(300.0);
     spi_write(7'h02, 8'h03);
-    spi_read(7'h02, first);
-    // the reference stops in one frame and returns inside the next
-    spi_frame(1'b0, 7'h02, 8'h05, answer, 5);
-    #(300.0);
-    spi_frame(1'b0, 7'h02, 8'h06, answer, -1, 4);
-    #(300.0);
-    spi_read(7'h02, second);
-    check("F6_cut_frame", first == 8'h03 && second == 8'h03,
-          $sformatf("ICP read 0x%02h after the first cut frame, 0x%02h after the second", first,
-                    second));
+    // csn rises after twelve bits with the reference running
+    spi_frame(1'b0, 7'h02, 8'h05, answer, -1, -1, 1'b0, 11);
+    spi_write(7'h01, 8'h01);
+    spi_read(7'h02, icp_read);
+    spi_read(7'h01, ndiv_read);
+    check("G4_csn_cut_frame", icp_read == 8'h03 && ndiv_read == 8'h01,
+          $sformatf("ICP 0x%02h (expected 0x03), NDIV 0x%02h (expected 0x01)", icp_read,
+                    ndiv_read));
   endtask
 
   task automatic case_spi();
@@ -846,9 +1123,448 @@ module bogvco_tb;
     check("SPI_registers", good && ok, reason);
   endtask
 
+  // band 2 forced where the loop locks near C = 0.9, then the ring drifts 4 % fast
+  task automatic case_g1();
+    bit  ok;
+    bit  locked_first;
+    real t_command;
+    real t_drift;
+    real t_first_hold;
+    real windows;
+    real lock_c;
+    power_up(1.0);
+    wait_until_lock(6000.0, ok);
+    model.td_scale = scale_for(2, 0.92);
+    force_band(2, t_command);
+    #(100.0);
+    wait_until_lock(6000.0, locked_first);
+    #(1000.0);
+    lock_c = model.c_now;
+    t_drift = $realtime;
+    model.hold_count = 0;
+    model.drift_limit = model.td_scale / 1.04;
+    model.drift_per_slot = (model.drift_limit - model.td_scale) / 250.0;
+    `WAIT_FOR(model.hold_count > 0, 12000.0)
+    t_first_hold = model.hold_time;
+    #(12000.0);
+    windows = (t_lock_fall - t_first_hold) / WINDOW;
+    value("G1_lock_c", lock_c);
+    value("G1_windows_to_drop", windows);
+    check("G1_hold_storm", locked_first && model.hold_count > 0 && lock_falls >= 1
+          && t_lock_fall > t_first_hold && windows <= 3.0 + 5.0 / 32.0 && !lock && !en
+          && lor_rises == 0 && drops_by_storm >= 1 && held_run_at_storm == 3,
+          $sformatf("first lock %0d at C %0.3f, holds %0d, lock fell %0.2f windows after the first hold, storm drops %0d after %0d held windows, lock %0d, en %0d, lor %0d",
+                    locked_first, lock_c, model.hold_count, windows, drops_by_storm,
+                    held_run_at_storm, lock, en, lor_rises));
+  endtask
+
+  // divided edge at static offsets around the rising reference edge, with jitter, in lock
+  task automatic case_g2();
+    bit  ok;
+    bit  all_equal;
+    int  verdicts;
+    int  wrong;
+    int  falls;
+    real offset;
+    real t_command;
+    string reason;
+    power_up(1.0);
+    wait_until_lock(6000.0, ok);
+    #(1000.0);
+    div_jitter = 0.05;
+    wrong = 0;
+    verdicts = 0;
+    falls = lock_falls;
+    reason = "";
+    for (int step = 0; step <= 20; step++) begin
+      offset = -1.0 + 0.1 * real'(step);
+      ref_skew = div_jitter + (offset < 0.0 ? -offset : 0.0);
+      div_skew = div_jitter + (offset > 0.0 ? offset : 0.0);
+      // a window in which the offset moved can read 31 or 33 and is not judged
+      @(posedge dut.u_lockdet.window_end);
+      for (int window_index = 0; window_index < 6; window_index++) begin
+        do @(negedge ref_logic); while (!dut.u_lockdet.counted);
+        verdicts++;
+        if (dut.u_lockdet.window_count != 8'd32) begin
+          wrong++;
+          reason = {reason, $sformatf(" %0.1f ns: %0d;", offset, dut.u_lockdet.window_count)};
+        end
+      end
+    end
+    all_equal = wrong == 0 && lock_falls == falls && lock;
+
+    // a relock with the divided edge on the rising reference edge
+    ref_skew = div_jitter;
+    div_skew = div_jitter;
+    restart_at(2, t_command);
+    #(100.0);
+    wait_until_lock(6000.0, ok);
+    value("G2_windows", real'(verdicts));
+    value("G2_windows_before_lock", real'(last_run_before_lock));
+    check("G2_count_offsets", ok && all_equal && verdicts >= 126 && last_run_before_lock == 4,
+          $sformatf("%0d of %0d window counts not 32:%s lock falls %0d, relock %0d after %0d equal windows",
+                    wrong, verdicts, reason, lock_falls - falls, ok, last_run_before_lock));
+    ref_skew = 0.0;
+    div_skew = 0.0;
+    div_jitter = 0.0;
+  endtask
+
+  // en falls on its own edge and band, preset, off and clr change at least one cycle later
+  task automatic order_after(input string what, input real t_command, input bit band_moves,
+                             inout bit ok, inout string reason);
+    real first_other;
+    first_other = 1.0e9;
+    if (t_preset_rise > t_command && t_preset_rise < first_other) first_other = t_preset_rise;
+    if (t_off_rise > t_command && t_off_rise < first_other) first_other = t_off_rise;
+    if (t_clr_rise > t_command && t_clr_rise < first_other) first_other = t_clr_rise;
+    if (t_band_change > t_command && t_band_change < first_other) first_other = t_band_change;
+    if (!(t_en_fall > t_command && first_other - t_en_fall >= PERIOD - 0.01
+          && t_preset_rise > t_command && t_off_rise > t_command && t_clr_rise > t_command
+          && (!band_moves || t_band_change > t_command))) begin
+      ok = 1'b0;
+      reason = {reason, $sformatf(" %s: en fell %0.1f ns, preset %0.1f, off %0.1f, clr %0.1f, band %0.1f ns after the command;",
+                                  what, t_en_fall - t_command, t_preset_rise - t_command,
+                                  t_off_rise - t_command, t_clr_rise - t_command,
+                                  t_band_change - t_command)};
+    end
+    $display("value G3_%s_edges = %0.4f", what, (first_other - t_en_fall) / PERIOD);
+  endtask
+
+  task automatic case_g3();
+    bit  ok;
+    bit  all_ok;
+    real t_command;
+    int  code;
+    string reason;
+    all_ok = 1'b1;
+    reason = "";
+    for (int pass = 0; pass < 2; pass++) begin
+      code = pass == 0 ? 7 : 0;
+      power_up(scale_for(code, 0.5));
+      wait_until_lock(6000.0, ok);
+      #(500.0);
+      if (!ok || band != 3'(code)) begin
+        all_ok = 1'b0;
+        reason = {reason, $sformatf(" band %0d: lock %0d at band %0d;", code, ok, band)};
+      end
+      spi_write(7'h00, 8'h13);
+      t_command = t_frame_done;
+      #(200.0);
+      order_after($sformatf("restart_band%0d", code), t_command, 1'b1, all_ok, reason);
+      wait_until_lock(6000.0, ok);
+      #(500.0);
+      spi_write(7'h00, 8'h02);
+      t_command = t_frame_done;
+      #(200.0);
+      order_after($sformatf("stop_band%0d", code), t_command, 1'b0, all_ok, reason);
+      if (band != 3'(code)) begin
+        all_ok = 1'b0;
+        reason = {reason, $sformatf(" band %0d moved on stop;", code)};
+      end
+    end
+    check("G3_gate_first", all_ok, reason);
+  endtask
+
+  // filter charge as a voltage over both capacitors, which only the pump can move
+  function automatic real stored();
+    return (model.C1 * model.v1 + model.C2 * model.v2) / (model.C1 + model.C2);
+  endfunction
+
+  // a second outage 0.5 us into the relock after a short one
+  task automatic case_v2_second();
+    bit  ok;
+    bit  armed;
+    real t_return;
+    real t_hold_after;
+    real charge;
+    real v_flag;
+    real drift;
+    int  holds;
+    int  falls;
+    power_up(1.0);
+    wait_until_lock(6000.0, ok);
+    #(1000.0);
+    falls = en_falls;
+    outage(1'b0, 1000.0);
+    `WAIT_FOR(model.first_return_edge > 0.0, 100.0)
+    t_return = model.first_return_edge;
+    armed = 1'b1;
+    while ($realtime - t_return < 500.0) begin
+      #(1.0);
+      if (!arm) armed = 1'b0;
+    end
+    holds = model.hold_count;
+    model.stop_request = 2;
+    `WAIT_FOR(model.ref_stopped, 100.0)
+    `WAIT_FOR(model.hold_count > holds, 100.0)
+    t_hold_after = model.hold_time - model.last_div_edge;
+    #(0.5);
+    charge = model.charge_total;
+    `WAIT_FOR(lor, 300.0)
+    v_flag = stored();
+    #(2000.0);
+    charge = model.charge_total - charge;
+    drift = stored() - v_flag;
+    model.resume();
+    wait_until_lock(3000.0, ok);
+    #(200.0);
+    value("V2_hold_after_edge_ns", t_hold_after);
+    check("V2_second_outage", ok && armed && model.hold_count > holds
+          && t_hold_after <= 3.0 && magnitude(charge) < 1e-18 && magnitude(drift) < 1e-6
+          && lor_rises == 2 && en_falls == falls && en,
+          $sformatf("armed through the relock %0d, hold %0.2f ns after the divided edge, charge after it %0.3g C, vctrl moved %0.3g V, lor rises %0d, en falls %0d, relock %0d",
+                    armed, t_hold_after, charge, drift, lor_rises, en_falls - falls, ok));
+  endtask
+
+  // an outage longer than 3 us: gate closed before vmid, then a gated relock from vmid
+  task automatic case_v2_long();
+    bit  ok;
+    bit  gated;
+    real t_command;
+    real t_return;
+    int  aligns;
+    power_up(1.0);
+    wait_until_lock(6000.0, ok);
+    model.td_scale = 1.106;
+    force_band(4, t_command);
+    #(100.0);
+    wait_until_lock(6000.0, ok);
+    #(1000.0);
+    model.stop_request = 2;
+    `WAIT_FOR(model.ref_stopped, 100.0)
+    #(4000.0);
+    aligns = align_rises;
+    model.resume();
+    `WAIT_FOR(model.first_return_edge > 0.0, 100.0)
+    t_return = model.first_return_edge;
+    gated = 1'b1;
+    while ($realtime - t_return < 3500.0 && !lock) begin
+      #(1.0);
+      if ((en || arm || align) && !lock) gated = 1'b0;
+    end
+    ok = lock;
+    #(200.0);
+    value("V2_close_after_flag_us", (t_en_fall - t_lor_rise) / 1000.0);
+    value("V2_preset_after_close_ns", t_watch_preset - t_en_fall);
+    value("V2_long_relock_us", ok ? (t_lock_rise - t_return) / 1000.0 : -1.0);
+    check("V2_long_outage", ok && gated && t_en_fall - t_lor_rise >= 2990.0
+          && t_watch_preset > t_en_fall && t_arm_fall > t_lor_rise && t_arm_fall <= t_watch_preset
+          && align_rises == aligns && t_lock_rise - t_return <= 3000.0 && en
+          && t_en_rise >= t_lock_rise,
+          $sformatf("en fell %0.1f ns after the flag and %0.1f ns before the preset, arm fell %0.1f ns after the flag, gated until lock %0d, align rises %0d, relock %0d after %0.0f ns, en %0d",
+                    t_en_fall - t_lor_rise, t_watch_preset - t_en_fall, t_arm_fall - t_lor_rise,
+                    gated, align_rises - aligns, ok, t_lock_rise - t_return, en));
+  endtask
+
+  // the reference returns for 3 to 8 periods at eight phases of the watchdog's cycle and stops
+  // again; the second stop must be flagged with the divided clock running
+  task automatic case_w1();
+    bit  ok;
+    bit  all_ok;
+    real t_second;
+    real latest;
+    real periods;
+    int  falls;
+    string reason;
+    power_up(1.0);
+    wait_until_lock(6000.0, ok);
+    all_ok = ok;
+    latest = 0.0;
+    falls = en_falls;
+    reason = "";
+    for (int length = 3; length <= 8; length++)
+      for (int phase = 0; phase < 8; phase++) begin
+        #(300.0);
+        @(posedge dut.u_watchdog.watch_clk);
+        model.stop_request = phase % 2 == 0 ? 1 : 2;
+        `WAIT_FOR(model.ref_stopped, 100.0)
+        #(200.0 + PERIOD * real'(phase / 2));
+        model.stop_countdown = 2 * length;
+        model.resume();
+        `WAIT_FOR(model.ref_stopped, 200.0)
+        t_second = model.last_ref_edge;
+        #(16.0 * PERIOD);
+        periods = lor ? (t_lor_rise > t_second ? (t_lor_rise - t_second) / PERIOD : 0.0) : -1.0;
+        if (periods > latest) latest = periods;
+        if (!lor || $realtime - model.last_div_edge > 20.0) begin
+          all_ok = 1'b0;
+          reason = {reason, $sformatf(" %0d periods, phase %0d: lor %0d, divided clock idle %0.1f ns;",
+                                      length, phase, lor, $realtime - model.last_div_edge)};
+        end
+        #(200.0);
+        model.resume();
+        `WAIT_FOR(model.first_return_edge > 0.0, 100.0)
+        `WAIT_FOR(!align, 3.0 * PERIOD + 1.0)
+        if (align) begin
+          all_ok = 1'b0;
+          reason = {reason, $sformatf(" %0d periods, phase %0d: align still high;", length, phase)};
+        end
+        wait_until_lock(3000.0, ok);
+        if (!ok) begin
+          all_ok = 1'b0;
+          reason = {reason, $sformatf(" %0d periods, phase %0d: no relock;", length, phase)};
+        end
+      end
+    value("W1_latest_flag_periods", latest);
+    check("W1_return_stop", all_ok && en_falls == falls,
+          $sformatf("%s en falls %0d", reason, en_falls - falls));
+  endtask
+
+  // the reference stopped after the first coming edge whose phase in the watchdog's cycle lies
+  // in a given eighth, from the watchdog clock's own period; false when none comes in time
+  task automatic stop_in_eighth(input int eighth, output bit found);
+    real cycle;
+    real next_edge;
+    real phase;
+    found = 1'b0;
+    @(posedge dut.u_watchdog.watch_clk);
+    @(posedge dut.u_watchdog.watch_clk);
+    cycle = t_watch_rise - t_watch_rise_before;
+    next_edge = 4.0 * $ceil(($realtime + 1.0 - model.RISE_AT) / 4.0) + model.RISE_AT;
+    for (int index = 0; index < 64 && !found; index++) begin
+      phase = (next_edge - t_watch_rise) / cycle;
+      phase = phase - $floor(phase);
+      if (phase >= real'(eighth) / 8.0 + 0.01 && phase < real'(eighth + 1) / 8.0 - 0.01) found = 1'b1;
+      else next_edge += 4.0;
+    end
+    if (found) begin
+      #(next_edge - 1.0 - $realtime);
+      model.stop_request = ref_clk ? 2 : 1;
+      `WAIT_FOR(model.ref_stopped, 10.0)
+    end
+  endtask
+
+  // stops at eight phases of the watchdog's cycle during the search, with the divided clock
+  // held at a share of its target; six equal samples and the synchroniser put the flag 7 to 8
+  // sample intervals after the last Gray change, at most 8 / ratio periods
+  task automatic case_v6(input string name, input real ratio);
+    bit  all_ok;
+    bit  searching;
+    bit  found;
+    real periods;
+    real samples;
+    real longest;
+    real phase;
+    int  phase_bins;
+    int  rises;
+    string reason;
+    all_ok = 1'b1;
+    longest = 0.0;
+    phase_bins = 0;
+    reason = "";
+    for (int eighth = 0; eighth < 8; eighth++) begin
+      found = 1'b0;
+      for (int attempt = 0; attempt < 2 && !found; attempt++) begin
+        power_up(1.0, 0.0, ratio, real'(eighth) / 4.0 + 0.25 * real'(attempt));
+        #(400.0);
+        rises = lor_rises;
+        stop_in_eighth(eighth, found);
+      end
+      searching = dut.searching;
+      phase = watch_phase();
+      phase_bins |= 1 << int'($floor(8.0 * phase));
+      #(400.0);
+      periods = (t_lor_rise - model.last_ref_edge) / PERIOD;
+      samples = samples_to_flag();
+      $display("value %s_phase%0d = %0.4f", name, eighth, phase);
+      $display("value %s_periods%0d = %0.4f", name, eighth, periods);
+      if (periods > longest) longest = periods;
+      if (!found || !searching || lor_rises != rises + 1 || samples <= 7.0 || samples > 8.01
+          || periods > 16.0 || periods < 0.0) begin
+        all_ok = 1'b0;
+        reason = {reason, $sformatf(" phase %0.3f: %0.3f periods, %0.3f samples, searching %0d, flags %0d;",
+                                    phase, periods, samples, searching, lor_rises - rises)};
+      end
+      model.resume();
+    end
+    value({name, "_longest_periods"}, longest);
+    check(name, all_ok && phase_bins == 32'hff,
+          $sformatf("%s phase eighths 0x%02h", reason, phase_bins));
+  endtask
+
+  task automatic case_v6_running();
+    int flags;
+    flags = 0;
+    power_up(1.0, 0.0, 1.4);
+    #(20000.0);
+    flags += lor_rises;
+    power_up(1.0, 0.0, 0.55);
+    #(20000.0);
+    flags += lor_rises;
+    check("V6_running_no_flag", flags == 0,
+          $sformatf("%0d flags with the reference running at 1.4 and 0.55 of the target", flags));
+  endtask
+
+  // an outage in every step of a search at N = 28 that ends at band 7
+  task automatic case_w2();
+    bit  ok;
+    int  steps;
+    int  counts;
+    real t_command;
+    logic [2:0] last_band;
+    logic [1:0] last_step;
+    power_up(1.2);
+    wait_until_lock(6000.0, ok);
+    #(300.0);
+    restart_at(4, t_command);
+    steps = 0;
+    last_band = 3'bxxx;
+    last_step = 2'bxx;
+    counts = 0;
+    while (steps < 6 && $realtime - t_command < 12000.0) begin
+      #(PERIOD);
+      if (dut.u_startup.state == 3'(STATE_RUN)) break;
+      if (dut.u_startup.state == 3'(STATE_COUNT) && dut.u_startup.timer == 5'd10
+          && (band !== last_band || dut.u_startup.step !== last_step)) begin
+        last_band = band;
+        last_step = dut.u_startup.step;
+        steps++;
+        outage(1'b0, 1000.0);
+      end
+    end
+    wait_until_lock(6000.0, ok);
+    #(200.0);
+    value("W2_disturbed_steps", real'(steps));
+    check("W2_search_outage", ok && band == 3'd7 && steps == 4 && lor_rises == 4
+          && !dut.cal_fail,
+          $sformatf("steps with an outage %0d, lor rises %0d, lock %0d at band %0d, cal_fail %0d",
+                    steps, lor_rises, ok, band, dut.cal_fail));
+  endtask
+
+  // a restart during the search reruns it
+  task automatic case_restart_search();
+    bit  ok;
+    bit  in_search;
+    int  settles;
+    int  counts;
+    real t_first;
+    real t_second;
+    power_up(1.0);
+    wait_until_lock(6000.0, ok);
+    #(300.0);
+    spi_write(7'h01, 8'h00);
+    spi_write(7'h00, 8'h13);
+    t_first = t_frame_done;
+    settles = settle_entries;
+    spi_write(7'h00, 8'h13);
+    t_second = t_frame_done;
+    in_search = state_at_close >= STATE_WAIT && state_at_close <= STATE_GUARD;
+    counts = count_entries;
+    wait_until_lock(6000.0, ok);
+    settles = settle_entries - settles;
+    counts = count_entries - counts;
+    #(200.0);
+    value("G4_restart_search_us", ok ? (t_lock_rise - t_second) / 1000.0 : -1.0);
+    check("G4_restart_search", ok && in_search && t_second - t_first < 1500.0 && settles == 1
+          && counts >= 4 && s == 3'd0 && band == band_n20 && t_lock_rise - t_second <= 5000.0
+          && magnitude(divided_error()) < 1e-3,
+          $sformatf("second restart in the search %0d, settles %0d, count windows %0d, lock %0d at s %0d, band %0d after %0.0f ns",
+                    in_search, settles, counts, ok, s, band, t_lock_rise - t_second));
+  endtask
+
   // whole-bench bound in simulated time
   initial begin
-    #(5.0e6);
+    #(10.0e6);
     $display("bench stopped at its time limit");
     $finish;
   end
@@ -877,7 +1593,28 @@ module bogvco_tb;
     case_f3();
     case_f4();
     case_f6();
+    case_csn_cut();
     case_spi();
+    case_g1();
+    case_g2();
+    case_g3();
+    case_v2_second();
+    case_v2_long();
+    case_w1();
+    case_v6("V6_search_055", 0.55);
+    case_v6("V6_search_065", 0.65);
+    case_v6("V6_search_100", 1.0);
+    case_v6("V6_search_140", 1.4);
+    case_v6_running();
+    case_w2();
+    case_restart_search();
+    value("W3_band_to_open_min_ns", band_to_open_min);
+    check("W3_band_settled", band_to_open_min >= 8.0 * PERIOD - 0.01,
+          $sformatf("the band moved %0.1f ns before the preset opened", band_to_open_min));
+    value("G4_lock_declarations", real'(declarations));
+    check("G4_lock_windows", declarations > 0 && declarations_not_four == 0,
+          $sformatf("%0d of %0d declarations after other than four equal windows",
+                    declarations_not_four, declarations));
     $display("bench done checks = %0d failures = %0d", checks, failures);
     $finish;
   end

@@ -11,7 +11,8 @@ module loop_model (
     input  logic       preset,
     input  logic       off,
     input  logic       arm,
-    input  logic       clr
+    input  logic       clr,
+    input  logic       align
 );
 
   localparam real SLOT = 8.0;
@@ -27,6 +28,13 @@ module loop_model (
   localparam real VCTRL_MIN = 0.2;
   localparam real VCTRL_MAX = 2.3;
 
+  // swallow cell's align hold: the counter stops at its next terminal count after align rises
+  // and a reference edge that finds it stopped, or its own counter on pre after about 1.5
+  // reference periods, releases it; the latency from the release to the divided edge is a
+  // setting of this bench, not a measured figure
+  localparam real ALIGN_TIMEOUT = 12.0;
+  localparam real ALIGN_LATENCY = 1.0;
+
   // Td per band, first loop's osc bench at tt (schematic)
   real td_ps[8] = '{73.33, 61.83, 53.50, 46.80, 41.86, 37.51, 34.00, 31.04};
 
@@ -40,14 +48,15 @@ module loop_model (
   real drift_per_slot = 0.0;
   real drift_limit = 1.0;
   real ref_delay = 0.0;
+  real ratio = 0.0;  // divided clock at this share of 125 MHz whatever the loop does, when set
   bit  ref_stopped = 1'b0;
   int  stop_request = 0;  // 1 stop after the next rising edge, 2 after the next falling edge
+  int  stop_countdown = 0;  // stop after this many more edges, when set
 
   // state
   real v1 = VMID;
   real v2 = VMID;
   real v2_average = VMID;
-  real phase = 0.0;
   real slot_end = SLOT;
   real sum_mean = 0.0;
   real sum_diff = 0.0;
@@ -70,6 +79,20 @@ module loop_model (
   int  wide_count = 0;
   real f_ring = 0.0;
   real c_now = 0.5;
+  int  div_edges = 0;
+  real last_div_edge = 0.0;
+  int  align_holds = 0;
+  int  align_rises = 0;
+  real align_release = -1.0;
+
+  // divider: phase in divided cycles at phase_time, advancing at f_div per ns; an edge that was
+  // planned runs only while its generation is current
+  real phase = 0.0;
+  real phase_time = 0.0;
+  real f_div = 0.125;
+  int  generation = 0;
+  int  align_state = 0;  // 0 free, 1 armed until the terminal count, 2 held there
+  real align_time = 0.0;
 
   function automatic real converter(input real vctrl);
     real dv;
@@ -192,6 +215,11 @@ module loop_model (
         first_return_edge = $realtime;
         waiting_return = 1'b0;
       end
+      if (level && align_state == 2 && $realtime > align_time) release_align();
+      if (stop_countdown > 0) begin
+        stop_countdown--;
+        if (stop_countdown == 0) ref_stopped = 1'b1;
+      end
     end
     if ((stop_request == 1 && level) || (stop_request == 2 && !level)) begin
       ref_stopped = 1'b1;
@@ -205,15 +233,107 @@ module loop_model (
     waiting_return = 1'b1;
   endtask
 
+  // divider
+  function automatic real phase_at(input real when);
+    return align_state == 2 ? phase : phase + f_div * (when - phase_time);
+  endfunction
+
+  task automatic divided_edge(input real delay, input bit level);
+    int planned;
+    planned = generation;
+    fork
+      begin
+        #(delay);
+        if (planned == generation) begin
+          div = level;
+          if (level) begin
+            div_edges++;
+            last_div_edge = $realtime;
+          end
+        end
+      end
+    join_none
+  endtask
+
+  task automatic release_later(input real delay);
+    int planned;
+    planned = generation;
+    fork
+      begin
+        #(delay);
+        if (planned == generation && align_state == 2) release_align();
+      end
+    join_none
+  endtask
+
+  // the counter stops at its terminal count, before the rising divided edge
+  task automatic engage_later(input real delay);
+    int planned;
+    planned = generation;
+    fork
+      begin
+        #(delay);
+        if (planned == generation && align_state == 1) begin
+          align_state = 2;
+          phase_time = $realtime;
+          align_holds++;
+          release_later(ALIGN_TIMEOUT);
+        end
+      end
+    join_none
+  endtask
+
+  task automatic plan(input real horizon);
+    int  next_half;
+    real crossing;
+    next_half = int'($floor(2.0 * phase)) + 1;
+    forever begin
+      crossing = phase_time + (real'(next_half) / 2.0 - phase) / f_div;
+      if (crossing > horizon) break;
+      if (align_state == 1 && next_half % 2 == 0) begin
+        engage_later(crossing - $realtime);
+        phase = real'(next_half) / 2.0 - 1e-9;
+        phase_time = crossing;
+        return;
+      end
+      divided_edge(crossing - $realtime, next_half % 2 == 0);
+      next_half++;
+    end
+    phase = phase + f_div * (horizon - phase_time);
+    phase_time = horizon;
+  endtask
+
+  task automatic replan();
+    phase = phase_at($realtime);
+    phase_time = $realtime;
+    generation++;
+    plan(slot_end);
+  endtask
+
+  task automatic release_align();
+    align_state = 0;
+    align_release = $realtime;
+    phase = $ceil(phase) - f_div * ALIGN_LATENCY;
+    phase_time = $realtime;
+    generation++;
+    plan(slot_end);
+  endtask
+
+  always @(posedge align) begin
+    align_rises++;
+    align_time = $realtime;
+    if (align_state == 0) begin
+      align_state = 1;
+      replan();
+    end
+  end
+
   // one slot of the loop
   task automatic slot();
     real decay;
     real mean;
     real diff;
-    real f_div;
-    real advance;
     int  modulus;
-    int  next_half;
     if (clr) begin
       up = 1'b0;
       dn = 1'b0;
@@ -254,22 +374,13 @@ module loop_model (
     c_now = converter(v2_average);
     f_ring = ring_hz(c_now, int'(band));
     modulus = 2 * (10 + int'(s));
-    f_div = f_ring / real'(modulus) * 1e-9;
-    next_half = int'($floor(2.0 * phase)) + 1;
-    while ((real'(next_half) / 2.0 - phase) / f_div < SLOT) begin
-      automatic real delay = (real'(next_half) / 2.0 - phase) / f_div;
-      automatic bit level = (next_half % 2) == 0;
-      fork
-        begin
-          #(delay);
-          div = level;
-        end
-      join_none
-      next_half++;
+    if (align_state != 2) begin
+      phase = phase_at($realtime);
+      if (align_state == 0 && phase > 1.0e6) phase -= 1.0e6;
     end
-    advance = f_div * SLOT;
-    phase += advance;
-    if (phase > 1.0e6) phase -= 1.0e6;
+    phase_time = $realtime;
+    f_div = ratio > 0.0 ? ratio / SLOT : f_ring / real'(modulus) * 1e-9;
+    if (align_state != 2) plan(slot_end);
 
     // reference
     fork

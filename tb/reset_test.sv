@@ -14,6 +14,7 @@ module reset_test;
   logic       arm;
   logic       clr;
   logic       en;
+  logic       align;
 
   // every input but rst_n is left unknown, so only the asynchronous reset can set the outputs
   bogvco_logic dut (
@@ -35,7 +36,8 @@ module reset_test;
       .off   (off),
       .arm   (arm),
       .clr   (clr),
-      .en    (en)
+      .en    (en),
+      .align (align)
   );
 
   function automatic int unknown(input logic [15:0] bits, input int width);
@@ -53,9 +55,9 @@ module reset_test;
     total = unknown(16'(miso), 1) + unknown(16'(lock), 1) + unknown(16'(lor), 1)
           + unknown(16'(band), 3) + unknown(16'(icp), 3) + unknown(16'(s), 3)
           + unknown(16'(preset), 1) + unknown(16'(off), 1) + unknown(16'(arm), 1)
-          + unknown(16'(clr), 1) + unknown(16'(en), 1);
-    $display("outputs miso %b lock %b lor %b band %b icp %b s %b preset %b off %b arm %b clr %b en %b",
-             miso, lock, lor, band, icp, s, preset, off, arm, clr, en);
+          + unknown(16'(clr), 1) + unknown(16'(en), 1) + unknown(16'(align), 1);
+    $display("outputs miso %b lock %b lor %b band %b icp %b s %b preset %b off %b arm %b clr %b en %b align %b",
+             miso, lock, lor, band, icp, s, preset, off, arm, clr, en, align);
     $display("unknown_outputs = %0d", total);
     $finish;
   end
