@@ -284,3 +284,104 @@ This round worked the mode changes of the plan as revised after the two rounds a
      - moderate
      - The SPI receiver is reset by its chip select.
      - Logic bench F6_cut_frame.
+
+Review of the logic and the model: logic rows
+---------------------------------------------
+
+Three reviewers read the landed logic and model, ran the logic bench against single-line slips
+in the RTL and ran OpenSTA on the mapped netlist. Two later readings of the revised plan added the
+V and W rows. The rows below are the logic's part of those rounds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - Band 2 forced and locked near C = 0.9, then the ring drifts 4 % fast: the hold trips every
+       few cycles, every window is discarded for it and zeroes the accumulator, so lock and the
+       gate stay set with the output several percent off and no flag.
+     - serious
+     - Three counted windows in a row with the hold seen and lor not seen drop lock, close the
+       gate and disarm the hold.
+     - Logic bench G1_hold_storm.
+   * - G2
+     - The Gray count sampled on the falling reference edge was converted and subtracted by logic
+       ending in rising-edge flops, half a cycle, and OpenSTA gave negative setup slack at typical
+       and slow.
+     - serious
+     - The falling-edge sample is registered again on the rising edge, and the binary count is
+       registered before any subtraction, so every reader sees the same count.
+     - ``make logic-sta`` (OpenSTA, typical and slow Liberty), figures in :doc:`logic`; logic
+       bench G2_count_offsets.
+   * - G3
+     - A restart in lock moved the band and raised preset on the edge on which en fell, and
+       clearing start raised preset, off and clr a cycle before en fell.
+     - moderate
+     - The cycle of the command closes the gate, and band, preset, off and clr change one
+       reference cycle later.
+     - Logic bench G3_gate_first (restart and clearing start at band 7 and band 0).
+   * - G4
+     - Bench gaps: S1_short_band passed without a lock after its restart, F6 read back ICP only,
+       the stop phases of R2 covered two watchdog phases and none out of lock, and no case fixed
+       the number of equal windows before lock, a frame cut by csn or a restart during the search.
+     - moderate
+     - Each named check asserts its own case.
+     - Logic bench S1_short_band, F6_cut_frame, R2_flag_time, V6_search cases, G4_csn_cut_frame,
+       G4_restart_search and G4_lock_windows.
+   * - V1
+     - A count registered on the rising edge reads n or n + 1 at random in lock, where the divided
+       edge sits on that edge, so four equal windows take about 30 windows.
+     - serious
+     - Sample on the falling edge, 4 ns away, then register that sample on the rising edge before
+       any arithmetic.
+     - Logic bench G2_count_offsets (divided edge from -1 to +1 ns of the rising edge with jitter,
+       every count 32, lock after four equal windows); ``make logic-sta``.
+   * - V2
+     - A second outage 0.5 us into the relock after a short one, with the hold disarmed, left DN
+       running until the flag, so the output ended 1.7 to 12 % off.
+     - serious
+     - The hold stays armed through the relock after a short outage, which starts in phase
+       (align). After 3 us of lor the gate closes first, then vctrl is held at vmid, and that
+       relock is a full acquisition with the hold disarmed and the output gated.
+     - Logic bench V2_second_outage, V2_long_outage and S4_long_outage.
+   * - V3
+     - The watchdog's flag came 19.7 reference periods after the last edge with the ring at 0.65
+       of its target during the search.
+     - serious
+     - The Gray value is sampled on both edges of the halved divided clock.
+     - Logic bench V6_search_055, V6_search_065, V6_search_100 and V6_search_140.
+   * - V6
+     - With the sample count set for 10 to 13 periods in lock, the flag came 18 to 22 periods
+       after the last edge with the ring at 0.55 of its target.
+     - serious
+     - Six equal samples: more than 7 and at most 8 sample intervals after the last Gray change,
+       7.0 to 7.5 periods in lock, at most 8 / r periods with the divided clock at r of its target.
+     - Logic bench R2_flag_time, the V6_search cases (at most 14.43 periods at 0.55) and
+       V6_running_no_flag.
+   * - W1
+     - A reference that returns for about six periods and stops again left the swallow counter
+       held with no reference edge, so the divided clock and the watchdog stopped, and no flag
+       came.
+     - serious
+     - The swallow cell also releases its hold from its own count after about 1.5 reference
+       periods; the bench's loop model does the same.
+     - Logic bench W1_return_stop (3 to 8 periods at eight phases).
+   * - W2
+     - An outage inside a search window left the divided edges of the outage in it, so the search
+       ended at a band that could not lock and cal_fail followed.
+     - serious
+     - A search, end-code or next-band window in which lor was seen, or its event within 4 cycles
+       after it, is discarded and counted again.
+     - Logic bench W2_search_outage (an outage in each step, lock at band 7) and F2_search.
+   * - W3
+     - The search returned to the kept band as the preset opened, so the band DAC's tail line
+       settled through its filter with the loop running.
+     - moderate
+     - The kept band is written while the preset is high, and the preset opens 8 reference
+       cycles later.
+     - Logic bench W3_band_settled (every sequence of the bench).
