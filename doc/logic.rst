@@ -332,8 +332,12 @@ V6_search_140          V3, V6     the same at 1.4, at most 5.68 periods
 V6_running_no_flag     V6         20 us of reference with the divided clock at 1.4 and at 0.55, no flag
 W2_search_outage       W2         N = 28, Td 1.2: a 1 us outage in each of the four steps of the search, each counted again, lock at band 7
 G4_restart_search      G4         restart at N = 20 during the search, the search runs again from its settling cycles, lock 3.20 us after the second command at the band of restart_n20
-W3_band_settled        W3         over every sequence of the bench, the band last changed at least 64 ns before the preset opened (64 ns when S5_lower_band returns to band 4)
+W3_band_settled        W3         over every sequence of the bench, the band last changed at least 64 ns before the preset opened
 G4_lock_windows        G4         all 123 lock declarations of the bench came after exactly four equal windows
 =====================  =========  ==========================================================
+
+G1_hold_storm locks at C = 0.92 rather than 0.90 because the bench's converter reaches C = 1.0,
+so a ring 4 % faster than a lock at 0.90 is still within the band. From 0.92 the drift ends
+0.7 % beyond the band's top, as S1_drift ends 0.7 % below its bottom.
 
 No check is a listed miss.
