@@ -315,7 +315,7 @@ F3_two_misses          F3         two single misses 5 us apart, lock and gate ke
 F3_burst               F3         three missing pulses in a row, no flag, lock kept
 F3_burst_five          F3, V6     five missing pulses hold the Gray value for 6 periods, which is flagged; gate open, no accumulator drop, relock
 F3_outage              F3         2.5 us outage (the longest that keeps the gate open), gate held open, relock
-F4_vmid_preset         F4         lock at C = 0.30, vctrl held for 2.9 us after the flag, preset 3.03 us after it
+F4_vmid_preset         F4         lock at C = 0.30, vctrl held for 2.9 us after the flag, preset 3.02 us after it
 F6_cut_frame           F6, G4     frames cut by outages, then every writable register written and read back in one sequence, cut frames and the frame the reference returns inside discarded
 G4_csn_cut_frame       G4         a write cut by csn after twelve bits is discarded, the next frame is not merged
 SPI_registers                     reset values, writes and reads of every register, clamp of NDIV, unused addresses, restart and lor_seen clearing
@@ -323,7 +323,7 @@ G1_hold_storm          G1         band 2 locked at C = 0.92, ring drifts 4 % fas
 G2_count_offsets       G2, V1     divided edge at -1 to +1 ns of the rising reference edge in 0.1 ns steps with 50 ps of jitter, six windows each, all 126 counts 32, relock after exactly four equal windows
 G3_gate_first          G3         restart and clearing start in lock at band 7 and band 0, en falls one reference cycle before band, preset, off and clr change
 V2_second_outage       V2         second outage 0.5 us into the relock after a 1 us one, arm held through the relock, hold 2.0 ns after the divided edge, no pump charge after it, gate open, relock
-V2_long_outage         V2         4 us outage at C = 0.30, en falls 3.01 us after the flag and 16 ns before the preset, arm falls with it, relock from vmid 1.80 us after the return with en, arm and align low until lock
+V2_long_outage         V2         4 us outage at C = 0.30, en falls 3.00 us after the flag and 16 ns before the preset, arm falls with it, relock from vmid 1.80 us after the return with en, arm and align low until lock
 W1_return_stop         W1         reference returns for 3 to 8 periods at eight phases and stops again, lor set 16 periods after the second stop with the divided clock running (where the first flag had been cleared, the new one came at most 9.2 periods after the second stop), relock each time, gate open
 V6_search_055          V3, V6     stops at eight phases of the watchdog's cycle during the search with the divided clock at 0.55, flag at most 14.43 periods after the last edge
 V6_search_065          V3, V6     the same at 0.65, at most 12.02 periods

@@ -639,8 +639,8 @@ module bogvco_tb;
     // band 2 locks at C = 0.02, and 2 % slower is out of its reach
     power_up(1.0);
     wait_until_lock(6000.0, ok);
-    model.td_scale = scale_for(2, 0.02);
     force_band(2, t_command);
+    model.td_scale = scale_for(2, 0.02);
     #(100.0);
     wait_until_lock(6000.0, locked_first);
     #(500.0);
@@ -958,8 +958,8 @@ module bogvco_tb;
     // band 4 forced where it locks near C = 0.3
     power_up(1.0);
     wait_until_lock(6000.0, ok);
-    model.td_scale = 1.106;
     force_band(4, t_command);
+    model.td_scale = 1.106;
     #(100.0);
     wait_until_lock(6000.0, ok);
     #(1000.0);
@@ -1132,15 +1132,17 @@ module bogvco_tb;
     real t_first_hold;
     real windows;
     real lock_c;
+    int  storms;
     power_up(1.0);
     wait_until_lock(6000.0, ok);
-    model.td_scale = scale_for(2, 0.92);
     force_band(2, t_command);
+    model.td_scale = scale_for(2, 0.92);
     #(100.0);
     wait_until_lock(6000.0, locked_first);
     #(1000.0);
     lock_c = model.c_now;
     t_drift = $realtime;
+    storms = drops_by_storm;
     model.hold_count = 0;
     model.drift_limit = model.td_scale / 1.04;
     model.drift_per_slot = (model.drift_limit - model.td_scale) / 250.0;
@@ -1152,9 +1154,9 @@ module bogvco_tb;
     value("G1_windows_to_drop", windows);
     check("G1_hold_storm", locked_first && model.hold_count > 0 && lock_falls >= 1
           && t_lock_fall > t_first_hold && windows <= 3.0 + 5.0 / 32.0 && !lock && !en
-          && lor_rises == 0 && drops_by_storm >= 1 && held_run_at_storm == 3,
+          && lor_rises == 0 && drops_by_storm == storms + 1 && held_run_at_storm == 3,
           $sformatf("first lock %0d at C %0.3f, holds %0d, lock fell %0.2f windows after the first hold, storm drops %0d after %0d held windows, lock %0d, en %0d, lor %0d",
-                    locked_first, lock_c, model.hold_count, windows, drops_by_storm,
+                    locked_first, lock_c, model.hold_count, windows, drops_by_storm - storms,
                     held_run_at_storm, lock, en, lor_rises));
   endtask
 
@@ -1325,8 +1327,8 @@ module bogvco_tb;
     int  aligns;
     power_up(1.0);
     wait_until_lock(6000.0, ok);
-    model.td_scale = 1.106;
     force_band(4, t_command);
+    model.td_scale = 1.106;
     #(100.0);
     wait_until_lock(6000.0, ok);
     #(1000.0);
