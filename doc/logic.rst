@@ -281,7 +281,7 @@ The Icarus test (``tb/reset_test.sv``) drives rst_n low and then high with every
 unknown, and counts the output bits that are X or Z.
 
 The figures below come from one run of ``python3 -m bogvco.logic`` from a clean build (the loop
-model, 46 checks, 0 failures, 0 unknown outputs, 0.73 CPU-minutes with the build, of which the
+model, 46 checks, 0 failures, 0 unknown outputs, 0.74 CPU-minutes with the build, of which the
 simulation takes 0.01). The same run through ``signoff sim signoff/bogvco.toml logic --corner
 tt`` gives the same figures. Every figure is from the loop model, not from a transistor netlist.
 
