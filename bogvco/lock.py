@@ -51,7 +51,7 @@ GROUPS = (("bias", "vco", "lpf"), ("bias", "divider"), ("bias", "pfd", "lvlshift
 
 def levels(band, off, clear=0):
     """Logic outputs as levels, each from a kit tie cell."""
-    values = {"rst_n": 1, "preset": 0, "off": off, "arm": 0, "clr": clear, "en": 1}
+    values = {"rst_n": 1, "preset": 0, "off": off, "arm": 0, "clr": clear, "en": 1, "align": 0}
     for bit in range(3):
         values[f"band{bit}"] = (band >> bit) & 1
         values[f"icp{bit}"] = (PUMP_CODE >> bit) & 1
@@ -212,7 +212,7 @@ cpad_p clk_p 0 0.3p
 cpad_n clk_n 0 0.3p
 
 xpll vcc vddl 0 ref rst_n band0 band1 band2 icp0 icp1 icp2 s0 s1 s2 preset off arm clr en
-+ clk_p clk_n div hold vctrl wide pll
++ clk_p clk_n div hold vctrl wide align pll
 {control}
 {chr(10).join(initial)}
 

@@ -3,7 +3,7 @@
 * the oscillator stand-in is written by the bench from the slope measured at its corner
 
 * divider: divides the tap clock by a fixed ratio
-.subckt divider_beh vcc vddl gnd clk_p clk_n s0 s1 s2 ib_div2 ib_div23 ib_c2c div
+.subckt divider_beh vcc vddl gnd clk_p clk_n s0 s1 s2 align ref ib_div2 ib_div23 ib_c2c div
 + ratio=24
 bdiff sense gnd v = 0.5 + 2 * (v(clk_p) - v(clk_n))
 aadc [sense] [clock] sense_adc

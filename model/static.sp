@@ -10,7 +10,7 @@ rload_dac ib_dac gnd 40k
 rload_vtoc ib_vtoc gnd 40k
 .ends
 
-.subckt divider_static vcc vddl gnd clk_p clk_n s0 s1 s2 ib_div2 ib_div23 ib_c2c div
+.subckt divider_static vcc vddl gnd clk_p clk_n s0 s1 s2 align ref ib_div2 ib_div23 ib_c2c div
 rdiv div gnd 1k
 rload_div2 ib_div2 gnd 40k
 rload_div23 ib_div23 gnd 40k

@@ -1,9 +1,9 @@
 * divider chain: cml /2, cml /2/3 prescaler, cml-to-cmos converter and swallow counter, n = 2*(10+s)
-.subckt divider vcc vddl gnd clk_p clk_n s0 s1 s2 ib_div2 ib_div23 ib_c2c div
+.subckt divider vcc vddl gnd clk_p clk_n s0 s1 s2 align ref ib_div2 ib_div23 ib_c2c div
 xdiv2 vcc gnd clk_p clk_n ib_div2 half_p half_n div2
 xdiv23 vcc gnd half_p half_n mod ib_div23 pre_p pre_n div23
 xc2c vcc vddl gnd pre_p pre_n ib_c2c pre cml2cmos
-xswallow vddl gnd pre s0 s1 s2 mod div swallow
+xswallow vddl gnd pre s0 s1 s2 align ref mod div swallow
 
 * routing between the cells, 0.1 fF/um
 xw_half_p half_p gnd cparasitic c=4f

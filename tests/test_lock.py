@@ -13,6 +13,7 @@ def test_levels_tie_the_band_pump_code_and_swallow_count():
     assert "xtie_s1 s1 vddl 0 sg13g2_tiehi" in text
     assert "xtie_s0 s0 vddl 0 sg13g2_tielo" in text
     assert "xtie_off off vddl 0 sg13g2_tiehi" in text
+    assert "xtie_align align vddl 0 sg13g2_tielo" in text
     assert "xtie_off off vddl 0 sg13g2_tielo" in lock.levels(5, off=0)
     assert "xtie_clr clr vddl 0 sg13g2_tiehi" in lock.levels(5, off=0, clear=1)
 

@@ -33,7 +33,13 @@ xb0 s0 s0_src vddl_bench 0 sg13g2_buf_1
 xb1 s1 s1_src vddl_bench 0 sg13g2_buf_1
 xb2 s2 s2_src vddl_bench 0 sg13g2_buf_1
 
-xdut vcc vddl 0 clk_p clk_n s0 s1 s2 ib_div2 ib_div23 ib_c2c div divider
+* align low and no reference edge
+valign align_src 0 0
+xbalign align align_src vddl_bench 0 sg13g2_buf_1
+vref ref_src 0 0
+rref ref_src ref 50
+
+xdut vcc vddl 0 clk_p clk_n s0 s1 s2 align ref ib_div2 ib_div23 ib_c2c div divider
 
 * detector flop clock pin and its wire
 xload q q_n div q_n vddl_bench vddl_bench 0 sg13g2_dfrbp_1
