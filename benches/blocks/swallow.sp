@@ -1,6 +1,6 @@
 blk_swallow prescaler, converter and swallow counter with the align hold
 .param fin=1.5g sw0=0 sw1=1 sw2=0 tedge=100p
-.param talign1=11.7n talign2=28.5n talign3=30n tref0=8n tref=8n
+.param talign1=12.5n talign2=28.5n talign3=30n tref0=8n tref=8n
 .options method=trap
 
 * supplies, with the bench's own logic on vddl_bench
@@ -50,6 +50,20 @@ xw_pre_n pre_n 0 cparasitic c=3f
 xw_pre pre 0 cparasitic c=5f
 xw_mod mod 0 cparasitic c=6f
 
+* counter flops start cleared, as in the lock bench, so that the divided edges fall at the
+* same times at every corner; in a kit dfrbp net5 low and net2 high is q low
+.ic v(xswallow.xc0.net5)=0 v(xswallow.xc0.net2)={vddl}
+.ic v(xswallow.xc1.net5)=0 v(xswallow.xc1.net2)={vddl}
+.ic v(xswallow.xc2.net5)=0 v(xswallow.xc2.net2)={vddl}
+.ic v(xswallow.xmod.net5)=0 v(xswallow.xmod.net2)={vddl}
+.ic v(xswallow.xarm.net5)=0 v(xswallow.xarm.net2)={vddl}
+.ic v(xswallow.xseen.net5)=0 v(xswallow.xseen.net2)={vddl}
+.ic v(xswallow.xsync.net5)=0 v(xswallow.xsync.net2)={vddl}
+.ic v(xswallow.xcount0.net5)=0 v(xswallow.xcount0.net2)={vddl}
+.ic v(xswallow.xcount1.net5)=0 v(xswallow.xcount1.net2)={vddl}
+.ic v(xswallow.xcount2.net5)=0 v(xswallow.xcount2.net2)={vddl}
+.ic v(xswallow.xexpire.net5)=0 v(xswallow.xexpire.net2)={vddl}
+
 * detector loads: a flop clock pin on div, a flop and a delay cell on ref, and their wires
 xload q q_n div q_n vddl_bench vddl_bench 0 sg13g2_dfrbp_1
 xwire div 0 cparasitic c=8f
@@ -59,11 +73,11 @@ xref_wire ref 0 cparasitic c=8f
 
 .control
 * 1.5 GHz into div23, s = 2: count with align low, release by ref, then by the timeout
-tran 6.6p 59n 0 6.6p
+tran 6.6p 63n 0 6.6p
 let half = 0.5*v(vddl)[0]
 let tap_period = 1/3.0g
-meas tran t1 when v(div)=$&half rise=1 from=2.5n > /dev/null
-meas tran t2 when v(div)=$&half rise=2 from=2.5n > /dev/null
+meas tran t1 when v(div)=$&half rise=1 from=1n > /dev/null
+meas tran t2 when v(div)=$&half rise=2 from=1n > /dev/null
 meas tran tf2 when v(div)=$&half fall=1 from=$&t2 > /dev/null
 meas tran talign1 when v(align)=$&half rise=1 > /dev/null
 meas tran talign2 when v(align)=$&half rise=2 > /dev/null
@@ -72,7 +86,7 @@ let n_24 = (t2 - t1)/tap_period
 * hold, and its release by the first ref edge after the stop
 meas tran tstop1 when v(xswallow.stopped)=$&half rise=1 from=$&talign1 > /dev/null
 meas tran tref1 when v(ref)=$&half rise=1 from=$&tstop1 > /dev/null
-meas tran tref0 when v(ref)=$&half rise=last from=$&talign1 to=$&tstop1 > /dev/null
+meas tran tref_early when v(ref)=$&half rise=last from=$&talign1 to=$&tstop1 > /dev/null
 let tprobe = tref1 - 50p
 meas tran c0 find v(xswallow.c0) at=$&tprobe > /dev/null
 meas tran c1 find v(div) at=$&tprobe > /dev/null
@@ -80,7 +94,7 @@ meas tran c2 find v(xswallow.c2) at=$&tprobe > /dev/null
 let held_state_24 = 4*(c2 gt half) + 2*(c1 gt half) + (c0 gt half)
 let stop_after_align_24_ns = (tstop1 - talign1)/1n
 let held_before_ref_24_ns = (tref1 - tstop1)/1n
-let ignored_ref_before_stop_24_ns = (tstop1 - tref0)/1n
+let ignored_ref_before_stop_24_ns = (tstop1 - tref_early)/1n
 meas tran tpre1 when v(pre)=$&half rise=1 from=$&tstop1 > /dev/null
 meas tran tpre2 when v(pre)=$&half rise=2 from=$&tstop1 > /dev/null
 let pre_held_24_ns = (tpre2 - tpre1)/1n
@@ -138,12 +152,12 @@ set min_low_24_ns = "$&min_low_24_ns"
 alterparam fin=1.75g
 alterparam sw1=0
 alterparam sw2=1
-alterparam talign1=2n
+alterparam talign1=7n
 alterparam talign2=1u
 alterparam talign3=1.1u
 alterparam tref0=1u
 reset
-tran 5.7p 37n 0 5.7p
+tran 5.7p 41n 0 5.7p
 let half = 0.5*v(vddl)[0]
 let tap_period = 1/3.5g
 meas tran talign when v(align)=$&half rise=1 > /dev/null

@@ -14,7 +14,7 @@ is one 10u/0.5u finger, equal to the diode on the pin.
 | div2 | vcc gnd in_p in_n ib out_p out_n |
 | div23 | vcc gnd in_p in_n mod ib out_p out_n |
 | cml2cmos | vcc vddl gnd in_p in_n ib out |
-| swallow | vddl gnd clk s0 s1 s2 mod div |
+| swallow | vddl gnd pre s0 s1 s2 align ref mod div |
 
 | Net in `divider` | From | To | Level |
 |---|---|---|---|
@@ -47,8 +47,9 @@ decay. The stage adds about 30 ps to the modulus loop at tt.
 cap_cmim, to about 0.8 V. An lv nMOS pair with a pMOS mirror load at about 170 µA compares the two
 sides, and two inverters square the result. The first inverter's 3:1 ratio centres the duty.
 
-`swallow` uses kit cells only. Four dfrbp flip-flops have RESET_B tied high, so the cell has no
-reset pin. The counter steps through five codes, each unused code goes to a used one at the next
+`swallow` uses kit cells only. The four counter flip-flops have RESET_B tied high, so the cell has
+no reset pin. The align hold that the cell also holds is described in the cell reference (Cells and
+interfaces, pulse-swallow counter). The counter steps through five codes, each unused code goes to a used one at the next
 clock, and `mod` comes straight from a flip-flop's Q.
 
 | State c2 c1 c0 | Next | In the modulus for |
