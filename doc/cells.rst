@@ -94,6 +94,8 @@ vcc, vddl,  supply
 gnd
 clk_p/n     in     CML clock from the tap buffer
 s0..2       in     swallow count S, CMOS, bit 0 first, 0 to 4
+align       in     CMOS, a rising edge arms the align hold of ``swallow``
+ref         in     reference, CMOS, after the 50 ohm input
 ib_div2     in     20 uA bias
 ib_div23    in     20 uA bias
 ib_c2c      in     20 uA bias
@@ -108,12 +110,134 @@ Cell       Ports
 div2       vcc gnd in_p in_n ib out_p out_n
 div23      vcc gnd in_p in_n mod ib out_p out_n
 cml2cmos   vcc vddl gnd in_p in_n ib out
-swallow    vddl gnd clk s0 s1 s2 mod div
+swallow    vddl gnd pre s0 s1 s2 align ref mod div
 =========  ================================================
 
 The modulus switches an sg13_hv nMOS in the tail of a small level stage inside ``div23`` rather
 than in the latch tails, so that the latches never lose their held state while the modulus
 changes.
+
+Pulse-swallow counter (``swallow``)
+-----------------------------------
+
+The counter steps through 000, 001, 011, 010 and 100 (c2 c1 c0) on the rising edges of ``pre``.
+``div`` is c1, and ``mod`` comes straight from the Q of its own flip-flop, which takes
+s0 * c2 + s1 * c1 + s2 * (not c2), so the prescaler divides by 3 in S of the five states. Every
+device is a kit sg13g2 standard cell, and the four counter flip-flops have no reset.
+
+==========  ======  ===============================================================
+Port        Dir     Function
+==========  ======  ===============================================================
+vddl, gnd   supply
+pre         in      prescaler clock from ``cml2cmos``
+s0..2       in      swallow count S, bit 0 first, 0 to 4
+align       in      CMOS, a rising edge arms the align hold
+ref         in      reference, CMOS, after the 50 ohm input
+mod         out     modulus to ``div23``, high for divide by 3
+div         out     divided clock, high for two of the five states
+==========  ======  ===============================================================
+
+The align hold stops the counter in 001, the last state before ``div`` rises, so the divided
+clock stops low. It acts on the next state of c1 alone: an a21oi makes c1's D equal to c0 unless
+``hold_sync`` is high in 001. The modulus flip-flop and the gates in front of it are unchanged, so
+the modulus loop is as before, and with align low the cell counts exactly as before. While the
+counter is held, the modulus flip-flop keeps taking the decode of 001, which is s2. The prescaler
+then divides by 2 for S = 0 to 3 (``pre`` at f_ring / 4) and by 3 for S = 4 (f_ring / 6).
+
+A hold runs as follows.
+
+1. A rising edge of ``align`` sets ``xarm``. The hold is ``xarm``'s Q and ``align``, so there is
+   no hold while ``align`` is low, whatever state ``xarm`` powers up in.
+2. ``xsync`` samples the hold on ``pre`` (``hold_sync``), so c1's next state changes a whole
+   ``pre`` period away from the edge that samples it.
+3. The counter runs on to 001 and stays there (``stopped``, a nor4 of the state and
+   ``hold_sync``). Align rises near a divided edge, so this can take up to one divided period.
+4. The first rising edge of ``ref`` while the counter is stopped sets ``xseen``, which clears
+   ``xarm``. Reference edges before the stop are ignored, because they would end the hold before
+   it had stopped anything. ``xseen`` is cleared only while ``align`` is low, so once released the
+   counter runs normally even if ``align`` stays high, and a new hold needs a new rising edge of
+   ``align``.
+5. With no reference edge, a ripple counter of three flip-flops on ``pre``, held clear until the
+   stop, sets ``xexpire`` on the eighth ``pre`` edge after the stop, and ``xexpire`` clears
+   ``xarm``. The timeout's flip-flops clear again one ``pre`` period after the release.
+6. ``xsync`` passes the release to c1's next state on a ``pre`` edge, and c1 rises on the next one,
+   so the first divided edge follows the releasing edge by one to two held ``pre`` periods plus the
+   flip-flops' delays.
+
+The timeout of eight held ``pre`` periods must exceed one reference period at the fastest ``pre``,
+so that a running reference always releases first. The relock after a short outage starts from the
+held control voltage, within 1 % of N * 125 MHz, and a missing reference edge kicks the frequency by
+less than 4 % (bogvco architecture, Budgets). The fastest held ``pre`` is then 845 MHz (N = 26,
+4 % fast), where the timeout is 9.5 ns, and the slowest is 560 MHz (N = 28, 4 % slow), where it
+is 14.3 ns. The table gives the nominal rates, computed from the counts.
+
+==  ============  ==============  ==============  ============  =================
+N   f_ring (GHz)  held prescaler  held pre (MHz)  timeout (ns)  reference periods
+==  ============  ==============  ==============  ============  =================
+20  2.50          divide by 2     625.0           12.80         1.60
+22  2.75          divide by 2     687.5           11.64         1.45
+24  3.00          divide by 2     750.0           10.67         1.33
+26  3.25          divide by 2     812.5           9.85          1.23
+28  3.50          divide by 3     583.3           13.71         1.71
+==  ============  ==============  ==============  ============  =================
+
+From the rise of ``align`` to the first divided edge of a release by the timeout, the counter first
+reaches 001, which takes at most one divided period and one held ``pre`` period, and the first
+divided edge then follows the stop by 9.5 to 10.7 held ``pre`` periods (blk_swallow below, N = 24
+and 28 at tt, ss and ff). Computed from those ratios and the nominal rates, the release by the
+timeout comes 12 ns (N = 26, counter already in 001) to 28 ns (N = 28, counter just past 001) after
+the rise of ``align``, which is 1.5 to 3.5 reference periods. N = 20, 22 and 26 were not simulated.
+
+The testbench blk_swallow drives ``div23`` from a 300 mV CML pulse source at half the ring
+frequency through 50 ohm and a bench npn pair with rppd loads, in place of ``div2``, with
+``cml2cmos``, ``swallow`` and their wires as in ``divider``. ``div`` drives a kit dfrbp clock pin
+and 8 fF, and ``ref`` comes from a 100 ps-edge source through 50 ohm into a kit flip-flop, a kit
+delay cell and 8 fF, as the detector loads it. ``align`` and S come through kit buffers. Every
+flip-flop of the cell starts cleared. At N = 24 (ring at 3.0 GHz) ``align`` rises at 12.5 ns with
+reference edges at 8, 16 and 24 ns, falls at 28.5 ns and rises again at 30 ns with no reference
+edge after 24 ns. At N = 28 (ring at 3.5 GHz) ``align`` rises at 7 ns with no reference edge. The
+high and low times around a release run from the last divided edge before the stop to the first
+low time after the release, and the normal times are those of the next divided period, with
+``align`` still high. The counts with ``align`` low at N = 20 and 28 are those of
+blk_divider.
+
+===========================================  =====  =====  =====
+Figure (schematic)                           tt     ss     ff
+===========================================  =====  =====  =====
+N = 24, align low                            24.00  24.00  24.00
+N = 24, normal high / low (ns)               2.629  2.620  2.644
+                                             5.372  5.380  5.357
+state at the releasing ref edge              001    001    001
+align to stop (ns)                           4.85   4.45   4.65
+stopped before the ref edge (ns)             6.56   6.94   6.78
+ref edge ignored, before the stop (ns)       1.44   1.06   1.22
+held pre period, N = 24 / 28 (ns)            1.334  1.334  1.333
+                                             1.713  1.713  1.713
+ref edge to first divided edge (ns)          2.49   3.34   2.36
+timeout, N = 24: align to stop (ns)          3.34   4.27   3.15
+timeout, N = 24: stop to divided edge (ns)   13.06  14.28  13.14
+timeout, N = 24: align to divided edge (ns)  16.40  18.55  16.29
+timeout, N = 24: same, reference periods     2.05   2.32   2.04
+timeout, N = 28: align to stop (ns)          1.65   1.90   2.04
+timeout, N = 28: stop to divided edge (ns)   16.31  16.21  16.39
+timeout, N = 28: align to divided edge (ns)  17.96  18.12  18.43
+timeout, N = 28: same, reference periods     2.25   2.26   2.30
+N = 24 / 28 after the timeout release        24.00  24.00  24.00
+                                             28.01  28.01  28.01
+shortest high / low, N = 24 releases (ns)    2.628  2.619  2.644
+                                             5.372  5.380  5.357
+N = 28, normal high / low (ns)               3.390  3.381  3.406
+                                             4.610  4.619  4.594
+shortest high / low, N = 28 release (ns)     3.390  3.381  3.406
+                                             4.610  4.619  4.594
+CPU (minutes)                                2.9    3.6    3.8
+===========================================  =====  =====  =====
+
+All figures come from the schematic with kit wire loads, from ``signoff sim signoff/bogvco.toml
+blk_swallow --corner X`` at tt, ss and ff. No release shortened a divided high or low time: the
+shortest around each release equals the normal one to within 1 ps, against the limit of the normal
+time less one ``pre`` period. The cell adds 262 transistors to the counter, and the runs took 2.9
+to 3.8 CPU-minutes for 104 ns of simulation.
 
 Detector and pump
 -----------------
