@@ -198,8 +198,9 @@ reference edges at 8, 16 and 24 ns, falls at 28.5 ns and rises again at 30 ns wi
 edge after 24 ns. At N = 28 (ring at 3.5 GHz) ``align`` rises at 7 ns with no reference edge. The
 high and low times around a release run from the last divided edge before the stop to the first
 low time after the release, and the normal times are those of the next divided period, with
-``align`` still high. The counts with ``align`` low at N = 20 and 28 are those of
-blk_divider.
+``align`` still high. With ``align`` low, blk_divider counts N = 20.00, 20.01 and 20.00 at
+2.5 GHz and N = 28.01, 28.01 and 28.00 at 3.6 GHz at tt, ss and ff (``signoff sim
+signoff/bogvco.toml blk_divider --corner X``, schematic).
 
 ===========================================  =====  =====  =====
 Figure (schematic)                           tt     ss     ff

@@ -284,3 +284,34 @@ This round worked the mode changes of the plan as revised after the two rounds a
      - moderate
      - The SPI receiver is reset by its chip select.
      - Logic bench F6_cut_frame.
+
+Align hold in the pulse-swallow counter
+---------------------------------------
+
+These cases were met while the align hold was added to ``swallow`` (:doc:`cells`, pulse-swallow
+counter). The first was found by working the counter's state sequence, the second in a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A hold released by the first reference edge after align rose ends before it stops anything
+       whenever that edge comes before the counter reaches 001, which takes up to one divided
+       period after align rises near a divided edge, so the relock starts at the phase that the
+       outage left.
+     - serious
+     - The release flop samples the counter stopped in 001, so only a reference edge after the
+       stop releases, and the timeout counts from the stop.
+     - blk_swallow at tt, ss and ff, a reference edge between align and the stop is ignored.
+   * - S2
+     - The arming flop powered up set with align low (blk_divider, tt), so the counter stopped in
+       001 until the timeout released it.
+     - moderate
+     - The hold is the arming flop's Q and align.
+     - blk_divider at tt, ss and ff with align low.

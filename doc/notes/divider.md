@@ -93,20 +93,24 @@ two input periods. The duty is that of `pre` at 900 MHz (3.6 GHz, S = 0).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| div period at 3.0 GHz, S = 2 (ns) | 8.000 | 8.001 | 8.000 |
-| N at 2.5 GHz, S = 0 | 20.00 | 20.00 | 20.00 |
-| N at 3.6 GHz, S = 4 | 28.00 | 28.00 | 28.00 |
-| vcc current (mA) | 3.05 | 3.02 | 3.15 |
-| vddl current (mA) | 0.28 | 0.25 | 0.30 |
-| div2 and div23 current (mA) | 2.78 | 2.76 | 2.88 |
-| modulus loop (ns) | 0.48 | 0.63 | 0.38 |
-| modulus slack (ns) | 0.63 | 0.48 | 0.74 |
-| cml2cmos duty (%) | 51.2 | 49.2 | 52.9 |
+| div period at 3.0 GHz, S = 2 (ns) | 8.001 | 8.001 | 8.001 |
+| N at 2.5 GHz, S = 0 | 20.00 | 20.01 | 20.00 |
+| N at 3.6 GHz, S = 4 | 28.01 | 28.01 | 28.00 |
+| vcc current (mA) | 3.06 | 3.02 | 3.16 |
+| vddl current (mA) | 0.31 | 0.28 | 0.33 |
+| div2 and div23 current (mA) | 2.80 | 2.76 | 2.89 |
+| modulus loop (ns) | 0.49 | 0.65 | 0.38 |
+| modulus slack (ns) | 0.62 | 0.46 | 0.73 |
+| cml2cmos duty (%) | 51.1 | 49.1 | 52.9 |
 
-The testbench takes 78 CPU seconds at tt and 113 s at ff for 65 ns of simulation in four runs. The
-chain alone, with its own modulus loop closed and a 6.6 ps step, takes 0.88 CPU seconds per
-simulated nanosecond at tt and 1.16 s at ss (hand-run decks), so 1.5 µs of the chain costs about 22
-minutes at tt. The four counter flip-flops take most of that time.
+The table is from `signoff sim signoff/bogvco.toml blk_divider --corner X` with the align hold in
+`swallow` and `align` low. Against the counter without it, the modulus loop grew by 10 to 20 ps at
+tt and ss, because `pre` now clocks six flip-flops, and the vddl current by about 0.03 mA. The
+testbench takes 2.5 to 3.9 CPU-minutes (tt 2.8, ss 2.5, ff 3.9) for 65 ns of simulation in four
+runs, against 78 s at tt before the align hold. The chain alone, with its own modulus loop closed
+and a 6.6 ps step, took 0.88 CPU seconds per simulated nanosecond at tt and 1.16 s at ss before the
+align hold (hand-run decks); the counter's flip-flops take most of that time, and the align hold
+more than doubles them (see the note on the counter's simulation cost).
 
 A hand-run deck of `swallow` alone, started from each of the eight codes, reached the five-state
 cycle after one clock in every case and set mod for two of five states with S = 2 (tt).
