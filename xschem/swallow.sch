@@ -231,7 +231,7 @@ C {lab_pin.sym} 1410 2800 0 0 {name=l147 sig_type=std_logic lab=vddl}
 C {lab_pin.sym} 1410 2820 0 0 {name=l148 sig_type=std_logic lab=stopped}
 C {lab_pin.sym} 1590 2780 0 1 {name=l149 sig_type=std_logic lab=expired}
 C {lab_pin.sym} 1590 2800 0 1 {name=l150 sig_type=std_logic lab=expired_n}
-T {smallest flop, cleared one pre period after the hold} 1460 2890 0 0 0.2 0.2 {}
+T {smallest flop, cleared one pre period after the release} 1460 2890 0 0 0.2 0.2 {}
 T {wires of the align hold} 0 3090 0 0 0.5 0.5 {}
 C {sg13g2_pr/cap_cpara.sym} 0 3300 0 0 {name=CW_align
 model=cparasitic C=2f spiceprefix=X
