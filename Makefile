@@ -9,6 +9,9 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/bogvco.toml
 CORNER ?= tt
 
+# a recipe that fails must not leave its target behind as up to date
+.DELETE_ON_ERROR:
+
 .PHONY: all netlists deps test lock osc model signoff pending clean logic logic-sims logic-bench logic-sta
 
 all: netlists
