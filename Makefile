@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/bogvco.toml
 CORNER ?= tt
 
-.PHONY: all netlists deps test lock osc model signoff pending clean logic logic-sims logic-bench
+.PHONY: all netlists deps test lock osc model signoff pending clean logic logic-sims logic-bench detector detector-crossings
 
 all: netlists
 
@@ -39,6 +39,15 @@ lock: deps netlists
 
 osc: deps netlists
 	signoff sim $(CONFIG) osc --corner $(CORNER)
+
+detector: deps netlists
+	signoff sim $(CONFIG) detector --corner $(CORNER)
+
+# N = 20 and 28 at three corners and the two crossings at N = 24, outside CI, two runs at a time
+detector-crossings: deps netlists
+	signoff sim -j 2 $(CONFIG) detector_n20 detector_n28 --corner tt,ss,ff --out build/signoff/detector-ratios
+	signoff sim -j 2 $(CONFIG) detector --corner ss --at temp=-40 --out build/signoff/detector-ss-cold
+	signoff sim -j 2 $(CONFIG) detector --corner ff --at temp=125 --at vdd=2.375 --at vddl=1.14 --out build/signoff/detector-ff-hot
 
 # vlnggen names its library after the first .v argument, so with SystemVerilog sources it
 # writes a bare ".so", which is renamed here

@@ -1,0 +1,218 @@
+"""Detector bench: the hold's trip, the long-pulse bounds and the pump stop on transistors."""
+
+import argparse
+import pathlib
+import sys
+
+import numpy as np
+
+from . import kit, measure, spice
+from .spice import BenchError
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "detector.sp"
+
+# divided clock high and low times in ring cycles, from blk_divider's counter at each N
+RING_CYCLES_HIGH = {20: 8, 24: 8, 28: 12}
+REFERENCE = 125e6
+STOP_SHARE = 0.1
+NEAR_ZERO = 30e-12
+SPAN = 6e-9
+ON_FROM = 1.35e-9
+ON_TO = 1.55e-9
+MIN_ON = 5e-6
+BENCH_CELLS = ["sg13g2_dfrbp_2", "sg13g2_buf_1"]
+
+
+def divided_times(ratio):
+    """High and low times of the divided clock at N = ratio, locked at ratio times 125 MHz."""
+    if ratio not in RING_CYCLES_HIGH:
+        raise BenchError(f"no counter pattern for N = {ratio}")
+    ring = 1 / (ratio * REFERENCE)
+    high = RING_CYCLES_HIGH[ratio] * ring
+    return high, ratio * ring - high
+
+
+def deck_text(corner, extra, ratio):
+    high, low = divided_times(ratio)
+    text = DECK.read_text()
+    for token, value in (("%HEADER%", corner["header"]), ("%NETLIST%", corner["netlist"]),
+                         ("%CELLS%", extra), ("%THIGH%", f"{high:.6e}"), ("%TLOW%", f"{low:.6e}")):
+        if token not in text:
+            raise BenchError(f"{DECK} has no {token}")
+        text = text.replace(token, str(value))
+    return text
+
+
+def edges(time, value, level, rising=True):
+    found = measure.crossings(time, value, level, rising)
+    return np.asarray(found, dtype=float)
+
+
+def first_rise(time, value, level, start=0.0):
+    rises = edges(time, value, level)
+    rises = rises[rises > start]
+    if rises.size == 0:
+        raise BenchError("signal never rises")
+    return rises[0]
+
+
+def pair_lag(own, other, at):
+    """Lag of the other clock's nearest edge behind the own edge at or before `at`."""
+    before = own[own <= at]
+    if before.size == 0:
+        raise BenchError("no clock edge before the event")
+    edge = before[-1]
+    if other.size == 0:
+        raise BenchError("no edge of the other clock")
+    nearest = other[np.argmin(np.abs(other - edge))]
+    return edge, nearest - edge
+
+
+def lag_at_set(time, own_clock, other_clock, flag, level, start):
+    """Lag (other edge after own edge) of the cycle in which flag first sets.
+
+    A flag that never sets gives the largest lag of the sweep, a lower bound."""
+    own = edges(time, own_clock, level)
+    other = edges(time, other_clock, level)
+    rises = edges(time, flag, level)
+    rises = rises[rises > start]
+    if rises.size:
+        _, lag = pair_lag(own, other, rises[0])
+        return lag
+    own = own[(own > start) & (own < time[-1] - 4e-9)]
+    if own.size == 0:
+        raise BenchError("no whole cycle after the start")
+    return max(other[np.argmin(np.abs(other - edge))] - edge for edge in own)
+
+
+def pulse_widths_near_zero(time, divided, reference, up, down, level, start):
+    """UP and DN widths in the cycle whose lag is nearest zero."""
+    own = edges(time, divided, level)
+    other = edges(time, reference, level)
+    own = own[own > start]
+    if own.size == 0 or other.size == 0:
+        raise BenchError("no cycles after the start")
+    lags = np.array([other[np.argmin(np.abs(other - edge))] - edge for edge in own])
+    index = int(np.argmin(np.abs(lags)))
+    if abs(lags[index]) > NEAR_ZERO:
+        raise BenchError(f"no cycle within {NEAR_ZERO * 1e12:.0f} ps of zero lag")
+    edge = own[index]
+    widths = []
+    for signal in (up, down):
+        rise = edges(time, signal, level)
+        fall = edges(time, signal, level, rising=False)
+        rise = rise[(rise > edge - 1e-9) & (rise < edge + 1e-9)]
+        if rise.size == 0:
+            raise BenchError("no detector pulse in the zero-lag cycle")
+        fall = fall[fall > rise[0]]
+        if fall.size == 0:
+            raise BenchError("detector pulse does not end")
+        widths.append(fall[0] - rise[0])
+    return widths
+
+
+def missing_edge(time, divided, reference, level):
+    """The first divided edge with no reference edge within 3 ns before or 4 ns after it."""
+    own = edges(time, divided, level)
+    other = edges(time, reference, level)
+    for edge in own[1:]:
+        if not np.any((other > edge - 3e-9) & (other < edge + 4e-9)):
+            return edge
+    raise BenchError("no missing reference edge")
+
+
+def pump_stop(time, current, edge, share=STOP_SHARE, span=SPAN):
+    """Time from the divided edge until the pump current stays below share of its on value.
+
+    The on value is the mean current from ON_FROM to ON_TO after the edge, while DN is fully on
+    and before any corner's hold. A current still on at the end of the span gives the span."""
+    on_window = (time >= edge + ON_FROM) & (time <= edge + ON_TO)
+    if np.count_nonzero(on_window) < 2:
+        raise BenchError("no samples in the on window")
+    on = abs(np.mean(current[on_window]))
+    if on < MIN_ON:
+        raise BenchError(f"pump current {on * 1e6:.2f} uA in the on window, DN never reached the pump")
+    window = (time >= edge) & (time <= edge + span)
+    times = time[window]
+    values = np.abs(current[window])
+    above = np.nonzero(values > share * on)[0]
+    last = above[-1]
+    if last + 1 >= times.size:
+        return span, on
+    t0, t1 = times[last], times[last + 1]
+    v0, v1 = values[last], values[last + 1]
+    stop = t0 + (share * on - v0) * (t1 - t0) / (v1 - v0)
+    return stop - edge, on
+
+
+def rise_or_span(time, value, level, edge, span=SPAN):
+    """First rise after the edge, as a delay, or the span when it does not rise within it."""
+    rises = edges(time, value, level)
+    rises = rises[(rises > edge) & (rises < edge + span)]
+    return rises[0] - edge if rises.size else span
+
+
+def analyse(folder, vddl):
+    level = vddl / 2
+    figures = {}
+
+    plot = spice.read_raw(folder / "detector_dn.raw")[0]
+    time = spice.vector(plot, "time")
+    ref, div = spice.vector(plot, "v(ref)"), spice.vector(plot, "v(div)")
+    start = 12e-9
+    up_width, dn_width = pulse_widths_near_zero(time, div, ref, spice.vector(plot, "v(up)"),
+                                                spice.vector(plot, "v(dn)"), level, start)
+    hold_lag = lag_at_set(time, div, ref, spice.vector(plot, "v(hold)"), level, start)
+    wide_dn = lag_at_set(time, div, ref, spice.vector(plot, "v(wide)"), level, start)
+
+    plot = spice.read_raw(folder / "detector_up.raw")[0]
+    time = spice.vector(plot, "time")
+    wide_up = lag_at_set(time, spice.vector(plot, "v(ref)"), spice.vector(plot, "v(div)"),
+                         spice.vector(plot, "v(wide)"), level, start)
+
+    plot = spice.read_raw(folder / "detector_stop.raw")[0]
+    time = spice.vector(plot, "time")
+    div = spice.vector(plot, "v(div)")
+    edge = missing_edge(time, div, spice.vector(plot, "v(ref)"), level)
+    hold_delay = rise_or_span(time, spice.vector(plot, "v(hold)"), level, edge)
+    tri_delay = rise_or_span(time, spice.vector(plot, "v(tri)"), level, edge)
+    stop, on = pump_stop(time, spice.vector(plot, "i(vq)"), edge)
+
+    figures["pulse_up_ns"] = up_width * 1e9
+    figures["pulse_dn_ns"] = dn_width * 1e9
+    figures["pulse_ns"] = max(up_width, dn_width) * 1e9
+    figures["hold_trip_ns"] = hold_lag * 1e9
+    figures["wide_dn_lag_ns"] = wide_dn * 1e9
+    figures["wide_up_lag_ns"] = wide_up * 1e9
+    figures["wide_margin_ns"] = (hold_lag - max(wide_dn, wide_up)) * 1e9
+    figures["hold_set_ns"] = hold_delay * 1e9
+    figures["tri_set_ns"] = tri_delay * 1e9
+    figures["pump_stop_ns"] = stop * 1e9
+    figures["pump_on_ua"] = on * 1e6
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--ratio", type=int, default=24, help="division ratio N")
+    args = parser.parse_args(argv)
+    try:
+        corner = spice.corner_from_env()
+        folder = corner["dir"] / f"detector_n{args.ratio}"
+        folder.mkdir(parents=True, exist_ok=True)
+        extra = folder / "bench_cells.sp"
+        extra.write_text(kit.stdcell_text(BENCH_CELLS, corner["netlist"].read_text()))
+        spice.run(deck_text(corner, extra, args.ratio), folder, "detector")
+        figures = analyse(folder, corner["vddl"])
+    except BenchError as error:
+        print(f"detector bench failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    print(f"cpu_min = {spice.cpu_minutes():.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
