@@ -118,18 +118,29 @@ changes.
 Detector and pump
 -----------------
 
-``pfd``: vddl gnd ref div arm clr off up dn tri hold wide. The hold flop is clocked by div
-through five kit delay cells (about 1.75 ns at tt), so that the pump is tri-stated within 3 ns
-of a missing reference edge at ss. Its input is DN and ``arm``, or its own output, and ``clr``
-is its only reset, so a hold that powers up set keeps ``tri`` high until ``clr``.
+``pfd``: vddl gnd ref div arm clr off up dn tri hold wide. Two kit flip-flops with D at vddl
+give UP on ref and DN on div, and an a21oi of both outputs and ``clr`` with a dlygate4sd2 cell
+resets them, so the in-lock pulses reach full swing. Both outputs are buffered by buf_2 cells.
 
-Two more kit flip-flops report a long pulse. One samples DN on div delayed by the first three
-cells of the hold line, the other samples UP on ref delayed by three matching cells (a dummy
-fourth cell loads the ref line as the rest of the hold line loads div). ``wide`` is their OR,
-so it goes high after an UP or DN pulse longer than the bound and stays high until the next
-sample. The bound is set by the same cells as the hold's trip time, so it follows the trip over
-corners. ``clr`` enters the detector's own reset gate (a21oi in place of the NAND), so it clears
-the UP and DN flops as well as the hold flop, and it clears both samplers.
+The hold and the long-pulse report judge edge order, not pulse width. A nor2b of the two flop
+outputs gives DN without UP (the divided edge came and the reference edge has not), and a second
+nor2b gives UP without DN. Each judgement is made at the end of an rppd and cap_cmim stage:
+a pMOS precharges the stage node while its pulse is low, and the pulse discharges it through
+10.4 kOhm of rppd. An inverter at vddl/2 ends the stage, and a small nMOS that its output drives
+turns the slow ramp into a sharp edge.
+
+The hold stage (131 fF) is started by DN. A nand3 of its end, DN without UP and ``arm`` (the
+match) is low only when the reference edge is still missing at the end of the stage. The match
+drives ``tri`` straight through a nand2 with the hold and ``off``, so the pump's fast off path
+does not wait for a flip-flop, and it clocks the hold flop, whose D is at vddl, so that the hold
+and the pump judge the same instant. ``clr`` is the hold flop's only reset. A DN-started stage
+runs as long as DN is high, so the end of the stage never races the falling edge of div, which
+comes 2.67 ns after its rising edge at N = 24.
+
+Two shorter stages (54 fF), one started by DN and one by UP, clock two flops that sample DN
+without UP and UP without DN. ``wide`` is their OR and stays set until ``clr``. The bound no
+longer depends on the in-lock pulse, because in lock UP and DN are high together. A dummy
+precharge and discharge pair loads UP as the hold stage loads DN.
 
 ==========  =====  ===============================================================
 Port        Dir    Function
@@ -137,69 +148,80 @@ Port        Dir    Function
 vddl, gnd   supply
 ref         in     reference, CMOS, after the 50 ohm input
 div         in     divided clock
-arm         in     enables the hold flop (lock detected)
-clr         in     clears the hold flop, the UP and DN flops and the two samplers
+arm         in     enables the hold (lock detected)
+clr         in     clears the hold flop, the UP and DN flops and the two long-pulse flops
 off         in     holds the pump during start-up
 up, dn      out    detector pulses, CMOS
-tri         out    tri-states the pump: hold flop or ``off``
+tri         out    stops the pump: the hold, ``off``, or the match before the hold flop sets
 hold        out    state of the hold flop, to the logic
-wide        out    an UP or DN pulse longer than the bound was seen at the last
-                   sample, to the logic's lock rule
+wide        out    DN without UP or UP without DN was seen at the end of a short stage, to the
+                   logic's lock rule
 ==========  =====  ===============================================================
 
-The testbench blk_pfdcp (the detector with the level shifter, pump and filter) is described in
-the detector and pump note. For this cell it adds a 1 ns reference lag with the hold armed, a
-copy that starts with its hold set and ``arm`` low and gets ``clr`` from 19 ns to 21.5 ns across
-an edge, and a run of its own in which two armed copies see a lag that grows by 50 ps a cycle
-from zero (reference late in one, div late in the other). Widths are taken at vddl/2 at zero
-offset. The wide bound is the smallest lag at which ``wide`` sets and the width of the pulse in
-that cycle, so it is known to within one 50 ps step. The trip is the hold's rise after the
-divided edge of a missing reference cycle.
+Detector bench
+~~~~~~~~~~~~~~
 
-============================================  ======  ======  ======  ===========
-Figure (schematic)                            tt      ss      ff      ss, -40 C
-============================================  ======  ======  ======  ===========
-in-lock pulse, UP / DN (ps)                   551     777     401     732
-                                              550     776     401     731
-wide bound, DN: lag (ps) / width (ps)         150     250     150     0
-                                              703     1022    547     746
-wide bound, UP: lag (ps) / width (ps)         200     250     150     0
-                                              762     1027    559     747
-wide at zero and +-100 ps offset              low     low     low     high
-wide at +-1 ns offset                         high    high    high    high
-hold trip after the divided edge (ns)         1.98    2.83    1.45    2.27
-tri after the divided edge (ns)               2.08    2.96    1.52    2.40
-hold sets from lag (ps) / width (ps)          800     1150    600     650
-                                              1337    1921    1006    1380
-hold after 1 ns lag, armed                    set     clear   set     set
-power-up copy: lowest tri before clr (V)      1.200   1.140   1.260   1.140
-power-up copy: clr to hold low (ns)           0.34    0.47    0.26    0.46
-power-up copy: highest UP / DN in clr (mV)    0.5     0.0     0.5     0.4
-                                              1.1     3.6     0.7     3.2
-power-up copy: highest hold after clr (mV)    2.8     2.4     3.6     2.4
-reset delay (ps)                              200     282     147     252
-charge gain (uA)                              46.6    46.2    47.1    47.6
-============================================  ======  ======  ======  ===========
+The bench ``detector`` (``python3 -m bogvco.detector``, deck ``benches/detector.sp``) holds the
+detector, the level shifter, the pump at code 4 and the filter, with kit buffers as the logic's
+inputs on ``hold`` and ``wide``. The reference comes through 50 ohm with 100 ps edges. The
+divided clock comes from the swallow cell's output flip-flop (a kit dfrbp_2) toggled by a clock
+through 50 ohm whose edges lie the divided clock's high time and low time apart: 8, 8 and 12
+ring cycles high out of N = 20, 24 and 28 (3.20, 2.67 and 3.43 ns), as a copy of the divider
+bench run at tt gave them. ``clr`` is high for the first 2 ns and the pump's preset for the first
+10 ns, and figures are taken from 12 ns on. Three transient runs follow:
 
-All figures come from the schematic with kit wire loads, from ``signoff sim signoff/bogvco.toml
-blk_pfdcp --corner X`` at tt, ss and ff, and at ss with ``--at temp=-40`` (slow models, 2.375 V,
-vddl 1.14 V). Each run took 13 to 17 CPU-minutes, most of it in the lag sweeps.
+========  ===================================================================================
+Run       Stimulus and figures
+========  ===================================================================================
+dn        the reference period one 50 ps step longer than div's, so the reference lag grows
+          by one step a cycle from about -0.25 ns, hold armed: ``hold_trip_ns`` and
+          ``wide_dn_lag_ns`` are the lags of the cycles in which the hold and ``wide`` first
+          set; ``pulse_up_ns``, ``pulse_dn_ns`` and ``pulse_ns`` (their larger) are the widths
+          at vddl/2 in the cycle whose lag is within 30 ps of zero
+up        the reference period one step shorter, so div lags by one more step a cycle from
+          about -0.05 ns:
+          ``wide_up_lag_ns``
+stop      the reference at div's period, its edges near div's, for four cycles, then one
+          reference pulse cancelled by a second source in series:
+          ``hold_set_ns`` and ``tri_set_ns`` after the divided edge, and ``pump_stop_ns``, the
+          time from that edge until the pump current into the filter stays below 10 % of its
+          on value (``pump_on_ua``, its mean from 1.35 to 1.55 ns after the edge)
+========  ===================================================================================
 
-At tt, ss and ff the in-lock pulse lies below the wide bound and the bound below the trip
-(widths against the trip time, both from the divided edge). At ss, -40 C and 1.14 V the bound
-falls below the in-lock pulse: ``wide`` is set at zero offset, so with three cells the lock rule
-would never be met there. The hold also sets on a 1 ns lag at tt, ff and ss at -40 C, because
-DN rises about 0.3 ns after the divided edge and lasts the lag plus the in-lock pulse. Both are
-open (see the notes on the detector's hold lag and long-pulse bound). The power-up copy keeps
-``tri`` high until ``clr``, ``clr`` holds UP and DN low across a reference and a div edge, and
-the hold stays clear after ``clr`` falls.
+``wide_margin_ns`` is the hold's trip less the larger long-pulse lag. A flag that never sets in
+its sweep gives the largest lag of the sweep, and a signal that does not rise or a current that
+does not stop within 6 ns gives 6 ns. The rows of the project's own (``signoff/bogvco.toml``)
+are judged at every corner:
+
+=========================  ====================  ======  =======================================
+Row                        Figure                Bound   Reason
+=========================  ====================  ======  =======================================
+detector_hold_trip         hold_trip_ns          >= 1.1  1.0 ns of lag in lock, one 50 ps step
+                                                         (the figure is the first lag that sets
+                                                         it) and one step for mismatch, which the
+                                                         bench does not draw
+detector_pump_stop         pump_stop_ns          <= 3    holdover budget
+detector_wide_dn           wide_dn_lag_ns        >= 0.2  the lag one step before, 0.15 ns or
+                                                         more, left it clear
+detector_wide_up           wide_up_lag_ns        >= 0.2  as detector_wide_dn
+detector_wide_below_hold   wide_margin_ns        >= 0.05 the report sets one step or more before
+                                                         the hold
+=========================  ====================  ======  =======================================
+
+%FIGURES%
 
 ``lvlshift``: vcc vddl gnd up dn up_h up_hb dn_h dn_hb. Two matched channels, UP and DN skew
 within 50 ps.
 
 ``cp``: vcc vddl gnd up_h up_hb dn_h dn_hb tri preset icp0 icp1 icp2 vmid ib vctrl.
 Icp = (4 + code) * 6.25 uA. ``tri``, ``preset`` and ``icp*`` are vddl-domain CMOS inputs,
-level-shifted inside the cell. ``preset`` drives vctrl to vmid through a follower.
+level-shifted inside the cell. ``preset`` drives vctrl to vmid through a follower. ``tri`` stops
+both currents twice. Its own 2.5 V path (a 20u/0.45u sg13_hv pull-down on ``offn`` against weak
+0.5u pMOS, and a skewed inverter to ``off_h``) opens four series switches: one in the drain of
+each current source and one between each dump switch pair and its output switch. The slower
+path through ``tri``'s level shifter then sends both currents to the dump as before. Cutting
+both places keeps the edges of the dump switches off vctrl and stops the DN sink from pulling
+its drain to ground while it is cut (see the note on the fast pump off path).
 
 ``lpf``: vctrl gnd. Series rppd and cap_cmim from vctrl to gnd, with a second cap_cmim across.
 

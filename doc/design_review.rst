@@ -284,3 +284,61 @@ This round worked the mode changes of the plan as revised after the two rounds a
      - moderate
      - The SPI receiver is reset by its chip select.
      - Logic bench F6_cut_frame.
+
+Detector and pump
+-----------------
+
+The cases of the review that the detector, the level shifter and the pump carry. The figures are
+from the detector bench on the schematic (``signoff sim signoff/bogvco.toml detector``, N = 24, at
+tt, ss and ff and at the two crossings); the cells document gives them all.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The hold judged DN width (lag plus the reset pulse) with kit delay cells that spread 2:1
+       over corners, so a reference 1 ns late in lock set it at tt, ff and ss at -40 C.
+     - serious
+     - The hold sets when DN is high without UP at the end of an rppd and cap_cmim stage started
+       by DN (10.4 kOhm, 131 fF); only clr resets it.
+     - Detector bench rows detector_hold_trip (trip from 1.24 ns of lag at ff, the lowest of the
+       five points, against at least 1.1) and detector_pump_stop.
+   * - P2
+     - The long-pulse samplers judged width, so at ss, -40 C and 1.14 V they reported the in-lock
+       pulse at zero offset and lock would never be declared.
+     - serious
+     - The same edge-order judgement on both sides (DN without UP, UP without DN) with a 54 fF
+       stage, so the bound no longer depends on the in-lock pulse.
+     - Detector bench rows detector_wide_dn, detector_wide_up and detector_wide_below_hold
+       (clear at zero and at 150 ps, set at least 0.65 ns before the hold).
+   * - P5
+     - A missing reference edge stopped the pump current 1.1 to 3.0 ns after the hold, through the
+       level shifter of tri and the dump switches, so 3 ns from the divided edge was missed at
+       four of five points.
+     - serious
+     - tri opens four series switches of the pump through a 2.5 V path of its own (one sg13_hv
+       pull-down and one inverter), in the sources' drains and ahead of the output switches, and
+       reaches them straight from the stage's match, without waiting for the hold flop.
+     - Detector bench row detector_pump_stop; the planted fault detector_stage_from_reference.
+   * - V4
+     - An rppd precharge recovered only within the divided clock's low time, so the periodic trip
+       at the fast corner fell near 1 ns.
+     - serious
+     - The stage is precharged by a pMOS switch while DN is low (about 7 ns of each cycle in
+       lock), and the bench runs the divided clock periodically from the swallow cell's kit
+       flip-flop with its high and low times at N = 20, 24 and 28; a stage started by div itself
+       raced div's falling edge at ss, 2.67 ns after its rise at N = 24.
+     - Detector bench (N = 24 in CI; N = 20 and 28 by ``make detector-crossings``).
+   * - W5
+     - The 3 ns pump stop was budgeted as the trip plus the fast path, without the hold flop's
+       clock to output and the OR with lor, which came to about 3.2 ns at ss.
+     - minor
+     - The bench measures the whole sum from the divided edge; the pump path no longer holds the
+       hold flop, and the stage was cut from 182 to 131 fF after four recorded attempts.
+     - Detector bench row detector_pump_stop (2.81 ns at ss, 2.85 ns at ss and -40 C).

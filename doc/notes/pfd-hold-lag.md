@@ -20,3 +20,9 @@ which begins about 0.6 ns after the divided edge at tt, rather than from the edg
 
 The long-pulse report is not affected: `wide` sets at every lag where the hold sets, so the
 lock rule sees the pulse before the hold does.
+
+The fix judges edge order instead of width. The hold sets when DN is high without UP at the end
+of an rppd and cap_cmim stage started by DN (10.4 kΩ and 131 fF), and the kit delay cells are gone
+from the cell. The detector bench (`signoff sim signoff/bogvco.toml detector`, schematic) sets the
+hold from 1.56 ns of reference lag at tt, 1.97 ns at ss and 1.24 ns at ff, so a reference 1 ns
+late leaves it clear at the three corners; the crossings are in the cells document.

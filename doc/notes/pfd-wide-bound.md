@@ -22,3 +22,10 @@ detector bench (schematic) then sets `wide` from 500 ps of lag at tt, 750 ps at 
 ff, against hold trips from 800, 1150 and 600 ps, so bound < trip still holds at the three
 corners with more room above the in-lock pulse. At the cold slow crossing the bench's operating
 point did not converge with the fourth cell, so the crossing itself is not yet shown.
+
+The fix is the same edge-order judgement on both sides with a shorter stage (10.4 kΩ and 54 fF,
+one on DN and one on UP), so the bound no longer depends on the in-lock pulse: at zero offset UP
+and DN are both high and neither side is ever high alone for long. The detector bench
+(`signoff sim signoff/bogvco.toml detector`, schematic) sets the report from 0.71 ns (DN side) and
+0.69 ns (UP side) of lag at tt, 0.92 and 0.93 ns at ss and 0.59 and 0.57 ns at ff, each at least
+0.65 ns below the hold's trip; the crossings are in the cells document.

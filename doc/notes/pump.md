@@ -24,18 +24,17 @@ of the bias cell into the pump's own diode and sits near 0.83 V at tt.
 ### Detector
 
 Each flip-flop has D tied to vddl. An a21oi of the two outputs and `clr`, and a dlygate4sd2 cell,
-reset both about 200 ps after the later edge at tt, or while `clr` is high, so the shorter pulse always reaches full swing and the
-pump sees it. Both outputs are buffered by buf_2 cells. A dummy a21o gate loads UP as the hold gate
-loads DN.
+reset both about 200 ps after the later edge at tt, or while `clr` is high, so the shorter pulse
+always reaches full swing and the pump sees it. Both outputs are buffered by buf_2 cells.
 
-The hold flop is clocked by div delayed through five dlygate4sd3 cells (about 1.75 ns at tt). Its
-input is `dn AND arm`, or its own output, so once set it stays set until `clr`. A set hold flop
-means that DN was still high well after the divided-clock edge, which is what a missing reference
-edge looks like in lock. `tri` is `hold OR off`.
-
-Two samplers report a long pulse on `wide`. One samples DN on div after the first three cells of
-the hold line, the other samples UP on ref after three matching cells, and `wide` is their OR until
-the next sample. Both are cleared by `clr`.
+The hold and the long-pulse report judge edge order with two nor2b gates of the flop outputs (DN
+without UP, UP without DN), each at the end of an rppd and cap_cmim stage that its own pulse
+starts and that a pMOS precharges while the pulse is low. The hold stage (10.4 kΩ, 131 fF) is
+started by DN. Its end, DN without UP and `arm` form the match, which drives `tri` at once and
+clocks the hold flop (D at vddl, reset only by `clr`). `tri` is the hold, `off` or the match. The
+long-pulse stages (10.4 kΩ, 54 fF) clock one flop on each side, and `wide` is their OR until
+`clr`. The cells manual and the notes on the stage and div's high time and on the pump stop at ss
+give the reasons and the figures.
 
 ### Level shifter
 
@@ -55,7 +54,7 @@ identical set. Its diode sits near 1.5 V, as the DN set does at vctrl = 1.5 V, s
 match there.
 
 Each current first passes a static pair of switches that sends it to the dump while `tri` or
-`preset` is high, then a steering pair to vctrl or to the dump. The DN pair is driven straight from
+`preset` is high (the fast off path of the note on it opens series switches before these move), then a steering pair to vctrl or to the dump. The DN pair is driven straight from
 `dn_h` and `dn_hb`. The UP pair is driven through one inverter per side, which turns the early edges
 of `up_h` and `up_hb` into early falls, so both pairs turn on before they turn off. The UP
 inverters are sized to load the level shifter as the DN switch gates do.
@@ -85,7 +84,11 @@ measured oscillator gain.
 | Device | Size | Reason |
 |---|---|---|
 | xrdly | dlygate4sd2_1 | 185 ps reset delay with the NAND at tt |
-| xhdly1 to xhdly5 | dlygate4sd3_1 | tri within 3 ns of the missing edge at ss |
+| RH, CH | rppd 0.5u × 20u, cap_cmim 9.3u × 9.3u | hold trip above 1.1 ns of lag at ff, pump stop within 3 ns at ss |
+| RWD, CWD, RWU, CWU | rppd 0.5u × 20u, cap_cmim 6u × 6u | long-pulse bound about 0.6 ns of lag at tt |
+| MNF1 | 20u/0.45u, 4 fingers | pulls `offn` down from `tri` at 1.14 V within about 0.2 ns at ss |
+| MKU, MKD | 4u/0.4u, 4u/0.45u | output cuts, small so little charge is left behind |
+| MKU2, MKD2 | 2u/0.4u, 2u/0.45u | source cuts |
 | MNA, MNB (level shifter) | 10u/0.45u, 2 fingers | 1.14 V of gate drive at ss against the latch |
 | MPA, MPB (level shifter) | 1.5u/0.4u | weak latch |
 | MB0 | 13.4u/2u, 16 fingers | 20 µA diode |
@@ -131,8 +134,9 @@ pump with its own filter, held at 0 V through 100 MΩ, is preset at 100 ns.
 
 From the schematic, with kit wire loads, in blk_pfdcp.
 
-The detector rows below predate the long-pulse samplers and `clr` in the reset gate. The cells
-manual gives the figures of the current cell.
+The detector rows below predate the long-pulse samplers, `clr` in the reset gate, the edge-order
+stages and the fast off path, and blk_pfdcp was not rerun on the current cells. The cells manual
+gives the detector bench's figures of the current cell.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
