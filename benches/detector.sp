@@ -87,7 +87,9 @@ let nvl = -vl
 alter @vref[pulse] = [ 0 $&vl $&tlead 100p 100p 3.9n $&period ]
 alter @vmiss[pulse] = [ 0 $&nvl $&tmiss 100p 100p 3.9n 1 ]
 let tstop = tmiss + 2*period
-tran 20p $&tstop 0 100p
+* gear here, as the trapezoidal rule rings in the filter current once the pump stops
+option method=gear
+tran 20p $&tstop 0 20p
 write detector_stop.raw
 .endc
 .end
