@@ -142,21 +142,21 @@ without UP and UP without DN. ``wide`` is their OR and stays set until ``clr``. 
 longer depends on the in-lock pulse, because in lock UP and DN are high together. A dummy
 precharge and discharge pair loads UP as the hold stage loads DN.
 
-==========  =====  ===============================================================
-Port        Dir    Function
-==========  =====  ===============================================================
+==========  ======  ===============================================================
+Port        Dir     Function
+==========  ======  ===============================================================
 vddl, gnd   supply
-ref         in     reference, CMOS, after the 50 ohm input
-div         in     divided clock
-arm         in     enables the hold (lock detected)
-clr         in     clears the hold flop, the UP and DN flops and the two long-pulse flops
-off         in     holds the pump during start-up
-up, dn      out    detector pulses, CMOS
-tri         out    stops the pump: the hold, ``off``, or the match before the hold flop sets
-hold        out    state of the hold flop, to the logic
-wide        out    DN without UP or UP without DN was seen at the end of a short stage, to the
-                   logic's lock rule
-==========  =====  ===============================================================
+ref         in      reference, CMOS, after the 50 ohm input
+div         in      divided clock
+arm         in      enables the hold (lock detected)
+clr         in      clears the hold flop, the UP and DN flops and the two long-pulse flops
+off         in      holds the pump during start-up
+up, dn      out     detector pulses, CMOS
+tri         out     stops the pump: the hold, ``off``, or the match before the hold flop sets
+hold        out     state of the hold flop, to the logic
+wide        out     DN without UP or UP without DN was seen at the end of a short stage, to the
+                    logic's lock rule
+==========  ======  ===============================================================
 
 Detector bench
 ~~~~~~~~~~~~~~
@@ -182,7 +182,7 @@ up        the reference period one step shorter, so div lags by one more step a 
           about -0.05 ns:
           ``wide_up_lag_ns``
 stop      the reference at div's period, its edges near div's, for four cycles, then one
-          reference pulse cancelled by a second source in series:
+          reference pulse cancelled by a second source in series, with gear integration:
           ``hold_set_ns`` and ``tri_set_ns`` after the divided edge, and ``pump_stop_ns``, the
           time from that edge until the pump current into the filter stays below 10 % of its
           on value (``pump_on_ua``, its mean from 1.35 to 1.55 ns after the edge)
@@ -193,22 +193,69 @@ its sweep gives the largest lag of the sweep, and a signal that does not rise or
 does not stop within 6 ns gives 6 ns. The rows of the project's own (``signoff/bogvco.toml``)
 are judged at every corner:
 
-=========================  ====================  ======  =======================================
-Row                        Figure                Bound   Reason
-=========================  ====================  ======  =======================================
-detector_hold_trip         hold_trip_ns          >= 1.1  1.0 ns of lag in lock, one 50 ps step
-                                                         (the figure is the first lag that sets
-                                                         it) and one step for mismatch, which the
-                                                         bench does not draw
-detector_pump_stop         pump_stop_ns          <= 3    holdover budget
-detector_wide_dn           wide_dn_lag_ns        >= 0.2  the lag one step before, 0.15 ns or
-                                                         more, left it clear
-detector_wide_up           wide_up_lag_ns        >= 0.2  as detector_wide_dn
-detector_wide_below_hold   wide_margin_ns        >= 0.05 the report sets one step or more before
-                                                         the hold
-=========================  ====================  ======  =======================================
+=========================  ====================  =======  =======================================
+Row                        Figure                Bound    Reason
+=========================  ====================  =======  =======================================
+detector_hold_trip         hold_trip_ns          >= 1.1   1.0 ns of lag in lock, one 50 ps step
+                                                          (the figure is the first lag that sets
+                                                          it) and one step for mismatch, which the
+                                                          bench does not draw
+detector_pump_stop         pump_stop_ns          <= 3     holdover budget
+detector_wide_dn           wide_dn_lag_ns        >= 0.2   the lag one step before, 0.15 ns or
+                                                          more, left it clear
+detector_wide_up           wide_up_lag_ns        >= 0.2   as detector_wide_dn
+detector_wide_below_hold   wide_margin_ns        >= 0.05  the report sets one step or more before
+                                                          the hold
+=========================  ====================  =======  =======================================
 
-%FIGURES%
+At N = 24 (``signoff sim signoff/bogvco.toml detector --corner tt,ss,ff``, and at the crossings
+``--corner ss --at temp=-40`` and ``--corner ff --at temp=125 --at vdd=2.375 --at vddl=1.14``;
+the ss corner already runs at 2.375 V and 1.14 V), from the schematic with kit wire loads:
+
+======================================  =========  =========  =========  =========  =========
+Figure (schematic)                      tt         ss         ff         ss -40 C   ff 125 C 
+======================================  =========  =========  =========  =========  =========
+hold trip, lag (ns)                     1.56       1.97       1.24       2.06       1.31     
+pump stop after the divided edge (ns)   2.06       2.80       1.55       2.83       1.79     
+tri after the divided edge (ns)         1.81       2.36       1.39       2.46       1.53     
+hold after the divided edge (ns)        1.98       2.59       1.51       2.70       1.67     
+pump on current (uA)                    45.9       43.2       45.3       46.7       44.4     
+long-pulse report, DN side, lag (ns)    0.71       0.92       0.59       1.02       0.58     
+long-pulse report, UP side, lag (ns)    0.69       0.93       0.57       1.03       0.61     
+report below the hold (ns)              0.85       1.04       0.65       1.03       0.70     
+in-lock UP / DN pulse (ns)              0.59/0.62  0.88/0.84  0.46/0.44  0.78/0.79  0.57/0.56
+CPU (min)                               2.21       2.10       2.62       2.74       2.70     
+======================================  =========  =========  =========  =========  =========
+
+Every row is met at the five points. The hold stays clear with the reference 1 ns late at every
+point, the pump stops within 3 ns of the divided edge, and the long-pulse report stays clear at
+zero and at 150 ps of offset on both sides and sets at least 0.65 ns before the hold. ``tri``
+rises before ``hold``, because the match drives it while the hold flop's clock to output is still
+under way. The CPU time is that of the whole bench at the corner.
+
+At N = 20 and 28 (``make detector-crossings``, which runs the benches ``detector_n20`` and
+``detector_n28`` with ``signoff sim -j 2 ... --corner tt,ss,ff``; no row reads them), from the
+schematic:
+
+======================================  =========  =========  =========  =========  =========  =========
+Figure (schematic)                      N=20 tt    N=20 ss    N=20 ff    N=28 tt    N=28 ss    N=28 ff  
+======================================  =========  =========  =========  =========  =========  =========
+hold trip, lag (ns)                     1.56       1.97       1.24       1.56       1.97       1.24     
+pump stop after the divided edge (ns)   2.06       2.80       1.55       2.06       2.80       1.55     
+tri after the divided edge (ns)         1.81       2.36       1.39       1.81       2.36       1.39     
+long-pulse report, DN side, lag (ns)    0.71       0.92       0.59       0.71       0.92       0.59     
+long-pulse report, UP side, lag (ns)    0.73       0.93       0.57       0.73       0.93       0.57     
+report below the hold (ns)              0.83       1.04       0.65       0.83       1.04       0.65     
+in-lock UP / DN pulse (ns)              0.59/0.62  0.88/0.84  0.46/0.44  0.59/0.62  0.88/0.84  0.46/0.44
+======================================  =========  =========  =========  =========  =========  =========
+
+The stages start on DN and UP, not on div, so N moves no figure by more than 0.05 ns; the
+divided clock's high and low times are all that N changes in the bench.
+
+blk_pfdcp still runs on the new cells (``signoff sim signoff/bogvco.toml blk_pfdcp --corner tt``,
+schematic): the hold stays clear after a 1 ns lag, its power-up copy keeps ``tri`` high until
+``clr`` and clears 0.34 ns after it, and its static pump currents at 1.5 V are 50.10 uA (UP) and
+49.38 uA (DN). Its other figures are in its run log and are not quoted here.
 
 ``lvlshift``: vcc vddl gnd up dn up_h up_hb dn_h dn_hb. Two matched channels, UP and DN skew
 within 50 ps.
