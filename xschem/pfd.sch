@@ -75,7 +75,7 @@ C {lab_pin.sym} 100 1810 0 1 {name=l27 sig_type=std_logic lab=hx}
 C {lab_pin.sym} 60 1780 0 0 {name=l28 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 100 1750 0 1 {name=l29 sig_type=std_logic lab=vddl}
 C {lab_pin.sym} 100 1780 0 1 {name=l30 sig_type=std_logic lab=vddl}
-T {precharge while dn is low, about 1.3 kohm with 0.13 pF settles in 1 ns, against 7 ns between pulses in lock} 20 1850 0 0 0.2 0.2 {}
+T {precharge while dn is low, about 7 ns of each cycle in lock} 20 1850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 1780 0 0 {name=MNH
 l=0.13u
 w=2u
@@ -88,7 +88,7 @@ C {lab_pin.sym} 520 1750 0 1 {name=l31 sig_type=std_logic lab=hr}
 C {lab_pin.sym} 480 1780 0 0 {name=l32 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 520 1810 0 1 {name=l33 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 520 1780 0 1 {name=l34 sig_type=std_logic lab=gnd}
-T {discharge switch, near 5 % of rh so rppd sets the delay} 440 1850 0 0 0.2 0.2 {}
+T {discharge switch, wide so that rh sets the delay} 440 1850 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 920 1780 0 0 {name=RH
 w=0.5u
 l=20u
@@ -173,7 +173,7 @@ C {lab_pin.sym} 100 2730 0 1 {name=l64 sig_type=std_logic lab=wdx}
 C {lab_pin.sym} 60 2700 0 0 {name=l65 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 100 2670 0 1 {name=l66 sig_type=std_logic lab=vddl}
 C {lab_pin.sym} 100 2700 0 1 {name=l67 sig_type=std_logic lab=vddl}
-T {precharge, 54 fF settles as fast as the hold stage} 20 2770 0 0 0.2 0.2 {}
+T {precharge while dn is low} 20 2770 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 2700 0 0 {name=MNWD
 l=0.13u
 w=2u
@@ -208,7 +208,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1340 2670 0 0 {name=l74 sig_type=std_logic lab=wdx}
 C {lab_pin.sym} 1340 2730 0 0 {name=l75 sig_type=std_logic lab=gnd}
-T {54 fF, 0.56 ns, bound near 0.6 ns of lag at tt} 1280 2770 0 0 0.2 0.2 {}
+T {54 fF, bound near 0.7 ns of lag at tt} 1280 2770 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 1760 2700 0 0 {name=xwdinv VDD=vddl VSS=gnd prefix=sg13g2_ }
 C {lab_pin.sym} 1720 2700 0 0 {name=l76 sig_type=std_logic lab=wdx}
 C {lab_pin.sym} 1800 2700 0 1 {name=l77 sig_type=std_logic lab=wdxb}
