@@ -253,9 +253,10 @@ The stages start on DN and UP, not on div, so N moves no figure by more than 0.0
 divided clock's high and low times are all that N changes in the bench.
 
 blk_pfdcp still runs on the new cells (``signoff sim signoff/bogvco.toml blk_pfdcp --corner tt``,
-schematic): the hold stays clear after a 1 ns lag, its power-up copy keeps ``tri`` high until
-``clr`` and clears 0.34 ns after it, and its static pump currents at 1.5 V are 50.10 uA (UP) and
-49.38 uA (DN). Its other figures are in its run log and are not quoted here.
+schematic, run before the UP output cut was widened from 4u to 6u): the hold stays clear after a
+1 ns lag, its power-up copy keeps ``tri`` high until ``clr`` and clears 0.34 ns after it, and its
+static pump currents at 1.5 V are 50.10 uA (UP) and 49.38 uA (DN). Its other figures are in its
+run log and are not quoted here.
 
 ``lvlshift``: vcc vddl gnd up dn up_h up_hb dn_h dn_hb. Two matched channels, UP and DN skew
 within 50 ps.

@@ -341,5 +341,5 @@ tt, ss and ff and at the two crossings); the cells document gives them all.
      - minor
      - The bench measures the whole sum from the divided edge; the pump path no longer holds the
        hold flop, and the stage was cut from 182 to 131 fF after four recorded attempts.
-     - Detector bench row detector_pump_stop (2.80 ns at ss, 2.83 ns at ss and -40 C, the two
+     - Detector bench row detector_pump_stop (2.79 ns at ss, 2.82 ns at ss and -40 C, the two
        highest of the five points).

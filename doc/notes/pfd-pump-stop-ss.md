@@ -21,6 +21,6 @@ the final cell are in the cells document.
 
 The last attempt meets both bounds, because the trip lag no longer carries the hold flop's
 input gate and setup time, while the pump path never carried the flop's clock to output. The
-gap from the trip lag to the pump stop is 0.83 ns at ss and 0.31 ns at ff in the signoff runs
+gap from the trip lag to the pump stop is 0.82 ns at ss and 0.31 ns at ff in the signoff runs
 (`signoff sim signoff/bogvco.toml detector --corner tt,ss,ff`), whose missing-edge run uses gear
 integration (see the note on trapezoidal ringing in the detector bench).

@@ -1,17 +1,32 @@
 # Static offset from the fast off path's switches
 
-The four series switches of the pump's fast off path move the detector's zero-charge point. In
-the detector bench's reference-late sweep at tt (`signoff sim signoff/bogvco.toml detector`,
-schematic), the net charge into the filter per cycle crosses zero at about −14 ps of reference
-lag (the reference ahead of div), from +1.30 fC at −36 ps to −1.57 fC at +13 ps. The same run
-outside signoff with the pump of the first loop (main at f10e20e) crosses zero at about +13 ps
-(3.07 fC at −36 ps, 0.00 fC at +13 ps). The new pump gives about 1.6 fC more DN charge per cycle
-at zero lag. Its static currents at 1.5 V (UP 50.10 µA, DN 49.38 µA at tt, from `op`) differ by
-1.5 % against 1.0 % before, which does not account for it, so the shift is in the switching of
-the inner nodes that the switches add (`up_k`, `dn_k`, `up_m`, `dn_m`).
+The four series switches of the pump's fast off path moved the detector's zero-charge point. In
+the detector bench's reference-late sweep (N = 24, schematic), the net charge into the filter per
+cycle was taken over each cycle and the lag at which it crosses zero found by interpolation
+between the 50 ps steps. With 4u output cuts on both sides (`mku` pMOS, `mkd` nMOS) it crossed at
+−13.6 ps at tt, −29.6 ps at ss and −37.4 ps at ff (the reference ahead of div), against +13.2 ps
+at tt with the pump of the first loop (main at f10e20e) in the same bench. The lock bench at tt
+(`signoff sim signoff/bogvco.toml lock --corner tt`, schematic) then settled at 43.2 ps, against
+0.27 ps in the CI figures of the first loop's cells. The static currents at 1.5 V (UP 50.10 µA,
+DN 49.38 µA at tt, from `op`) differ by 1.5 % against 1.0 % before, which does not account for it.
 
-In the lock bench at tt (`signoff sim signoff/bogvco.toml lock --corner tt`, schematic), the
-settled phase error is now 43.2 ps, against 0.27 ps in the CI figures of the first loop's cells, still inside
-the 150 ps limit. No fix is applied yet. The static phase error row (pump bench with mismatch
-samples) is not built, so its total with mismatch is not known; the switches' sizes and places
-are the levers.
+Runs at tt outside signoff with one part of the path replaced by a zero-volt source found the
+cause:
+
+| Pump | Zero-charge lag at tt |
+|---|---|
+| first loop's pump | +13.2 ps |
+| 4u output cuts, 2u source cuts | −13.6 ps |
+| without the output cuts | +16.2 ps |
+| without the source cuts | −13.3 ps |
+| `mku` 8u, two fingers | +48.1 ps |
+| `mkd` 2u | +50.6 ps |
+| `mku` 6u, two fingers | +23.1 ps |
+
+The output cuts set the balance, because each adds its on-resistance and a node to its branch,
+and the pMOS is the weaker of the two at equal width. `mku` is now 6u in two fingers against
+4u for `mkd`, which puts the zero-charge lag near that of the first pump: +23.1 ps at tt, +8.8 ps
+at ss and −16.8 ps at ff in the signoff runs (`signoff sim signoff/bogvco.toml detector --corner
+tt,ss,ff`). The lock bench at tt now settles at 2.54 ps, with a count error of 0 and a
+correction of 99.87 % over the first ten cycles. Without output cuts the pump stop at tt was
+3.42 ns, so they stay.

@@ -19,6 +19,9 @@ into vctrl (115 µA for about 0.1 ns) and the current rang until 3.82 ns at ss, 
 was dropped.
 
 These runs used the trapezoidal rule, whose ringing in the filter current (see the note on it in
-the detector bench) may have lengthened the tails. The cell keeps both cuts: 4u output switches between the dump switches and `msuo`/`msdo`, and
-2u switches in the drains of `mps` and of the DN sinks. The output switches are small, so little
-charge is left on `dn_k` to be drawn from vctrl once they open.
+the detector bench) may have lengthened the tails.
+
+The cell keeps both cuts: output switches between the dump switches and `msuo`/`msdo` (6u for
+UP, 4u for DN, see the note on the static offset), and 2u switches in the drains of `mps` and of
+the DN sinks. The output switches are small, so little charge is left on `dn_k` to be drawn from
+vctrl once they open.

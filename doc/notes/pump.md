@@ -87,7 +87,7 @@ measured oscillator gain.
 | RH, CH | rppd 0.5u × 20u, cap_cmim 9.3u × 9.3u | hold trip above 1.1 ns of lag at ff, pump stop within 3 ns at ss |
 | RWD, CWD, RWU, CWU | rppd 0.5u × 20u, cap_cmim 6u × 6u | long-pulse bound about 0.6 ns of lag at tt |
 | MNF1 | 20u/0.45u, 4 fingers | pulls `offn` down from `tri` at 1.14 V within about 0.2 ns at ss |
-| MKU, MKD | 4u/0.4u, 4u/0.45u | output cuts, small so little charge is left behind |
+| MKU, MKD | 6u/0.4u in two fingers, 4u/0.45u | output cuts, small so little charge is left behind, and set against each other for the zero-charge lag |
 | MKU2, MKD2 | 2u/0.4u, 2u/0.45u | source cuts |
 | MNA, MNB (level shifter) | 10u/0.45u, 2 fingers | 1.14 V of gate drive at ss against the latch |
 | MPA, MPB (level shifter) | 1.5u/0.4u | weak latch |
