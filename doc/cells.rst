@@ -216,15 +216,15 @@ the ss corner already runs at 2.375 V and 1.14 V), from the schematic with kit w
 Figure (schematic)                      tt         ss         ff         ss -40 C   ff 125 C 
 ======================================  =========  =========  =========  =========  =========
 hold trip, lag (ns)                     1.56       1.97       1.24       2.06       1.31     
-pump stop after the divided edge (ns)   2.06       2.80       1.55       2.83       1.79     
+pump stop after the divided edge (ns)   2.06       2.79       1.54       2.82       1.79     
 tri after the divided edge (ns)         1.81       2.36       1.39       2.46       1.53     
 hold after the divided edge (ns)        1.98       2.59       1.51       2.70       1.67     
-pump on current (uA)                    45.9       43.2       45.3       46.7       44.4     
+pump on current (uA)                    46.0       43.2       45.0       46.7       44.4     
 long-pulse report, DN side, lag (ns)    0.71       0.92       0.59       1.02       0.58     
 long-pulse report, UP side, lag (ns)    0.69       0.93       0.57       1.03       0.61     
 report below the hold (ns)              0.85       1.04       0.65       1.03       0.70     
 in-lock UP / DN pulse (ns)              0.59/0.62  0.88/0.84  0.46/0.44  0.78/0.79  0.57/0.56
-CPU (min)                               2.21       2.10       2.62       2.74       2.70     
+CPU (min)                               1.95       1.96       2.23       2.58       2.04     
 ======================================  =========  =========  =========  =========  =========
 
 Every row is met at the five points. The hold stays clear with the reference 1 ns late at every
@@ -233,15 +233,16 @@ zero and at 150 ps of offset on both sides and sets at least 0.65 ns before the 
 rises before ``hold``, because the match drives it while the hold flop's clock to output is still
 under way. The CPU time is that of the whole bench at the corner.
 
-At N = 20 and 28 (``make detector-crossings``, which runs the benches ``detector_n20`` and
-``detector_n28`` with ``signoff sim -j 2 ... --corner tt,ss,ff``; no row reads them), from the
+At N = 20 and 28 (the benches ``detector_n20`` and ``detector_n28``, which no row reads, from
+``signoff sim -j 1 signoff/bogvco.toml detector_n20 detector_n28 --corner tt,ss,ff``; ``make
+detector-crossings`` runs the same with two runs at a time, and the two crossings), from the
 schematic:
 
 ======================================  =========  =========  =========  =========  =========  =========
 Figure (schematic)                      N=20 tt    N=20 ss    N=20 ff    N=28 tt    N=28 ss    N=28 ff  
 ======================================  =========  =========  =========  =========  =========  =========
 hold trip, lag (ns)                     1.56       1.97       1.24       1.56       1.97       1.24     
-pump stop after the divided edge (ns)   2.06       2.80       1.55       2.06       2.80       1.55     
+pump stop after the divided edge (ns)   2.06       2.79       1.54       2.06       2.79       1.54     
 tri after the divided edge (ns)         1.81       2.36       1.39       1.81       2.36       1.39     
 long-pulse report, DN side, lag (ns)    0.71       0.92       0.59       0.71       0.92       0.59     
 long-pulse report, UP side, lag (ns)    0.73       0.93       0.57       0.73       0.93       0.57     
@@ -253,10 +254,9 @@ The stages start on DN and UP, not on div, so N moves no figure by more than 0.0
 divided clock's high and low times are all that N changes in the bench.
 
 blk_pfdcp still runs on the new cells (``signoff sim signoff/bogvco.toml blk_pfdcp --corner tt``,
-schematic, run before the UP output cut was widened from 4u to 6u): the hold stays clear after a
-1 ns lag, its power-up copy keeps ``tri`` high until ``clr`` and clears 0.34 ns after it, and its
-static pump currents at 1.5 V are 50.10 uA (UP) and 49.38 uA (DN). Its other figures are in its
-run log and are not quoted here.
+schematic): the hold stays clear after a 1 ns lag, its power-up copy keeps ``tri`` high until
+``clr`` and clears 0.34 ns after it, and its static pump currents at 1.5 V are 50.16 uA (UP) and
+49.38 uA (DN), 1.57 % apart. Its other figures are in its run log and are not quoted here.
 
 ``lvlshift``: vcc vddl gnd up dn up_h up_hb dn_h dn_hb. Two matched channels, UP and DN skew
 within 50 ps.
