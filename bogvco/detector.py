@@ -49,14 +49,6 @@ def edges(time, value, level, rising=True):
     return np.asarray(found, dtype=float)
 
 
-def first_rise(time, value, level, start=0.0):
-    rises = edges(time, value, level)
-    rises = rises[rises > start]
-    if rises.size == 0:
-        raise BenchError("signal never rises")
-    return rises[0]
-
-
 def pair_lag(own, other, at):
     """Lag of the other clock's nearest edge behind the own edge at or before `at`."""
     before = own[own <= at]
