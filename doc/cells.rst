@@ -179,8 +179,7 @@ dn        the reference period one 50 ps step longer than div's, so the referenc
           set; ``pulse_up_ns``, ``pulse_dn_ns`` and ``pulse_ns`` (their larger) are the widths
           at vddl/2 in the cycle whose lag is within 30 ps of zero
 up        the reference period one step shorter, so div lags by one more step a cycle from
-          about -0.05 ns:
-          ``wide_up_lag_ns``
+          about -0.05 ns: ``wide_up_lag_ns``
 stop      the reference at div's period, its edges near div's, for four cycles, then one
           reference pulse cancelled by a second source in series, with gear integration:
           ``hold_set_ns`` and ``tri_set_ns`` after the divided edge, and ``pump_stop_ns``, the
