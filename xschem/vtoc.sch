@@ -153,7 +153,7 @@ models, so a replica returns it to vctrl} 1600 -700 0 0 0.2 0.2 {}
 T {tail filter} -800 1000 0 0 0.4 0.4 {}
 C {sg13g2_pr/rhigh.sym} -800 1100 0 0 {name=R2
 w=1e-6
-l=35.2e-6
+l=70.4e-6
 model=rhigh
 body=gnd
 spiceprefix=X
@@ -162,21 +162,21 @@ m=1
 }
 C {devices/lab_pin.sym} -800 1070 0 1 {name=l94 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} -800 1130 0 1 {name=l95 sig_type=std_logic lab=tail}
-T {50 kohm, pole near 200 kHz with c13;
-its 4kTR, 29 nV/rtHz, stays below the loop band} -740 1120 0 0 0.2 0.2 {}
+T {100 kohm, pole near 200 kHz with c13;
+its 4kTR, 41 nV/rtHz, stays below the loop band} -740 1120 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -300 1100 0 0 {name=C13
-w=103.2e-6
-l=103.2e-6
+w=73e-6
+l=73e-6
 model=cap_cmim
 spiceprefix=X
 m=1
 }
 C {devices/lab_pin.sym} -300 1070 0 1 {name=l96 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} -300 1130 0 1 {name=l97 sig_type=std_logic lab=gnd}
-T {16 pF, holds the bypass step
-below 0.1 % of the tail} -240 1120 0 0 0.2 0.2 {}
+T {8 pF, charged by the 20 uA of ib within
+the 1 us of reset at -40 C} -240 1120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 1100 0 0 {name=M13
-w=1u
+w=4u
 l=0.45u
 ng=1
 m=1
@@ -187,8 +187,22 @@ C {devices/lab_pin.sym} 320 1070 0 1 {name=l98 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 280 1100 0 0 {name=l99 sig_type=std_logic lab=reset_h}
 C {devices/lab_pin.sym} 320 1130 0 1 {name=l100 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 320 1100 0 1 {name=l101 sig_type=std_logic lab=gnd}
-T {bypasses r2 while rst_n is low,
-small to limit charge injection} 370 1120 0 0 0.2 0.2 {}
+T {bypasses r2 while rst_n is low; its on resistance
+adds to 1/gm of m1 while c13 settles at ss and 125 C} 370 1120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 1300 0 0 {name=M16
+w=8u
+l=0.45u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 1270 0 1 {name=l116 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 280 1300 0 0 {name=l117 sig_type=std_logic lab=rst_n}
+C {devices/lab_pin.sym} 320 1330 0 1 {name=l118 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 320 1300 0 1 {name=l119 sig_type=std_logic lab=gnd}
+T {dummy on rst_n takes back by its overlap the
+charge that m13 leaves on c13 as it opens} 370 1320 0 0 0.2 0.2 {}
 T {reset level shift} 800 1000 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 1100 0 0 {name=M14
 w=0.3u
