@@ -3,6 +3,9 @@ vtoc converter, control voltage to combiner weight C
 .param tramp=10n thold=1u tpreset=128n
 .csparam release={tramp+thold} preset_end={tramp+thold+tpreset} stop={tramp+thold+1u}
 
+* 1 Tohm from every node lets the noise runs' operating point converge at ff
+.options rshunt=1e12
+
 * supplies ramp from zero, reset released thold after the ramp
 vcc vcc 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 vddl vddl 0 dc {vddl} pwl(0 0 {tramp} {vddl})
@@ -76,6 +79,10 @@ let sat_e1 = v(xdut.e1) - @n.xdut.xm2.nsg13_hv_nmos[vdss]
 let sat_e2 = v(xdut.e2) - @n.xdut.xm3.nsg13_hv_nmos[vdss]
 let sink_margin_min = min(vecmin(sat_e1), vecmin(sat_e2))
 let vib = v(ib)[30]
+meas dc vctrl_c1 find v(vctrl) when c=0.1
+meas dc vctrl_c9 find v(vctrl) when c=0.9
+set vctrl_c1 = $&vctrl_c1
+set vctrl_c9 = $&vctrl_c9
 let c_1200 = c[0]
 let c_1250 = c[5]
 let c_1300 = c[10]
@@ -137,7 +144,7 @@ print noise_10k_pa noise_1m_pa en_1m_nv
 
 * noise of the bias-fed copy at C = 0.1 and 0.9, where the tail's noise reaches C
 alter vctrl_copy ac=1
-alter vctrl_copy dc=1.72
+alter vctrl_copy dc=$vctrl_c1
 noise v(out_copy) vctrl_copy dec 2 10k 10meg
 setplot previous
 let en_c1_10k_nv = inoise_spectrum[0]*1e9
@@ -145,7 +152,7 @@ let en_c1_100k_nv = inoise_spectrum[2]*1e9
 let en_c1_1m_nv = inoise_spectrum[4]*1e9
 let en_c1_10m_nv = inoise_spectrum[6]*1e9
 print en_c1_10k_nv en_c1_100k_nv en_c1_1m_nv en_c1_10m_nv
-alter vctrl_copy dc=1.28
+alter vctrl_copy dc=$vctrl_c9
 noise v(out_copy) vctrl_copy dec 2 10k 10meg
 setplot previous
 let en_c9_10k_nv = inoise_spectrum[0]*1e9
@@ -163,7 +170,7 @@ let tail_final = i(vmx) + i(vmy)
 let gate_final = v(xdut.tail)
 set tail_final = $&tail_final
 set gate_final = $&gate_final
-tran 0.2n $&stop
+tran 0.2n $&stop uic
 let tail_error_pct = 100*(i(vmx) + i(vmy) - $tail_final)/$tail_final
 meas tran tail_release_pct find tail_error_pct at=$&release
 meas tran tail_preset_end_pct find tail_error_pct at=$&preset_end
