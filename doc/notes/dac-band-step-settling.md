@@ -1,9 +1,9 @@
 # Band steps with the tail line filter
 
-The unfiltered band DAC drives the ring's seven tail gates (about 7 pF) from its master's 1/gm of
-about 2.5 kΩ at code 4, a time constant near 17 ns. A first run of blk_dac on the unfiltered cell
-(schematic, tt), with a code every 8 reference cycles, left the 7-to-0 step 2.3 % from its final
-tail current after 64 ns. The search never takes that step in 8 cycles, but the filter capacitor
+The unfiltered band DAC drives the ring's seven tail gates from its master's 1/gm of about 2.5 kΩ
+at code 4. A first run of blk_dac on the unfiltered cell (schematic, tt), with a code every 8
+reference cycles, showed vtail settling with a time constant of about 15 ns and left the 7-to-0
+step 2.3 % from its final tail current after 64 ns. The search never takes that step in 8 cycles, but the filter capacitor
 of 32 pF would make every step about five times slower through the same master.
 
 The whole DAC now runs at eight times its first current (the ib_dac diode's copy, the pMOS
