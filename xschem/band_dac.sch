@@ -22,33 +22,33 @@ C {devices/lab_pin.sym} -820 0 0 0 {name=l2 sig_type=std_logic lab=ib_dac}
 C {devices/lab_pin.sym} -780 30 0 1 {name=l3 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} -780 0 0 1 {name=l4 sig_type=std_logic lab=gnd}
 T {ib_dac diode, 20 uA} -730 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -500 0 0 0 {name=M2 l=2u w=80u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -500 0 0 0 {name=M2 l=2u w=120u ng=24 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -480 -30 0 1 {name=l5 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} -520 0 0 0 {name=l6 sig_type=std_logic lab=ib_dac}
 C {devices/lab_pin.sym} -480 30 0 1 {name=l7 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} -480 0 0 1 {name=l8 sig_type=std_logic lab=gnd}
-T {eight copies of m1, so the whole dac runs at
-eight times its first current} -430 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -500 -300 0 0 {name=M3 l=2u w=128u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {twelve copies of m1, so the whole dac runs at
+twelve times its first current} -430 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -500 -300 0 0 {name=M3 l=2u w=192u ng=48 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -480 -270 0 1 {name=l9 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} -520 -300 0 0 {name=l10 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} -480 -330 0 1 {name=l11 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} -480 -300 0 1 {name=l12 sig_type=std_logic lab=vcc}
-T {32 units of 4u/2u, 5 uA each;
+T {48 units of 4u/2u, 5 uA each;
 long and wide for flicker} -430 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -100 -300 0 0 {name=M4 l=2u w=192u ng=48 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -100 -300 0 0 {name=M4 l=2u w=288u ng=72 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -80 -270 0 1 {name=l13 sig_type=std_logic lab=diode}
 C {devices/lab_pin.sym} -120 -300 0 0 {name=l14 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} -80 -330 0 1 {name=l15 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} -80 -300 0 1 {name=l16 sig_type=std_logic lab=vcc}
-T {48 units, always on} -30 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -300 0 0 {name=M5 l=2u w=32u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {72 units, always on} -30 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -300 0 0 {name=M5 l=2u w=48u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 -270 0 1 {name=l17 sig_type=std_logic lab=leg0}
 C {devices/lab_pin.sym} 180 -300 0 0 {name=l18 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 220 -330 0 1 {name=l19 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 220 -300 0 1 {name=l20 sig_type=std_logic lab=vcc}
-T {8 units, band0} 270 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -100 0 0 {name=M8 l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {12 units, band0} 270 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -100 0 0 {name=M8 l=0.4u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 -130 0 1 {name=l21 sig_type=std_logic lab=leg0}
 C {devices/lab_pin.sym} 180 -100 0 0 {name=l22 sig_type=std_logic lab=band0_hb}
 C {devices/lab_pin.sym} 220 -70 0 1 {name=l23 sig_type=std_logic lab=diode}
@@ -57,13 +57,13 @@ T {leg switch} 270 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 350 -100 0 0 {name=CLEG0 model=cparasitic C=1f spiceprefix=X}
 C {devices/lab_pin.sym} 350 -130 0 0 {name=l25 sig_type=std_logic lab=leg0}
 C {devices/lab_pin.sym} 350 -70 0 0 {name=l26 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 -300 0 0 {name=M6 l=2u w=64u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 -300 0 0 {name=M6 l=2u w=96u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 -270 0 1 {name=l27 sig_type=std_logic lab=leg1}
 C {devices/lab_pin.sym} 480 -300 0 0 {name=l28 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 520 -330 0 1 {name=l29 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 520 -300 0 1 {name=l30 sig_type=std_logic lab=vcc}
-T {16 units, band1} 570 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 -100 0 0 {name=M9 l=0.4u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {24 units, band1} 570 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 -100 0 0 {name=M9 l=0.4u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 -130 0 1 {name=l31 sig_type=std_logic lab=leg1}
 C {devices/lab_pin.sym} 480 -100 0 0 {name=l32 sig_type=std_logic lab=band1_hb}
 C {devices/lab_pin.sym} 520 -70 0 1 {name=l33 sig_type=std_logic lab=diode}
@@ -71,13 +71,13 @@ C {devices/lab_pin.sym} 520 -100 0 1 {name=l34 sig_type=std_logic lab=vcc}
 C {sg13g2_pr/cap_cpara.sym} 650 -100 0 0 {name=CLEG1 model=cparasitic C=1f spiceprefix=X}
 C {devices/lab_pin.sym} 650 -130 0 0 {name=l35 sig_type=std_logic lab=leg1}
 C {devices/lab_pin.sym} 650 -70 0 0 {name=l36 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 -300 0 0 {name=M7 l=2u w=128u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -300 0 0 {name=M7 l=2u w=192u ng=48 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 -270 0 1 {name=l37 sig_type=std_logic lab=leg2}
 C {devices/lab_pin.sym} 780 -300 0 0 {name=l38 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 820 -330 0 1 {name=l39 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 820 -300 0 1 {name=l40 sig_type=std_logic lab=vcc}
-T {32 units, band2} 870 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 -100 0 0 {name=M10 l=0.4u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {48 units, band2} 870 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -100 0 0 {name=M10 l=0.4u w=24u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 -130 0 1 {name=l41 sig_type=std_logic lab=leg2}
 C {devices/lab_pin.sym} 780 -100 0 0 {name=l42 sig_type=std_logic lab=band2_hb}
 C {devices/lab_pin.sym} 820 -70 0 1 {name=l43 sig_type=std_logic lab=diode}
@@ -85,13 +85,13 @@ C {devices/lab_pin.sym} 820 -100 0 1 {name=l44 sig_type=std_logic lab=vcc}
 C {sg13g2_pr/cap_cpara.sym} 950 -100 0 0 {name=CLEG2 model=cparasitic C=1f spiceprefix=X}
 C {devices/lab_pin.sym} 950 -130 0 0 {name=l45 sig_type=std_logic lab=leg2}
 C {devices/lab_pin.sym} 950 -70 0 0 {name=l46 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 200 0 0 {name=M11 l=0.9u w=112u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 200 0 0 {name=M11 l=0.9u w=168u ng=24 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 170 0 1 {name=l47 sig_type=std_logic lab=diode}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l48 sig_type=std_logic lab=diode}
 C {devices/lab_pin.sym} 220 230 0 1 {name=l49 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 220 200 0 1 {name=l50 sig_type=std_logic lab=gnd}
-T {master, (6 + code) x 40 uA in sixteen 7 um fingers,
-each tail is 37 such fingers; its 1/gm of about 0.3 kohm
+T {master, (6 + code) x 60 uA in 24 fingers of 7 um,
+each tail is 37 such fingers; its 1/gm of about 0.2 kohm
 settles c1 within 8 reference cycles through m36} 270 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -800 520 0 0 {name=M12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -780 490 0 1 {name=l51 sig_type=std_logic lab=vddl}
@@ -266,7 +266,7 @@ C {devices/lab_pin.sym} 1200 -270 0 0 {name=l176 sig_type=std_logic lab=gnd}
 T {tail line filter} 1400 -400 0 0 0.4 0.4 {}
 C {sg13g2_pr/rhigh.sym} 1400 -300 0 0 {name=R1
 w=1e-6
-l=35.2e-6
+l=62.7e-6
 model=rhigh
 body=gnd
 spiceprefix=X
@@ -275,23 +275,22 @@ m=1
 }
 C {devices/lab_pin.sym} 1400 -330 0 1 {name=l177 sig_type=std_logic lab=diode}
 C {devices/lab_pin.sym} 1400 -270 0 1 {name=l178 sig_type=std_logic lab=vtail}
-T {50 kohm, pole near 100 kHz with c1; a larger
-r with a smaller c adds more of its own 4kTR
-inside the loop band} 1460 -320 0 0 0.2 0.2 {}
+T {89 kohm, pole near 75 kHz with c1; its 4kTR in the
+loop band goes as 1/(r c^2), the same as 50 kohm and 32 pF} 1460 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1900 -300 0 0 {name=C1
-w=146e-6
-l=146e-6
+w=126.4e-6
+l=126.4e-6
 model=cap_cmim
 spiceprefix=X
 m=1
 }
 C {devices/lab_pin.sym} 1900 -330 0 1 {name=l179 sig_type=std_logic lab=vtail}
 C {devices/lab_pin.sym} 1900 -270 0 1 {name=l180 sig_type=std_logic lab=gnd}
-T {32 pF} 1960 -320 0 0 0.2 0.2 {}
+T {24 pF} 1960 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2300 -300 0 0 {name=M36
-w=40u
+w=60u
 l=0.45u
-ng=4
+ng=6
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -303,9 +302,9 @@ C {devices/lab_pin.sym} 2320 -300 0 1 {name=l184 sig_type=std_logic lab=gnd}
 T {bypasses r1 while preset is high; wide, because
 its on resistance adds to the master's 1/gm} 2360 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2300 -100 0 0 {name=M43
-w=20u
+w=30u
 l=0.45u
-ng=2
+ng=3
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
