@@ -17,7 +17,7 @@ Three attempts followed, each with the bypass closed and blk_dac's search steps 
 | 3 | 12 times | 89 kΩ, 24 pF | 60u/0.45u, 30u dummy | 0.15 % at ss |
 
 At ss and 125 °C the band bit reaches the leg switches about 7 ns after the code changes, and the
-bypass switch's resistance was about as large as the master's 1/gm, so both were raised. The
+bypass switch's drop (about 10 mV while it charged the capacitor) was a large share of the drive, so the master's current and the switch were both raised. The
 capacitor was cut to 24 pF with the resistor raised to 89 kΩ, which keeps the resistor's thermal
 noise above the filter's pole (it goes as 1/(R·C²)) equal to that of 50 kΩ and 32 pF. The whole
 DAC (the ib_dac diode's copy, the pMOS mirror, the legs and the master) is twelve times wider at
