@@ -50,6 +50,8 @@ ib_dac      in     20 uA bias for the band DAC
 ib_vtoc     in     20 uA bias for the converter
 tap_p/n     out    CML clock tapped after inverter 4 through the tap buffer, which
                    drives ``div2`` and ``outbuf``
+rst_n       in     reset, CMOS, low bypasses the converter's tail filter
+preset      in     start-up preset, CMOS, high bypasses the band DAC's tail line filter
 ==========  =====  ===============================================================
 
 Leaf cells of the oscillator:
@@ -59,7 +61,7 @@ Cell       Ports
 =========  ==========================================================================
 ecl_inv    vcc gnd in_p in_n vtail band0_hb band1_hb band2_hb out_p out_n (inverts)
 combiner   vcc gnd x_p x_n y_p y_n cx cy vtail band0_hb band1_hb band2_hb out_p out_n
-band_dac   vcc vddl gnd band0 band1 band2 ib_dac vtail band0_hb band1_hb band2_hb
+band_dac   vcc vddl gnd band0 band1 band2 ib_dac vtail band0_hb band1_hb band2_hb preset
 =========  ==========================================================================
 
 ``band*_hb`` are active-low segment enables in the vcc domain. ``vtail`` is the gate of the
@@ -77,6 +79,7 @@ vmid        in     reference voltage
 ib          in     20 uA bias
 cx          out    current sourced from vcc, Ix = C * Ic, into the combiner's Vx diode
 cy          out    current sourced from vcc, Iy = (1 - C) * Ic, into the combiner's Vy diode
+rst_n       in     reset, vddl-domain CMOS, low bypasses the tail filter
 ==========  =====  ===============================================================
 
 Ic is 60 uA. The outputs hold their current for node voltages from 0.8 V to vcc - 0.6 V. The

@@ -61,10 +61,10 @@ vlevel probe_level 0 {vdd-1.05}
 vprobe probe_level probe_drain 0
 xprobe probe_drain vtail 0 0 sg13_hv_nmos w=7u l=0.9u ng=1
 
-* a running ring at band 4 and C = 0.5 on a DAC copy, its tail line offset by vdelta;
-* unpowered until the df/dvtail runs
+* a running ring at band 4 and C = 0.5 on a DAC copy, its tail line offset by vdelta; the
+* ring's own cells are unpowered until the df/dvtail runs
 vcc_ring vcc_ring 0 0
-iring_dac vcc_ring ib_ring 0
+iring_dac vcc ib_ring 20u
 ircx vcc_ring rcx 0
 ircy vcc_ring rcy 0
 vrb0 rb0_src 0 0
@@ -73,7 +73,7 @@ vrb2 rb2_src 0 {vddl}
 xrbuf0 rb0 rb0_src vddl 0 sg13g2_buf_1
 xrbuf1 rb1 rb1_src vddl 0 sg13g2_buf_1
 xrbuf2 rb2 rb2_src vddl 0 sg13g2_buf_1
-xrdac vcc_ring vddl 0 rb0 rb1 rb2 ib_ring rtail_dac rb0_hb rb1_hb rb2_hb 0 band_dac
+xrdac vcc vddl 0 rb0 rb1 rb2 ib_ring rtail_dac rb0_hb rb1_hb rb2_hb 0 band_dac
 vdelta rtail rtail_dac 0
 xrcomb vcc_ring 0 rx_p rx_n ry_p ry_n rcx rcy rtail rb0_hb rb1_hb rb2_hb rz_p rz_n combiner
 xrinv5 vcc_ring 0 rz_p rz_n rtail rb0_hb rb1_hb rb2_hb ra_p ra_n ecl_inv
@@ -226,7 +226,6 @@ set phase_unit_total = "$&phase_unit_total"
 
 * df/dvtail of the running ring, vtail offset by +delta and -delta
 alter vcc_ring dc=$&supply
-alter iring_dac dc=20u
 alter ircx dc=30u
 alter ircy dc=30u
 setplot const
