@@ -85,6 +85,53 @@ rst_n       in     reset, vddl-domain CMOS, low bypasses the tail filter
 Ic is 60 uA. The outputs hold their current for node voltages from 0.8 V to vcc - 0.6 V. The
 combiner holds the translinear diodes, so that the split of its lower pair follows Ix / Iy.
 
+The emitter sinks M2 and M3 copy the ``ib`` diode M1 through a tail filter: R2 (rhigh, 100 kohm)
+from the diode to the sinks' gate line ``tail`` and C13 (cap_cmim, 8 pF) on that line, a pole near
+200 kHz. The tail's noise reaches C as (C - 0.5) * dI/I, so the filter matters at the ends of the
+range. The bias cell's output noise enters through ``ib`` and is removed above the pole. R2's own
+thermal noise (41 nV/rtHz at 27 C) stays below the pole, where the loop suppresses it.
+
+While ``rst_n`` is low, M13 (4u/0.45u) shorts R2, so that the 20 uA of ``ib`` charges C13 and the
+line settles within the 1 us of reset. The cell has no vddl, so ``rst_n`` is shifted by a ratioed
+stage: M15 pulls ``reset_h`` low against the weak pull-up M14 (about 1 uA) while ``rst_n`` is high.
+M16, an 8u/0.45u dummy with both ends on ``tail`` and its gate on ``rst_n``, takes back most of
+the charge that M13 leaves on C13 as it opens.
+
+The testbench blk_vtoc keeps its DC sweep, compliance, bandwidth and noise runs on the cell fed by
+an ideal 20 uA. It adds a start-up run from zero (``uic``): vcc and vddl ramp in 10 ns, ``rst_n``
+rises through a kit buffer 1 us after the ramp, and the tail (Ix + Iy at vctrl = vmid) is
+compared with its operating point with ``rst_n`` high. A second copy of the cell is fed by the bias
+cell, whose output noise reaches the tail, and its noise at vctrl is taken at the vctrl that gives
+C = 0.1 and C = 0.9 in the first copy's sweep.
+
+=================================================  ===========  ===========  ===========
+Figure (schematic)                                 tt           ss           ff
+=================================================  ===========  ===========  ===========
+tail error at reset release (%)                    -0.018       -0.29        -0.0004
+tail error 128 ns later, end of the preset (%)     -0.044       -0.24        -0.13
+largest tail error in those 128 ns (%)             -0.25        -0.40        -0.45
+largest change of C against the former cell        7.3e-7       6.3e-7       7.3e-7
+C at vmid - 0.22 V / vmid + 0.22 V                 0.899/0.102  0.847/0.154  0.947/0.055
+noise at vctrl, C = 0.1, 10 kHz (nV/rtHz)          123 / 126    133 / 135    95 / 98
+noise at vctrl, C = 0.1, 100 kHz (nV/rtHz)         52.5 / 54.4  56.7 / 56.4  40.6 / 43.6
+noise at vctrl, C = 0.1, 1 MHz (nV/rtHz)           41.3 / 29.1  44.6 / 33.7  32.2 / 23.9
+noise at vctrl, C = 0.1, 10 MHz (nV/rtHz)          31.8 / 28.1  35.6 / 32.9  25.8 / 22.7
+noise at vctrl, C = 0.9, 1 MHz (nV/rtHz)           41.5 / 29.2  44.8 / 33.8  32.3 / 24.0
+=================================================  ===========  ===========  ===========
+
+Noise figures are given as the former cell (no filter) / the filtered cell. The figures come from
+the schematic with kit wire loads, from ``signoff sim signoff/bogvco.toml blk_vtoc --corner X``
+(about 0.2 CPU-minute a corner). The former figures come from the same deck run by hand on the
+former cell's netlist with its start-up run left out. The change of C is the largest over the 22
+values of C that the deck prints (the five named points, thirteen points from 1.2 V to 1.8 V and
+the four compliance points). The other figures of the deck (Ic, input current, bandwidth, lag at
+3.2 MHz, noise at C = 0.5) are unchanged to the third digit.
+
+At 1 MHz the filter takes out most of the bias cell's noise (about 30 nV/rtHz of the 41 at tt),
+which leaves the pair's own noise. Below the pole the resistor's noise adds 2 to 3 nV/rtHz at
+10 kHz and 100 kHz. No jitter figure is derived here: the converter's share needs the oscillator
+gain at each lock point and the impulse sensitivity function of the noise budget.
+
 Divider (``spice/divider.sp``)
 ------------------------------
 
