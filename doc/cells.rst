@@ -128,8 +128,8 @@ the four compliance points). The other figures of the deck (Ic, input current, b
 3.2 MHz, noise at C = 0.5) are unchanged to the third digit.
 
 At 1 MHz the filter takes out most of the bias cell's noise (about 30 nV/rtHz of the 41 at tt),
-which leaves the pair's own noise. Below the pole the resistor's noise adds 2 to 3 nV/rtHz at
-10 kHz and 100 kHz. No jitter figure is derived here: the converter's share needs the oscillator
+which leaves the pair's own noise. Below the pole the resistor's noise raises the figures at
+10 kHz and 100 kHz by up to 3 nV/rtHz. No jitter figure is derived here: the converter's share needs the oscillator
 gain at each lock point and the impulse sensitivity function of the noise budget.
 
 Divider (``spice/divider.sp``)
