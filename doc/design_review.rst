@@ -284,3 +284,57 @@ This round worked the mode changes of the plan as revised after the two rounds a
      - moderate
      - The SPI receiver is reset by its chip select.
      - Logic bench F6_cut_frame.
+
+Converter and band DAC tail lines
+---------------------------------
+
+These rows of the review of the landed cells and of the revised plan are fixed in the converter
+and band DAC cells. Their figures are in the cells manual (:doc:`cells`), from blk_vtoc and
+blk_dac on the schematic at tt, ss and ff. Jitter figures are estimates from .noise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P3
+     - The converter's emitter sinks copied the unfiltered ``ib`` line, so the bias cell's output
+       noise reached C as (C - 0.5) * dI/I. blk_vtoc with the bias cell as the source gives
+       41.3 nV/rtHz at vctrl at 1 MHz and C = 0.1 at tt (44.6 at ss), against 29.1 (33.7) once
+       the tail is filtered.
+     - serious
+     - A 100 kohm rhigh and 8 pF cap_cmim between the ``ib`` diode and the sinks' gates, a pole
+       near 200 kHz, bypassed while ``rst_n`` is low, with a dummy on ``rst_n`` for the bypass
+       charge. The tail is within 0.29 % at reset release and 0.24 % at the end of the 16-cycle
+       preset, and C(vctrl) is unchanged.
+     - blk_vtoc start-up run and noise at C = 0.1 and 0.9, tt, ss and ff. The jitter by source
+       waits for the noise budget.
+   * - P4
+     - The combiner's translinear diodes at their first current and the converter's output
+       mirrors (about 2.1 and 1.7 ps by hand).
+     - moderate
+     - Not part of this change. It stays with the noise budget, which sizes the diodes' and
+       the converter's currents from the noise of C with the real diode network.
+     - Not built yet: noise budget by source.
+   * - P6
+     - The band DAC's shared tail line was unfiltered. blk_dac with the bias cell feeding
+       ``ib_dac`` gives vtail noise and, from the ring's measured df/dvtail and a 3 MHz loop, an
+       estimate of the line's jitter well above its 0.5 ps budget (figures in the cells manual).
+     - serious
+     - An 89 kohm rhigh and 24 pF cap_cmim between the master and the tail gates, a pole near
+       75 kHz, bypassed while ``preset`` is high. The DAC runs at twelve times its current with
+       2 um mirrors, so that every search step settles with the bypass closed.
+     - blk_dac band steps, bypass release, noise and jitter estimate at tt, ss and ff.
+   * - W4
+     - A filter sized by its pole alone passes its resistor's own thermal noise: 200 kohm and 8 pF
+       on vtail were estimated at 0.33 to 0.93 ps against the line's 0.5 ps.
+     - moderate
+     - Both filters are run with the resistor's noise in .noise. On vtail the resistor's noise
+       above the pole goes as 1/(R * C^2), and 89 kohm with 24 pF equals the 50 kohm with 32 pF
+       of the plan. In the converter the resistor raises the vctrl noise by at most 3 nV/rtHz
+       below the pole.
+     - blk_dac noise and jitter estimate, blk_vtoc noise, tt, ss and ff.
