@@ -132,6 +132,93 @@ which leaves the pair's own noise. Below the pole the resistor's noise raises th
 10 kHz and 100 kHz by up to 3 nV/rtHz. No jitter figure is derived here: the converter's share needs the oscillator
 gain at each lock point and the impulse sensitivity function of the noise budget.
 
+Band DAC (``band_dac``)
+-----------------------
+
+==========  =====  ===============================================================
+Port        Dir    Function
+==========  =====  ===============================================================
+vcc, vddl,  supply
+gnd
+band0..2    in     band code, vddl-domain CMOS, bit 0 first
+ib_dac      in     20 uA bias
+vtail       out    filtered gate line of the master, to which every ring tail is a
+                   ratio
+band*_hb    out    active-low segment enables in the vcc domain, to the loads of
+                   every stage
+preset      in     start-up preset, vddl-domain CMOS, high bypasses the vtail filter
+==========  =====  ===============================================================
+
+The master M11 (24 fingers of 7 um, 0.9 um long) carries (6 + code) * 60 uA, and each ring tail
+is 37 fingers of the same device, so the tails follow the code. A pMOS mirror of 4u/2u units
+copies twelve times the ib_dac diode M1 through M2 and M3: 72 units always on (M4) and 12, 24 and
+48 units switched by the band bits (M5 to M7 through M8 to M10). The mirror devices are 2 um
+long, about five times the minimum, and wide, which keeps their flicker noise low. The master
+keeps the tails' 0.9 um so that the ratio holds. The DAC runs at twelve times the current of its
+first cut (about 0.84 mA from vcc at code 4), so that the master's 1/gm of about 0.2 kohm settles
+the filter capacitor within a search step.
+
+R1 (rhigh, 89 kohm) runs from the master's node ``diode`` to ``vtail`` and C1 (cap_cmim, 24 pF)
+holds ``vtail``, a pole near 75 kHz. The filter removes the DAC's and the bias cell's noise
+from the loop band. Above the pole the resistor's own thermal noise goes as 1/(R * C^2), so it
+equals that of 50 kohm and 32 pF while the smaller capacitor settles faster. M36 (60u/0.45u)
+shorts R1 while ``preset`` is high, so a band written during the search or the kept band written
+before the preset opens settles within 8 reference cycles. M43, a 30u dummy on the opposite
+phase, takes back part of M36's charge when the preset falls. ``preset`` is shifted to
+``preset_h`` by a vddl inverter and a cross-coupled sg13_hv pair, as the band bits are.
+
+The testbench blk_dac feeds ``ib_dac`` from the bias cell and loads ``vtail`` and the segment
+enables with the ring's seven stages (five inverters, the tap buffer and the combiner) with their
+inputs held at the crossing of the swing. The tail current is read from a 7 um finger of a tail
+device whose drain is held at the tail node's level. With the preset high, the code steps through
+the search's steps 8 reference cycles apart (4-6-7-6-5-4-2-3-2-1-0-1-0, then 4-6-7) and two
+restarts to code 4 (from 0 and from 7) 16 cycles apart. Each step's error is the tail current 8
+(or 16) cycles after the code changed against the operating point at the new code. The preset then
+falls, and vtail and the tail current are read 8 cycles later. .noise gives vtail's noise at code
+4 with the preset low. A DAC copy drives a running ring at band 4 and C = 0.5 through a series
+source on its tail line, and two transients at +5 mV and -5 mV give df/dvtail. vtail's spectrum
+times df/dvtail is taken as frequency noise, shaped by 1 - H of a linear loop with its crossover at
+3 MHz and its zero and pole a factor of 4 away, and integrated from 10 kHz to 20 MHz. That jitter
+figure is an estimate from .noise, and it leaves out the ring's own device noise.
+
+=================================================  ===============  ===============  ===============
+Figure (schematic)                                 tt               ss               ff
+=================================================  ===============  ===============  ===============
+range, tail current at code 7 over code 0          2.119            2.129            2.107
+vtail at code 4 (V)                                0.872            0.908            0.839
+combiner tail sink, V_DS - V_DS,sat at code 7 (V)  0.096            0.008            0.113
+worst search step after 8 cycles (%)               0.023            0.146            0.004
+worst restart to code 4 after 16 cycles (%)        0.0001           0.0010           0.0005
+preset falls: largest vtail excursion (mV)         -3.6             -2.5             -5.1
+preset falls: vtail 8 cycles later (mV)            -0.74            -0.35            -1.28
+preset falls: tail current 8 cycles later (%)      -0.55            -0.20            -1.08
+preset falls: vtail 600 ns later (mV)              -0.61            -0.30            -1.01
+vtail noise at 10 kHz (nV/rtHz)                    139 / 122        182 / 160        111 / 97
+vtail noise at 1 MHz (nV/rtHz)                     38.5 / 3.0       49.8 / 3.5       30.8 / 3.0
+vtail noise at 10 MHz (nV/rtHz)                    16.5 / 0.27      18.9 / 0.29      14.6 / 0.27
+ring at band 4, C = 0.5 (GHz)                      3.121            2.427            4.001
+df/dvtail (GHz/V)                                  2.455            1.855            3.003
+vtail jitter, estimate, 3 MHz loop (ps rms)        3.00 / 0.19      3.66 / 0.21      2.34 / 0.18
+=================================================  ===============  ===============  ===============
+
+Noise and jitter are given as the first-cut cell (no filter, one times the current) / this cell.
+The figures come from the schematic with kit wire loads, from ``signoff sim signoff/bogvco.toml
+blk_dac --corner X`` (2 to 3 CPU-minutes a corner). The first-cut figures come from the same deck
+with the first cut's netlist in place of the cell. The range, vtail and the sink's headroom of the
+first cut agree with this cell's to the third digit at tt and ss.
+
+Every search step settles within 0.15 % of its tail current in 8 cycles with the bypass closed.
+When the preset falls, vtail moves by -0.35 to -1.28 mV, which relaxes through R1 and C1 (2.1 us).
+The tail current moves by up to 1.1 %, but the ring's frequency follows vtail by df/dvtail, so the
+frequency moves by about 0.06 % at tt, 0.03 % at ss and 0.10 % at ff. The dummy leaves the step
+negative at every corner, so a wider dummy would reduce it further. Below the pole the resistor's
+noise holds vtail near its former level at 10 kHz, where the loop suppresses it.
+
+The first cut's estimate (3.0 ps at tt) is twice the 1.5 ps of the review, because the bias cell's
+output noise now enters through ``ib_dac``. The filtered line gives 0.18 to 0.21 ps against its
+0.5 ps budget. The estimate scales as the crossover to the power -1.5 for the resistor's noise,
+so a crossover of 1.85 MHz would raise it by about two.
+
 Divider (``spice/divider.sp``)
 ------------------------------
 
