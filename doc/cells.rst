@@ -204,8 +204,10 @@ vtail jitter, estimate, 3 MHz loop (ps rms)        3.00 / 0.19      3.66 / 0.21 
 Noise and jitter are given as the first-cut cell (no filter, one times the current) / this cell.
 The figures come from the schematic with kit wire loads, from ``signoff sim signoff/bogvco.toml
 blk_dac --corner X`` (2 to 3 CPU-minutes a corner). The first-cut figures come from the same deck
-with the first cut's netlist in place of the cell. The range, vtail and the sink's headroom of the
-first cut agree with this cell's to the third digit at tt and ss.
+with the first cut's netlist in place of the cell. At tt and ss the first cut's range is within
+0.001, vtail within 10 uV and the sink's headroom within 0.1 mV of this cell's, so the wider
+mirrors leave the range and the ring's headroom as they were. The first cut's band steps at ff are
+not given, because one of its operating points there did not land on its code.
 
 Every search step settles within 0.15 % of its tail current in 8 cycles with the bypass closed.
 When the preset falls, vtail moves by -0.35 to -1.28 mV, which relaxes through R1 and C1 (2.1 us).
@@ -214,10 +216,11 @@ frequency moves by about 0.06 % at tt, 0.03 % at ss and 0.10 % at ff. The dummy 
 negative at every corner, so a wider dummy would reduce it further. Below the pole the resistor's
 noise holds vtail near its former level at 10 kHz, where the loop suppresses it.
 
-The first cut's estimate (3.0 ps at tt) is twice the 1.5 ps of the review, because the bias cell's
-output noise now enters through ``ib_dac``. The filtered line gives 0.18 to 0.21 ps against its
-0.5 ps budget. The estimate scales as the crossover to the power -1.5 for the resistor's noise,
-so a crossover of 1.85 MHz would raise it by about two.
+The first cut's estimate (3.0 ps at tt) is twice the 1.5 ps of the review, which took 19 nV/rtHz
+at 1 MHz from the DAC alone; with the bias cell feeding ``ib_dac`` the deck gives 38.5. The
+filtered line gives 0.18 to 0.21 ps against its 0.5 ps budget. By arithmetic the resistor's part
+scales as the crossover to the power -1.5, so a crossover of 1.85 MHz would about double it; that
+case was not run.
 
 Divider (``spice/divider.sp``)
 ------------------------------
