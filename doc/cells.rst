@@ -207,7 +207,8 @@ blk_dac --corner X`` (2 to 3 CPU-minutes a corner). The first-cut figures come f
 with the first cut's netlist in place of the cell. At tt and ss the first cut's range is within
 0.001, vtail within 10 uV and the sink's headroom within 0.1 mV of this cell's, so the wider
 mirrors leave the range and the ring's headroom as they were. The first cut's band steps at ff are
-not given, because one of its operating points there did not land on its code.
+not given. Its range there came out as 1.29 and one step as 38 %, which points to an operating
+point that did not land on its code; that run was not examined further.
 
 Every search step settles within 0.15 % of its tail current in 8 cycles with the bypass closed.
 When the preset falls, vtail moves by -0.35 to -1.28 mV, which relaxes through R1 and C1 (2.1 us).

@@ -322,12 +322,14 @@ blk_dac on the schematic at tt, ss and ff. Jitter figures are estimates from .no
      - Not built yet: noise budget by source.
    * - P6
      - The band DAC's shared tail line was unfiltered. blk_dac with the bias cell feeding
-       ``ib_dac`` gives vtail noise and, from the ring's measured df/dvtail and a 3 MHz loop, an
-       estimate of the line's jitter well above its 0.5 ps budget (figures in the cells manual).
+       ``ib_dac`` gives 38.5 nV/rtHz on vtail at 1 MHz at tt and, from the ring's measured
+       df/dvtail (2.4 GHz/V) and a 3 MHz loop, an estimate of 3.0 ps at tt and 3.7 ps at ss
+       against the line's 0.5 ps.
      - serious
      - An 89 kohm rhigh and 24 pF cap_cmim between the master and the tail gates, a pole near
        75 kHz, bypassed while ``preset`` is high. The DAC runs at twelve times its current with
-       2 um mirrors, so that every search step settles with the bypass closed.
+       2 um mirrors, so that every search step settles with the bypass closed (within 0.15 % in
+       8 cycles). The estimate is now 0.18 to 0.21 ps at tt, ss and ff.
      - blk_dac band steps, bypass release, noise and jitter estimate at tt, ss and ff.
    * - W4
      - A filter sized by its pole alone passes its resistor's own thermal noise: 200 kohm and 8 pF
