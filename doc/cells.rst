@@ -210,6 +210,14 @@ mirrors leave the range and the ring's headroom as they were. The first cut's ba
 not given. Its range there came out as 1.29 and one step as 38 %, which points to an operating
 point that did not land on its code; that run was not examined further.
 
+At ss with -40 C (2.375 V, vddl 1.14 V) blk_dac reaches no operating point with the running ring's
+copy in the deck, and in an operating point without it the band shifters' latches land on either
+state. The range and headroom there were taken by hand from blk_dac's loads and probe without the
+ring's copy, started from zero with the supplies ramped in 100 ns and the code held at 0 or at 7,
+and read after 1.19 us. This cell and the first cut give the same figures to four digits: the tail
+probe carries 12.16 uA at code 0 and 25.80 uA at code 7 (a range of 2.122), vtail is 0.861 V and
+0.939 V, and the combiner's tail sink keeps 0.211 V above V_DS,sat at code 7.
+
 Every search step settles within 0.15 % of its tail current in 8 cycles with the bypass closed.
 When the preset falls, vtail moves by -0.35 to -1.28 mV, which relaxes through R1 and C1 (2.1 us).
 The tail current moves by up to 1.1 %, but the ring's frequency follows vtail by df/dvtail, so the
