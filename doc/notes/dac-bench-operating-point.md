@@ -9,5 +9,5 @@ ff in 2 to 3 CPU-minutes.
 At ss with -40 °C the deck still reaches no operating point. Without the ring's copy it does, but
 the band shifters' cross-coupled latches then land on either state at code 7, so an operating point
 does not show the code. The range and the combiner's headroom at that point were taken from a
-transient from zero instead (see the cells manual). The first cut of the DAC behaves the same in
-both respects.
+transient from zero instead (see the cells manual). The first cut's latches land on either state
+there too. Its whole deck at that point was stopped before it finished.
