@@ -93,7 +93,7 @@ thermal noise (41 nV/rtHz at 27 C) stays below the pole, where the loop suppress
 
 While ``rst_n`` is low, M13 (4u/0.45u) shorts R2, so that the 20 uA of ``ib`` charges C13 and the
 line settles within the 1 us of reset. The cell has no vddl, so ``rst_n`` is shifted by a ratioed
-stage: M15 pulls ``reset_h`` low against the weak pull-up M14 (about 1 uA) while ``rst_n`` is high.
+stage: M15 pulls ``reset_h`` low against the weak pull-up M14 (0.3u/20u) while ``rst_n`` is high.
 M16, an 8u/0.45u dummy with both ends on ``tail`` and its gate on ``rst_n``, takes back most of
 the charge that M13 leaves on C13 as it opens.
 
@@ -129,8 +129,9 @@ the four compliance points). The other figures of the deck (Ic, input current, b
 
 At 1 MHz the filter takes out most of the bias cell's noise (about 30 nV/rtHz of the 41 at tt),
 which leaves the pair's own noise. Below the pole the resistor's noise raises the figures at
-10 kHz and 100 kHz by up to 3 nV/rtHz. No jitter figure is derived here: the converter's share needs the oscillator
-gain at each lock point and the impulse sensitivity function of the noise budget.
+10 kHz and 100 kHz by up to 3 nV/rtHz. No jitter figure is derived here: the converter's share
+needs the oscillator gain at each lock point and the impulse sensitivity function of the noise
+budget.
 
 Band DAC (``band_dac``)
 -----------------------

@@ -216,8 +216,8 @@ C {devices/lab_pin.sym} 820 1070 0 1 {name=l102 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 780 1100 0 0 {name=l103 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 820 1130 0 1 {name=l104 sig_type=std_logic lab=reset_h}
 C {devices/lab_pin.sym} 820 1100 0 1 {name=l105 sig_type=std_logic lab=vcc}
-T {weak pull-up, about 1 uA; the cell has
-no vddl, so the shift is ratioed} 870 1120 0 0 0.2 0.2 {}
+T {weak pull-up; the cell has no vddl,
+so the shift is ratioed} 870 1120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 1300 0 0 {name=M15
 w=2u
 l=0.45u
