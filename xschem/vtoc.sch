@@ -173,8 +173,8 @@ m=1
 }
 C {devices/lab_pin.sym} -300 1070 0 1 {name=l96 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} -300 1130 0 1 {name=l97 sig_type=std_logic lab=gnd}
-T {8 pF, charged by the 20 uA of ib within
-the 1 us of reset at -40 C} -240 1120 0 0 0.2 0.2 {}
+T {8 pF, small enough for the 20 uA of ib
+to charge within the 1 us of reset} -240 1120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 1100 0 0 {name=M13
 w=4u
 l=0.45u
