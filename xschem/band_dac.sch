@@ -314,7 +314,7 @@ C {devices/lab_pin.sym} 2280 -100 0 0 {name=l220 sig_type=std_logic lab=preset_h
 C {devices/lab_pin.sym} 2320 -70 0 1 {name=l221 sig_type=std_logic lab=vtail}
 C {devices/lab_pin.sym} 2320 -100 0 1 {name=l222 sig_type=std_logic lab=gnd}
 T {half-size dummy on the opposite phase takes back
-the charge that m36 leaves on c1 as it opens} 2360 -120 0 0 0.2 0.2 {}
+part of the charge that m36 leaves on c1 as it opens} 2360 -120 0 0 0.2 0.2 {}
 T {preset level shift} 1400 400 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 520 0 0 {name=M37 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 490 0 1 {name=l185 sig_type=std_logic lab=vddl}
