@@ -189,20 +189,6 @@ C {devices/lab_pin.sym} 320 1130 0 1 {name=l100 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 320 1100 0 1 {name=l101 sig_type=std_logic lab=gnd}
 T {bypasses r2 while rst_n is low; its on resistance
 adds to 1/gm of m1 while c13 settles at ss and 125 C} 370 1120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 1300 0 0 {name=M16
-w=8u
-l=0.45u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 320 1270 0 1 {name=l116 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 280 1300 0 0 {name=l117 sig_type=std_logic lab=rst_n}
-C {devices/lab_pin.sym} 320 1330 0 1 {name=l118 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 320 1300 0 1 {name=l119 sig_type=std_logic lab=gnd}
-T {dummy on rst_n takes back by its overlap the
-charge that m13 leaves on c13 as it opens} 370 1320 0 0 0.2 0.2 {}
 T {reset level shift} 800 1000 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 1100 0 0 {name=M14
 w=0.3u
