@@ -94,8 +94,8 @@ thermal noise (41 nV/rtHz at 27 C) stays below the pole, where the loop suppress
 While ``rst_n`` is low, M13 (4u/0.45u) shorts R2, so that the 20 uA of ``ib`` charges C13 and the
 line settles within the 1 us of reset. The cell has no vddl, so ``rst_n`` is shifted by a ratioed
 stage: M15 pulls ``reset_h`` low against the weak pull-up M14 (0.3u/20u) while ``rst_n`` is high.
-M16, an 8u/0.45u dummy with both ends on ``tail`` and its gate on ``rst_n``, takes back most of
-the charge that M13 leaves on C13 as it opens.
+The charge that M13 leaves on C13 as it opens pulls the tail down by up to 0.86 %, which relaxes
+through R2 and C13 (0.8 us).
 
 The testbench blk_vtoc keeps its DC sweep, compliance, bandwidth and noise runs on the cell fed by
 an ideal 20 uA. It adds a start-up run from zero (``uic``): vcc and vddl ramp in 10 ns, ``rst_n``
@@ -107,9 +107,9 @@ C = 0.1 and C = 0.9 in the first copy's sweep.
 =================================================  ===========  ===========  ===========
 Figure (schematic)                                 tt           ss           ff
 =================================================  ===========  ===========  ===========
-tail error at reset release (%)                    -0.018       -0.29        -0.0004
-tail error 128 ns later, end of the preset (%)     -0.044       -0.24        -0.13
-largest tail error in those 128 ns (%)             -0.25        -0.40        -0.45
+tail error at reset release (%)                    -0.017       -0.29        -0.0004
+tail error 128 ns later, end of the preset (%)     -0.50        -0.56        -0.74
+largest tail error in those 128 ns (%)             -0.57        -0.62        -0.86
 largest change of C against the former cell        7.3e-7       6.3e-7       7.3e-7
 C at vmid - 0.22 V / vmid + 0.22 V                 0.899/0.102  0.847/0.154  0.947/0.055
 noise at vctrl, C = 0.1, 10 kHz (nV/rtHz)          123 / 126    133 / 135    95 / 98

@@ -308,9 +308,8 @@ blk_dac on the schematic at tt, ss and ff. Jitter figures are estimates from .no
        the tail is filtered.
      - serious
      - A 100 kohm rhigh and 8 pF cap_cmim between the ``ib`` diode and the sinks' gates, a pole
-       near 200 kHz, bypassed while ``rst_n`` is low, with a dummy on ``rst_n`` for the bypass
-       charge. The tail is within 0.29 % at reset release and 0.24 % at the end of the 16-cycle
-       preset, and C(vctrl) is unchanged.
+       near 200 kHz, bypassed while ``rst_n`` is low. The tail is within 0.29 % at reset release
+       and 0.74 % at the end of the 16-cycle preset, and C(vctrl) is unchanged.
      - blk_vtoc start-up run and noise at C = 0.1 and 0.9, tt, ss and ff. The jitter by source
        waits for the noise budget.
    * - P4
