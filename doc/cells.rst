@@ -232,6 +232,12 @@ filtered line gives 0.18 to 0.21 ps against its 0.5 ps budget. By arithmetic the
 scales as the crossover to the power -1.5, so a crossover of 1.85 MHz would about double it; that
 case was not run.
 
+With both filters in place the oscillator bench at tt (``signoff sim signoff/bogvco.toml osc
+--corner tt``, schematic, 10.7 CPU-minutes) gives a band cover of 1.419 to 5.199 GHz, a smallest
+overlap of 0.667 band and a largest Td fit error of 4.16 %, against 1.425 to 5.209 GHz, 0.668 and
+4.23 % for the first cuts in the last CI run. The osc bench was not run at ss or ff with these
+cells.
+
 Divider (``spice/divider.sp``)
 ------------------------------
 
