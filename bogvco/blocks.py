@@ -6,7 +6,7 @@ import sys
 import numpy as np
 from scipy import optimize
 
-from . import kit, netlist, osc, spice
+from . import kit, loopgain, netlist, osc, spice
 from .measure import crossings, fit_delay
 from .spice import BenchError
 
@@ -18,7 +18,16 @@ SHAPE_WEIGHTS = (0.1, 0.3, 0.5, 0.7, 0.9)
 PUMP_CODES = (0, 4, 7)
 OFFSET = 0.5e-9
 FIT_BAND = (1e4, 3e8)
-RAILS = (0.02, 0.98)
+RAILS = osc.RAILS
+MERGE_SPACING = 0.1
+
+# band runs that place the lock points, and the pair of runs at each lock point
+RANGE_STOP = 5e-9
+RANGE_SETTLE = 1.5e-9
+RANGE_CYCLES = 4
+GAIN_STOP = 4.2e-9
+GAIN_SETTLE = 1.2e-9
+GAIN_CYCLES = 6
 REPAIRS = 3
 
 # pump windows of one cycle each, the reference ahead at 20 ns and behind at 36 ns, clear of the
@@ -73,32 +82,9 @@ def pfd_instance(ports):
 # oscillator and converter
 
 def converter_curve(bench, band, vmid):
-    """C against vctrl over osc.SWEEP by one dc sweep, which leaves the bench's swept points
-    ready for its band runs.
-
-    The sweep carries each point's solution to the next; where it fails, the bench's own
-    point-by-point sweep is run instead.
-    """
-    low, high = vmid + osc.SWEEP[0], vmid + osc.SWEEP[-1]
-    step = float(osc.SWEEP[1] - osc.SWEEP[0])
-    control = (f"dc vctl {low:.4f} {high + step / 10:.4f} {step:.4f}\n"
-               f"let weight = {bench.probes[0]} / ({bench.probes[0]} + {bench.probes[1]})\n"
-               f"write converter{band}.raw")
-    try:
-        spice.run(bench.deck(f"converter{band}", band, control, loads=False, vctrl=vmid), bench.folder,
-                  f"converter{band}")
-        plot = spice.read_raw(bench.folder / f"converter{band}.raw")[0]
-        vctrl = spice.vector(plot, "v(vctrl)")
-        weight = spice.vector(plot, "weight")
-        if vctrl.size != osc.SWEEP.size or np.max(np.abs(vctrl - vmid - osc.SWEEP)) > 1e-3:
-            raise BenchError(f"converter sweep of band {band} did not reach every point")
-    except BenchError as error:
-        print(f"note: {error}; band {band} swept point by point", file=sys.stderr)
-        vctrl, weight, _ = bench.weight_curve(band)
-        return vctrl, repair(bench, band, vctrl, weight)
-    bench.swept = vctrl.copy()
-    bench.points = [{key: values[index:index + 1] for key, values in plot.items() if key.startswith("v(")}
-                    for index in range(vctrl.size)]
+    """C against vctrl over osc.SWEEP by the bench's dc sweeps, which leave its swept points
+    ready for the band runs, with points on a wrong solution run again."""
+    vctrl, weight = bench.converter(band, vmid)
     return vctrl, repair(bench, band, vctrl, weight.copy())
 
 
@@ -189,10 +175,34 @@ def check_curve(x, y):
         raise BenchError("a curve's abscissa must rise")
 
 
-def oscillator(corner):
-    """vmid, the converter of every band, and the ring's curve of every band.
+def merge_curve(scaled, measured, spacing=MERGE_SPACING):
+    """A band's points sorted by C: every measured one, and the scaled ones farther than spacing
+    in C from all of them. Each point is (C, f, vctrl); returns the three lists and the indices of
+    the measured points."""
+    kept = []
+    for point in sorted(measured):
+        if not kept or point[0] - kept[-1][0] > 0.01:
+            kept.append(point)
+    for point in scaled:
+        if all(abs(point[0] - other[0]) > spacing for other in measured):
+            kept.append(point)
+    kept.sort()
+    weights = np.array([point[0] for point in kept])
+    frequencies = np.array([point[1] for point in kept])
+    check_curve(weights, frequencies)
+    if np.any(np.diff(frequencies) >= 0):
+        raise BenchError("a band's merged points do not fall in frequency as C rises")
+    measured_set = set(measured)
+    return (weights.tolist(), frequencies.tolist(), [point[2] for point in kept],
+            [index for index, point in enumerate(kept) if point in measured_set])
 
-    Td is measured in every band at C = 0.5; the shape over C only in the shape band.
+
+def oscillator(corner):
+    """vmid, the converter of every band, the ring's points of every band, and the oscillator
+    gain measured at every lock point.
+
+    Td is measured in every band at C = 0.5 and the shape over C only in the shape band, which
+    places each band's lock points; the gain at each of them comes from its own pair of runs.
     """
     bench = osc.Bench(dict(corner, dir=corner["dir"] / "blocks"))
     spice.run(bench.deck("vmid", SHAPE_BAND, "op\nwrite vmid.raw v(vmid)", loads=False), bench.folder, "vmid")
@@ -207,35 +217,46 @@ def oscillator(corner):
         converter[str(band)] = {"vctrl_v": vctrl[order].tolist(), "c": weight[order].tolist()}
         targets = SHAPE_WEIGHTS if band == SHAPE_BAND else (CENTRE,)
         controls = [value for value, _ in osc.controls_for(vctrl, weight, targets)]
-        points[band] = [(weight, frequency, value)
-                        for (weight, frequency), value in zip(bench.band(band, controls), controls)]
+        runs = bench.band(band, controls, stop=RANGE_STOP, settle=RANGE_SETTLE, cycles=RANGE_CYCLES)
+        points[band] = [(weight, frequency, value) for (weight, frequency), value in zip(runs, controls)]
 
+    # scaled curves, which only place the lock points
     shape = sorted(points[SHAPE_BAND])
     shape_weights = np.array([point[0] for point in shape])
     shape_frequencies = np.array([point[1] for point in shape])
+    scaled = {}
+    for band in osc.BANDS:
+        if band == SHAPE_BAND:
+            frequencies = shape_frequencies
+        else:
+            weight, frequency, _ = points[band][0]
+            frequencies = scaled_curve(shape_weights, shape_frequencies, weight, frequency)
+        controls = [value for value, _ in osc.controls_for(
+            np.array(converter[str(band)]["vctrl_v"]), np.array(converter[str(band)]["c"]), shape_weights)]
+        scaled[str(band)] = {"c": shape_weights.tolist(), "f_hz": frequencies.tolist(), "vctrl_v": controls}
+
+    def run(band, vctrl, name):
+        (weight, frequency), = bench.band(band, [vctrl], prefix=name, stop=GAIN_STOP, settle=GAIN_SETTLE,
+                                          cycles=GAIN_CYCLES)
+        return vctrl, frequency, weight
+
+    actives = {band: active_part(curve["vctrl_v"], curve["c"]) for band, curve in converter.items()}
+    gain = [loopgain.measured_point(run, band, ratio, vctrl)
+            for band, ratio, _, vctrl in loopgain.candidates(scaled, actives)]
+
     bands = {}
     delays = []
     for band in osc.BANDS:
-        curve = converter[str(band)]
-        if band == SHAPE_BAND:
-            weights, frequencies = shape_weights, shape_frequencies
-            controls = np.array([point[2] for point in shape])
-            measured = list(range(len(shape)))
-        else:
-            weight, frequency, control = points[band][0]
-            index = int(np.argmin(np.abs(shape_weights - weight)))
-            weights = shape_weights.copy()
-            weights[index] = weight
-            frequencies = scaled_curve(shape_weights, shape_frequencies, weight, frequency)
-            frequencies[index] = frequency
-            controls = np.array([value for value, _ in osc.controls_for(
-                np.array(curve["vctrl_v"]), np.array(curve["c"]), weights)])
-            controls[index] = control
-            measured = [index]
-        bands[str(band)] = {"c": weights.tolist(), "vctrl_v": controls.tolist(),
-                            "f_hz": frequencies.tolist(), "measured": measured}
+        measured = list(points[band])
+        for point in gain:
+            if point["band"] == band:
+                measured += [(side[2], side[1], side[0]) for side in (point["low"], point["high"])]
+        curve = scaled[str(band)]
+        weights, frequencies, controls, indices = merge_curve(
+            list(zip(curve["c"], curve["f_hz"], curve["vctrl_v"])), measured)
+        bands[str(band)] = {"c": weights, "vctrl_v": controls, "f_hz": frequencies, "measured": indices}
         delays.append(fit_delay(weights, frequencies)[0])
-    return vmid, {"td_s": delays, "bands": bands}, converter
+    return vmid, {"td_s": delays, "bands": bands, "gain": gain}, converter
 
 
 # pump

@@ -28,6 +28,9 @@ OPEN_STOP = 12e-9
 OPEN_SETTLE = 4e-9
 SETTLED = 0.003
 
+# the loop settles within 0.6 us, and the settled error is read over the last 20 reference cycles
+SETTLE_STOP = 0.8e-6
+
 INSTANCES = {"bias": "xbias", "vco": "xvco", "divider": "xdivider", "pfd": "xpfd",
              "lvlshift": "xshift", "cp": "xpump", "lpf": "xfilter", "outbuf": "xout"}
 BLOCKS = tuple(INSTANCES)
@@ -388,7 +391,7 @@ def model_bench():
     except BenchError as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
-    loopgain.report(points, figures)
+    loopgain.report(points, figures, corner["dir"])
     for name, value in loop.items():
         print(f"{name} = {value:.4g}")
     print(f"cpu_min = {spice.cpu_minutes():.2f}")
@@ -401,7 +404,7 @@ def main(arguments=None):
     parser.add_argument("--form", choices=("whole", "split"), default="split",
                         help="whole: one settling run on transistors; split: settling run with the "
                              "oscillator and divider fitted, and ten cycles on transistors")
-    parser.add_argument("--stop", type=float, default=1.5e-6)
+    parser.add_argument("--stop", type=float, default=SETTLE_STOP)
     options = parser.parse_args(arguments)
     if options.bench == "model":
         return model_bench()

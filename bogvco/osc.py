@@ -1,4 +1,4 @@
-"""Oscillator bench: band cover, overlap and the Td fit over eight bands and five values of C."""
+"""Oscillator bench: band cover, overlap and the Td fit over eight bands and three values of C."""
 
 import pathlib
 import sys
@@ -9,14 +9,15 @@ from . import kit, measure, netlist, spice
 from .spice import BenchError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-WEIGHTS = (0.1, 0.3, 0.5, 0.7, 0.9)
+WEIGHTS = (0.1, 0.5, 0.9)
 BANDS = range(8)
 CENTRE = 3.0e9
 SWEEP = np.round(np.arange(-0.50, 0.401, 0.03), 3)
-STOP = 12e-9
-SETTLE = 4e-9
-CYCLES = 8
+STOP = 9e-9
+SETTLE = 2e-9
+CYCLES = 6
 STEP = 1.0 / (4.5e9 * 50)
+RAILS = (0.02, 0.98)
 
 
 class Bench:
@@ -105,6 +106,48 @@ cpad_n clk_n 0 0.3p"""
 xload_div2 ib_div2 ib_div2 0 0 sg13_hv_nmos w=10u l=0.5u ng=1
 xload_out ib_out ib_out 0 0 sg13_hv_nmos w=10u l=0.5u ng=1"""
 
+    def sweep(self, band, vmid):
+        """C against vctrl over vmid + SWEEP by two dc sweeps from the middle of the grid outward,
+        each carrying its solution from point to point.
+
+        At ss and ff a sweep that starts on the rail at vmid - 0.5 V needed gmin stepping at every
+        point, about 1 s each, and one from the middle needs none. Near C = 0 at ff a sweep can
+        lose its way and end early without an error, so a short half is accepted only when its
+        last point lies on the rail.
+        """
+        middle = int(np.searchsorted(SWEEP, 0.0))
+        step = float(SWEEP[1] - SWEEP[0])
+        halves = {"down": (SWEEP[middle - 1], SWEEP[0] - step / 10, -step),
+                  "up": (SWEEP[middle], SWEEP[-1] + step / 10, step)}
+        share = f"let weight = {self.probes[0]} / ({self.probes[0]} + {self.probes[1]})"
+        lines = []
+        for half, (start, stop, increment) in halves.items():
+            lines += [f"dc vctl {vmid + start:.4f} {vmid + stop:.4f} {increment:.4f}", share,
+                      f"write sweep{band}_{half}.raw"]
+        name = f"sweep{band}"
+        spice.run(self.deck(name, band, "\n".join(lines), loads=False, vctrl=vmid), self.folder, name,
+                  tolerate=True)
+        plots = {half: spice.read_raw(self.folder / f"{name}_{half}.raw")[0] for half in halves}
+        up, down = plots["up"], plots["down"]
+        vctrl = np.concatenate((spice.vector(down, "v(vctrl)")[::-1], spice.vector(up, "v(vctrl)")))
+        weight = np.concatenate((spice.vector(down, "weight")[::-1], spice.vector(up, "weight")))
+        check_sweep(vctrl - vmid, weight)
+        ordered = [(down, index) for index in range(down["v(vctrl)"].size - 1, -1, -1)]
+        ordered += [(up, index) for index in range(up["v(vctrl)"].size)]
+        self.swept = vctrl.copy()
+        self.points = [{key: values[index:index + 1] for key, values in plot.items() if key.startswith("v(")}
+                       for plot, index in ordered]
+        return vctrl, weight
+
+    def converter(self, band, vmid):
+        """The swept converter curve, point by point where the dc sweeps fail."""
+        try:
+            return self.sweep(band, vmid)
+        except BenchError as error:
+            print(f"note: {error}; band {band} swept point by point", file=sys.stderr)
+            vctrl, weight, _ = self.weight_curve(band)
+            return vctrl, weight
+
     def weight_curve(self, band):
         """C against vctrl from operating points over vmid - 0.5 V to vmid + 0.4 V.
 
@@ -168,16 +211,17 @@ xload_out ib_out ib_out 0 0 sg13_hv_nmos w=10u l=0.5u ng=1"""
         path.write_text(spice.nodesets(held, card=".ic"))
         self.start = path
 
-    def band(self, band, controls):
-        """Frequency and C at each control voltage, one run each.
+    def band(self, band, controls, prefix=None, stop=STOP, settle=SETTLE, cycles=CYCLES):
+        """Mean C and frequency at each control voltage, one run each.
 
-        Each point is its own run: an operating point that starts from the end of an
-        oscillating run does not converge.
+        Each point is its own run from its own operating point: an operating point that starts
+        from the end of an oscillating run does not converge, and after a step of vctrl the
+        converter's mirror pole (about 1.4 ns) and slower parts take tens of ns to settle.
         """
         points = []
         for index, value in enumerate(controls):
-            name = f"band{band}_{index}"
-            control = (f"tran 1p {STOP:.4e} 0 {STEP:.4e}\n"
+            name = f"{prefix or f'band{band}'}_{index}"
+            control = (f"tran 1p {stop:.4e} 0 {STEP:.4e}\n"
                        f"let weight = {self.probes[0]} / ({self.probes[0]} + {self.probes[1]})\n"
                        f"write {name}.raw v(tap_p) v(tap_n) weight")
             # the converter's base-current return settles on a node carrying 0.1 uA, and at ff
@@ -190,8 +234,10 @@ xload_out ib_out ib_out 0 0 sg13_hv_nmos w=10u l=0.5u ng=1"""
             plot = spice.read_raw(self.folder / f"{name}.raw")[0]
             time = spice.vector(plot, "time")
             tap = spice.vector(plot, "v(tap_p)") - spice.vector(plot, "v(tap_n)")
-            weight = spice.vector(plot, "weight")[time >= SETTLE]
-            points.append((float(np.mean(weight)), measure.frequency(time, tap, 0.0, SETTLE, CYCLES)))
+            inside = time >= settle
+            weight = float(np.trapezoid(spice.vector(plot, "weight")[inside], time[inside])
+                           / (time[inside][-1] - time[inside][0]))
+            points.append((weight, measure.frequency(time, tap, 0.0, settle, cycles)))
         return points
 
 
@@ -206,6 +252,24 @@ def failed_points(log, count):
         if "failed" in segment or "too small" in segment:
             failed.add(index)
     return failed
+
+
+def check_sweep(offsets, weight):
+    """A swept curve on the grid SWEEP about vmid, whose missing ends lie beyond a rail."""
+    offsets = np.asarray(offsets, dtype=float)
+    weight = np.asarray(weight, dtype=float)
+    if offsets.ndim != 1 or offsets.shape != weight.shape or offsets.size < 3:
+        raise BenchError("converter sweep garbled: unequal vectors or fewer than three points")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(weight))):
+        raise BenchError("converter sweep holds a value that is not finite")
+    first = int(np.argmin(np.abs(SWEEP - offsets[0])))
+    grid = SWEEP[first:first + offsets.size]
+    if grid.size != offsets.size or np.max(np.abs(offsets - grid)) > 1e-3:
+        raise BenchError("converter sweep is off its grid")
+    if first > 0 and not weight[0] > RAILS[1]:
+        raise BenchError(f"converter sweep ended at {offsets[0]:+.3f} V with C = {weight[0]:.3f}, short of its rail")
+    if first + offsets.size < SWEEP.size and not weight[-1] < RAILS[0]:
+        raise BenchError(f"converter sweep ended at {offsets[-1]:+.3f} V with C = {weight[-1]:.3f}, short of its rail")
 
 
 def controls_for(vctrl, weight, targets):
@@ -233,8 +297,10 @@ def main():
         bench.load_state()
         curves = []
         controls = []
+        spice.run(bench.deck("vmid", 4, "op\nwrite vmid.raw v(vmid)", loads=False), bench.folder, "vmid")
+        vmid = float(spice.vector(spice.read_raw(bench.folder / "vmid.raw")[0], "v(vmid)")[0])
         for band in BANDS:
-            vctrl, weight, vmid = bench.weight_curve(band)
+            vctrl, weight = bench.converter(band, vmid)
             targets = controls_for(vctrl, weight, WEIGHTS)
             controls.append(targets)
             curves.append(bench.band(band, [value for value, _ in targets]))

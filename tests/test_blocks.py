@@ -166,3 +166,21 @@ def test_outlier_of_the_ff_sweep_in_both_orders():
     assert blocks.outlier(twice) == 5
     with pytest.raises(BenchError):
         blocks.outlier([0.5, 0.4])
+
+
+def test_merged_curve_keeps_measured_points_and_distant_scaled_ones():
+    scaled = [(weight, law(weight, 50e-12) * 1.01, 1.8 - weight) for weight in (0.1, 0.3, 0.5, 0.7, 0.9)]
+    measured = [(0.52, law(0.52, 50e-12), 1.28), (0.3 + 0.04, law(0.34, 50e-12), 1.46),
+                (0.31, law(0.31, 50e-12), 1.49)]
+    for order in (measured, measured[::-1]):
+        weights, frequencies, controls, indices = blocks.merge_curve(scaled, order)
+        assert weights == pytest.approx([0.1, 0.31, 0.34, 0.52, 0.7, 0.9])
+        assert indices == [1, 2, 3]
+        assert frequencies[3] == pytest.approx(law(0.52, 50e-12))
+        assert controls[0] == pytest.approx(1.7)
+
+
+def test_merged_curve_that_rises_raises():
+    scaled = [(weight, law(weight, 50e-12), 1.8 - weight) for weight in (0.1, 0.5, 0.9)]
+    with pytest.raises(BenchError):
+        blocks.merge_curve(scaled, [(0.7, law(0.2, 50e-12), 1.1)])

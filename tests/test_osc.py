@@ -34,3 +34,34 @@ def test_failed_points_from_the_markers():
     assert osc.failed_points(log, 3) == {1}
     with pytest.raises(BenchError):
         osc.failed_points(log, 4)
+
+
+def sweep_of(first, count):
+    offsets = osc.SWEEP[first:first + count]
+    return offsets, 0.5 - 0.5 * np.tanh(6.0 * (offsets + 0.05))
+
+
+def test_whole_sweep_passes_and_short_ends_need_their_rail():
+    offsets, weight = sweep_of(0, osc.SWEEP.size)
+    osc.check_sweep(offsets, weight)
+    short, weight = sweep_of(0, osc.SWEEP.size - 2)
+    assert weight[-1] < osc.RAILS[0]
+    osc.check_sweep(short, weight)
+    short, weight = sweep_of(0, osc.SWEEP.size - 12)
+    with pytest.raises(BenchError):
+        osc.check_sweep(short, weight)
+    short, weight = sweep_of(10, osc.SWEEP.size - 10)
+    with pytest.raises(BenchError):
+        osc.check_sweep(short, weight)
+
+
+def test_garbled_sweep_raises():
+    offsets, weight = sweep_of(0, osc.SWEEP.size)
+    with pytest.raises(BenchError):
+        osc.check_sweep(offsets + 0.01, weight)
+    with pytest.raises(BenchError):
+        osc.check_sweep(offsets, weight[:-1])
+    weight = weight.copy()
+    weight[5] = float("nan")
+    with pytest.raises(BenchError):
+        osc.check_sweep(offsets, weight)
