@@ -28,8 +28,9 @@ OPEN_STOP = 12e-9
 OPEN_SETTLE = 4e-9
 SETTLED = 0.003
 
-# the loop settles within 0.6 us, and the settled error is read over the last 20 reference cycles
-SETTLE_STOP = 0.8e-6
+# the fitted loop settles within 0.6 us, and the settled error is read over its last 20 reference
+# cycles, which still hold the tail of the filter's zero
+SETTLE_STOP = 0.6e-6
 
 INSTANCES = {"bias": "xbias", "vco": "xvco", "divider": "xdivider", "pfd": "xpfd",
              "lvlshift": "xshift", "cp": "xpump", "lpf": "xfilter", "outbuf": "xout"}
@@ -425,12 +426,13 @@ def main(arguments=None):
             figures["initial_error_ps"] = errors[0] * 1e12
             figures["cpu_settle_min"] = bench.cpu["settle"]
         else:
-            fitted = Bench(corner, {"vco": "beh", "divider": "beh"}, fitted_table(points),
+            # the tap is static in the fitted run, so the output buffer only draws its bias there
+            fitted = Bench(corner, {"vco": "beh", "divider": "beh", "outbuf": "static"}, fitted_table(points),
                            folder="lock_fitted")
             fitted.folder.mkdir(parents=True, exist_ok=True)
             fitted.start = fitted.folder / "start_fitted.sp"
             kept = [line for line in bench.start.read_text().splitlines()
-                    if not line.startswith((".ic v(xpll.xvco.", ".ic v(xpll.xdivider."))]
+                    if not line.startswith((".ic v(xpll.xvco.", ".ic v(xpll.xdivider.", ".ic v(xpll.xout."))]
             fitted.start.write_text("\n".join(kept) + "\n")
 
             # the two runs share nothing, so they go side by side, each in its own folder

@@ -25,12 +25,26 @@ T = 8 ns the reference period. The factor e^(−sT/2) is the detector's sampling
 180° plus its phase there. The loop is built with python-control, and the delay is applied
 exactly to the phase.
 
-A band can lock at N when N × 125 MHz lies inside the band's frequencies with C from 0.1 to 0.9.
-Its lock point is the C where the band's curve meets N × 125 MHz, and vctrl is the converter's
-voltage for that C. Kv is df/dC of the band's curve times dC/dV of its converter, each by finite
-differences of the measured points (central inside, one-sided at the ends) interpolated to the
-lock point, so the bend of the ring and converter at high C enters the loop gain and the fitted
-law does not.
+A band can lock at N when its lock point, where the band's frequency meets N × 125 MHz, lies at
+C from 0.1 to 0.9. Kv is measured on transistors at every such lock point. Two runs of the
+oscillator at vctrl 15 mV below and above the lock point, each from its own operating point, give
+the frequency from interpolated tap crossings over the same window in both, and
+Kv = 2π (f₊ − f₋) / 30 mV. The lock vctrl and C are interpolated between the two runs, with C the
+mean share of the combiner's tail in the Vx pair over the window. Kv is never taken from a fitted
+law or from one band's curve scaled to another.
+
+The lock points are first placed on each band's curve scaled from band 4 (below), and every band
+and N whose estimate lies within C of 0.04 to 0.96 is measured. A lock point that falls outside its
+two runs is run again with the two runs centred on it, at most twice. The bench writes every
+measured point (band, N, C, vctrl, Kv, bandwidth, margin) to ``loopgain.csv`` in its run folder,
+and prints the bandwidth and margin of each, their least and greatest (``bw_min_mhz``,
+``bw_max_mhz``, ``pm_min_deg``) and the number of lock points.
+
+The runs stop at 4.2 ns, and the window runs from 1.2 ns to the end, six or more cycles. After a
+step of vctrl the converter's mirror pole and slower parts take tens of nanoseconds to settle, so a
+single run stepped through the lock points would cost more, and the start-up drift that two runs
+share drops out of their difference. At tt in band 4 the window reads Kv about 1 % below a 20 to
+30 ns window, and the crossings alone err by about 10 ppm of f, below 0.1 % of the 15 mV step.
 
 Block figures
 ~~~~~~~~~~~~~
@@ -49,16 +63,21 @@ Every run below is on transistors, with the corner's supplies, temperature and m
      - the bias cell's output with the ring at its balance point
    * - converter, C against vctrl
      - osc bench deck, dc sweep, every band
-     - vmid − 0.50 V to vmid + 0.40 V in 30 mV steps, ring at its balance point and latch loads
-       left out. C is the collector current of the combiner's cx transistor over the pair's sum.
+     - vmid − 0.50 V to vmid + 0.40 V in 30 mV steps, two sweeps from vmid outward, ring at its
+       balance point and latch loads left out. C is the collector current of the combiner's cx transistor over the pair's sum.
        Points with C outside 0.02 to 0.98 are left out of the lock point. A sweep that fails is
        taken point by point as the osc bench does, and a point that lands on a wrong solution
        (C out of order) is run again from its neighbour's state
    * - ring frequency
-     - osc bench band runs (12 ns, frequency after 4 ns), every band at C = 0.5, band 4 also at
+     - osc bench band runs (5 ns, frequency after 1.5 ns), every band at C = 0.5, band 4 also at
        C = 0.1, 0.3, 0.7 and 0.9
-     - band 4's curve, and so its deviation from f = 1/((6 + 4C) Td), is applied to every band,
-       scaled through that band's own point at C = 0.5. Td of each band is the fit of its curve
+     - band 4's curve scaled through each band's own point at C = 0.5 places the lock points. The
+       band's points for the behavioural loop are every measured point (C = 0.5, and both runs
+       of each lock point), with the scaled ones farther than 0.1 in C from all of them. Td of each
+       band is the fit of those points
+   * - oscillator gain
+     - osc bench band runs (4.2 ns, frequency after 1.2 ns) at each lock point −15 mV and +15 mV
+     - Kv = 2π (f₊ − f₋) / 30 mV at every band and N whose lock point lies at C from 0.1 to 0.9
    * - pump charge gain
      - ``benches/model/pump.sp``, codes 0, 4 and 7
      - detector, level shifter, pump and filter with the bias cell, reference and divided clock

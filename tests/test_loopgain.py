@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from bogvco import loopgain, measure
+from bogvco import blocks, loopgain, measure
 from bogvco.spice import BenchError
 
 RESISTANCE = 4e3
@@ -137,7 +137,7 @@ def oscillator(gain=2.7e9, centre=1.5, target=3.0e9, weight=0.5):
     return run
 
 
-def tone(frequency, stop=4.5e-9, step=1.0 / (4.5e9 * 50)):
+def tone(frequency, stop=blocks.GAIN_STOP, step=1.0 / (4.5e9 * 50)):
     time = np.arange(0.0, stop, step)
     return time, 0.15 * np.sin(2 * np.pi * frequency * time + 0.3)
 
@@ -146,7 +146,8 @@ def run_of_tones(gain, centre=1.5, target=3.0e9):
     """Runs measured as the model bench does, from the crossings of a tap of known frequency."""
     def run(band, vctrl, name):
         time, tap = tone(target + gain * (vctrl - centre))
-        return vctrl, measure.frequency(time, tap, 0.0, 1.5e-9, 7), 0.5 - 2.0 * (vctrl - centre)
+        frequency = measure.frequency(time, tap, 0.0, blocks.GAIN_SETTLE, blocks.GAIN_CYCLES)
+        return vctrl, frequency, 0.5 - 2.0 * (vctrl - centre)
     return run
 
 
@@ -198,9 +199,9 @@ def test_garbled_runs_raise():
         return vctrl, float("nan"), 0.5
     with pytest.raises(BenchError):
         loopgain.measured_point(broken, 4, 24, 1.5)
-    time, tap = tone(3.0e9, stop=2.5e-9)
+    time, tap = tone(3.0e9, stop=blocks.GAIN_SETTLE + 2e-9)
     with pytest.raises(BenchError):
-        measure.frequency(time, tap, 0.0, 1.5e-9, 7)
+        measure.frequency(time, tap, 0.0, blocks.GAIN_SETTLE, blocks.GAIN_CYCLES)
     with pytest.raises(BenchError):
         loopgain.pair_point((1.5, 3.0e9, 0.5), (1.5, 3.1e9, 0.4), 3.0e9)
     with pytest.raises(BenchError):
