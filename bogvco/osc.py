@@ -19,6 +19,9 @@ CYCLES = 6
 STEP = 1.0 / (4.5e9 * 50)
 RAILS = (0.02, 0.98)
 
+# the osc bench needs C at three values only, which 60 mV steps place within 0.0015 at ss
+COARSE = SWEEP[::2]
+
 
 class Bench:
     def __init__(self, corner):
@@ -106,8 +109,8 @@ cpad_n clk_n 0 0.3p"""
 xload_div2 ib_div2 ib_div2 0 0 sg13_hv_nmos w=10u l=0.5u ng=1
 xload_out ib_out ib_out 0 0 sg13_hv_nmos w=10u l=0.5u ng=1"""
 
-    def sweep(self, band, vmid):
-        """C against vctrl over vmid + SWEEP by two dc sweeps from the middle of the grid outward,
+    def sweep(self, band, vmid, grid=SWEEP):
+        """C against vctrl over vmid + grid by two dc sweeps from the middle of the grid outward,
         each carrying its solution from point to point.
 
         At ss and ff a sweep that starts on the rail at vmid - 0.5 V needed gmin stepping at every
@@ -115,10 +118,10 @@ xload_out ib_out ib_out 0 0 sg13_hv_nmos w=10u l=0.5u ng=1"""
         lose its way and end early without an error, so a short half is accepted only when its
         last point lies on the rail.
         """
-        middle = int(np.searchsorted(SWEEP, 0.0))
-        step = float(SWEEP[1] - SWEEP[0])
-        halves = {"down": (SWEEP[middle - 1], SWEEP[0] - step / 10, -step),
-                  "up": (SWEEP[middle], SWEEP[-1] + step / 10, step)}
+        middle = int(np.searchsorted(grid, 0.0))
+        step = float(grid[1] - grid[0])
+        halves = {"down": (grid[middle - 1], grid[0] - step / 10, -step),
+                  "up": (grid[middle], grid[-1] + step / 10, step)}
         share = f"let weight = {self.probes[0]} / ({self.probes[0]} + {self.probes[1]})"
         lines = []
         for half, (start, stop, increment) in halves.items():
@@ -131,7 +134,7 @@ xload_out ib_out ib_out 0 0 sg13_hv_nmos w=10u l=0.5u ng=1"""
         up, down = plots["up"], plots["down"]
         vctrl = np.concatenate((spice.vector(down, "v(vctrl)")[::-1], spice.vector(up, "v(vctrl)")))
         weight = np.concatenate((spice.vector(down, "weight")[::-1], spice.vector(up, "weight")))
-        check_sweep(vctrl - vmid, weight)
+        check_sweep(vctrl - vmid, weight, grid)
         ordered = [(down, index) for index in range(down["v(vctrl)"].size - 1, -1, -1)]
         ordered += [(up, index) for index in range(up["v(vctrl)"].size)]
         self.swept = vctrl.copy()
@@ -139,10 +142,10 @@ xload_out ib_out ib_out 0 0 sg13_hv_nmos w=10u l=0.5u ng=1"""
                        for plot, index in ordered]
         return vctrl, weight
 
-    def converter(self, band, vmid):
+    def converter(self, band, vmid, grid=SWEEP):
         """The swept converter curve, point by point where the dc sweeps fail."""
         try:
-            return self.sweep(band, vmid)
+            return self.sweep(band, vmid, grid)
         except BenchError as error:
             print(f"note: {error}; band {band} swept point by point", file=sys.stderr)
             vctrl, weight, _ = self.weight_curve(band)
@@ -254,21 +257,21 @@ def failed_points(log, count):
     return failed
 
 
-def check_sweep(offsets, weight):
-    """A swept curve on the grid SWEEP about vmid, whose missing ends lie beyond a rail."""
+def check_sweep(offsets, weight, grid=SWEEP):
+    """A swept curve on a grid about vmid, whose missing ends lie beyond a rail."""
     offsets = np.asarray(offsets, dtype=float)
     weight = np.asarray(weight, dtype=float)
     if offsets.ndim != 1 or offsets.shape != weight.shape or offsets.size < 3:
         raise BenchError("converter sweep garbled: unequal vectors or fewer than three points")
     if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(weight))):
         raise BenchError("converter sweep holds a value that is not finite")
-    first = int(np.argmin(np.abs(SWEEP - offsets[0])))
-    grid = SWEEP[first:first + offsets.size]
-    if grid.size != offsets.size or np.max(np.abs(offsets - grid)) > 1e-3:
+    first = int(np.argmin(np.abs(grid - offsets[0])))
+    points = grid[first:first + offsets.size]
+    if points.size != offsets.size or np.max(np.abs(offsets - points)) > 1e-3:
         raise BenchError("converter sweep is off its grid")
     if first > 0 and not weight[0] > RAILS[1]:
         raise BenchError(f"converter sweep ended at {offsets[0]:+.3f} V with C = {weight[0]:.3f}, short of its rail")
-    if first + offsets.size < SWEEP.size and not weight[-1] < RAILS[0]:
+    if first + offsets.size < grid.size and not weight[-1] < RAILS[0]:
         raise BenchError(f"converter sweep ended at {offsets[-1]:+.3f} V with C = {weight[-1]:.3f}, short of its rail")
 
 
@@ -300,7 +303,7 @@ def main():
         spice.run(bench.deck("vmid", 4, "op\nwrite vmid.raw v(vmid)", loads=False), bench.folder, "vmid")
         vmid = float(spice.vector(spice.read_raw(bench.folder / "vmid.raw")[0], "v(vmid)")[0])
         for band in BANDS:
-            vctrl, weight = bench.converter(band, vmid)
+            vctrl, weight = bench.converter(band, vmid, COARSE)
             targets = controls_for(vctrl, weight, WEIGHTS)
             controls.append(targets)
             curves.append(bench.band(band, [value for value, _ in targets]))

@@ -12,16 +12,34 @@ the charge gain moves by 0.1 %, but a step of 100 ps or more shifts the detector
 up to 100 ps, so the step stays at 20 ps. Most of the rest is the PSP devices of the kit
 flip-flops, evaluated at every step.
 
-The bench's block runs took 4.5 CPU minutes at tt, 9.6 at ss and 11.8 at ff (model bench, schematic), against
-5 budgeted for a corner. The oscillator's runs are 3.8, 8.8 and 11.1 of them. Its twelve band runs
-(every band at C = 0.5, band 4 at four more values of C) take 17 to 25 s each, because they are
-the osc bench's own runs with their fixed 12 ns stop; frequencies over 4 to 8 ns and 8 to 12 ns of
-one such run differ by 0.05 %, so a stop of 8 ns would keep the figures and save a third of that
-time. At ss and ff the dc sweep solves every point by dynamic gmin stepping, about 1 s each (a
-10 mV step and a higher iteration limit did not avoid it), and at ff it stops at vmid + 0.19 V in
-bands 4 to 6, which then fall back to the point-by-point sweep.
+## Converter sweep at ss and ff
 
-At ff single points of the converter's sweep, dc or point by point, settle with C near 0 in the
-middle of the curve (band 3 at vmid + 0.10 V gives C = 0.002 between 0.27 and 0.18). Such a point
-breaks the order of C, is found by its distance from its neighbours' mean, and is run again from
-the state of the neighbour nearer C = 0.5, which gives a point in line with the rest.
+The sweep ran from vmid - 0.5 V upward. At ff every point went through dynamic gmin stepping, and
+in bands 4 to 6 the sweep ended without an error at vmid + 0.19 V, so those bands fell back to the
+point-by-point form. The sweep now runs as two halves from the middle of the grid outward. At ff
+in band 4 (hand-run deck of the bench) both halves then reached their ends with no gmin stepping in
+26 CPU seconds, and at tt a band takes 2.4 CPU seconds.
+
+At ss the halves from the middle still fall to gmin stepping at every point, and a band takes
+about 24 CPU seconds. The cause was traced as far as this, on hand-run decks of the bench:
+
+- ngspice's iteration count (rusage totiter) over a sweep is about 110 iterations a point at tt
+  and 850 at ss, against the 50 that a dc sweep allows before gmin stepping. With itl2 = 200 the
+  ss sweep needs no gmin stepping but takes longer (38 s).
+- The operating point of an oscillator run at ss takes 1650 iterations (7.4 s) although every node
+  starts from the swept point 15 mV away. Plain Newton with gmin and source stepping off had not
+  converged after 38 000 iterations.
+- With the HBTs' self-heating switched off (selft = 0, a diagnostic copy of the netlist only), the
+  counts fell by about 20 % at ss and half at tt, so self-heating is a part of it and not the
+  whole. abstol, vntol, rshunt and the KLU solver did not change it (KLU ended the sweep early).
+
+The node or device that holds Newton back has not been found, so at ss every operating point of
+the block runs costs about 7 s. That is half of each oscillator run there.
+
+## Oscillator gain
+
+The gain at each lock point takes two oscillator runs of 4.2 ns (6 s each at tt, 14 s at ss with
+the operating point), and 21 lock points were measured at tt and at ss, three of which lay outside
+C of 0.1 to 0.9. The band runs that place them (12 runs) were cut from 12 ns to 5 ns. A single run
+stepped through the lock points would need over 10 ns a level, see the note on the oscillator gain
+from stepped and paired runs.
