@@ -17,8 +17,9 @@ OFFSET = 0.015
 MARGIN = 0.06
 RECENTRES = 2
 
-# pump code for each N, as the bring-up code writes it
-PUMP_CODE = {20: 4, 22: 4, 24: 4, 26: 4, 28: 4}
+# pump code for each N, as the bring-up code writes it; N = 22 and 26 lock in bands at low C at ff,
+# where Kv is highest, so their pump runs one code lower
+PUMP_CODE = {20: 4, 22: 3, 24: 4, 26: 3, 28: 4}
 
 
 def monotonic(x, y):

@@ -225,7 +225,7 @@ def every_ratio(kv=2.7e9):
 
 def test_evaluate_every_measured_point_inside_the_band():
     points = every_ratio() + [gain_point(5, 24, 0.95, 1.0e9, inside=False), gain_point(3, 24, 0.2, 2.0e9)]
-    evaluated = loopgain.evaluate(figures_of(points))
+    evaluated = loopgain.evaluate(figures_of(points), {ratio: 4 for ratio in loopgain.RATIOS})
     assert [(point[0], point[1]) for point in evaluated] == [(4, 20), (4, 22), (3, 24), (4, 24), (4, 26),
                                                              (4, 28)]
     bandwidths = [point[5] for point in evaluated if point[0] == 4]
