@@ -46,23 +46,6 @@ def crossing(x, y, target):
     return float(np.interp(target, y[order], x[order]))
 
 
-def slope_at(x, y, at):
-    """dy/dx at a point, from central differences inside and one-sided ones at the ends."""
-    x, y = monotonic(x, y)
-    if not x[0] <= at <= x[-1]:
-        raise BenchError(f"{at:.6g} lies outside the curve's {x[0]:.6g} to {x[-1]:.6g}")
-    return float(np.interp(at, x, np.gradient(y, x)))
-
-
-def band_range(curve):
-    """The band's frequencies with C from 0.1 to 0.9, as (low, high)."""
-    weight, frequency = monotonic(curve["c"], curve["f_hz"])
-    if weight[0] > WEIGHTS[0] + 0.01 or weight[-1] < WEIGHTS[1] - 0.01:
-        raise BenchError(f"band curve spans C = {weight[0]:.3f} to {weight[-1]:.3f}, short of 0.1 to 0.9")
-    inside = (weight >= WEIGHTS[0] - 0.01) & (weight <= WEIGHTS[1] + 0.01)
-    return float(frequency[inside].min()), float(frequency[inside].max())
-
-
 def estimate(curve, vctrl_axis, weight_axis, target):
     """C and vctrl where a band's curve meets the target, continued straight past the curve's
     ends, from the band's points and its converter's active part."""

@@ -284,3 +284,37 @@ This round worked the mode changes of the plan as revised after the two rounds a
      - moderate
      - The SPI receiver is reset by its chip select.
      - Logic bench F6_cut_frame.
+
+Measured loop gain and bench time
+---------------------------------
+
+These two rows were worked on the model, osc and lock benches at tt, ss and ff on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - Kv at band-end lock points came from band 4's curve scaled to the band, 14 to 30 % high
+       there, so the least bandwidth was overstated (2.00 MHz at tt in band 4 at N = 20, C = 0.896,
+       where Kv measured on transistors is lower).
+     - serious
+     - The model bench measures Kv at every lock point from two oscillator runs at vctrl −15 mV
+       and +15 mV, each from its own operating point, and computes bandwidth and margin from it.
+       Where ff passed the 4.2 MHz aim (N = 22 and 26), the pump runs at code 3 for those N.
+     - Model bench loop_bandwidth and phase_margin rows at tt, ss and ff, with every measured
+       point in ``loopgain.csv``; tests of the gain pair in ``tests/test_loopgain.py``.
+   * - V5
+     - The osc bench (11.8 to 19.8 CPU minutes a corner), the lock bench (19 to 28) and the model
+       bench at ff (13.4) overran their budgets of 10, 15 and 12.
+     - serious
+     - The osc bench measures C of 0.1, 0.5 and 0.9 only, in 7.5 ns runs, from a converter swept
+       in 60 mV steps. The lock bench's fitted settling run stops at 0.6 µs and holds the output
+       buffer static. The model bench's band runs are 5 ns and its converter sweeps run from vmid
+       outward.
+     - cpu_min printed by every bench; MISSING

@@ -108,11 +108,16 @@ The pump code is one table in ``bogvco/loopgain.py``, which the bring-up code wr
 N   Code
 ==  ====
 20  4
-22  4
+22  3
 24  4
-26  4
+26  3
 28  4
 ==  ====
+
+At code 4 for every N the ff corner gave 4.31 MHz in band 1 at N = 22 and 4.22 MHz in band 2 at
+N = 26, above the design aim of 1.8 to 4.2 MHz, because both lock points sit near C = 0.3 where the
+measured Kv is highest. The loop gain follows C rather than N, but the bring-up code knows only N,
+and N = 22 and 26 are the ratios that lock lowest in C at ff, so their pump runs one code lower.
 
 Results
 ~~~~~~~
