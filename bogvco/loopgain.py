@@ -111,7 +111,8 @@ def measured_point(run, band, ratio, vctrl):
     outside them, at most RECENTRES times.
 
     run(band, vctrl, name) returns (vctrl, frequency, C) of one run. The point is returned as a
-    dict, with inside False when its C lies outside 0.1 to 0.9 by more than the pair can tell.
+    dict, with inside False when its C lies outside 0.1 to 0.9. A point whose C lies more than
+    MARGIN / 2 outside is not centred again, because it cannot lock in that band.
     """
     target = ratio * REFERENCE
     for attempt in range(RECENTRES + 1):

@@ -122,91 +122,111 @@ and N = 22 and 26 are the ratios that lock lowest in C at ff, so their pump runs
 Results
 ~~~~~~~
 
-Every figure below comes from the model bench (``signoff sim signoff/bogvco.toml model --corner
-CORNER``) on the schematic netlists, so the bandwidths and margins are those of the linear model
-fed with block figures from schematic runs. No extracted layout is included.
+The figures below come from the model bench on the schematic netlists (``signoff sim
+signoff/bogvco.toml model --corner CORNER``), so the bandwidths and margins are those of the linear
+model fed with block figures and Kv from schematic runs at the same corner. No extracted layout is
+included. The tt and ss columns are runs of commit f82c8cf, with the pump code table above. The ff
+run is of commit b4ce402, made with code 4 at every N, and its loop figures here are
+``bogvco.loopgain.evaluate`` on that run's ``blocks.json`` with the table above, because the table
+selects only which of the pump gains that the run measured enters the loop.
 
-==========================================  ===================  ===================  ===================
-Block figure                                tt                   ss                   ff
-==========================================  ===================  ===================  ===================
-vmid (V)                                    1.4977               1.3866               1.5529
-Td, band 0 and band 7 (ps)                  73.44, 30.84         89.53, 39.51         59.36, 23.72
-charge gain, codes 0, 4 and 7 (µA)          23.6, 46.5, 63.7     29.2, 59.0, 81.1     23.3, 46.1, 63.3
-R (kΩ), C1 (pF), C2 (pF)                    3.99, 51.6, 3.23     4.46, 56.8, 3.55     3.57, 46.4, 2.91
-in-lock pulse, reset delay (ps)             536, 185             757, 262             389, 135
-hold trip after the divided edge (ns)       1.96                 2.80                 1.44
-CPU time of the block runs (min)            4.5                  9.6                  11.8
-==========================================  ===================  ===================  ===================
+==========================================  ========================  ========================  ========================
+Block figure                                tt                        ss                        ff
+==========================================  ========================  ========================  ========================
+vmid (V)                                    1.4977                    1.3866                    1.5529
+Td, band 0 and band 7 (ps)                  73.39, 30.83              89.44, 39.54              59.29, 23.74
+charge gain, codes 0, 3, 4 and 7 (µA)       23.5, 40.6, 46.4, 63.6    28.7, 50.9, 58.3, 80.3    23.2, 40.3, 46.0, 63.1
+R (kΩ), C1 (pF), C2 (pF)                    3.99, 51.6, 3.23          4.46, 56.8, 3.55          3.57, 46.4, 2.91
+in-lock pulse, reset delay (ps)             550, 199                  777, 282                  401, 145
+hold trip after the divided edge (ns)       1.98                      2.83                      1.45
+oscillator runs, measured lock points       42, 21                    42, 20                    32, 16
+CPU of the oscillator's runs (min)          5.16                      15.84                     11.35
+CPU of the block runs (min)                 5.98                      16.72                     12.31
+CPU of the whole bench (min)                7.71                      18.43                     14.16
+==========================================  ========================  ========================  ========================
 
-In the CI run of commit 9a14a09 the block runs took 4.8, 9.8 and 11.6 CPU minutes and the whole
-bench 7.0, 11.5 and 13.4. That run gave bandwidths of 2.00 to 3.37, 2.73 to 3.39 and 2.63 to
-3.93 MHz at tt, ss and ff, and margins of 56.97 to 58.74°. The figures below are from the earlier
-sim runs, which differ from it by up to 0.03 MHz.
+=================================  =================  =================  =================
+Loop figure                        tt                 ss                 ff
+=================================  =================  =================  =================
+Lock points (C from 0.1 to 0.9)    18                 18                 16
+Bandwidth (MHz)                    2.05 to 3.67       2.06 to 3.66       2.10 to 4.05
+Least phase margin (°)             57.18              56.05              55.02
+=================================  =================  =================  =================
 
-Every band and N that can lock meets the bandwidth limits of 1.5 to 5 MHz and the 50° margin at
-all three corners. The lowest bandwidth is 2.01 MHz at tt in band 4 at N = 20, where the lock point
-sits at C = 0.90 and Kv has fallen to 1.36 GHz/V. At ss no band locks above C = 0.78, and the
-pump's charge gain at 125 °C is 27 % above its tt value, so the lowest bandwidth there is 2.76 MHz.
-The highest is 3.94 MHz at ff (band 1, N = 22). The margin stays between 56.9° and 58.7°, because
-the crossover moves along the filter's flat phase peak.
+======  ====  ==  =====  =========  ==========  ========  ======
+Corner  Band  N   C      vctrl (V)  Kv (GHz/V)  bw (MHz)  PM (°)
+======  ====  ==  =====  =========  ==========  ========  ======
+tt      1     20  0.175  1.648      2.40        3.31      57.9
+tt      2     20  0.349  1.518      2.70        3.67      57.2
+tt      3     20  0.552  1.379      1.94        2.74      58.5
+tt      2     22  0.236  1.605      2.90        3.20      58.1
+tt      3     22  0.400  1.483      2.71        3.01      58.3
+tt      4     22  0.585  1.358      1.99        2.28      58.1
+tt      2     24  0.124  1.695      2.58        3.00      58.4
+tt      3     24  0.291  1.566      3.19        3.62      57.3
+tt      4     24  0.432  1.461      2.75        3.18      58.1
+tt      5     24  0.648  1.321      2.00        2.39      58.3
+tt      3     26  0.194  1.644      3.21        3.02      58.3
+tt      4     26  0.329  1.541      3.34        3.12      58.2
+tt      5     26  0.481  1.426      2.73        2.60      58.5
+tt      6     26  0.704  1.290      2.08        2.05      57.5
+tt      4     28  0.240  1.612      3.62        3.54      57.5
+tt      5     28  0.375  1.508      3.30        3.25      58.0
+tt      6     28  0.524  1.396      2.67        2.69      58.5
+tt      7     28  0.777  1.254      2.09        2.16      57.8
+ss      3     20  0.240  1.538      1.96        3.66      56.0
+ss      4     20  0.371  1.407      1.83        3.45      56.8
+ss      5     20  0.530  1.254      1.46        2.82      58.6
+ss      6     20  0.778  1.075      1.17        2.30      59.2
+ss      3     22  0.112  1.670      1.77        2.73      58.8
+ss      4     22  0.254  1.530      2.15        3.24      57.4
+ss      5     22  0.383  1.399      1.92        2.92      58.3
+ss      6     22  0.527  1.257      1.58        2.46      59.1
+ss      7     22  0.755  1.086      1.30        2.06      59.1
+ss      4     24  0.141  1.646      2.12        3.34      57.1
+ss      5     24  0.274  1.516      2.28        3.57      56.4
+ss      6     24  0.391  1.395      2.01        3.19      57.6
+ss      7     24  0.530  1.254      1.67        2.70      58.8
+ss      5     26  0.172  1.622      2.38        3.05      58.0
+ss      6     26  0.289  1.506      2.41        3.09      57.9
+ss      7     26  0.403  1.386      2.13        2.77      58.7
+ss      6     28  0.196  1.605      2.60        3.49      56.6
+ss      7     28  0.305  1.494      2.48        3.35      57.1
+ff      0     20  0.230  1.635      3.30        4.05      56.9
+ff      1     20  0.446  1.508      3.06        3.78      57.2
+ff      2     20  0.820  1.343      1.77        2.33      56.1
+ff      0     22  0.108  1.719      2.63        2.69      57.1
+ff      1     22  0.327  1.577      3.90        3.83      57.2
+ff      2     22  0.544  1.456      2.66        2.72      57.2
+ff      1     24  0.228  1.641      3.89        3.98      57.0
+ff      2     24  0.406  1.532      3.80        3.90      57.1
+ff      3     24  0.684  1.392      2.41        2.60      56.9
+ff      1     26  0.128  1.709      3.39        2.91      57.4
+ff      2     26  0.312  1.590      4.49        3.75      57.3
+ff      3     26  0.500  1.479      3.48        2.98      57.5
+ff      4     26  0.804  1.345      2.32        2.10      55.0
+ff      2     28  0.227  1.645      4.52        3.97      57.0
+ff      3     28  0.393  1.542      4.37        3.85      57.2
+ff      4     28  0.579  1.437      3.04        2.78      57.3
+======  ====  ==  =====  =========  ==========  ========  ======
 
-======  ====  ==  =====  =========  ===========  =========  =======
-Corner  Band  N   C      vctrl (V)  Kv (GHz/V)   bw (MHz)   PM (°)
-======  ====  ==  =====  =========  ===========  =========  =======
-tt      1     20  0.169  1.651      2.30         3.20       58.1
-tt      2     20  0.356  1.512      2.45         3.38       57.8
-tt      3     20  0.563  1.372      2.23         3.10       58.2
-tt      4     20  0.896  1.210      1.36         2.01       57.3
-tt      2     22  0.232  1.607      2.63         3.31       57.9
-tt      3     22  0.411  1.474      2.57         3.24       58.0
-tt      4     22  0.600  1.349      2.33         2.96       58.4
-tt      2     24  0.119  1.697      2.62         3.04       58.3
-tt      3     24  0.290  1.566      2.92         3.36       57.8
-tt      4     24  0.443  1.452      2.70         3.13       58.2
-tt      5     24  0.657  1.316      2.35         2.77       58.5
-tt      3     26  0.192  1.644      3.04         3.24       58.0
-tt      4     26  0.333  1.537      3.05         3.25       58.0
-tt      5     26  0.484  1.424      2.83         3.04       58.3
-tt      6     26  0.700  1.292      2.35         2.57       58.5
-tt      4     28  0.238  1.612      3.30         3.26       58.0
-tt      5     28  0.386  1.498      3.11         3.10       58.2
-tt      6     28  0.530  1.391      2.92         2.93       58.4
-tt      7     28  0.778  1.254      2.54         2.58       58.5
-ss      3     20  0.237  1.539      1.79         3.42       56.9
-ss      4     20  0.381  1.396      1.70         3.26       57.4
-ss      5     20  0.538  1.246      1.59         3.08       57.9
-ss      6     20  0.784  1.072      1.41         2.76       58.7
-ss      3     22  0.111  1.669      1.85         3.24       57.5
-ss      4     22  0.252  1.530      1.96         3.40       57.0
-ss      5     22  0.395  1.386      1.81         3.17       57.7
-ss      6     22  0.533  1.251      1.72         3.02       58.1
-ss      7     22  0.760  1.084      1.56         2.77       58.7
-ss      4     24  0.139  1.647      2.12         3.37       57.0
-ss      5     24  0.275  1.513      2.11         3.37       57.1
-ss      6     24  0.403  1.380      1.92         3.09       57.9
-ss      7     24  0.538  1.247      1.83         2.96       58.3
-ss      5     26  0.172  1.620      2.33         3.43       56.9
-ss      6     26  0.291  1.502      2.26         3.33       57.2
-ss      7     26  0.415  1.371      2.01         3.00       58.1
-ss      6     28  0.197  1.601      2.51         3.43       56.9
-ss      7     28  0.310  1.487      2.36         3.25       57.4
-ff      0     20  0.226  1.636      3.02         3.75       57.3
-ff      1     20  0.456  1.502      3.10         3.83       57.2
-ff      2     20  0.823  1.343      2.03         2.63       57.0
-ff      0     22  0.107  1.718      2.78         3.19       57.6
-ff      1     22  0.331  1.574      3.51         3.94       57.0
-ff      2     22  0.552  1.452      3.14         3.56       57.5
-ff      1     24  0.226  1.641      3.59         3.71       57.3
-ff      2     24  0.419  1.524      3.64         3.76       57.3
-ff      3     24  0.683  1.393      2.79         2.96       57.5
-ff      1     26  0.127  1.708      3.48         3.36       57.6
-ff      2     26  0.312  1.589      4.07         3.87       57.1
-ff      3     26  0.498  1.480      3.74         3.59       57.4
-ff      4     26  0.808  1.343      2.72         2.70       57.1
-ff      2     28  0.225  1.646      4.14         3.68       57.4
-ff      3     28  0.405  1.533      4.13         3.66       57.4
-ff      4     28  0.593  1.430      3.67         3.30       57.6
-======  ====  ==  =====  =========  ===========  =========  =======
+Every lock point with C from 0.1 to 0.9 meets the 1.5 to 5 MHz limits and the 50° margin at all
+three corners, and lies within the design aim of 1.8 to 4.2 MHz. The least bandwidths are 2.05 MHz at tt
+(band 6, N = 26), 2.06 MHz at ss (band 7, N = 22) and 2.10 MHz at ff (band 4, N = 26), each at a lock
+point between C = 0.70 and 0.80, where the ring's df/dC has fallen. The greatest is 4.05 MHz at ff
+(band 0, N = 20, C = 0.23). The margin stays between 55.0° and 59.2°,
+because the crossover moves along the filter's flat phase peak.
+
+The lock points just outside the band were measured and left out of the rows, as C from 0.1 to 0.9
+defines a band's range: band 1 at N = 22 (C = 0.033), band 3 at N = 28
+(C = 0.092) and band 4 at N = 20 (C = 0.9007) at tt, band 2 at N = 20 (C = 0.068) and band 5 at
+N = 28 (C = 0.060) at ss, and none at ff. Band 4 at N = 20 at tt lies 0.0003 outside, where Kv has fallen
+keeps the band whose count lies nearer 32, so it does not lock there.
+
+The scaled curve of the earlier model put band 4 at N = 20 at tt inside at C = 0.896 with Kv of
+1.36 GHz/V and 2.01 MHz, and band 7 at N = 28 at 2.54 GHz/V, against 2.09 GHz/V measured, so the
+least bandwidth at tt moved from 2.01 MHz to 2.05 MHz with the measured gain.
+
 
 Behavioural loop
 ----------------
