@@ -301,20 +301,25 @@ These two rows were worked on the model, osc and lock benches at tt, ss and ff o
      - Covered by
    * - M1
      - Kv at band-end lock points came from band 4's curve scaled to the band, 14 to 30 % high
-       there, so the least bandwidth was overstated (2.00 MHz at tt in band 4 at N = 20, C = 0.896,
-       where Kv measured on transistors is lower).
+       there, so the least bandwidth was overstated. At tt band 4 at N = 20 was taken to lock at
+       C = 0.896 with 1.36 GHz/V and 2.01 MHz, and band 7 at N = 28 with 2.54 GHz/V, against
+       2.09 GHz/V measured there.
      - serious
      - The model bench measures Kv at every lock point from two oscillator runs at vctrl −15 mV
        and +15 mV, each from its own operating point, and computes bandwidth and margin from it.
-       Where ff passed the 4.2 MHz aim (N = 22 and 26), the pump runs at code 3 for those N.
-     - Model bench loop_bandwidth and phase_margin rows at tt, ss and ff, with every measured
-       point in ``loopgain.csv``; tests of the gain pair in ``tests/test_loopgain.py``.
+       Where ff passed the 4.2 MHz aim (4.31 MHz at N = 22, 4.22 MHz at N = 26), the pump runs
+       at code 3 for those N.
+     - Model bench loop_bandwidth and phase_margin rows at tt, ss and ff (2.05 to 4.05 MHz,
+       at least 55.0°, from 18, 18 and 16 lock points), every point in ``loopgain.csv``; tests of
+       the gain pair in ``tests/test_loopgain.py``.
    * - V5
      - The osc bench (11.8 to 19.8 CPU minutes a corner), the lock bench (19 to 28) and the model
        bench at ff (13.4) overran their budgets of 10, 15 and 12.
      - serious
      - The osc bench measures C of 0.1, 0.5 and 0.9 only, in 7.5 ns runs, from a converter swept
        in 60 mV steps. The lock bench's fitted settling run stops at 0.6 µs and holds the output
-       buffer static. The model bench's band runs are 5 ns and its converter sweeps run from vmid
-       outward.
-     - cpu_min printed by every bench; MISSING
+       buffer static. The model bench's band runs are 5 ns, and its converter sweeps run from
+       vmid outward.
+     - cpu_min printed by every bench. The osc bench meets its budget at every corner; the model
+       bench at ss and ff and the lock bench at ss and ff do not, and stand in
+       ``signoff/pending``.

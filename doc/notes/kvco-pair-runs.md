@@ -21,7 +21,7 @@ difference. For the same two voltages the difference was:
 | C(1.427 V) - C(1.412 V) | -0.02155 | -0.02163 | -0.02172 | -0.02178 | -0.02185 |
 
 df/dC stayed between -1.733 and -1.740 GHz in every window, so the slow part is the converter's,
-and the dc sweep's dC (-0.02174) lies within it. The window of the model bench (1.5 to 5 ns) reads
+and the dc sweep's dC (-0.02174) lies within it. The window of the model bench (1.2 to 4.2 ns) reads
 the gain about 1 % below the 30 ns value. With the largest time step at 5.56 and 6.67 ps instead of
 4.44 ps the 1 to 4 ns difference read 37.66 and 37.74 MHz, so the runs keep the osc bench's 4.44 ps.
 The crossings alone, interpolated over seven or more cycles, err by about 10 ppm of f, below 0.1 %

@@ -16,9 +16,12 @@ flip-flops, evaluated at every step.
 
 The sweep ran from vmid - 0.5 V upward. At ff every point went through dynamic gmin stepping, and
 in bands 4 to 6 the sweep ended without an error at vmid + 0.19 V, so those bands fell back to the
-point-by-point form. The sweep now runs as two halves from the middle of the grid outward. At ff
-in band 4 (hand-run deck of the bench) both halves then reached their ends with no gmin stepping in
-26 CPU seconds, and at tt a band takes 2.4 CPU seconds.
+point-by-point form. The sweep now runs as two halves from the middle of the grid outward. A
+hand-run copy of the ff deck of band 4 then reached both ends with no gmin stepping in 26 CPU
+seconds, but the bench's own run at ff (model bench, commit b4ce402) still stepped gmin at 21 to
+31 points a band, the sweeps of bands 5 and 6 failed and were taken point by point, and three
+points landed on a wrong solution and were run again. The difference between the two runs of the
+same deck was not found. At tt a band takes 2.4 CPU seconds with no gmin stepping.
 
 At ss the halves from the middle still fall to gmin stepping at every point, and a band takes
 about 24 CPU seconds. The cause was traced as far as this, on hand-run decks of the bench:
@@ -27,10 +30,10 @@ about 24 CPU seconds. The cause was traced as far as this, on hand-run decks of 
   and 850 at ss, against the 50 that a dc sweep allows before gmin stepping. With itl2 = 200 the
   ss sweep needs no gmin stepping but takes longer (38 s).
 - The operating point of an oscillator run at ss takes 1650 iterations (7.4 s) although every node
-  starts from the swept point 15 mV away. Plain Newton with gmin and source stepping off had not
-  converged after 38 000 iterations.
+  starts from the swept point 15 mV away. With gmin and source stepping off, plain Newton did not
+  converge within 3000 iterations.
 - With the HBTs' self-heating switched off (selft = 0, a diagnostic copy of the netlist only), the
-  counts fell by about 20 % at ss and half at tt, so self-heating is a part of it and not the
+  counts fell by 16 to 30 % at ss and by half at tt, so self-heating is a part of it and not the
   whole. abstol, vntol, rshunt and the KLU solver did not change it (KLU ended the sweep early).
 
 The node or device that holds Newton back has not been found, so at ss every operating point of
@@ -38,8 +41,10 @@ the block runs costs about 7 s. That is half of each oscillator run there.
 
 ## Oscillator gain
 
-The gain at each lock point takes two oscillator runs of 4.2 ns (6 s each at tt, 14 s at ss with
-the operating point), and 21 lock points were measured at tt and at ss, three of which lay outside
-C of 0.1 to 0.9. The band runs that place them (12 runs) were cut from 12 ns to 5 ns. A single run
-stepped through the lock points would need over 10 ns a level, see the note on the oscillator gain
-from stepped and paired runs.
+The gain at each lock point takes two oscillator runs of 4.2 ns (about 6 CPU seconds each at tt and
+14 at ss, half of it the operating point), and 21, 20 and 16 lock points were measured at tt, ss
+and ff (commits f82c8cf and b4ce402), of which 3, 2 and none lay outside C of 0.1 to 0.9. The band
+runs that place them (12 runs) were cut from 12 ns to 5 ns. The oscillator's runs took 5.16, 15.84
+and 11.35 CPU minutes and the whole bench 7.71, 18.43 and 14.16 at tt, ss and ff, so the bench
+meets its 12 minutes at tt only. A single run stepped through the lock points would need over
+10 ns a level, see the note on the oscillator gain from stepped and paired runs.
