@@ -113,10 +113,9 @@ xload_out ib_out ib_out 0 0 sg13_hv_nmos w=10u l=0.5u ng=1"""
         """C against vctrl over vmid + grid by two dc sweeps from the middle of the grid outward,
         each carrying its solution from point to point.
 
-        At ss and ff a sweep that starts on the rail at vmid - 0.5 V needed gmin stepping at every
-        point, about 1 s each, and one from the middle needs none. Near C = 0 at ff a sweep can
-        lose its way and end early without an error, so a short half is accepted only when its
-        last point lies on the rail.
+        Each half starts from the operating point near vmid rather than from a rail. A half that
+        loses its way near C = 0 or 1 at ff can end early without an error, so a short half is
+        accepted only when its last point lies on the rail.
         """
         middle = int(np.searchsorted(grid, 0.0))
         step = float(grid[1] - grid[0])
