@@ -320,6 +320,6 @@ These two rows were worked on the model, osc and lock benches at tt, ss and ff o
        in 60 mV steps. The lock bench's fitted settling run stops at 0.6 µs and holds the output
        buffer static. The model bench's band runs are 5 ns, and its converter sweeps run from
        vmid outward.
-     - cpu_min printed by every bench. The osc bench meets its budget at every corner; the model
-       bench at ss and ff and the lock bench at ss and ff do not, and stand in
-       ``signoff/pending``.
+     - cpu_min printed by every bench. Osc bench 3.71, 8.39 and 6.54, lock bench 14.09, 21.73
+       and 18.93, model bench 7.71, 18.43 and 14.16 CPU minutes at tt, ss and ff (sim runs on the
+       schematic). The lock and model benches at ss and ff stand in ``signoff/pending``.
