@@ -211,22 +211,22 @@ ff      4     28  0.579  1.437      3.04        2.78      57.3
 ======  ====  ==  =====  =========  ==========  ========  ======
 
 Every lock point with C from 0.1 to 0.9 meets the 1.5 to 5 MHz limits and the 50° margin at all
-three corners, and lies within the design aim of 1.8 to 4.2 MHz. The least bandwidths are 2.05 MHz at tt
-(band 6, N = 26), 2.06 MHz at ss (band 7, N = 22) and 2.10 MHz at ff (band 4, N = 26), each at a lock
-point between C = 0.70 and 0.80, where the ring's df/dC has fallen. The greatest is 4.05 MHz at ff
-(band 0, N = 20, C = 0.23). The margin stays between 55.0° and 59.2°,
-because the crossover moves along the filter's flat phase peak.
+three corners, and lies within the design aim of 1.8 to 4.2 MHz. The least bandwidths are 2.05 MHz
+at tt (band 6, N = 26), 2.06 MHz at ss (band 7, N = 22) and 2.10 MHz at ff (band 4, N = 26), each at
+a lock point between C = 0.70 and 0.80, where the ring's df/dC has fallen. The greatest is 4.05 MHz
+at ff (band 0, N = 20, C = 0.23). The margin stays between 55.0° and 59.2°, because the crossover
+moves along the filter's flat phase peak.
 
-The lock points just outside the band were measured and left out of the rows, as C from 0.1 to 0.9
-defines a band's range: band 1 at N = 22 (C = 0.033), band 3 at N = 28
-(C = 0.092) and band 4 at N = 20 (C = 0.9007) at tt, band 2 at N = 20 (C = 0.068) and band 5 at
-N = 28 (C = 0.060) at ss, and none at ff. Band 4 at N = 20 at tt lies 0.0003 outside, where Kv has fallen
-keeps the band whose count lies nearer 32, so it does not lock there.
+The lock points just outside the band were measured and left out of the rows, since C from 0.1 to
+0.9 defines a band's range: band 1 at N = 22 (C = 0.033), band 3 at N = 28 (C = 0.092) and band 4
+at N = 20 (C = 0.9007) at tt, band 2 at N = 20 (C = 0.068) and band 5 at N = 28 (C = 0.060) at ss,
+and none at ff. Band 4 at N = 20 at tt lies 0.0007 outside, where Kv has fallen to 1.14 GHz/V, and
+the same evaluation there gives 1.71 MHz and 55.8°, inside the limits and below the aim.
 
 The scaled curve of the earlier model put band 4 at N = 20 at tt inside at C = 0.896 with Kv of
 1.36 GHz/V and 2.01 MHz, and band 7 at N = 28 at 2.54 GHz/V, against 2.09 GHz/V measured, so the
-least bandwidth at tt moved from 2.01 MHz to 2.05 MHz with the measured gain.
-
+least bandwidth at tt is now 2.05 MHz at another lock point, with the measured gain and the pump
+code table.
 
 Behavioural loop
 ----------------
