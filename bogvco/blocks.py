@@ -16,6 +16,7 @@ CENTRE = 0.5
 SHAPE_BAND = 4
 SHAPE_WEIGHTS = (0.1, 0.3, 0.5, 0.7, 0.9)
 PUMP_CODES = (0, 4, 7)
+PUMP_CODE = 4
 OFFSET = 0.5e-9
 FIT_BAND = (1e4, 3e8)
 RAILS = (0.02, 0.98)
@@ -26,12 +27,26 @@ REPAIRS = 3
 AHEAD_WINDOW = (14e-9, 22e-9)
 BEHIND_WINDOW = (30e-9, 38e-9)
 
-# detector cycles: pulse and reset from the aligned edges at 20 ns, trip from the missing
-# reference edge at 28 ns
-ALIGNED_EDGE = 20e-9
-MISSING_EDGE = 28e-9
+# missing reference edge of the pump run, with the hold armed
+MISSING_EDGE = 44e-9
+
+# detector lag sweep: cycles of 8 ns from FIRST_EDGE, three aligned, the in-lock pulse taken in
+# the third, and the lag growing by LAG_STEP a cycle after them
+FIRST_EDGE = 4e-9
+LAG_STEP = 100e-12
+LAG_CYCLES = 36
+ALIGNED_CYCLE = 2
+
+# divider run, and the span of the preset follower's output resistance
+TAP_FREQUENCY = 3.0e9
+RESISTANCE_SPAN = 0.01
 
 PFD_PORTS = ("vddl", "gnd", "ref", "div", "arm", "clr", "off", "up", "dn", "tri", "hold", "wide")
+PFD_SHARED = ("vddl", "gnd", "arm", "clr", "off")
+DIVIDER_PORTS = ("vcc", "vddl", "gnd", "clk_p", "clk_n", "s0", "s1", "s2", "align", "ref", "ib_div2",
+                 "ib_div23", "ib_c2c", "div")
+DIVIDER_OPTIONAL = ("align", "ref")
+KIT_CELLS = ("sg13g2_buf_1", "sg13g2_inv_1", "sg13g2_dfrbp_1")
 
 
 class Corner:
@@ -47,17 +62,30 @@ class Corner:
         lines += [f".param {name}={value:.6g}" for name, value in parameters.items()]
         (self.folder / "corner.sp").write_text("\n".join(lines) + "\n")
         ports, _ = netlist.subckt(self.cells, "pfd")
+        vddl = self.corner["vddl"]
         (self.folder / "pfd_instance.sp").write_text(
-            pfd_instance(ports) + "\n" + kit.flop_clear_lines(self.cells, "pfd", "xpfd", self.corner["vddl"]))
+            pfd_instance(ports) + "\n" + kit.flop_clear_lines(self.cells, "pfd", "xpfd", vddl))
+        (self.folder / "pfd_copies.sp").write_text(
+            "".join(pfd_instance(ports, copy) + "\n" + kit.flop_clear_lines(self.cells, "pfd", f"xpfd_{copy}", vddl)
+                    for copy in ("late", "early")))
+        (self.folder / "kit_cells.sp").write_text(kit.stdcell_text(KIT_CELLS, self.cells))
+        divider = (ROOT / "spice" / "divider.sp").read_text()
+        ports, _ = netlist.subckt(divider, "divider")
+        (self.folder / "divider_instance.sp").write_text(
+            f".include {ROOT / 'spice' / 'divider.sp'}\n{divider_instance(ports)}\n")
 
-    def run(self, name, **parameters):
+    def run(self, name, before="", **parameters):
         self.write_includes(**parameters)
-        spice.run((DECKS / f"{name}.sp").read_text(), self.folder, name)
+        text = (DECKS / f"{name}.sp").read_text()
+        if before:
+            text = text.replace("\n.control\n", f"\n{before}\n.control\n", 1)
+        spice.run(text, self.folder, name)
         return spice.read_raw(self.folder / f"{name}.raw")[0]
 
 
-def pfd_instance(ports):
-    """The detector's instance line, each port on the net of its own name.
+def pfd_instance(ports, copy=None):
+    """The detector's instance line, each port on the net of its own name, or for a named copy
+    each signal port on net port_copy.
 
     A port beyond the known set is an error, so that a new output is never left floating
     without notice; the long-pulse output `wide` lands on net wide where the cell has it.
@@ -66,8 +94,19 @@ def pfd_instance(ports):
     missing = [port for port in PFD_PORTS if port != "wide" and port not in ports]
     if unknown or missing:
         raise BenchError(f"pfd ports not as expected: unknown {unknown}, missing {missing}")
-    nets = ["0" if port == "gnd" else port for port in ports]
-    return f"xpfd {' '.join(nets)} pfd"
+    nets = ["0" if port == "gnd" else port if copy is None or port in PFD_SHARED else f"{port}_{copy}"
+            for port in ports]
+    return f"xpfd{'' if copy is None else '_' + copy} {' '.join(nets)} pfd"
+
+
+def divider_instance(ports):
+    """The divider chain's instance line as xdut, each port on the net of its own name; align
+    and ref are taken where the chain has them."""
+    unknown = [port for port in ports if port not in DIVIDER_PORTS]
+    missing = [port for port in DIVIDER_PORTS if port not in DIVIDER_OPTIONAL and port not in ports]
+    if unknown or missing:
+        raise BenchError(f"divider ports not as expected: unknown {unknown}, missing {missing}")
+    return f"xdut {' '.join('0' if port == 'gnd' else port for port in ports)} divider"
 
 
 # oscillator and converter
@@ -274,8 +313,37 @@ def code_gains(codes, gains):
     return np.interp(np.arange(8), codes, gains).tolist()
 
 
+def pump_stop(time, divided, tri, current, vddl, after=MISSING_EDGE - 1e-9):
+    """Divided edge of a missing reference edge to tri and to the end of the pump's DN current
+    (its return through half of its peak), as (tri after the edge, current stop after tri)."""
+    half = 0.5 * vddl
+    edges = crossings(time, divided, half)
+    edges = edges[edges >= after]
+    if edges.size == 0:
+        raise BenchError(f"no divided edge after {after * 1e9:.1f} ns")
+    edge = float(edges[0])
+    raised = crossings(time, tri, half)
+    raised = raised[raised >= edge]
+    if raised.size == 0:
+        raise BenchError("tri never rises after the missing reference edge")
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    window = (time >= edge) & (time <= raised[0] + 4e-9)
+    if not np.any(window):
+        raise BenchError("no current record after the missing reference edge")
+    peak = float(np.min(current[window]))
+    if peak >= 0:
+        raise BenchError("no DN current after the missing reference edge")
+    returns = crossings(time, current, 0.5 * peak)
+    returns = returns[returns > edge]
+    if returns.size == 0:
+        raise BenchError("the pump's DN current never stops after the missing reference edge")
+    return float(raised[0] - edge), float(returns[0] - raised[0])
+
+
 def pump(runs, vhold):
     gains = []
+    paths = {}
     for code in PUMP_CODES:
         bits = {f"bit{bit}": (code >> bit) & 1 for bit in range(3)}
         plot = runs.run("pump", vhold=vhold, offset=OFFSET, **bits)
@@ -284,7 +352,10 @@ def pump(runs, vhold):
         ahead = charge(time, current, *AHEAD_WINDOW)
         behind = charge(time, current, *BEHIND_WINDOW)
         gains.append(charge_gain(ahead, behind, OFFSET))
-    return code_gains(PUMP_CODES, gains)
+        paths[code] = pump_stop(time, spice.vector(plot, "v(div)"), spice.vector(plot, "v(tri)"), current,
+                                runs.corner["vddl"])
+    tri, stop = paths[PUMP_CODE]
+    return code_gains(PUMP_CODES, gains), {"tri_s": tri, "off_s": stop, "stop_s": tri + stop}
 
 
 # filter
@@ -335,35 +406,198 @@ def loop_filter(runs, vhold):
 
 # detector
 
-def detector_figures(time, reference, divided, up, down, reset, hold, vddl):
-    """In-lock pulse and reset delay at the aligned edges, and hold trip after the missing one."""
+def sweep_lags(cycles=LAG_CYCLES, step=LAG_STEP):
+    """Lag of the later clock in each cycle."""
+    return np.maximum(np.arange(cycles) - ALIGNED_CYCLE, 0) * step
+
+
+def divided_sources(lags, vddl, first=FIRST_EDGE, period=1 / 125e6, edge=100e-12):
+    """pwl sources of the divided clock: in copy late it comes lags[k] ahead of the reference's
+    edge k, in copy early lags[k] behind it; with the run length as a .csparam."""
+    lines = []
+    for copy, sign in (("late", -1.0), ("early", 1.0)):
+        points = [(0.0, 0.0)]
+        for index, lag in enumerate(lags):
+            rise = first + index * period + sign * lag
+            points += [(rise - edge / 2, 0.0), (rise + edge / 2, vddl),
+                       (rise + period / 2 - edge / 2, vddl), (rise + period / 2 + edge / 2, 0.0)]
+        text = " ".join(f"{time:.6e} {value:.4g}" for time, value in points)
+        lines.append(f"vdiv_{copy} div_{copy}_source 0 pwl({text})")
+    stop = first + len(lags) * period
+    return "\n".join(lines) + f"\n.csparam stop_time={stop:.6e}\n.csparam stop_level={vddl / 2:.4g}\n"
+
+
+def lag_bound(cycle_edges, lags, rises):
+    """Lag at which an output first sets in a sweep: midway between the lag of the cycle of its
+    first rise (the cycle of the last edge before it) and the cycle before."""
+    cycle_edges = np.asarray(cycle_edges, dtype=float)
+    lags = np.asarray(lags, dtype=float)
+    rises = np.asarray(rises, dtype=float)
+    if cycle_edges.size != lags.size or cycle_edges.size < 2 or np.any(np.diff(cycle_edges) <= 0):
+        raise BenchError("lag bound needs one rising edge for each lag")
+    if np.any(np.diff(lags) < 0) or lags[-1] <= lags[0]:
+        raise BenchError("the lags of a sweep must grow")
+    rises = rises[rises > cycle_edges[0]]
+    if rises.size == 0:
+        raise BenchError(f"the output never sets over lags up to {lags[-1] * 1e9:.2f} ns")
+    cycle = int(np.searchsorted(cycle_edges, rises[0]) - 1)
+    if cycle < 1:
+        raise BenchError("the output sets in the first cycle of the sweep")
+    return float(0.5 * (lags[cycle] + lags[cycle - 1])), cycle
+
+
+def pulse_width(time, up, down, level, start, stop):
+    """The longer of the UP and DN pulses that rise between start and stop."""
+    widths = []
+    for pulse in (up, down):
+        rises = crossings(time, pulse, level)
+        rises = rises[(rises >= start) & (rises < stop)]
+        if rises.size == 0:
+            raise BenchError(f"no pulse between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
+        falls = crossings(time, pulse, level, rising=False)
+        falls = falls[falls > rises[0]]
+        if falls.size == 0:
+            raise BenchError("a pulse never ends")
+        widths.append(float(falls[0] - rises[0]))
+    return max(widths)
+
+
+def detector_figures(plot, lags, vddl):
+    """In-lock pulse at the aligned cycle, the hold's and each long-pulse sampler's lag bound,
+    and the hold's rise after the divided edge of its cycle."""
+    time = spice.vector(plot, "time")
     half = 0.5 * vddl
 
-    def first(value, level, after, rising=True):
-        edges = crossings(time, value, level, rising)
-        edges = edges[edges >= after]
-        if edges.size == 0:
-            raise BenchError(f"no {'rising' if rising else 'falling'} edge after {after * 1e9:.1f} ns")
-        return float(edges[0])
+    def rising(name):
+        return crossings(time, spice.vector(plot, name), half)
 
-    start = ALIGNED_EDGE - 1e-9
-    widths = [first(pulse, half, start, False) - first(pulse, half, start) for pulse in (up, down)]
-    later = max(first(up, half, start), first(down, half, start))
-    reset_delay = first(reset, half, start, False) - later
-    divided_edge = first(divided, half, MISSING_EDGE - 1e-9)
-    if crossings(time, reference, half)[-1] > ALIGNED_EDGE + 1e-9:
-        raise BenchError("the reference edge meant to be missing is there")
-    trip = first(hold, half, divided_edge) - divided_edge
-    figures = {"pulse_s": max(widths), "trip_s": trip, "reset_s": reset_delay}
+    reference = rising("v(ref_late)")
+    divided_late = rising("v(div_late)")
+    # the run stops at the hold's rise, so it holds the cycles up to that one
+    cycles = min(reference.size, divided_late.size, lags.size)
+    if cycles < ALIGNED_CYCLE + 2:
+        raise BenchError(f"detector run holds {cycles} cycles of the sweep")
+    reference, divided_late, lags = reference[:cycles], divided_late[:cycles], lags[:cycles]
+    if np.max(np.abs(reference - divided_late - lags)) > 20e-12:
+        raise BenchError("the edges of the detector run do not follow the sweep's lags")
+    aligned = max(reference[ALIGNED_CYCLE], divided_late[ALIGNED_CYCLE])
+    pulse = pulse_width(time, spice.vector(plot, "v(up_late)"), spice.vector(plot, "v(dn_late)"), half,
+                        aligned - 0.3e-9, aligned + 2e-9)
+    hold_lag, cycle = lag_bound(divided_late, lags, rising("v(hold_late)"))
+    hold_rise = float(rising("v(hold_late)")[0] - divided_late[cycle])
+    wide_dn_lag, _ = lag_bound(divided_late, lags, rising("v(wide_late)"))
+    wide_up_lag, _ = lag_bound(reference, lags, rising("v(wide_early)"))
+    figures = {"pulse_s": pulse, "hold_lag_s": hold_lag, "hold_rise_s": hold_rise,
+               "wide_dn_lag_s": wide_dn_lag, "wide_up_lag_s": wide_up_lag}
     if not all(0 < value < 4e-9 for value in figures.values()):
         raise BenchError(f"detector figures out of range: {figures}")
     return figures
 
 
 def detector(runs):
-    plot = runs.run("detector")
-    names = ("time", "v(ref)", "v(div)", "v(up)", "v(dn)", "v(xpfd.rstb)", "v(hold)")
-    return detector_figures(*(spice.vector(plot, name) for name in names), runs.corner["vddl"])
+    lags = sweep_lags()
+    (runs.folder / "divided.sp").write_text(divided_sources(lags, runs.corner["vddl"]))
+    plot = runs.run("detector", first_edge=FIRST_EDGE)
+    return detector_figures(plot, lags, runs.corner["vddl"])
+
+
+# preset follower
+
+def preset_figures(vctrl, current, vmid, span=RESISTANCE_SPAN):
+    """Output resistance at vmid (from the current's slope over vmid +- span) and the largest
+    current that the follower sources below vmid and sinks above it."""
+    vctrl = np.asarray(vctrl, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if vctrl.size < 5 or vctrl.shape != current.shape or np.any(np.diff(vctrl) <= 0):
+        raise BenchError("preset curve needs five or more points at rising vctrl")
+    if not np.all(np.isfinite(current)):
+        raise BenchError("preset curve holds a current that is not finite")
+    if not vctrl[0] < vmid - span and vmid + span < vctrl[-1]:
+        raise BenchError("preset curve does not span vmid")
+    slope = (np.interp(vmid + span, vctrl, current) - np.interp(vmid - span, vctrl, current)) / (2 * span)
+    if not slope < 0:
+        raise BenchError("the preset follower does not draw vctrl towards vmid")
+    source = float(np.max(current[vctrl < vmid]))
+    sink = float(-np.min(current[vctrl > vmid]))
+    if not (source > 0 and sink > 0):
+        raise BenchError("the preset follower does not both source and sink")
+    return {"resistance_ohm": float(-1 / slope), "source_a": source, "sink_a": sink}
+
+
+def preset(runs, vmid):
+    plot = runs.run("preset", vhold=vmid, before=f".csparam sweep_stop={runs.corner['vdd']:.4g}")
+    vctrl = spice.vector(plot, "v(vctrl)")
+    current = spice.vector(plot, "i(vforce)")
+    figures = preset_figures(vctrl, current, vmid)
+    figures.update({"vctrl_v": vctrl.tolist(), "current_a": current.tolist()})
+    return figures
+
+
+# divider and logic delays
+
+def chain_latency(output_edges, stages):
+    """Time from each output edge back to the input edge that caused it, stage by stage: each
+    stage's edge is the last edge of the stage before it, because every stage's delay is shorter
+    than half of its input's period."""
+    latencies = []
+    for edge in np.asarray(output_edges, dtype=float):
+        moment = edge
+        for stage in reversed(stages):
+            stage = np.asarray(stage, dtype=float)
+            earlier = stage[stage < moment]
+            if earlier.size == 0:
+                raise BenchError(f"no stage edge before {moment * 1e9:.3f} ns")
+            moment = float(earlier[-1])
+        latencies.append(edge - moment)
+    if not latencies:
+        raise BenchError("no divided edge to trace")
+    return np.array(latencies)
+
+
+def both_edges(time, value, level):
+    return np.sort(np.concatenate([crossings(time, value, level), crossings(time, value, level, rising=False)]))
+
+
+def divider_latency(runs):
+    plot = runs.run("divider", fin=TAP_FREQUENCY)
+    time = spice.vector(plot, "time")
+    half = 0.5 * runs.corner["vddl"]
+
+    def difference(positive, negative):
+        return both_edges(time, spice.vector(plot, positive) - spice.vector(plot, negative), 0.0)
+
+    stages = [difference("v(clk_p)", "v(clk_n)"), difference("v(xdut.half_p)", "v(xdut.half_n)"),
+              difference("v(xdut.pre_p)", "v(xdut.pre_n)"), both_edges(time, spice.vector(plot, "v(xdut.pre)"), half)]
+    divided = crossings(time, spice.vector(plot, "v(div)"), half)
+    divided = divided[divided > 2e-9]
+    return float(np.max(chain_latency(divided, stages)))
+
+
+def clock_to_output(time, clock, output, level, start=1.5e-9):
+    """The larger of the rising and falling clock-to-output delays from the clock's rising
+    edges after start."""
+    edges = crossings(time, clock, level)
+    edges = edges[edges >= start]
+    if edges.size < 2:
+        raise BenchError("clock-to-output needs two clock edges")
+    delays = {}
+    for rising in (True, False):
+        changes = crossings(time, output, level, rising)
+        found = []
+        for edge in edges:
+            after = changes[(changes > edge) & (changes < edge + 4e-9)]
+            if after.size:
+                found.append(after[0] - edge)
+        if not found:
+            raise BenchError(f"the output never {'rises' if rising else 'falls'} after a clock edge")
+        delays[rising] = max(found)
+    return float(max(delays.values()))
+
+
+def logic_delay(runs):
+    plot = runs.run("flop")
+    return clock_to_output(spice.vector(plot, "time"), spice.vector(plot, "v(clk)"), spice.vector(plot, "v(q)"),
+                           0.5 * runs.corner["vddl"])
 
 
 def measure(corner):
@@ -378,13 +612,18 @@ def measure(corner):
         return result
 
     vmid, oscillator_figures, converter = timed("oscillator", oscillator, corner)
+    gains, tri_path = timed("pump", pump, runs, vmid)
+    delays = timed("delays", lambda: {"tri_s": tri_path["off_s"], "pump_stop_s": tri_path["stop_s"],
+                                      "divider_s": divider_latency(runs), "logic_s": logic_delay(runs)})
     return {
         "corner": corner["name"],
         "vmid_v": vmid,
         "oscillator": oscillator_figures,
         "converter": converter,
-        "pump": {"gain_a": timed("pump", pump, runs, vmid), "measured_codes": list(PUMP_CODES), "vhold_v": vmid},
+        "pump": {"gain_a": gains, "measured_codes": list(PUMP_CODES), "vhold_v": vmid},
         "filter": timed("filter", loop_filter, runs, vmid),
         "detector": timed("detector", detector, runs),
+        "preset": timed("preset", preset, runs, vmid),
+        "delays": delays,
         "cpu_min": dict(cpu, total=spice.cpu_minutes()),
     }

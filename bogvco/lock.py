@@ -384,7 +384,8 @@ def model_bench():
         figures = blocks.measure(corner)
         (corner["dir"] / "blocks.json").write_text(json.dumps(figures, indent=1))
         points = loopgain.evaluate(figures)
-        loop = behaviour.figures(figures, corner["dir"] / "behaviour", corner)
+        lock_points = behaviour.measured_lock_points(figures, points)
+        loop = behaviour.figures(figures, corner["dir"] / "behaviour", lock_points, corner)
     except BenchError as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1

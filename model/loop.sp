@@ -1,18 +1,25 @@
 bogvco behavioural loop
 * run from its own folder, which holds kit.sp (corner header and netlist), corner.sp (block
-* figures), run.sp (reference and its outages, run length), start.sp (filter start), inputs.txt
-* (reset and spi) and links to the compiled models
+* figures), run.sp (reference and its outages, run length), start.sp (filter start), ties.sp
+* (logic outputs that the logic does not drive yet), inputs.txt (reset and spi) and links to the
+* compiled models
 
 .include kit.sp
 .include corner.sp
 .include run.sp
+.include ties.sp
+.include divider.sp
+.include detector.sp
 
 * modelling constants, not measured
 .param swing=0.3 out_swing=0.2
 .param ref_edge=100p ref_load=0.1p
-.param bridge_delay=1p gate_delay=5p divider_delay=0.3n logic_delay=0.3n
+.param bridge_delay=1p gate_delay=5p
 .param pump_edge=20p level_edge=20p
-.param preset_resistance=100
+.param align_timeout=12n
+
+* delays of the model's own digital paths, at gate_delay a gate
+.param pulse_path=15p order_path=15p divider_path=26p release_path=30p
 
 * supplies
 vcc vcc 0 {vdd}
@@ -38,63 +45,30 @@ btap tap 0 v = v(tap_p) - v(tap_n)
 atap [tap] [tap_d] tap_sense
 .model tap_sense adc_bridge(in_low=0 in_high=0 rise_delay={bridge_delay} fall_delay={bridge_delay})
 
-* divider by N = 2 (10 + S), one counter per ratio and a multiplexer on s
-aby20 tap_d by20 by20
-aby22 tap_d by22 by22
-aby24 tap_d by24 by24
-aby26 tap_d by26 by26
-aby28 tap_d by28 by28
-.model by20 d_fdiv(div_factor=20 high_cycles=10 i_count=0 rise_delay={gate_delay} fall_delay={gate_delay})
-.model by22 d_fdiv(div_factor=22 high_cycles=11 i_count=0 rise_delay={gate_delay} fall_delay={gate_delay})
-.model by24 d_fdiv(div_factor=24 high_cycles=12 i_count=0 rise_delay={gate_delay} fall_delay={gate_delay})
-.model by26 d_fdiv(div_factor=26 high_cycles=13 i_count=0 rise_delay={gate_delay} fall_delay={gate_delay})
-.model by28 d_fdiv(div_factor=28 high_cycles=14 i_count=0 rise_delay={gate_delay} fall_delay={gate_delay})
-aselect0 [~s2 ~s1 ~s0 by20] pick20 and4
-aselect1 [~s2 ~s1 s0 by22] pick22 and4
-aselect2 [~s2 s1 ~s0 by24] pick24 and4
-aselect3 [~s2 s1 s0 by26] pick26 and4
-aselect4 [s2 ~s1 ~s0 by28] pick28 and4
-amux [pick20 pick22 pick24 pick26 pick28] div_d or5
-.model and4 d_and(rise_delay={gate_delay} fall_delay={gate_delay})
-.model or5 d_or(rise_delay={divider_delay} fall_delay={divider_delay})
+* divider with its align hold
+xdivider tap_d tap_fall s0 s1 s2 align_d ref_d div_d divider
 
-* detector: reset-type, reset after reset_delay, cleared by clr
-aone one high
-.model high d_pullup
-aup one ref_d NULL detector_reset up NULL flop
-adn one div_d NULL detector_reset dn NULL flop
+* shared digital parts
 .model flop d_dff(clk_delay={gate_delay} set_delay={gate_delay} reset_delay={gate_delay}
 + rise_delay={gate_delay} fall_delay={gate_delay})
-aboth [up dn] both both
-.model both d_and(rise_delay={reset_delay} fall_delay={reset_delay})
-aclear [both clr] detector_reset clear
-.model clear d_or(rise_delay={gate_delay} fall_delay={gate_delay})
-
-* hold flop: sets when dn is still high trip_delay after a divided edge while armed
-atrip div_d div_trip trip
-.model trip d_buffer(rise_delay={trip_delay} fall_delay={trip_delay})
-aarmed [dn arm] dn_armed and2
-.model and2 d_and(rise_delay={gate_delay} fall_delay={gate_delay})
-akeep [dn_armed hold] hold_next or2
 .model or2 d_or(rise_delay={gate_delay} fall_delay={gate_delay})
-ahold hold_next div_trip NULL clr hold NULL flop
 
-* long-pulse report: up or dn sampled half the trip delay after a divided edge
-ahalf div_d div_half half
-.model half d_buffer(rise_delay={trip_delay / 2} fall_delay={trip_delay / 2})
-aeither [up dn] either or2
-awide either div_half NULL clr wide NULL flop
+* detector with its hold and long-pulse samplers at the measured bounds
+xdetector ref_d div_d arm clr up dn hold wide detector
 
-* pump: charge gain per code, tri-stated by off or hold, preset through the follower
+* pump: charge gain per code, tri-stated by off or hold after the cell's own path, preset
+* through the follower's measured curve
 atri [off hold] tri or2
-apump_in [up dn tri preset icp0_d icp1_d icp2_d] [up_a dn_a tri_a preset_a icp0_a icp1_a icp2_a] unit_level
+atri_path tri tri_late tri_path
+.model tri_path d_buffer(rise_delay={tri_delay - pump_edge / 2} fall_delay={tri_delay - pump_edge / 2})
+apump_in [up dn tri_late preset icp0_d icp1_d icp2_d] [up_a dn_a tri_a preset_a icp0_a icp1_a icp2_a] unit_level
 .model unit_level dac_bridge(out_low=0 out_high=1 out_undef=0 t_rise={pump_edge} t_fall={pump_edge})
 bcode code 0 v = v(icp0_a) + 2 * v(icp1_a) + 4 * v(icp2_a)
 bgain gain 0 v = v(code) < 0.5 ? {gain0} : v(code) < 1.5 ? {gain1} : v(code) < 2.5 ? {gain2}
 + : v(code) < 3.5 ? {gain3} : v(code) < 4.5 ? {gain4} : v(code) < 5.5 ? {gain5}
 + : v(code) < 6.5 ? {gain6} : {gain7}
 bpump 0 vctrl i = v(gain) * (v(up_a) - v(dn_a)) * (1 - v(tri_a))
-bpreset vctrl 0 i = v(preset_a) * (v(vctrl) - {vmid}) / {preset_resistance}
+bpreset 0 vctrl i = v(preset_a) * preset_current(v(vctrl))
 
 * loop filter cell of the corner
 xfilter vctrl 0 lpf
@@ -121,8 +95,8 @@ alogic [ref_d rst_n div_d hold wide sclk csn mosi]
 + [miso lock lor band2_d band1_d band0_d icp2_d icp1_d icp0_d s2 s1 s0 preset off arm clr en] logic
 .model logic d_cosim(simulation="./logic_cosim.so" delay={logic_delay})
 
-* flags and divided clock as levels for the record
-aflags [lock lor hold div_d] [lock_a lor_a hold_a div_a] unit_level
+* flags, divided clock, gate and preset as levels for the record
+aflags [lock lor hold div_d retime2 preset] [lock_a lor_a hold_a div_a gate_level preset_level] unit_level
 
 .include start.sp
 
@@ -130,6 +104,6 @@ aflags [lock lor hold div_d] [lock_a lor_a hold_a div_a] unit_level
 pre_osdi ./oscillator.osdi
 set num_threads=1
 tran $&tran_step $&tran_stop 0 $&tran_step
-write loop.raw v(vctrl) v(band0) v(band1) v(band2) v(lock_a) v(lor_a) v(hold_a) v(clk_p) v(clk_n) v(ref) v(div_a) v(tap)
+write loop.raw v(vctrl) v(band0) v(band1) v(band2) v(lock_a) v(lor_a) v(hold_a) v(clk_p) v(clk_n) v(ref) v(div_a) v(tap) v(gate_level) v(preset_level)
 .endc
 .end

@@ -6,12 +6,16 @@ module oscillator(vctrl, band0, band1, band2, tap_p, tap_n);
     output tap_p, tap_n;
     electrical vctrl, band0, band1, band2, tap_p, tap_n;
 
-    // converter: C = (1 - tanh(k0 + k1 u + k2 u^2 + k3 u^3)) / 2, u = vctrl - vmid
+    // converter per band: C = (1 - tanh(kb_0 + kb_1 u + kb_2 u^2 + kb_3 u^3)) / 2, u = vctrl - vmid
     parameter real vmid = 1.5;
-    parameter real k0 = 0.0;
-    parameter real k1 = 4.0;
-    parameter real k2 = 0.0;
-    parameter real k3 = 0.0;
+    parameter real k0_0 = 0.0; parameter real k0_1 = 4.0; parameter real k0_2 = 0.0; parameter real k0_3 = 0.0;
+    parameter real k1_0 = 0.0; parameter real k1_1 = 4.0; parameter real k1_2 = 0.0; parameter real k1_3 = 0.0;
+    parameter real k2_0 = 0.0; parameter real k2_1 = 4.0; parameter real k2_2 = 0.0; parameter real k2_3 = 0.0;
+    parameter real k3_0 = 0.0; parameter real k3_1 = 4.0; parameter real k3_2 = 0.0; parameter real k3_3 = 0.0;
+    parameter real k4_0 = 0.0; parameter real k4_1 = 4.0; parameter real k4_2 = 0.0; parameter real k4_3 = 0.0;
+    parameter real k5_0 = 0.0; parameter real k5_1 = 4.0; parameter real k5_2 = 0.0; parameter real k5_3 = 0.0;
+    parameter real k6_0 = 0.0; parameter real k6_1 = 4.0; parameter real k6_2 = 0.0; parameter real k6_3 = 0.0;
+    parameter real k7_0 = 0.0; parameter real k7_1 = 4.0; parameter real k7_2 = 0.0; parameter real k7_3 = 0.0;
 
     // delay per band
     parameter real td0 = 73.33e-12 from (0:inf);
@@ -44,8 +48,6 @@ module oscillator(vctrl, band0, band1, band2, tap_p, tap_n);
 
     analog begin
         u = V(vctrl) - vmid;
-        x = k0 + u * (k1 + u * (k2 + u * k3));
-        c = 0.5 * (1.0 - tanh(x));
 
         b0 = 0.5 * (1.0 + tanh((V(band0) - vthreshold) / vsharp));
         b1 = 0.5 * (1.0 + tanh((V(band1) - vthreshold) / vsharp));
@@ -58,6 +60,15 @@ module oscillator(vctrl, band0, band1, band2, tap_p, tap_n);
         w5 = b2 * (1 - b1) * b0;
         w6 = b2 * b1 * (1 - b0);
         w7 = b2 * b1 * b0;
+        x = w0 * (k0_0 + u * (k0_1 + u * (k0_2 + u * k0_3)))
+          + w1 * (k1_0 + u * (k1_1 + u * (k1_2 + u * k1_3)))
+          + w2 * (k2_0 + u * (k2_1 + u * (k2_2 + u * k2_3)))
+          + w3 * (k3_0 + u * (k3_1 + u * (k3_2 + u * k3_3)))
+          + w4 * (k4_0 + u * (k4_1 + u * (k4_2 + u * k4_3)))
+          + w5 * (k5_0 + u * (k5_1 + u * (k5_2 + u * k5_3)))
+          + w6 * (k6_0 + u * (k6_1 + u * (k6_2 + u * k6_3)))
+          + w7 * (k7_0 + u * (k7_1 + u * (k7_2 + u * k7_3)));
+        c = 0.5 * (1.0 - tanh(x));
         td = w0 * td0 + w1 * td1 + w2 * td2 + w3 * td3 + w4 * td4 + w5 * td5 + w6 * td6 + w7 * td7;
 
         x = c - 0.5;

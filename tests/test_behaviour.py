@@ -11,11 +11,12 @@ from bogvco.spice import BenchError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BLOCKS = json.loads((ROOT / "tests" / "cases" / "blocks_tt.json").read_text())
+LOCK_POINTS = json.loads((ROOT / "tests" / "cases" / "lock_points_tt.json").read_text())
 
 
 def converter_points(coefficients, vmid, voltages):
     weights = behaviour.converter_weight(coefficients, voltages, vmid)
-    return {str(band): {"vctrl_v": list(voltages), "c": list(weights)} for band in range(8)}
+    return {"vctrl_v": list(voltages), "c": list(weights)}
 
 
 # fits
@@ -32,15 +33,14 @@ def test_converter_fit_leaves_out_points_on_the_rails():
     wanted = [0.2, 3.0, 0.5, 12.0]
     voltages = np.linspace(1.2, 1.75, 6)
     points = converter_points(wanted, 1.5, voltages)
-    for band in points.values():
-        band["vctrl_v"] = [0.9, 1.0] + band["vctrl_v"] + [2.2, 2.3]
-        band["c"] = [1.0, 0.9999] + band["c"] + [0.0002, -0.0]
+    points["vctrl_v"] = [0.9, 1.0] + points["vctrl_v"] + [2.2, 2.3]
+    points["c"] = [1.0, 0.9999] + points["c"] + [0.0002, -0.0]
     coefficients, error = behaviour.fit_converter(points, 1.5)
     assert coefficients == pytest.approx(wanted, rel=1e-6, abs=1e-9)
 
 
 def test_converter_fit_of_the_tt_figures_falls_with_vctrl():
-    coefficients, error = behaviour.fit_converter(BLOCKS["converter"], BLOCKS["vmid_v"])
+    coefficients, error = behaviour.fit_converter(BLOCKS["converter"]["4"], BLOCKS["vmid_v"])
     assert error < 0.01
     weights = behaviour.converter_weight(coefficients, [1.3, 1.5, 1.7], BLOCKS["vmid_v"])
     assert weights[0] > weights[1] > weights[2]
@@ -51,16 +51,38 @@ def test_converter_fit_rejects_a_rising_law_and_bad_points():
     with pytest.raises(BenchError):
         behaviour.fit_converter(converter_points([0.0, -3.0, 0.0, 0.0], 1.5, voltages), 1.5)
     points = converter_points([0.0, 3.0, 0.0, 0.0], 1.5, voltages)
-    points["3"]["c"][0] = float("nan")
+    points["c"][0] = float("nan")
     with pytest.raises(BenchError):
         behaviour.fit_converter(points, 1.5)
-    railed = {str(band): {"vctrl_v": [0.5, 1.0, 2.0, 2.5], "c": [1.0, 0.999, 0.001, -0.0]}
-              for band in range(8)}
+    railed = {"vctrl_v": [0.5, 1.0, 2.0, 2.5], "c": [1.0, 0.999, 0.001, -0.0]}
     with pytest.raises(BenchError):
         behaviour.fit_converter(railed, 1.5)
-    del points["3"]
+    points = converter_points([0.0, 3.0, 0.0, 0.0], 1.5, voltages)
+    points["c"].pop()
     with pytest.raises(BenchError):
         behaviour.fit_converter(points, 1.5)
+    blocks = json.loads(json.dumps(BLOCKS))
+    del blocks["converter"]["3"]
+    with pytest.raises(BenchError):
+        behaviour.oscillator_parameters(blocks)
+
+
+def test_converter_fit_per_band():
+    blocks = json.loads(json.dumps(BLOCKS))
+    fast = [0.0, 6.0, 0.0, 0.0]
+    blocks["converter"]["2"] = converter_points(fast, BLOCKS["vmid_v"], np.linspace(1.3, 1.7, 9))
+    parameters = behaviour.oscillator_parameters(blocks)
+    assert [parameters[f"k2_{index}"] for index in range(4)] == pytest.approx(fast, abs=1e-6)
+    assert parameters["k3_1"] != pytest.approx(6.0, abs=0.5)
+
+
+def test_converter_slope_of_a_known_law():
+    coefficients = [0.1, 3.0, 0.4, 2.0]
+    vctrl = np.array([1.3, 1.5, 1.62])
+    step = 1e-6
+    wanted = (behaviour.converter_weight(coefficients, vctrl + step, 1.5)
+              - behaviour.converter_weight(coefficients, vctrl - step, 1.5)) / (2 * step)
+    assert behaviour.converter_slope(coefficients, vctrl, 1.5) == pytest.approx(wanted, rel=1e-6)
 
 
 def test_deviation_fit_recovers_a_known_slope():
@@ -72,6 +94,24 @@ def test_deviation_fit_recovers_a_known_slope():
     # twice the delay leaves the frequencies at twice the law
     doubled = behaviour.fit_deviation(weights, frequencies, 2 * delay)
     assert doubled[0] == pytest.approx(1.0, abs=1e-9)
+
+
+def test_deviation_fit_meets_a_lock_point_slope():
+    weights = np.array([0.1, 0.3, 0.5, 0.7, 0.9])
+    delay = 40e-12
+    frequencies = measure.law(weights, delay) * (1 + 0.03 * (weights - 0.5))
+    lock_weight = 0.8
+    lock_frequency = float(measure.law(lock_weight, delay) * (1 + 0.03 * 0.3))
+    for factor in (0.8, 1.25):
+        slope = factor * (-4e9)
+        coefficients = behaviour.fit_deviation(weights, frequencies, delay, [(lock_weight, lock_frequency, slope)])
+        deviation = np.polynomial.polynomial.Polynomial(coefficients)
+        law = float(measure.law(lock_weight, delay))
+        fitted = deviation.deriv()(lock_weight - 0.5) * law + (1 + deviation(lock_weight - 0.5)) * (-4 * delay * law ** 2)
+        assert fitted == pytest.approx(slope, rel=0.02)
+        assert (1 + deviation(lock_weight - 0.5)) * law == pytest.approx(lock_frequency, rel=0.01)
+    with pytest.raises(BenchError):
+        behaviour.fit_deviation(weights, frequencies, delay, [(lock_weight, lock_frequency, 4e9)])
 
 
 def test_deviation_fit_needs_two_positive_points():
@@ -264,3 +304,91 @@ def test_worst_in_either_order_and_of_nothing():
         behaviour.worst([])
     with pytest.raises(BenchError):
         behaviour.worst([1.0, float("nan")])
+
+
+# digital parts of the deck
+
+PARTS = {"gate_delay": 5e-12, "pulse_path": 15e-12, "order_path": 15e-12, "divider_path": 26e-12,
+         "release_path": 30e-12}
+
+
+def run_part(tmp_path, part, parameters, sources, instance, outputs, stop):
+    """A part of model/ on bridged sources, its outputs' crossings as {name: (rises, falls)}."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    values = dict(PARTS, **parameters)
+    lines = [f"{part} check", f".include {ROOT / 'model' / part}.sp",
+             ".param " + " ".join(f"{name}={value:.6g}" for name, value in values.items())]
+    names = []
+    for name, text in sources.items():
+        lines.append(f"v{name} {name} 0 {text}")
+        names.append(name)
+    lines += [f"abridge [{' '.join(names)}] [{' '.join(name + '_d' for name in names)}] bridge",
+              ".model bridge adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p)",
+              instance,
+              f"alevel [{' '.join(outputs)}] [{' '.join(name + '_a' for name in outputs)}] level",
+              ".model level dac_bridge(out_low=0 out_high=1 t_rise=1p t_fall=1p)",
+              ".control", f"tran 1p {stop}", f"write part.raw {' '.join(f'v({name}_a)' for name in outputs)}",
+              ".endc", ".end", ""]
+    spice.run("\n".join(lines), tmp_path, "part")
+    plot = spice.read_raw(tmp_path / "part.raw")[0]
+    return {name: (measure.crossings(plot["time"], plot[f"v({name}_a)"], 0.5),
+                   measure.crossings(plot["time"], plot[f"v({name}_a)"], 0.5, rising=False)) for name in outputs}
+
+
+DETECTOR = {"pulse_width": 0.55e-9, "hold_lag": 1.52e-9, "hold_rise": 1.8e-9, "wide_dn_lag": 0.72e-9,
+            "wide_up_lag": 0.52e-9}
+
+
+def sweep(lag_step, late):
+    """Reference every 8 ns from 10 ns, the divided clock drifting by lag_step a cycle, ahead of it
+    (late) or behind it."""
+    period = 8e-9 - lag_step if late else 8e-9 + lag_step
+    return {"ref": "pulse(0 1 10n 10p 10p 4n 8n)", "div": f"pulse(0 1 10n 10p 10p 4n {period:.6e})",
+            "arm": "1", "clr": "pwl(0 1 1n 1 1.01n 0)"}
+
+
+def first_lag(rises, edges, lag_step):
+    cycle = int(np.searchsorted(edges, rises[0]) - 1)
+    return cycle * lag_step
+
+
+def test_detector_part_at_its_measured_bounds(tmp_path):
+    outputs = ["up", "dn", "hold", "wide"]
+    instance = "xdetector ref_d div_d arm_d clr_d up dn hold wide detector"
+    step = 50e-12
+    result = run_part(tmp_path, "detector", DETECTOR, sweep(step, True), instance, outputs, "300n")
+    rises, falls = result["up"]
+    assert falls[0] - rises[0] == pytest.approx(0.55e-9, abs=10e-12)
+    divided = 10e-9 + np.arange(40) * (8e-9 - step)
+    assert first_lag(result["wide"][0], divided, step) == pytest.approx(0.75e-9, abs=1e-13)
+    assert first_lag(result["hold"][0], divided, step) == pytest.approx(1.55e-9, abs=1e-13)
+    cycle = int(np.searchsorted(divided, result["hold"][0][0]) - 1)
+    assert result["hold"][0][0] - divided[cycle] == pytest.approx(1.8e-9, abs=15e-12)
+
+    swapped = dict(DETECTOR, wide_dn_lag=0.52e-9, wide_up_lag=0.72e-9)
+    result = run_part(tmp_path, "detector", swapped, sweep(step, False), instance, outputs, "150n")
+    reference = 10e-9 + np.arange(40) * 8e-9
+    assert first_lag(result["wide"][0], reference, step) == pytest.approx(0.75e-9, abs=1e-13)
+    assert result["hold"][0].size == 0
+
+
+def test_divider_part_latency_and_align_hold(tmp_path):
+    sources = {"tap": "pulse(0 1 1n 10p 10p 160p 333.33p)", "ref": "pwl(0 0 42n 0 42.01n 1 46n 1 46.01n 0)",
+               "align": "pwl(0 0 30n 0 30.01n 1 70n 1 70.01n 0 100n 0 100.01n 1)", "s0": "0", "s1": "1", "s2": "0"}
+    instance = "xdivider tap_d tap_fall s0_d s1_d s2_d align_d ref_d div_d divider\nafall tap_d tap_fall flip\n" \
+               ".model flip d_inverter(rise_delay=5p fall_delay=5p)"
+    parameters = {"divider_latency": 0.6e-9, "align_timeout": 12e-9}
+    result = run_part(tmp_path, "divider", parameters, sources, instance, ["div_d"], "150n")
+    rises = result["div_d"][0]
+    tap = 1.005e-9 + np.arange(500) / 3e9
+    before = rises[rises < 30e-9]
+    # every divided edge 0.6 ns after a tap edge, 24 tap periods apart
+    assert np.diff(before) == pytest.approx(np.full(before.size - 1, 8e-9), abs=2e-12)
+    assert np.min(np.abs(before[-1] - 0.6e-9 - tap)) < 3e-12
+    # align at 30 ns holds the next edge; the reference edge at 42 ns releases it
+    held = rises[(rises > 30e-9) & (rises < 60e-9)]
+    assert held[0] - 42.005e-9 == pytest.approx(0.6e-9, abs=15e-12)
+    # a new rise of align at 100 ns with no reference edge: released 12 ns later
+    timed = rises[rises > 100e-9]
+    assert timed[0] - 100.005e-9 == pytest.approx(12e-9 + 0.6e-9, abs=50e-12)

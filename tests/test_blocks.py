@@ -96,32 +96,223 @@ def test_pfd_instance_with_and_without_wide():
         blocks.pfd_instance(PORTS[:-1])
 
 
-def detector_waves(up_edges, dn_edges, reference_edges):
-    time = np.arange(0, 34e-9, 1e-12)
-    divided = pulses(time, [(start, start + 4e-9) for start in (4e-9, 12e-9, 20e-9, 28e-9)], 1.2)
-    reference = pulses(time, reference_edges, 1.2)
-    up = pulses(time, up_edges, 1.2)
-    down = pulses(time, dn_edges, 1.2)
-    reset = 1.2 - pulses(time, [(20.3e-9, 20.4e-9)], 1.2)
-    hold = pulses(time, [(30.0e-9, 40e-9)], 1.2)
-    return time, reference, divided, up, down, reset, hold
+def test_pfd_copies_keep_the_shared_controls():
+    assert blocks.pfd_instance(PORTS + ["wide"], "late") == (
+        "xpfd_late vddl 0 ref_late div_late arm clr off up_late dn_late tri_late hold_late wide_late pfd")
 
 
-def test_detector_figures_of_known_edges():
-    present = [(start, start + 4e-9) for start in (4e-9, 12e-9, 20e-9)]
-    for up_edges, dn_edges in (([(20.05e-9, 20.55e-9)], [(20.1e-9, 20.62e-9)]),
-                               ([(20.1e-9, 20.62e-9)], [(20.05e-9, 20.55e-9)])):
-        figures = blocks.detector_figures(*detector_waves(up_edges, dn_edges, present), 1.2)
-        assert figures["pulse_s"] == pytest.approx(0.52e-9, abs=2e-12)
-        assert figures["reset_s"] == pytest.approx(0.2e-9, abs=2e-12)
-        assert figures["trip_s"] == pytest.approx(2.0e-9, abs=2e-12)
+DIVIDER = ["vcc", "vddl", "gnd", "clk_p", "clk_n", "s0", "s1", "s2", "ib_div2", "ib_div23", "ib_c2c", "div"]
 
 
-def test_detector_figures_with_the_missing_edge_present_raise():
-    present = [(start, start + 4e-9) for start in (4e-9, 12e-9, 20e-9, 28e-9)]
-    waves = detector_waves([(20.05e-9, 20.55e-9)], [(20.1e-9, 20.62e-9)], present)
+def test_divider_instance_with_and_without_align():
+    assert blocks.divider_instance(DIVIDER) == "xdut vcc vddl 0 clk_p clk_n s0 s1 s2 ib_div2 ib_div23 ib_c2c div divider"
+    aligned = DIVIDER[:8] + ["align", "ref"] + DIVIDER[8:]
+    assert blocks.divider_instance(aligned).split()[9:11] == ["align", "ref"]
     with pytest.raises(BenchError):
-        blocks.detector_figures(*waves, 1.2)
+        blocks.divider_instance(DIVIDER + ["spare"])
+    with pytest.raises(BenchError):
+        blocks.divider_instance(DIVIDER[:-1])
+
+
+# detector lag sweep
+
+def test_divided_sources_follow_the_lags():
+    lags = blocks.sweep_lags(6, 100e-12)
+    assert lags[blocks.ALIGNED_CYCLE] == 0.0
+    text = blocks.divided_sources(lags, 1.2)
+    late, early, stop, level = text.splitlines()
+    for line, sign in ((late, -1), (early, 1)):
+        values = [float(field) for field in line.split("pwl(")[1].rstrip(")").split()]
+        times, levels = np.array(values[0::2]), np.array(values[1::2])
+        rises = blocks.crossings(times, levels, 0.6)
+        wanted = blocks.FIRST_EDGE + np.arange(6) * 8e-9 + sign * lags
+        assert rises == pytest.approx(wanted, abs=1e-15)
+    assert stop == f".csparam stop_time={blocks.FIRST_EDGE + 6 * 8e-9:.6e}"
+    assert level == ".csparam stop_level=0.6"
+
+
+def test_lag_bound_lies_between_the_last_clear_and_the_first_set_cycle():
+    edges = 4e-9 + np.arange(10) * 8e-9
+    lags = (np.arange(10) - 2) * 100e-12
+    rises = np.array([edges[6] + 1.9e-9, edges[7] + 1.9e-9])
+    bound, cycle = blocks.lag_bound(edges, lags, rises)
+    assert cycle == 6
+    assert bound == pytest.approx(0.35e-9)
+    # twice the step doubles the half step
+    bound, _ = blocks.lag_bound(edges, 2 * lags, rises)
+    assert bound == pytest.approx(0.7e-9)
+
+
+def test_lag_bound_fails_without_a_rise_or_at_the_first_cycle():
+    edges = 4e-9 + np.arange(10) * 8e-9
+    lags = (np.arange(10) - 2) * 100e-12
+    with pytest.raises(BenchError):
+        blocks.lag_bound(edges, lags, np.array([]))
+    with pytest.raises(BenchError):
+        blocks.lag_bound(edges, lags, np.array([edges[0] + 1e-9]))
+    with pytest.raises(BenchError):
+        blocks.lag_bound(edges, lags[::-1], np.array([edges[5] + 1e-9]))
+    with pytest.raises(BenchError):
+        blocks.lag_bound(edges[:-1], lags, np.array([edges[5] + 1e-9]))
+
+
+def test_pulse_width_takes_the_longer_in_either_order():
+    time = np.arange(0, 30e-9, 1e-12)
+    short = pulses(time, [(20.05e-9, 20.55e-9)])
+    long = pulses(time, [(20.1e-9, 20.72e-9)])
+    assert blocks.pulse_width(time, short, long, 0.5, 19.7e-9, 22e-9) == pytest.approx(0.62e-9, abs=2e-12)
+    assert blocks.pulse_width(time, long, short, 0.5, 19.7e-9, 22e-9) == pytest.approx(0.62e-9, abs=2e-12)
+    with pytest.raises(BenchError):
+        blocks.pulse_width(time, short, np.zeros_like(time), 0.5, 19.7e-9, 22e-9)
+
+
+def sweep_plot(hold_lag, wide_dn_lag, wide_up_lag, pulse=0.55e-9, hold_after=0.3e-9, step=100e-12, cycles=20):
+    """Edges of the lag sweep with outputs that set at the given lags, as a detector plot."""
+    time = np.arange(0, 4e-9 + cycles * 8e-9, 2e-12)
+    lags = blocks.sweep_lags(cycles, step)
+    reference = 4e-9 + np.arange(cycles) * 8e-9
+    plot = {"time": time}
+    plot["v(ref_late)"] = pulses(time, [(edge, edge + 4e-9) for edge in reference], 1.2)
+    plot["v(ref_early)"] = plot["v(ref_late)"]
+    late = reference - lags
+    plot["v(div_late)"] = pulses(time, [(edge, edge + 4e-9) for edge in late], 1.2)
+    plot["v(div_early)"] = pulses(time, [(edge, edge + 4e-9) for edge in reference + lags], 1.2)
+    aligned = reference[blocks.ALIGNED_CYCLE]
+    plot["v(up_late)"] = pulses(time, [(aligned, aligned + pulse - 0.05e-9)], 1.2)
+    plot["v(dn_late)"] = pulses(time, [(aligned, aligned + pulse)], 1.2)
+    first = int(np.argmax(lags > hold_lag))
+    plot["v(hold_late)"] = pulses(time, [(late[first] + hold_lag + hold_after, time[-1] + 1e-9)], 1.2)
+    sets = [(late[k] + 1e-9, late[k] + 2e-9) for k in range(cycles) if lags[k] > wide_dn_lag]
+    plot["v(wide_late)"] = pulses(time, sets, 1.2)
+    sets = [(reference[k] + 1e-9, reference[k] + 2e-9) for k in range(cycles) if lags[k] > wide_up_lag]
+    plot["v(wide_early)"] = pulses(time, sets, 1.2)
+    return plot, lags
+
+
+def test_detector_figures_of_a_known_sweep():
+    plot, lags = sweep_plot(1.32e-9, 0.74e-9, 0.52e-9)
+    figures = blocks.detector_figures(plot, lags, 1.2)
+    assert figures["pulse_s"] == pytest.approx(0.55e-9, abs=3e-12)
+    assert figures["hold_lag_s"] == pytest.approx(1.35e-9, abs=1e-12)
+    assert figures["wide_dn_lag_s"] == pytest.approx(0.75e-9, abs=1e-12)
+    assert figures["wide_up_lag_s"] == pytest.approx(0.55e-9, abs=1e-12)
+    assert figures["hold_rise_s"] == pytest.approx(1.32e-9 + 0.3e-9, abs=3e-12)
+    # the two samplers swapped
+    plot, lags = sweep_plot(1.32e-9, 0.52e-9, 0.74e-9)
+    figures = blocks.detector_figures(plot, lags, 1.2)
+    assert figures["wide_dn_lag_s"] == pytest.approx(0.55e-9, abs=1e-12)
+    assert figures["wide_up_lag_s"] == pytest.approx(0.75e-9, abs=1e-12)
+
+
+def test_detector_figures_fail_on_edges_off_the_sweep_or_no_hold():
+    plot, lags = sweep_plot(1.32e-9, 0.74e-9, 0.52e-9)
+    with pytest.raises(BenchError):
+        blocks.detector_figures(plot, 2 * lags, 1.2)
+    plot["v(hold_late)"] = np.zeros_like(plot["time"])
+    with pytest.raises(BenchError):
+        blocks.detector_figures(plot, lags, 1.2)
+
+
+# pump's tri path
+
+def tri_waves(tri_at=46.0e-9, stop_at=47.1e-9, current=-46e-6):
+    time = np.arange(40e-9, 50e-9, 2e-12)
+    divided = pulses(time, [(44e-9, 48e-9)], 1.2)
+    tri = pulses(time, [(tri_at, 60e-9)], 1.2)
+    pump_current = current * pulses(time, [(44.05e-9, stop_at)])
+    return time, divided, tri, pump_current
+
+
+def test_pump_stop_of_known_edges():
+    tri, stop = blocks.pump_stop(*tri_waves(), 1.2)
+    assert tri == pytest.approx(2.0e-9, abs=3e-12)
+    assert stop == pytest.approx(1.1e-9, abs=3e-12)
+    tri, stop = blocks.pump_stop(*tri_waves(tri_at=45.0e-9, stop_at=47.2e-9), 1.2)
+    assert tri == pytest.approx(1.0e-9, abs=3e-12)
+    assert stop == pytest.approx(2.2e-9, abs=3e-12)
+
+
+def test_pump_stop_fails_without_tri_or_current():
+    time, divided, tri, current = tri_waves()
+    with pytest.raises(BenchError):
+        blocks.pump_stop(time, divided, np.zeros_like(time), current, 1.2)
+    with pytest.raises(BenchError):
+        blocks.pump_stop(time, divided, tri, -current, 1.2)
+    with pytest.raises(BenchError):
+        blocks.pump_stop(time, np.zeros_like(time), tri, current, 1.2)
+
+
+# preset follower
+
+def follower(vctrl, resistance, source=1.1e-3, sink=85e-6):
+    current = (1.5 - vctrl) / resistance
+    return np.where(current > 0, source * np.tanh(current / source), sink * np.tanh(current / sink))
+
+
+def test_preset_figures_of_a_known_follower():
+    vctrl = np.arange(0, 2.5001, 0.001)
+    figures = blocks.preset_figures(vctrl, follower(vctrl, 130.0), 1.5, span=0.001)
+    assert figures["resistance_ohm"] == pytest.approx(130.0, rel=3e-3)
+    assert figures["source_a"] == pytest.approx(1.1e-3, rel=3e-3)
+    assert figures["sink_a"] == pytest.approx(85e-6, rel=3e-3)
+    figures = blocks.preset_figures(vctrl, follower(vctrl, 65.0, 85e-6, 1.1e-3), 1.5, span=0.001)
+    assert figures["resistance_ohm"] == pytest.approx(65.0, rel=1e-2)
+    assert figures["source_a"] == pytest.approx(85e-6, rel=3e-3)
+    assert figures["sink_a"] == pytest.approx(1.1e-3, rel=3e-3)
+
+
+def test_preset_figures_fail_on_a_wrong_sign_or_garbled_curve():
+    vctrl = np.arange(0, 2.5001, 0.025)
+    current = (1.5 - vctrl) / 130.0
+    with pytest.raises(BenchError):
+        blocks.preset_figures(vctrl, -current, 1.5)
+    with pytest.raises(BenchError):
+        blocks.preset_figures(vctrl[::-1], current, 1.5)
+    current[3] = np.nan
+    with pytest.raises(BenchError):
+        blocks.preset_figures(vctrl, current, 1.5)
+    with pytest.raises(BenchError):
+        blocks.preset_figures(vctrl[:40], current[:40], 1.5)
+
+
+# divider and logic delays
+
+def test_chain_latency_traces_each_stage():
+    tap = np.arange(0, 12e-9, 1 / 6e9)
+    half = tap[::2] + 40e-12
+    pre = half[::3] + 90e-12
+    cmos = pre + 250e-12
+    divided = cmos[::4][1:] + 200e-12
+    latency = blocks.chain_latency(divided, [tap, half, pre, cmos])
+    assert latency == pytest.approx(np.full(divided.size, 0.58e-9), abs=1e-15)
+    # the converter stage twice as slow
+    latency = blocks.chain_latency(divided + 250e-12, [tap, half, pre, cmos + 250e-12])
+    assert latency == pytest.approx(np.full(divided.size, 0.83e-9), abs=1e-15)
+
+
+def test_chain_latency_fails_without_edges():
+    with pytest.raises(BenchError):
+        blocks.chain_latency([], [[0.0]])
+    with pytest.raises(BenchError):
+        blocks.chain_latency([1e-9], [[2e-9]])
+
+
+def test_clock_to_output_takes_the_slower_edge_in_either_order():
+    time = np.arange(0, 34e-9, 1e-12)
+    clock_edges = 1e-9 + np.arange(4) * 8e-9
+    clock = pulses(time, [(edge, edge + 4e-9) for edge in clock_edges], 1.2)
+    for rise, fall in ((0.21e-9, 0.18e-9), (0.18e-9, 0.21e-9)):
+        output = pulses(time, [(clock_edges[1] + rise, clock_edges[2] + fall), (clock_edges[3] + rise, 40e-9)], 1.2)
+        assert blocks.clock_to_output(time, clock, output, 0.6) == pytest.approx(0.21e-9, abs=2e-12)
+
+
+def test_clock_to_output_fails_without_output_edges():
+    time = np.arange(0, 34e-9, 1e-12)
+    clock = pulses(time, [(1e-9 + k * 8e-9, 5e-9 + k * 8e-9) for k in range(4)], 1.2)
+    with pytest.raises(BenchError):
+        blocks.clock_to_output(time, clock, np.zeros_like(time), 0.6)
+    with pytest.raises(BenchError):
+        blocks.clock_to_output(time, np.zeros_like(time), clock, 0.6)
 
 
 def converter_of_ff():

@@ -5,7 +5,8 @@ Sources are the first loop's osc and lock benches at tt (schematic). Only band 4
 points there. Its converter points come from integrating dV/dC = 1/(dC/dV) through the measured
 slopes, anchored at the lock point (band 4, 1.461 V, 3.0 GHz). The other bands take band 4's
 curve scaled by their own Td, and the other pump codes take the code 4 gain scaled by (4 + code)/8.
-The in-lock pulse is not measured and is set to the reset delay.
+The detector, preset follower and delay figures are those of the model bench's block runs at tt
+(schematic), typed in, with the preset curve taken every 0.1 V.
 """
 
 import json
@@ -21,6 +22,14 @@ SLOPES = [-1.197, -1.250, -1.479, -2.081, -1.999]
 LOCK_VCTRL = 1.461
 LOCK_FREQUENCY = 3.0e9
 GAIN_CODE4 = 46.6e-6
+DETECTOR = {"pulse_s": 0.550e-9, "hold_lag_s": 0.75e-9, "hold_rise_s": 2.009e-9, "wide_dn_lag_s": 0.15e-9,
+            "wide_up_lag_s": 0.15e-9}
+LOOP_DELAYS = {"tri_s": 1.074e-9, "pump_stop_s": 3.151e-9, "divider_s": 0.542e-9, "logic_s": 0.222e-9}
+PRESET_VCTRL = [round(0.1 * step, 1) for step in range(26)]
+PRESET_CURRENT = [1.076e-3, 1.074e-3, 1.072e-3, 1.070e-3, 1.067e-3, 1.064e-3, 1.058e-3, 1.046e-3, 1.026e-3,
+                  0.9992e-3, 0.9637e-3, 0.9197e-3, 0.8678e-3, 0.8063e-3, 0.7281e-3, 0.1086e-3, -82.22e-6,
+                  -82.62e-6, -82.98e-6, -83.33e-6, -83.67e-6, -83.99e-6, -84.32e-6, -84.64e-6, -84.97e-6,
+                  -85.31e-6]
 
 
 def blocks():
@@ -44,7 +53,10 @@ def blocks():
         "converter": converter,
         "pump": {"gain_a": [round(GAIN_CODE4 * (4 + code) / 8, 9) for code in range(8)]},
         "filter": {"r_ohm": 3.8e3, "c1_f": 54e-12, "c2_f": 3.4e-12},
-        "detector": {"pulse_s": 0.2e-9, "trip_s": 2.0e-9, "reset_s": 0.2e-9},
+        "detector": DETECTOR,
+        "delays": LOOP_DELAYS,
+        "preset": {"vctrl_v": PRESET_VCTRL, "current_a": PRESET_CURRENT, "resistance_ohm": 132.0,
+                   "source_a": 1.076e-3, "sink_a": 85.3e-6},
     }
 
 

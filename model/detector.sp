@@ -1,0 +1,42 @@
+* behavioural detector: reset-type, cleared by clr, with the hold and the two long-pulse samplers
+* judging edge order at the lags measured on the detector cell
+
+.subckt detector ref_d div_d arm clr up dn hold wide
+
+* reset-type core, in-lock pulse pulse_width
+aone one high
+.model high d_pullup
+aup one ref_d NULL detector_reset up NULL flop
+adn one div_d NULL detector_reset dn NULL flop
+aboth [up dn] both reset_path
+.model reset_path d_and(rise_delay={pulse_width - pulse_path} fall_delay={gate_delay})
+aclear [both clr] detector_reset gate_or
+.model flop d_dff(clk_delay={gate_delay} set_delay={gate_delay} reset_delay={gate_delay}
++ rise_delay={gate_delay} fall_delay={gate_delay})
+.model gate_and d_and(rise_delay={gate_delay} fall_delay={gate_delay})
+.model gate_or d_or(rise_delay={gate_delay} fall_delay={gate_delay})
+
+* edge order
+adn_only [dn ~up] dn_only gate_and
+aup_only [up ~dn] up_only gate_and
+
+* hold: dn without up hold_lag after the divided edge while armed, high hold_rise after that
+* edge, cleared only by clr
+ahold_clock div_d hold_clock hold_sample
+.model hold_sample d_buffer(rise_delay={hold_lag + order_path} fall_delay={hold_lag + order_path})
+aarmed [dn_only arm] dn_armed gate_and
+akeep [dn_armed hold] hold_next gate_or
+ahold hold_next hold_clock NULL clr hold NULL hold_flop
+.model hold_flop d_dff(clk_delay={hold_rise - hold_lag - order_path - gate_delay} set_delay={gate_delay} reset_delay={gate_delay}
++ rise_delay={gate_delay} fall_delay={gate_delay})
+
+* long pulse: dn without up wide_dn_lag after the divided edge, up without dn wide_up_lag after
+* the reference edge
+adn_clock div_d dn_clock dn_sample
+.model dn_sample d_buffer(rise_delay={wide_dn_lag + order_path} fall_delay={wide_dn_lag + order_path})
+aup_clock ref_d up_clock up_sample
+.model up_sample d_buffer(rise_delay={wide_up_lag + order_path} fall_delay={wide_up_lag + order_path})
+awide_dn dn_only dn_clock NULL clr wide_dn NULL flop
+awide_up up_only up_clock NULL clr wide_up NULL flop
+awide [wide_dn wide_up] wide gate_or
+.ends
