@@ -392,3 +392,140 @@ def test_divider_part_latency_and_align_hold(tmp_path):
     # a new rise of align at 100 ns with no reference edge: released 12 ns later
     timed = rises[rises > 100e-9]
     assert timed[0] - 100.005e-9 == pytest.approx(12e-9 + 0.6e-9, abs=50e-12)
+
+
+# lock points and the gain check
+
+def test_lock_points_garbled_or_out_of_range_fail():
+    assert behaviour.check_lock_points(LOCK_POINTS)[0]["band"] == LOCK_POINTS[0]["band"]
+    with pytest.raises(BenchError):
+        behaviour.check_lock_points([])
+    for change in ({"band": 8}, {"n": 23}, {"kvco_hz_per_v": -1.0}, {"vctrl_v": "x"}, {"kvco_hz_per_v": float("nan")}):
+        with pytest.raises(BenchError):
+            behaviour.check_lock_points([dict(LOCK_POINTS[0], **change)])
+    point = dict(LOCK_POINTS[0])
+    del point["vctrl_v"]
+    with pytest.raises(BenchError):
+        behaviour.check_lock_points([point])
+
+
+def test_gain_check_passes_with_the_lock_points_fitted():
+    points = behaviour.check_lock_points(LOCK_POINTS)
+    parameters = behaviour.oscillator_parameters(BLOCKS, points)
+    error, rows = behaviour.gain_check(parameters, points)
+    assert error < 5.0
+    assert len(rows) == len(points)
+
+
+def test_gain_check_stops_on_the_band_curves_alone():
+    # without the lock points the scaled band curves miss the stand-in's band ends by over 5 %
+    points = behaviour.check_lock_points(LOCK_POINTS)
+    with pytest.raises(BenchError):
+        behaviour.gain_check(behaviour.oscillator_parameters(BLOCKS), points)
+
+
+def test_gain_check_catches_twice_and_half_the_gain():
+    points = behaviour.check_lock_points(LOCK_POINTS)
+    parameters = behaviour.oscillator_parameters(BLOCKS, points)
+    for factor in (2.0, 0.5):
+        scaled = [dict(point, kvco_hz_per_v=point["kvco_hz_per_v"] * factor) for point in points]
+        with pytest.raises(BenchError):
+            behaviour.gain_check(parameters, scaled)
+
+
+def test_model_gain_of_a_known_law():
+    parameters = behaviour.oscillator_parameters(BLOCKS)
+    vctrl, gain = behaviour.model_gain(parameters, 4, 24)
+    assert behaviour.model_frequency(parameters, vctrl, 4) == pytest.approx(3e9, rel=1e-9)
+    step = 1e-4
+    local = (behaviour.model_frequency(parameters, vctrl + step, 4)
+             - behaviour.model_frequency(parameters, vctrl - step, 4)) / (2 * step)
+    assert gain == pytest.approx(local, rel=0.02)
+    with pytest.raises(BenchError):
+        behaviour.model_gain(parameters, 0, 28)
+
+
+def test_measured_lock_points_from_the_block_figures_first():
+    blocks = dict(BLOCKS, lock_points=LOCK_POINTS[:2])
+    assert len(behaviour.measured_lock_points(blocks, [])) == 2
+    points = [(4, 24, 0.45, 1.45, 2 * np.pi * 2.7e9, 3.1e6, 58.0)]
+    assert behaviour.measured_lock_points(BLOCKS, points)[0]["kvco_hz_per_v"] == pytest.approx(2.7e9)
+
+
+# deck text
+
+def test_ties_follow_the_logic_output_list():
+    deck = (ROOT / "model" / "loop.sp").read_text()
+    outputs = behaviour.logic_outputs(deck)
+    assert outputs[:3] == ["miso", "lock", "lor"]
+    if "align_d" in outputs:
+        assert "align_d" not in behaviour.ties_text(deck)
+    else:
+        assert "atie_align align_d" in behaviour.ties_text(deck)
+    aligned = deck.replace("arm clr en] logic", "arm clr en align_d] logic")
+    assert behaviour.logic_outputs(aligned)[-1] == "align_d"
+    assert behaviour.ties_text(aligned).strip() == ""
+    with pytest.raises(BenchError):
+        behaviour.logic_outputs(deck.replace("alogic", "anything"))
+
+
+def test_preset_function_and_its_checks():
+    text = behaviour.preset_function({"vctrl_v": [0.0, 1.5, 2.5], "current_a": [1e-3, 0.0, -8e-5]})
+    assert text == ".func preset_current(x) {pwl(x, 0, 0.001, 1.5, 0, 2.5, -8e-05)}"
+    with pytest.raises(BenchError):
+        behaviour.preset_function({"vctrl_v": [0.0, 2.5, 1.5], "current_a": [1e-3, 0.0, -8e-5]})
+    with pytest.raises(BenchError):
+        behaviour.preset_function({"vctrl_v": [0.0, 1.5], "current_a": [1e-3, 0.0]})
+    with pytest.raises(BenchError):
+        behaviour.preset_function({"vctrl_v": [0.0, 1.5, 2.5], "current_a": [1e-3, float("nan"), 0.0]})
+
+
+def test_corner_text_carries_the_measured_delays_and_rejects_bad_ones():
+    parameters = behaviour.oscillator_parameters(BLOCKS)
+    text = behaviour.corner_text(BLOCKS, parameters)
+    assert ".param divider_latency=5.42e-10" in text
+    assert ".param hold_lag=7.5e-10" in text
+    blocks = json.loads(json.dumps(BLOCKS))
+    blocks["detector"]["hold_rise_s"] = 0.5e-9
+    with pytest.raises(BenchError):
+        behaviour.corner_text(blocks, parameters)
+    blocks = json.loads(json.dumps(BLOCKS))
+    blocks["delays"]["logic_s"] = float("nan")
+    with pytest.raises(BenchError):
+        behaviour.corner_text(blocks, parameters)
+
+
+# outage cases
+
+def test_outage_plan_with_and_without_the_align_hold():
+    plan, stop = behaviour.outage_plan(behaviour.SHORT_RESET, False)
+    assert [kind for kind, _, _ in plan] == ["short", "short", "short", "long"]
+    plan, stop = behaviour.outage_plan(behaviour.SHORT_RESET, True)
+    assert [kind for kind, _, _ in plan] == ["short", "second", "short", "short", "long"]
+    back = plan[0][2]
+    assert plan[1][1] - back == pytest.approx(behaviour.SECOND_OUTAGE, abs=2 * behaviour.PERIOD)
+    for kind, begin, end in plan:
+        assert end - begin >= (behaviour.LONG_OUTAGE if kind == "long" else behaviour.HOLDOVER) - behaviour.PERIOD
+    assert stop > plan[-1][2] + behaviour.RELOCK_ALLOWANCE - behaviour.PERIOD
+
+
+def test_flag_level_counts_a_flag_already_high():
+    time = np.linspace(0, 1e-6, 100001)
+    lor = flag(time, [300e-9])
+    assert behaviour.flag_level_periods(time, lor, 200e-9) == pytest.approx(12.5, abs=0.01)
+    assert behaviour.flag_level_periods(time, lor, 400e-9) == pytest.approx(0.0)
+    with pytest.raises(BenchError):
+        behaviour.flag_level_periods(time, np.zeros_like(time), 200e-9)
+
+
+def test_gate_lead_needs_the_gate_closed_first():
+    time = np.linspace(0, 10e-6, 100001)
+    gate = 1.0 - flag(time, [5.0e-6])
+    preset = flag(time, [5.2e-6])
+    assert behaviour.gate_lead(time, gate, preset, 1e-6, 9e-6) == pytest.approx(0.2e-6, abs=2e-10)
+    with pytest.raises(BenchError):
+        behaviour.gate_lead(time, np.ones_like(time), preset, 1e-6, 9e-6)
+    with pytest.raises(BenchError):
+        behaviour.gate_lead(time, gate, np.zeros_like(time), 1e-6, 9e-6)
+    late = 1.0 - flag(time, [5.4e-6])
+    assert behaviour.gate_lead(time, late, preset, 1e-6, 9e-6) < 0
