@@ -17,6 +17,7 @@ SHAPE_BAND = 4
 SHAPE_WEIGHTS = (0.1, 0.3, 0.5, 0.7, 0.9)
 PUMP_CODES = (0, 4, 7)
 PUMP_CODE = 4
+PUMP_STOPS = (40e-9, 50e-9)
 OFFSET = 0.5e-9
 FIT_BAND = (1e4, 3e8)
 RAILS = (0.02, 0.98)
@@ -342,19 +343,21 @@ def pump_stop(time, divided, tri, current, vddl, after=MISSING_EDGE - 1e-9):
 
 
 def pump(runs, vhold):
+    """Charge gain of every code, and the tri path at PUMP_CODE, whose run alone goes on to the
+    missing reference edge."""
     gains = []
-    paths = {}
     for code in PUMP_CODES:
         bits = {f"bit{bit}": (code >> bit) & 1 for bit in range(3)}
-        plot = runs.run("pump", vhold=vhold, offset=OFFSET, **bits)
+        stop = PUMP_STOPS[code == PUMP_CODE]
+        plot = runs.run("pump", before=f".csparam run_stop={stop:.4g}", vhold=vhold, offset=OFFSET, **bits)
         time = spice.vector(plot, "time")
         current = spice.vector(plot, "i(vq)")
         ahead = charge(time, current, *AHEAD_WINDOW)
         behind = charge(time, current, *BEHIND_WINDOW)
         gains.append(charge_gain(ahead, behind, OFFSET))
-        paths[code] = pump_stop(time, spice.vector(plot, "v(div)"), spice.vector(plot, "v(tri)"), current,
-                                runs.corner["vddl"])
-    tri, stop = paths[PUMP_CODE]
+        if code == PUMP_CODE:
+            tri, stop = pump_stop(time, spice.vector(plot, "v(div)"), spice.vector(plot, "v(tri)"), current,
+                                  runs.corner["vddl"])
     return code_gains(PUMP_CODES, gains), {"tri_s": tri, "off_s": stop, "stop_s": tri + stop}
 
 

@@ -69,16 +69,56 @@ Every run below is on transistors, with the corner's supplies, temperature and m
      - ``benches/model/filter.sp``
      - ``.ac`` of the lpf cell biased at vmid, least-squares fit of its admittance from 10 kHz to
        300 MHz (relative error below 2 % at every point)
-   * - detector pulse, reset, trip
+   * - pump's tri path
+     - ``benches/model/pump.sp``, code 4
+     - the same run goes on with the hold armed at 41 ns and the reference edge at 44 ns missing.
+       The tri path is the time from tri rising to the pump's DN current falling back through
+       half its peak, and the pump stop the time from the divided edge to that point
+   * - detector pulse and lag bounds
      - ``benches/model/detector.sp``
-     - pfd cell loaded by the level shifter. With aligned edges the in-lock pulse is the longer of
-       UP and DN, and the reset delay runs from the later of them rising to the reset node
-       falling. The hold trip time runs from the divided edge whose reference edge is missing
-       (arm high) to hold rising. The pfd instance connects each port to the net of its name, so
-       the long-pulse output ``wide`` lands on net wide, but its bound is not measured here
+     - two copies of the pfd cell, each loaded by its level shifter, the reference through 50 Ω
+       and each copy's divided clock through 50 Ω from a periodic source whose lag grows by
+       100 ps a cycle after three aligned cycles. In copy late the reference lags, in copy early
+       the divided clock lags. The in-lock pulse is the longer of UP and DN in the third aligned
+       cycle. A bound is the lag midway between the last cycle in which an output stays clear and
+       the first in which it sets: the hold (armed) and wide in copy late give the hold's lag and
+       the DN sampler's, wide in copy early gives the UP sampler's. The hold's rise is taken from
+       the divided edge of its first set cycle. The run stops once the hold has set
+   * - preset follower
+     - ``benches/model/preset.sp``
+     - bias cell and pump with preset high and tri high, vctrl swept from 0 V to vcc in 5 mV
+       steps by a dc sweep. The current into vctrl is the follower's curve, its slope over
+       vmid ± 10 mV gives the output resistance, and its largest values below and above vmid the
+       currents that it sources and sinks
+   * - divider latency
+     - ``benches/model/divider.sp``
+     - divider chain at N = 24 from the tap buffer's replica at 3.0 GHz through 50 Ω, loaded by a
+       kit flip-flop's clock pin, counters cleared at the start. Each divided edge is traced back
+       stage by stage (tap, ÷2, ÷2/3, CML-to-CMOS, counter), each stage's edge being the last
+       edge of the stage before it, and the latency is the largest time from the tap edge so found
+   * - logic output delay
+     - ``benches/model/flop.sp``
+     - the kit's sg13g2_dfrbp_1 toggling, its clock from the reference through 50 Ω and a kit
+       buffer, loaded by a kit inverter and 10 fF. The delay is the larger of clock to Q rising
+       and clock to Q falling
 
 ``blocks.json`` records which points were measured. Each band's entry lists the indices of its
 measured points (``measured``), and the pump's entry lists its measured codes.
+
+The behavioural oscillator also reads the lock points with the oscillator gain measured on
+transistors there, as a list under ``lock_points`` in the block figures:
+
+============  ======================================================
+Field         Content
+============  ======================================================
+band          band code, 0 to 7
+n             N, 20 to 28
+vctrl_v       vctrl of the lock point (V)
+kvco_hz_per_v oscillator gain measured there (Hz/V, not rad/s/V)
+============  ======================================================
+
+Where the block figures carry no such list, the model bench takes the loop gain's own lock points
+from the band curves and says so in a note.
 
 Pump code per N
 ~~~~~~~~~~~~~~~
@@ -208,28 +248,34 @@ Parts
      - Verilog-A (``model/oscillator.va``, compiled by OpenVAF). The phase is the integral of
        f = (1 + δ(C)) / ((6 + 4C) Td), and each tap is 150 mV times tanh(sin 2πφ) / tanh(1)
        about vcc − 0.15 V, so the differential tap swings ±300 mV.
-     - Td per band from the osc bench's fit, C(vctrl) from the converter points, δ(C) per band
-       from the measured band points
+     - Td per band from the osc bench's fit, C(vctrl) per band from that band's converter points,
+       δ(C) per band from the band's points and its lock points
    * - Band inputs
      - Each band bit is a smooth step at vddl/2, and the eight band weights are their products,
        so Td and δ switch with the logic's levels.
      - none
    * - Divider
-     - Five XSPICE counters (÷20 to ÷28) on the tap clock and a multiplexer on s, 0.3 ns from the
-       tap edge to div.
-     - none
+     - Five XSPICE counters (÷20 to ÷28) on the tap clock and a multiplexer on s, with the
+       measured latency from the tap edge to div (``model/divider.sp``). A rising align_d arms
+       the align hold: the next terminal count stops the counters' clock (restarted only while
+       the tap is low) with div held low, and the first reference edge after align_d rose, or
+       12 ns with none, releases it, div rising the latency after the release. align_d is tied
+       low while the logic has no align output.
+     - delays divider_s
    * - Detector
-     - XSPICE reset-type detector. UP and DN reset reset_s after both are high, and clr clears
-       them. The hold flop, armed by arm, sets when DN is still high trip_s after a divided edge
-       and only clr clears it. The wide flop samples UP or DN trip_s/2 after each divided edge.
-     - detector reset_s and trip_s
+     - XSPICE reset-type detector (``model/detector.sp``) whose in-lock pulse is the measured one,
+       and clr clears it. The hold, armed by arm, samples DN without UP at the hold's lag after
+       each divided edge, rises at the measured time after that edge and is cleared only by clr.
+       The long-pulse report samples DN without UP at the DN sampler's lag after the divided
+       edge and UP without DN at the UP sampler's lag after the reference edge.
+     - detector pulse_s, hold_lag_s, hold_rise_s, wide_dn_lag_s, wide_up_lag_s
    * - Pump
-     - Current gain(code) × (UP − DN) into vctrl, tri-stated while off or hold is high.
-     - pump gain_a for codes 0 to 7
+     - Current gain(code) × (UP − DN) into vctrl, tri-stated while off or hold is high after the
+       cell's measured path from tri to its current.
+     - pump gain_a for codes 0 to 7, delays tri_s
    * - Preset
-     - While preset is high, vctrl is drawn to vmid through 100 Ω, the output resistance assumed
-       for the closed-loop follower.
-     - vmid_v
+     - While preset is high, the follower's measured current against vctrl drives vctrl.
+     - preset vctrl_v and current_a
    * - Filter
      - The corner's own lpf cell (rppd and cap_cmim from the kit at the corner).
      - the corner's netlist
@@ -238,24 +284,37 @@ Parts
        while the tap is low. The gated tap drives clk_p and clk_n at 200 mV per side.
      - none
    * - Logic
-     - ``bogvco_logic`` through a wrapper with one input and one output vector, outputs 0.3 ns
-       after their clock.
-     - rtl/
+     - ``bogvco_logic`` through a wrapper with one input and one output vector, outputs the kit
+       flip-flop's measured clock-to-output delay after their clock.
+     - rtl/, delays logic_s
    * - Reference
      - 125 MHz pulse with 100 ps edges through 50 Ω, cut and restored in its low phase.
      - none
 
 XSPICE gates and flops switch in 5 ps, bridges in 1 ps and level bridges in 20 ps, because the
-default delay of 1 ns would add to every detector and divider path.
+default delay of 1 ns would add to every detector and divider path. The model's own gate delays
+on each timed path (15 ps to the pulse's end and to a sampler's decision, 26 ps from the tap to
+div, 30 ps from a reference edge to the align release) are taken off the measured figures, and
+``tests/test_behaviour.py`` runs the detector and the divider alone to hold them to their
+parameters within 15 ps.
 
 Fits
 ~~~~
 
-The converter is fitted as C = (1 − tanh(k0 + k1·u + k2·u² + k3·u³))/2 with u = vctrl − vmid,
-through the points of every band, because the converter does not depend on the band. The fit is
-rejected unless C falls with vctrl over the whole 0 to 2.5 V range. The deviation δ(C) of each
-band is a polynomial in C − 0.5 of order four at most, through that band's points, so the model
-passes through every measured frequency and follows the law between and beyond them.
+The converter of each band is fitted as C = (1 − tanh(k0 + k1·u + k2·u² + k3·u³))/2 with
+u = vctrl − vmid, through that band's points. The fit is rejected unless C falls with vctrl over
+the whole 0 to 2.5 V range. The deviation δ(C) of each band is a polynomial in C − 0.5 of order
+four, fitted by least squares to the relative frequency error at the band's points, and at each
+lock point in the band to its frequency (N × 125 MHz) and to its gain measured on transistors,
+turned into df/dC through the band's converter fit. The lock points and the band's measured
+points weigh twice as much as the points scaled from band 4, because a heavier weight bends the
+polynomial away from the scaled points at the band ends (on the stand-in list in tests/cases,
+3.6 % worst gain error and 7 % worst curve error at a weight of 2, against 3.9 % and 24 % at 30).
+
+Before any run the bench finds, for every lock point, the vctrl at which the model's band meets
+N × 125 MHz and the model's gain there over ±15 mV, as the transistor runs take it, and stops
+with an error if that gain differs from the measured one by more than 5 %. The largest
+difference is printed as ``kv_error_pct``.
 
 Time step
 ~~~~~~~~~
@@ -289,15 +348,28 @@ before the run, so every event has a fixed time and each run allows room for its
      - The oscillator alone at five bands and control voltages.
      - 40 ns
    * - starts
-     - Filter discharged and rst_n low for 1 µs. After the lock at N = 24, NDIV (S = 0), ICP
-       (code 4) and CTRL (start, out_en, restart) are written by SPI at 12.5 MHz, and after the
-       lock at N = 20 the same frames with S = 4.
-     - 24.8 µs
+     - Filter discharged and rst_n low for 1 µs, cold start at N = 24. Then restarts at N = 20,
+       22, 26 and 28, each 5.2 µs after the one before: NDIV, ICP (code 4) and CTRL (start,
+       out_en, restart) are written by SPI at 12.5 MHz, the last sclk edge of the CTRL frame
+       being the restart. NDIV and ICP are shadow registers, so their frames go out while the
+       loop still acquires.
+     - 27 µs
    * - outages
      - Filter at vmid, short reset, lock at N = 24, then the reference stops four times, each
        after a relock and each one delivered edge later in the watchdog's cycle of four. The
-       first three outages return 2.3 µs after the stop. The fourth returns 5 µs after it.
-     - 30.9 µs
+       first three outages return 2.3 µs after the stop. The fourth returns 5 µs after it. With
+       the align hold, a second outage of 2.3 µs begins 0.5 µs into the relock after the first.
+     - 30.9 µs (36.7 µs with the align hold)
+   * - returns (align hold only)
+     - Lock at N = 24, then eight times: the reference stops until 0.3 µs after its last edge,
+       returns for 3, 4, 5, 6, 7, 8, 3 and 6 periods and stops again for 0.3 µs, and the loop
+       relocks for 2.2 µs. The count of delivered edges at each second stop takes every value
+       modulo 8 once (the watchdog's Gray count at both phases of its own clock).
+     - 26 µs
+   * - search_outage (align hold only)
+     - Filter at vmid, short reset, cold start at N = 24, the reference stopped 34 cycles after
+       reset release (inside the first search window) and back 1 µs later.
+     - 6.3 µs
 
 The fourth outage stands for an outage of 1 ms. Once lor has lasted 3 µs from the flag, the logic
 holds vctrl at vmid through the preset follower until the reference returns, so every longer
@@ -316,7 +388,16 @@ The measurements read the records as follows.
 * The holdover error is the largest frequency error of clk_p − clk_n over groups of 16 cycles,
   from the flag to 2 µs after it, relative to N × 125 MHz. Each rising crossing is refined by a
   cubic through four time points. The output must run through the whole span.
-* The relock time is the time from the first returning reference edge to the rise of lock.
+* The relock time is the time from the first returning reference edge to the rise of lock. The
+  relock after the first outage is not taken where the second outage cuts it.
+* In the second outage the holdover error is also taken at clk_p and at clk_n alone, each
+  through its own middle level, and the worst of the three counts.
+* After a return of a few periods the flag latency runs from the last reference edge to the
+  first time that lor is high, a flag still high from the first outage counting at once.
+* For the long outage the gate's lead is the time from the output gate's close to the rise of
+  preset after the flag, which must be positive.
+* The outage during the search counts in the flag row, and its lock time from the return is
+  printed alone (``search_relock_us``).
 
 Figures at tt from the model (behavioural loop, runs above, block figures of the first loop's
 osc and lock benches at tt, schematic):

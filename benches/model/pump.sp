@@ -46,7 +46,7 @@ xlpf vctrl 0 lpf
 
 .options method=trap
 .control
-tran 20p 50n
+tran 20p $&run_stop
 write pump.raw v(ref) v(div) v(up) v(dn) v(tri) v(vctrl) i(vq)
 .endc
 .end
