@@ -284,3 +284,52 @@ This round worked the mode changes of the plan as revised after the two rounds a
      - moderate
      - The SPI receiver is reset by its chip select.
      - Logic bench F6_cut_frame.
+
+Review of the logic and the model: behavioural loop
+---------------------------------------------------
+
+The model's cases of the review of the landed logic and model, as fixed in the behavioural loop
+(:doc:`model`).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M2
+     - The model's long-pulse check sampled only the divided-ahead side, and its in-lock pulse
+       was 0.2 ns against the cell's 0.55 ns, so neither L2 nor F5 could show in the model, and
+       at the N = 20 restart lock was declared through windows with the reference 1.0 to 1.2 ns
+       ahead.
+     - serious
+     - The behavioural detector judges edge order: the hold samples DN without UP at its lag
+       after the divided edge, the long-pulse report DN without UP after the divided edge and UP
+       without DN after the reference edge, each at its own lag, and the in-lock pulse is the
+       cell's. All five figures come from a lag sweep of the pfd cell at the corner.
+     - Model bench detector figures, cold start and relock rows at each corner; the detector
+       part test in tests/test_behaviour.py.
+   * - M3
+     - One converter fit served every band with band 4's deviation, so the behavioural loop's
+       Kv was 0.81 to 1.20 of the loop gain's.
+     - moderate
+     - A converter fit and a deviation per band in the Verilog-A oscillator, the deviation
+       fitted through the gain at each lock point; the bench stops if the model's gain at a lock
+       point differs from the measured one by more than 5 %.
+     - Model bench kv_error_pct; gain check tests against a stand-in list.
+   * - M4
+     - Holdover turned the pump off at once, where the cell goes through its tri path; the
+       preset follower, the divider latency and the logic's output delay were set by hand.
+     - moderate
+     - The pump's path from tri to its current, the preset follower's curve, the divider chain's
+       latency and the kit flip-flop's clock-to-output delay are measured at the corner and set
+       the model.
+     - Model bench holdover row; the delays and preset entries of blocks.json.
+   * - M5
+     - Restarts at N = 20 and 28 only.
+     - minor
+     - Restarts at N = 20, 22, 26 and 28 after the cold start at N = 24.
+     - Model bench cold_start row.

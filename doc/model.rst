@@ -455,10 +455,10 @@ Limits of the model
 
 The model carries no noise, no supply or temperature drift and no leakage. The band DAC and the
 converter follow their inputs at once, while on transistors the converter and the DAC take tens of
-nanoseconds. The preset follower is a 100 Ω resistance to vmid, so it does not slew (the pump's
-block bench, blk_pfdcp on the schematic, gives 543 ns at tt from 0 V to within 5 mV of vmid). The
-divider has a fixed 0.3 ns latency and the logic a fixed 0.3 ns output delay. None of these three
-is measured yet.
+nanoseconds. The preset follower is its dc curve, so its own settling inside the cell is left out,
+while its current limits, which set the slew of vctrl on the filter, are in. The tri path's delay
+measured for the pump turning off serves for it turning on again too. The align hold's
+time-out is a fixed 12 ns, where the swallow cell counts cycles of the ÷2/3 output.
 
 Use
 ~~~
