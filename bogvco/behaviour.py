@@ -24,14 +24,14 @@ REFERENCE = 125e6
 PERIOD = 1.0 / REFERENCE
 REF_DELAY = 2e-9
 BANDS = 8
-DEVIATION_ORDER = 4
+CONVERTER_ORDER = 5
+DEVIATION_ORDER = 6
 ACTIVE = (0.02, 0.98)
 
 # lock points and measured band points weigh in the deviation fit above the band's scaled
 # points, because those are the shape band's curve carried to the band; a heavier weight bends
-# the fourth-order deviation away from the scaled points at the band ends (tests/cases stand-in:
-# 3.6 % worst gain error and 7 % worst curve error at a weight of 2, 3.9 % and 24 % at 30)
-LOCK_WEIGHT = 2.0
+# the deviation away from the scaled points at the band ends
+LOCK_WEIGHT = 5.0
 KV_STEP = 15e-3
 KV_TOLERANCE = 0.05
 RATIOS = (20, 22, 24, 26, 28)
@@ -63,7 +63,7 @@ SAVED = ["time", "v(vctrl)", "v(band0)", "v(band1)", "v(band2)", "v(lock_a)", "v
 # fits
 
 def fit_converter(points, vmid):
-    """C = (1 - tanh(k0 + k1 u + k2 u^2 + k3 u^3)) / 2 with u = vctrl - vmid, through one band's
+    """C = (1 - tanh(k0 + k1 u + ... + k5 u^5)) / 2 with u = vctrl - vmid, through one band's
     points, and the largest error in C."""
     if len(points["vctrl_v"]) != len(points["c"]):
         raise BenchError("converter: vctrl and C differ in length")
@@ -77,8 +77,10 @@ def fit_converter(points, vmid):
     voltages, weights = voltages[active], weights[active]
     if weights.size < 4:
         raise BenchError(f"the converter fit needs four or more values of C inside {ACTIVE}")
+    # two points more than coefficients at the least, so that a wrong point shows in the error
     argument = np.arctanh(1.0 - 2.0 * weights)
-    coefficients = np.polyfit(voltages, argument, 3)[::-1]
+    coefficients = np.polyfit(voltages, argument, min(CONVERTER_ORDER, weights.size - 2))[::-1]
+    coefficients = np.concatenate([coefficients, np.zeros(CONVERTER_ORDER + 1 - coefficients.size)])
 
     # C must fall as vctrl rises over the whole supply, or the loop's sign turns
     span = np.linspace(-vmid, 2.5 - vmid, 501)
@@ -196,7 +198,7 @@ def oscillator_parameters(blocks, lock_points=()):
 
 def model_frequency(parameters, vctrl, band):
     """Frequency of the oscillator model at a control voltage and band."""
-    coefficients = [parameters[f"k{band}_{index}"] for index in range(4)]
+    coefficients = [parameters[f"k{band}_{index}"] for index in range(CONVERTER_ORDER + 1)]
     weight = converter_weight(coefficients, vctrl, parameters["vmid"])
     deviation = np.polyval([parameters[f"d{band}_{index}"] for index in range(DEVIATION_ORDER, -1, -1)],
                            weight - 0.5)

@@ -22,21 +22,21 @@ def converter_points(coefficients, vmid, voltages):
 # fits
 
 def test_converter_fit_recovers_a_known_law():
-    wanted = [0.2, 3.0, 0.5, 12.0]
-    voltages = np.linspace(1.2, 1.75, 6)
+    wanted = [0.2, 3.0, 0.5, 12.0, 0.0, 8.0]
+    voltages = np.linspace(1.2, 1.75, 12)
     coefficients, error = behaviour.fit_converter(converter_points(wanted, 1.5, voltages), 1.5)
-    assert coefficients == pytest.approx(wanted, rel=1e-6, abs=1e-9)
+    assert coefficients == pytest.approx(wanted, rel=1e-6, abs=1e-6)
     assert error < 1e-9
 
 
 def test_converter_fit_leaves_out_points_on_the_rails():
-    wanted = [0.2, 3.0, 0.5, 12.0]
-    voltages = np.linspace(1.2, 1.75, 6)
+    wanted = [0.2, 3.0, 0.5, 12.0, 0.0, 8.0]
+    voltages = np.linspace(1.2, 1.75, 12)
     points = converter_points(wanted, 1.5, voltages)
     points["vctrl_v"] = [0.9, 1.0] + points["vctrl_v"] + [2.2, 2.3]
     points["c"] = [1.0, 0.9999] + points["c"] + [0.0002, -0.0]
     coefficients, error = behaviour.fit_converter(points, 1.5)
-    assert coefficients == pytest.approx(wanted, rel=1e-6, abs=1e-9)
+    assert coefficients == pytest.approx(wanted, rel=1e-6, abs=1e-6)
 
 
 def test_converter_fit_of_the_tt_figures_falls_with_vctrl():
@@ -90,7 +90,7 @@ def test_deviation_fit_recovers_a_known_slope():
     delay = 40e-12
     frequencies = measure.law(weights, delay) * (1 + 0.03 * (weights - 0.5))
     coefficients = behaviour.fit_deviation(weights, frequencies, delay)
-    assert coefficients == pytest.approx([0.0, 0.03, 0.0, 0.0, 0.0], abs=1e-9)
+    assert coefficients == pytest.approx([0.0, 0.03, 0.0, 0.0, 0.0, 0.0, 0.0], abs=1e-9)
     # twice the delay leaves the frequencies at twice the law
     doubled = behaviour.fit_deviation(weights, frequencies, 2 * delay)
     assert doubled[0] == pytest.approx(1.0, abs=1e-9)
