@@ -348,8 +348,8 @@ def pump(runs, vhold):
     gains = []
     for code in PUMP_CODES:
         bits = {f"bit{bit}": (code >> bit) & 1 for bit in range(3)}
-        stop = PUMP_STOPS[code == PUMP_CODE]
-        plot = runs.run("pump", before=f".csparam run_stop={stop:.4g}", vhold=vhold, offset=OFFSET, **bits)
+        length = PUMP_STOPS[code == PUMP_CODE]
+        plot = runs.run("pump", before=f".csparam run_stop={length:.4g}", vhold=vhold, offset=OFFSET, **bits)
         time = spice.vector(plot, "time")
         current = spice.vector(plot, "i(vq)")
         ahead = charge(time, current, *AHEAD_WINDOW)

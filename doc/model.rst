@@ -108,14 +108,14 @@ measured points (``measured``), and the pump's entry lists its measured codes.
 The behavioural oscillator also reads the lock points with the oscillator gain measured on
 transistors there, as a list under ``lock_points`` in the block figures:
 
-============  ======================================================
-Field         Content
-============  ======================================================
-band          band code, 0 to 7
-n             N, 20 to 28
-vctrl_v       vctrl of the lock point (V)
-kvco_hz_per_v oscillator gain measured there (Hz/V, not rad/s/V)
-============  ======================================================
+=============  ======================================================
+Field          Content
+=============  ======================================================
+band           band code, 0 to 7
+n              N, 20 to 28
+vctrl_v        vctrl of the lock point (V)
+kvco_hz_per_v  oscillator gain measured there (Hz/V, not rad/s/V)
+=============  ======================================================
 
 Where the block figures carry no such list, the model bench takes the loop gain's own lock points
 from the band curves and says so in a note.
@@ -301,15 +301,30 @@ parameters within 15 ps.
 Fits
 ~~~~
 
-The converter of each band is fitted as C = (1 − tanh(k0 + k1·u + k2·u² + k3·u³))/2 with
-u = vctrl − vmid, through that band's points. The fit is rejected unless C falls with vctrl over
-the whole 0 to 2.5 V range. The deviation δ(C) of each band is a polynomial in C − 0.5 of order
-four, fitted by least squares to the relative frequency error at the band's points, and at each
-lock point in the band to its frequency (N × 125 MHz) and to its gain measured on transistors,
-turned into df/dC through the band's converter fit. The lock points and the band's measured
-points weigh twice as much as the points scaled from band 4, because a heavier weight bends the
-polynomial away from the scaled points at the band ends (on the stand-in list in tests/cases,
-3.6 % worst gain error and 7 % worst curve error at a weight of 2, against 3.9 % and 24 % at 30).
+The converter of each band is fitted as C = (1 − tanh(k0 + k1·u + … + k5·u⁵))/2 with
+u = vctrl − vmid, through that band's points with C inside 0.02 to 0.98 (order three where a band
+has fewer than seven such points). The fit is rejected unless C falls with vctrl over the whole
+0 to 2.5 V range. A cubic inside the tanh missed the ss points by up to 0.019 in C, and its slope
+set the model's gain up to 77 % off at the band ends, where the fifth order misses them by 0.0015.
+
+The deviation δ(C) of each band is a polynomial in C − 0.5 of order six, fitted by least squares
+to the relative frequency error at the band's points, and at each lock point in the band to its
+frequency (N × 125 MHz) and to its measured gain, turned into df/dC through the band's converter
+fit. The lock points and the band's measured points weigh five times as much as the points scaled
+from band 4. The order and weight were chosen on three sets of figures (the stand-in list in
+tests/cases on blocks_tt.json, and the band curves' own gains at tt and ss from the model bench's
+block runs), by the worst gain error at a lock point and the worst frequency error at a band
+point:
+
+=====  ======  ====================  ====================  ====================
+Order  Weight  stand-in, tt (%)      band curves, tt (%)   band curves, ss (%)
+=====  ======  ====================  ====================  ====================
+4      2       3.6, 7.0              13.7, 2.2             8.1, 2.0
+5      5       3.0, 3.4              7.0, 3.1              23.3, 3.0
+6      2       2.9, 2.3              2.2, 1.1              7.5, 1.8
+6      5       2.1, 3.1              2.2, 2.0              4.0, 4.2
+6      30      2.3, 3.3              3.4, 4.4              3.8, 8.8
+=====  ======  ====================  ====================  ====================
 
 Before any run the bench finds, for every lock point, the vctrl at which the model's band meets
 N × 125 MHz and the model's gain there over ±15 mV, as the transistor runs take it, and stops
