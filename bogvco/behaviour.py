@@ -57,7 +57,7 @@ CTRL_START, CTRL_OUT_EN, CTRL_RESTART = 0x01, 0x02, 0x10
 PUMP_CODE = 4
 
 SAVED = ["time", "v(vctrl)", "v(band0)", "v(band1)", "v(band2)", "v(lock_a)", "v(lor_a)",
-         "v(clk_p)", "v(clk_n)", "v(ref)", "v(gate_level)", "v(preset_level)"]
+         "v(clk_p)", "v(clk_n)", "v(ref)", "v(div_a)", "v(gate_level)", "v(preset_level)"]
 
 
 # fits
@@ -701,10 +701,15 @@ def returns(loop):
     record = loop.simulate("returns", stop_time, float(loop.blocks["vmid_v"]), release, outages=cuts)
     time = record["time"]
     lock = record["v(lock_a)"]
+    divided = rising(time, record["v(div_a)"])
     results = []
     for first, back, second, again in plan:
         if np.interp(edge_time(first) + 0.5 * PERIOD, time, lock) < 0.5:
             raise BenchError(f"loop not locked when the reference stops at {edge_time(first) * 1e6:.3f} us")
+        # the divided clock, and with it the watchdog, must keep running after the second stop
+        quiet = (edge_time(second) + 3 * PERIOD, edge_time(again) - PERIOD)
+        if not np.any((divided > quiet[0]) & (divided < quiet[1])):
+            raise BenchError(f"the divided clock stops after the second stop at {edge_time(second) * 1e6:.3f} us")
         results.append(flag_level_periods(time, record["v(lor_a)"], edge_time(second)))
     return results, record
 

@@ -258,8 +258,8 @@ Parts
      - Five XSPICE counters (÷20 to ÷28) on the tap clock and a multiplexer on s, with the
        measured latency from the tap edge to div (``model/divider.sp``). A rising align_d arms
        the align hold: the next terminal count stops the counters' clock (restarted only while
-       the tap is low) with div held low, and the first reference edge after align_d rose, or
-       12 ns with none, releases it, div rising the latency after the release. align_d is tied
+       the tap is low) with div held low, and the first reference edge after that stop, or 12 ns
+       of the stop with none, releases it, div rising the latency after the release. align_d is tied
        low while the logic has no align output.
      - delays divider_s
    * - Detector
@@ -408,7 +408,8 @@ The measurements read the records as follows.
 * In the second outage the holdover error is also taken at clk_p and at clk_n alone, each
   through its own middle level, and the worst of the three counts.
 * After a return of a few periods the flag latency runs from the last reference edge to the
-  first time that lor is high, a flag still high from the first outage counting at once.
+  first time that lor is high, a flag still high from the first outage counting at once. The
+  divided clock, and with it the watchdog, must run on after the second stop, or the bench stops.
 * For the long outage the gate's lead is the time from the output gate's close to the rise of
   preset after the flag, which must be positive.
 * The outage during the search counts in the flag row, and its lock time from the return is

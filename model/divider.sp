@@ -30,18 +30,19 @@ amask held masked mask
 aout [divided_late ~masked] div_d gate
 
 * align hold: a rising align_d arms it, the next terminal count freezes the counters with div
-* held low, and the first reference edge or align_timeout releases it
+* held low, and the first reference edge after the freeze, or align_timeout of it, releases it;
+* a reference edge between align_d and the freeze does not count, as in the swallow cell
 aone one high
 .model high d_pullup
 aarm one align_d NULL release aligning NULL flop
-aref_release aligning ref_d NULL not_aligning by_reference NULL flop
-anot_aligning aligning not_aligning inverter
-.model inverter d_inverter(rise_delay={gate_delay} fall_delay={gate_delay})
-aarm_late aligning aligning_late timeout
-.model timeout d_buffer(rise_delay={align_timeout} fall_delay={gate_delay})
-atimed [aligning aligning_late] by_timeout gate
-arelease [by_reference by_timeout] release any
 ahold aligning divided NULL release held NULL flop
+aref_release held ref_d NULL not_held by_reference NULL flop
+anot_held held not_held inverter
+.model inverter d_inverter(rise_delay={gate_delay} fall_delay={gate_delay})
+aheld_late held held_late timeout
+.model timeout d_buffer(rise_delay={align_timeout} fall_delay={gate_delay})
+atimed [held held_late] by_timeout gate
+arelease [by_reference by_timeout] release any
 .model flop d_dff(clk_delay={gate_delay} set_delay={gate_delay} reset_delay={gate_delay}
 + rise_delay={gate_delay} fall_delay={gate_delay})
 

@@ -374,7 +374,10 @@ def test_detector_part_at_its_measured_bounds(tmp_path):
 
 
 def test_divider_part_latency_and_align_hold(tmp_path):
-    sources = {"tap": "pulse(0 1 1n 10p 10p 160p 333.33p)", "ref": "pwl(0 0 42n 0 42.01n 1 46n 1 46.01n 0)",
+    # the reference edge at 31 ns comes before the counters reach their terminal count and does
+    # not release the hold
+    sources = {"tap": "pulse(0 1 1n 10p 10p 160p 333.33p)",
+               "ref": "pwl(0 0 31n 0 31.01n 1 33n 1 33.01n 0 42n 0 42.01n 1 46n 1 46.01n 0)",
                "align": "pwl(0 0 30n 0 30.01n 1 70n 1 70.01n 0 100n 0 100.01n 1)", "s0": "0", "s1": "1", "s2": "0"}
     instance = "xdivider tap_d tap_fall s0_d s1_d s2_d align_d ref_d div_d divider\nafall tap_d tap_fall flip\n" \
                ".model flip d_inverter(rise_delay=5p fall_delay=5p)"
@@ -389,9 +392,11 @@ def test_divider_part_latency_and_align_hold(tmp_path):
     # align at 30 ns holds the next edge; the reference edge at 42 ns releases it
     held = rises[(rises > 30e-9) & (rises < 60e-9)]
     assert held[0] - 42.005e-9 == pytest.approx(0.6e-9, abs=15e-12)
-    # a new rise of align at 100 ns with no reference edge: released 12 ns later
+    # a new rise of align at 100 ns with no reference edge: held at the next terminal count and
+    # released 12 ns after it
+    before = rises[rises < 100e-9][-1]
     timed = rises[rises > 100e-9]
-    assert timed[0] - 100.005e-9 == pytest.approx(12e-9 + 0.6e-9, abs=50e-12)
+    assert timed[0] - (before + 8e-9) == pytest.approx(12e-9, abs=50e-12)
 
 
 # lock points and the gain check
