@@ -8,9 +8,13 @@ aone one high
 .model high d_pullup
 aup one ref_d NULL detector_reset up NULL flop
 adn one div_d NULL detector_reset dn NULL flop
-aboth [up dn] both reset_path
-.model reset_path d_and(rise_delay={pulse_width - pulse_path} fall_delay={gate_delay})
-aclear [both clr] detector_reset gate_or
+* the delayed copy of up and dn both high is gated by the undelayed one; an and gate with the
+* delay on its rise alone held the reset high for good after a start-up glitch at ss
+aboth [up dn] both gate_and
+aboth_late both both_late reset_path
+.model reset_path d_buffer(rise_delay={pulse_width - pulse_path} fall_delay={pulse_width - pulse_path})
+areset [both both_late] reset_pulse gate_and
+aclear [reset_pulse clr] detector_reset gate_or
 .model flop d_dff(clk_delay={gate_delay} set_delay={gate_delay} reset_delay={gate_delay}
 + rise_delay={gate_delay} fall_delay={gate_delay})
 .model gate_and d_and(rise_delay={gate_delay} fall_delay={gate_delay})

@@ -40,7 +40,9 @@ aref_release held ref_d NULL not_held by_reference NULL flop
 anot_held held not_held inverter
 .model inverter d_inverter(rise_delay={gate_delay} fall_delay={gate_delay})
 aheld_late held held_late timeout
-.model timeout d_buffer(rise_delay={align_timeout} fall_delay={gate_delay})
+* equal delays both ways, so that a rise still pending after a release by the reference cannot
+* leave held_late high
+.model timeout d_buffer(rise_delay={align_timeout} fall_delay={align_timeout})
 atimed [held held_late] by_timeout gate
 arelease [by_reference by_timeout] release any
 .model flop d_dff(clk_delay={gate_delay} set_delay={gate_delay} reset_delay={gate_delay}

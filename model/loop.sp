@@ -19,7 +19,7 @@ bogvco behavioural loop
 .param align_timeout=12n
 
 * delays of the model's own digital paths, at gate_delay a gate
-.param pulse_path=15p order_path=15p divider_path=26p release_path=30p
+.param pulse_path=25p order_path=15p divider_path=26p release_path=30p
 
 * supplies
 vcc vcc 0 {vdd}

@@ -308,7 +308,7 @@ def test_worst_in_either_order_and_of_nothing():
 
 # digital parts of the deck
 
-PARTS = {"gate_delay": 5e-12, "pulse_path": 15e-12, "order_path": 15e-12, "divider_path": 26e-12,
+PARTS = {"gate_delay": 5e-12, "pulse_path": 25e-12, "order_path": 15e-12, "divider_path": 26e-12,
          "release_path": 30e-12}
 
 
@@ -534,3 +534,16 @@ def test_gate_lead_needs_the_gate_closed_first():
         behaviour.gate_lead(time, gate, np.zeros_like(time), 1e-6, 9e-6)
     late = 1.0 - flag(time, [5.4e-6])
     assert behaviour.gate_lead(time, late, preset, 1e-6, 9e-6) < 0
+
+
+def test_detector_part_recovers_from_a_clear_inside_its_pulse(tmp_path):
+    # both edges at 1 ns, clr raised 0.3 ns later, inside the in-lock pulse, and released at 3 ns
+    sources = {"ref": "pwl(0 0 1n 0 1.01n 1 5n 1 5.01n 0 10n 0 10.01n 1 14n 1 14.01n 0 18n 0 18.01n 1)",
+               "div": "pwl(0 0 1n 0 1.01n 1 5n 1 5.01n 0 10n 0 10.01n 1 14n 1 14.01n 0 18n 0 18.01n 1)",
+               "arm": "0", "clr": "pwl(0 0 1.3n 0 1.31n 1 3n 1 3.01n 0)"}
+    instance = "xdetector ref_d div_d arm_d clr_d up dn hold wide detector"
+    result = run_part(tmp_path, "detector", dict(DETECTOR, pulse_width=0.78e-9), sources, instance, ["up", "dn"], "25n")
+    rises, falls = result["up"]
+    later = rises[rises > 9e-9]
+    assert later.size == 2
+    assert falls[falls > later[0]][0] - later[0] == pytest.approx(0.78e-9, abs=10e-12)

@@ -1,7 +1,8 @@
 # Cold start with the detector's measured long-pulse bounds
 
 With the behavioural detector at the pfd cell's measured figures, cold start at tt rose from
-2.738 to 3.250 µs at N = 24 (model bench at tt, schematic block figures). The cell's long-pulse
+2.738 to 3.250 µs at N = 24 (model bench at tt, schematic block figures, with the logic as
+it stood before its align output). The cell's long-pulse
 samplers judge pulse width, and the lag sweep puts both of their bounds at 0.15 ns of lag at tt,
 so a lock window is refused until the phase error has settled below 0.15 ns. The same run with
 both bounds set to 1 ns gave 2.994 µs at N = 24 and 0.256 µs less at every N, one window of 32
