@@ -31,7 +31,7 @@ ACTIVE = (0.02, 0.98)
 # lock points and measured band points weigh in the deviation fit above the band's scaled
 # points, because those are the shape band's curve carried to the band; a heavier weight bends
 # the deviation away from the scaled points at the band ends
-LOCK_WEIGHT = 5.0
+LOCK_WEIGHT = 4.0
 KV_STEP = 15e-3
 KV_TOLERANCE = 0.05
 RATIOS = (20, 22, 24, 26, 28)

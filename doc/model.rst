@@ -415,56 +415,35 @@ The measurements read the records as follows.
 * The outage during the search counts in the flag row, and its lock time from the return is
   printed alone (``search_relock_us``).
 
-Figures at tt from the model (behavioural loop, runs above, block figures of the first loop's
-osc and lock benches at tt, schematic):
+Figures from the model (behavioural loop, runs above), with block figures from the model bench's
+own schematic runs at each corner (``signoff sim signoff/bogvco.toml model --corner CORNER``), the
+logic with its align output, and the oscillator checked against the band curves' gain (the block
+figures carry no measured gain at the lock points yet):
 
-.. list-table::
-   :header-rows: 1
+@RESULTS@
 
-   * - Figure
-     - tt
-     - Budget
-     - Limit
-   * - Cold start, worst of N = 24, 20 and 28 (µs)
-     - 2.746 (2.738, 2.746, 2.490)
-     - 4.0
-     - 5
-   * - Loss-of-reference flag, worst of four stops (periods)
-     - 13.10 (12.09, 13.10, 12.09, 13.10)
-     - 13
-     - 16
-   * - Holdover error, worst of four stops (%)
-     - 0.161
-     - 0.65
-     - 1
-   * - Relock, worst of three short and one long outage (µs)
-     - 1.544 (1.344, 1.240, 1.392, 1.544 long)
-     - 1.7, 2.5 long
-     - 3
-   * - Ring check, tap against the model's equations (%)
-     - 0.0012
-     -
-     -
-   * - CPU time, ring, starts and outages (min)
-     - 0.001, 0.86, 0.95 (2.0 with the fits and measurements)
-     -
-     - 6 in all
+The block figures that set the behavioural loop at each corner, from the runs above:
 
-The flag comes 0.1 period after the thirteenth period in two of the four stops. The logic
-raises lor on a divided-clock edge, and in the run that edge lies 0.48 ns after the thirteenth
-reference period, because the missing edge's DN pulse has slowed the ring, and lor follows it by
-the logic's assumed 0.3 ns output delay. The stop figure stays within its limit.
+@BLOCKS@
 
-The holdover error is the step that the missing edge puts on vctrl. The DN pulse runs for the trip
-time before the hold tri-states the pump, and vctrl then stays 1.6 to 1.8 mV low. The filter and the
-pump are ideal while tri-stated, so leakage (0.32 % over 2 µs for 100 nA in bogvco architecture,
-Budgets) is not in this figure.
+Before this model, with the detector at its hand-set figures (0.2 ns in-lock pulse, a long-pulse
+check on the divided-ahead side only, at half the trip), the pump off at once, a 100 Ω preset,
+0.3 ns of divider and logic delay and the logic as it stood before its align output, the same
+bench at tt gave a cold start of 2.746 µs (2.738, 2.746 and 2.490 at N = 24, 20 and 28), a flag
+of 13.10 periods, a holdover error of 0.161 % and a relock of 1.544 µs. With the measured
+detector and delays and the old logic (model bench at tt) they were 3.258 µs, 13.12 periods,
+0.243 % and 1.856 µs. The cold start rose because the cell's long-pulse samplers set at 0.15 ns
+of lag at tt, so lock waits one window more for the phase to settle below it (see the note on the
+long-pulse bound), and the holdover error rose because the pump now runs until the hold's rise
+(2.01 ns after the divided edge) plus its own tri path (1.07 ns), where it stopped at the trip
+before. The logic with its align output lowered the flag to about 8 periods and the short relock
+to 1.3 to 1.4 µs at tt, and a second outage 0.5 µs into a relock now holds its output within
+0.25 %, where the logic before its align output left it 19.0 % off (``python3 -m
+bogvco.behaviour`` at tt on the block figures in tests/cases, with the case forced).
 
 .. figure:: plots/cold_start_tt.png
 
-   Cold start at tt, N = 24, model (behavioural loop, starts run). The preset holds vctrl at vmid
-   through reset, the search tries bands 4, 2 and 3 and keeps 4, and lock rises 2.74 µs after
-   reset release.
+   Cold start at tt, N = 24, model (behavioural loop, starts run of the model bench at tt).
 
 Limits of the model
 ~~~~~~~~~~~~~~~~~~~
