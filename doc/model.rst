@@ -310,21 +310,21 @@ set the model's gain up to 77 % off at the band ends, where the fifth order miss
 The deviation δ(C) of each band is a polynomial in C − 0.5 of order six, fitted by least squares
 to the relative frequency error at the band's points, and at each lock point in the band to its
 frequency (N × 125 MHz) and to its measured gain, turned into df/dC through the band's converter
-fit. The lock points and the band's measured points weigh five times as much as the points scaled
-from band 4. The order and weight were chosen on three sets of figures (the stand-in list in
-tests/cases on blocks_tt.json, and the band curves' own gains at tt and ss from the model bench's
-block runs), by the worst gain error at a lock point and the worst frequency error at a band
-point:
+fit. The lock points and the band's measured points weigh four times as much as the points scaled
+from band 4. The order and weight were chosen on four sets of figures (the stand-in list in
+tests/cases on blocks_tt.json, and the band curves' own gains from the model bench's block runs at
+tt, ss and ff), by the worst gain error at a lock point and the worst frequency error at a band
+point, both in percent:
 
-=====  ======  ====================  ====================  ====================
-Order  Weight  stand-in, tt (%)      band curves, tt (%)   band curves, ss (%)
-=====  ======  ====================  ====================  ====================
-4      2       3.6, 7.0              13.7, 2.2             8.1, 2.0
-5      5       3.0, 3.4              7.0, 3.1              23.3, 3.0
-6      2       2.9, 2.3              2.2, 1.1              7.5, 1.8
-6      5       2.1, 3.1              2.2, 2.0              4.0, 4.2
-6      30      2.3, 3.3              3.4, 4.4              3.8, 8.8
-=====  ======  ====================  ====================  ====================
+=====  ======  ===========  ===========  ===========  ===========
+Order  Weight  stand-in     tt           ss           ff
+=====  ======  ===========  ===========  ===========  ===========
+4      2       3.6, 7.0     13.7, 2.2    8.1, 2.0     14.8, 3.7
+5      5       3.0, 3.4     7.0, 3.1     23.3, 3.0    23.8, 1.5
+6      2       2.9, 2.3     2.2, 1.1     7.5, 1.8     4.1, 2.0
+6      4       2.0, 3.0     2.1, 1.7     4.2, 3.7     4.3, 2.6
+6      30      2.3, 3.3     3.4, 4.4     3.8, 8.8     8.8, 8.9
+=====  ======  ===========  ===========  ===========  ===========
 
 Before any run the bench finds, for every lock point, the vctrl at which the model's band meets
 N × 125 MHz and the model's gain there over ±15 mV, as the transistor runs take it, and stops
@@ -436,14 +436,16 @@ detector and delays and the old logic (model bench at tt) they were 3.258 µs, 1
 of lag at tt, so lock waits one window more for the phase to settle below it (see the note on the
 long-pulse bound), and the holdover error rose because the pump now runs until the hold's rise
 (2.01 ns after the divided edge) plus its own tri path (1.07 ns), where it stopped at the trip
-before. The logic with its align output lowered the flag to about 8 periods and the short relock
-to 1.3 to 1.4 µs at tt, and a second outage 0.5 µs into a relock now holds its output within
-0.25 %, where the logic before its align output left it 19.0 % off (``python3 -m
+before. The logic with its align output lowered the flag to 8.10 periods and the short relock
+to 1.29 to 1.44 µs at tt, and a second outage 0.5 µs into a relock now holds its output within
+0.251 %, where the logic before its align output left it 19.0 % off (``python3 -m
 bogvco.behaviour`` at tt on the block figures in tests/cases, with the case forced).
 
 .. figure:: plots/cold_start_tt.png
 
-   Cold start at tt, N = 24, model (behavioural loop, starts run of the model bench at tt).
+   Cold start at tt, N = 24, model (behavioural loop, starts run of the model bench at tt). The
+   preset holds vctrl at vmid through reset, the search tries bands 4, 2 and 3, counts band 4 as
+   the next band up and keeps 3, and lock rises 3.45 µs after reset release.
 
 Limits of the model
 ~~~~~~~~~~~~~~~~~~~

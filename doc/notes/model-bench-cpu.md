@@ -25,3 +25,10 @@ At ff single points of the converter's sweep, dc or point by point, settle with 
 middle of the curve (band 3 at vmid + 0.10 V gives C = 0.002 between 0.27 and 0.18). Such a point
 breaks the order of C, is found by its distance from its neighbours' mean, and is run again from
 the state of the neighbour nearer C = 0.5, which gives a point in line with the rest.
+
+With the detector's lag sweep, the pump's tri path, the preset follower's sweep, the divider and
+flip-flop runs, restarts at five N and the cases of the align hold, the model bench took 8.24 CPU
+minutes at tt (model bench, schematic), of which 3.02 were the oscillator's runs. The rest by group:
+pump 0.80, detector 0.80, preset 0.02, divider and flip-flop 0.24, filter 0.00, and the
+behavioural runs starts 0.80, outages 0.98, returns 0.83 and search outage 0.20. The behavioural
+runs go two at a time, each counted by its own CPU time.
