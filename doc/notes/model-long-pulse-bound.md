@@ -9,6 +9,7 @@ both bounds set to 1 ns gave 2.994 µs at N = 24 and 0.256 µs less at every N, 
 reference cycles. The remaining 0.256 µs at N = 24 was not traced to one of the other changes
 (in-lock pulse, hold lag, delays, preset curve, per-band converter).
 
-The cause lies in the detector cell, whose redesign judges edge order with bounds of 0.5 to
-0.9 ns of lag. The model bench measures the bounds of whatever cell it is given, so the rows
-follow the redesign without a change to the model.
+The cause lies in the detector cell. Its redesign judges edge order, and RC-timed runs in the
+review of the logic and model gave bounds of 0.5 to 0.9 ns of lag for it. The model bench measures
+the bounds of whatever cell it is given, so the rows follow the redesign without a change to the
+model.
