@@ -425,30 +425,36 @@ figures carry no measured gain at the lock points yet):
 
    * - Figure
      - tt
+     - ss
      - ff
      - Budget
      - Limit
    * - Cold start, worst of N = 24, 20, 22, 26, 28 (µs)
      - 3.458 (3.450, 3.202, 3.202, 3.458, 3.202)
+     - 3.458 (2.938, 2.946, 2.946, 2.946, 3.458)
      - 3.810 (2.938, 3.810, 3.202, 3.202, 3.202)
      - 4.1
      - 5
    * - Loss-of-reference flag, worst of every stop (periods)
      - 8.10 (stops 8.10, 8.10, 8.10, 8.10, 8.10; search 7.64; returns at most 0.00)
+     - 9.19 (stops 8.14, 8.14, 8.14, 8.14, 8.14; search 9.19; returns at most 0.00)
      - 8.09 (stops 8.09, 8.08, 8.09, 8.09, 8.09; search 6.34; returns at most 0.00)
      - 8 (14.5 at 0.55)
      - 16
    * - Holdover error, worst of every stop (%)
      - 0.266 (second outage 0.251)
+     - 0.392 (second outage 0.389)
      - 0.255 (second outage 0.245)
      - 0.65
      - 1
    * - Relock, worst of the short and long outages (µs)
      - 1.744 (1.288, 1.440, 1.336, 1.744 long)
      - 1.744 (1.288, 1.440, 1.336, 1.744 long)
+     - 1.744 (1.288, 1.440, 1.336, 1.744 long)
      - 1.7, 2.5 long
      - 3
    * - Gate closed before the vmid preset, long outage (ns)
+     - 15.6
      - 15.6
      - 15.4
      -
@@ -456,30 +462,36 @@ figures carry no measured gain at the lock points yet):
    * - Relock after the outage in a search (µs)
      - 3.520
      - 3.008
+     - 3.008
      -
      - 
    * - Model gain against the lock points' gain, worst (%)
      - 2.10
+     - 4.18
      - 4.33
      -
      - 5 (bench stops)
    * - Ring check, tap against the model's equations (%)
      - 0.0014
+     - 0.0017
      - 0.0012
      -
      - 
    * - CPU, block runs: pump, detector, preset, delays, filter (min)
      - 0.80, 0.80, 0.02, 0.24, 0.00
+     - 0.83, 1.16, 0.02, 0.25, 0.00
      - 0.79, 0.63, 0.03, 0.29, 0.00
      -
      - 
    * - CPU, loop runs: starts, outages, returns, search (min)
      - 0.80, 0.98, 0.83, 0.20
+     - 0.72, 0.91, 0.79, 0.18
      - 0.76, 0.94, 0.75, 0.18
      -
      - 
    * - CPU, oscillator runs and whole bench (min)
      - 3.02, 8.24
+     - 7.71, 13.09
      - 9.46, 14.34
      -
      - 12 a corner
@@ -491,27 +503,35 @@ The block figures that set the behavioural loop at each corner, from the runs ab
 
    * - Figure
      - tt
+     - ss
      - ff
    * - in-lock pulse (ps)
      - 550
+     - 777
      - 401
    * - hold lag, hold rise after the divided edge (ns)
      - 0.75, 2.01
+     - 1.15, 2.84
      - 0.55, 1.47
    * - long-pulse lags, DN and UP samplers (ns)
      - 0.15, 0.15
+     - 0.25, 0.25
      - 0.15, 0.15
    * - tri to pump off, divided edge to pump off (ns)
      - 1.07, 3.15
+     - 1.94, 4.90
      - 0.68, 2.20
    * - divider latency at 3.0 GHz (ps)
      - 542
+     - 727
      - 409
    * - kit flip-flop clock to output (ps)
      - 222
+     - 313
      - 156
    * - preset follower: R at vmid (Ω), source and sink (µA)
      - 33, 1076, 85
+     - 48, 684, 95
      - 23, 1599, 87
 
 Before this model, with the detector at its hand-set figures (0.2 ns in-lock pulse, a long-pulse
