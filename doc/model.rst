@@ -88,16 +88,56 @@ Every run below is on transistors, with the corner's supplies, temperature and m
      - ``benches/model/filter.sp``
      - ``.ac`` of the lpf cell biased at vmid, least-squares fit of its admittance from 10 kHz to
        300 MHz (relative error below 2 % at every point)
-   * - detector pulse, reset, trip
+   * - pump's tri path
+     - ``benches/model/pump.sp``, code 4
+     - the same run goes on with the hold armed at 41 ns and the reference edge at 44 ns missing.
+       The tri path is the time from tri rising to the pump's DN current falling back through
+       half its peak, and the pump stop the time from the divided edge to that point
+   * - detector pulse and lag bounds
      - ``benches/model/detector.sp``
-     - pfd cell loaded by the level shifter. With aligned edges the in-lock pulse is the longer of
-       UP and DN, and the reset delay runs from the later of them rising to the reset node
-       falling. The hold trip time runs from the divided edge whose reference edge is missing
-       (arm high) to hold rising. The pfd instance connects each port to the net of its name, so
-       the long-pulse output ``wide`` lands on net wide, but its bound is not measured here
+     - two copies of the pfd cell, each loaded by its level shifter, the reference through 50 Ω
+       and each copy's divided clock through 50 Ω from a periodic source whose lag grows by
+       100 ps a cycle after three aligned cycles. In copy late the reference lags, in copy early
+       the divided clock lags. The in-lock pulse is the longer of UP and DN in the third aligned
+       cycle. A bound is the lag midway between the last cycle in which an output stays clear and
+       the first in which it sets: the hold (armed) and wide in copy late give the hold's lag and
+       the DN sampler's, wide in copy early gives the UP sampler's. The hold's rise is taken from
+       the divided edge of its first set cycle. The run stops once the hold has set
+   * - preset follower
+     - ``benches/model/preset.sp``
+     - bias cell and pump with preset high and tri high, vctrl swept from 0 V to vcc in 5 mV
+       steps by a dc sweep. The current into vctrl is the follower's curve, its slope over
+       vmid ± 10 mV gives the output resistance, and its largest values below and above vmid the
+       currents that it sources and sinks
+   * - divider latency
+     - ``benches/model/divider.sp``
+     - divider chain at N = 24 from the tap buffer's replica at 3.0 GHz through 50 Ω, loaded by a
+       kit flip-flop's clock pin, counters cleared at the start. Each divided edge is traced back
+       stage by stage (tap, ÷2, ÷2/3, CML-to-CMOS, counter), each stage's edge being the last
+       edge of the stage before it, and the latency is the largest time from the tap edge so found
+   * - logic output delay
+     - ``benches/model/flop.sp``
+     - the kit's sg13g2_dfrbp_1 toggling, its clock from the reference through 50 Ω and a kit
+       buffer, loaded by a kit inverter and 10 fF. The delay is the larger of clock to Q rising
+       and clock to Q falling
 
 ``blocks.json`` records which points were measured. Each band's entry lists the indices of its
 measured points (``measured``), and the pump's entry lists its measured codes.
+
+The behavioural oscillator also reads the lock points with the oscillator gain measured on
+transistors there, as a list under ``lock_points`` in the block figures:
+
+=============  ======================================================
+Field          Content
+=============  ======================================================
+band           band code, 0 to 7
+n              N, 20 to 28
+vctrl_v        vctrl of the lock point (V)
+kvco_hz_per_v  oscillator gain measured there (Hz/V, not rad/s/V)
+=============  ======================================================
+
+Where the block figures carry no such list, the model bench takes the loop gain's own lock points
+from the band curves and says so in a note.
 
 Pump code per N
 ~~~~~~~~~~~~~~~
@@ -252,28 +292,34 @@ Parts
      - Verilog-A (``model/oscillator.va``, compiled by OpenVAF). The phase is the integral of
        f = (1 + δ(C)) / ((6 + 4C) Td), and each tap is 150 mV times tanh(sin 2πφ) / tanh(1)
        about vcc − 0.15 V, so the differential tap swings ±300 mV.
-     - Td per band from the osc bench's fit, C(vctrl) from the converter points, δ(C) per band
-       from the measured band points
+     - Td per band from the osc bench's fit, C(vctrl) per band from that band's converter points,
+       δ(C) per band from the band's points and its lock points
    * - Band inputs
      - Each band bit is a smooth step at vddl/2, and the eight band weights are their products,
        so Td and δ switch with the logic's levels.
      - none
    * - Divider
-     - Five XSPICE counters (÷20 to ÷28) on the tap clock and a multiplexer on s, 0.3 ns from the
-       tap edge to div.
-     - none
+     - Five XSPICE counters (÷20 to ÷28) on the tap clock and a multiplexer on s, with the
+       measured latency from the tap edge to div (``model/divider.sp``). A rising align_d arms
+       the align hold: the next terminal count stops the counters' clock (restarted only while
+       the tap is low) with div held low, and the first reference edge after that stop, or 12 ns
+       of the stop with none, releases it, div rising the latency after the release. align_d is tied
+       low while the logic has no align output.
+     - delays divider_s
    * - Detector
-     - XSPICE reset-type detector. UP and DN reset reset_s after both are high, and clr clears
-       them. The hold flop, armed by arm, sets when DN is still high trip_s after a divided edge
-       and only clr clears it. The wide flop samples UP or DN trip_s/2 after each divided edge.
-     - detector reset_s and trip_s
+     - XSPICE reset-type detector (``model/detector.sp``) whose in-lock pulse is the measured one,
+       and clr clears it. The hold, armed by arm, samples DN without UP at the hold's lag after
+       each divided edge, rises at the measured time after that edge and is cleared only by clr.
+       The long-pulse report samples DN without UP at the DN sampler's lag after the divided
+       edge and UP without DN at the UP sampler's lag after the reference edge.
+     - detector pulse_s, hold_lag_s, hold_rise_s, wide_dn_lag_s, wide_up_lag_s
    * - Pump
-     - Current gain(code) × (UP − DN) into vctrl, tri-stated while off or hold is high.
-     - pump gain_a for codes 0 to 7
+     - Current gain(code) × (UP − DN) into vctrl, tri-stated while off or hold is high after the
+       cell's measured path from tri to its current.
+     - pump gain_a for codes 0 to 7, delays tri_s
    * - Preset
-     - While preset is high, vctrl is drawn to vmid through 100 Ω, the output resistance assumed
-       for the closed-loop follower.
-     - vmid_v
+     - While preset is high, the follower's measured current against vctrl drives vctrl.
+     - preset vctrl_v and current_a
    * - Filter
      - The corner's own lpf cell (rppd and cap_cmim from the kit at the corner).
      - the corner's netlist
@@ -282,24 +328,52 @@ Parts
        while the tap is low. The gated tap drives clk_p and clk_n at 200 mV per side.
      - none
    * - Logic
-     - ``bogvco_logic`` through a wrapper with one input and one output vector, outputs 0.3 ns
-       after their clock.
-     - rtl/
+     - ``bogvco_logic`` through a wrapper with one input and one output vector, outputs the kit
+       flip-flop's measured clock-to-output delay after their clock.
+     - rtl/, delays logic_s
    * - Reference
      - 125 MHz pulse with 100 ps edges through 50 Ω, cut and restored in its low phase.
      - none
 
 XSPICE gates and flops switch in 5 ps, bridges in 1 ps and level bridges in 20 ps, because the
-default delay of 1 ns would add to every detector and divider path.
+default delay of 1 ns would add to every detector and divider path. The model's own gate delays
+on each timed path (15 ps to the pulse's end and to a sampler's decision, 26 ps from the tap to
+div, 30 ps from a reference edge to the align release) are taken off the measured figures, and
+``tests/test_behaviour.py`` runs the detector and the divider alone to hold them to their
+parameters within 15 ps.
 
 Fits
 ~~~~
 
-The converter is fitted as C = (1 − tanh(k0 + k1·u + k2·u² + k3·u³))/2 with u = vctrl − vmid,
-through the points of every band, because the converter does not depend on the band. The fit is
-rejected unless C falls with vctrl over the whole 0 to 2.5 V range. The deviation δ(C) of each
-band is a polynomial in C − 0.5 of order four at most, through that band's points, so the model
-passes through every measured frequency and follows the law between and beyond them.
+The converter of each band is fitted as C = (1 − tanh(k0 + k1·u + … + k5·u⁵))/2 with
+u = vctrl − vmid, through that band's points with C inside 0.02 to 0.98 (order three where a band
+has fewer than seven such points). The fit is rejected unless C falls with vctrl over the whole
+0 to 2.5 V range. A cubic inside the tanh missed the ss points by up to 0.019 in C, and its slope
+set the model's gain up to 77 % off at the band ends, where the fifth order misses them by 0.0015.
+
+The deviation δ(C) of each band is a polynomial in C − 0.5 of order six, fitted by least squares
+to the relative frequency error at the band's points, and at each lock point in the band to its
+frequency (N × 125 MHz) and to its measured gain, turned into df/dC through the band's converter
+fit. The lock points and the band's measured points weigh four times as much as the points scaled
+from band 4. The order and weight were chosen on four sets of figures (the stand-in list in
+tests/cases on blocks_tt.json, and the band curves' own gains from the model bench's block runs at
+tt, ss and ff), by the worst gain error at a lock point and the worst frequency error at a band
+point, both in percent:
+
+=====  ======  ===========  ===========  ===========  ===========
+Order  Weight  stand-in     tt           ss           ff
+=====  ======  ===========  ===========  ===========  ===========
+4      2       3.6, 7.0     13.7, 2.2    8.1, 2.0     14.8, 3.7
+5      5       3.0, 3.4     7.0, 3.1     23.3, 3.0    23.8, 1.5
+6      2       2.9, 2.3     2.2, 1.1     7.5, 1.8     4.1, 2.0
+6      4       2.0, 3.0     2.1, 1.7     4.2, 3.7     4.3, 2.6
+6      30      2.3, 3.3     3.4, 4.4     3.8, 8.8     8.8, 8.9
+=====  ======  ===========  ===========  ===========  ===========
+
+Before any run the bench finds, for every lock point, the vctrl at which the model's band meets
+N × 125 MHz and the model's gain there over ±15 mV, as the transistor runs take it, and stops
+with an error if that gain differs from the measured one by more than 5 %. The largest
+difference is printed as ``kv_error_pct``.
 
 Time step
 ~~~~~~~~~
@@ -333,15 +407,28 @@ before the run, so every event has a fixed time and each run allows room for its
      - The oscillator alone at five bands and control voltages.
      - 40 ns
    * - starts
-     - Filter discharged and rst_n low for 1 µs. After the lock at N = 24, NDIV (S = 0), ICP
-       (code 4) and CTRL (start, out_en, restart) are written by SPI at 12.5 MHz, and after the
-       lock at N = 20 the same frames with S = 4.
-     - 24.8 µs
+     - Filter discharged and rst_n low for 1 µs, cold start at N = 24. Then restarts at N = 20,
+       22, 26 and 28, each 5.2 µs after the one before: NDIV, ICP (code 4) and CTRL (start,
+       out_en, restart) are written by SPI at 12.5 MHz, the last sclk edge of the CTRL frame
+       being the restart. NDIV and ICP are shadow registers, so their frames go out while the
+       loop still acquires.
+     - 27 µs
    * - outages
      - Filter at vmid, short reset, lock at N = 24, then the reference stops four times, each
        after a relock and each one delivered edge later in the watchdog's cycle of four. The
-       first three outages return 2.3 µs after the stop. The fourth returns 5 µs after it.
-     - 30.9 µs
+       first three outages return 2.3 µs after the stop. The fourth returns 5 µs after it. With
+       the align hold, a second outage of 2.3 µs begins 0.5 µs into the relock after the first.
+     - 30.9 µs (36.7 µs with the align hold)
+   * - returns (align hold only)
+     - Lock at N = 24, then eight times: the reference stops until 0.3 µs after its last edge,
+       returns for 3, 4, 5, 6, 7, 8, 3 and 6 periods and stops again for 0.3 µs, and the loop
+       relocks for 2.2 µs. The count of delivered edges at each second stop takes every value
+       modulo 8 once (the watchdog's Gray count at both phases of its own clock).
+     - 26 µs
+   * - search_outage (align hold only)
+     - Filter at vmid, short reset, cold start at N = 24, the reference stopped 34 cycles after
+       reset release (inside the first search window) and back 1 µs later.
+     - 6.3 µs
 
 The fourth outage stands for an outage of 1 ms. Once lor has lasted 3 µs from the flag, the logic
 holds vctrl at vmid through the preset follower until the reference returns, so every longer
@@ -360,68 +447,167 @@ The measurements read the records as follows.
 * The holdover error is the largest frequency error of clk_p − clk_n over groups of 16 cycles,
   from the flag to 2 µs after it, relative to N × 125 MHz. Each rising crossing is refined by a
   cubic through four time points. The output must run through the whole span.
-* The relock time is the time from the first returning reference edge to the rise of lock.
+* The relock time is the time from the first returning reference edge to the rise of lock. The
+  relock after the first outage is not taken where the second outage cuts it.
+* In the second outage the holdover error is also taken at clk_p and at clk_n alone, each
+  through its own middle level, and the worst of the three counts.
+* After a return of a few periods the flag latency runs from the last reference edge to the
+  first time that lor is high, a flag still high from the first outage counting at once. The
+  divided clock, and with it the watchdog, must run on after the second stop, or the bench stops.
+* For the long outage the gate's lead is the time from the output gate's close to the rise of
+  preset after the flag, which must be positive.
+* The outage during the search counts in the flag row, and its lock time from the return is
+  printed alone (``search_relock_us``).
 
-Figures at tt from the model (behavioural loop, runs above, block figures of the first loop's
-osc and lock benches at tt, schematic):
+Figures from the model (behavioural loop, runs above), with block figures from the model bench's
+own schematic runs at each corner (``signoff sim signoff/bogvco.toml model --corner CORNER``), the
+logic with its align output, and the oscillator checked against the band curves' gain (the block
+figures carry no measured gain at the lock points yet):
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - tt
+     - ss
+     - ff
      - Budget
      - Limit
-   * - Cold start, worst of N = 24, 20 and 28 (µs)
-     - 2.746 (2.738, 2.746, 2.490)
-     - 4.0
+   * - Cold start, worst of N = 24, 20, 22, 26, 28 (µs)
+     - 3.458 (3.450, 3.202, 3.202, 3.458, 3.202)
+     - 3.458 (2.938, 2.946, 2.946, 2.946, 3.458)
+     - 3.810 (2.938, 3.810, 3.202, 3.202, 3.202)
+     - 4.1
      - 5
-   * - Loss-of-reference flag, worst of four stops (periods)
-     - 13.10 (12.09, 13.10, 12.09, 13.10)
-     - 13
+   * - Loss-of-reference flag, worst of every stop (periods)
+     - 8.10 (stops 8.10, 8.10, 8.10, 8.10, 8.10; search 7.64; returns at most 0.00)
+     - 9.19 (stops 8.14, 8.14, 8.14, 8.14, 8.14; search 9.19; returns at most 0.00)
+     - 8.09 (stops 8.09, 8.08, 8.09, 8.09, 8.09; search 6.34; returns at most 0.00)
+     - 8 (14.5 at 0.55)
      - 16
-   * - Holdover error, worst of four stops (%)
-     - 0.161
+   * - Holdover error, worst of every stop (%)
+     - 0.266 (second outage 0.251)
+     - 0.392 (second outage 0.389)
+     - 0.255 (second outage 0.245)
      - 0.65
      - 1
-   * - Relock, worst of three short and one long outage (µs)
-     - 1.544 (1.344, 1.240, 1.392, 1.544 long)
+   * - Relock, worst of the short and long outages (µs)
+     - 1.744 (1.288, 1.440, 1.336, 1.744 long)
+     - 1.744 (1.288, 1.440, 1.336, 1.744 long)
+     - 1.744 (1.288, 1.440, 1.336, 1.744 long)
      - 1.7, 2.5 long
      - 3
+   * - Gate closed before the vmid preset, long outage (ns)
+     - 15.6
+     - 15.6
+     - 15.4
+     -
+     - above 0
+   * - Relock after the outage in a search (µs)
+     - 3.520
+     - 3.008
+     - 3.008
+     -
+     - 
+   * - Model gain against the lock points' gain, worst (%)
+     - 2.10
+     - 4.18
+     - 4.33
+     -
+     - 5 (bench stops)
    * - Ring check, tap against the model's equations (%)
+     - 0.0014
+     - 0.0017
      - 0.0012
      -
+     - 
+   * - CPU, block runs: pump, detector, preset, delays, filter (min)
+     - 0.80, 0.80, 0.02, 0.24, 0.00
+     - 0.83, 1.16, 0.02, 0.25, 0.00
+     - 0.79, 0.63, 0.03, 0.29, 0.00
      -
-   * - CPU time, ring, starts and outages (min)
-     - 0.001, 0.86, 0.95 (2.0 with the fits and measurements)
+     - 
+   * - CPU, loop runs: starts, outages, returns, search (min)
+     - 0.80, 0.98, 0.83, 0.20
+     - 0.72, 0.91, 0.79, 0.18
+     - 0.76, 0.94, 0.75, 0.18
      -
-     - 6 in all
+     - 
+   * - CPU, oscillator runs and whole bench (min)
+     - 3.02, 8.24
+     - 7.71, 13.09
+     - 9.46, 14.34
+     -
+     - 12 a corner
 
-The flag comes 0.1 period after the thirteenth period in two of the four stops. The logic
-raises lor on a divided-clock edge, and in the run that edge lies 0.48 ns after the thirteenth
-reference period, because the missing edge's DN pulse has slowed the ring, and lor follows it by
-the logic's assumed 0.3 ns output delay. The stop figure stays within its limit.
+The block figures that set the behavioural loop at each corner, from the runs above:
 
-The holdover error is the step that the missing edge puts on vctrl. The DN pulse runs for the trip
-time before the hold tri-states the pump, and vctrl then stays 1.6 to 1.8 mV low. The filter and the
-pump are ideal while tri-stated, so leakage (0.32 % over 2 µs for 100 nA in bogvco architecture,
-Budgets) is not in this figure.
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - in-lock pulse (ps)
+     - 550
+     - 777
+     - 401
+   * - hold lag, hold rise after the divided edge (ns)
+     - 0.75, 2.01
+     - 1.15, 2.84
+     - 0.55, 1.47
+   * - long-pulse lags, DN and UP samplers (ns)
+     - 0.15, 0.15
+     - 0.25, 0.25
+     - 0.15, 0.15
+   * - tri to pump off, divided edge to pump off (ns)
+     - 1.07, 3.15
+     - 1.94, 4.90
+     - 0.68, 2.20
+   * - divider latency at 3.0 GHz (ps)
+     - 542
+     - 727
+     - 409
+   * - kit flip-flop clock to output (ps)
+     - 222
+     - 313
+     - 156
+   * - preset follower: R at vmid (Ω), source and sink (µA)
+     - 33, 1076, 85
+     - 48, 684, 95
+     - 23, 1599, 87
+
+Before this model, with the detector at its hand-set figures (0.2 ns in-lock pulse, a long-pulse
+check on the divided-ahead side only, at half the trip), the pump off at once, a 100 Ω preset,
+0.3 ns of divider and logic delay and the logic as it stood before its align output, the same
+bench at tt gave a cold start of 2.746 µs (2.738, 2.746 and 2.490 at N = 24, 20 and 28), a flag
+of 13.10 periods, a holdover error of 0.161 % and a relock of 1.544 µs. With the measured
+detector and delays and the old logic (model bench at tt) they were 3.258 µs, 13.12 periods,
+0.243 % and 1.856 µs. The cold start rose because the cell's long-pulse samplers set at 0.15 ns
+of lag at tt, so lock waits one window more for the phase to settle below it (see the note on the
+long-pulse bound), and the holdover error rose because the pump now runs until the hold's rise
+(2.01 ns after the divided edge) plus its own tri path (1.07 ns), where it stopped at the trip
+before. The logic with its align output lowered the flag to 8.10 periods and the short relock
+to 1.29 to 1.44 µs at tt, and a second outage 0.5 µs into a relock now holds its output within
+0.251 %, where the logic before its align output left it 19.0 % off (``python3 -m
+bogvco.behaviour`` at tt on the block figures in tests/cases, with the case forced).
 
 .. figure:: plots/cold_start_tt.png
 
-   Cold start at tt, N = 24, model (behavioural loop, starts run). The preset holds vctrl at vmid
-   through reset, the search tries bands 4, 2 and 3 and keeps 4, and lock rises 2.74 µs after
-   reset release.
+   Cold start at tt, N = 24, model (behavioural loop, starts run of the model bench at tt). The
+   preset holds vctrl at vmid through reset, the search tries bands 4, 2 and 3, counts band 4 as
+   the next band up and keeps 3, and lock rises 3.45 µs after reset release.
 
 Limits of the model
 ~~~~~~~~~~~~~~~~~~~
 
 The model carries no noise, no supply or temperature drift and no leakage. The band DAC and the
 converter follow their inputs at once, while on transistors the converter and the DAC take tens of
-nanoseconds. The preset follower is a 100 Ω resistance to vmid, so it does not slew (the pump's
-block bench, blk_pfdcp on the schematic, gives 543 ns at tt from 0 V to within 5 mV of vmid). The
-divider has a fixed 0.3 ns latency and the logic a fixed 0.3 ns output delay. None of these three
-is measured yet.
+nanoseconds. The preset follower is its dc curve, so its own settling inside the cell is left out,
+while its current limits, which set the slew of vctrl on the filter, are in. The tri path's delay
+measured for the pump turning off serves for it turning on again too. The align hold's
+time-out is a fixed 12 ns, where the swallow cell counts cycles of the ÷2/3 output.
 
 Use
 ~~~
