@@ -11,7 +11,7 @@ import sys
 import numpy as np
 from scipy import optimize
 
-from . import measure, netlist, spice
+from . import loopgain, measure, netlist, spice
 from .spice import BenchError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -54,7 +54,6 @@ OUT_SWING = 0.2
 # registers
 CTRL, NDIV, ICP = 0x00, 0x01, 0x02
 CTRL_START, CTRL_OUT_EN, CTRL_RESTART = 0x01, 0x02, 0x10
-PUMP_CODE = 4
 
 SAVED = ["time", "v(vctrl)", "v(band0)", "v(band1)", "v(band2)", "v(lock_a)", "v(lor_a)",
          "v(clk_p)", "v(clk_n)", "v(ref)", "v(div_a)", "v(gate_level)", "v(preset_level)"]
@@ -264,10 +263,11 @@ def spi_frame(start, address, data):
 
 
 def restart_frames(start, swallow):
-    """NDIV, ICP and then CTRL with restart, returning the events and the restart time."""
+    """NDIV, ICP (the pump code of that N) and then CTRL with restart, returning the events and the
+    restart time."""
     events = []
     frame = 36 * SPI_HALF
-    for index, (address, data) in enumerate(((NDIV, swallow), (ICP, PUMP_CODE),
+    for index, (address, data) in enumerate(((NDIV, swallow), (ICP, loopgain.PUMP_CODE[2 * (10 + swallow)]),
                                              (CTRL, CTRL_START | CTRL_OUT_EN | CTRL_RESTART))):
         edges, last_rise = spi_frame(start + index * frame, address, data)
         events.extend(edges)
@@ -733,14 +733,9 @@ def search_outage(loop):
     return periods, lock_time(time, record["v(lock_a)"], returned[0], end) * 1e6
 
 
-def measured_lock_points(blocks, points):
-    """Lock points with the oscillator gain measured there, from the block figures
-    (lock_points: band, n, vctrl_v, kvco_hz_per_v); without them, the loop gain's own points
-    from the band curves, with a note."""
-    if "lock_points" in blocks:
-        return check_lock_points(blocks["lock_points"])
-    print("note: no measured oscillator gain in the block figures; the behavioural oscillator is "
-          "checked against the gain of the band curves", file=sys.stderr)
+def measured_lock_points(points):
+    """Lock points with the oscillator gain measured there on transistors, from the loop gain's
+    points (band, N, C, vctrl, Kv in rad/s/V, bandwidth, margin)."""
     return check_lock_points([{"band": band, "n": ratio, "vctrl_v": vctrl, "kvco_hz_per_v": gain / (2 * np.pi)}
                               for band, ratio, _, vctrl, gain, _, _ in points])
 
@@ -824,8 +819,7 @@ def main(arguments=None):
                       "vddl": options.vddl}
         else:
             corner = spice.corner_from_env()
-        from . import loopgain
-        points = measured_lock_points(blocks, loopgain.evaluate(blocks) if "lock_points" not in blocks else ())
+        points = measured_lock_points(loopgain.evaluate(blocks))
         aligned = {"auto": None, "yes": True, "no": False}[options.aligned_cases]
         result = figures(blocks, options.folder / corner["name"], points, corner, options.step, aligned)
     except (BenchError, OSError, KeyError) as error:

@@ -388,7 +388,7 @@ def model_bench():
         figures = blocks.measure(corner)
         (corner["dir"] / "blocks.json").write_text(json.dumps(figures, indent=1))
         points = loopgain.evaluate(figures)
-        lock_points = behaviour.measured_lock_points(figures, points)
+        lock_points = behaviour.measured_lock_points(points)
         loop = behaviour.figures(figures, corner["dir"] / "behaviour", lock_points, corner)
     except BenchError as error:
         print(f"model bench failed: {error}", file=sys.stderr)

@@ -124,20 +124,9 @@ Every run below is on transistors, with the corner's supplies, temperature and m
 ``blocks.json`` records which points were measured. Each band's entry lists the indices of its
 measured points (``measured``), and the pump's entry lists its measured codes.
 
-The behavioural oscillator also reads the lock points with the oscillator gain measured on
-transistors there, as a list under ``lock_points`` in the block figures:
-
-=============  ======================================================
-Field          Content
-=============  ======================================================
-band           band code, 0 to 7
-n              N, 20 to 28
-vctrl_v        vctrl of the lock point (V)
-kvco_hz_per_v  oscillator gain measured there (Hz/V, not rad/s/V)
-=============  ======================================================
-
-Where the block figures carry no such list, the model bench takes the loop gain's own lock points
-from the band curves and says so in a note.
+The behavioural oscillator also reads the lock points of the loop gain (every band and N that
+can lock, each with the oscillator gain measured there on transistors by its pair of runs at
+±15 mV). They are fitted and checked in Hz/V.
 
 Pump code per N
 ~~~~~~~~~~~~~~~
@@ -461,8 +450,9 @@ The measurements read the records as follows.
 
 Figures from the model (behavioural loop, runs above), with block figures from the model bench's
 own schematic runs at each corner (``signoff sim signoff/bogvco.toml model --corner CORNER``), the
-logic with its align output, and the oscillator checked against the band curves' gain (the block
-figures carry no measured gain at the lock points yet):
+logic with its align output, and the oscillator checked against the band curves' gain. These runs
+were made before the oscillator gain measured at the lock points reached the behavioural loop, so
+the gain check and the fit of these figures used the band curves' gain:
 
 .. list-table::
    :header-rows: 1

@@ -181,6 +181,14 @@ def test_restart_frames_end_with_the_restart_bit():
     assert restart == max(time for time, clock, _, _ in events if clock)
 
 
+def test_restart_frames_write_the_pump_code_of_their_n():
+    codes = []
+    for swallow in (1, 2):
+        bits = decode(behaviour.restart_frames(0.0, swallow)[0])
+        codes.append(int("".join(str(bit) for bit in bits[24:32]), 2))
+    assert codes == [3, 4]
+
+
 def test_inputs_text_releases_reset_once():
     lines = behaviour.inputs_text(1e-6, []).splitlines()
     assert lines[0].split() == ["0.000000e+00", "0s", "0s", "1s", "0s"]
@@ -450,11 +458,14 @@ def test_model_gain_of_a_known_law():
         behaviour.model_gain(parameters, 0, 28)
 
 
-def test_measured_lock_points_from_the_block_figures_first():
-    blocks = dict(BLOCKS, lock_points=LOCK_POINTS[:2])
-    assert len(behaviour.measured_lock_points(blocks, [])) == 2
-    points = [(4, 24, 0.45, 1.45, 2 * np.pi * 2.7e9, 3.1e6, 58.0)]
-    assert behaviour.measured_lock_points(BLOCKS, points)[0]["kvco_hz_per_v"] == pytest.approx(2.7e9)
+def test_measured_lock_points_in_hertz_per_volt():
+    points = [(4, 24, 0.45, 1.45, 2 * np.pi * 2.7e9, 3.1e6, 58.0),
+              (5, 26, 0.62, 1.52, 2 * np.pi * 2.2e9, 2.9e6, 57.0)]
+    result = behaviour.measured_lock_points(points)
+    assert [point["kvco_hz_per_v"] for point in result] == pytest.approx([2.7e9, 2.2e9])
+    assert [(point["band"], point["n"]) for point in result] == [(4, 24), (5, 26)]
+    with pytest.raises(BenchError):
+        behaviour.measured_lock_points([])
 
 
 # deck text
