@@ -397,7 +397,7 @@ before the run, so every event has a fixed time and each run allows room for its
      - 40 ns
    * - starts
      - Filter discharged and rst_n low for 1 µs, cold start at N = 24. Then restarts at N = 20,
-       22, 26 and 28, each 5.2 µs after the one before: NDIV, ICP (code 4) and CTRL (start,
+       22, 26 and 28, each 5.2 µs after the one before: NDIV, ICP (the code of that N) and CTRL (start,
        out_en, restart) are written by SPI at 12.5 MHz, the last sclk edge of the CTRL frame
        being the restart. NDIV and ICP are shadow registers, so their frames go out while the
        loop still acquires.
