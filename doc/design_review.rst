@@ -4,7 +4,10 @@ Design review
 Two rounds of review found the cases below before design work, by reading the specification and
 the bogvco architecture and working cases by arithmetic; no simulation was run in either round.
 Two later rounds were held on the first loop on transistors and on the plan as revised after it.
-Every fix is in the architecture and in the logic (:doc:`logic`). No limit was eased. The last
+The rounds after those read the landed logic, model and circuits (G, M, P, V and W rows), and their
+rows are grouped below by the part that carries the fix: the logic, the swallow counter's align
+hold, the detector and pump, the tail lines, the loop gain and the behavioural loop. Every fix is
+in the architecture and in the part named. No limit was eased. The last
 column names the test or run that covers the case, or says that the part is not built yet; such
 cases also stand in ``signoff/pending``.
 
