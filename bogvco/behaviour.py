@@ -55,6 +55,9 @@ OUT_SWING = 0.2
 CTRL, NDIV, ICP = 0x00, 0x01, 0x02
 CTRL_START, CTRL_OUT_EN, CTRL_RESTART = 0x01, 0x02, 0x10
 
+# least tri path: loop.sp's buffer runs pump_edge / 2 (10 ps) shorter than it, and 1 ps more
+TRI_FLOOR = 11e-12
+
 SAVED = ["time", "v(vctrl)", "v(band0)", "v(band1)", "v(band2)", "v(lock_a)", "v(lor_a)",
          "v(clk_p)", "v(clk_n)", "v(ref)", "v(div_a)", "v(gate_level)", "v(preset_level)"]
 
@@ -319,6 +322,18 @@ def preset_function(preset):
     return f".func preset_current(x) {{pwl(x, {pairs})}}"
 
 
+def tri_delay(measured):
+    """The tri path's delay as the model's buffer takes it. The pump's own fast path can stop the
+    current before tri reaches mid-swing (ff), and a buffer cannot run early, so such a path is
+    taken at TRI_FLOOR, which turns the model's pump off later than the cell's."""
+    if not (np.isfinite(measured) and -1e-9 < measured < 4e-9):
+        raise BenchError(f"tri path of {measured} s is out of range")
+    if measured < TRI_FLOOR:
+        print(f"note: the pump stops {measured * 1e12:.0f} ps after tri's mid-swing; the model takes "
+              f"{TRI_FLOOR * 1e12:.0f} ps", file=sys.stderr)
+    return max(measured, TRI_FLOOR)
+
+
 def corner_text(blocks, parameters):
     gains = blocks["pump"]["gain_a"]
     if len(gains) != 8:
@@ -327,7 +342,7 @@ def corner_text(blocks, parameters):
     delays = blocks["delays"]
     names = {"pulse_width": detector["pulse_s"], "hold_lag": detector["hold_lag_s"],
              "hold_rise": detector["hold_rise_s"], "wide_dn_lag": detector["wide_dn_lag_s"],
-             "wide_up_lag": detector["wide_up_lag_s"], "tri_delay": delays["tri_s"],
+             "wide_up_lag": detector["wide_up_lag_s"], "tri_delay": tri_delay(delays["tri_s"]),
              "divider_latency": delays["divider_s"], "logic_delay": delays["logic_s"]}
     for name, value in names.items():
         if not (np.isfinite(value) and 0 < value < 4e-9):

@@ -558,3 +558,13 @@ def test_detector_part_recovers_from_a_clear_inside_its_pulse(tmp_path):
     later = rises[rises > 9e-9]
     assert later.size == 2
     assert falls[falls > later[0]][0] - later[0] == pytest.approx(0.78e-9, abs=10e-12)
+
+
+def test_tri_delay_taken_at_the_floor_when_the_pump_stops_first():
+    assert behaviour.tri_delay(0.25e-9) == pytest.approx(0.25e-9)
+    assert behaviour.tri_delay(-62e-12) == pytest.approx(behaviour.TRI_FLOOR)
+    assert behaviour.tri_delay(5e-12) == pytest.approx(behaviour.TRI_FLOOR)
+    with pytest.raises(BenchError):
+        behaviour.tri_delay(-2e-9)
+    with pytest.raises(BenchError):
+        behaviour.tri_delay(float("nan"))
