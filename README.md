@@ -20,48 +20,66 @@ logic (reference clock): SPI, start-up, band search, lock detect, watchdog
 
 Transistor figures come from the schematic with junction areas and estimated wire loads; nothing
 is drawn or extracted yet. Model figures come from the model bench, whose loop gain and
-behavioural loop take every parameter from block runs on the schematic at the same corner. Each
-figure names its bench and corner. The lock figures use the specification's two-run form: the
-settling run has the oscillator and divider behavioural, fitted at that corner to the open-loop
-points of the same bench, with every other block on transistors; the ten-cycle run has every block
-on transistors, started at the lock voltage with the reference 1 ns ahead.
+behavioural loop take every parameter from block runs on the schematic at the same corner, with
+the oscillator gain measured on transistors at every lock point. Each figure names its bench and
+corner. The lock figures use the specification's two-run form: the settling run (0.6 us) has the
+oscillator and divider behavioural, fitted at that corner to the open-loop points of the same
+bench, with every other block on transistors; the ten-cycle run has every block on transistors,
+started at the lock voltage with the reference 1 ns ahead. The phase error of the 0.6 us run is
+the tail of its settling, not the static offset.
 
-Every figure in the tables below comes from one `.ci/run` on a clean clone of commit 9a14a09.
+Every figure in the tables below comes from one `.ci/run` on a clean clone of commit be90338.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| Phase error, last 20 reference cycles (ps) | 0.27 | 14.7 | 13.7 | at most 150 | lock bench, settling run (oscillator and divider fitted), schematic |
+| Phase error, last 20 reference cycles of the 0.6 us settling run (ps) | 25.4 | 11 | 39.2 | at most 150 | lock bench, settling run (oscillator and divider fitted), schematic |
 | Count between divided edges less N, 10 cycles | 0 | 0 | 0 | 0 | lock bench, ten cycles on transistors, schematic |
-| Correction of a 1 ns error over 10 cycles (%) | 98.9 | 93.1 | 82.2 | at least 10 | lock bench, ten cycles on transistors, schematic |
-| Band and lock vctrl (V) | 4, 1.461 | 5, 1.516 | 3, 1.394 | | lock bench, open-loop runs, schematic |
-| Oscillator gain at the lock point (GHz/V) | 2.76 | 2.30 | 2.64 | | lock bench, open-loop runs, schematic |
-| Band cover, C from 0.1 to 0.9 (GHz) | 1.425 to 5.209 | 1.170 to 4.062 | 1.752 to 6.786 | 2.4 to 3.6 inside | osc bench, schematic |
-| Smallest overlap of adjacent bands (band) | 0.668 | 0.688 | 0.655 | at least 0.25 | osc bench, schematic |
-| Largest Td fit error of a band (%) | 4.23 | 4.04 | 4.81 | at most 10 | osc bench, schematic |
-| Loop bandwidth, every band and N that can lock (MHz) | 2.00 to 3.37 (19 points) | 2.73 to 3.39 (18) | 2.63 to 3.93 (16) | 1.5 to 5 | model bench, loop gain (model) |
-| Phase margin, same points (deg) | 57.3 | 57.0 | 57.0 | at least 50 | model bench, loop gain (model) |
-| Cold start, worst of reset at N = 24 and restart at 20 and 28 (us) | 2.75 | 2.75 | 3.07 | at most 5 | model bench, behavioural loop with the logic (model) |
-| Loss-of-reference flag, worst of four stops (periods) | 13.1 | 13.1 | 13.1 | at most 16 | model bench, behavioural loop (model) |
-| Holdover error at clk_p and clk_n, 2 us after the flag (%) | 0.150 | 0.176 | 0.1505 | at most 1 | model bench, behavioural loop (model) |
-| Relock, worst of three short outages and one long (us) | 1.54 | 1.39 | 1.60 | at most 3 | model bench, behavioural loop (model) |
-| CPU time of the lock bench (min) | 22.7 | 28.2 | 27.4 | | lock bench, whole |
-| CPU time of the osc bench (min) | 11.8 | 19.8 | 18.2 | | osc bench, whole |
-| CPU time of the model bench (min) | 7.0 | 11.5 | 13.4 | | model bench, whole |
+| Correction of a 1 ns error over 10 cycles (%) | 99.6 | 95.5 | 77.4 | at least 10 | lock bench, ten cycles on transistors, schematic |
+| Band and lock vctrl (V) | 4, 1.461 | 5, 1.516 | 3, 1.393 | | lock bench, open-loop runs, schematic |
+| Oscillator gain at the lock point (GHz/V) | 2.76 | 2.3 | 2.64 |  | lock bench, open-loop runs, schematic |
+| Band cover, C from 0.1 to 0.9 (GHz) | 1.424 to 5.214 | 1.171 to 4.063 | 1.750 to 6.789 | 2.4 to 3.6 inside | osc bench, schematic |
+| Smallest overlap of adjacent bands (band) | 0.817 | 0.827 | 0.810 | at least 0.25 | osc bench, schematic |
+| Largest Td fit error of a band (%) | 3.41 | 3.22 | 3.87 | at most 10 | osc bench, schematic |
+| Loop bandwidth, every band and N that can lock (MHz) | 2.05 to 3.66 (18 points) | 1.79 to 3.18 (18 points) | 2.11 to 4.06 (16 points) | 1.5 to 5 | model bench, loop gain from the oscillator gain measured on transistors at each lock point (model) |
+| Phase margin, same points (deg) | 57.2 | 57.6 | 55.1 | at least 50 | model bench, loop gain (model) |
+| Cold start, worst of reset at N = 24 and restart at 20, 22, 26 and 28 (us) | 3.2 | 3.46 | 3.3 | at most 5 | model bench, behavioural loop with the logic (model) |
+| Loss-of-reference flag, worst of the stops in lock and during a search (periods) | 8.09 | 9.75 | 8.07 | at most 16 | model bench, behavioural loop with the logic (model) |
+| Holdover error at clk_p and clk_n, 2 us after the flag (%) | 0.213 | 0.198 | 0.184 | at most 1 | model bench, behavioural loop with the logic (model) |
+| Relock, worst of the short outages and one long (us) | 1.49 | 1.34 | 1.49 | at most 3 | model bench, behavioural loop with the logic (model) |
+| Behavioural oscillator gain against the measured, worst lock point (%) | 2.49 | 0.72 | 0.70 | at most 5 (bench stops) | model bench (model against schematic) |
+| Hold trip, reference lag at N = 24 (ns) | 1.56 | 1.97 | 1.24 | at least 1.1 (own row) | detector bench, schematic |
+| Pump stop after the divided edge of a missing reference edge (ns) | 2.06 | 2.79 | 1.54 | at most 3 (own row) | detector bench, schematic |
+| Long-pulse report, reference lag (ns) | 0.707 | 0.917 | 0.587 | at least 0.2 (own row) | detector bench, schematic |
+| Long-pulse report, divided-clock lag (ns) | 0.686 | 0.932 | 0.571 | at least 0.2 (own row) | detector bench, schematic |
+| Hold trip less the larger long-pulse lag (ns) | 0.855 | 1.04 | 0.65 | at least 0.05 (own row) | detector bench, schematic |
+| In-lock UP and DN pulse (ns) | 0.616 | 0.877 | 0.456 |  | detector bench, schematic |
+| CPU time of the osc bench (min) | 3.53 | 8.54 | 6.34 | 10 budgeted | osc bench, whole |
+| CPU time of the lock bench (min) | 14.8 | 21.8 | 20.3 | 15 budgeted | lock bench, whole |
+| CPU time of the model bench (min) | 10.6 | 21.4 | 14.8 | 12 budgeted | model bench, whole |
+| CPU time of the detector bench (min) | 2.18 | 1.84 | 2.02 | 3 budgeted | detector bench, whole |
 
 | Logic figure | Value | Limit | Run |
 |---|---|---|---|
 | Failed checks of the logic bench | 0 | 0 | logic bench (Verilator around its per-slot loop model) |
-| Named checks run | 29 | at least 8 | logic bench |
+| Named checks run | 46 | at least 8 | logic bench |
 | Outputs unknown after reset | 0 | 0 | logic bench, Icarus reset test |
-| CPU time, build included (min) | 0.57 | | logic bench |
+| CPU time, build included (min) | 0.74 | | logic bench |
+| Worst setup slack, slow Liberty, ideal clocks (ns) | 2.075 | at least 0 | `make logic-sta` on the Yosys netlist, run outside CI (doc/logic.rst) |
 
-The planted logic fault (the watchdog counting only from the hold, not from lor) is caught by the
-logic bench. The whole of that CI run took 28.6 minutes (1714 s) on eight cores, with nothing
-else running, and ended SIGNOFF OPEN with 17 of 25 specification items passed and every failing
-item on `signoff/pending`. The model bench at ff takes 13.4 CPU minutes, over its 12-minute
-budget, which `signoff/pending` lists. The lock bench's two final runs go side by side, so its
-wall time is about its CPU time less the shorter of them, the ten-cycle run, which took 5.8, 6.3
-and 7.5 CPU minutes at tt, ss and ff in that run.
+Both planted faults are caught: the watchdog counting only from the hold (logic bench) and the
+detector's hold stage started by UP instead of DN (detector bench, row detector_pump_stop). That
+CI run took about 26 minutes on eight cores with nothing else running, and ended SIGNOFF OPEN with
+22 of 30 specification items passed and every failing item on `signoff/pending`. Its benches took
+128 CPU minutes, and with the logic bench, the two faults' reruns and the build about 137, against
+the 200 budgeted for the whole of CI. The lock bench at ss and ff and the model bench at ss and ff
+are over their budgets of 15 and 12 minutes, which `signoff/pending` lists. The pump code is 3 at
+N = 22 and 26 and 4 at the other N, so that the bandwidth at ff stays below 4.2 MHz. The least
+bandwidth, 1.79 MHz at ss, lies inside the specification's 1.5 to 5 MHz but just below the
+design's aim of 1.8 MHz.
+
+The converter and the band DAC are the unfiltered cells. Their filtered tail lines met their own
+block benches but stopped the model bench's converter sweep at ff, so they were taken out again
+(doc/notes/tail-filters-ff-hang.md), and `signoff/pending` lists both.
 
 The whole loop on transistors at tt (lock bench with `--form whole`, run once outside CI in the
 first loop) took 76.7 CPU minutes for its 1.5 us settling run and 83.7 minutes in all, so CI uses
@@ -92,9 +110,10 @@ make lock
 make test
 ```
 
-`make osc` runs the oscillator bench, `make model` builds the Verilog-A oscillator and the
+`make osc` runs the oscillator bench, `make detector` the detector bench and `make
+detector-crossings` its runs at N = 20 and 28 and at the two crossings, `make model` builds the Verilog-A oscillator and the
 logic's library for the behavioural loop, `make logic` lints the logic and maps it to the kit's
-cells, `make signoff` runs the whole sign-off and `make pending` prints what is not met or not
+cells, `make logic-sta` times the mapped logic with OpenSTA, `make signoff` runs the whole sign-off and `make pending` prints what is not met or not
 built yet.
 
 ## Tools
