@@ -92,7 +92,10 @@ Every run below is on transistors, with the corner's supplies, temperature and m
      - ``benches/model/pump.sp``, code 4
      - the same run goes on with the hold armed at 41 ns and the reference edge at 44 ns missing.
        The tri path is the time from tri rising to the pump's DN current falling back through
-       half its peak, and the pump stop the time from the divided edge to that point
+       half its peak, and the pump stop the time from the divided edge to that point. At ff the
+       pump's own fast path stops the current 62 ps before tri reaches mid-swing (model bench,
+       CI run of be90338), and the loop takes such a path at 11 ps, the least that its buffer
+       allows, so its pump stops later than the cell's
    * - detector pulse and lag bounds
      - ``benches/model/detector.sp``
      - two copies of the pfd cell, each loaded by its level shifter, the reference through 50 Ω
