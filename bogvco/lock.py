@@ -84,8 +84,8 @@ def top_netlist(stand_ins, vco_table=None):
         if chain and block == "divider":
             text, count = re.subn(pattern, "", text, flags=re.M)
         elif chain and block == "vco":
-            text, count = re.subn(rf"^(x\S+\s.*\s)tap_p tap_n {block}\s*$",
-                                  r"\g<1>tap_p tap_n div vco_divider_beh", text, flags=re.M)
+            text, count = re.subn(rf"^(x\S+\s.*\s)tap_p tap_n rst_n preset {block}\s*$",
+                                  r"\g<1>tap_p tap_n div rst_n preset vco_divider_beh", text, flags=re.M)
         else:
             text, count = re.subn(pattern, rf"\g<1>{block}_{kind}", text, flags=re.M)
         if count != 1:
@@ -94,7 +94,7 @@ def top_netlist(stand_ins, vco_table=None):
         controls = " ".join(f"{value:.6g}" for value in vco_table[0])
         divided = " ".join(f"{value / RATIO:.6g}" for value in vco_table[1])
         text += f"""
-.subckt vco_divider_beh vcc vddl gnd vctrl vmid band0 band1 band2 ib_dac ib_vtoc tap_p tap_n div
+.subckt vco_divider_beh vcc vddl gnd vctrl vmid band0 band1 band2 ib_dac ib_vtoc tap_p tap_n div rst_n preset
 * one oscillator at the divided rate: its phase is the oscillator's phase over N; it starts
 * low and rises half a period later, so the detector sees no edge at the start
 aosc vctrl divided oscillator

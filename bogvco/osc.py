@@ -38,7 +38,7 @@ class Bench:
 
     def deck(self, name, band, control, loads=True, probes=True, static_taps=False, vctrl=1.5,
              guess=None):
-        ties = {"rst_n": 1, "en": 1}
+        ties = {"rst_n": 1, "preset": 0, "en": 1}
         ties.update({f"band{bit}": (band >> bit) & 1 for bit in range(3)})
         tie_lines = "\n".join(
             f"xtie_{net} {net} vddl 0 {'sg13g2_tiehi' if value else 'sg13g2_tielo'}"
@@ -78,7 +78,7 @@ vctl vctrl 0 {vctrl:.6f}
     @staticmethod
     def oscillator(static_taps):
         if not static_taps:
-            return "xvco vcc vddl 0 vctrl vmid band0 band1 band2 ib_dac ib_vtoc tap_p tap_n vco"
+            return "xvco vcc vddl 0 vctrl vmid band0 band1 band2 ib_dac ib_vtoc tap_p tap_n rst_n preset vco"
         return """* the tap held at its balance point, where the ring's own operating point puts it
 etap_p tap_p 0 poly(1) vcc 0 -0.15 1
 etap_n tap_n 0 poly(1) vcc 0 -0.15 1

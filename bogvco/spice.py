@@ -39,11 +39,12 @@ def corner_from_env():
 
 
 def prepare_folder(folder):
-    """A run folder with the kit's start-up file, one thread a run."""
+    """A run folder with the kit's start-up file, one thread a run, and no transient operating point."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     init = (kit_root() / "libs.tech" / "ngspice" / ".spiceinit").read_text()
-    (folder / ".spiceinit").write_text(init + "\nset num_threads=1\nset ngbehavior=hsa\n")
+    # optran off: its fallback returns the state of a running ring at 10 us as the operating point
+    (folder / ".spiceinit").write_text(init + "\nset num_threads=1\nset ngbehavior=hsa\noptran 1 1 1 0 10u 0\n")
     return folder
 
 

@@ -484,14 +484,9 @@ tt, ss and ff and at the two crossings); the cells document gives them all.
 Converter and band DAC tail lines
 ---------------------------------
 
-These rows of the review of the landed cells and of the revised plan were fixed in filtered
-converter and band DAC cells and measured on their own block benches (blk_vtoc and blk_dac on the
-schematic at tt, ss and ff; jitter figures are estimates from .noise). Those cells are not in the
-design at present. With both in the oscillator, the converter sweep of the model bench at ff fell
-back to ngspice's transient operating point at one point of band 4 with the ring running and did
-not finish within the bench's 30 minutes, so the cells were taken out again and the converter and
-band DAC are still the unfiltered ones. The figures below are those of the filtered cells'
-block runs, and the rows stay open in ``signoff/pending``.
+These rows of the review of the landed cells and of the revised plan are fixed in the converter
+and band DAC cells. Their figures are in the cells manual (:doc:`cells`), from blk_vtoc and
+blk_dac on the schematic at tt, ss and ff. Jitter figures are estimates from .noise.
 
 .. list-table::
    :header-rows: 1
@@ -511,7 +506,8 @@ block runs, and the rows stay open in ``signoff/pending``.
      - A 100 kohm rhigh and 8 pF cap_cmim between the ``ib`` diode and the sinks' gates, a pole
        near 200 kHz, bypassed while ``rst_n`` is low. The tail is within 0.29 % at reset release
        and 0.74 % at the end of the 16-cycle preset, and C(vctrl) is unchanged.
-     - Not in the design: the filtered cell is out (see above); pending.
+     - blk_vtoc start-up run and noise at C = 0.1 and 0.9, tt, ss and ff. The jitter by source
+       waits for the noise budget.
    * - P4
      - The combiner's translinear diodes at their first current and the converter's output
        mirrors (about 2.1 and 1.7 ps by hand).
@@ -529,7 +525,7 @@ block runs, and the rows stay open in ``signoff/pending``.
        75 kHz, bypassed while ``preset`` is high. The DAC runs at twelve times its current with
        2 um mirrors, so that every search step settles with the bypass closed (within 0.15 % in
        8 cycles). The estimate is now 0.18 to 0.21 ps at tt, ss and ff.
-     - Not in the design: the filtered cell is out (see above); pending.
+     - blk_dac band steps, bypass release, noise and jitter estimate at tt, ss and ff.
    * - W4
      - A filter sized by its pole alone passes its resistor's own thermal noise: 200 kohm and 8 pF
        on vtail were estimated at 0.33 to 0.93 ps against the line's 0.5 ps.
@@ -538,7 +534,7 @@ block runs, and the rows stay open in ``signoff/pending``.
        above the pole goes as 1/(R * C^2), and 89 kohm with 24 pF equals the 50 kohm with 32 pF
        of the plan. In the converter the resistor raises the vctrl noise by at most 3 nV/rtHz
        below the pole.
-     - Not in the design: the filtered cells are out (see above); pending.
+     - blk_dac noise and jitter estimate, blk_vtoc noise, tt, ss and ff.
 
 
 Measured loop gain and bench time

@@ -3,7 +3,7 @@
 
 * the tap sits at its balance point, as the ring's own operating point puts it; a tap held
 * high leaves the divider's latches without an operating point
-.subckt vco_static vcc vddl gnd vctrl vmid band0 band1 band2 ib_dac ib_vtoc tap_p tap_n
+.subckt vco_static vcc vddl gnd vctrl vmid band0 band1 band2 ib_dac ib_vtoc tap_p tap_n rst_n preset
 etap_p tap_p gnd poly(1) vcc gnd -0.15 1
 etap_n tap_n gnd poly(1) vcc gnd -0.15 1
 rload_dac ib_dac gnd 40k

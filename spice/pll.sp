@@ -3,7 +3,7 @@
 + preset off arm clr en clk_p clk_n div hold vctrl wide align
 
 xbias vcc vddl gnd rst_n vmid ib_dac ib_vtoc ib_cp ib_div2 ib_div23 ib_c2c ib_out bias
-xvco vcc vddl gnd vctrl vmid band0 band1 band2 ib_dac ib_vtoc tap_p tap_n vco
+xvco vcc vddl gnd vctrl vmid band0 band1 band2 ib_dac ib_vtoc tap_p tap_n rst_n preset vco
 xdivider vcc vddl gnd tap_p tap_n s0 s1 s2 align ref ib_div2 ib_div23 ib_c2c div divider
 xpfd vddl gnd ref div arm clr off up dn tri hold wide pfd
 xshift vcc vddl gnd up dn up_h up_hb dn_h dn_hb lvlshift

@@ -1,8 +1,8 @@
 * bogvco interpolating ring oscillator: three-stage ring 5-1-2 and five-stage ring 5-1-2-3-4,
 * merged by the combiner into inverter 5, f ~ 1/((6+4C) td)
-.subckt vco vcc vddl gnd vctrl vmid band0 band1 band2 ib_dac ib_vtoc tap_p tap_n
-xdac vcc vddl gnd band0 band1 band2 ib_dac vtail band0_hb band1_hb band2_hb band_dac
-xconv vcc gnd vctrl vmid ib_vtoc cx cy vtoc
+.subckt vco vcc vddl gnd vctrl vmid band0 band1 band2 ib_dac ib_vtoc tap_p tap_n rst_n preset
+xdac vcc vddl gnd band0 band1 band2 ib_dac vtail band0_hb band1_hb band2_hb preset band_dac
+xconv vcc gnd vctrl vmid ib_vtoc cx cy rst_n vtoc
 
 * ring, each ecl_inv inverts
 xcomb vcc gnd x_p x_n y_p y_n cx cy vtail band0_hb band1_hb band2_hb z_p z_n combiner
@@ -22,4 +22,6 @@ xw_band1_hb band1_hb gnd cparasitic c=30f
 xw_band2_hb band2_hb gnd cparasitic c=30f
 xw_cx cx gnd cparasitic c=5f
 xw_cy cy gnd cparasitic c=5f
+xw_rst_n rst_n gnd cparasitic c=10f
+xw_preset preset gnd cparasitic c=10f
 .ends

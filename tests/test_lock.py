@@ -24,7 +24,7 @@ def test_top_level_swaps_only_the_named_blocks():
     assert " pfd_static\n" in text and " outbuf_static\n" in text
     assert " vco\n" in text and " cp\n" in text
     chain = lock.top_netlist({"vco": "beh", "divider": "beh"}, table)
-    assert "tap_p tap_n div vco_divider_beh\n" in chain
+    assert "tap_p tap_n div rst_n preset vco_divider_beh\n" in chain
     assert "xdivider" not in chain
     assert "freq_array=[5e+07 2e+08]" in chain
     with pytest.raises(BenchError):

@@ -11,6 +11,7 @@ C {devices/ipin.sym} -1000 -480 0 0 {name=p4 lab=band0}
 C {devices/ipin.sym} -1000 -440 0 0 {name=p5 lab=band1}
 C {devices/ipin.sym} -1000 -400 0 0 {name=p6 lab=band2}
 C {devices/ipin.sym} -1000 -360 0 0 {name=p7 lab=ib_dac}
+C {devices/ipin.sym} -1000 -160 0 0 {name=p12 lab=preset}
 C {devices/opin.sym} -1000 -320 0 0 {name=p8 lab=vtail}
 C {devices/opin.sym} -1000 -280 0 0 {name=p9 lab=band0_hb}
 C {devices/opin.sym} -1000 -240 0 0 {name=p10 lab=band1_hb}
@@ -21,74 +22,77 @@ C {devices/lab_pin.sym} -820 0 0 0 {name=l2 sig_type=std_logic lab=ib_dac}
 C {devices/lab_pin.sym} -780 30 0 1 {name=l3 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} -780 0 0 1 {name=l4 sig_type=std_logic lab=gnd}
 T {ib_dac diode, 20 uA} -730 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -500 0 0 0 {name=M2 l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -500 0 0 0 {name=M2 l=2u w=120u ng=24 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -480 -30 0 1 {name=l5 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} -520 0 0 0 {name=l6 sig_type=std_logic lab=ib_dac}
 C {devices/lab_pin.sym} -480 30 0 1 {name=l7 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} -480 0 0 1 {name=l8 sig_type=std_logic lab=gnd}
-T {copy of m1} -430 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -500 -300 0 0 {name=M3 l=2u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {twelve copies of m1, so the whole dac runs at
+twelve times its first current} -430 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -500 -300 0 0 {name=M3 l=2u w=192u ng=48 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -480 -270 0 1 {name=l9 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} -520 -300 0 0 {name=l10 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} -480 -330 0 1 {name=l11 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} -480 -300 0 1 {name=l12 sig_type=std_logic lab=vcc}
-T {four 5 uA units} -430 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -100 -300 0 0 {name=M4 l=2u w=24u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} -80 -270 0 1 {name=l13 sig_type=std_logic lab=vtail}
+T {48 units of 4u/2u, 5 uA each;
+long and wide for flicker} -430 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -100 -300 0 0 {name=M4 l=2u w=288u ng=72 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -80 -270 0 1 {name=l13 sig_type=std_logic lab=diode}
 C {devices/lab_pin.sym} -120 -300 0 0 {name=l14 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} -80 -330 0 1 {name=l15 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} -80 -300 0 1 {name=l16 sig_type=std_logic lab=vcc}
-T {six units, always on} -30 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -300 0 0 {name=M5 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {72 units, always on} -30 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -300 0 0 {name=M5 l=2u w=48u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 -270 0 1 {name=l17 sig_type=std_logic lab=leg0}
 C {devices/lab_pin.sym} 180 -300 0 0 {name=l18 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 220 -330 0 1 {name=l19 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 220 -300 0 1 {name=l20 sig_type=std_logic lab=vcc}
-T {one unit, band0} 270 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -100 0 0 {name=M8 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {12 units, band0} 270 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -100 0 0 {name=M8 l=0.4u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 -130 0 1 {name=l21 sig_type=std_logic lab=leg0}
 C {devices/lab_pin.sym} 180 -100 0 0 {name=l22 sig_type=std_logic lab=band0_hb}
-C {devices/lab_pin.sym} 220 -70 0 1 {name=l23 sig_type=std_logic lab=vtail}
+C {devices/lab_pin.sym} 220 -70 0 1 {name=l23 sig_type=std_logic lab=diode}
 C {devices/lab_pin.sym} 220 -100 0 1 {name=l24 sig_type=std_logic lab=vcc}
 T {leg switch} 270 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 350 -100 0 0 {name=CLEG0 model=cparasitic C=1f spiceprefix=X}
 C {devices/lab_pin.sym} 350 -130 0 0 {name=l25 sig_type=std_logic lab=leg0}
 C {devices/lab_pin.sym} 350 -70 0 0 {name=l26 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 -300 0 0 {name=M6 l=2u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 -300 0 0 {name=M6 l=2u w=96u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 -270 0 1 {name=l27 sig_type=std_logic lab=leg1}
 C {devices/lab_pin.sym} 480 -300 0 0 {name=l28 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 520 -330 0 1 {name=l29 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 520 -300 0 1 {name=l30 sig_type=std_logic lab=vcc}
-T {two units, band1} 570 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 -100 0 0 {name=M9 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {24 units, band1} 570 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 -100 0 0 {name=M9 l=0.4u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 -130 0 1 {name=l31 sig_type=std_logic lab=leg1}
 C {devices/lab_pin.sym} 480 -100 0 0 {name=l32 sig_type=std_logic lab=band1_hb}
-C {devices/lab_pin.sym} 520 -70 0 1 {name=l33 sig_type=std_logic lab=vtail}
+C {devices/lab_pin.sym} 520 -70 0 1 {name=l33 sig_type=std_logic lab=diode}
 C {devices/lab_pin.sym} 520 -100 0 1 {name=l34 sig_type=std_logic lab=vcc}
 C {sg13g2_pr/cap_cpara.sym} 650 -100 0 0 {name=CLEG1 model=cparasitic C=1f spiceprefix=X}
 C {devices/lab_pin.sym} 650 -130 0 0 {name=l35 sig_type=std_logic lab=leg1}
 C {devices/lab_pin.sym} 650 -70 0 0 {name=l36 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 -300 0 0 {name=M7 l=2u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -300 0 0 {name=M7 l=2u w=192u ng=48 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 -270 0 1 {name=l37 sig_type=std_logic lab=leg2}
 C {devices/lab_pin.sym} 780 -300 0 0 {name=l38 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 820 -330 0 1 {name=l39 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 820 -300 0 1 {name=l40 sig_type=std_logic lab=vcc}
-T {four units, band2} 870 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 -100 0 0 {name=M10 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {48 units, band2} 870 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -100 0 0 {name=M10 l=0.4u w=24u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 -130 0 1 {name=l41 sig_type=std_logic lab=leg2}
 C {devices/lab_pin.sym} 780 -100 0 0 {name=l42 sig_type=std_logic lab=band2_hb}
-C {devices/lab_pin.sym} 820 -70 0 1 {name=l43 sig_type=std_logic lab=vtail}
+C {devices/lab_pin.sym} 820 -70 0 1 {name=l43 sig_type=std_logic lab=diode}
 C {devices/lab_pin.sym} 820 -100 0 1 {name=l44 sig_type=std_logic lab=vcc}
 C {sg13g2_pr/cap_cpara.sym} 950 -100 0 0 {name=CLEG2 model=cparasitic C=1f spiceprefix=X}
 C {devices/lab_pin.sym} 950 -130 0 0 {name=l45 sig_type=std_logic lab=leg2}
 C {devices/lab_pin.sym} 950 -70 0 0 {name=l46 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 200 0 0 {name=M11 l=0.9u w=14u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 170 0 1 {name=l47 sig_type=std_logic lab=vtail}
-C {devices/lab_pin.sym} 180 200 0 0 {name=l48 sig_type=std_logic lab=vtail}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 200 0 0 {name=M11 l=0.9u w=168u ng=24 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 220 170 0 1 {name=l47 sig_type=std_logic lab=diode}
+C {devices/lab_pin.sym} 180 200 0 0 {name=l48 sig_type=std_logic lab=diode}
 C {devices/lab_pin.sym} 220 230 0 1 {name=l49 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 220 200 0 1 {name=l50 sig_type=std_logic lab=gnd}
-T {master, (6 + code) x 5 uA, each tail
-is 37 fingers of 7 um} 270 180 0 0 0.2 0.2 {}
+T {master, (6 + code) x 60 uA in 24 fingers of 7 um,
+each tail is 37 such fingers; its 1/gm of about 0.2 kohm
+settles c1 within 8 reference cycles through m36} 270 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -800 520 0 0 {name=M12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -780 490 0 1 {name=l51 sig_type=std_logic lab=vddl}
 C {devices/lab_pin.sym} -820 520 0 0 {name=l52 sig_type=std_logic lab=band0}
@@ -259,3 +263,104 @@ C {devices/lab_pin.sym} 1050 -270 0 0 {name=l174 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/cap_cpara.sym} 1200 -300 0 0 {name=CIB_DAC model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} 1200 -330 0 0 {name=l175 sig_type=std_logic lab=ib_dac}
 C {devices/lab_pin.sym} 1200 -270 0 0 {name=l176 sig_type=std_logic lab=gnd}
+T {tail line filter} 1400 -400 0 0 0.4 0.4 {}
+C {sg13g2_pr/rhigh.sym} 1400 -300 0 0 {name=R1
+w=1e-6
+l=62.7e-6
+model=rhigh
+body=gnd
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 1400 -330 0 1 {name=l177 sig_type=std_logic lab=diode}
+C {devices/lab_pin.sym} 1400 -270 0 1 {name=l178 sig_type=std_logic lab=vtail}
+T {89 kohm, pole near 75 kHz with c1; its 4kTR in the
+loop band goes as 1/(r c^2), the same as 50 kohm and 32 pF} 1460 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1900 -300 0 0 {name=C1
+w=126.4e-6
+l=126.4e-6
+model=cap_cmim
+spiceprefix=X
+m=1
+}
+C {devices/lab_pin.sym} 1900 -330 0 1 {name=l179 sig_type=std_logic lab=vtail}
+C {devices/lab_pin.sym} 1900 -270 0 1 {name=l180 sig_type=std_logic lab=gnd}
+T {24 pF} 1960 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 -300 0 0 {name=M36
+w=60u
+l=0.45u
+ng=6
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2320 -330 0 1 {name=l181 sig_type=std_logic lab=diode}
+C {devices/lab_pin.sym} 2280 -300 0 0 {name=l182 sig_type=std_logic lab=preset_h}
+C {devices/lab_pin.sym} 2320 -270 0 1 {name=l183 sig_type=std_logic lab=vtail}
+C {devices/lab_pin.sym} 2320 -300 0 1 {name=l184 sig_type=std_logic lab=gnd}
+T {bypasses r1 while preset is high; wide, because
+its on resistance adds to the master's 1/gm} 2360 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 -100 0 0 {name=M43
+w=30u
+l=0.45u
+ng=3
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2320 -130 0 1 {name=l219 sig_type=std_logic lab=vtail}
+C {devices/lab_pin.sym} 2280 -100 0 0 {name=l220 sig_type=std_logic lab=preset_hb}
+C {devices/lab_pin.sym} 2320 -70 0 1 {name=l221 sig_type=std_logic lab=vtail}
+C {devices/lab_pin.sym} 2320 -100 0 1 {name=l222 sig_type=std_logic lab=gnd}
+T {half-size dummy on the opposite phase takes back
+part of the charge that m36 leaves on c1 as it opens} 2360 -120 0 0 0.2 0.2 {}
+T {preset level shift} 1400 400 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 520 0 0 {name=M37 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1420 490 0 1 {name=l185 sig_type=std_logic lab=vddl}
+C {devices/lab_pin.sym} 1380 520 0 0 {name=l186 sig_type=std_logic lab=preset}
+C {devices/lab_pin.sym} 1420 550 0 1 {name=l187 sig_type=std_logic lab=preset_b}
+C {devices/lab_pin.sym} 1420 520 0 1 {name=l188 sig_type=std_logic lab=vddl}
+T {vddl inverter} 1470 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 680 0 0 {name=M38 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1420 650 0 1 {name=l189 sig_type=std_logic lab=preset_b}
+C {devices/lab_pin.sym} 1380 680 0 0 {name=l190 sig_type=std_logic lab=preset}
+C {devices/lab_pin.sym} 1420 710 0 1 {name=l191 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 1420 680 0 1 {name=l192 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 680 0 0 {name=M39 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1820 650 0 1 {name=l193 sig_type=std_logic lab=preset_hb}
+C {devices/lab_pin.sym} 1780 680 0 0 {name=l194 sig_type=std_logic lab=preset}
+C {devices/lab_pin.sym} 1820 710 0 1 {name=l195 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 1820 680 0 1 {name=l196 sig_type=std_logic lab=gnd}
+T {as in the band shifters} 1870 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 680 0 0 {name=M40 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2120 650 0 1 {name=l197 sig_type=std_logic lab=preset_h}
+C {devices/lab_pin.sym} 2080 680 0 0 {name=l198 sig_type=std_logic lab=preset_b}
+C {devices/lab_pin.sym} 2120 710 0 1 {name=l199 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 2120 680 0 1 {name=l200 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 520 0 0 {name=M41 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1820 490 0 1 {name=l201 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 1780 520 0 0 {name=l202 sig_type=std_logic lab=preset_h}
+C {devices/lab_pin.sym} 1820 550 0 1 {name=l203 sig_type=std_logic lab=preset_hb}
+C {devices/lab_pin.sym} 1820 520 0 1 {name=l204 sig_type=std_logic lab=vcc}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 520 0 0 {name=M42 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2120 490 0 1 {name=l205 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 2080 520 0 0 {name=l206 sig_type=std_logic lab=preset_hb}
+C {devices/lab_pin.sym} 2120 550 0 1 {name=l207 sig_type=std_logic lab=preset_h}
+C {devices/lab_pin.sym} 2120 520 0 1 {name=l208 sig_type=std_logic lab=vcc}
+T {weak cross-coupled pull-ups; preset_h drives m36} 2170 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1350 -100 0 0 {name=CDIODE model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 1350 -130 0 0 {name=l209 sig_type=std_logic lab=diode}
+C {devices/lab_pin.sym} 1350 -70 0 0 {name=l210 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 1500 -100 0 0 {name=CPRESET_H model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 1500 -130 0 0 {name=l211 sig_type=std_logic lab=preset_h}
+C {devices/lab_pin.sym} 1500 -70 0 0 {name=l212 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 1650 -100 0 0 {name=CPRESET_HB model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 1650 -130 0 0 {name=l213 sig_type=std_logic lab=preset_hb}
+C {devices/lab_pin.sym} 1650 -70 0 0 {name=l214 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 1800 -100 0 0 {name=CPRESET_B model=cparasitic C=1f spiceprefix=X}
+C {devices/lab_pin.sym} 1800 -130 0 0 {name=l215 sig_type=std_logic lab=preset_b}
+C {devices/lab_pin.sym} 1800 -70 0 0 {name=l216 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 1950 -100 0 0 {name=CPRESET model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 1950 -130 0 0 {name=l217 sig_type=std_logic lab=preset}
+C {devices/lab_pin.sym} 1950 -70 0 0 {name=l218 sig_type=std_logic lab=gnd}

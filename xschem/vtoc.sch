@@ -11,6 +11,7 @@ C {devices/ipin.sym} -1300 -380 0 0 {name=p4 lab=vmid}
 C {devices/ipin.sym} -1300 -340 0 0 {name=p5 lab=ib}
 C {devices/opin.sym} -1300 -300 0 0 {name=p6 lab=cx}
 C {devices/opin.sym} -1300 -260 0 0 {name=p7 lab=cy}
+C {devices/ipin.sym} -1300 -220 0 0 {name=p8 lab=rst_n}
 C {sg13g2_pr/sg13_hv_pmos.sym} -800 -500 0 0 {name=M4 l=1u w=60u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -780 -470 0 1 {name=l8 sig_type=std_logic lab=x2}
 C {devices/lab_pin.sym} -820 -500 0 0 {name=l9 sig_type=std_logic lab=x2}
@@ -62,14 +63,14 @@ C {devices/lab_pin.sym} -780 300 0 1 {name=l37 sig_type=std_logic lab=gnd}
 T {bias diode, two 10u/4u fingers} -710 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 300 0 0 {name=M2 l=4u w=30u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l38 sig_type=std_logic lab=e1}
-C {devices/lab_pin.sym} -20 300 0 0 {name=l39 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} -20 300 0 0 {name=l39 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l40 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l41 sig_type=std_logic lab=gnd}
 T {30 uA in three fingers, vdsat about 0.25 V
 for low noise, emitter above 0.48 V} 90 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 300 0 0 {name=M3 l=4u w=30u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 270 0 1 {name=l42 sig_type=std_logic lab=e2}
-C {devices/lab_pin.sym} 780 300 0 0 {name=l43 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 780 300 0 0 {name=l43 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 820 330 0 1 {name=l44 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 820 300 0 1 {name=l45 sig_type=std_logic lab=gnd}
 T {matches m2} 890 280 0 0 0.2 0.2 {}
@@ -149,3 +150,79 @@ C {devices/lab_pin.sym} 900 730 0 0 {name=l93 sig_type=std_logic lab=gnd}
 T {wire loads at 0.1 fF/um} -1300 800 0 0 0.2 0.2 {}
 T {the base current of q1 reaches 210 nA at 125 C in the slow hbt
 models, so a replica returns it to vctrl} 1600 -700 0 0 0.2 0.2 {}
+T {tail filter} -800 1000 0 0 0.4 0.4 {}
+C {sg13g2_pr/rhigh.sym} -800 1100 0 0 {name=R2
+w=1e-6
+l=70.4e-6
+model=rhigh
+body=gnd
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} -800 1070 0 1 {name=l94 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} -800 1130 0 1 {name=l95 sig_type=std_logic lab=tail}
+T {100 kohm, pole near 200 kHz with c13;
+its 4kTR, 41 nV/rtHz, stays below the loop band} -740 1120 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -300 1100 0 0 {name=C13
+w=73e-6
+l=73e-6
+model=cap_cmim
+spiceprefix=X
+m=1
+}
+C {devices/lab_pin.sym} -300 1070 0 1 {name=l96 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} -300 1130 0 1 {name=l97 sig_type=std_logic lab=gnd}
+T {8 pF, small enough for the 20 uA of ib
+to charge within the 1 us of reset} -240 1120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 1100 0 0 {name=M13
+w=4u
+l=0.45u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 1070 0 1 {name=l98 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 280 1100 0 0 {name=l99 sig_type=std_logic lab=reset_h}
+C {devices/lab_pin.sym} 320 1130 0 1 {name=l100 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 320 1100 0 1 {name=l101 sig_type=std_logic lab=gnd}
+T {bypasses r2 while rst_n is low; its on resistance
+adds to 1/gm of m1 while c13 settles at ss and 125 C} 370 1120 0 0 0.2 0.2 {}
+T {reset level shift} 800 1000 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 1100 0 0 {name=M14
+w=0.3u
+l=20u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 1070 0 1 {name=l102 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 780 1100 0 0 {name=l103 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 820 1130 0 1 {name=l104 sig_type=std_logic lab=reset_h}
+C {devices/lab_pin.sym} 820 1100 0 1 {name=l105 sig_type=std_logic lab=vcc}
+T {weak pull-up; the cell has no vddl,
+so the shift is ratioed} 870 1120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 1300 0 0 {name=M15
+w=2u
+l=0.45u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 1270 0 1 {name=l106 sig_type=std_logic lab=reset_h}
+C {devices/lab_pin.sym} 780 1300 0 0 {name=l107 sig_type=std_logic lab=rst_n}
+C {devices/lab_pin.sym} 820 1330 0 1 {name=l108 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 820 1300 0 1 {name=l109 sig_type=std_logic lab=gnd}
+T {wins over m14 at rst_n = 1.14 V} 870 1320 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1100 700 0 0 {name=C14 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 1100 670 0 0 {name=l110 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 1100 730 0 0 {name=l111 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 1300 700 0 0 {name=C15 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 1300 670 0 0 {name=l112 sig_type=std_logic lab=reset_h}
+C {devices/lab_pin.sym} 1300 730 0 0 {name=l113 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 1500 700 0 0 {name=C16 model=cparasitic C=10f spiceprefix=X}
+C {devices/lab_pin.sym} 1500 670 0 0 {name=l114 sig_type=std_logic lab=rst_n}
+C {devices/lab_pin.sym} 1500 730 0 0 {name=l115 sig_type=std_logic lab=gnd}

@@ -24,7 +24,7 @@ icx vcc_load cx {weight*60u}
 icy vcc_load cy {(1-weight)*60u}
 
 * ring built from the leaf cells as in the vco subcircuit, without the converter
-xdac vcc vddl 0 band0 band1 band2 ib_dac vtail band0_hb band1_hb band2_hb band_dac
+xdac vcc vddl 0 band0 band1 band2 ib_dac vtail band0_hb band1_hb band2_hb 0 band_dac
 xcomb vcc 0 x_p x_n y_p y_n cx cy vtail band0_hb band1_hb band2_hb z_p z_n combiner
 xinv5 vcc 0 z_p z_n vtail band0_hb band1_hb band2_hb a_p a_n ecl_inv
 xinv1 vcc 0 a_p a_n vtail band0_hb band1_hb band2_hb b_p b_n ecl_inv
@@ -82,7 +82,7 @@ vmid vmid 0 {vmid}
 vctrl vctrl 0 {vmid+offset}
 ib_dac2 vcc_load ib_dac2 20u
 ib_vtoc vcc_load ib_vtoc 20u
-xvco vcc_whole vddl 0 vctrl vmid band0 band1 band2 ib_dac2 ib_vtoc whole_p whole_n vco
+xvco vcc_whole vddl 0 vctrl vmid band0 band1 band2 ib_dac2 ib_vtoc whole_p whole_n vddl 0 vco
 xw_whole_p whole_p 0 cparasitic c=15f
 xw_whole_n whole_n 0 cparasitic c=15f
 

@@ -1,11 +1,21 @@
 vtoc converter, control voltage to combiner weight C
 
-vcc vcc 0 {vdd}
+.param tramp=10n thold=1u tpreset=128n
+.csparam release={tramp+thold} preset_end={tramp+thold+tpreset} stop={tramp+thold+1u}
+
+* 1 Tohm from every node lets the noise runs' operating point converge at ff
+.options rshunt=1e12
+
+* supplies ramp from zero, reset released thold after the ramp
+vcc vcc 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+vddl vddl 0 dc {vddl} pwl(0 0 {tramp} {vddl})
+vrst rst_src 0 dc {vddl} pwl(0 0 {tramp+thold} 0 {tramp+thold+100p} {vddl})
+xrst rst_n rst_src vddl 0 sg13g2_buf_1
 iib vcc ib 20u
 vctrl vctrl 0 1.5
 vmid vmid 0 1.5
 
-xdut vcc 0 vctrl vmid ib cx cy vtoc
+xdut vcc 0 vctrl vmid ib cx cy rst_n vtoc
 
 * combiner diodes, one npn13G2 each
 vmx cx lx 0
@@ -17,6 +27,23 @@ vemit emit 0 0.5
 * ix - iy as a voltage for the noise run
 hx out mid vmx 1
 hy mid 0 vmy -1
+
+* a copy fed by the bias cell, whose output noise reaches C through the tail
+xbias vcc vddl 0 rst_n vmid_bias ib_dac ib_bias ib_cp ib_div2 ib_div23 ib_c2c ib_out bias
+xload_dac ib_dac ib_dac 0 0 sg13_hv_nmos w=10u l=0.5u ng=1
+xload_cp ib_cp ib_cp 0 0 sg13_hv_nmos w=10u l=0.5u ng=1
+xload_div2 ib_div2 ib_div2 0 0 sg13_hv_nmos w=10u l=0.5u ng=1
+xload_div23 ib_div23 ib_div23 0 0 sg13_hv_nmos w=10u l=0.5u ng=1
+xload_c2c ib_c2c ib_c2c 0 0 sg13_hv_nmos w=10u l=0.5u ng=1
+xload_out ib_out ib_out 0 0 sg13_hv_nmos w=10u l=0.5u ng=1
+vctrl_copy vctrl_copy 0 1.5
+xcopy vcc 0 vctrl_copy vmid ib_bias cx_copy cy_copy rst_n vtoc
+vmx_copy cx_copy lx_copy 0
+vmy_copy cy_copy ly_copy 0
+xlx_copy lx_copy lx_copy emit 0 npn13G2 Nx=1
+xly_copy ly_copy ly_copy emit 0 npn13G2 Nx=1
+hx_copy out_copy mid_copy vmx_copy 1
+hy_copy mid_copy 0 vmy_copy -1
 
 .control
 set num_threads=1
@@ -52,7 +79,25 @@ let sat_e1 = v(xdut.e1) - @n.xdut.xm2.nsg13_hv_nmos[vdss]
 let sat_e2 = v(xdut.e2) - @n.xdut.xm3.nsg13_hv_nmos[vdss]
 let sink_margin_min = min(vecmin(sat_e1), vecmin(sat_e2))
 let vib = v(ib)[30]
+meas dc vctrl_c1 find v(vctrl) when c=0.1
+meas dc vctrl_c9 find v(vctrl) when c=0.9
+set vctrl_c1 = $&vctrl_c1
+set vctrl_c9 = $&vctrl_c9
+let c_1200 = c[0]
+let c_1250 = c[5]
+let c_1300 = c[10]
+let c_1350 = c[15]
+let c_1400 = c[20]
+let c_1450 = c[25]
+let c_1500 = c[30]
+let c_1550 = c[35]
+let c_1600 = c[40]
+let c_1650 = c[45]
+let c_1700 = c[50]
+let c_1750 = c[55]
+let c_1800 = c[60]
 print c_m220 c_m110 c_0 c_p110 c_p220
+print c_1200 c_1250 c_1300 c_1350 c_1400 c_1450 c_1500 c_1550 c_1600 c_1650 c_1700 c_1750 c_1800
 print slope_m220 slope_m110 slope_0 slope_p110 slope_p220 slope_end_ratio
 print ic_ua iin_max_na iin_min_na vib
 print vbc_q1_max vbc_q2_max vsink_e1_min vsink_e2_min sink_margin_min
@@ -96,6 +141,44 @@ let noise_10k_pa = onoise_spectrum[0]*1e12
 let noise_1m_pa = onoise_spectrum[4]*1e12
 let en_1m_nv = inoise_spectrum[4]*1e9
 print noise_10k_pa noise_1m_pa en_1m_nv
+
+* noise of the bias-fed copy at C = 0.1 and 0.9, where the tail's noise reaches C
+alter vctrl_copy ac=1
+alter vctrl_copy dc=$vctrl_c1
+noise v(out_copy) vctrl_copy dec 2 10k 10meg
+setplot previous
+let en_c1_10k_nv = inoise_spectrum[0]*1e9
+let en_c1_100k_nv = inoise_spectrum[2]*1e9
+let en_c1_1m_nv = inoise_spectrum[4]*1e9
+let en_c1_10m_nv = inoise_spectrum[6]*1e9
+print en_c1_10k_nv en_c1_100k_nv en_c1_1m_nv en_c1_10m_nv
+alter vctrl_copy dc=$vctrl_c9
+noise v(out_copy) vctrl_copy dec 2 10k 10meg
+setplot previous
+let en_c9_10k_nv = inoise_spectrum[0]*1e9
+let en_c9_100k_nv = inoise_spectrum[2]*1e9
+let en_c9_1m_nv = inoise_spectrum[4]*1e9
+let en_c9_10m_nv = inoise_spectrum[6]*1e9
+print en_c9_10k_nv en_c9_100k_nv en_c9_1m_nv en_c9_10m_nv
+alter vctrl_copy dc=1.5
+alter vctrl_copy ac=0
+alter vctrl ac=0
+
+* start-up: tail current at reset release and at the end of the 16-cycle preset wait
+op
+let tail_final = i(vmx) + i(vmy)
+let gate_final = v(xdut.tail)
+set tail_final = $&tail_final
+set gate_final = $&gate_final
+tran 0.2n $&stop uic
+let tail_error_pct = 100*(i(vmx) + i(vmy) - $tail_final)/$tail_final
+meas tran tail_release_pct find tail_error_pct at=$&release
+meas tran tail_preset_end_pct find tail_error_pct at=$&preset_end
+meas tran tail_step_max_pct max tail_error_pct from=$&release to=$&preset_end
+meas tran tail_step_min_pct min tail_error_pct from=$&release to=$&preset_end
+meas tran tail_end_pct find tail_error_pct at=$&stop
+let gate_error_mv = 1000*(v(xdut.tail) - $gate_final)
+meas tran gate_preset_end_mv find gate_error_mv at=$&preset_end
 .endc
 
 .end
