@@ -18,6 +18,7 @@ SETTLE = 1.5e-9
 CYCLES = 6
 STEP = 1.0 / (4.5e9 * 50)
 RAILS = (0.02, 0.98)
+SWEEP_END = "echo sweep end"
 
 # the osc bench needs C at three values only, which 60 mV steps place within 0.0015 at ss
 COARSE = SWEEP[::2]
@@ -127,8 +128,9 @@ xload_out ib_out ib_out 0 0 sg13_hv_nmos w=10u l=0.5u ng=1"""
             lines += [f"dc vctl {vmid + start:.4f} {vmid + stop:.4f} {increment:.4f}", share,
                       f"write sweep{band}_{half}.raw"]
         name = f"sweep{band}"
+        lines.append(SWEEP_END)
         spice.run(self.deck(name, band, "\n".join(lines), loads=False, vctrl=vmid), self.folder, name,
-                  tolerate=True)
+                  tolerate=True, finished=SWEEP_END.split(" ", 1)[1])
         plots = {half: spice.read_raw(self.folder / f"{name}_{half}.raw")[0] for half in halves}
         up, down = plots["up"], plots["down"]
         vctrl = np.concatenate((spice.vector(down, "v(vctrl)")[::-1], spice.vector(up, "v(vctrl)")))
@@ -163,8 +165,9 @@ xload_out ib_out ib_out 0 0 sg13_hv_nmos w=10u l=0.5u ng=1"""
             lines += [f"echo sweep point {index}", f"alter vctl dc = {vmid + offset:.4f}", "op",
                       f"let weight = {self.probes[0]} / ({self.probes[0]} + {self.probes[1]})",
                       f"write weight{index}.raw"]
+        lines.append(SWEEP_END)
         log = spice.run(self.deck("weight", band, "\n".join(lines), loads=False), self.folder, "weight",
-                        tolerate=True)
+                        tolerate=True, finished=SWEEP_END.split(" ", 1)[1])
         failed = failed_points(log.read_text(errors="replace"), len(SWEEP))
         plots = {index: spice.read_raw(self.folder / f"weight{index}.raw")[0]
                  for index in range(len(SWEEP)) if index not in failed}
@@ -172,6 +175,7 @@ xload_out ib_out ib_out 0 0 sg13_hv_nmos w=10u l=0.5u ng=1"""
             raise BenchError("no operating point of the sweep converged")
 
         # a point lost in the sweep gets its own run, started from its nearest neighbour
+        lost = set()
         for index in sorted(failed):
             nearest = min(plots, key=lambda other: abs(other - index))
             name = f"weight{index}"
@@ -179,13 +183,20 @@ xload_out ib_out ib_out 0 0 sg13_hv_nmos w=10u l=0.5u ng=1"""
             guess.write_text(spice.nodesets(plots[nearest], ["vctrl"]))
             control = (f"op\nlet weight = {self.probes[0]} / ({self.probes[0]} + {self.probes[1]})\n"
                        f"write {name}.raw")
-            spice.run(self.deck(name, band, control, loads=False, vctrl=vmid + SWEEP[index], guess=guess),
-                      self.folder, name)
+            try:
+                spice.run(self.deck(name, band, control, loads=False, vctrl=vmid + SWEEP[index], guess=guess),
+                          self.folder, name)
+            except BenchError:
+                lost.add(index)
+                continue
             plots[index] = spice.read_raw(self.folder / f"{name}.raw")[0]
+        kept = kept_points(len(SWEEP), lost, {index: float(spice.vector(plot, "weight")[0])
+                                               for index, plot in plots.items()})
 
         vctrl, weight = [], []
         self.points = []
-        for index, offset in enumerate(SWEEP):
+        for index in kept:
+            offset = SWEEP[index]
             plot = plots[index]
             value = float(spice.vector(plot, "v(vctrl)")[0])
             if abs(value - vmid - offset) > 1e-3:
@@ -254,6 +265,24 @@ def failed_points(log, count):
         if "failed" in segment or "too small" in segment:
             failed.add(index)
     return failed
+
+
+def kept_points(count, lost, weights, rails=RAILS):
+    """Indices of the sweep that stand, when the points in lost converged in no run.
+
+    Lost points may only lie at the ends of the sweep, beyond a neighbour already on its rail,
+    where C no longer moves; a lost point anywhere else fails the bench.
+    """
+    kept = [index for index in range(count) if index not in lost]
+    if not kept or kept != list(range(kept[0], kept[-1] + 1)):
+        raise BenchError(f"sweep points {sorted(lost)} converged in no run, inside the curve")
+    if kept[0] > 0 and not weights[kept[0]] > rails[1]:
+        raise BenchError(f"sweep point {kept[0] - 1} converged in no run and C = {weights[kept[0]]:.3f} "
+                         "beside it is not on its rail")
+    if kept[-1] < count - 1 and not weights[kept[-1]] < rails[0]:
+        raise BenchError(f"sweep point {kept[-1] + 1} converged in no run and C = {weights[kept[-1]]:.3f} "
+                         "beside it is not on its rail")
+    return kept
 
 
 def check_sweep(offsets, weight, grid=SWEEP):

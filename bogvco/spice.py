@@ -48,12 +48,14 @@ def prepare_folder(folder):
     return folder
 
 
-def run(deck_text, folder, name, tolerate=False, cpu=None):
+def run(deck_text, folder, name, tolerate=False, cpu=None, finished=None):
     """Run one deck in batch mode; any ngspice error is a failed bench.
 
     With tolerate, errors inside the run are left to the caller, who must read the log; a
-    non-zero exit still fails. With a dict as cpu, the run's own CPU minutes go in under its
-    name, which holds when other runs go on beside it.
+    non-zero exit still fails, unless the log holds the line finished, which the deck echoes
+    at the end of its control block (ngspice exits 1 after an analysis that failed, even when
+    the control block ran to its end). With a dict as cpu, the run's own CPU minutes go in under
+    its name, which holds when other runs go on beside it.
     """
     folder = prepare_folder(folder)
     deck = folder / f"{name}.sp"
@@ -74,7 +76,8 @@ def run(deck_text, folder, name, tolerate=False, cpu=None):
     problems = [line for line in text.splitlines()
                 if line.lower().startswith(("error", "fatal"))
                 or "simulation(s) aborted" in line or "timestep too small" in line.lower()]
-    if result.returncode != 0 or (problems and not tolerate):
+    completed = tolerate and finished is not None and finished in text.splitlines()
+    if (result.returncode != 0 and not completed) or (problems and not tolerate):
         detail = problems[0] if problems else f"exit code {result.returncode}"
         raise BenchError(f"ngspice run {name} failed ({detail}); see {log}")
     return log

@@ -65,3 +65,18 @@ def test_garbled_sweep_raises():
     weight[5] = float("nan")
     with pytest.raises(BenchError):
         osc.check_sweep(offsets, weight)
+
+
+def test_lost_points_stand_only_beyond_a_rail():
+    offsets, weight = sweep_of(0, osc.SWEEP.size)
+    weights = dict(enumerate(weight))
+    count = osc.SWEEP.size
+    assert osc.kept_points(count, set(), weights) == list(range(count))
+    assert osc.kept_points(count, {count - 2, count - 1}, weights) == list(range(count - 2))
+    assert osc.kept_points(count, {0}, weights) == list(range(1, count))
+    with pytest.raises(BenchError):
+        osc.kept_points(count, {12}, weights)
+    with pytest.raises(BenchError):
+        osc.kept_points(count, set(range(count - 14, count)), weights)
+    with pytest.raises(BenchError):
+        osc.kept_points(count, set(range(count)), weights)

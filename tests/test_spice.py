@@ -96,3 +96,28 @@ def test_each_run_keeps_its_own_cpu_time(tmp_path):
     assert set(cpu) == {"long", "short"}
     assert cpu["long"] > cpu["short"] > 0
     assert cpu["long"] + cpu["short"] <= total + 1e-6
+
+
+FAILING_OP = """failing operating point
+v1 a 0 1
+r1 a b 1k
+d1 b 0 dmod
+.model dmod d
+.options noopiter gminsteps=0 srcsteps=0
+.control
+op
+echo run end
+.endc
+.end
+"""
+
+
+def test_a_failed_analysis_passes_only_with_tolerate_and_the_end_marker(tmp_path):
+    with pytest.raises(BenchError):
+        spice.run(FAILING_OP, tmp_path, "plain")
+    with pytest.raises(BenchError):
+        spice.run(FAILING_OP, tmp_path, "tolerated", tolerate=True)
+    log = spice.run(FAILING_OP, tmp_path, "marked", tolerate=True, finished="run end")
+    assert "could not be simulated" in log.read_text()
+    with pytest.raises(BenchError):
+        spice.run(FAILING_OP.replace("echo run end\n", ""), tmp_path, "cut", tolerate=True, finished="run end")
