@@ -6,15 +6,21 @@ its first current) passed their own block benches at tt, ss and ff and the osc b
 both in the oscillator, the model bench at ff (`signoff sim signoff/bogvco.toml model --corner ff`)
 did not finish within its 30 minutes: in the upward converter sweep of band 4, the point at
 vctrl = 1.653 V failed Newton, gmin and source stepping, and ngspice fell back to its transient
-operating point, which ran the free ring for the whole of its transient and did not end. The sweep
-of the same band with the unfiltered cells reaches the same point without the fallback.
+operating point, which ran the free ring for the whole of its transient and did not end.
 
-Cause: not found. The same class of failure was met in the osc bench at tt, where a dummy switch
-on the converter's rst_n made one operating point of band 3 run for 19 CPU minutes; that dummy was
-removed. An `optran` command in the sweep's control block, to shorten the fallback, made ngspice
-exit with a segmentation fault.
+Cause: ngspice 45 turns its transient operating point (`optran`) on by default, with 100 ns steps
+over 10 us, as the last fallback of every operating point. In a deck with the ring, a transient of
+10 us with the ring running takes hours. The unfiltered cells met the same fallback at ff in five
+sweep points of the CI run of be90338 (sweep0 to sweep6 of the model and osc benches' folders),
+where the ring happened to stay at its balance point and the fallback returned after seconds, so
+the hazard was there before the filters, and those points carried a transient state, not a solved
+operating point.
 
-Fix: none yet. The filtered cells were taken out of the design, so the converter and band DAC on
-the schematic are the unfiltered ones, and the review rows of the two tail lines stay open. The
-next attempt must find the operating point that fails, for example by the sweep's iteration count
-at each point, before the cells go back in.
+Fix: every run of bogvco's own (bogvco/spice.py) switches the fallback off in its start-up file
+(`optran 1 1 1 0 10u 0`, a step of zero deselects it), so a point that fails Newton, gmin and
+source stepping fails at once. The converter sweeps then read the points that converged: a run
+whose control block reached its closing echo is read even though ngspice exits 1 after a failed
+analysis, a swept half that ends short is taken point by point, and a point that converges in no
+run may only lie at an end of the sweep beyond a neighbour already on its rail (osc.kept_points).
+With the filtered cells back in, the model bench at ff ran in 14.1 CPU minutes with every row met
+(sim run of e84e99d).
