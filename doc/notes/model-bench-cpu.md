@@ -62,3 +62,22 @@ minutes at tt (model bench, schematic), of which 3.02 were the oscillator's runs
 pump 0.80, detector 0.80, preset 0.02, divider and flip-flop 0.24, filter 0.00, and the
 behavioural runs starts 0.80, outages 0.98, returns 0.83 and search outage 0.20. The behavioural
 runs go two at a time, each counted by its own CPU time.
+
+## Why every oscillator operating point is a cold start
+
+On hand-run copies of the ss gain deck (band 5, N = 24, the CI run of be90338), the operating
+point took 1769 iterations (9.4 s, 8.8 s of it in device evaluation) with the bench's .nodeset,
+1435 with a node set equal to its own converged solution, 3886 with every node held by .ic, 1187
+with self-heating off, and 811 without the latch loads. Three further attempts, each recorded
+here, did not cut it: the options noopiter, gminfactor of 3 and 100, itl1 of 20 and 1000 and rshunt
+of 1e12 (1435 to 2669 iterations); `alter` of vctrl followed by a second op in the same run (a
+second full count, 1655); and one run with vctrl stepped mid-run, whose frequency settles by a
+time constant of 2 to 3 ns with a slower tail and needs about 10 ns after the step (27 CPU seconds
+for both sides, against 28 for two separate runs).
+
+The cause is in the kit's models: each PSP103 MOS device has seven inner nodes (bi, bp, bs, di, gp,
+noi, si), 1609 of the 1944 nodes of the deck, which neither .nodeset nor .ic can reach (ngspice
+reports them as non-existent nodes), and ngspice starts every operating point from its junction
+guesses again. A dc sweep carries them from point to point, which is why the converter's sweep is
+cheap and the runs that follow it are not. The model bench therefore pays one cold operating
+point for each oscillator run, and its time is set by the number of runs.
