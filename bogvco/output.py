@@ -1,0 +1,248 @@
+"""Output bench: the narrowest pulse at clk_p and clk_n through power-up, enable, disable and loss
+of reference, with the buffer clocked by the ring on transistors near 3.0 GHz."""
+
+import pathlib
+import sys
+
+import numpy as np
+
+from . import kit, measure, spice
+from .spice import BenchError
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "output.sp"
+TARGET = 3.0e9
+FIRST_BAND = 4
+FIRST_VCTRL = 1.5
+SEARCH_STEP = 0.1
+SEARCH_STOP = 6e-9
+SEARCH_SETTLE = 3e-9
+# a band whose vmid point lies further than this from the target is left for its neighbour
+BAND_REACH = 0.10
+NEAR = 0.02
+MIN_SWING = 0.05
+# the eight enables and eight disables step by a sixteenth, so a gap over a quarter period
+# means that the ring ran off the frequency the bench was filled with
+MAX_PHASE_GAP = 0.25
+TOGGLES = 8
+RELEASE = 5e-9
+QUIET = 3e-9
+HOLD_PERIODS = 4.0625
+LOR_SPAN = 16e-9
+TAIL = 3e-9
+BENCH_CELLS = ["sg13g2_tiehi", "sg13g2_tielo", "sg13g2_buf_1"]
+FINISHED = "output bench end"
+
+
+def stop_time(period):
+    """End of the main run: the last disable, then a few ns of rest."""
+    first = RELEASE + QUIET
+    return first + 2 * TOGGLES * HOLD_PERIODS * period + LOR_SPAN + TAIL
+
+
+def deck_text(corner, cells, start, band, vctrl, period, stop):
+    text = DECK.read_text()
+    tokens = {"%HEADER%": corner["header"], "%NETLIST%": corner["netlist"], "%VCO%": ROOT / "spice" / "vco.sp",
+              "%CELLS%": cells, "%START%": start, "%BAND%": band, "%VCTRL%": f"{vctrl:.6f}",
+              "%PERIOD%": f"{period:.6e}", "%STOP%": f"{stop:.6e}"}
+    for bit in range(3):
+        tokens[f"%TIE{bit}%"] = "sg13g2_tiehi" if (band >> bit) & 1 else "sg13g2_tielo"
+    for token, value in tokens.items():
+        if token not in text:
+            raise BenchError(f"{DECK} has no {token}")
+        text = text.replace(token, str(value))
+    return text
+
+
+class Bench:
+    def __init__(self, corner):
+        self.corner = corner
+        self.folder = corner["dir"] / "output"
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.cells = self.folder / "bench_cells.sp"
+        self.cells.write_text(kit.stdcell_text(BENCH_CELLS, corner["netlist"].read_text()))
+        self.start = self.folder / "start.sp"
+        self.start.write_text("* no start state\n")
+        self.runs = 0
+
+    def simulate(self, band, vctrl, period, stop):
+        name = f"output{self.runs}"
+        self.runs += 1
+        spice.run(deck_text(self.corner, self.cells, self.start, band, vctrl, period, stop), self.folder, name)
+        return spice.read_raw(self.folder / "output.raw")[0]
+
+    def frequency(self, band, vctrl):
+        """Ring frequency and vmid from a short run at this band and vctrl."""
+        plot = self.simulate(band, vctrl, 1 / TARGET, SEARCH_STOP)
+        time = spice.vector(plot, "time")
+        tap = spice.vector(plot, "v(tap_p)") - spice.vector(plot, "v(tap_n)")
+        return measure.frequency(time, tap, 0.0, SEARCH_SETTLE, 6), float(spice.vector(plot, "v(vmid)")[-1])
+
+    def search(self):
+        """Band whose point near vmid lies within BAND_REACH of the target, then vctrl in that
+        band by secant steps until the ring is within NEAR of the target."""
+        band, vctrl = FIRST_BAND, FIRST_VCTRL
+        frequency, vmid = self.frequency(band, vctrl)
+        tried = {}
+        while abs(frequency / TARGET - 1) > BAND_REACH:
+            tried[band] = frequency
+            band += 1 if frequency < TARGET else -1
+            if band < 0 or band > 7 or band in tried:
+                raise BenchError(f"no band within {BAND_REACH:.0%} of {TARGET / 1e9:.2f} GHz near vmid; "
+                                 f"tried {tried}")
+            vctrl = vmid
+            frequency, _ = self.frequency(band, vctrl)
+        points = [(vctrl, frequency)]
+        while abs(points[-1][1] / TARGET - 1) > NEAR:
+            if len(points) == 1:
+                other = vctrl + (SEARCH_STEP if frequency < TARGET else -SEARCH_STEP)
+            else:
+                (v0, f0), (v1, f1) = points[-2:]
+                if f1 == f0:
+                    raise BenchError(f"band {band}: frequency does not move with vctrl")
+                other = v1 + (TARGET - f1) * (v1 - v0) / (f1 - f0)
+            if len(points) > 4 or abs(other - vmid) > 0.4:
+                raise BenchError(f"band {band}: no vctrl within 0.4 V of vmid gives {TARGET / 1e9:.2f} GHz "
+                                 f"(points {points})")
+            points.append((other, self.frequency(band, other)[0]))
+        return band, points[-1][0], points[-1][1]
+
+
+def levels(value):
+    """Low and high levels of an output: medians of the samples below and above the middle of its
+    range, so that overshoot does not move them."""
+    value = np.asarray(value, dtype=float)
+    middle = 0.5 * (value.min() + value.max())
+    low, high = value[value < middle], value[value >= middle]
+    if low.size == 0 or high.size == 0 or high.mean() - low.mean() < MIN_SWING:
+        raise BenchError(f"output swings {1e3 * (value.max() - value.min()):.1f} mV, below "
+                         f"{1e3 * MIN_SWING:.0f} mV: it never switched")
+    return float(np.median(low)), float(np.median(high))
+
+
+def edges(time, value):
+    """Crossings of an output's middle level, in order, and +1 for rising, -1 for falling."""
+    low, high = levels(value)
+    middle = 0.5 * (low + high)
+    rising = measure.crossings(time, value, middle, True)
+    falling = measure.crossings(time, value, middle, False)
+    times = np.concatenate((rising, falling))
+    signs = np.concatenate((np.ones(rising.size), -np.ones(falling.size)))
+    order = np.argsort(times)
+    return times[order], signs[order], middle
+
+
+def ring_period(time, tap, after):
+    """Median period of the tap from its rising crossings after the given time."""
+    rising = measure.crossings(time, tap, 0.0)
+    rising = rising[rising > after]
+    if rising.size < 3:
+        raise BenchError(f"{rising.size} tap edges after {after * 1e9:.2f} ns, the ring does not run")
+    return float(np.median(np.diff(rising)))
+
+
+def bursts(times, period):
+    """Number of groups of output edges separated by more than two ring periods."""
+    if times.size == 0:
+        return 0
+    return 1 + int(np.count_nonzero(np.diff(times) > 2 * period))
+
+
+def phase_gap(enable_edges, tap_falls, period):
+    """Widest gap, in periods, between the phases of the enable edges in the ring's cycle."""
+    phases = []
+    for edge in enable_edges:
+        before = tap_falls[tap_falls <= edge]
+        if before.size == 0:
+            raise BenchError(f"enable edge at {edge * 1e9:.3f} ns comes before the first tap edge")
+        phases.append(((edge - before[-1]) / period) % 1.0)
+    if not phases:
+        raise BenchError("no enable edge")
+    phases = np.sort(phases)
+    gaps = np.diff(np.concatenate((phases, [phases[0] + 1.0])))
+    return float(gaps.max())
+
+
+def min_pulse_frac(time, clk_p, clk_n, tap, enable, logic_level):
+    """The narrowest pulse, high or low, at clk_p and at clk_n, over the ring period.
+
+    The gate must keep both outputs at rest (clk_p low, clk_n high) until enable first rises, so
+    an edge there is a pulse that must not exist and counts as width 0. After that, every whole
+    pulse between two edges counts. Each output must give one burst for each enable, and clk_n
+    must fall within a quarter period of each rising edge of clk_p and rise near each falling one.
+    """
+    time = np.asarray(time, dtype=float)
+    signals = {"clk_p": clk_p, "clk_n": clk_n, "tap": tap, "enable": enable}
+    for name, value in signals.items():
+        signals[name] = np.asarray(value, dtype=float)
+        if signals[name].shape != time.shape or time.size < 2:
+            raise BenchError(f"{name} and time are not equal vectors of two points or more")
+        if not np.all(np.isfinite(signals[name])):
+            raise BenchError(f"{name} holds a value that is not finite")
+    enables = measure.crossings(time, signals["enable"], logic_level, True)
+    disables = measure.crossings(time, signals["enable"], logic_level, False)
+    if enables.size == 0:
+        raise BenchError("enable never rises")
+    closed_until = enables[0]
+    period = ring_period(time, signals["tap"], 0.5 * closed_until)
+    if period <= 0:
+        raise BenchError("ring period is not positive")
+
+    narrowest = np.inf
+    found = {}
+    for name, resting in (("clk_p", -1), ("clk_n", 1)):
+        value = signals[name]
+        times, signs, middle = edges(time, value)
+        for moment in (time[0], time[-1]):
+            level = np.interp(moment, time, value)
+            if np.sign(level - middle) != resting:
+                raise BenchError(f"{name} rests {'high' if level > middle else 'low'} at "
+                                 f"{moment * 1e9:.2f} ns: clk_p and clk_n are swapped or the gate is open")
+        if np.any(times < closed_until):
+            narrowest = 0.0
+        count = bursts(times[times >= closed_until], period)
+        if count != enables.size:
+            raise BenchError(f"{name} gives {count} bursts for {enables.size} enables")
+        if times.size >= 2:
+            narrowest = min(narrowest, float(np.min(np.diff(times))) / period)
+        found[name] = (times, signs)
+
+    (times_p, signs_p), (times_n, signs_n) = found["clk_p"], found["clk_n"]
+    for moment, sign in zip(times_p, signs_p):
+        partner = np.argmin(np.abs(times_n - moment))
+        if abs(times_n[partner] - moment) > 0.25 * period or signs_n[partner] != -sign:
+            raise BenchError(f"clk_p edge at {moment * 1e9:.3f} ns has no opposite clk_n edge within a "
+                             "quarter period")
+    if times_n.size != times_p.size:
+        raise BenchError(f"clk_p has {times_p.size} edges and clk_n {times_n.size}")
+
+    tap_falls = measure.crossings(time, signals["tap"], 0.0, False)
+    gap = phase_gap(np.concatenate((enables, disables)), tap_falls, period)
+    if gap > MAX_PHASE_GAP:
+        raise BenchError(f"enable edges leave {gap:.3f} of the ring period untried")
+    return narrowest, period
+
+
+def main():
+    try:
+        corner = spice.corner_from_env()
+        bench = Bench(corner)
+        band, vctrl, frequency = bench.search()
+        plot = bench.simulate(band, vctrl, 1 / frequency, stop_time(1 / frequency))
+        time = spice.vector(plot, "time")
+        tap = spice.vector(plot, "v(tap_p)") - spice.vector(plot, "v(tap_n)")
+        narrowest, period = min_pulse_frac(time, spice.vector(plot, "v(clk_p)"), spice.vector(plot, "v(clk_n)"),
+                                           tap, spice.vector(plot, "v(en)"), 0.5 * corner["vddl"])
+    except BenchError as error:
+        print(f"output bench failed: {error}", file=sys.stderr)
+        return 1
+    print(f"band = {band}")
+    print(f"vctrl_v = {vctrl:.4f}")
+    print(f"ring_ghz = {1e-9 / period:.4f}")
+    print(f"min_pulse_frac = {narrowest:.4f}")
+    print(f"cpu_min = {spice.cpu_minutes():.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
