@@ -65,8 +65,9 @@ xw_half_n half_n 0 cparasitic c=5f
 xw_vctrl vctrl 0 cparasitic c=10f
 xw_vmid vmid 0 cparasitic c=20f
 
-* 1 Gohm from every node settles the idle latch emitters
-.options method=trap reltol=1e-4 rshunt=1e9
+* 1 Gohm from every node settles the idle latch emitters. At ff the ring's start from its
+* operating point stopped on a time step too small with reltol=1e-4 (band 4, vctrl 1.5 V).
+.options method=trap reltol=1e-3 rshunt=1e9
 
 .control
 save v(tap_p) v(tap_n) v(clk_p) v(clk_n) v(en) v(rst_n) v(vctrl) v(vmid)

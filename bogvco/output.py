@@ -30,6 +30,8 @@ QUIET = 3e-9
 HOLD_PERIODS = 4.0625
 LOR_SPAN = 16e-9
 TAIL = 3e-9
+# held by .ic in the deck
+KEEP_FREE = ("vctrl", "xfilter.vcap")
 BENCH_CELLS = ["sg13g2_tiehi", "sg13g2_tielo", "sg13g2_buf_1"]
 FINISHED = "output bench end"
 
@@ -66,9 +68,15 @@ class Bench:
         self.runs = 0
 
     def simulate(self, band, vctrl, period, stop):
+        """One run; its operating point becomes the guess of the next run, because at ff the
+        ring's balance point in band 3 was not found from a cold start."""
         name = f"output{self.runs}"
         self.runs += 1
-        spice.run(deck_text(self.corner, self.cells, self.start, band, vctrl, period, stop), self.folder, name)
+        log = spice.run(deck_text(self.corner, self.cells, self.start, band, vctrl, period, stop),
+                        self.folder, name)
+        guess = self.folder / f"{name}.nodeset"
+        guess.write_text(initial_nodesets(log.read_text(errors="replace"), KEEP_FREE))
+        self.start = guess
         return spice.read_raw(self.folder / "output.raw")[0]
 
     def frequency(self, band, vctrl):
@@ -106,6 +114,44 @@ class Bench:
                                  f"(points {points})")
             points.append((other, self.frequency(band, other)[0]))
         return band, points[-1][0], points[-1][1]
+
+
+def initial_nodesets(log, exclude=()):
+    """.nodeset lines from the initial transient solution that ngspice prints in batch mode."""
+    lines = log.splitlines()
+    try:
+        first = lines.index("Initial Transient Solution")
+    except ValueError:
+        raise BenchError("the log holds no initial transient solution") from None
+    skip = {name.lower() for name in exclude}
+    cards = []
+    started = False
+    for line in lines[first + 1:]:
+        fields = line.split()
+        if fields[:2] == ["Node", "Voltage"]:
+            started = True
+            continue
+        if not started or fields == ["----", "-------"]:
+            continue
+        if not fields:
+            if cards:
+                break
+            continue
+        if len(fields) != 2:
+            raise BenchError(f"unparsed line in the initial transient solution: {line!r}")
+        name, value = fields[0].lower(), fields[1]
+        if "#" in name or name in skip:
+            continue
+        try:
+            number = float(value)
+        except ValueError:
+            raise BenchError(f"unparsed value in the initial transient solution: {line!r}") from None
+        if not np.isfinite(number):
+            raise BenchError(f"node {name} is not finite in the initial transient solution")
+        cards.append(f".nodeset v({name})={number:.6g}")
+    if not cards:
+        raise BenchError("the initial transient solution holds no node")
+    return "\n".join(cards) + "\n"
 
 
 def levels(value):
