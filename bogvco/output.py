@@ -84,7 +84,9 @@ class Bench:
         plot = self.simulate(band, vctrl, 1 / TARGET, SEARCH_STOP)
         time = spice.vector(plot, "time")
         tap = spice.vector(plot, "v(tap_p)") - spice.vector(plot, "v(tap_n)")
-        return measure.frequency(time, tap, 0.0, SEARCH_SETTLE, 6), float(spice.vector(plot, "v(vmid)")[-1])
+        frequency = measure.frequency(time, tap, 0.0, SEARCH_SETTLE, 6)
+        print(f"search: band {band}, vctrl {vctrl:.4f} V, {frequency / 1e9:.4f} GHz", file=sys.stderr)
+        return frequency, float(spice.vector(plot, "v(vmid)")[-1])
 
     def search(self):
         """Band whose point near vmid lies within BAND_REACH of the target, then vctrl in that

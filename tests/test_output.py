@@ -197,3 +197,36 @@ def test_search_without_a_band_fails():
     bench = FakeBench(lambda band, vctrl: 1.0e9 + 0.1e9 * band)
     with pytest.raises(BenchError, match="no band"):
         bench.search()
+
+
+LOG = """Circuit: output bench
+
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vcc                                        2.5
+vctrl                                    1.466
+xout.clear_h                           2.49995
+xvco.xq1#int                              0.8
+vcc#branch                          -0.0196232
+
+ Reference value :  0.00000e+00
+"""
+
+
+def test_initial_nodesets_from_the_log():
+    cards = output.initial_nodesets(LOG, ("vctrl",)).splitlines()
+    assert cards == [".nodeset v(vcc)=2.5", ".nodeset v(xout.clear_h)=2.49995"]
+
+
+def test_initial_nodesets_missing_or_garbled_fail():
+    with pytest.raises(BenchError, match="no initial"):
+        output.initial_nodesets("Circuit: output bench\n")
+    with pytest.raises(BenchError, match="unparsed"):
+        output.initial_nodesets(LOG.replace("2.49995", "nan?"))
+    with pytest.raises(BenchError, match="not finite"):
+        output.initial_nodesets(LOG.replace("2.49995", "nan"))
+    with pytest.raises(BenchError, match="unparsed line"):
+        output.initial_nodesets(LOG.replace("2.49995", "2.49995 extra"))
