@@ -603,3 +603,65 @@ signoff/bogvco.toml blk_outbuf --corner X`` at tt, ss and ff (about 0.5 CPU-minu
 enable figures are unchanged from the cell without the clear to the third digit. A hand run of
 the same deck without the four clear nMOS did not reach an operating point, so the case has not
 been shown to fail without them.
+
+Output bench
+~~~~~~~~~~~~
+
+The bench ``output`` (``python3 -m bogvco.output``, deck ``benches/output.sp``) holds the
+buffer clocked by the ring on transistors: the bias cell, the vco at a lock point near 3.0 GHz
+with the loop filter cell on ``vctrl``, ``div2`` and the buffer on the tap with the top level's
+wire loads, and 50 ohm to vcc with 0.3 pF on each output. ``rst_n`` and ``en`` come from kit
+buffers driven by 100 ps edges. Each run starts from its operating point with ``rst_n`` low, so
+the retimer is cleared and the ring starts from its balance point. The supplies do not ramp,
+because the buffer's bias line alone takes about 0.7 us to charge from its 20 uA. The filter
+nodes are held at the lock voltage by ``.ic`` for the operating point only.
+
+The lock point is found by short runs of the same deck (6 ns, frequency over the last 3 ns).
+The first is band 4 at 1.5 V. While the ring is more than 10 % from 3.0 GHz the band moves by
+one, at vmid. In the band that stays, secant steps on ``vctrl`` (the first 0.1 V) go on until
+the ring is within 2 %. Each run starts from the operating point of the one before, because at
+ff the ring's balance point in band 3 was not found from a cold start.
+
+The main run then goes through these events, with times in the ring period T found by the
+search:
+
+===================  ==============================================================================
+Event                Stimulus
+===================  ==============================================================================
+power-up             ``rst_n`` low from the operating point to 5 ns while the ring starts, then
+                     3 ns with ``rst_n`` high and ``en`` low
+enable, disable      eight ``en`` pulses, high and low for 4.0625 T each, so the enables and the
+                     disables step through the ring period in sixteenths
+loss of reference    a ninth enable held for 16 ns with the ring running on. 4 ns after it,
+                     50 uA (the pump's current at N = 24) is drawn from ``vctrl`` for 3 ns (the
+                     longest pump run after a missing reference edge), which slows the ring by
+                     about 3 % at tt
+===================  ==============================================================================
+
+``min_pulse_frac`` is the narrowest pulse, high or low, at ``clk_p`` and at ``clk_n`` over the
+whole run, each output taken at the middle of its own low and high levels and divided by the
+median tap period. An edge at either output before ``en`` first rises counts as a pulse of zero
+width. The bench fails instead of printing the figure in these cases: an output rests on the
+wrong side at the start or at the end (swapped outputs or an open gate), an output gives a
+number of bursts different from the number of enables, an edge of ``clk_p`` has no opposite
+edge of ``clk_n`` within a quarter period, an output swings less than 50 mV, or the enable edges
+leave more than a quarter of the ring period untried. The bench also prints ``band``,
+``vctrl_v`` and ``ring_ghz``, the median tap frequency of the main run.
+
+==========================  ======  ======  ======
+Figure (schematic)          tt      ss      ff
+==========================  ======  ======  ======
+band                        4       5       2
+vctrl_v (V)                 1.4665  1.527   1.5356
+ring_ghz (GHz)              2.9921  3.0083  2.9887
+min_pulse_frac (period)     0.4653  0.4602  0.4679
+cpu_min                     0.86    1.34    1.39
+==========================  ======  ======  ======
+
+All figures come from the schematic with kit wire loads, from ``signoff sim
+signoff/bogvco.toml output --corner X`` at tt, ss and ff. The no_runt row (at least 0.40) is met
+at the three corners. No output edge appeared before the first enable at any corner. In the ss
+run the first and last pulses of every burst are no narrower than the pulses inside it, and the
+narrowest pulse is a low pulse of ``clk_n`` inside a burst. Taken differentially, the same
+output crosses 0.49 to 0.51 of a period apart, and the tap 0.50 to 0.51, so the narrowest pulse
+is the single-ended duty cycle of the output stage and not a pulse cut by the gate.

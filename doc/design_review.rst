@@ -625,3 +625,38 @@ The model's cases of the review of the landed logic and model, as fixed in the b
      - minor
      - Restarts at N = 20, 22, 26 and 28 after the cold start at N = 24.
      - Model bench cold_start row.
+
+Output bench
+------------
+
+These rows concern the no-runt row and the output buffer's power-up case (L3), which the output
+bench judges with the buffer clocked by the ring on transistors (:doc:`cells`, output bench).
+Its figures are from ``signoff sim signoff/bogvco.toml output`` on the schematic at tt, ss and ff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - O1
+     - The no-runt row had no bench. blk_outbuf clocks the buffer from a bench CML pair driven by
+       a pulse source, not from the ring and its tap buffer, so a runt from the ring's own edges
+       or from a frequency kick could not show.
+     - moderate
+     - The output bench runs the bias cell, the vco at a lock point near 3.0 GHz found at the
+       corner, the loop filter, ``div2`` and the buffer, with enables and disables at sixteen
+       phases of the ring period and a pump run of 3 ns on ``vctrl`` while the gate is held
+       open. The narrowest pulse is 0.4653, 0.4602 and 0.4679 of a period at tt, ss and ff.
+     - Output bench, no_runt row at tt, ss and ff.
+   * - O2
+     - The power-up case of L3 was a figure of blk_outbuf that fed no row, and its copy of the
+       buffer took its bias line and its tap from behavioural sources.
+     - minor
+     - In the output bench the ring starts from its operating point with ``rst_n`` low and
+       ``en`` low, ``rst_n`` rises at 5 ns, and any output edge before the first enable counts
+       as a pulse of zero width in ``min_pulse_frac``. No such edge appeared at tt, ss or ff.
+     - Output bench, no_runt row at tt, ss and ff; tests/test_output.py.

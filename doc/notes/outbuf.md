@@ -95,8 +95,9 @@ The narrowest output pulse in that run is 0.488 of a period.
 
 ## Limitations
 
-The no-runt row covers enable, disable and loss of reference only. The power-up case with `rst_n`
-low is a figure of blk_outbuf (see the cells manual) and feeds no row.
+The output bench clocks the buffer from the ring on transistors and judges the no-runt row. Its
+power-up case counts any output edge before the first enable as a pulse of zero width, so the
+case with `rst_n` low now feeds that row.
 
 The emitter followers pull down with their sink current only, so `clock_p` and `clock_n` fall in
 about 65 ps against 27 ps for the rising edge (tt, 3.0 GHz). The predriver restores edges of about

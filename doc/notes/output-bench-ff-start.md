@@ -1,0 +1,15 @@
+# Output bench start at ff
+
+The first version of the output bench ran every deck with reltol=1e-4 and a cold operating point.
+At ff the first search run (band 4, vctrl 1.5 V) reached its operating point, but the ring's start
+from it stopped 0.43 ns in with a time step too small at a combiner transistor. The same deck ran
+through with reltol=1e-3 (as the lock bench uses), with gear integration, or with abstol=1e-11.
+The bench now uses reltol=1e-3. At tt the narrowest pulse moved from 0.4630 to 0.4653 of a period
+with that change.
+
+The next search run (band 3 at vmid, 1.5575 V) then failed its operating point through gmin and
+source stepping, with a resistor's temperature at NaN, as the osc bench met in band 6 at ff. Every
+run now starts from the node voltages of the run before it, read from the initial transient
+solution that ngspice prints in its log, with vctrl and the filter's inner node left to their
+`.ic`. The search at ff then ran its five runs and ended in band 2 at 1.5356 V (output bench at
+ff, schematic).
