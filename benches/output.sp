@@ -6,7 +6,7 @@ bogvco output bench: output pulses through power-up, enable, disable and loss of
 .include %CELLS%
 .include %START%
 
-.param band=%BAND% vlock=%VCTRL% period=%PERIOD% stop=%STOP%
+.param band=%BAND% vlock=%VCTRL% period=%PERIOD%
 .param release=5n quiet=3n edge=100p
 .param first='release+quiet'
 * en edges step through the ring period by sixteenths, so eight enables and eight disables
@@ -16,6 +16,9 @@ bogvco output bench: output pulses through power-up, enable, disable and loss of
 * the pump's worst run after a missing reference edge: its current at N = 24 for the 3 ns
 * that the detector allows, into the filter, 4 ns after the gate has opened
 .param icp=50u pump_run=3n kick='lor_start+4n'
+* the whole run ends 3 ns after the last disable, a search run at its own stop
+.param run_end='lor_start+lor_span+3n'
+.param stop=%STOP%
 .param step='period/50'
 .csparam stop={stop}
 .csparam step={step}
@@ -65,14 +68,15 @@ xw_half_n half_n 0 cparasitic c=5f
 xw_vctrl vctrl 0 cparasitic c=10f
 xw_vmid vmid 0 cparasitic c=20f
 
-* 1 Gohm from every node settles the idle latch emitters. At ff the ring's start from its
-* operating point stopped on a time step too small with reltol=1e-4 (band 4, vctrl 1.5 V).
-.options method=trap reltol=1e-3 rshunt=1e9
+* a shunt on every node settles the idle latch emitters. From a cold start 1 Gohm failed the
+* operating point at fast, hot, low supply and 1 Tohm at ff, so the first run may take either.
+* At ff the ring's start from its operating point stopped on a time step too small with
+* reltol=1e-4.
+.options method=trap reltol=1e-3 rshunt=%SHUNT%
 
 .control
 save v(tap_p) v(tap_n) v(clk_p) v(clk_n) v(en) v(rst_n) v(vctrl) v(vmid)
 tran $&step $&stop 0 $&step
 write output.raw
-echo output bench end
 .endc
 .end

@@ -17,36 +17,28 @@ FIRST_VCTRL = 1.5
 SEARCH_STEP = 0.1
 SEARCH_STOP = 6e-9
 SEARCH_SETTLE = 3e-9
-# a band whose vmid point lies further than this from the target is left for its neighbour
+# adjacent bands lie 8 to 17 % apart, so the nearer of two that bracket the target is within this
 BAND_REACH = 0.10
 NEAR = 0.02
 MIN_SWING = 0.05
 # the eight enables and eight disables step by a sixteenth, so a gap over a quarter period
 # means that the ring ran off the frequency the bench was filled with
 MAX_PHASE_GAP = 0.25
-TOGGLES = 8
-RELEASE = 5e-9
-QUIET = 3e-9
-HOLD_PERIODS = 4.0625
-LOR_SPAN = 16e-9
-TAIL = 3e-9
+# the whole run's end, from the deck's own timing
+WHOLE_RUN = "{run_end}"
+# shunts from every node to ground, in the order that a cold operating point tries them
+SHUNTS = (1e9, 1e12)
 # held by .ic in the deck
 KEEP_FREE = ("vctrl", "xfilter.vcap")
 BENCH_CELLS = ["sg13g2_tiehi", "sg13g2_tielo", "sg13g2_buf_1"]
-FINISHED = "output bench end"
 
 
-def stop_time(period):
-    """End of the main run: the last disable, then a few ns of rest."""
-    first = RELEASE + QUIET
-    return first + 2 * TOGGLES * HOLD_PERIODS * period + LOR_SPAN + TAIL
-
-
-def deck_text(corner, cells, start, band, vctrl, period, stop):
+def deck_text(corner, cells, start, band, vctrl, period, stop, shunt=SHUNTS[0]):
     text = DECK.read_text()
     tokens = {"%HEADER%": corner["header"], "%NETLIST%": corner["netlist"], "%VCO%": ROOT / "spice" / "vco.sp",
               "%CELLS%": cells, "%START%": start, "%BAND%": band, "%VCTRL%": f"{vctrl:.6f}",
-              "%PERIOD%": f"{period:.6e}", "%STOP%": f"{stop:.6e}"}
+              "%PERIOD%": f"{period:.6e}",
+              "%STOP%": stop if isinstance(stop, str) else f"{stop:.6e}", "%SHUNT%": f"{shunt:.0e}"}
     for bit in range(3):
         tokens[f"%TIE{bit}%"] = "sg13g2_tiehi" if (band >> bit) & 1 else "sg13g2_tielo"
     for token, value in tokens.items():
@@ -66,14 +58,26 @@ class Bench:
         self.start = self.folder / "start.sp"
         self.start.write_text("* no start state\n")
         self.runs = 0
+        self.shunt = None
 
     def simulate(self, band, vctrl, period, stop):
         """One run; its operating point becomes the guess of the next run, because at ff the
-        ring's balance point in band 3 was not found from a cold start."""
-        name = f"output{self.runs}"
-        self.runs += 1
-        log = spice.run(deck_text(self.corner, self.cells, self.start, band, vctrl, period, stop),
-                        self.folder, name)
+        ring's balance point in band 3 was not found from a cold start. The first run takes the
+        first shunt whose operating point converges."""
+        shunts = SHUNTS if self.shunt is None else (self.shunt,)
+        for index, shunt in enumerate(shunts):
+            name = f"output{self.runs}"
+            self.runs += 1
+            try:
+                log = spice.run(deck_text(self.corner, self.cells, self.start, band, vctrl, period, stop, shunt),
+                                self.folder, name)
+            except BenchError as error:
+                if "operating point" in str(error) and index + 1 < len(shunts):
+                    print(f"note: {error}; run again with rshunt={shunts[index + 1]:.0e}", file=sys.stderr)
+                    continue
+                raise
+            self.shunt = shunt
+            break
         guess = self.folder / f"{name}.nodeset"
         guess.write_text(initial_nodesets(log.read_text(errors="replace"), KEEP_FREE))
         self.start = guess
@@ -89,23 +93,30 @@ class Bench:
         return frequency, float(spice.vector(plot, "v(vmid)")[-1])
 
     def search(self):
-        """Band whose point near vmid lies within BAND_REACH of the target, then vctrl in that
-        band by secant steps until the ring is within NEAR of the target."""
-        band, vctrl = FIRST_BAND, FIRST_VCTRL
-        frequency, vmid = self.frequency(band, vctrl)
-        tried = {}
-        while abs(frequency / TARGET - 1) > BAND_REACH:
-            tried[band] = frequency
-            band += 1 if frequency < TARGET else -1
-            if band < 0 or band > 7 or band in tried:
-                raise BenchError(f"no band within {BAND_REACH:.0%} of {TARGET / 1e9:.2f} GHz near vmid; "
-                                 f"tried {tried}")
-            vctrl = vmid
-            frequency, _ = self.frequency(band, vctrl)
-        points = [(vctrl, frequency)]
+        """Band and vctrl of a lock point near the target.
+
+        As the logic's search does, the band is the one whose frequency at vmid (C near 0.5)
+        lies nearest the target, of the two bands that bracket it. In that band, secant steps
+        on vctrl go on until the ring is within NEAR of the target.
+        """
+        _, vmid = self.frequency(FIRST_BAND, FIRST_VCTRL)
+        at_vmid = {}
+        band = FIRST_BAND
+        while True:
+            at_vmid[band] = self.frequency(band, vmid)[0]
+            step = 1 if at_vmid[band] < TARGET else -1
+            if band + step in at_vmid or not 0 <= band + step <= 7:
+                break
+            band += step
+        band = min(at_vmid, key=lambda code: abs(at_vmid[code] / TARGET - 1))
+        if abs(at_vmid[band] / TARGET - 1) > BAND_REACH:
+            raise BenchError(f"no band within {BAND_REACH:.0%} of {TARGET / 1e9:.2f} GHz at vmid; "
+                             f"measured {at_vmid}")
+
+        points = [(vmid, at_vmid[band])]
         while abs(points[-1][1] / TARGET - 1) > NEAR:
             if len(points) == 1:
-                other = vctrl + (SEARCH_STEP if frequency < TARGET else -SEARCH_STEP)
+                other = vmid + (SEARCH_STEP if points[0][1] < TARGET else -SEARCH_STEP)
             else:
                 (v0, f0), (v1, f1) = points[-2:]
                 if f1 == f0:
@@ -276,7 +287,7 @@ def main():
         corner = spice.corner_from_env()
         bench = Bench(corner)
         band, vctrl, frequency = bench.search()
-        plot = bench.simulate(band, vctrl, 1 / frequency, stop_time(1 / frequency))
+        plot = bench.simulate(band, vctrl, 1 / frequency, WHOLE_RUN)
         time = spice.vector(plot, "time")
         tap = spice.vector(plot, "v(tap_p)") - spice.vector(plot, "v(tap_n)")
         narrowest, period = min_pulse_frac(time, spice.vector(plot, "v(clk_p)"), spice.vector(plot, "v(clk_n)"),

@@ -617,10 +617,11 @@ because the buffer's bias line alone takes about 0.7 us to charge from its 20 uA
 nodes are held at the lock voltage by ``.ic`` for the operating point only.
 
 The lock point is found by short runs of the same deck (6 ns, frequency over the last 3 ns).
-The first is band 4 at 1.5 V. While the ring is more than 10 % from 3.0 GHz the band moves by
-one, at vmid. In the band that stays, secant steps on ``vctrl`` (the first 0.1 V) go on until
-the ring is within 2 %. Each run starts from the operating point of the one before, because at
-ff the ring's balance point in band 3 was not found from a cold start.
+The first, band 4 at 1.5 V, gives vmid. From band 4 the band then moves by one at vmid until two
+adjacent bands bracket 3.0 GHz, and the nearer of the two is kept, as the logic's search keeps
+the band whose count lies nearer 32. In that band, secant steps on ``vctrl`` (the first 0.1 V)
+go on until the ring is within 2 % of 3.0 GHz. Each run starts from the operating point of the
+one before, because at ff the ring's balance point in band 3 was not found from a cold start.
 
 The main run then goes through these events, with times in the ring period T found by the
 search:
