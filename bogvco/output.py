@@ -55,25 +55,34 @@ class Bench:
         self.folder.mkdir(parents=True, exist_ok=True)
         self.cells = self.folder / "bench_cells.sp"
         self.cells.write_text(kit.stdcell_text(BENCH_CELLS, corner["netlist"].read_text()))
-        self.start = self.folder / "start.sp"
-        self.start.write_text("* no start state\n")
+        self.start = None
         self.runs = 0
         self.shunt = None
 
     def simulate(self, band, vctrl, period, stop):
-        """One run; its operating point becomes the guess of the next run, because at ff the
-        ring's balance point in band 3 was not found from a cold start. The first run takes the
-        first shunt whose operating point converges."""
-        shunts = SHUNTS if self.shunt is None else (self.shunt,)
-        for index, shunt in enumerate(shunts):
+        """One run from the operating point of the run before, as the guess of this one's.
+
+        The ring's balance point is found from some starts and not from others (at ff, band 3
+        from a cold start and from band 4 at vmid), and no single shunt serves every corner, so a
+        run whose operating point fails is run again from the next start of the ladder: the
+        guess with the shunt that served last, the guess with the other shunt, then a cold start
+        with each.
+        """
+        order = list(SHUNTS) if self.shunt is None else [self.shunt] + [s for s in SHUNTS if s != self.shunt]
+        cold = self.folder / "cold.sp"
+        cold.write_text("* cold start\n")
+        starts = [self.start] if self.start is not None else []
+        ladder = [(start, shunt) for start in starts + [cold] for shunt in order]
+        for index, (start, shunt) in enumerate(ladder):
             name = f"output{self.runs}"
             self.runs += 1
             try:
-                log = spice.run(deck_text(self.corner, self.cells, self.start, band, vctrl, period, stop, shunt),
+                log = spice.run(deck_text(self.corner, self.cells, start, band, vctrl, period, stop, shunt),
                                 self.folder, name)
             except BenchError as error:
-                if "operating point" in str(error) and index + 1 < len(shunts):
-                    print(f"note: {error}; run again with rshunt={shunts[index + 1]:.0e}", file=sys.stderr)
+                if "operating point" in str(error) and index + 1 < len(ladder):
+                    print(f"note: {error}; run again from {ladder[index + 1][0].name} with "
+                          f"rshunt={ladder[index + 1][1]:.0e}", file=sys.stderr)
                     continue
                 raise
             self.shunt = shunt

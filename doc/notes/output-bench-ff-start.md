@@ -13,3 +13,10 @@ run now starts from the node voltages of the run before it, read from the initia
 solution that ngspice prints in its log, with vctrl and the filter's inner node left to their
 `.ic`. The search at ff then ran its five runs and ended in band 2 at 1.5356 V (output bench at
 ff, schematic).
+
+With that, the bench ran at tt, ss and ff, but its first operating point failed at fast models,
+125 °C and 2.375 V (a crossing outside the corners) with the deck's 1 Gohm shunt on every node, as
+blk_outbuf's did. Without the buffer it converged, and with a 1 Tohm shunt it converged with the
+buffer. With 1 Tohm the first operating point then failed at ff instead. No single shunt served
+all five points tried, so the first run of the bench tries 1 Gohm and then 1 Tohm, and every
+later run keeps the shunt that converged.
