@@ -620,8 +620,11 @@ The lock point is found by short runs of the same deck (6 ns, frequency over the
 The first, band 4 at 1.5 V, gives vmid. From band 4 the band then moves by one at vmid until two
 adjacent bands bracket 3.0 GHz, and the nearer of the two is kept, as the logic's search keeps
 the band whose count lies nearer 32. In that band, secant steps on ``vctrl`` (the first 0.1 V)
-go on until the ring is within 2 % of 3.0 GHz. Each run starts from the operating point of the
-one before, because at ff the ring's balance point in band 3 was not found from a cold start.
+go on until the ring is within 2 % of 3.0 GHz. Each run takes the operating point of the one
+before as its guess. The ring's balance point is found from some starts and not from others, so
+a run whose operating point fails is run again from the same guess with the other shunt (1 Gohm
+and 1 Tohm from every node), then from a cold start with each. The main run takes the last
+search run's operating point.
 
 The main run then goes through these events, with times in the ring period T found by the
 search:
@@ -635,8 +638,7 @@ enable, disable      eight ``en`` pulses, high and low for 4.0625 T each, so the
                      disables step through the ring period in sixteenths
 loss of reference    a ninth enable held for 16 ns with the ring running on. 4 ns after it,
                      50 uA (the pump's current at N = 24) is drawn from ``vctrl`` for 3 ns (the
-                     longest pump run after a missing reference edge), which slows the ring by
-                     about 3 % at tt
+                     longest pump run after a missing reference edge)
 ===================  ==============================================================================
 
 ``min_pulse_frac`` is the narrowest pulse, high or low, at ``clk_p`` and at ``clk_n`` over the
@@ -652,17 +654,20 @@ leave more than a quarter of the ring period untried. The bench also prints ``ba
 ==========================  ======  ======  ======
 Figure (schematic)          tt      ss      ff
 ==========================  ======  ======  ======
-band                        4       5       2
-vctrl_v (V)                 1.4665  1.527   1.5356
-ring_ghz (GHz)              2.9921  3.0083  2.9887
-min_pulse_frac (period)     0.4653  0.4602  0.4679
-cpu_min                     0.86    1.34    1.39
+band                        4       6       2
+vctrl_v (V)                 1.4664  1.3918  1.5354
+ring_ghz (GHz)              2.9919  2.9771  2.9882
+min_pulse_frac (period)     0.4647  0.4614  0.4689
+cpu_min                     1.14    1.69    1.64
 ==========================  ======  ======  ======
 
 All figures come from the schematic with kit wire loads, from ``signoff sim
 signoff/bogvco.toml output --corner X`` at tt, ss and ff. The no_runt row (at least 0.40) is met
-at the three corners. No output edge appeared before the first enable at any corner. In the ss
-run the first and last pulses of every burst are no narrower than the pulses inside it, and the
-narrowest pulse is a low pulse of ``clk_n`` inside a burst. Taken differentially, the same
-output crosses 0.49 to 0.51 of a period apart, and the tap 0.50 to 0.51, so the narrowest pulse
-is the single-ended duty cycle of the output stage and not a pulse cut by the gate.
+at the three corners. In the waveforms of the same runs no output edge appeared before the first
+enable. The first and last pulses of every burst are no narrower than the
+pulses inside it, and the narrowest pulse is a low pulse of ``clk_n`` inside a burst (0.4647,
+0.4614 and 0.4689), while the high pulses of ``clk_p`` in the same half periods are 0.52 to 0.53.
+Taken differentially, the output crosses 0.49 to 0.52 of a period apart and the tap 0.50 to 0.52,
+so the narrowest pulse is the single-ended duty cycle of the output stage and not a pulse cut by
+the gate. After the pump run the ring's longest period is 3.0 %, 2.1 % and 4.4 % above the median
+at tt, ss and ff.

@@ -17,6 +17,9 @@ ff, schematic).
 With that, the bench ran at tt, ss and ff, but its first operating point failed at fast models,
 125 °C and 2.375 V (a crossing outside the corners) with the deck's 1 Gohm shunt on every node, as
 blk_outbuf's did. Without the buffer it converged, and with a 1 Tohm shunt it converged with the
-buffer. With 1 Tohm the first operating point then failed at ff instead. No single shunt served
-all five points tried, so the first run of the bench tries 1 Gohm and then 1 Tohm, and every
-later run keeps the shunt that converged.
+buffer. With 1 Tohm the first operating point then failed at ff instead, and once the band search
+went through band 4 at vmid, band 3 at ff failed from that run's operating point as well. No
+single shunt or start served every point tried. A run whose operating point fails is now run
+again from the next start of a ladder: the last run's operating point with the shunt that served
+last, the same with the other shunt, then a cold start with each. At ff the search then needed one
+retry (band 3 from band 4 at vmid, converged with 1 Tohm) and ended in band 2 at 1.5354 V.
