@@ -231,13 +231,23 @@ def phase_gap(enable_edges, tap_falls, period):
     return float(gaps.max())
 
 
+def unpaired(times, signs, other_times, other_signs, period):
+    """Edges with no edge of the opposite direction at the other output within a quarter period."""
+    count = 0
+    for moment, sign in zip(times, signs):
+        near = np.abs(other_times - moment) <= 0.25 * period
+        if not np.any(near & (other_signs == -sign)):
+            count += 1
+    return count
+
+
 def min_pulse_frac(time, clk_p, clk_n, tap, enable, logic_level):
     """The narrowest pulse, high or low, at clk_p and at clk_n, over the ring period.
 
     The gate must keep both outputs at rest (clk_p low, clk_n high) until enable first rises, so
-    an edge there is a pulse that must not exist and counts as width 0. After that, every whole
-    pulse between two edges counts. Each output must give one burst for each enable, and clk_n
-    must fall within a quarter period of each rising edge of clk_p and rise near each falling one.
+    an edge there is a pulse that must not exist and counts as width 0, as does an edge at one
+    output with no opposite edge at the other within a quarter period. After that, every whole
+    pulse between two edges counts. Each output must give one burst for each enable.
     """
     time = np.asarray(time, dtype=float)
     signals = {"clk_p": clk_p, "clk_n": clk_n, "tap": tap, "enable": enable}
@@ -275,14 +285,12 @@ def min_pulse_frac(time, clk_p, clk_n, tap, enable, logic_level):
             narrowest = min(narrowest, float(np.min(np.diff(times))) / period)
         found[name] = (times, signs)
 
-    (times_p, signs_p), (times_n, signs_n) = found["clk_p"], found["clk_n"]
-    for moment, sign in zip(times_p, signs_p):
-        partner = np.argmin(np.abs(times_n - moment))
-        if abs(times_n[partner] - moment) > 0.25 * period or signs_n[partner] != -sign:
-            raise BenchError(f"clk_p edge at {moment * 1e9:.3f} ns has no opposite clk_n edge within a "
-                             "quarter period")
-    if times_n.size != times_p.size:
-        raise BenchError(f"clk_p has {times_p.size} edges and clk_n {times_n.size}")
+    # an edge with no opposite edge at the other output is a pulse of one output alone
+    alone = unpaired(*found["clk_p"], *found["clk_n"], period) + unpaired(*found["clk_n"], *found["clk_p"], period)
+    if alone:
+        print(f"note: {alone} output edges have no opposite edge at the other output within a quarter "
+              f"period; narrowest pulse {narrowest:.4f} of a period", file=sys.stderr)
+        narrowest = 0.0
 
     tap_falls = measure.crossings(time, signals["tap"], 0.0, False)
     gap = phase_gap(np.concatenate((enables, disables)), tap_falls, period)

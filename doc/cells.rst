@@ -644,11 +644,11 @@ loss of reference    a ninth enable held for 16 ns with the ring running on. 4 n
 ``min_pulse_frac`` is the narrowest pulse, high or low, at ``clk_p`` and at ``clk_n`` over the
 whole run, each output taken at the middle of its own low and high levels and divided by the
 median tap period. An edge at either output before ``en`` first rises counts as a pulse of zero
-width. The bench fails instead of printing the figure in these cases: an output rests on the
-wrong side at the start or at the end (swapped outputs or an open gate), an output gives a
-number of bursts different from the number of enables, an edge of ``clk_p`` has no opposite
-edge of ``clk_n`` within a quarter period, an output swings less than 50 mV, or the enable edges
-leave more than a quarter of the ring period untried. The bench also prints ``band``,
+width, and so does an edge at one output with no opposite edge at the other within a quarter
+period. The bench fails instead of printing the figure when an output rests on the wrong side at
+the start or at the end (swapped outputs or an open gate), when an output gives a number of
+bursts different from the number of enables, when an output swings less than 50 mV, or when the
+enable edges leave more than a quarter of the ring period untried. The bench also prints ``band``,
 ``vctrl_v`` and ``ring_ghz``, the median tap frequency of the main run.
 
 ==========================  ======  ======  ======
@@ -671,3 +671,8 @@ Taken differentially, the output crosses 0.49 to 0.52 of a period apart and the 
 so the narrowest pulse is the single-ended duty cycle of the output stage and not a pulse cut by
 the gate. After the pump run the ring's longest period is 3.0 %, 2.1 % and 4.4 % above the median
 at tt, ss and ff.
+
+A hand run of the main deck of the tt run, with the predriver's gate pair (Q27, Q28) fed from
+the enable level shift (``enable_p``, ``enable_n``) so that the retimer is bypassed, gave pulses
+down to 0.016 of a period and two output edges with no opposite edge, so ``min_pulse_frac`` is 0
+there. That cell was a copy for the run only.

@@ -80,15 +80,15 @@ def test_narrowest_is_taken_from_either_output():
         assert narrowest == pytest.approx(0.12, abs=0.015)
 
 
-def test_glitch_on_one_output_fails():
+def test_glitch_on_one_output_gives_zero():
     time, clk_p, clk_n, tap, enable = outputs(spread_enables(), 4.0625)
     window = (time > 20.1 * PERIOD) & (time < 20.2 * PERIOD)
     for side, level in ((clk_p, VCC - SWING / 2 - 0.02), (clk_n, VCC - SWING / 2 + 0.02)):
         glitched = side.copy()
         glitched[window] = level
         signals = (glitched, clk_n) if side is clk_p else (clk_p, glitched)
-        with pytest.raises(BenchError, match="opposite|edges"):
-            output.min_pulse_frac(time, *signals, tap, enable, LOGIC / 2)
+        narrowest, _ = output.min_pulse_frac(time, *signals, tap, enable, LOGIC / 2)
+        assert narrowest == 0.0
 
 
 def test_pulse_before_the_first_enable_gives_zero():
@@ -106,11 +106,20 @@ def test_swapped_outputs_fail():
         output.min_pulse_frac(time, clk_n, clk_p, tap, enable, LOGIC / 2)
 
 
-def test_outputs_in_phase_fail():
+def test_outputs_in_phase_give_zero():
     time, clk_p, clk_n, tap, enable = outputs(spread_enables(), 4.0625)
     shifted = np.interp(time - PERIOD / 2, time, clk_n)
-    with pytest.raises(BenchError):
-        output.min_pulse_frac(time, clk_p, shifted, tap, enable, LOGIC / 2)
+    narrowest, _ = output.min_pulse_frac(time, clk_p, shifted, tap, enable, LOGIC / 2)
+    assert narrowest == 0.0
+
+
+def test_unpaired_edges():
+    times = np.array([1.0, 1.5, 2.0]) * PERIOD
+    signs = np.array([1, -1, 1])
+    assert output.unpaired(times, signs, times + 0.1 * PERIOD, -signs, PERIOD) == 0
+    assert output.unpaired(times, signs, times + 0.3 * PERIOD, -signs, PERIOD) == 3
+    assert output.unpaired(times, signs, times, signs, PERIOD) == 3
+    assert output.unpaired(times, signs, times[:2], -signs[:2], PERIOD) == 1
 
 
 def test_missing_output_fails():
