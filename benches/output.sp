@@ -9,12 +9,13 @@ bogvco output bench: output pulses through power-up, enable, disable and loss of
 .param band=%BAND% vlock=%VCTRL% period=%PERIOD%
 .param release=5n quiet=3n edge=100p
 .param first='release+quiet'
-* en edges step through the ring period by sixteenths, so eight enables and eight disables
+* en edges step through the ring period by sixteenths, so the eight enables and eight disables
+* fall at sixteen phases
 .param hold='4.0625*period'
 .param toggles=8
 .param lor_start='first+2*toggles*hold' lor_span=16n
-* the pump's worst run after a missing reference edge: its current at N = 24 for the 3 ns
-* that the detector allows, into the filter, 4 ns after the gate has opened
+* loss of reference with the gate open: after a missing reference edge the pump draws its
+* current at N = 24 from the filter for up to the 3 ns that the detector allows
 .param icp=50u pump_run=3n kick='lor_start+4n'
 * the whole run ends 3 ns after the last disable, a search run at its own stop
 .param run_end='lor_start+lor_span+3n'

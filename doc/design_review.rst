@@ -650,7 +650,7 @@ Its figures are from ``signoff sim signoff/bogvco.toml output`` on the schematic
      - The output bench runs the bias cell, the vco at a lock point near 3.0 GHz found at the
        corner, the loop filter, ``div2`` and the buffer, with enables and disables at sixteen
        phases of the ring period and a pump run of 3 ns on ``vctrl`` while the gate is held
-       open. The narrowest pulse is 0.4653, 0.4602 and 0.4679 of a period at tt, ss and ff.
+       open. The narrowest pulse is 0.4647, 0.4614 and 0.4689 of a period at tt, ss and ff.
      - Output bench, no_runt row at tt, ss and ff.
    * - O2
      - The power-up case of L3 was a figure of blk_outbuf that fed no row, and its copy of the
