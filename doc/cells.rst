@@ -658,7 +658,7 @@ band                        4       6       2
 vctrl_v (V)                 1.4664  1.3918  1.5354
 ring_ghz (GHz)              2.9919  2.9771  2.9882
 min_pulse_frac (period)     0.4647  0.4614  0.4689
-cpu_min                     1.14    1.69    1.64
+cpu_min                     1.07    1.64    1.55
 ==========================  ======  ======  ======
 
 All figures come from the schematic with kit wire loads, from ``signoff sim
@@ -671,6 +671,11 @@ Taken differentially, the output crosses 0.49 to 0.52 of a period apart and the 
 so the narrowest pulse is the single-ended duty cycle of the output stage and not a pulse cut by
 the gate. After the pump run the ring's longest period is 3.0 %, 2.1 % and 4.4 % above the median
 at tt, ss and ff.
+
+At the two crossings outside the corners, ``signoff sim signoff/bogvco.toml output --corner ss
+--at temp=-40`` gave 0.4608 (band 5, 1.6014 V, 1.70 CPU-minutes) and ``--corner ff --at
+temp=125 --at vdd=2.375 --at vddl=1.14`` gave 0.4667 (band 2, 1.3397 V, 2.05 CPU-minutes, one
+operating point run again with the other shunt), on the schematic.
 
 A hand run of the main deck of the tt run, with the predriver's gate pair (Q27, Q28) fed from
 the enable level shift (``enable_p``, ``enable_n``) so that the retimer is bypassed, gave pulses
