@@ -664,9 +664,9 @@ cpu_min                     1.07    1.64    1.55
 All figures come from the schematic with kit wire loads, from ``signoff sim
 signoff/bogvco.toml output --corner X`` at tt, ss and ff. The no_runt row (at least 0.40) is met
 at the three corners. In the waveforms of the same runs no output edge appeared before the first
-enable. The first and last pulses of every burst are no narrower than the
-pulses inside it, and the narrowest pulse is a low pulse of ``clk_n`` inside a burst (0.4647,
-0.4614 and 0.4689), while the high pulses of ``clk_p`` in the same half periods are 0.52 to 0.53.
+enable, and the first and last pulses of every burst are at most 0.0001 of a period narrower
+than the narrowest pulse inside a burst. The narrowest pulse is a low pulse of ``clk_n`` (0.4647,
+0.4614 and 0.4689), while the high pulses of ``clk_p`` in the same half periods are 0.52 to 0.55.
 Taken differentially, the output crosses 0.49 to 0.52 of a period apart and the tap 0.50 to 0.52,
 so the narrowest pulse is the single-ended duty cycle of the output stage and not a pulse cut by
 the gate. After the pump run the ring's longest period is 3.0 %, 2.1 % and 4.4 % above the median
