@@ -603,3 +603,81 @@ signoff/bogvco.toml blk_outbuf --corner X`` at tt, ss and ff (about 0.5 CPU-minu
 enable figures are unchanged from the cell without the clear to the third digit. A hand run of
 the same deck without the four clear nMOS did not reach an operating point, so the case has not
 been shown to fail without them.
+
+Output bench
+~~~~~~~~~~~~
+
+The bench ``output`` (``python3 -m bogvco.output``, deck ``benches/output.sp``) holds the
+buffer clocked by the ring on transistors: the bias cell, the vco at a lock point near 3.0 GHz
+with the loop filter cell on ``vctrl``, ``div2`` and the buffer on the tap with the top level's
+wire loads, and 50 ohm to vcc with 0.3 pF on each output. ``rst_n`` and ``en`` come from kit
+buffers driven by 100 ps edges. Each run starts from its operating point with ``rst_n`` low, so
+the retimer is cleared and the ring starts from its balance point. The supplies do not ramp,
+because the buffer's bias line alone takes about 0.7 us to charge from its 20 uA. The filter
+nodes are held at the lock voltage by ``.ic`` for the operating point only.
+
+The lock point is found by short runs of the same deck (6 ns, frequency over the last 3 ns).
+The first, band 4 at 1.5 V, gives vmid. From band 4 the band then moves by one at vmid until two
+adjacent bands bracket 3.0 GHz, and the nearer of the two is kept, as the logic's search keeps
+the band whose count lies nearer 32. In that band, secant steps on ``vctrl`` (the first 0.1 V)
+go on until the ring is within 2 % of 3.0 GHz. Each run takes the operating point of the one
+before as its guess. The ring's balance point is found from some starts and not from others, so
+a run whose operating point fails is run again from the same guess with the other shunt (1 Gohm
+and 1 Tohm from every node), then from a cold start with each. The main run takes the last
+search run's operating point.
+
+The main run then goes through these events, with times in the ring period T found by the
+search:
+
+===================  ==============================================================================
+Event                Stimulus
+===================  ==============================================================================
+power-up             ``rst_n`` low from the operating point to 5 ns while the ring starts, then
+                     3 ns with ``rst_n`` high and ``en`` low
+enable, disable      eight ``en`` pulses, high and low for 4.0625 T each, so the enables and the
+                     disables step through the ring period in sixteenths
+loss of reference    a ninth enable held for 16 ns with the ring running on. 4 ns after it,
+                     50 uA (the pump's current at N = 24) is drawn from ``vctrl`` for 3 ns (the
+                     longest pump run after a missing reference edge)
+===================  ==============================================================================
+
+``min_pulse_frac`` is the narrowest pulse, high or low, at ``clk_p`` and at ``clk_n`` over the
+whole run, each output taken at the middle of its own low and high levels and divided by the
+median tap period. An edge at either output before ``en`` first rises counts as a pulse of zero
+width, and so does an edge at one output with no opposite edge at the other within a quarter
+period. The bench fails instead of printing the figure when an output rests on the wrong side at
+the start or at the end (swapped outputs or an open gate), when an output gives a number of
+bursts different from the number of enables, when an output swings less than 50 mV, or when the
+enable edges leave more than a quarter of the ring period untried. The bench also prints ``band``,
+``vctrl_v`` and ``ring_ghz``, the median tap frequency of the main run.
+
+==========================  ======  ======  ======
+Figure (schematic)          tt      ss      ff
+==========================  ======  ======  ======
+band                        4       6       2
+vctrl_v (V)                 1.4664  1.3918  1.5354
+ring_ghz (GHz)              2.9919  2.9771  2.9882
+min_pulse_frac (period)     0.4647  0.4614  0.4689
+cpu_min                     1.07    1.64    1.55
+==========================  ======  ======  ======
+
+All figures come from the schematic with kit wire loads, from ``signoff sim
+signoff/bogvco.toml output --corner X`` at tt, ss and ff. The no_runt row (at least 0.40) is met
+at the three corners. In the waveforms of the same runs no output edge appeared before the first
+enable, and the first and last pulses of every burst are at most 0.0001 of a period narrower
+than the narrowest pulse inside a burst. The narrowest pulse is a low pulse of ``clk_n`` (0.4647,
+0.4614 and 0.4689), while the high pulses of ``clk_p`` in the same half periods are 0.52 to 0.55.
+Taken differentially, the output crosses 0.49 to 0.52 of a period apart and the tap 0.50 to 0.52,
+so the narrowest pulse is the single-ended duty cycle of the output stage and not a pulse cut by
+the gate. After the pump run the ring's longest period is 3.0 %, 2.1 % and 4.4 % above the median
+at tt, ss and ff.
+
+At the two crossings outside the corners, ``signoff sim signoff/bogvco.toml output --corner ss
+--at temp=-40`` gave 0.4608 (band 5, 1.6014 V, 1.70 CPU-minutes) and ``--corner ff --at
+temp=125 --at vdd=2.375 --at vddl=1.14`` gave 0.4667 (band 2, 1.3397 V, 2.05 CPU-minutes, one
+operating point run again with the other shunt), on the schematic.
+
+A hand run of the main deck of the tt run, with the predriver's gate pair (Q27, Q28) fed from
+the enable level shift (``enable_p``, ``enable_n``) so that the retimer is bypassed, gave pulses
+down to 0.016 of a period and two output edges with no opposite edge, so ``min_pulse_frac`` is 0
+there. That cell was a copy for the run only.
