@@ -7,7 +7,7 @@ bogvco power bench: supply current of every block in lock at N = 24
 .include %ROOT%/spice/vco_probed.sp
 .include %ROOT%/spice/pll_probed.sp
 
-.param fref=125e6 tref='1/fref' tedge=100p cycles=%CYCLES% tstep='tref/24/50' tsearch=14n
+.param fref=125e6 tref='1/fref' tedge=100p cycles=%CYCLES% tstep='tref/24/50' tsearch=5n
 .param vl={vddl} lead=50p
 .csparam tref={tref}
 .csparam tedge={tedge}
@@ -69,9 +69,8 @@ xpll vcc_bias vddl_bias vcc_ring vcc_tap vcc_dac vddl_dac vcc_converter
 + i(vp_dac_l) i(vp_converter_h) i(vp_divider_h) i(vp_divider_l) i(vp_detector_h) i(vp_detector_l)
 + i(vp_outbuf_h) i(vp_outbuf_l) i(vp_load_h) i(vp_logic_l)
 .control
-* first divided edge, with the reference held low
+* first divided edge, with the reference held low; it comes near 2.7 ns at tt
 let vhalf = vl/2
-stop when v(div) > $&vhalf
 tran 1p $&tsearch 0 $&tstep
 meas tran tfirst when v(div)=$&vhalf rise=1
 
@@ -80,7 +79,6 @@ let tdelay = tfirst - lead
 let thigh = tref/2 - tedge
 alter @vref[pulse] = [ 0 $&vl $&tdelay $&tedge $&tedge $&thigh $&tref ]
 let tstop = tfirst + cycles*tref + 0.5n
-delete all
 tran 1p $&tstop 0 $&tstep
 write power.raw
 .endc

@@ -1,5 +1,6 @@
 """Power bench: the supply current of every block of the transistor PLL in lock at 3.0 GHz."""
 
+import json
 import pathlib
 import re
 import sys
@@ -11,7 +12,7 @@ from .spice import BenchError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "power.sp"
-CYCLES = 3
+CYCLES = 2
 AGREEMENT = 0.01
 LOCKED = 0.2e-9
 
@@ -219,6 +220,7 @@ def main():
         np.savetxt(bench.folder / "power_cycles.csv", np.column_stack([cycles, errors[:CYCLES]]),
                    header=f"band {band}, vctrl {vctrl:.4f} V; power from both supplies (mW) and phase "
                           "error (s), one row a reference cycle")
+        (bench.folder / "power_cpu.json").write_text(json.dumps(bench.cpu, indent=1))
     except BenchError as error:
         print(f"power bench failed: {error}", file=sys.stderr)
         return 1

@@ -603,3 +603,51 @@ signoff/bogvco.toml blk_outbuf --corner X`` at tt, ss and ff (about 0.5 CPU-minu
 enable figures are unchanged from the cell without the clear to the third digit. A hand run of
 the same deck without the four clear nMOS did not reach an operating point, so the case has not
 been shown to fail without them.
+
+Power
+-----
+
+The power bench runs the whole PLL on transistors in lock at 3.0 GHz (N = 24) at tt, with the
+output buffer enabled into 50 ohm to vcc on each side. ``bogvco/power.py`` selects the band and
+the lock point with the lock bench's open-loop runs, takes the lock bench's start state there and
+fills ``benches/power.sp``. The logic is the lock bench's stand-in of kit tie cells, with the pump
+enabled.
+
+The deck instantiates ``pll_probed`` (``spice/pll_probed.sp``) and ``vco_probed``
+(``spice/vco_probed.sp``). They hold the circuit of ``pll`` and ``vco`` with the supplies of each
+block on ports of their own, and a zero-volt source in the deck measures the current of each
+supply branch. The bench flattens both versions down to the leaf cells and wire loads and fails
+if they differ in anything but the split supply nets. The output loads return to vcc through
+their own probe, which is counted with the output buffer, because the output stage's current
+flows through them.
+
+The deck runs twice from the same start. The first run, 5 ns with the reference held low, finds
+the first divided edge. The second puts the reference's mid-swing on that edge and runs two
+reference cycles beyond it. Each figure is the mean supply power over those two whole cycles, by
+the trapezoidal rule on the probe currents. The bench fails if the blocks do not add up to the
+power delivered by the two supply sources within 1 %, or if a divided edge of the measured cycles
+lies more than 0.2 ns from its reference edge.
+
+=======================  ========================================  =========  =========  =========
+Figure (schematic)       Cells                                     vcc (mA)   vddl (mA)  Power (mW)
+=======================  ========================================  =========  =========  =========
+power_ring_mw            combiner, five ecl_inv                    5.990      ..         14.97
+power_tap_mw             tap ecl_inv                               1.018      ..         2.544
+power_dac_mw             band_dac                                  0.874      0.000      2.186
+power_converter_mw       vtoc                                      0.132      ..         0.329
+power_bias_mw            bias                                      0.350      0.000      0.874
+power_divider_mw         div2, div23, cml2cmos, swallow            3.094      0.315      8.112
+power_detector_pump_mw   pfd, lvlshift, cp                         0.294      0.083      0.835
+power_outbuf_mw          outbuf and the two 50 ohm loads           10.585     0.000      26.46
+power_logic_mw           tie cells                                 ..         0.000      0.0001
+total_mw                 both supplies                             22.336     0.398      56.32
+=======================  ========================================  =========  =========  =========
+
+The figures come from the schematic with kit wire loads, from ``signoff sim signoff/bogvco.toml
+power --corner tt`` (band 4, vctrl 1.4631 V, 7.62 CPU-minutes with the machine loaded). A current
+shown as 0.000 is below 1 uA, and ``..`` marks a supply that the block does not use. The output
+buffer draws 6.37 mA through its own supply pin, which feeds its bias, retimer, pre-driver and
+on-chip back-termination, and 4.22 mA through the external loads. The bias cell's figure includes
+the 20 uA that it sources into each ``ib_*`` pin, and the converter's includes the currents Ix and
+Iy that it sources into the combiner. The two cycles gave 56.51 and 56.12 mW, with phase errors of
+0 and 16 ps.

@@ -625,3 +625,54 @@ The model's cases of the review of the landed logic and model, as fixed in the b
      - minor
      - Restarts at N = 20, 22, 26 and 28 after the cold start at N = 24.
      - Model bench cold_start row.
+
+
+Power bench
+-----------
+
+These cases were met while the power bench was built (:doc:`cells`, power). E1 to E3 were found
+by reading the bench's deck against the top level, E4 and E5 in runs of the bench at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - A block wired to the deck's supply past its probe would drop out of the block figures while
+       the total still counted it.
+     - moderate
+     - The blocks must add up to the power that the two supply sources deliver within 1 %, or the
+       bench fails.
+     - Power bench; tests/test_power.py with the sources 2 % off in either direction.
+   * - E2
+     - The probed copies of the top level and the oscillator can drift from ``pll`` and ``vco``,
+       so the bench would measure a circuit that is not the product.
+     - moderate
+     - The bench flattens both versions to the leaf cells and wire loads and fails on any
+       difference but the split supply nets.
+     - Power bench; tests/test_power.py with a moved net, a lost or changed wire load and a
+       changed product netlist.
+   * - E3
+     - The lock bench returns the 50 ohm loads to vcc directly, so a probe on the buffer's supply
+       pin alone misses the 4.2 mA of the output stage that flows through them (10.5 mW).
+     - moderate
+     - The loads return to vcc through their own probe, which is counted with the output buffer.
+     - Power bench power_outbuf_mw.
+   * - E4
+     - With no reference edge at the first divided edge, the detector held DN for a whole period
+       and the loop lost lock (divided edges 0.17 to 1.08 ns late).
+     - serious
+     - A first 5 ns run finds the first divided edge, and the measured run puts the reference on
+       it. The bench fails if a divided edge lies more than 0.2 ns from its reference edge.
+     - Power bench; tests/test_power.py with the late edge in either cycle.
+   * - E5
+     - At 25 steps a cycle the run stopped at 2.63 ns with the time step too small in the output
+       stage's npn13G2, after NaN in its self-heating node.
+     - minor
+     - 50 steps a cycle of 3.0 GHz, as before.
+     - Power bench at tt.
