@@ -7,7 +7,7 @@ bogvco power bench: supply current of every block in lock at N = 24
 .include %ROOT%/spice/vco_probed.sp
 .include %ROOT%/spice/pll_probed.sp
 
-.param fref=125e6 tref='1/fref' tedge=100p cycles=%CYCLES% tstep='tref/24/50' tsearch=5n
+.param fref=125e6 tref='1/fref' ratio=24 tedge=100p cycles=%CYCLES% tstep='tref/ratio/50' tsearch=5n
 .param vl={vddl} lead=50p
 .csparam tref={tref}
 .csparam tedge={tedge}

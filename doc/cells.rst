@@ -644,10 +644,11 @@ total_mw                 both supplies                             22.336     0.
 =======================  ========================================  =========  =========  =========
 
 The figures come from the schematic with kit wire loads, from ``signoff sim signoff/bogvco.toml
-power --corner tt`` (band 4, vctrl 1.4631 V, 7.62 CPU-minutes with the machine loaded). A current
-shown as 0.000 is below 1 uA, and ``..`` marks a supply that the block does not use. The output
-buffer draws 6.37 mA through its own supply pin, which feeds its bias, retimer, pre-driver and
-on-chip back-termination, and 4.22 mA through the external loads. The bias cell's figure includes
-the 20 uA that it sources into each ``ib_*`` pin, and the converter's includes the currents Ix and
-Iy that it sources into the combiner. The two cycles gave 56.51 and 56.12 mW, with phase errors of
-0 and 16 ps.
+power --corner tt`` (band 4, vctrl 1.4631 V). The bench took 7.29 CPU-minutes with the machine
+loaded: 5.38 in the lock bench's five open-loop runs that select the band, and 1.68 in the power
+deck's two runs. A current shown as 0.000 is below 1 uA, and ``..`` marks a supply that the block
+does not use. The output buffer draws 6.37 mA through its own supply pin, which feeds its bias,
+retimer, pre-driver and on-chip back-termination, and 4.22 mA through the external loads. The bias
+cell's figure includes the 20 uA that it sources into each ``ib_*`` pin, and the converter's
+includes the currents Ix and Iy that it sources into the combiner. The two cycles gave 56.51 and
+56.12 mW, with phase errors of 0 and 16 ps.
