@@ -629,7 +629,7 @@ search run's operating point.
 The main run then goes through these events, with times in the ring period T found by the
 search:
 
-===================  =======================================================================
+===================  ==============================================================================
 Event                Stimulus
 ===================  ==============================================================================
 power-up             ``rst_n`` low from the operating point to 5 ns while the ring starts, then
@@ -681,7 +681,7 @@ A hand run of the main deck of the tt run, with the predriver's gate pair (Q27, 
 the enable level shift (``enable_p``, ``enable_n``) so that the retimer is bypassed, gave pulses
 down to 0.016 of a period and two output edges with no opposite edge, so ``min_pulse_frac`` is 0
 there. That cell was a copy for the run only.
-=======
+
 Power
 -----
 
