@@ -488,6 +488,13 @@ These rows of the review of the landed cells and of the revised plan are fixed i
 and band DAC cells. Their figures are in the cells manual (:doc:`cells`), from blk_vtoc and
 blk_dac on the schematic at tt, ss and ff. Jitter figures are estimates from .noise.
 
+With both filtered cells in the oscillator, the model bench met every row it judges at ff (sim run
+of e84e99d, 14.1 CPU minutes) and at ss (sim run of 6a005c0, 21.0 CPU minutes, least bandwidth
+1.82 MHz), the osc bench met its rows at ff (sim run of 8168fc6), and the lock bench locked at tt
+with a count error of 0 and a correction of 92.5 % (sim run of 8168fc6). The first attempt to
+bring them in hung at ff in ngspice's transient operating point; the note on that hang gives the
+cause and the fix.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 40 8 30 17
