@@ -147,10 +147,7 @@ def repair(bench, band, vctrl, weight):
         name = f"repair{band}_{index}"
         guess = bench.folder / f"{name}.nodeset"
         guess.write_text(spice.nodesets(bench.points[neighbour], ["vctrl"]))
-        control = (f"op\nlet weight = {bench.probes[0]} / ({bench.probes[0]} + {bench.probes[1]})\n"
-                   f"write {name}.raw")
-        spice.run(bench.deck(name, band, control, loads=False, vctrl=float(vctrl[index]), guess=guess),
-                  bench.folder, name)
+        spice.run(bench.deck(name, band, "point", vctrl=float(vctrl[index]), guess=guess), bench.folder, name)
         plot = spice.read_raw(bench.folder / f"{name}.raw")[0]
         weight[index] = float(spice.vector(plot, "weight")[0])
         bench.points[index] = {key: values[:1] for key, values in plot.items() if key.startswith("v(")}
@@ -245,7 +242,7 @@ def oscillator(corner):
     places each band's lock points; the gain at each of them comes from its own pair of runs.
     """
     bench = osc.Bench(dict(corner, dir=corner["dir"] / "blocks"))
-    spice.run(bench.deck("vmid", SHAPE_BAND, "op\nwrite vmid.raw v(vmid)", loads=False), bench.folder, "vmid")
+    spice.run(bench.deck("vmid", SHAPE_BAND, "vmid"), bench.folder, "vmid")
     vmid = float(spice.vector(spice.read_raw(bench.folder / "vmid.raw")[0], "v(vmid)")[0])
     bench.load_state()
 

@@ -1,6 +1,7 @@
 """Oscillator bench: band cover, overlap and the Td fit over eight bands and three values of C."""
 
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -9,6 +10,8 @@ from . import kit, measure, netlist, spice
 from .spice import BenchError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+DECKS = ROOT / "benches" / "osc"
+LOADED = ("band",)
 WEIGHTS = (0.1, 0.5, 0.9)
 BANDS = range(8)
 CENTRE = 3.0e9
@@ -18,7 +21,7 @@ SETTLE = 1.5e-9
 CYCLES = 6
 STEP = 1.0 / (4.5e9 * 50)
 RAILS = (0.02, 0.98)
-SWEEP_END = "echo sweep end"
+SWEEP_END = "sweep end"
 
 # the osc bench needs C at three values only, which 60 mV steps place within 0.0015 at ss
 COARSE = SWEEP[::2]
@@ -37,78 +40,27 @@ class Bench:
         self.extra = extra
         self.start = None
 
-    def deck(self, name, band, control, loads=True, probes=True, static_taps=False, vctrl=1.5,
-             guess=None):
-        ties = {"rst_n": 1, "preset": 0, "en": 1}
-        ties.update({f"band{bit}": (band >> bit) & 1 for bit in range(3)})
-        tie_lines = "\n".join(
-            f"xtie_{net} {net} vddl 0 {'sg13g2_tiehi' if value else 'sg13g2_tielo'}"
-            for net, value in ties.items())
-        return f"""bogvco oscillator bench {name}
-.include {self.corner['header']}
-.include {self.corner['netlist']}
-.include {ROOT / 'spice' / 'vco.sp'}
-.include {self.extra}
-{f".include {self.start}" if self.start and loads and not static_taps else ""}
-{f".include {guess}" if guess else ""}
+    def deck(self, name, band, analysis, vctrl=1.5, guess=None, **values):
+        """The deck benches/osc/ANALYSIS.sp filled in for one run.
 
-vcc vcc 0 {{vdd}}
-vddl vddl 0 {{vddl}}
-{tie_lines}
-
-xbias vcc vddl 0 rst_n vmid ib_dac ib_vtoc ib_cp ib_div2 ib_div23 ib_c2c ib_out bias
-* bias outputs of blocks outside this bench, into diodes like their own
-xload_cp ib_cp ib_cp 0 0 sg13_hv_nmos w=10u l=0.5u ng=1
-xload_div23 ib_div23 ib_div23 0 0 sg13_hv_nmos w=10u l=0.5u ng=1
-xload_c2c ib_c2c ib_c2c 0 0 sg13_hv_nmos w=10u l=0.5u ng=1
-
-vctl vctrl 0 {vctrl:.6f}
-{self.oscillator(static_taps)}
-
-{self.loads() if loads else self.diodes()}
-
-* 1 Gohm from every node settles the operating point of the idle latch emitters
-.options method=trap reltol=1e-4 rshunt=1e9
-.control
-{self.save_line(loads is False) if probes else ''}
-{control}
-.endc
-.end
-"""
-
-    @staticmethod
-    def oscillator(static_taps):
-        if not static_taps:
-            return "xvco vcc vddl 0 vctrl vmid band0 band1 band2 ib_dac ib_vtoc tap_p tap_n rst_n preset vco"
-        return """* the tap held at its balance point, where the ring's own operating point puts it
-etap_p tap_p 0 poly(1) vcc 0 -0.15 1
-etap_n tap_n 0 poly(1) vcc 0 -0.15 1
-rload_dac ib_dac 0 40k
-rload_vtoc ib_vtoc 0 40k"""
-
-    def save_line(self, everything=False):
-        nodes = "all" if everything else "v(tap_p) v(tap_n) v(vmid) v(vctrl)"
-        return f"save {nodes} {' '.join(self.probes)}"
-
-    @staticmethod
-    def loads():
-        return """* tap into the divide-by-2 and the output buffer, wires as in the top level
-xw_tap_p tap_p 0 cparasitic c=15f
-xw_tap_n tap_n 0 cparasitic c=15f
-xdiv2 vcc 0 tap_p tap_n ib_div2 half_p half_n div2
-xw_half_p half_p 0 cparasitic c=5f
-xw_half_n half_n 0 cparasitic c=5f
-xout vcc vddl 0 tap_p tap_n en rst_n ib_out clk_p clk_n outbuf
-rclk_p clk_p vcc 50
-rclk_n clk_n vcc 50
-cpad_p clk_p 0 0.3p
-cpad_n clk_n 0 0.3p"""
-
-    @staticmethod
-    def diodes():
-        return """* the latches of the tap loads have no unique DC state, so the weight runs leave them out
-xload_div2 ib_div2 ib_div2 0 0 sg13_hv_nmos w=10u l=0.5u ng=1
-xload_out ib_out ib_out 0 0 sg13_hv_nmos w=10u l=0.5u ng=1"""
+        The run's stored state goes into NAME.state beside it: the held loads' .ic lines in the
+        loaded runs once load_state has run, and the .nodeset lines of guess.
+        """
+        path = DECKS / f"{analysis}.sp"
+        if not path.is_file():
+            raise BenchError(f"no oscillator deck {path}")
+        state = self.folder / f"{name}.state"
+        includes = []
+        if self.start and analysis in LOADED:
+            includes.append(f".include {self.start}")
+        if guess:
+            includes.append(f".include {guess}")
+        state.write_text("\n".join(includes or ["* no stored state"]) + "\n")
+        common = {"HEADER": self.corner["header"], "NETLIST": self.corner["netlist"],
+                  "VCO": ROOT / "spice" / "vco.sp", "CELLS": self.extra, "STATE": state,
+                  "CIRCUIT": DECKS / "circuit.sp", "NAME": name, "BAND": band, "VCTRL": f"{vctrl:.6f}",
+                  "CX": self.probes[0], "CY": self.probes[1]}
+        return fill(path.read_text(), common, values)
 
     def sweep(self, band, vmid, grid=SWEEP):
         """C against vctrl over vmid + grid by two dc sweeps from the middle of the grid outward,
@@ -122,15 +74,14 @@ xload_out ib_out ib_out 0 0 sg13_hv_nmos w=10u l=0.5u ng=1"""
         step = float(grid[1] - grid[0])
         halves = {"down": (grid[middle - 1], grid[0] - step / 10, -step),
                   "up": (grid[middle], grid[-1] + step / 10, step)}
-        share = f"let weight = {self.probes[0]} / ({self.probes[0]} + {self.probes[1]})"
-        lines = []
+        values = {}
         for half, (start, stop, increment) in halves.items():
-            lines += [f"dc vctl {vmid + start:.4f} {vmid + stop:.4f} {increment:.4f}", share,
-                      f"write sweep{band}_{half}.raw"]
+            values.update({f"{half.upper()}_START": f"{vmid + start:.4f}",
+                           f"{half.upper()}_STOP": f"{vmid + stop:.4f}",
+                           f"{half.upper()}_STEP": f"{increment:.4f}"})
         name = f"sweep{band}"
-        lines.append(SWEEP_END)
-        spice.run(self.deck(name, band, "\n".join(lines), loads=False, vctrl=vmid), self.folder, name,
-                  tolerate=True, finished=SWEEP_END.split(" ", 1)[1])
+        spice.run(self.deck(name, band, "sweep", vctrl=vmid, **values), self.folder, name,
+                  tolerate=True, finished=SWEEP_END)
         plots = {half: spice.read_raw(self.folder / f"{name}_{half}.raw")[0] for half in halves}
         up, down = plots["up"], plots["down"]
         vctrl = np.concatenate((spice.vector(down, "v(vctrl)")[::-1], spice.vector(up, "v(vctrl)")))
@@ -158,16 +109,11 @@ xload_out ib_out ib_out 0 0 sg13_hv_nmos w=10u l=0.5u ng=1"""
         The ring sits at its balance point, and the latch loads are left out. Each band has its
         own sweep, because the combiner's split moves by up to 0.02 with its tail current.
         """
-        spice.run(self.deck("vmid", band, "op\nwrite vmid.raw v(vmid)", loads=False), self.folder, "vmid")
+        spice.run(self.deck("vmid", band, "vmid"), self.folder, "vmid")
         vmid = float(spice.vector(spice.read_raw(self.folder / "vmid.raw")[0], "v(vmid)")[0])
-        lines = []
-        for index, offset in enumerate(SWEEP):
-            lines += [f"echo sweep point {index}", f"alter vctl dc = {vmid + offset:.4f}", "op",
-                      f"let weight = {self.probes[0]} / ({self.probes[0]} + {self.probes[1]})",
-                      f"write weight{index}.raw"]
-        lines.append(SWEEP_END)
-        log = spice.run(self.deck("weight", band, "\n".join(lines), loads=False), self.folder, "weight",
-                        tolerate=True, finished=SWEEP_END.split(" ", 1)[1])
+        log = spice.run(self.deck("weight", band, "series", POINTS=len(SWEEP), FIRST=f"{vmid + SWEEP[0]:.4f}",
+                                  STEP=f"{SWEEP[1] - SWEEP[0]:.4f}"),
+                        self.folder, "weight", tolerate=True, finished=SWEEP_END)
         failed = failed_points(log.read_text(errors="replace"), len(SWEEP))
         plots = {index: spice.read_raw(self.folder / f"weight{index}.raw")[0]
                  for index in range(len(SWEEP)) if index not in failed}
@@ -181,10 +127,8 @@ xload_out ib_out ib_out 0 0 sg13_hv_nmos w=10u l=0.5u ng=1"""
             name = f"weight{index}"
             guess = self.folder / f"{name}.nodeset"
             guess.write_text(spice.nodesets(plots[nearest], ["vctrl"]))
-            control = (f"op\nlet weight = {self.probes[0]} / ({self.probes[0]} + {self.probes[1]})\n"
-                       f"write {name}.raw")
             try:
-                spice.run(self.deck(name, band, control, loads=False, vctrl=vmid + SWEEP[index], guess=guess),
+                spice.run(self.deck(name, band, "point", vctrl=vmid + SWEEP[index], guess=guess),
                           self.folder, name)
             except BenchError:
                 lost.add(index)
@@ -215,8 +159,7 @@ xload_out ib_out ib_out 0 0 sg13_hv_nmos w=10u l=0.5u ng=1"""
         operating point of its own; with the loads held there, the band runs solve only the
         oscillator and bias.
         """
-        spice.run(self.deck("loads", 4, "tran 1p 2p\nwrite loads.raw", probes=False, static_taps=True),
-                  self.folder, "loads")
+        spice.run(self.deck("loads", 4, "loads"), self.folder, "loads")
         plot = spice.read_raw(self.folder / "loads.raw")[0]
         held = {key: values[:1] for key, values in plot.items()
                 if key.startswith(("v(xdiv2.", "v(xout.", "v(half_", "v(clk_", "v(ib_div2)", "v(ib_out)"))}
@@ -234,16 +177,14 @@ xload_out ib_out ib_out 0 0 sg13_hv_nmos w=10u l=0.5u ng=1"""
         points = []
         for index, value in enumerate(controls):
             name = f"{prefix or f'band{band}'}_{index}"
-            control = (f"tran 1p {stop:.4e} 0 {STEP:.4e}\n"
-                       f"let weight = {self.probes[0]} / ({self.probes[0]} + {self.probes[1]})\n"
-                       f"write {name}.raw v(tap_p) v(tap_n) weight")
             # the converter's base-current return settles on a node carrying 0.1 uA, and at ff
             # the ring's balance point in band 6 has no operating point from a cold guess, so
             # every node starts from the unloaded operating point nearest this vctrl
             nearest = int(np.argmin(np.abs(self.swept - value)))
             guess = self.folder / f"{name}.nodeset"
             guess.write_text(spice.nodesets(self.points[nearest], ["vctrl"]))
-            spice.run(self.deck(name, band, control, vctrl=value, guess=guess), self.folder, name)
+            spice.run(self.deck(name, band, "band", vctrl=value, guess=guess, STOP=f"{stop:.4e}",
+                                STEP=f"{STEP:.4e}"), self.folder, name)
             plot = spice.read_raw(self.folder / f"{name}.raw")[0]
             time = spice.vector(plot, "time")
             tap = spice.vector(plot, "v(tap_p)") - spice.vector(plot, "v(tap_n)")
@@ -252,6 +193,20 @@ xload_out ib_out ib_out 0 0 sg13_hv_nmos w=10u l=0.5u ng=1"""
                            / (time[inside][-1] - time[inside][0]))
             points.append((weight, measure.frequency(time, tap, 0.0, settle, cycles)))
         return points
+
+
+def fill(text, common, values):
+    """A deck with each %KEY% replaced. Every key of values must occur in the deck, and no
+    placeholder may be left over."""
+    unused = [key for key in values if f"%{key}%" not in text]
+    if unused:
+        raise BenchError(f"deck has no place for {', '.join(sorted(unused))}")
+    for key, value in {**common, **values}.items():
+        text = text.replace(f"%{key}%", str(value))
+    left = sorted(set(re.findall(r"%[A-Z_]+%", text)))
+    if left:
+        raise BenchError(f"deck left unfilled: {', '.join(left)}")
+    return text
 
 
 def failed_points(log, count):
@@ -328,7 +283,7 @@ def main():
         bench.load_state()
         curves = []
         controls = []
-        spice.run(bench.deck("vmid", 4, "op\nwrite vmid.raw v(vmid)", loads=False), bench.folder, "vmid")
+        spice.run(bench.deck("vmid", 4, "vmid"), bench.folder, "vmid")
         vmid = float(spice.vector(spice.read_raw(bench.folder / "vmid.raw")[0], "v(vmid)")[0])
         for band in BANDS:
             vctrl, weight = bench.converter(band, vmid, COARSE)

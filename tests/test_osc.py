@@ -80,3 +80,35 @@ def test_lost_points_stand_only_beyond_a_rail():
         osc.kept_points(count, set(range(count - 14, count)), weights)
     with pytest.raises(BenchError):
         osc.kept_points(count, set(range(count)), weights)
+
+
+def test_fill_replaces_every_placeholder():
+    text = "deck %NAME%\ndc vctl %START% %STOP% 0.06\nwrite %NAME%.raw\n"
+    filled = osc.fill(text, {"NAME": "sweep4"}, {"START": "1.0200", "STOP": "1.6200"})
+    assert filled == "deck sweep4\ndc vctl 1.0200 1.6200 0.06\nwrite sweep4.raw\n"
+
+
+def test_fill_refuses_a_missing_or_unknown_placeholder():
+    with pytest.raises(BenchError, match="STOP"):
+        osc.fill("dc vctl %START% %STOP% 0.06\n", {}, {"START": "1.0"})
+    with pytest.raises(BenchError, match="STEP"):
+        osc.fill("dc vctl %START% 1.6 0.06\n", {}, {"START": "1.0", "STEP": "0.06"})
+
+
+COMMON = ("HEADER", "NETLIST", "VCO", "CELLS", "STATE", "CIRCUIT", "NAME", "BAND", "VCTRL", "CX", "CY")
+OWN = {"vmid": (), "point": (), "loads": (), "band": ("STOP", "STEP"), "series": ("POINTS", "FIRST", "STEP"),
+       "sweep": ("DOWN_START", "DOWN_STOP", "DOWN_STEP", "UP_START", "UP_STOP", "UP_STEP")}
+
+
+def test_every_deck_fills_from_the_bench_keys():
+    for analysis, own in OWN.items():
+        text = (osc.DECKS / f"{analysis}.sp").read_text()
+        filled = osc.fill(text, {key: "x" for key in COMMON}, {key: "1" for key in own})
+        assert "%" not in filled, analysis
+        assert filled.splitlines()[0].startswith("bogvco oscillator bench"), analysis
+
+
+def test_sweep_decks_echo_the_end_marker():
+    for analysis in ("sweep", "series"):
+        lines = (osc.DECKS / f"{analysis}.sp").read_text().splitlines()
+        assert f"echo {osc.SWEEP_END}" in [line.strip() for line in lines], analysis
