@@ -4,195 +4,250 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -1000 -600 0 0 {name=p1 lab=vcc}
-C {devices/iopin.sym} -1000 -560 0 0 {name=p2 lab=gnd}
-C {devices/ipin.sym} -1000 -520 0 0 {name=p3 lab=x_p}
-C {devices/ipin.sym} -1000 -480 0 0 {name=p4 lab=x_n}
-C {devices/ipin.sym} -1000 -440 0 0 {name=p5 lab=y_p}
-C {devices/ipin.sym} -1000 -400 0 0 {name=p6 lab=y_n}
-C {devices/ipin.sym} -1000 -360 0 0 {name=p7 lab=cx}
-C {devices/ipin.sym} -1000 -320 0 0 {name=p8 lab=cy}
-C {devices/ipin.sym} -1000 -280 0 0 {name=p9 lab=vtail}
-C {devices/ipin.sym} -1000 -240 0 0 {name=p10 lab=band0_hb}
-C {devices/ipin.sym} -1000 -200 0 0 {name=p11 lab=band1_hb}
-C {devices/ipin.sym} -1000 -160 0 0 {name=p12 lab=band2_hb}
-C {devices/opin.sym} -1000 -120 0 0 {name=p13 lab=out_p}
-C {devices/opin.sym} -1000 -80 0 0 {name=p14 lab=out_n}
-C {sg13g2_pr/npn13G2.sym} -700 100 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} -680 70 0 1 {name=l1 sig_type=std_logic lab=out_n}
-C {devices/lab_pin.sym} -720 100 0 0 {name=l2 sig_type=std_logic lab=x_p}
-C {devices/lab_pin.sym} -680 130 0 1 {name=l3 sig_type=std_logic lab=ex}
-C {devices/lab_pin.sym} -680 100 0 1 {name=l4 sig_type=std_logic lab=gnd}
+N -860 -560 -760 -560 {}
+N -760 -560 -560 -560 {}
+N -560 -560 -360 -560 {}
+N -360 -560 -200 -560 {}
+N -200 -560 400 -560 {}
+N 400 -560 560 -560 {}
+N 560 -560 760 -560 {}
+N 760 -560 960 -560 {}
+N -200 -560 -200 -470 {}
+N 400 -560 400 -470 {}
+N -760 -560 -760 -510 {}
+N -760 -450 -760 -430 {}
+N -760 -430 -760 -410 {}
+N -760 -430 -700 -430 {}
+N -760 -350 -760 -320 {}
+N -560 -560 -560 -510 {}
+N -560 -450 -560 -430 {}
+N -560 -430 -560 -410 {}
+N -560 -430 -500 -430 {}
+N -560 -350 -560 -320 {}
+N -360 -560 -360 -510 {}
+N -360 -450 -360 -430 {}
+N -360 -430 -360 -410 {}
+N -360 -430 -300 -430 {}
+N -360 -350 -360 -320 {}
+N -760 -320 -560 -320 {}
+N -560 -320 -360 -320 {}
+N -360 -320 -200 -320 {}
+N 560 -560 560 -510 {}
+N 560 -450 560 -430 {}
+N 560 -430 560 -410 {}
+N 500 -430 560 -430 {}
+N 560 -350 560 -320 {}
+N 760 -560 760 -510 {}
+N 760 -450 760 -430 {}
+N 760 -430 760 -410 {}
+N 700 -430 760 -430 {}
+N 760 -350 760 -320 {}
+N 960 -560 960 -510 {}
+N 960 -450 960 -430 {}
+N 960 -430 960 -410 {}
+N 900 -430 960 -430 {}
+N 960 -350 960 -320 {}
+N 400 -320 560 -320 {}
+N 560 -320 760 -320 {}
+N 760 -320 960 -320 {}
+N -200 -410 -200 -320 {}
+N -200 -320 -200 -270 {}
+N -200 -270 -200 -230 {}
+N -200 -230 -200 -190 {}
+N -200 -190 -200 -80 {}
+N 400 -410 400 -320 {}
+N 400 -320 400 -270 {}
+N 400 -270 400 -230 {}
+N 400 -230 400 -130 {}
+N -400 -270 -200 -270 {}
+N 400 -270 600 -270 {}
+N -280 -230 -200 -230 {}
+N 400 -230 480 -230 {}
+N -200 -190 100 -190 {}
+N -200 -80 -100 -80 {}
+N -100 -80 100 -80 {}
+N -100 -30 -100 -80 {}
+N 100 -30 100 -80 {}
+N -300 -30 -300 -130 {}
+N 300 -30 300 -130 {}
+N -300 -130 100 -130 {}
+N 100 -130 300 -130 {}
+N 300 -130 400 -130 {}
+N -440 0 -340 0 {}
+N 340 0 440 0 {}
+N -300 30 -300 80 {}
+N -100 30 -100 80 {}
+N -300 80 -200 80 {}
+N -200 80 -140 80 {}
+N -140 80 -100 80 {}
+N 100 30 100 80 {}
+N 300 30 300 80 {}
+N 100 80 140 80 {}
+N 140 80 200 80 {}
+N 200 80 300 80 {}
+N -200 80 -200 120 {}
+N 200 80 200 120 {}
+N -200 180 -200 230 {}
+N 200 180 200 230 {}
+N -200 230 0 230 {}
+N 0 230 100 230 {}
+N 100 230 200 230 {}
+N 0 230 0 270 {}
+N -140 300 -40 300 {}
+N -640 100 -540 100 {}
+N -540 100 -500 100 {}
+N -500 100 -400 100 {}
+N -400 100 -360 100 {}
+N -540 100 -540 120 {}
+N -500 100 -500 150 {}
+N -400 100 -400 120 {}
+N -360 100 -360 150 {}
+N -360 150 -300 150 {}
+N -300 150 -240 150 {}
+N 240 150 300 150 {}
+N 300 150 340 150 {}
+N 340 100 340 150 {}
+N 340 100 380 100 {}
+N 380 100 500 100 {}
+N 380 100 380 120 {}
+N -540 180 -540 380 {}
+N -400 180 -400 380 {}
+N 380 180 380 380 {}
+N -540 380 -470 380 {}
+N -470 380 -400 380 {}
+N -400 380 -300 380 {}
+N -300 380 380 380 {}
+N -470 380 -470 410 {}
+C {devices/iopin.sym} -860 -560 0 1 {name=p1 lab=vcc}
+C {devices/iopin.sym} -860 -200 0 1 {name=p2 lab=gnd}
+C {devices/ipin.sym} -440 0 0 0 {name=p3 lab=x_p}
+C {devices/ipin.sym} -860 -160 0 0 {name=p4 lab=x_n}
+C {devices/ipin.sym} 440 0 0 1 {name=p5 lab=y_p}
+C {devices/ipin.sym} -860 -120 0 0 {name=p6 lab=y_n}
+C {devices/ipin.sym} -640 100 0 0 {name=p7 lab=cx}
+C {devices/ipin.sym} 500 100 0 1 {name=p8 lab=cy}
+C {devices/ipin.sym} -140 300 0 0 {name=p9 lab=vtail}
+C {devices/ipin.sym} -860 -80 0 0 {name=p10 lab=band0_hb}
+C {devices/ipin.sym} -860 -40 0 0 {name=p11 lab=band1_hb}
+C {devices/ipin.sym} -860 0 0 0 {name=p12 lab=band2_hb}
+C {devices/opin.sym} -400 -270 0 1 {name=p13 lab=out_p}
+C {devices/opin.sym} 600 -270 0 0 {name=p14 lab=out_n}
+T {quad} -60 -60 0 0 0.4 0.4 {}
+C {sg13g2_pr/npn13G2.sym} -320 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} -300 0 0 1 {name=l1 sig_type=std_logic lab=gnd}
 T {one emitter, least collector
-capacitance on the output} -630 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} -500 100 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} -480 70 0 1 {name=l5 sig_type=std_logic lab=out_p}
-C {devices/lab_pin.sym} -520 100 0 0 {name=l6 sig_type=std_logic lab=x_n}
-C {devices/lab_pin.sym} -480 130 0 1 {name=l7 sig_type=std_logic lab=ex}
-C {devices/lab_pin.sym} -480 100 0 1 {name=l8 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/npn13G2.sym} -200 100 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} -180 70 0 1 {name=l9 sig_type=std_logic lab=out_n}
-C {devices/lab_pin.sym} -220 100 0 0 {name=l10 sig_type=std_logic lab=y_p}
-C {devices/lab_pin.sym} -180 130 0 1 {name=l11 sig_type=std_logic lab=ey}
-C {devices/lab_pin.sym} -180 100 0 1 {name=l12 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 0 100 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 20 70 0 1 {name=l13 sig_type=std_logic lab=out_p}
-C {devices/lab_pin.sym} -20 100 0 0 {name=l14 sig_type=std_logic lab=y_n}
-C {devices/lab_pin.sym} 20 130 0 1 {name=l15 sig_type=std_logic lab=ey}
-C {devices/lab_pin.sym} 20 100 0 1 {name=l16 sig_type=std_logic lab=gnd}
+capacitance on the output} -560 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} -80 0 0 1 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} -60 0 0 1 {name=l2 sig_type=std_logic lab=x_n}
+C {devices/lab_pin.sym} -100 0 0 0 {name=l3 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 320 0 0 1 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 300 0 0 0 {name=l4 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 80 0 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 60 0 0 0 {name=l5 sig_type=std_logic lab=y_n}
+C {devices/lab_pin.sym} 100 0 0 1 {name=l6 sig_type=std_logic lab=gnd}
 T {quad not degenerated, it takes
-the full ring swing} 70 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} -600 350 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} -580 320 0 1 {name=l17 sig_type=std_logic lab=ex}
-C {devices/lab_pin.sym} -620 350 0 0 {name=l18 sig_type=std_logic lab=cx}
-C {devices/lab_pin.sym} -580 380 0 1 {name=l19 sig_type=std_logic lab=t}
-C {devices/lab_pin.sym} -580 350 0 1 {name=l20 sig_type=std_logic lab=gnd}
+the full ring swing} 460 -80 0 0 0.2 0.2 {}
+T {lower pair and diodes} -180 40 0 0 0.4 0.4 {}
+C {sg13g2_pr/npn13G2.sym} -220 150 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} -200 150 0 1 {name=l7 sig_type=std_logic lab=gnd}
 T {lower pair, one emitter, larger ones
-load ex and ey and skew f(C)} -530 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} -100 350 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} -80 320 0 1 {name=l21 sig_type=std_logic lab=ey}
-C {devices/lab_pin.sym} -120 350 0 0 {name=l22 sig_type=std_logic lab=cy}
-C {devices/lab_pin.sym} -80 380 0 1 {name=l23 sig_type=std_logic lab=t}
-C {devices/lab_pin.sym} -80 350 0 1 {name=l24 sig_type=std_logic lab=gnd}
-T {matches q5} -30 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} -1000 350 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} -980 320 0 1 {name=l25 sig_type=std_logic lab=cx}
-C {devices/lab_pin.sym} -1020 350 0 0 {name=l26 sig_type=std_logic lab=cx}
-C {devices/lab_pin.sym} -980 380 0 1 {name=l27 sig_type=std_logic lab=k}
-C {devices/lab_pin.sym} -980 350 0 1 {name=l28 sig_type=std_logic lab=gnd}
-T {q7 and q8 form the x diode} -930 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} -1000 500 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} -980 470 0 1 {name=l29 sig_type=std_logic lab=cx}
-C {devices/lab_pin.sym} -1020 500 0 0 {name=l30 sig_type=std_logic lab=cx}
-C {devices/lab_pin.sym} -980 530 0 1 {name=l31 sig_type=std_logic lab=k}
-C {devices/lab_pin.sym} -980 500 0 1 {name=l32 sig_type=std_logic lab=gnd}
+load ex and ey and skew f(C)} -180 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 220 150 0 1 {name=Q6 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 200 150 0 0 {name=l8 sig_type=std_logic lab=gnd}
+T {matches q5} 220 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} -380 150 0 1 {name=Q7 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} -400 150 0 0 {name=l9 sig_type=std_logic lab=gnd}
+T {q7 and q8 form the x diode} -820 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} -520 150 0 1 {name=Q8 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} -540 150 0 0 {name=l10 sig_type=std_logic lab=gnd}
 T {twice the y diode area, so the x pair
 takes half the ratio of ix / iy,
-to straighten f(C)} -930 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 300 350 0 0 {name=Q9 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 320 320 0 1 {name=l33 sig_type=std_logic lab=cy}
-C {devices/lab_pin.sym} 280 350 0 0 {name=l34 sig_type=std_logic lab=cy}
-C {devices/lab_pin.sym} 320 380 0 1 {name=l35 sig_type=std_logic lab=k}
-C {devices/lab_pin.sym} 320 350 0 1 {name=l36 sig_type=std_logic lab=gnd}
-T {y diode} 370 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -1000 750 0 0 {name=R9 w=1u l=29.35u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} -1000 720 0 0 {name=l37 sig_type=std_logic lab=k}
-C {devices/lab_pin.sym} -1000 780 0 0 {name=l38 sig_type=std_logic lab=gnd}
+to straighten f(C)} -820 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 360 150 0 0 {name=Q9 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 380 150 0 1 {name=l11 sig_type=std_logic lab=gnd}
+T {y diode} 430 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -470 440 0 0 {name=R9 w=1u l=29.35u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} -470 470 0 0 {name=l12 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} -540 380 0 0 {name=l13 sig_type=std_logic lab=k}
 T {7.7 kohm holds the diodes near 0.46 V, the tail
 at 0.28 to 0.4 V and the forward vbc of the
-lower pair below 40 mV over corners} -930 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -370 600 0 0 {name=M1 l=0.9u w=259u ng=37 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} -350 570 0 1 {name=l39 sig_type=std_logic lab=t}
-C {devices/lab_pin.sym} -390 600 0 0 {name=l40 sig_type=std_logic lab=vtail}
-C {devices/lab_pin.sym} -350 630 0 1 {name=l41 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} -350 600 0 1 {name=l42 sig_type=std_logic lab=gnd}
-T {same tail as ecl_inv} -300 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 100 0 0 {name=C1 model=cap_cmim w=5.1u l=5.1u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 500 70 0 0 {name=l43 sig_type=std_logic lab=out_p}
-C {devices/lab_pin.sym} 500 130 0 0 {name=l44 sig_type=std_logic lab=out_n}
+lower pair below 40 mV over corners} -440 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -20 300 0 0 {name=M1 l=0.9u w=259u ng=37 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 0 300 0 1 {name=l14 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 0 330 0 0 {name=l15 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} -200 230 0 0 {name=l16 sig_type=std_logic lab=t}
+T {same tail as ecl_inv} 30 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 100 -160 0 0 {name=C1 model=cap_cmim w=5.1u l=5.1u m=1 spiceprefix=X}
 T {40 fF, smaller than the inverters'
-so the combiner adds little delay} 570 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 -700 0 0 {name=R1 w=1u l=1.76u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 600 -730 0 0 {name=l45 sig_type=std_logic lab=vcc}
-C {devices/lab_pin.sym} 600 -670 0 0 {name=l46 sig_type=std_logic lab=out_n}
-C {sg13g2_pr/rppd.sym} 900 -700 0 0 {name=R2 w=1u l=1.76u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 900 -730 0 0 {name=l47 sig_type=std_logic lab=vcc}
-C {devices/lab_pin.sym} 900 -670 0 0 {name=l48 sig_type=std_logic lab=out_p}
+so the combiner adds little delay} 120 -220 0 0 0.2 0.2 {}
+T {loads} -180 -540 0 0 0.4 0.4 {}
+C {sg13g2_pr/rppd.sym} 400 -440 0 0 {name=R1 w=1u l=1.76u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -200 -440 0 0 {name=R2 w=1u l=1.76u model=rppd body=gnd spiceprefix=X b=0 m=1}
 T {526 ohm base load on each side,
-6 of the 6 + code units} 1220 -720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 580 -500 0 0 {name=M10 l=0.4u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 600 -530 0 1 {name=l49 sig_type=std_logic lab=vcc}
-C {devices/lab_pin.sym} 560 -500 0 0 {name=l50 sig_type=std_logic lab=band0_hb}
-C {devices/lab_pin.sym} 600 -470 0 1 {name=l51 sig_type=std_logic lab=s0_n}
-C {devices/lab_pin.sym} 600 -500 0 1 {name=l52 sig_type=std_logic lab=vcc}
-C {sg13g2_pr/rppd.sym} 750 -440 0 0 {name=R3 w=1u l=10.08u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 750 -470 0 0 {name=l53 sig_type=std_logic lab=s0_n}
-C {devices/lab_pin.sym} 750 -410 0 0 {name=l54 sig_type=std_logic lab=out_n}
-C {sg13g2_pr/cap_cpara.sym} 830 -440 0 0 {name=CS0_N model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 830 -470 0 0 {name=l55 sig_type=std_logic lab=s0_n}
-C {devices/lab_pin.sym} 830 -410 0 0 {name=l56 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 880 -500 0 0 {name=M11 l=0.4u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 900 -530 0 1 {name=l57 sig_type=std_logic lab=vcc}
-C {devices/lab_pin.sym} 860 -500 0 0 {name=l58 sig_type=std_logic lab=band0_hb}
-C {devices/lab_pin.sym} 900 -470 0 1 {name=l59 sig_type=std_logic lab=s0_p}
-C {devices/lab_pin.sym} 900 -500 0 1 {name=l60 sig_type=std_logic lab=vcc}
-C {sg13g2_pr/rppd.sym} 1050 -440 0 0 {name=R4 w=1u l=10.08u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1050 -470 0 0 {name=l61 sig_type=std_logic lab=s0_p}
-C {devices/lab_pin.sym} 1050 -410 0 0 {name=l62 sig_type=std_logic lab=out_p}
-C {sg13g2_pr/cap_cpara.sym} 1130 -440 0 0 {name=CS0_P model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 1130 -470 0 0 {name=l63 sig_type=std_logic lab=s0_p}
-C {devices/lab_pin.sym} 1130 -410 0 0 {name=l64 sig_type=std_logic lab=gnd}
+6 of the 6 + code units} -180 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 580 -480 0 1 {name=M10 l=0.4u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 600 -480 0 1 {name=l17 sig_type=std_logic lab=band0_hb}
+C {devices/lab_pin.sym} 560 -480 0 0 {name=l18 sig_type=std_logic lab=vcc}
+C {sg13g2_pr/rppd.sym} 560 -380 0 0 {name=R3 w=1u l=10.08u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cpara.sym} 500 -400 0 0 {name=CS0_N model=cparasitic C=1f spiceprefix=X}
+C {devices/lab_pin.sym} 500 -430 0 0 {name=l19 sig_type=std_logic lab=s0_n}
+C {devices/lab_pin.sym} 500 -370 0 0 {name=l20 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_hv_pmos.sym} -380 -480 0 0 {name=M11 l=0.4u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -400 -480 0 0 {name=l21 sig_type=std_logic lab=band0_hb}
+C {devices/lab_pin.sym} -360 -480 0 1 {name=l22 sig_type=std_logic lab=vcc}
+C {sg13g2_pr/rppd.sym} -360 -380 0 0 {name=R4 w=1u l=10.08u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cpara.sym} -300 -400 0 0 {name=CS0_P model=cparasitic C=1f spiceprefix=X}
+C {devices/lab_pin.sym} -300 -430 0 1 {name=l23 sig_type=std_logic lab=s0_p}
+C {devices/lab_pin.sym} -300 -370 0 1 {name=l24 sig_type=std_logic lab=gnd}
 T {band0: 1 unit of 3.16 kohm, the switch's
-480 ohm on-resistance counted in} 1220 -500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 580 -300 0 0 {name=M12 l=0.4u w=24u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 600 -330 0 1 {name=l65 sig_type=std_logic lab=vcc}
-C {devices/lab_pin.sym} 560 -300 0 0 {name=l66 sig_type=std_logic lab=band1_hb}
-C {devices/lab_pin.sym} 600 -270 0 1 {name=l67 sig_type=std_logic lab=s1_n}
-C {devices/lab_pin.sym} 600 -300 0 1 {name=l68 sig_type=std_logic lab=vcc}
-C {sg13g2_pr/rppd.sym} 750 -240 0 0 {name=R5 w=1u l=4.88u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 750 -270 0 0 {name=l69 sig_type=std_logic lab=s1_n}
-C {devices/lab_pin.sym} 750 -210 0 0 {name=l70 sig_type=std_logic lab=out_n}
-C {sg13g2_pr/cap_cpara.sym} 830 -240 0 0 {name=CS1_N model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 830 -270 0 0 {name=l71 sig_type=std_logic lab=s1_n}
-C {devices/lab_pin.sym} 830 -210 0 0 {name=l72 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 880 -300 0 0 {name=M13 l=0.4u w=24u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 900 -330 0 1 {name=l73 sig_type=std_logic lab=vcc}
-C {devices/lab_pin.sym} 860 -300 0 0 {name=l74 sig_type=std_logic lab=band1_hb}
-C {devices/lab_pin.sym} 900 -270 0 1 {name=l75 sig_type=std_logic lab=s1_p}
-C {devices/lab_pin.sym} 900 -300 0 1 {name=l76 sig_type=std_logic lab=vcc}
-C {sg13g2_pr/rppd.sym} 1050 -240 0 0 {name=R6 w=1u l=4.88u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1050 -270 0 0 {name=l77 sig_type=std_logic lab=s1_p}
-C {devices/lab_pin.sym} 1050 -210 0 0 {name=l78 sig_type=std_logic lab=out_p}
-C {sg13g2_pr/cap_cpara.sym} 1130 -240 0 0 {name=CS1_P model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 1130 -270 0 0 {name=l79 sig_type=std_logic lab=s1_p}
-C {devices/lab_pin.sym} 1130 -210 0 0 {name=l80 sig_type=std_logic lab=gnd}
+480 ohm on-resistance counted in} -760 -780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 -480 0 1 {name=M12 l=0.4u w=24u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 800 -480 0 1 {name=l25 sig_type=std_logic lab=band1_hb}
+C {devices/lab_pin.sym} 760 -480 0 0 {name=l26 sig_type=std_logic lab=vcc}
+C {sg13g2_pr/rppd.sym} 760 -380 0 0 {name=R5 w=1u l=4.88u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cpara.sym} 700 -400 0 0 {name=CS1_N model=cparasitic C=1f spiceprefix=X}
+C {devices/lab_pin.sym} 700 -430 0 0 {name=l27 sig_type=std_logic lab=s1_n}
+C {devices/lab_pin.sym} 700 -370 0 0 {name=l28 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_hv_pmos.sym} -580 -480 0 0 {name=M13 l=0.4u w=24u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -600 -480 0 0 {name=l29 sig_type=std_logic lab=band1_hb}
+C {devices/lab_pin.sym} -560 -480 0 1 {name=l30 sig_type=std_logic lab=vcc}
+C {sg13g2_pr/rppd.sym} -560 -380 0 0 {name=R6 w=1u l=4.88u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cpara.sym} -500 -400 0 0 {name=CS1_P model=cparasitic C=1f spiceprefix=X}
+C {devices/lab_pin.sym} -500 -430 0 1 {name=l31 sig_type=std_logic lab=s1_p}
+C {devices/lab_pin.sym} -500 -370 0 1 {name=l32 sig_type=std_logic lab=gnd}
 T {band1: 2 units of 3.16 kohm, the switch's
-240 ohm on-resistance counted in} 1220 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 580 -100 0 0 {name=M14 l=0.4u w=48u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 600 -130 0 1 {name=l81 sig_type=std_logic lab=vcc}
-C {devices/lab_pin.sym} 560 -100 0 0 {name=l82 sig_type=std_logic lab=band2_hb}
-C {devices/lab_pin.sym} 600 -70 0 1 {name=l83 sig_type=std_logic lab=s2_n}
-C {devices/lab_pin.sym} 600 -100 0 1 {name=l84 sig_type=std_logic lab=vcc}
-C {sg13g2_pr/rppd.sym} 750 -40 0 0 {name=R7 w=1u l=2.31u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 750 -70 0 0 {name=l85 sig_type=std_logic lab=s2_n}
-C {devices/lab_pin.sym} 750 -10 0 0 {name=l86 sig_type=std_logic lab=out_n}
-C {sg13g2_pr/cap_cpara.sym} 830 -40 0 0 {name=CS2_N model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 830 -70 0 0 {name=l87 sig_type=std_logic lab=s2_n}
-C {devices/lab_pin.sym} 830 -10 0 0 {name=l88 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 880 -100 0 0 {name=M15 l=0.4u w=48u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 900 -130 0 1 {name=l89 sig_type=std_logic lab=vcc}
-C {devices/lab_pin.sym} 860 -100 0 0 {name=l90 sig_type=std_logic lab=band2_hb}
-C {devices/lab_pin.sym} 900 -70 0 1 {name=l91 sig_type=std_logic lab=s2_p}
-C {devices/lab_pin.sym} 900 -100 0 1 {name=l92 sig_type=std_logic lab=vcc}
-C {sg13g2_pr/rppd.sym} 1050 -40 0 0 {name=R8 w=1u l=2.31u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1050 -70 0 0 {name=l93 sig_type=std_logic lab=s2_p}
-C {devices/lab_pin.sym} 1050 -10 0 0 {name=l94 sig_type=std_logic lab=out_p}
-C {sg13g2_pr/cap_cpara.sym} 1130 -40 0 0 {name=CS2_P model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 1130 -70 0 0 {name=l95 sig_type=std_logic lab=s2_p}
-C {devices/lab_pin.sym} 1130 -10 0 0 {name=l96 sig_type=std_logic lab=gnd}
+240 ohm on-resistance counted in} -760 -720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 980 -480 0 1 {name=M14 l=0.4u w=48u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1000 -480 0 1 {name=l33 sig_type=std_logic lab=band2_hb}
+C {devices/lab_pin.sym} 960 -480 0 0 {name=l34 sig_type=std_logic lab=vcc}
+C {sg13g2_pr/rppd.sym} 960 -380 0 0 {name=R7 w=1u l=2.31u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cpara.sym} 900 -400 0 0 {name=CS2_N model=cparasitic C=1f spiceprefix=X}
+C {devices/lab_pin.sym} 900 -430 0 0 {name=l35 sig_type=std_logic lab=s2_n}
+C {devices/lab_pin.sym} 900 -370 0 0 {name=l36 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_hv_pmos.sym} -780 -480 0 0 {name=M15 l=0.4u w=48u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -800 -480 0 0 {name=l37 sig_type=std_logic lab=band2_hb}
+C {devices/lab_pin.sym} -760 -480 0 1 {name=l38 sig_type=std_logic lab=vcc}
+C {sg13g2_pr/rppd.sym} -760 -380 0 0 {name=R8 w=1u l=2.31u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cpara.sym} -700 -400 0 0 {name=CS2_P model=cparasitic C=1f spiceprefix=X}
+C {devices/lab_pin.sym} -700 -430 0 1 {name=l39 sig_type=std_logic lab=s2_p}
+C {devices/lab_pin.sym} -700 -370 0 1 {name=l40 sig_type=std_logic lab=gnd}
 T {band2: 4 units of 3.16 kohm, the switch's
-120 ohm on-resistance counted in} 1220 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -600 800 0 0 {name=CEX model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} -600 770 0 0 {name=l97 sig_type=std_logic lab=ex}
-C {devices/lab_pin.sym} -600 830 0 0 {name=l98 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} -450 800 0 0 {name=CEY model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} -450 770 0 0 {name=l99 sig_type=std_logic lab=ey}
-C {devices/lab_pin.sym} -450 830 0 0 {name=l100 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} -300 800 0 0 {name=CT model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} -300 770 0 0 {name=l101 sig_type=std_logic lab=t}
-C {devices/lab_pin.sym} -300 830 0 0 {name=l102 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} -150 800 0 0 {name=CK model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} -150 770 0 0 {name=l103 sig_type=std_logic lab=k}
-C {devices/lab_pin.sym} -150 830 0 0 {name=l104 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 0 800 0 0 {name=CCX model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 0 770 0 0 {name=l105 sig_type=std_logic lab=cx}
-C {devices/lab_pin.sym} 0 830 0 0 {name=l106 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 150 800 0 0 {name=CCY model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 150 770 0 0 {name=l107 sig_type=std_logic lab=cy}
-C {devices/lab_pin.sym} 150 830 0 0 {name=l108 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 300 800 0 0 {name=COUT_P model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 300 770 0 0 {name=l109 sig_type=std_logic lab=out_p}
-C {devices/lab_pin.sym} 300 830 0 0 {name=l110 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 450 800 0 0 {name=COUT_N model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 450 770 0 0 {name=l111 sig_type=std_logic lab=out_n}
-C {devices/lab_pin.sym} 450 830 0 0 {name=l112 sig_type=std_logic lab=gnd}
+120 ohm on-resistance counted in} -760 -660 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -140 110 0 0 {name=CEX model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} -140 140 0 1 {name=l41 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} -300 80 0 0 {name=l42 sig_type=std_logic lab=ex}
+C {sg13g2_pr/cap_cpara.sym} 140 110 0 0 {name=CEY model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 140 140 0 0 {name=l43 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 300 80 0 1 {name=l44 sig_type=std_logic lab=ey}
+C {sg13g2_pr/cap_cpara.sym} 100 260 0 0 {name=CT model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 100 290 0 1 {name=l45 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} -300 410 0 0 {name=CK model=cparasitic C=1f spiceprefix=X}
+C {devices/lab_pin.sym} -300 440 0 1 {name=l46 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} -300 180 0 0 {name=CCX model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} -300 210 0 0 {name=l47 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 300 180 0 0 {name=CCY model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 300 210 0 1 {name=l48 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} -280 -200 0 0 {name=COUT_P model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} -280 -170 0 0 {name=l49 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 480 -200 0 0 {name=COUT_N model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 480 -170 0 1 {name=l50 sig_type=std_logic lab=gnd}
