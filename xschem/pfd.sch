@@ -4,66 +4,156 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 0 0 1 {name=p1 lab=vddl}
-C {iopin.sym} -400 40 0 1 {name=p2 lab=gnd}
-C {ipin.sym} -400 80 0 0 {name=p3 lab=ref}
-C {ipin.sym} -400 120 0 0 {name=p4 lab=div}
-C {ipin.sym} -400 160 0 0 {name=p5 lab=arm}
-C {ipin.sym} -400 200 0 0 {name=p6 lab=clr}
-C {ipin.sym} -400 240 0 0 {name=p7 lab=off}
-C {opin.sym} -400 280 0 0 {name=p8 lab=up}
-C {opin.sym} -400 320 0 0 {name=p9 lab=dn}
-C {opin.sym} -400 360 0 0 {name=p10 lab=tri}
-C {opin.sym} -400 400 0 0 {name=p11 lab=hold}
-C {opin.sym} -400 440 0 0 {name=p12 lab=wide}
-T {detector flops} 0 -210 0 0 0.5 0.5 {}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 120 -60 0 0 {name=xup VDD=vddl VSS=gnd prefix=sg13g2_ }
-C {lab_pin.sym} 30 -80 0 0 {name=l1 sig_type=std_logic lab=ref}
-C {lab_pin.sym} 30 -60 0 0 {name=l2 sig_type=std_logic lab=vddl}
-C {lab_pin.sym} 30 -40 0 0 {name=l3 sig_type=std_logic lab=rstb}
-C {lab_pin.sym} 210 -80 0 1 {name=l4 sig_type=std_logic lab=upq}
-C {lab_pin.sym} 210 -60 0 1 {name=l5 sig_type=std_logic lab=upqn}
-T {set on ref} 60 10 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 640 -60 0 0 {name=xdn VDD=vddl VSS=gnd prefix=sg13g2_ }
-C {lab_pin.sym} 550 -80 0 0 {name=l6 sig_type=std_logic lab=div}
-C {lab_pin.sym} 550 -60 0 0 {name=l7 sig_type=std_logic lab=vddl}
-C {lab_pin.sym} 550 -40 0 0 {name=l8 sig_type=std_logic lab=rstb}
-C {lab_pin.sym} 730 -80 0 1 {name=l9 sig_type=std_logic lab=dnq}
-C {lab_pin.sym} 730 -60 0 1 {name=l10 sig_type=std_logic lab=dnqn}
-T {set on div} 580 10 0 0 0.2 0.2 {}
-T {reset path} 0 250 0 0 0.5 0.5 {}
-C {sg13g2_stdcells/sg13g2_a21oi_1.sym} 140 400 0 0 {name=xrst VDD=vddl VSS=gnd prefix=sg13g2_ }
-C {lab_pin.sym} 60 360 0 0 {name=l11 sig_type=std_logic lab=upq}
-C {lab_pin.sym} 60 400 0 0 {name=l12 sig_type=std_logic lab=dnq}
-C {lab_pin.sym} 60 440 0 0 {name=l13 sig_type=std_logic lab=clr}
-C {lab_pin.sym} 220 400 0 1 {name=l14 sig_type=std_logic lab=rsta}
-T {both set, or clr, so clr clears up and dn too} 80 470 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_dlygate4sd2_1.sym} 640 400 0 0 {name=xrdly VDD=vddl VSS=gnd prefix=sg13g2_ }
-C {lab_pin.sym} 600 400 0 0 {name=l15 sig_type=std_logic lab=rsta}
-C {lab_pin.sym} 680 400 0 1 {name=l16 sig_type=std_logic lab=rstb}
-T {with the gate near 190 ps at tt, both pulses reach full swing, no dead zone} 580 470 0 0 0.2 0.2 {}
-T {output buffers} 0 710 0 0 0.5 0.5 {}
-C {sg13g2_stdcells/sg13g2_buf_2.sym} 120 860 0 0 {name=xbup VDD=vddl VSS=gnd prefix=sg13g2_ }
-C {lab_pin.sym} 80 860 0 0 {name=l17 sig_type=std_logic lab=upq}
-C {lab_pin.sym} 160 860 0 1 {name=l18 sig_type=std_logic lab=up}
-T {drives the level shifter} 60 930 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_buf_2.sym} 640 860 0 0 {name=xbdn VDD=vddl VSS=gnd prefix=sg13g2_ }
-C {lab_pin.sym} 600 860 0 0 {name=l19 sig_type=std_logic lab=dnq}
-C {lab_pin.sym} 680 860 0 1 {name=l20 sig_type=std_logic lab=dn}
-T {drives the level shifter} 580 930 0 0 0.2 0.2 {}
-T {edge order} 0 1170 0 0 0.5 0.5 {}
-C {sg13g2_stdcells/sg13g2_nor2b_1.sym} 120 1320 0 0 {name=xdnonly VDD=vddl VSS=gnd prefix=sg13g2_ }
-C {lab_pin.sym} 60 1300 0 0 {name=l21 sig_type=std_logic lab=upq}
-C {lab_pin.sym} 60 1340 0 0 {name=l22 sig_type=std_logic lab=dnq}
-C {lab_pin.sym} 180 1320 0 1 {name=l23 sig_type=std_logic lab=dnonly}
-T {dn without up: the divided edge came and the reference edge has not, from the flops ahead of the buffers} 60 1390 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_nor2b_1.sym} 640 1320 0 0 {name=xuponly VDD=vddl VSS=gnd prefix=sg13g2_ }
-C {lab_pin.sym} 580 1300 0 0 {name=l24 sig_type=std_logic lab=dnq}
-C {lab_pin.sym} 580 1340 0 0 {name=l25 sig_type=std_logic lab=upq}
-C {lab_pin.sym} 700 1320 0 1 {name=l26 sig_type=std_logic lab=uponly}
-T {up without dn, the mirror, so upq and dnq carry equal loads} 580 1390 0 0 0.2 0.2 {}
-T {hold delay stage, started by the divided edge through the dn flop and its buffer} 0 1630 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 80 1780 0 0 {name=MPH
+N -300 -20 -90 -20 {}
+N -300 280 -90 280 {}
+N 90 -20 200 -20 {}
+N 200 -20 760 -20 {}
+N 200 -20 200 110 {}
+N 200 110 320 110 {}
+N 90 280 240 280 {}
+N 240 280 760 280 {}
+N 240 280 240 150 {}
+N 240 150 320 150 {}
+N 480 150 530 150 {}
+N 530 150 580 150 {}
+N 660 150 700 150 {}
+N 700 150 700 450 {}
+N 700 450 -150 450 {}
+N -150 450 -150 320 {}
+N -150 320 -90 320 {}
+N -150 320 -150 20 {}
+N -150 20 -90 20 {}
+N 840 -20 940 -20 {}
+N 840 280 940 280 {}
+N 460 600 560 600 {}
+N 460 800 560 800 {}
+N 100 1030 100 1060 {}
+N 100 1060 100 1080 {}
+N 100 1140 100 1170 {}
+N 100 1060 200 1060 {}
+N 200 1060 340 1060 {}
+N 340 1060 400 1060 {}
+N 340 1060 340 1130 {}
+N 60 1000 20 1000 {}
+N 20 1000 20 1100 {}
+N 20 1100 20 1200 {}
+N 20 1200 60 1200 {}
+N 20 1100 -40 1100 {}
+N 480 1060 520 1060 {}
+N 520 1060 600 1060 {}
+N 520 1060 520 1250 {}
+N 520 1250 280 1250 {}
+N 280 1250 280 1160 {}
+N 280 1160 300 1160 {}
+N -60 1540 40 1540 {}
+N 160 1500 220 1500 {}
+N 220 1500 260 1500 {}
+N 220 1500 220 1700 {}
+N 220 1700 920 1700 {}
+N 920 1700 920 1560 {}
+N 920 1560 940 1560 {}
+N 340 1500 380 1500 {}
+N 380 1500 430 1500 {}
+N 340 1640 400 1640 {}
+N 400 1640 400 1540 {}
+N 400 1540 430 1540 {}
+N 610 1500 680 1500 {}
+N 680 1500 740 1500 {}
+N 680 1500 680 1440 {}
+N 680 1440 760 1440 {}
+N 660 1540 740 1540 {}
+N 860 1520 900 1520 {}
+N 900 1520 940 1520 {}
+N 1060 1540 1160 1540 {}
+N 100 1930 100 1960 {}
+N 100 1960 100 1980 {}
+N 100 2040 100 2070 {}
+N 100 1960 200 1960 {}
+N 200 1960 400 1960 {}
+N 480 1960 540 1960 {}
+N 540 1960 600 1960 {}
+N 680 1960 760 1960 {}
+N 60 1900 20 1900 {}
+N 20 1900 20 2000 {}
+N 20 2000 20 2100 {}
+N 20 2100 60 2100 {}
+N 20 2000 -40 2000 {}
+N 100 2330 100 2360 {}
+N 100 2360 100 2380 {}
+N 100 2440 100 2470 {}
+N 100 2360 200 2360 {}
+N 200 2360 400 2360 {}
+N 480 2360 540 2360 {}
+N 540 2360 600 2360 {}
+N 680 2360 760 2360 {}
+N 60 2300 20 2300 {}
+N 20 2300 20 2400 {}
+N 20 2400 20 2500 {}
+N 20 2500 60 2500 {}
+N 20 2400 -40 2400 {}
+N 100 2730 100 2750 {}
+N 100 2750 100 2770 {}
+N 60 2700 20 2700 {}
+N 20 2700 20 2750 {}
+N 20 2750 20 2800 {}
+N 20 2800 60 2800 {}
+N 20 2750 -40 2750 {}
+N 290 3080 380 3080 {}
+N 380 3080 380 3180 {}
+N 380 3180 440 3180 {}
+N 290 3280 380 3280 {}
+N 380 3280 380 3220 {}
+N 380 3220 440 3220 {}
+N 560 3200 660 3200 {}
+C {iopin.sym} -400 -200 0 1 {name=p1 lab=vddl}
+C {iopin.sym} -400 -160 0 1 {name=p2 lab=gnd}
+C {ipin.sym} -300 -20 0 0 {name=p3 lab=ref}
+C {ipin.sym} -300 280 0 0 {name=p4 lab=div}
+C {ipin.sym} -60 1540 0 0 {name=p5 lab=arm}
+C {ipin.sym} -400 -120 0 0 {name=p6 lab=clr}
+C {ipin.sym} 660 1540 0 0 {name=p7 lab=off}
+C {opin.sym} 940 -20 0 0 {name=p8 lab=up}
+C {opin.sym} 940 280 0 0 {name=p9 lab=dn}
+C {opin.sym} 1160 1540 0 0 {name=p10 lab=tri}
+C {opin.sym} 760 1440 0 0 {name=p11 lab=hold}
+C {opin.sym} 660 3200 0 0 {name=p12 lab=wide}
+T {detector flops} -100 -140 0 0 0.5 0.5 {}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 0 0 0 0 {name=xup VDD=vddl VSS=gnd prefix=sg13g2_ }
+C {lab_pin.sym} -90 0 0 0 {name=l201 sig_type=std_logic lab=vddl}
+C {lab_pin.sym} 90 0 0 1 {name=l202 sig_type=std_logic lab=upqn}
+C {lab_pin.sym} 200 -20 0 0 {name=l203 sig_type=std_logic lab=upq}
+T {set on ref} -60 60 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 0 300 0 0 {name=xdn VDD=vddl VSS=gnd prefix=sg13g2_ }
+C {lab_pin.sym} -90 300 0 0 {name=l204 sig_type=std_logic lab=vddl}
+C {lab_pin.sym} 90 300 0 1 {name=l205 sig_type=std_logic lab=dnqn}
+C {lab_pin.sym} 240 280 0 0 {name=l206 sig_type=std_logic lab=dnq}
+T {set on div} -60 360 0 0 0.2 0.2 {}
+T {reset path} 320 30 0 0 0.5 0.5 {}
+C {sg13g2_stdcells/sg13g2_a21oi_1.sym} 400 150 0 0 {name=xrst VDD=vddl VSS=gnd prefix=sg13g2_ }
+C {lab_pin.sym} 320 190 0 0 {name=l207 sig_type=std_logic lab=clr}
+C {lab_pin.sym} 530 150 0 0 {name=l208 sig_type=std_logic lab=rsta}
+T {both set, or clr, so clr clears up and dn too} 340 210 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_dlygate4sd2_1.sym} 620 150 0 0 {name=xrdly VDD=vddl VSS=gnd prefix=sg13g2_ }
+C {lab_pin.sym} 700 150 0 1 {name=l209 sig_type=std_logic lab=rstb}
+T {with the gate near 190 ps at tt, both pulses reach full swing, no dead zone} 520 90 0 0 0.2 0.2 {}
+T {output buffers} 760 -140 0 0 0.5 0.5 {}
+C {sg13g2_stdcells/sg13g2_buf_2.sym} 800 -20 0 0 {name=xbup VDD=vddl VSS=gnd prefix=sg13g2_ }
+T {drives the level shifter} 760 20 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_buf_2.sym} 800 280 0 0 {name=xbdn VDD=vddl VSS=gnd prefix=sg13g2_ }
+T {drives the level shifter} 760 320 0 0 0.2 0.2 {}
+T {edge order} 300 510 0 0 0.5 0.5 {}
+C {sg13g2_stdcells/sg13g2_nor2b_1.sym} 400 600 0 0 {name=xdnonly VDD=vddl VSS=gnd prefix=sg13g2_ }
+C {lab_pin.sym} 340 580 0 0 {name=l210 sig_type=std_logic lab=upq}
+C {lab_pin.sym} 340 620 0 0 {name=l211 sig_type=std_logic lab=dnq}
+C {lab_pin.sym} 560 600 0 1 {name=l212 sig_type=std_logic lab=dnonly}
+T {dn without up: the divided edge came and the reference edge has not, from the flops ahead of the buffers} 600 590 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nor2b_1.sym} 400 800 0 0 {name=xuponly VDD=vddl VSS=gnd prefix=sg13g2_ }
+C {lab_pin.sym} 340 780 0 0 {name=l213 sig_type=std_logic lab=dnq}
+C {lab_pin.sym} 340 820 0 0 {name=l214 sig_type=std_logic lab=upq}
+C {lab_pin.sym} 560 800 0 1 {name=l215 sig_type=std_logic lab=uponly}
+T {up without dn, the mirror, so upq and dnq carry equal loads} 600 790 0 0 0.2 0.2 {}
+T {hold delay stage, started by the divided edge through the dn flop and its buffer} -40 900 0 0 0.5 0.5 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 80 1000 0 0 {name=MPH
 l=0.13u
 w=2u
 ng=1
@@ -71,12 +161,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 100 1810 0 1 {name=l27 sig_type=std_logic lab=hx}
-C {lab_pin.sym} 60 1780 0 0 {name=l28 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 100 1750 0 1 {name=l29 sig_type=std_logic lab=vddl}
-C {lab_pin.sym} 100 1780 0 1 {name=l30 sig_type=std_logic lab=vddl}
-T {precharge while dn is low, about 7 ns of each cycle in lock} 20 1850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1780 0 0 {name=MNH
+C {lab_pin.sym} 100 970 0 1 {name=l216 sig_type=std_logic lab=vddl}
+C {lab_pin.sym} 100 1000 0 1 {name=l217 sig_type=std_logic lab=vddl}
+C {lab_pin.sym} -40 1100 0 0 {name=l218 sig_type=std_logic lab=dn}
+T {precharge while dn is low, about 7 ns of each cycle in lock} 130 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 1200 0 0 {name=MNH
 l=0.13u
 w=2u
 ng=1
@@ -84,12 +173,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 520 1750 0 1 {name=l31 sig_type=std_logic lab=hr}
-C {lab_pin.sym} 480 1780 0 0 {name=l32 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 520 1810 0 1 {name=l33 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 520 1780 0 1 {name=l34 sig_type=std_logic lab=gnd}
-T {discharge switch, wide so that rh sets the delay} 440 1850 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 920 1780 0 0 {name=RH
+C {lab_pin.sym} 100 1230 0 1 {name=l219 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 100 1200 0 1 {name=l220 sig_type=std_logic lab=gnd}
+T {discharge switch, wide so that rh sets the delay} -320 1230 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 1110 0 0 {name=RH
 w=0.5u
 l=20u
 model=rppd
@@ -98,24 +185,22 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 920 1750 0 0 {name=l35 sig_type=std_logic lab=hx}
-C {lab_pin.sym} 920 1810 0 0 {name=l36 sig_type=std_logic lab=hr}
-T {10.4 kohm, 9.2 at ff and 11.5 at ss} 860 1850 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1340 1780 0 0 {name=CH
+C {lab_pin.sym} 100 1060 0 0 {name=l221 sig_type=std_logic lab=hx}
+C {lab_pin.sym} 100 1140 0 0 {name=l222 sig_type=std_logic lab=hr}
+T {10.4 kohm, 9.2 at ff and 11.5 at ss} -320 1130 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 1090 0 0 {name=CH
 model=cap_cmim
 w=9.3u
 l=9.3u
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 1340 1750 0 0 {name=l37 sig_type=std_logic lab=hx}
-C {lab_pin.sym} 1340 1810 0 0 {name=l38 sig_type=std_logic lab=gnd}
-T {0.13 pF, rc 1.36 ns at tt, 1.10 at ff and 1.67 at ss} 1280 1850 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_2.sym} 1760 1780 0 0 {name=xhinv VDD=vddl VSS=gnd prefix=sg13g2_ }
-C {lab_pin.sym} 1720 1780 0 0 {name=l39 sig_type=std_logic lab=hx}
-C {lab_pin.sym} 1800 1780 0 1 {name=l40 sig_type=std_logic lab=divd}
-T {trips near vddl/2, one stage, as each stage after the slow ramp adds its delay} 1700 1850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2180 1780 0 0 {name=MNHX
+C {lab_pin.sym} 200 1120 0 1 {name=l223 sig_type=std_logic lab=gnd}
+T {0.13 pF, rc 1.36 ns at tt, 1.10 at ff and 1.67 at ss} 660 1100 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} 440 1060 0 0 {name=xhinv VDD=vddl VSS=gnd prefix=sg13g2_ }
+C {lab_pin.sym} 600 1060 0 1 {name=l224 sig_type=std_logic lab=divd}
+T {trips near vddl/2, one stage, as each stage after the slow ramp adds its delay} 660 1030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 1160 0 0 {name=MNHX
 l=0.13u
 w=0.3u
 ng=1
@@ -123,45 +208,33 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2200 1750 0 1 {name=l41 sig_type=std_logic lab=hx}
-C {lab_pin.sym} 2160 1780 0 0 {name=l42 sig_type=std_logic lab=divd}
-C {lab_pin.sym} 2200 1810 0 1 {name=l43 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 2200 1780 0 1 {name=l44 sig_type=std_logic lab=gnd}
-T {regenerative, pulls hx down once divd starts to rise, so the slow ramp gives a sharp edge; mph overrides it} 2120 1850 0 0 0.2 0.2 {}
-T {hold flop} 0 2090 0 0 0.5 0.5 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 120 2240 0 0 {name=xmatchb VDD=vddl VSS=gnd prefix=sg13g2_ }
-C {lab_pin.sym} 80 2240 0 0 {name=l45 sig_type=std_logic lab=match}
-C {lab_pin.sym} 160 2240 0 1 {name=l46 sig_type=std_logic lab=matchb}
-T {clock of the hold flop} 60 2310 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 640 2240 0 0 {name=xhf VDD=vddl VSS=gnd prefix=sg13g2_ }
-C {lab_pin.sym} 550 2220 0 0 {name=l47 sig_type=std_logic lab=matchb}
-C {lab_pin.sym} 550 2240 0 0 {name=l48 sig_type=std_logic lab=vddl}
-C {lab_pin.sym} 550 2260 0 0 {name=l49 sig_type=std_logic lab=clrb}
-C {lab_pin.sym} 730 2220 0 1 {name=l50 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 730 2240 0 1 {name=l51 sig_type=std_logic lab=holdn}
-T {clocked only by the match, so the hold and the pump judge the same instant, held until clr, its only reset} 580 2310 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 1160 2240 0 0 {name=xclr VDD=vddl VSS=gnd prefix=sg13g2_ }
-C {lab_pin.sym} 1120 2240 0 0 {name=l52 sig_type=std_logic lab=clr}
-C {lab_pin.sym} 1200 2240 0 1 {name=l53 sig_type=std_logic lab=clrb}
-T {clr is active high} 1100 2310 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_nand3_1.sym} 1680 2240 0 0 {name=xmatch VDD=vddl VSS=gnd prefix=sg13g2_ }
-C {lab_pin.sym} 1620 2200 0 0 {name=l54 sig_type=std_logic lab=divd}
-C {lab_pin.sym} 1620 2240 0 0 {name=l55 sig_type=std_logic lab=dnonly}
-C {lab_pin.sym} 1620 2280 0 0 {name=l56 sig_type=std_logic lab=arm}
-C {lab_pin.sym} 1740 2240 0 1 {name=l57 sig_type=std_logic lab=match}
-T {low from the end of the stage while dn is high without up} 1620 2310 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_nor2_1.sym} 2200 2240 0 0 {name=xheld VDD=vddl VSS=gnd prefix=sg13g2_ }
-C {lab_pin.sym} 2140 2220 0 0 {name=l58 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 2140 2260 0 0 {name=l59 sig_type=std_logic lab=off}
-C {lab_pin.sym} 2260 2240 0 1 {name=l60 sig_type=std_logic lab=held}
-T {low while the hold or off is set} 2140 2310 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_nand2_2.sym} 2720 2240 0 0 {name=xtri VDD=vddl VSS=gnd prefix=sg13g2_ }
-C {lab_pin.sym} 2660 2220 0 0 {name=l61 sig_type=std_logic lab=held}
-C {lab_pin.sym} 2660 2260 0 0 {name=l62 sig_type=std_logic lab=match}
-C {lab_pin.sym} 2780 2240 0 1 {name=l63 sig_type=std_logic lab=tri}
-T {tri is hold, off or the match, so the pump stops without waiting for the hold flop, double drive for the pump's fast path} 2660 2310 0 0 0.2 0.2 {}
-T {long-pulse stages, each started by its own flop} 0 2550 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 80 2700 0 0 {name=MPWD
+C {lab_pin.sym} 340 1190 0 1 {name=l225 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 340 1160 0 1 {name=l226 sig_type=std_logic lab=gnd}
+T {regenerative, pulls hx down once divd starts to rise, so the slow ramp gives a sharp edge; mph overrides it} 660 1170 0 0 0.2 0.2 {}
+T {hold flop} -40 1380 0 0 0.5 0.5 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 300 1500 0 0 {name=xmatchb VDD=vddl VSS=gnd prefix=sg13g2_ }
+C {lab_pin.sym} 380 1500 0 0 {name=l227 sig_type=std_logic lab=matchb}
+T {clock of the hold flop} 260 1460 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 520 1520 0 0 {name=xhf VDD=vddl VSS=gnd prefix=sg13g2_ }
+C {lab_pin.sym} 430 1520 0 0 {name=l228 sig_type=std_logic lab=vddl}
+C {lab_pin.sym} 610 1520 0 1 {name=l229 sig_type=std_logic lab=holdn}
+T {clocked only by the match, so the hold and the pump judge the same instant, held until clr, its only reset} 430 1340 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 300 1640 0 0 {name=xclr VDD=vddl VSS=gnd prefix=sg13g2_ }
+C {lab_pin.sym} 260 1640 0 0 {name=l230 sig_type=std_logic lab=clr}
+C {lab_pin.sym} 400 1640 0 1 {name=l231 sig_type=std_logic lab=clrb}
+T {clr is active high} 260 1670 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nand3_1.sym} 100 1500 0 0 {name=xmatch VDD=vddl VSS=gnd prefix=sg13g2_ }
+C {lab_pin.sym} 40 1460 0 0 {name=l232 sig_type=std_logic lab=divd}
+C {lab_pin.sym} 40 1500 0 0 {name=l233 sig_type=std_logic lab=dnonly}
+C {lab_pin.sym} 220 1500 0 0 {name=l234 sig_type=std_logic lab=match}
+T {low from the end of the stage while dn is high without up} -300 1620 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 800 1520 0 0 {name=xheld VDD=vddl VSS=gnd prefix=sg13g2_ }
+C {lab_pin.sym} 900 1520 0 0 {name=l235 sig_type=std_logic lab=held}
+T {low while the hold or off is set} 760 1465 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nand2_2.sym} 1000 1540 0 0 {name=xtri VDD=vddl VSS=gnd prefix=sg13g2_ }
+T {tri is hold, off or the match, so the pump stops without waiting for the hold flop, double drive for the pump's fast path} 1000 1600 0 0 0.2 0.2 {}
+T {long-pulse stages, each started by its own flop} -40 1800 0 0 0.5 0.5 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 80 1900 0 0 {name=MPWD
 l=0.13u
 w=1u
 ng=1
@@ -169,12 +242,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 100 2730 0 1 {name=l64 sig_type=std_logic lab=wdx}
-C {lab_pin.sym} 60 2700 0 0 {name=l65 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 100 2670 0 1 {name=l66 sig_type=std_logic lab=vddl}
-C {lab_pin.sym} 100 2700 0 1 {name=l67 sig_type=std_logic lab=vddl}
-T {precharge while dn is low} 20 2770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 2700 0 0 {name=MNWD
+C {lab_pin.sym} 100 1870 0 1 {name=l236 sig_type=std_logic lab=vddl}
+C {lab_pin.sym} 100 1900 0 1 {name=l237 sig_type=std_logic lab=vddl}
+C {lab_pin.sym} -40 2000 0 0 {name=l238 sig_type=std_logic lab=dn}
+T {precharge while dn is low} 130 1890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 2100 0 0 {name=MNWD
 l=0.13u
 w=2u
 ng=1
@@ -182,12 +254,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 520 2670 0 1 {name=l68 sig_type=std_logic lab=wdr}
-C {lab_pin.sym} 480 2700 0 0 {name=l69 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 520 2730 0 1 {name=l70 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 520 2700 0 1 {name=l71 sig_type=std_logic lab=gnd}
-T {discharge switch, as mnh} 440 2770 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 920 2700 0 0 {name=RWD
+C {lab_pin.sym} 100 2130 0 1 {name=l239 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 100 2100 0 1 {name=l240 sig_type=std_logic lab=gnd}
+T {discharge switch, as mnh} -320 2130 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 2010 0 0 {name=RWD
 w=0.5u
 l=20u
 model=rppd
@@ -196,28 +266,25 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 920 2670 0 0 {name=l72 sig_type=std_logic lab=wdx}
-C {lab_pin.sym} 920 2730 0 0 {name=l73 sig_type=std_logic lab=wdr}
-T {as rh, so the bound tracks the hold over corners} 860 2770 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1340 2700 0 0 {name=CWD
+C {lab_pin.sym} 100 1960 0 0 {name=l241 sig_type=std_logic lab=wdx}
+C {lab_pin.sym} 100 2040 0 0 {name=l242 sig_type=std_logic lab=wdr}
+T {as rh, so the bound tracks the hold over corners} -320 2030 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 1990 0 0 {name=CWD
 model=cap_cmim
 w=6u
 l=6u
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 1340 2670 0 0 {name=l74 sig_type=std_logic lab=wdx}
-C {lab_pin.sym} 1340 2730 0 0 {name=l75 sig_type=std_logic lab=gnd}
-T {54 fF, bound near 0.7 ns of lag at tt} 1280 2770 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 1760 2700 0 0 {name=xwdinv VDD=vddl VSS=gnd prefix=sg13g2_ }
-C {lab_pin.sym} 1720 2700 0 0 {name=l76 sig_type=std_logic lab=wdx}
-C {lab_pin.sym} 1800 2700 0 1 {name=l77 sig_type=std_logic lab=wdxb}
-T {trips near vddl/2} 1700 2770 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_buf_1.sym} 2180 2700 0 0 {name=xwdbuf VDD=vddl VSS=gnd prefix=sg13g2_ }
-C {lab_pin.sym} 2140 2700 0 0 {name=l78 sig_type=std_logic lab=wdxb}
-C {lab_pin.sym} 2220 2700 0 1 {name=l79 sig_type=std_logic lab=divw}
-T {sharpens the edge} 2120 2770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 80 2960 0 0 {name=MPWU
+C {lab_pin.sym} 200 2020 0 1 {name=l243 sig_type=std_logic lab=gnd}
+T {54 fF, bound near 0.7 ns of lag at tt} 240 2030 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 440 1960 0 0 {name=xwdinv VDD=vddl VSS=gnd prefix=sg13g2_ }
+C {lab_pin.sym} 540 1960 0 1 {name=l244 sig_type=std_logic lab=wdxb}
+T {trips near vddl/2} 400 1920 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_buf_1.sym} 640 1960 0 0 {name=xwdbuf VDD=vddl VSS=gnd prefix=sg13g2_ }
+C {lab_pin.sym} 760 1960 0 1 {name=l245 sig_type=std_logic lab=divw}
+T {sharpens the edge} 600 1920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 80 2300 0 0 {name=MPWU
 l=0.13u
 w=1u
 ng=1
@@ -225,12 +292,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 100 2990 0 1 {name=l80 sig_type=std_logic lab=wux}
-C {lab_pin.sym} 60 2960 0 0 {name=l81 sig_type=std_logic lab=up}
-C {lab_pin.sym} 100 2930 0 1 {name=l82 sig_type=std_logic lab=vddl}
-C {lab_pin.sym} 100 2960 0 1 {name=l83 sig_type=std_logic lab=vddl}
-T {as mpwd, on up} 20 3030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 2960 0 0 {name=MNWU
+C {lab_pin.sym} 100 2270 0 1 {name=l246 sig_type=std_logic lab=vddl}
+C {lab_pin.sym} 100 2300 0 1 {name=l247 sig_type=std_logic lab=vddl}
+C {lab_pin.sym} -40 2400 0 0 {name=l248 sig_type=std_logic lab=up}
+T {as mpwd, on up} 130 2290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 2500 0 0 {name=MNWU
 l=0.13u
 w=2u
 ng=1
@@ -238,12 +304,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 520 2930 0 1 {name=l84 sig_type=std_logic lab=wur}
-C {lab_pin.sym} 480 2960 0 0 {name=l85 sig_type=std_logic lab=up}
-C {lab_pin.sym} 520 2990 0 1 {name=l86 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 520 2960 0 1 {name=l87 sig_type=std_logic lab=gnd}
-T {as mnwd} 440 3030 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 920 2960 0 0 {name=RWU
+C {lab_pin.sym} 100 2530 0 1 {name=l249 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 100 2500 0 1 {name=l250 sig_type=std_logic lab=gnd}
+T {as mnwd} -320 2530 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 2410 0 0 {name=RWU
 w=0.5u
 l=20u
 model=rppd
@@ -252,28 +316,25 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 920 2930 0 0 {name=l88 sig_type=std_logic lab=wux}
-C {lab_pin.sym} 920 2990 0 0 {name=l89 sig_type=std_logic lab=wur}
-T {as rwd} 860 3030 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1340 2960 0 0 {name=CWU
+C {lab_pin.sym} 100 2360 0 0 {name=l251 sig_type=std_logic lab=wux}
+C {lab_pin.sym} 100 2440 0 0 {name=l252 sig_type=std_logic lab=wur}
+T {as rwd} -320 2430 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 2390 0 0 {name=CWU
 model=cap_cmim
 w=6u
 l=6u
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 1340 2930 0 0 {name=l90 sig_type=std_logic lab=wux}
-C {lab_pin.sym} 1340 2990 0 0 {name=l91 sig_type=std_logic lab=gnd}
-T {as cwd} 1280 3030 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 1760 2960 0 0 {name=xwuinv VDD=vddl VSS=gnd prefix=sg13g2_ }
-C {lab_pin.sym} 1720 2960 0 0 {name=l92 sig_type=std_logic lab=wux}
-C {lab_pin.sym} 1800 2960 0 1 {name=l93 sig_type=std_logic lab=wuxb}
-T {as xwdinv} 1700 3030 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_buf_1.sym} 2180 2960 0 0 {name=xwubuf VDD=vddl VSS=gnd prefix=sg13g2_ }
-C {lab_pin.sym} 2140 2960 0 0 {name=l94 sig_type=std_logic lab=wuxb}
-C {lab_pin.sym} 2220 2960 0 1 {name=l95 sig_type=std_logic lab=refw}
-T {as xwdbuf} 2120 3030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 80 3220 0 0 {name=MPDU
+C {lab_pin.sym} 200 2420 0 1 {name=l253 sig_type=std_logic lab=gnd}
+T {as cwd} 240 2430 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 440 2360 0 0 {name=xwuinv VDD=vddl VSS=gnd prefix=sg13g2_ }
+C {lab_pin.sym} 540 2360 0 1 {name=l254 sig_type=std_logic lab=wuxb}
+T {as xwdinv} 400 2320 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_buf_1.sym} 640 2360 0 0 {name=xwubuf VDD=vddl VSS=gnd prefix=sg13g2_ }
+C {lab_pin.sym} 760 2360 0 1 {name=l255 sig_type=std_logic lab=refw}
+T {as xwdbuf} 600 2320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 80 2700 0 0 {name=MPDU
 l=0.13u
 w=2u
 ng=1
@@ -281,12 +342,12 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 100 3250 0 1 {name=l96 sig_type=std_logic lab=updummy}
-C {lab_pin.sym} 60 3220 0 0 {name=l97 sig_type=std_logic lab=up}
-C {lab_pin.sym} 100 3190 0 1 {name=l98 sig_type=std_logic lab=vddl}
-C {lab_pin.sym} 100 3220 0 1 {name=l99 sig_type=std_logic lab=vddl}
-T {dummy, loads up as mph loads dn} 20 3290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 3220 0 0 {name=MNDU
+C {lab_pin.sym} 100 2670 0 1 {name=l256 sig_type=std_logic lab=vddl}
+C {lab_pin.sym} 100 2700 0 1 {name=l257 sig_type=std_logic lab=vddl}
+C {lab_pin.sym} 100 2750 0 1 {name=l258 sig_type=std_logic lab=updummy}
+C {lab_pin.sym} -40 2750 0 0 {name=l259 sig_type=std_logic lab=up}
+T {dummy, loads up as mph loads dn} 130 2690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 2800 0 0 {name=MNDU
 l=0.13u
 w=2u
 ng=1
@@ -294,31 +355,26 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 520 3190 0 1 {name=l100 sig_type=std_logic lab=updummy}
-C {lab_pin.sym} 480 3220 0 0 {name=l101 sig_type=std_logic lab=up}
-C {lab_pin.sym} 520 3250 0 1 {name=l102 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 520 3220 0 1 {name=l103 sig_type=std_logic lab=gnd}
-T {dummy, loads up as mnh loads dn} 440 3290 0 0 0.2 0.2 {}
-T {long-pulse report} 0 3530 0 0 0.5 0.5 {}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 120 3680 0 0 {name=xwdn VDD=vddl VSS=gnd prefix=sg13g2_ }
-C {lab_pin.sym} 30 3660 0 0 {name=l104 sig_type=std_logic lab=divw}
-C {lab_pin.sym} 30 3680 0 0 {name=l105 sig_type=std_logic lab=dnonly}
-C {lab_pin.sym} 30 3700 0 0 {name=l106 sig_type=std_logic lab=clrb}
-C {lab_pin.sym} 210 3660 0 1 {name=l107 sig_type=std_logic lab=widedn}
-C {lab_pin.sym} 210 3680 0 1 {name=l108 sig_type=std_logic lab=widednn}
-T {dn without up at the end of the short stage on dn, cleared by clr} 60 3750 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 640 3680 0 0 {name=xwup VDD=vddl VSS=gnd prefix=sg13g2_ }
-C {lab_pin.sym} 550 3660 0 0 {name=l109 sig_type=std_logic lab=refw}
-C {lab_pin.sym} 550 3680 0 0 {name=l110 sig_type=std_logic lab=uponly}
-C {lab_pin.sym} 550 3700 0 0 {name=l111 sig_type=std_logic lab=clrb}
-C {lab_pin.sym} 730 3660 0 1 {name=l112 sig_type=std_logic lab=wideup}
-C {lab_pin.sym} 730 3680 0 1 {name=l113 sig_type=std_logic lab=wideupn}
-T {up without dn at the end of the short stage on up, cleared by clr} 580 3750 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_or2_1.sym} 1160 3680 0 0 {name=xwide VDD=vddl VSS=gnd prefix=sg13g2_ }
-C {lab_pin.sym} 1100 3660 0 0 {name=l114 sig_type=std_logic lab=wideup}
-C {lab_pin.sym} 1100 3700 0 0 {name=l115 sig_type=std_logic lab=widedn}
-C {lab_pin.sym} 1220 3680 0 1 {name=l116 sig_type=std_logic lab=wide}
-T {either side, to the logic} 1100 3750 0 0 0.2 0.2 {}
+C {lab_pin.sym} 100 2830 0 1 {name=l260 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 100 2800 0 1 {name=l261 sig_type=std_logic lab=gnd}
+T {dummy, loads up as mnh loads dn} 130 2810 0 0 0.2 0.2 {}
+T {long-pulse report} -40 2940 0 0 0.5 0.5 {}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 200 3300 0 0 {name=xwdn VDD=vddl VSS=gnd prefix=sg13g2_ }
+C {lab_pin.sym} 110 3280 0 0 {name=l262 sig_type=std_logic lab=divw}
+C {lab_pin.sym} 110 3300 0 0 {name=l263 sig_type=std_logic lab=dnonly}
+C {lab_pin.sym} 110 3320 0 0 {name=l264 sig_type=std_logic lab=clrb}
+C {lab_pin.sym} 290 3300 0 1 {name=l265 sig_type=std_logic lab=widednn}
+C {lab_pin.sym} 380 3280 0 1 {name=l266 sig_type=std_logic lab=widedn}
+T {dn without up at the end of the short stage on dn, cleared by clr} 0 3370 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 200 3100 0 0 {name=xwup VDD=vddl VSS=gnd prefix=sg13g2_ }
+C {lab_pin.sym} 110 3080 0 0 {name=l267 sig_type=std_logic lab=refw}
+C {lab_pin.sym} 110 3100 0 0 {name=l268 sig_type=std_logic lab=uponly}
+C {lab_pin.sym} 110 3120 0 0 {name=l269 sig_type=std_logic lab=clrb}
+C {lab_pin.sym} 290 3100 0 1 {name=l270 sig_type=std_logic lab=wideupn}
+C {lab_pin.sym} 380 3080 0 1 {name=l271 sig_type=std_logic lab=wideup}
+T {up without dn at the end of the short stage on up, cleared by clr} 0 3030 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_or2_1.sym} 500 3200 0 0 {name=xwide VDD=vddl VSS=gnd prefix=sg13g2_ }
+T {either side, to the logic} 460 3260 0 0 0.2 0.2 {}
 T {wires} 0 3990 0 0 0.5 0.5 {}
 C {sg13g2_pr/cap_cpara.sym} 80 4140 0 0 {name=CW_upq model=cparasitic C=1.5f spiceprefix=X}
 C {lab_pin.sym} 80 4110 0 0 {name=l117 sig_type=std_logic lab=upq}
