@@ -4,6 +4,9 @@ Cells and interfaces
 Every analog block is one xschem leaf cell in ``xschem/``, netlisted into ``build/xschem/CELL.spice``.
 The oscillator, the divider chain and the whole IP are hand-written SPICE in ``spice/`` above the
 leaf cells. Port order in each table is the ``.subckt`` order, which the cell's symbol sets.
+``python3 -m bogvco.netlist BEFORE AFTER`` compares two folders of cell netlists by their sorted
+device lines and lists every net that xschem named itself (``net1`` and so on), which a wire that
+misses a pin leaves, so a cell that is redrawn can be checked against its former netlist.
 
 Conventions
 -----------
@@ -66,6 +69,40 @@ band_dac   vcc vddl gnd band0 band1 band2 ib_dac vtail band0_hb band1_hb band2_h
 
 ``band*_hb`` are active-low segment enables in the vcc domain. ``vtail`` is the gate of the
 DAC's master device, to which every ring tail is a ratio.
+
+Oscillator bench
+~~~~~~~~~~~~~~~~
+
+The bench ``osc`` (``python3 -m bogvco.osc``) runs the decks in ``benches/osc/``. Each deck
+includes the corner's models and cell netlists, ``spice/vco.sp`` and the bench circuit
+``benches/osc/circuit.sp``, and sets the band, the control voltage and two options of that
+circuit. With ``loaded`` set, the tap drives the divide-by-2 and the output buffer through 15 fF of
+wire, and each output pin has 50 ohm to vcc and 0.3 pF; without it, nMOS diodes take their bias
+currents. With ``held`` set, the tap is held at vcc - 0.15 V in place of the oscillator. The bias
+cell feeds the oscillator, and its outputs for blocks outside the bench go into nMOS diodes like
+their own. The band code, ``rst_n``, ``preset`` and ``en`` come from kit tie cells.
+
+=========  ============================================================  =========================
+Deck       Analysis                                                      Written
+=========  ============================================================  =========================
+vmid.sp    operating point, unloaded                                     vmid
+sweep.sp   two dc sweeps of vctrl from vmid outward in 60 mV steps (30   C and every node voltage
+           in the model bench), unloaded                                 at each point
+series.sp  an operating point at each 30 mV step from vmid - 0.5 V to    the same, a file a point
+           vmid + 0.4 V, unloaded, for a band whose sweep stopped short
+point.sp   one operating point from a stored guess, unloaded             the same
+loads.sp   2 ps transient, tap held, loaded                              every node, kept as the
+                                                                         loads' ``.ic`` lines
+band.sp    7.5 ns transient (5 and 4.2 ns in the model bench), loaded,   tap voltages and C
+           from the swept point nearest its vctrl and the loads'
+           ``.ic`` lines
+=========  ============================================================  =========================
+
+``bogvco.osc`` fills each deck's ``%NAME%`` fields (paths, band, vctrl, sweep limits, run length)
+and refuses a deck with a field left over or a value that has no field. The stored state of a run
+goes into ``NAME.state`` beside the deck. From these runs the bench prints the band cover, the
+overlaps, the Td fit of each band, and f, df/dC and dC/dV at C = 0.1, 0.5 and 0.9 in every band.
+The model bench takes vmid, its converter curves and its band runs from the same decks.
 
 Converter (``vtoc``)
 --------------------
