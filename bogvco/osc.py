@@ -11,7 +11,8 @@ from .spice import BenchError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "osc"
-LOADED = ("band",)
+# decks that start from the tap loads' stored state
+STARTED = ("band",)
 WEIGHTS = (0.1, 0.5, 0.9)
 BANDS = range(8)
 CENTRE = 3.0e9
@@ -51,7 +52,7 @@ class Bench:
             raise BenchError(f"no oscillator deck {path}")
         state = self.folder / f"{name}.state"
         includes = []
-        if self.start and analysis in LOADED:
+        if self.start and analysis in STARTED:
             includes.append(f".include {self.start}")
         if guess:
             includes.append(f".include {guess}")
