@@ -625,3 +625,47 @@ The model's cases of the review of the landed logic and model, as fixed in the b
      - minor
      - Restarts at N = 20, 22, 26 and 28 after the cold start at N = 24.
      - Model bench cold_start row.
+
+Osc bench decks and cell drawings
+---------------------------------
+
+These cases concern the form of the osc bench and of five leaf cells, not their circuits. The
+figures are from the osc bench on the schematic (``signoff sim signoff/bogvco.toml osc --corner
+X``) run before and after the change at tt, ss and ff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The osc bench wrote its test circuit (tie cells, bias loads, tap loads, the held tap) and
+       its analyses into each ngspice deck from Python strings, so the bench could be read only
+       through the code that built it.
+     - minor
+     - Six plain decks in ``benches/osc/`` with the circuit in ``benches/osc/circuit.sp``;
+       ``bogvco.osc`` fills in paths, band, vctrl, sweep limits and run length. The 98 printed
+       figures were unchanged at ss, and 3 at tt and 11 at ff moved in their last printed digit
+       (at most 0.022 %, a Td fit error of 4.638 against 4.637 % at ff). The deck's ``.if``
+       blocks change ngspice's time steps: one band run at ff gave 4.092052 GHz against
+       4.092041 GHz, and the same deck with its ``.if`` blocks resolved by hand gave 4.092041.
+     - tests/test_osc.py (every deck fills from the bench's keys; a missing or unknown field
+       fails); osc bench rows at every corner.
+   * - D2
+     - ``ecl_inv``, ``combiner``, ``vtoc``, ``lpf`` and ``pfd`` joined every device by label
+       stubs, so their topology did not show in xschem.
+     - minor
+     - Redrawn with wires, every device, size, comment and net name kept, and the device lines
+       in their former order. The pfd's wire loads stay a group on labelled nets.
+     - ``python3 -m bogvco.netlist`` against the netlists from before the redraw: no device
+       line differs in any cell.
+   * - D3
+     - In the first redraw of the combiner the wire to Q9's base missed the pin, and xschem
+       gave the base a net of its own (``net1``).
+     - moderate
+     - Q9 placed on the wire's end.
+     - tests/test_netlist.py: no net that xschem named itself in any cell netlist.
