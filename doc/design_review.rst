@@ -651,8 +651,9 @@ X``) run before and after the change at tt, ss and ff.
        ``bogvco.osc`` fills in paths, band, vctrl, sweep limits and run length. The 98 printed
        figures were unchanged at ss, and 3 at tt and 11 at ff moved in their last printed digit
        (at most 0.022 %, a Td fit error of 4.638 against 4.637 % at ff). The deck's ``.if``
-       blocks change ngspice's time steps: one band run at ff gave 4.092052 GHz against
-       4.092041 GHz, and the same deck with its ``.if`` blocks resolved by hand gave 4.092041.
+       blocks change ngspice's time steps: the band 5 run at C = 0.5 and ff, rerun by hand from
+       its deck, gave 4.092052 GHz against the former 4.092041 GHz, and the same deck with its
+       ``.if`` blocks resolved by hand gave 4.092041.
      - tests/test_osc.py (every deck fills from the bench's keys; a missing or unknown field
        fails); osc bench rows at every corner.
    * - D2
