@@ -112,3 +112,35 @@ def test_sweep_decks_echo_the_end_marker():
     for analysis in ("sweep", "series"):
         lines = (osc.DECKS / f"{analysis}.sp").read_text().splitlines()
         assert f"echo {osc.SWEEP_END}" in [line.strip() for line in lines], analysis
+
+
+def bench_in(tmp_path):
+    cells = (".subckt combiner vcc gnd x_p x_n y_p y_n cx cy vtail b0 b1 b2 out_p out_n\n"
+             "XQ5 ex cx t gnd npn13G2 Nx=1\nXQ6 ey cy t gnd npn13G2 Nx=1\n.ends\n")
+    (tmp_path / "cells.spice").write_text(cells)
+    (tmp_path / "header.spice").write_text("* tt\n")
+    return osc.Bench({"header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice", "dir": tmp_path})
+
+
+def test_band_deck_takes_the_loads_state_and_its_guess(tmp_path):
+    bench = bench_in(tmp_path)
+    bench.start = tmp_path / "loads.ic"
+    guess = tmp_path / "band5_1.nodeset"
+    text = bench.deck("band5_1", 5, "band", vctrl=1.479118, guess=guess, STOP="7.5000e-09", STEP="4.4444e-12")
+    assert ".param band=5 vcontrol=1.479118 loaded=1 held=0" in text
+    assert "tran 1p 7.5000e-09 0 4.4444e-12" in text
+    assert "@q.xvco.xcomb.xq5.qnpn13g2[ic] / (@q.xvco.xcomb.xq5.qnpn13g2[ic] + @q.xvco.xcomb.xq6" in text
+    state = (bench.folder / "band5_1.state").read_text().splitlines()
+    assert state == [f".include {bench.start}", f".include {guess}"]
+
+
+def test_unloaded_decks_leave_the_loads_state_out(tmp_path):
+    bench = bench_in(tmp_path)
+    bench.start = tmp_path / "loads.ic"
+    text = bench.deck("vmid", 4, "vmid")
+    assert ".param band=4 vcontrol=1.500000 loaded=0 held=0" in text
+    assert (bench.folder / "vmid.state").read_text() == "* no stored state\n"
+    with pytest.raises(BenchError):
+        bench.deck("vmid", 4, "nodeck")
+    with pytest.raises(BenchError):
+        bench.deck("band0_0", 0, "band", STOP="5e-9")
