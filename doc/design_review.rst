@@ -653,7 +653,11 @@ X``) run before and after the change at tt, ss and ff.
        (at most 0.022 %, a Td fit error of 4.638 against 4.637 % at ff). The deck's ``.if``
        blocks change ngspice's time steps: the band 5 run at C = 0.5 and ff, rerun by hand from
        its deck, gave 4.092052 GHz against the former 4.092041 GHz, and the same deck with its
-       ``.if`` blocks resolved by hand gave 4.092041.
+       ``.if`` blocks resolved by hand gave 4.092041. The model bench, which takes its
+       oscillator runs from the same decks, moved at tt by at most 0.04 % in its loop
+       bandwidths and margins and from 0.1869 to 0.1862 % in its holdover error (``signoff sim
+       signoff/bogvco.toml model --corner tt`` before and after, schematic and behavioural
+       loop); it was not run at ss or ff.
      - tests/test_osc.py (every deck fills from the bench's keys; a missing or unknown field
        fails); osc bench rows at every corner.
    * - D2
