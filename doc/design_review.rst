@@ -629,9 +629,9 @@ The model's cases of the review of the landed logic and model, as fixed in the b
 Osc bench decks and cell drawings
 ---------------------------------
 
-These cases concern the form of the osc bench and of five leaf cells, not their circuits. The
-figures are from the osc bench on the schematic (``signoff sim signoff/bogvco.toml osc --corner
-X``) run before and after the change at tt, ss and ff.
+These cases concern the form of the osc bench and of five leaf cells, not their circuits. Unless
+a row names another run, the figures are from the osc bench on the schematic (``signoff sim
+signoff/bogvco.toml osc --corner X``) run before and after the change at tt, ss and ff.
 
 .. list-table::
    :header-rows: 1
