@@ -87,7 +87,7 @@ Deck       Analysis                                                      Written
 =========  ============================================================  =========================
 vmid.sp    operating point, unloaded                                     vmid
 sweep.sp   two dc sweeps of vctrl from vmid outward in 60 mV steps (30   C and every node voltage
-           in the model bench), unloaded                                 at each point
+           mV in the model bench), unloaded                              at each point
 series.sp  an operating point at each 30 mV step from vmid - 0.5 V to    the same, a file a point
            vmid + 0.4 V, unloaded, for a band whose sweep stopped short
 point.sp   one operating point from a stored guess, unloaded             the same
@@ -98,9 +98,9 @@ band.sp    7.5 ns transient (5 and 4.2 ns in the model bench), loaded,   tap vol
            ``.ic`` lines
 =========  ============================================================  =========================
 
-``bogvco.osc`` fills each deck's ``%NAME%`` fields (paths, band, vctrl, sweep limits, run length)
-and refuses a deck with a field left over or a value that has no field. The stored state of a run
-goes into ``NAME.state`` beside the deck. From these runs the bench prints the band cover, the
+``bogvco.osc`` fills the ``%KEY%`` fields of each deck (paths, band, vctrl, sweep limits, run
+length) and refuses a deck with a field left over or a value that has no field. The stored state
+of a run goes into ``NAME.state`` beside the deck. From these runs the bench prints the band cover, the
 overlaps, the Td fit of each band, and f, df/dC and dC/dV at C = 0.1, 0.5 and 0.9 in every band.
 The model bench takes vmid, its converter curves and its band runs from the same decks.
 
