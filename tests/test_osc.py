@@ -80,3 +80,67 @@ def test_lost_points_stand_only_beyond_a_rail():
         osc.kept_points(count, set(range(count - 14, count)), weights)
     with pytest.raises(BenchError):
         osc.kept_points(count, set(range(count)), weights)
+
+
+def test_fill_replaces_every_placeholder():
+    text = "deck %NAME%\ndc vctl %START% %STOP% 0.06\nwrite %NAME%.raw\n"
+    filled = osc.fill(text, {"NAME": "sweep4"}, {"START": "1.0200", "STOP": "1.6200"})
+    assert filled == "deck sweep4\ndc vctl 1.0200 1.6200 0.06\nwrite sweep4.raw\n"
+
+
+def test_fill_refuses_a_missing_or_unknown_placeholder():
+    with pytest.raises(BenchError, match="STOP"):
+        osc.fill("dc vctl %START% %STOP% 0.06\n", {}, {"START": "1.0"})
+    with pytest.raises(BenchError, match="STEP"):
+        osc.fill("dc vctl %START% 1.6 0.06\n", {}, {"START": "1.0", "STEP": "0.06"})
+
+
+COMMON = ("HEADER", "NETLIST", "VCO", "CELLS", "STATE", "CIRCUIT", "NAME", "BAND", "VCTRL", "CX", "CY")
+OWN = {"vmid": (), "point": (), "loads": (), "band": ("STOP", "STEP"), "series": ("POINTS", "FIRST", "STEP"),
+       "sweep": ("DOWN_START", "DOWN_STOP", "DOWN_STEP", "UP_START", "UP_STOP", "UP_STEP")}
+
+
+def test_every_deck_fills_from_the_bench_keys():
+    for analysis, own in OWN.items():
+        text = (osc.DECKS / f"{analysis}.sp").read_text()
+        filled = osc.fill(text, {key: "x" for key in COMMON}, {key: "1" for key in own})
+        assert "%" not in filled, analysis
+        assert filled.splitlines()[0].startswith("bogvco oscillator bench"), analysis
+
+
+def test_sweep_decks_echo_the_end_marker():
+    for analysis in ("sweep", "series"):
+        lines = (osc.DECKS / f"{analysis}.sp").read_text().splitlines()
+        assert f"echo {osc.SWEEP_END}" in [line.strip() for line in lines], analysis
+
+
+def bench_in(tmp_path):
+    cells = (".subckt combiner vcc gnd x_p x_n y_p y_n cx cy vtail b0 b1 b2 out_p out_n\n"
+             "XQ5 ex cx t gnd npn13G2 Nx=1\nXQ6 ey cy t gnd npn13G2 Nx=1\n.ends\n")
+    (tmp_path / "cells.spice").write_text(cells)
+    (tmp_path / "header.spice").write_text("* tt\n")
+    return osc.Bench({"header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice", "dir": tmp_path})
+
+
+def test_band_deck_takes_the_loads_state_and_its_guess(tmp_path):
+    bench = bench_in(tmp_path)
+    bench.start = tmp_path / "loads.ic"
+    guess = tmp_path / "band5_1.nodeset"
+    text = bench.deck("band5_1", 5, "band", vctrl=1.479118, guess=guess, STOP="7.5000e-09", STEP="4.4444e-12")
+    assert ".param band=5 vcontrol=1.479118 loaded=1 held=0" in text
+    assert "tran 1p 7.5000e-09 0 4.4444e-12" in text
+    assert "@q.xvco.xcomb.xq5.qnpn13g2[ic] / (@q.xvco.xcomb.xq5.qnpn13g2[ic] + @q.xvco.xcomb.xq6" in text
+    state = (bench.folder / "band5_1.state").read_text().splitlines()
+    assert state == [f".include {bench.start}", f".include {guess}"]
+
+
+def test_unloaded_decks_leave_the_loads_state_out(tmp_path):
+    bench = bench_in(tmp_path)
+    bench.start = tmp_path / "loads.ic"
+    text = bench.deck("vmid", 4, "vmid")
+    assert ".param band=4 vcontrol=1.500000 loaded=0 held=0" in text
+    assert (bench.folder / "vmid.state").read_text() == "* no stored state\n"
+    with pytest.raises(BenchError):
+        bench.deck("vmid", 4, "nodeck")
+    with pytest.raises(BenchError):
+        bench.deck("band0_0", 0, "band", STOP="5e-9")
