@@ -7,10 +7,10 @@ bogvco pump bench: net charge per reference cycle against phase offset
 .param thigh=%THIGH% tlow=%TLOW% vlock=%VLOCK%
 .param bit0=%BIT0% bit1=%BIT1% bit2=%BIT2%
 .param period='thigh+tlow' tedge=80p redge=100p refhigh=4n
-* align puts the reference edge on the divided edge at tt, after the counter flop's delay
-.param align=0.235n
-* offsets of the divided edge after the reference, one cycle each
-.param o1=-240p o2=-160p o3=-80p o4=0 o5=80p o6=160p o7=240p
+* align puts the reference edge on the divided edge, after the counter flop's delay at the corner
+.param align=%ALIGN%
+* offsets of the divided edge after the reference
+.param o1=-200p o2=-100p o3=0 o4=100p o5=200p
 .csparam period={period}
 
 * supplies
@@ -25,21 +25,23 @@ xcount div divn clk divn vddl vddl 0 sg13g2_dfrbp_2
 xdivwire div 0 cparasitic c=3f
 xdivlogic divlogic div vddl 0 sg13g2_buf_1
 
-* reference through 50 ohm: cycle 0 under clr, cycle 1 settles at o1, then one cycle of each offset
+* reference through 50 ohm, each offset for two cycles
 vref refs 0 pwl(0 0
++ {align-o1} 0 {align-o1+redge} {vddl} {align-o1+refhigh} {vddl} {align-o1+refhigh+redge} 0
 + {1*period+align-o1} 0 {1*period+align-o1+redge} {vddl} {1*period+align-o1+refhigh} {vddl} {1*period+align-o1+refhigh+redge} 0
-+ {2*period+align-o1} 0 {2*period+align-o1+redge} {vddl} {2*period+align-o1+refhigh} {vddl} {2*period+align-o1+refhigh+redge} 0
++ {2*period+align-o2} 0 {2*period+align-o2+redge} {vddl} {2*period+align-o2+refhigh} {vddl} {2*period+align-o2+refhigh+redge} 0
 + {3*period+align-o2} 0 {3*period+align-o2+redge} {vddl} {3*period+align-o2+refhigh} {vddl} {3*period+align-o2+refhigh+redge} 0
 + {4*period+align-o3} 0 {4*period+align-o3+redge} {vddl} {4*period+align-o3+refhigh} {vddl} {4*period+align-o3+refhigh+redge} 0
-+ {5*period+align-o4} 0 {5*period+align-o4+redge} {vddl} {5*period+align-o4+refhigh} {vddl} {5*period+align-o4+refhigh+redge} 0
-+ {6*period+align-o5} 0 {6*period+align-o5+redge} {vddl} {6*period+align-o5+refhigh} {vddl} {6*period+align-o5+refhigh+redge} 0
-+ {7*period+align-o6} 0 {7*period+align-o6+redge} {vddl} {7*period+align-o6+refhigh} {vddl} {7*period+align-o6+refhigh+redge} 0
-+ {8*period+align-o7} 0 {8*period+align-o7+redge} {vddl} {8*period+align-o7+refhigh} {vddl} {8*period+align-o7+refhigh+redge} 0)
++ {5*period+align-o3} 0 {5*period+align-o3+redge} {vddl} {5*period+align-o3+refhigh} {vddl} {5*period+align-o3+refhigh+redge} 0
++ {6*period+align-o4} 0 {6*period+align-o4+redge} {vddl} {6*period+align-o4+refhigh} {vddl} {6*period+align-o4+refhigh+redge} 0
++ {7*period+align-o4} 0 {7*period+align-o4+redge} {vddl} {7*period+align-o4+refhigh} {vddl} {7*period+align-o4+refhigh+redge} 0
++ {8*period+align-o5} 0 {8*period+align-o5+redge} {vddl} {8*period+align-o5+refhigh} {vddl} {8*period+align-o5+refhigh+redge} 0
++ {9*period+align-o5} 0 {9*period+align-o5+redge} {vddl} {9*period+align-o5+refhigh} {vddl} {9*period+align-o5+refhigh+redge} 0)
 rref refs ref 50
 
-* detector cleared for the first 2 ns and armed after, as in lock
-vclr clr 0 pwl(0 {vddl} 2n {vddl} 2.1n 0)
-varm arm 0 pwl(0 0 2.2n 0 2.3n {vddl})
+* detector armed as in lock, its flops cleared by the operating point's nodesets
+vclr clr 0 0
+varm arm 0 {vddl}
 voff off 0 0
 
 * pump enabled, preset low, code of the lock ratio, the bias cell's 20 uA
@@ -71,7 +73,7 @@ xwidelogic widelogic wide vddl 0 sg13g2_buf_1
 .control
 set num_threads=1
 save ref div hold tri vq#branch vctrl
-let tstop = 9*period
+let tstop = 10*period - 2n
 tran 10p $&tstop 0 20p
 write pump.raw
 .endc

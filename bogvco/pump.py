@@ -15,19 +15,26 @@ BENCH_CELLS = ["sg13g2_dfrbp_2", "sg13g2_buf_1"]
 # lock vctrl of each corner, from the lock bench's open-loop runs (schematic) in the CI run of be90338
 LOCK_VCTRL = {"tt": 1.461, "ss": 1.516, "ff": 1.393}
 
-# cycle k of the deck starts at k periods; cycle 0 runs under clr, cycle 1 repeats the first offset
-CYCLES = 9
-FIRST = 1
-WINDOW_BEFORE = 3e-9
+# divided edge after the counter flop's clock edge, from this bench's first runs at each corner
+ALIGN = {"tt": 0.234e-9, "ss": 0.321e-9, "ff": 0.170e-9}
+
+# cycle k of the deck starts at k periods, and each offset holds two cycles
+CYCLES = 10
+FIRST = 0
+HELD = 2
+WINDOW_BEFORE = 2e-9
 NEAREST = 2e-9
 MIN_SLOPE = 20e-15 / 1e-9
+SAME = 5e-12
+END_SLACK = 1e-12
 
 
-def deck_text(corner, extra, vctrl, code):
+def deck_text(corner, extra, vctrl, code, align):
     high, low = detector.divided_times(RATIO)
     text = DECK.read_text()
     replacements = {"%HEADER%": corner["header"], "%NETLIST%": corner["netlist"], "%CELLS%": extra,
-                    "%THIGH%": f"{high:.6e}", "%TLOW%": f"{low:.6e}", "%VLOCK%": f"{vctrl:.4f}"}
+                    "%THIGH%": f"{high:.6e}", "%TLOW%": f"{low:.6e}", "%VLOCK%": f"{vctrl:.4f}",
+                    "%ALIGN%": f"{align:.4e}"}
     for bit in range(3):
         replacements[f"%BIT{bit}%"] = str((code >> bit) & 1)
     for token, value in replacements.items():
@@ -41,15 +48,16 @@ def cycle_figures(time, reference, divided, current, level, period, cycles=CYCLE
     """Offset (divided edge after the reference edge) and net charge into the filter of each cycle.
 
     Cycle k runs from WINDOW_BEFORE ahead of k periods to the same point one period later, so the
-    windows tile the run and no charge falls between them."""
+    windows tile the run and no charge falls between them; the first starts with the run."""
     reference_edges = measure.crossings(time, reference, level)
     divided_edges = measure.crossings(time, divided, level)
-    if time[-1] < cycles * period - WINDOW_BEFORE:
+    end = cycles * period - WINDOW_BEFORE
+    if time[-1] < end - END_SLACK:
         raise BenchError(f"run ends at {time[-1] * 1e9:.2f} ns, before its last cycle")
     offsets, charges = [], []
     for cycle in range(first, cycles):
-        start = cycle * period - WINDOW_BEFORE
-        stop = start + period
+        start = max(cycle * period - WINDOW_BEFORE, time[0])
+        stop = min(cycle * period - WINDOW_BEFORE + period, time[-1])
         own = reference_edges[(reference_edges > start) & (reference_edges < stop)]
         other = divided_edges[(divided_edges > start) & (divided_edges < stop)]
         if own.size != 1 or other.size != 1:
@@ -70,6 +78,21 @@ def charge(time, current, start, stop):
     points = np.concatenate(([start], time[inside], [stop]))
     values = np.interp(points, time, current)
     return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(points)))
+
+
+def held_offsets(offsets, charges, held=HELD):
+    """The last cycle of each held offset, and the largest change of charge within one offset.
+
+    The first cycle after a step carries part of the previous cycle's charge, so only the last is
+    kept; in lock every cycle follows one of the same offset."""
+    if offsets.size == 0 or offsets.size % held:
+        raise BenchError(f"{offsets.size} cycles do not make groups of {held}")
+    offsets = offsets.reshape(-1, held)
+    charges = charges.reshape(-1, held)
+    if np.any(np.ptp(offsets, axis=1) > SAME):
+        raise BenchError("the offset moves within a held group")
+    change = float(np.max(np.abs(charges[:, -1] - charges[:, 0])))
+    return offsets[:, -1], charges[:, -1], change
 
 
 def zero_crossing(offsets, charges, min_slope=MIN_SLOPE):
@@ -113,11 +136,12 @@ def analyse(folder, vddl):
     tri = spice.vector(plot, "v(tri)")
     if np.max(hold) > vddl / 2 or np.max(tri[time > 3e-9]) > vddl / 2:
         raise BenchError("the hold or tri set during the run, so the pump was not enabled throughout")
-    zero, slope = zero_crossing(offsets[1:], charges[1:])
+    offsets, charges, change = held_offsets(offsets, charges)
+    zero, slope = zero_crossing(offsets, charges)
     return {
         "static_phase_error_ps": zero * 1e12,
         "charge_gain_ua": slope * 1e6,
-        "settle_change_fc": (charges[1] - charges[0]) * 1e15,
+        "pair_change_fc": change * 1e15,
     }
 
 
@@ -126,13 +150,14 @@ def main(argv=None):
     parser.parse_args(argv)
     try:
         corner = spice.corner_from_env()
-        if corner["name"] not in LOCK_VCTRL:
-            raise BenchError(f"no lock vctrl for corner {corner['name']}")
+        if corner["name"] not in LOCK_VCTRL or corner["name"] not in ALIGN:
+            raise BenchError(f"no lock vctrl or divided-edge delay for corner {corner['name']}")
         folder = corner["dir"] / "pump"
         folder.mkdir(parents=True, exist_ok=True)
         extra = folder / "bench_cells.sp"
         extra.write_text(kit.stdcell_text(BENCH_CELLS, corner["netlist"].read_text()))
-        text = deck_text(corner, extra, LOCK_VCTRL[corner["name"]], loopgain.PUMP_CODE[RATIO])
+        text = deck_text(corner, extra, LOCK_VCTRL[corner["name"]], loopgain.PUMP_CODE[RATIO],
+                         ALIGN[corner["name"]])
         spice.run(text, folder, "pump")
         figures = analyse(folder, corner["vddl"])
     except BenchError as error:

@@ -7,7 +7,7 @@ from bogvco.spice import BenchError
 PERIOD = 8e-9
 LEVEL = 0.6
 GAIN = 50e-6
-GRID = np.arange(-240e-12, 241e-12, 80e-12)
+GRID = np.arange(-200e-12, 201e-12, 100e-12)
 
 
 def line(offsets, zero, gain=GAIN):
@@ -31,7 +31,7 @@ def test_order_of_the_cycles_does_not_matter():
     charges = line(GRID, 55e-12)
     forward = pump.zero_crossing(GRID, charges)
     backward = pump.zero_crossing(GRID[::-1], charges[::-1])
-    shuffled = [3, 0, 6, 1, 5, 2, 4]
+    shuffled = [3, 0, 4, 1, 2]
     mixed = pump.zero_crossing(GRID[shuffled], charges[shuffled])
     assert forward == pytest.approx(backward)
     assert forward == pytest.approx(mixed)
@@ -63,6 +63,29 @@ def test_bad_points_fail():
         pump.zero_crossing(np.array([0.0, 0.0, 1e-10]), np.array([-1e-15, 0.0, 1e-15]))
 
 
+def test_only_the_last_cycle_of_each_offset_counts():
+    offsets = schedule()
+    charges = line(offsets, 25e-12)
+    charges[0::2] += 3e-15
+    kept_offsets, kept_charges, change = pump.held_offsets(offsets, charges)
+    assert kept_offsets == pytest.approx(GRID)
+    assert kept_charges == pytest.approx(line(GRID, 25e-12))
+    assert change == pytest.approx(3e-15)
+    zero, _ = pump.zero_crossing(kept_offsets, kept_charges)
+    assert zero == pytest.approx(25e-12, abs=0.01e-12)
+
+
+def test_held_offsets_need_whole_groups_of_one_offset():
+    offsets = schedule()
+    charges = line(offsets, 0)
+    with pytest.raises(BenchError, match="groups"):
+        pump.held_offsets(offsets[:-1], charges[:-1])
+    moved = offsets.copy()
+    moved[3] += 20e-12
+    with pytest.raises(BenchError, match="moves"):
+        pump.held_offsets(moved, charges)
+
+
 def test_charge_of_a_pulse():
     time = np.linspace(0, 10e-9, 10001)
     current = np.where((time >= 2e-9) & (time < 2.5e-9), 50e-6, 0.0)
@@ -81,6 +104,10 @@ def trapezoids(time, rises, width=4e-9, edge=100e-12, high=1.2):
     return value
 
 
+def ramp(time, start, edge=50e-12):
+    return np.clip((time - start) / edge, 0, 1)
+
+
 def synthetic_run(offsets, zero, cycles=pump.CYCLES):
     """Reference edges at k periods, divided edges offset from them, and a pump current whose
     net charge in each cycle is GAIN times (offset - zero), UP and DN as pulses of 50 uA."""
@@ -92,23 +119,23 @@ def synthetic_run(offsets, zero, cycles=pump.CYCLES):
         start = min(ref_edge, div_edge)
         up = 0.5e-9 + (offset - zero) / 2
         down = 0.5e-9 - (offset - zero) / 2
-        current += np.where((time >= start) & (time < start + up), GAIN, 0.0)
-        current -= np.where((time >= start) & (time < start + down), GAIN, 0.0)
+        current += GAIN * (ramp(time, start) - ramp(time, start + up))
+        current -= GAIN * (ramp(time, start) - ramp(time, start + down))
     return time, trapezoids(time, reference), trapezoids(time, divided), current
 
 
 def schedule(grid=GRID):
-    """Offsets of every cycle of the deck: cycle 0 and 1 at the first offset, then one each."""
-    return np.concatenate(([grid[0], grid[0]], grid))
+    """Offsets of every cycle of the deck, each held for two cycles."""
+    return np.repeat(grid, pump.HELD)
 
 
 def test_cycle_figures_give_offsets_and_charges():
     offsets = schedule()
     time, reference, divided, current = synthetic_run(offsets, -30e-12)
     found, charges = pump.cycle_figures(time, reference, divided, current, LEVEL, PERIOD)
-    assert found == pytest.approx(offsets[1:], abs=0.5e-12)
-    assert charges == pytest.approx(line(offsets[1:], -30e-12), abs=0.1e-15)
-    zero, _ = pump.zero_crossing(found[1:], charges[1:])
+    assert found == pytest.approx(offsets, abs=0.5e-12)
+    assert charges == pytest.approx(line(offsets, -30e-12), abs=0.02e-15)
+    zero, _ = pump.zero_crossing(*pump.held_offsets(found, charges)[:2])
     assert zero == pytest.approx(-30e-12, abs=1e-12)
 
 
@@ -116,7 +143,7 @@ def test_swapped_clocks_turn_the_offsets_over():
     offsets = schedule()
     time, reference, divided, current = synthetic_run(offsets, -30e-12)
     found, _ = pump.cycle_figures(time, divided, reference, current, LEVEL, PERIOD)
-    assert found == pytest.approx(-offsets[1:], abs=0.5e-12)
+    assert found == pytest.approx(-offsets, abs=0.5e-12)
 
 
 def test_missing_edge_fails():
@@ -131,7 +158,7 @@ def test_missing_edge_fails():
 def test_short_run_fails():
     offsets = schedule()
     time, reference, divided, current = synthetic_run(offsets, 0)
-    keep = time < 7 * PERIOD
+    keep = time < (pump.CYCLES - 1) * PERIOD
     with pytest.raises(BenchError, match="before its last cycle"):
         pump.cycle_figures(time[keep], reference[keep], divided[keep], current[keep], LEVEL, PERIOD)
 
@@ -160,9 +187,9 @@ def run_vectors(zero, hold_high=False):
 def test_analyse_reads_the_run(tmp_path):
     write_raw(tmp_path / "pump.raw", run_vectors(45e-12))
     figures = pump.analyse(tmp_path, 1.2)
-    assert figures["static_phase_error_ps"] == pytest.approx(45, abs=1)
+    assert figures["static_phase_error_ps"] == pytest.approx(45, abs=0.5)
     assert figures["charge_gain_ua"] == pytest.approx(50, rel=0.02)
-    assert figures["settle_change_fc"] == pytest.approx(0, abs=0.1)
+    assert figures["pair_change_fc"] == pytest.approx(0, abs=0.1)
 
 
 def test_analyse_fails_when_the_hold_sets(tmp_path):
@@ -186,11 +213,12 @@ def test_analyse_fails_on_missing_or_garbled_output(tmp_path):
 
 def test_deck_takes_the_code_and_the_lock_vctrl(tmp_path):
     corner = {"header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice"}
-    text = pump.deck_text(corner, tmp_path / "extra.sp", 1.461, 4)
+    text = pump.deck_text(corner, tmp_path / "extra.sp", 1.461, 4, 0.234e-9)
     assert ".param bit0=0 bit1=0 bit2=1" in text
     assert "vlock=1.4610" in text
+    assert ".param align=2.3400e-10" in text
     assert "%" not in text
-    text = pump.deck_text(corner, tmp_path / "extra.sp", 1.5, 3)
+    text = pump.deck_text(corner, tmp_path / "extra.sp", 1.5, 3, 0.234e-9)
     assert ".param bit0=1 bit1=1 bit2=0" in text
 
 
@@ -200,7 +228,7 @@ def test_deck_without_a_token_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(pump, "DECK", deck)
     corner = {"header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice"}
     with pytest.raises(BenchError, match="%VLOCK%"):
-        pump.deck_text(corner, tmp_path / "extra.sp", 1.461, 4)
+        pump.deck_text(corner, tmp_path / "extra.sp", 1.461, 4, 0.234e-9)
 
 
 def test_bench_outside_signoff_fails(monkeypatch, capsys):
