@@ -69,12 +69,13 @@ xwidelogic widelogic wide vddl 0 sg13g2_buf_1
 * the filter starts at the lock vctrl of the corner and holds it by its own charge
 .ic v(vctrl)={vlock} v(xlpf.vcap)={vlock}
 
-.options method=gear
+* the default reltol of 1e-3 moved the zero by up to 6 ps
+.options method=gear reltol=1e-4
 .control
 set num_threads=1
 save ref div hold tri vq#branch vctrl
 let tstop = 10*period - 2n
-tran 10p $&tstop 0 20p
+tran 10p $&tstop 0 200p
 write pump.raw
 .endc
 .end
