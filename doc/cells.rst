@@ -553,6 +553,69 @@ its drain to ground while it is cut (see the note on the fast pump off path).
 
 ``lpf``: vctrl gnd. Series rppd and cap_cmim from vctrl to gnd, with a second cap_cmim across.
 
+Pump bench
+~~~~~~~~~~
+
+The bench ``pump`` (``python3 -m bogvco.pump``, deck ``benches/pump.sp``) gives the static phase
+error: the offset between the reference and divided edges at which the pump's net charge per
+reference cycle is zero, untrimmed. In lock the loop settles there. The bench holds the detector,
+the level shifter, the pump at the code of N = 24 (code 4) and the filter, with kit buffers as the
+logic's inputs on ``hold`` and ``wide``. Every MOS device, rppd resistor and cap_cmim capacitor
+carries the kit's mismatch, drawn once for each sample from the seed that signoff sets (the
+estimated wire loads have none). The reference comes through 50 ohm with 100 ps edges, and the
+divided clock from the swallow cell's output flip-flop, clocked through 50 ohm as in the detector
+bench. The detector is armed as in lock, the preset is low and ``tri`` stays low. The filter starts
+at the lock vctrl of the corner (1.461, 1.516 and 1.393 V at tt, ss and ff, from the lock bench's
+open-loop runs on the schematic in the CI run of be90338) and holds it by its own charge.
+
+One transient run (gear, reltol 1e-4, 200 ps largest step, 78 ns) holds each of five offsets for
+two reference cycles: the divided edge 200 ps before the reference edge, then 100 ps before,
+aligned, 100 ps after and 200 ps after. The reference edges are placed from the counter's clock
+edge plus the divided edge's delay at the corner (0.234, 0.321 and 0.170 ns at tt, ss and ff, from
+this bench's first runs), and the offset of each cycle is measured between the vddl/2 crossings at
+the detector's inputs. The net charge of a cycle is the integral of the current into the filter
+over one reference period, starting 2 ns before the cycle's edges, so the windows tile the run.
+Only the second cycle of each offset is kept, because the first carries part of the charge of the
+cycle before it, and the zero is interpolated between the two kept offsets whose charges bracket
+it. The run fails when the charge does not rise with the offset, when no two offsets bracket zero,
+when a cycle lacks an edge of either clock, or when ``hold`` or ``tri`` sets.
+
+======================  ==========================================================================
+Figure                  Meaning
+======================  ==========================================================================
+static_phase_error_ps   offset of zero net charge, positive when the divided edge comes after the
+                        reference edge
+charge_gain_ua          slope of the net charge against the offset between those two offsets
+pair_change_fc          largest change of net charge between the two cycles of one offset
+cpu_min                 CPU time of the sample, ngspice included
+======================  ==========================================================================
+
+The row static_phase_error (-150 to 150 ps) is judged on 12 mismatch samples at each of tt, ss and
+ff, and every sample must hold. From ``signoff sim signoff/bogvco.toml pump --corner tt`` (and ss,
+ff), 12 samples each, on the schematic with kit wire loads, each entry gives the least, the
+greatest and the mean of the 12 samples:
+
+=====================================  =====================  =====================  =====================
+Figure (schematic)                     tt                     ss                     ff
+=====================================  =====================  =====================  =====================
+static phase error (ps)                -20.3 / 19.2 / -6.1    -51.5 / 7.1 / -25.4    26.0 / 61.3 / 40.5
+charge gain (uA)                       45.5 / 48.6 / 47.3     45.7 / 48.4 / 46.8     47.2 / 50.1 / 49.0
+change within one offset (fC)          0.08 / 0.15 / 0.10     0.05 / 0.12 / 0.09     0.09 / 0.15 / 0.12
+CPU a sample (min)                     0.53 / 0.62 / 0.57     0.52 / 0.63 / 0.56     0.57 / 0.64 / 0.59
+=====================================  =====================  =====================  =====================
+
+Every sample holds at every corner, the largest being 61.3 ps at ff, so the row is met with the
+offset untrimmed. The spread between corners (a mean of -25.4 ps at ss and 40.5 ps at ff) is larger
+than the spread that mismatch gives at one corner (a standard deviation of 11 ps at tt and ff and
+16 ps at ss). Its cause was not looked into, and no cell was changed for it. Seeds 1 and 2 give
+-9.7 and -18.2 ps at tt, and sample 1 at ff, rerun by hand from its deck, gave its figure again to
+0.001 ps. The 36 samples took 20.7 CPU minutes, with the machine's eight cores shared by other runs
+(a load near 12). The bench's first form, at the default tolerance, took 0.45 to 0.61 minutes a
+sample under the same load, but its zero lay 3 and 6 ps from the one at reltol 1e-4 in the two
+samples compared (see the note on the pump bench's time step). The crossings of the specification's
+ranges (ss at -40 C, ff at 125 C with the low supplies) were not run; there the bench would take
+the lock vctrl and the divided edge's delay of the named corner.
+
 Bias (``bias``)
 ---------------
 

@@ -625,3 +625,32 @@ The model's cases of the review of the landed logic and model, as fixed in the b
      - minor
      - Restarts at N = 20, 22, 26 and 28 after the cold start at N = 24.
      - Model bench cold_start row.
+
+
+Static phase error
+------------------
+
+The case of the reviews that the pump bench carries. Its figures are from the pump bench on the
+schematic (``signoff sim signoff/bogvco.toml pump``, N = 24, 12 mismatch samples at each of tt,
+ss and ff); the cells document gives them all.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SP1
+     - The static phase error under the kit's mismatch had not been measured. blk_pfdcp draws no
+       mismatch, and the review of the logic and the model estimated it by hand (a systematic
+       -25 to -46 ps and a 12-sample worst near -75 to -90 ps, positive when the divided edge
+       lags), so the specification's row had no bench.
+     - moderate
+     - The pump bench draws the kit's mismatch in the MOS devices, resistors and capacitors of
+       the detector, level shifter, pump and filter, one seed a sample, and finds the offset of zero net charge per reference
+       cycle from five offsets held two cycles each.
+     - Pump bench row static_phase_error: -51.5 to 61.3 ps over the 36 samples, against -150
+       to 150 ps.
