@@ -44,13 +44,21 @@ vclr clr 0 0
 varm arm 0 {vddl}
 voff off 0 0
 
-* pump enabled, preset low, code of the lock ratio, the bias cell's 20 uA
+* pump enabled, preset low, code of the lock ratio
 vpre preset 0 0
 vb0 icp0 0 {vddl*bit0}
 vb1 icp1 0 {vddl*bit1}
 vb2 icp2 0 {vddl*bit2}
-vmid vmid 0 1.5
-iib vcc ib 20u
+
+* bias cell out of reset, its other outputs into diode replicas of their consumers as in blk_bias
+vrst rst_n 0 {vddl}
+xbias vcc vddl 0 rst_n vmid ib_dac ib_vtoc ib ib_div2 ib_div23 ib_c2c ib_out bias
+xlddac ib_dac ib_dac 0 0 sg13_hv_nmos w=2u l=1u ng=1
+xldvtoc ib_vtoc ib_vtoc 0 0 sg13_hv_nmos w=2u l=1u ng=1
+xlddiv2 ib_div2 ib_div2 0 0 sg13_hv_nmos w=2u l=1u ng=1
+xlddiv23 ib_div23 ib_div23 0 0 sg13_hv_nmos w=2u l=1u ng=1
+xldc2c ib_c2c ib_c2c 0 0 sg13_hv_nmos w=2u l=1u ng=1
+xldout ib_out ib_out 0 0 sg13_hv_nmos w=2u l=1u ng=1
 
 * detector, level shifter, pump and filter, the logic's inputs on hold and wide
 xpfd vddl 0 ref div arm clr off up dn tri hold wide pfd
