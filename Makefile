@@ -12,7 +12,7 @@ CORNER ?= tt
 # a recipe that fails must not leave its target behind as up to date
 .DELETE_ON_ERROR:
 
-.PHONY: all netlists deps test lock osc model signoff pending clean logic logic-sims logic-bench logic-sta detector detector-crossings
+.PHONY: all netlists deps test lock osc model signoff pending clean logic logic-sims logic-bench logic-sta detector detector-crossings pump
 
 all: netlists
 
@@ -45,6 +45,10 @@ osc: deps netlists
 
 detector: deps netlists
 	signoff sim $(CONFIG) detector --corner $(CORNER)
+
+# 12 mismatch samples, two runs at a time
+pump: deps netlists
+	signoff sim -j 2 $(CONFIG) pump --corner $(CORNER)
 
 # N = 20 and 28 at three corners and the two crossings at N = 24, outside CI, two runs at a time
 detector-crossings: deps netlists

@@ -559,14 +559,16 @@ Pump bench
 The bench ``pump`` (``python3 -m bogvco.pump``, deck ``benches/pump.sp``) gives the static phase
 error: the offset between the reference and divided edges at which the pump's net charge per
 reference cycle is zero, untrimmed. In lock the loop settles there. The bench holds the detector,
-the level shifter, the pump at the code of N = 24 (code 4) and the filter, with kit buffers as the
-logic's inputs on ``hold`` and ``wide``. Every MOS device, rppd resistor and cap_cmim capacitor
-carries the kit's mismatch, drawn once for each sample from the seed that signoff sets (the
-estimated wire loads have none). The reference comes through 50 ohm with 100 ps edges, and the
-divided clock from the swallow cell's output flip-flop, clocked through 50 ohm as in the detector
-bench. The detector is armed as in lock, the preset is low and ``tri`` stays low. The filter starts
-at the lock vctrl of the corner (1.461, 1.516 and 1.393 V at tt, ss and ff, from the lock bench's
-open-loop runs on the schematic in the CI run of be90338) and holds it by its own charge.
+the level shifter, the pump at the code of N = 24 (code 4), the filter and the bias cell, with kit
+buffers as the logic's inputs on ``hold`` and ``wide``. The bias cell, out of reset, gives the pump
+its unit current and vmid, and its other outputs feed diode-connected sg13_hv nMOS replicas of
+their consumers, as in blk_bias. Every MOS device, rppd resistor and cap_cmim capacitor carries the
+kit's mismatch, drawn once for each sample from the seed that signoff sets (the estimated wire
+loads have none). The reference comes through 50 ohm with 100 ps edges, and the divided clock from
+the swallow cell's output flip-flop, clocked through 50 ohm as in the detector bench. The detector
+is armed as in lock, the preset is low and ``tri`` stays low. The filter starts at the lock vctrl
+of the corner (1.461, 1.516 and 1.393 V at tt, ss and ff, from the lock bench's open-loop runs on
+the schematic in the CI run of be90338) and holds it by its own charge.
 
 One transient run (gear, reltol 1e-4, 200 ps largest step, 78 ns) holds each of five offsets for
 two reference cycles: the divided edge 200 ps before the reference edge, then 100 ps before,
@@ -598,23 +600,25 @@ greatest and the mean of the 12 samples:
 =====================================  =====================  =====================  =====================
 Figure (schematic)                     tt                     ss                     ff
 =====================================  =====================  =====================  =====================
-static phase error (ps)                -20.3 / 19.2 / -6.1    -51.5 / 7.1 / -25.4    26.0 / 61.3 / 40.5
-charge gain (uA)                       45.5 / 48.6 / 47.3     45.7 / 48.4 / 46.8     47.2 / 50.1 / 49.0
-change within one offset (fC)          0.08 / 0.15 / 0.10     0.05 / 0.12 / 0.09     0.09 / 0.15 / 0.12
-CPU a sample (min)                     0.53 / 0.62 / 0.57     0.52 / 0.63 / 0.56     0.57 / 0.64 / 0.59
+static phase error (ps)                -32.0 / 16.7 / -8.4    -36.3 / 38.1 / -1.1    18.3 / 54.1 / 40.4
+charge gain (uA)                       46.1 / 50.6 / 48.2     50.9 / 55.3 / 53.6     47.6 / 51.0 / 49.0
+change within one offset (fC)          0.08 / 0.18 / 0.10     0.04 / 0.10 / 0.06     0.08 / 0.19 / 0.12
+CPU a sample (min)                     0.57 / 0.68 / 0.63     0.55 / 0.65 / 0.58     0.69 / 0.90 / 0.78
 =====================================  =====================  =====================  =====================
 
-Every sample holds at every corner, the largest being 61.3 ps at ff, so the row is met with the
-offset untrimmed. The spread between corners (a mean of -25.4 ps at ss and 40.5 ps at ff) is larger
-than the spread that mismatch gives at one corner (a standard deviation of 11 ps at tt and ff and
-16 ps at ss). Its cause was not looked into, and no cell was changed for it. Seeds 1 and 2 give
--9.7 and -18.2 ps at tt, and sample 1 at ff, rerun by hand from its deck, gave its figure again to
-0.001 ps. The 36 samples took 20.7 CPU minutes, with the machine's eight cores shared by other runs
-(a load near 12). The bench's first form, at the default tolerance, took 0.45 to 0.61 minutes a
-sample under the same load, but its zero lay 3 and 6 ps from the one at reltol 1e-4 in the two
-samples compared (see the note on the pump bench's time step). The crossings of the specification's
-ranges (ss at -40 C, ff at 125 C with the low supplies) were not run; there the bench would take
-the lock vctrl and the divided edge's delay of the named corner.
+Every sample holds at every corner, the largest being 54.1 ps at ff, so the row is met with the
+offset untrimmed. The mean moves from -8.4 ps at tt and -1.1 ps at ss to 40.4 ps at ff, a shift
+between corners as large as the spread that mismatch gives at one corner (a standard deviation of
+16, 24 and 11 ps at tt, ss and ff). Its cause was not looked into, and no cell was changed for it.
+Seeds 1 and 2 give -15.2 and -32.0 ps at tt, and samples 1 and 2 at ss gave the same figures to
+0.001 ps in a separate run of two samples. The 36 samples took 23.9 CPU minutes, with the machine's
+eight cores shared by other runs (a load between 4 and 12), so a sample took 0.55 to 0.90 minutes,
+against the 0.5 minutes a sample of the bogvco architecture (Verification). An earlier form of the
+bench, with an ideal 20 uA in place of the bias cell and at the default tolerance, took 0.45 to
+0.61 minutes a sample under a load near 12, but its zero lay 3 and 6 ps from the one at reltol 1e-4
+in the two samples compared (see the note on charge resolved only at a tight tolerance). The
+crossings of the specification's ranges (ss at -40 C, ff at 125 C with the low supplies) were not
+run; there the bench would take the lock vctrl and the divided edge's delay of the named corner.
 
 Bias (``bias``)
 ---------------

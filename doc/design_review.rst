@@ -650,7 +650,7 @@ ss and ff); the cells document gives them all.
        lags), so the specification's row had no bench.
      - moderate
      - The pump bench draws the kit's mismatch in the MOS devices, resistors and capacitors of
-       the detector, level shifter, pump and filter, one seed a sample, and finds the offset of zero net charge per reference
+       the detector, level shifter, pump, filter and bias cell, one seed a sample, and finds the offset of zero net charge per reference
        cycle from five offsets held two cycles each.
-     - Pump bench row static_phase_error: -51.5 to 61.3 ps over the 36 samples, against -150
+     - Pump bench row static_phase_error: -36.3 to 54.1 ps over the 36 samples, against -150
        to 150 ps.

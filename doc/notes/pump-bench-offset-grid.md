@@ -3,7 +3,7 @@
 The bench places the reference edges at fixed offsets from the counter flop's clock edge, so
 the offsets that it measures at the detector's inputs carry the flop's clock-to-output delay.
 With one delay for every corner, taken at tt, the measured offsets in the first 12-sample runs
-(`signoff sim signoff/bogvco.toml pump --corner tt,ss,ff`, schematic) lay 86 ps later at ss
+(`signoff sim signoff/bogvco.toml pump` at tt, ss and ff, schematic) lay 86 ps later at ss
 and 65 ps earlier at ff than at tt. At ss the most negative offset was -154 ps, so a sample
 with a zero below that would have ended the run without a figure instead of a value beyond the
 limit.

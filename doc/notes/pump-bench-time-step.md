@@ -34,7 +34,8 @@ sample folders, by hand):
 | tt 8 | 1e-4, 500 ps | -20.5 | 30.6 |
 | tt 8 | 1e-5, 50 ps | -18.3 | 65.7 |
 
-At reltol 1e-4 the figure no longer depends on the step and lies within about 2 ps of the run
+These runs had an ideal 20 uA in place of the bias cell, which the bench now holds. At reltol
+1e-4 the figure no longer depends on the step and lies within about 2 ps of the run
 at 1e-5, while the default tolerance was 3 to 6 ps away and 3e-4 up to 8 ps. The bench runs at
 reltol 1e-4 with a 200 ps largest step. The machine was shared with other runs, so the CPU
 times compare only within one table.
