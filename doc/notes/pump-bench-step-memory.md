@@ -2,7 +2,7 @@
 
 The first form of the pump bench gave each offset one reference cycle and stepped the offset
 by 80 ps a cycle, from the most negative to the most positive. At ff, mismatch sample 1
-(schematic), the zero-charge offset came out at 48.2 ps in the bench's run
+(schematic, with an ideal 20 uA in place of the bias cell that the bench now holds), the zero-charge offset came out at 48.2 ps in the bench's run
 (`signoff sim signoff/bogvco.toml pump --corner ff`), with the offsets rising, and at 42.7 ps
 from the same deck with the offsets falling, run by hand in that sample's run folder. At
 the offsets next to zero the net charge differed by about 0.25 fC between the two orders, so
