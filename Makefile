@@ -120,6 +120,10 @@ logic-sta: build/logic/bogvco_logic_cells.v rtl/sta.tcl
 	  test -n "$$setup" -a -n "$$hold" || { echo "$$corner: slack missing"; exit 1; }; \
 	done
 
+# phase noise by source at one corner, from the noise.json of a model bench run in its default folder
+phase-noise-plot:
+	$(PYTHON) -m bogvco.plots --corner $(CORNER) --plots phase_noise
+
 pending:
 	@cat signoff/pending
 

@@ -11,7 +11,7 @@ import sys
 
 import numpy as np
 
-from . import behaviour, blocks, kit, loopgain, measure, netlist, spice
+from . import behaviour, blocks, kit, loopgain, measure, netlist, noise, spice
 from .spice import BenchError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -390,12 +390,14 @@ def model_bench():
         points = loopgain.evaluate(figures)
         lock_points = behaviour.measured_lock_points(points)
         loop = behaviour.figures(figures, corner["dir"] / "behaviour", lock_points, corner)
+        budget = noise.budget(corner, figures, points)
     except BenchError as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
     loopgain.report(points, figures, corner["dir"])
     for name, value in loop.items():
         print(f"{name} = {value:.4g}")
+    noise.report(budget)
     print(f"cpu_min = {spice.cpu_minutes():.2f}")
     return 0
 

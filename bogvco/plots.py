@@ -1,10 +1,11 @@
-"""Plots for the datasheet, from the CSV files that the osc and lock benches and the behavioural loop
-leave in their run folders.
+"""Plots for the datasheet, from the CSV and JSON files that the osc, lock and model benches and the
+behavioural loop leave in their run folders.
 
 This generator writes doc/plots/*.png; the PNG files are committed with it.
 """
 
 import argparse
+import json
 import pathlib
 import sys
 
@@ -78,6 +79,32 @@ def cold_start(runs, corner, output):
     figure.savefig(output)
 
 
+def phase_noise(runs, corner, output):
+    data = json.loads((runs / "spec" / "model" / corner / "noise" / "noise.json").read_text())
+    results = data["results"]
+    target = max(results, key=lambda key: results[key]["total_s"])
+    spectra = data["spectra"][target]
+    point = results[target]["point"]
+    frequency = np.array(spectra["frequency_hz"])
+    figure, axis = plt.subplots(figsize=(6, 4.2), dpi=100)
+    sources = [name for name in spectra if name not in ("frequency_hz", "carrier_hz")]
+    total = np.sum([np.array(spectra[name]) for name in sources], axis=0)
+    for name in sorted(sources, key=lambda name: -np.trapezoid(spectra[name], frequency)):
+        jitter = results[target]["jitter_s"][name] * 1e12
+        axis.semilogx(frequency, 10 * np.log10(np.array(spectra[name]) / 2), label=f"{name}, {jitter:.2f} ps")
+    axis.semilogx(frequency, 10 * np.log10(total / 2), color="k", linewidth=2,
+                  label=f"total, {results[target]['total_s'] * 1e12:.2f} ps")
+    axis.set_xlabel("offset from the carrier (Hz)")
+    axis.set_ylabel("L(f) (dBc/Hz)")
+    axis.set_title(f"Phase noise by source at {corner}, band {point['band']}, N = {point['n']}, "
+                   f"C = {point['c']:.2f}\nmodel bench, estimate from .noise and the impulse sensitivity function",
+                   fontsize=9)
+    axis.legend(fontsize=7, ncol=2)
+    axis.grid(alpha=0.3, which="both")
+    figure.tight_layout()
+    figure.savefig(output)
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
@@ -87,19 +114,22 @@ def main(arguments=None):
                         help="output folder of the lock bench's signoff sim run")
     parser.add_argument("--model", type=pathlib.Path, default=ROOT / "build" / "behaviour",
                         help="folder of the behavioural loop's runs, one folder a corner")
-    parser.add_argument("--plots", nargs="+", choices=("tuning", "lock", "cold_start"),
+    parser.add_argument("--noise", type=pathlib.Path, default=RUNS / "bogvco.sim.model",
+                        help="output folder of the model bench's signoff sim run")
+    parser.add_argument("--plots", nargs="+", choices=("tuning", "lock", "cold_start", "phase_noise"),
                         default=("tuning", "lock", "cold_start"))
     options = parser.parse_args(arguments)
     plots = ROOT / "doc" / "plots"
     plots.mkdir(parents=True, exist_ok=True)
     status = 0
     for name, function, runs in (("tuning", tuning, options.osc), ("lock", lock, options.lock),
-                                 ("cold_start", cold_start, options.model)):
+                                 ("cold_start", cold_start, options.model),
+                                 ("phase_noise", phase_noise, options.noise)):
         if name not in options.plots:
             continue
         try:
             function(runs, options.corner, plots / f"{name}_{options.corner}.png")
-        except OSError as error:
+        except (OSError, KeyError, ValueError) as error:
             print(f"{name} plot not made: {error}", file=sys.stderr)
             status = 1
     return status

@@ -1,0 +1,717 @@
+"""Noise budget of the loop at one corner, from transistor runs at that corner: the ring's phase
+sensitivity from charge kicks, device noise from .noise at bias points across the cycle, and
+each source through the loop's transfer at a lock point near C of 0.1, 0.5 and 0.9.
+
+Every jitter figure here is an estimate from .noise and the impulse sensitivity function, because
+ngspice's devices are silent in a transient."""
+
+import argparse
+import json
+import math
+import pathlib
+import re
+import sys
+
+import numpy as np
+
+from . import blocks, loopgain, spice
+from .measure import crossings
+from .spice import BenchError
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+DECKS = ROOT / "benches" / "noise"
+REFERENCE = 125e6
+TARGETS = (0.1, 0.5, 0.9)
+SOURCES = ("ring", "combiner", "converter", "dac", "vmid", "pump", "filter", "reference", "detector",
+           "divider")
+BAND = (1e4, 2e7)
+GRID_POINTS = 400
+
+# kicks: each node's kicks step through its cycle in KICKS equal parts, the two nodes take turns
+# SPACING periods apart, after SETTLE periods of free running
+KICK_CHARGE = 0.25e-15
+KICK_WIDTH = 4e-12
+KICKS = 12
+SPACING = 4
+SETTLE = 8
+STEPS_PER_CYCLE = 160
+SKIP = 1.5
+FIT_TOLERANCE = 0.2e-12
+
+# the tail line's step for the ring's slope to it, with the frequency read over WINDOW periods
+# either side
+DVTAIL = 5e-3
+WINDOW = 6
+
+# the in-lock run: the divided edge at RIPPLE_START and every period after it, the ripple read
+# in the last whole cycle of RIPPLE_CYCLES
+RIPPLE_START = 4e-9
+RIPPLE_CYCLES = 4
+
+# device noise
+BIAS_POINTS = 16
+STAGES = 5
+SWEEP = "dec 10 1e4 2e10 1"
+
+# devices whose noise reaches the stage's output through the tail current, which changes sides
+# with the stage's input, and devices that set the combiner's split (the lower pair and its
+# translinear diodes with their resistor)
+TAIL_DEVICES = ("xm1",)
+SPLIT_DEVICES = ("xq5", "xq6", "xq7", "xq8", "xq9", "xr9")
+
+
+class Runs(blocks.Corner):
+    """Run folder of the noise decks, with the same includes as the model bench's block runs."""
+
+    def __init__(self, corner):
+        super().__init__(corner)
+        self.folder = spice.prepare_folder(corner["dir"] / "noise")
+        self.cpu = {}
+
+    def run(self, name, control="", files=None, csparams=None, **parameters):
+        self.write_includes(**parameters)
+        with open(self.folder / "corner.sp", "a") as stream:
+            for key, value in (csparams or {}).items():
+                stream.write(f".csparam {key}={value:.6g}\n")
+        for file_name, text in (files or {}).items():
+            (self.folder / file_name).write_text(text)
+        text = (DECKS / f"{name}.sp").read_text()
+        if control:
+            text = text.replace("* bias points\n", control + "\n", 1)
+        minutes = {}
+        spice.run(text, self.folder, name, cpu=minutes)
+        self.cpu[name] = self.cpu.get(name, 0.0) + minutes[name]
+        return self.folder
+
+
+# lock points
+
+def choose_points(points, targets=TARGETS):
+    """For each target C the lock point nearest to it in C, from the rows of loopgain.evaluate."""
+    if not points:
+        raise BenchError("no lock point to take the noise at")
+    chosen = []
+    for target in targets:
+        chosen.append(min(points, key=lambda point: (abs(point[2] - target), point[0], point[1])))
+    return chosen
+
+
+def band_levels(band, vdd):
+    """Band bits and the 2.5 V switch gates: a set bit pulls its gate low and switches its load
+    segment in."""
+    bits = {f"bit{bit}": (band >> bit) & 1 for bit in range(3)}
+    gates = {f"hb{bit}": 0.0 if (band >> bit) & 1 else vdd for bit in range(3)}
+    return bits, gates
+
+
+# kicks
+
+def kick_schedule(period, kicks=KICKS, spacing=SPACING, settle=SETTLE):
+    """(time, node) of every kick, inverter 1's output ("inverter") and the combiner's output
+    ("combiner") in turn."""
+    schedule = []
+    for index in range(2 * kicks):
+        node = ("inverter", "combiner")[index % 2]
+        phase = (index // 2) / kicks
+        schedule.append(((settle + index * spacing + phase) * period, node))
+    return schedule
+
+
+def kick_sources(schedule, charge=KICK_CHARGE, width=KICK_WIDTH):
+    """pwl current sources of triangular pulses, each carrying charge into the node's positive
+    side and out of its negative side."""
+    peak = 2 * charge / width
+    pins = {"inverter": ("b_n", "b_p"), "combiner": ("z_n", "z_p")}
+    lines = []
+    for node, (negative, positive) in pins.items():
+        points = ["0 0"]
+        for time, kind in schedule:
+            if kind == node:
+                points += [f"{time:.6e} 0", f"{time + width / 2:.6e} {peak:.6g}", f"{time + width:.6e} 0"]
+        lines.append(f"ikick_{node} {negative} {positive} pwl({' '.join(points)})")
+    return "\n".join(lines) + "\n"
+
+
+def phase_steps(edges, kicks, period, end, skip=SKIP):
+    """Time step of the tap's rising crossings at each kick (positive when they come later).
+
+    The crossings from skip periods after the kick before to the kick, and from skip periods
+    after the kick to the next one, are fitted with one line and a step at the kick.
+    """
+    edges = np.asarray(edges, dtype=float)
+    kicks = np.asarray(kicks, dtype=float)
+    if edges.ndim != 1 or edges.size < 4 or np.any(np.diff(edges) <= 0):
+        raise BenchError("phase steps need four or more rising crossings")
+    if kicks.size == 0 or np.any(np.diff(kicks) <= 0):
+        raise BenchError("kick times must rise")
+    indices = np.arange(edges.size)
+    steps = []
+    for index, kick in enumerate(kicks):
+        start = kicks[index - 1] + skip * period if index else kick - (SPACING - skip) * period
+        stop = kicks[index + 1] if index + 1 < kicks.size else end
+        before = (edges > start) & (edges < kick)
+        after = (edges > kick + skip * period) & (edges < stop)
+        if before.sum() < 1 or after.sum() < 1 or before.sum() + after.sum() < 3:
+            raise BenchError(f"kick at {kick * 1e9:.3f} ns has too few tap crossings around it")
+        chosen = before | after
+        design = np.column_stack((np.ones(chosen.sum()), indices[chosen], after[chosen].astype(float)))
+        solution, *_ = np.linalg.lstsq(design, edges[chosen], rcond=None)
+        residual = np.max(np.abs(design @ solution - edges[chosen]))
+        if residual > FIT_TOLERANCE:
+            raise BenchError(f"tap crossings around the kick at {kick * 1e9:.3f} ns leave the fit by "
+                             f"{residual * 1e12:.3f} ps; the ring has not settled")
+        slope = solution[1]
+        if abs(slope - period) > 0.02 * period:
+            raise BenchError(f"tap period {slope * 1e12:.2f} ps near the kick at {kick * 1e9:.3f} ns "
+                             f"is far from {period * 1e12:.2f} ps")
+        steps.append(solution[2])
+    return np.array(steps)
+
+
+def kick_phases(node_edges, kicks, period, width=KICK_WIDTH):
+    """Phase (0 to 1) of each kick's centre after the kicked node's last rising crossing."""
+    node_edges = np.asarray(node_edges, dtype=float)
+    phases = []
+    for kick in kicks:
+        earlier = node_edges[node_edges <= kick + width / 2]
+        if earlier.size == 0:
+            raise BenchError(f"no crossing of the kicked node before {kick * 1e9:.3f} ns")
+        phases.append(((kick + width / 2 - earlier[-1]) / period) % 1.0)
+    return np.array(phases)
+
+
+def periodic(phases, values, grid):
+    """Values at the grid's phases, interpolated linearly around the cycle."""
+    phases = np.asarray(phases, dtype=float)
+    values = np.asarray(values, dtype=float)
+    order = np.argsort(phases)
+    phases, values = phases[order], values[order]
+    if phases.size < 2 or not np.all(np.isfinite(values)):
+        raise BenchError("a periodic curve needs two or more finite points")
+    wrapped = np.concatenate((phases - 1, phases, phases + 1))
+    return np.interp(grid, wrapped, np.tile(values, 3))
+
+
+def frequency_step(edges, moment, period, window=WINDOW, skip=2):
+    """Frequencies before and after a step at moment, each from the crossings of window periods."""
+    edges = np.asarray(edges, dtype=float)
+    before = edges[(edges > moment - window * period) & (edges < moment)]
+    after = edges[(edges > moment + skip * period) & (edges < moment + (skip + window) * period)]
+    if before.size < 3 or after.size < 3:
+        raise BenchError("too few crossings around the tail line's step")
+    return ((before.size - 1) / (before[-1] - before[0]), (after.size - 1) / (after[-1] - after[0]))
+
+
+def ring_run(runs, point, vdd, kick_scale=1.0, steps=STEPS_PER_CYCLE, kicks=KICKS, name="ring"):
+    """Phase sensitivity of inverter 1's and the combiner's outputs (rad/C against phase), the
+    ring's slope to the tail line (Hz/V), and the stages' inputs over one cycle."""
+    band, ratio, _, vctrl, *_ = point
+    period = 1.0 / (ratio * REFERENCE)
+    schedule = kick_schedule(period, kicks)
+    charge = KICK_CHARGE * kick_scale
+    kicked_end = schedule[-1][0] + SPACING * period
+    step_time = kicked_end + WINDOW * period
+    stop = step_time + (WINDOW + 3) * period
+    bits, _ = band_levels(band, vdd)
+    runs.run("ring", files={"kicks.sp": kick_sources(schedule, charge)},
+             csparams={"run_step": period / steps, "run_stop": stop}, vlock=vctrl, step_time=step_time,
+             dvtail=DVTAIL, **bits)
+    plot = spice.read_raw(runs.folder / "ring.raw")[0]
+    return ring_figures(plot, schedule, period, charge, kicked_end, step_time)
+
+
+def ring_figures(plot, schedule, period, charge, kicked_end, step_time):
+    time = spice.vector(plot, "time")
+
+    def difference(node):
+        return spice.vector(plot, f"v({node}_p)") - spice.vector(plot, f"v({node}_n)")
+
+    tap = crossings(time, difference("tap"), 0.0)
+    figures = {"period_s": period}
+    for node, pin in (("inverter", "b"), ("combiner", "z")):
+        kicks = np.array([moment for moment, kind in schedule if kind == node])
+        every = np.array([moment for moment, _ in schedule])
+        steps = phase_steps(tap, every, period, kicked_end)[[kind == node for _, kind in schedule]]
+        phases = kick_phases(crossings(time, difference(pin), 0.0), kicks, period)
+        figures[node] = {"phase": phases.tolist(), "isf_rad_per_c": (-2 * math.pi * steps / period / charge).tolist()}
+
+    # one free-running cycle before the first kick, from a rising crossing of each kicked node
+    first = schedule[0][0]
+    grid = np.arange(BIAS_POINTS) / BIAS_POINTS
+    inputs = {"inverter": ("b", ("a_p", "a_n")), "combiner": ("z", ("x_p", "x_n", "y_p", "y_n"))}
+    for node, (pin, names) in inputs.items():
+        edges = crossings(time, difference(pin), 0.0)
+        edges = edges[edges < first - period]
+        if edges.size == 0:
+            raise BenchError(f"no free-running cycle of {node} before the first kick")
+        moments = edges[-1] + grid * period
+        figures[node]["bias"] = {name: np.interp(moments, time, spice.vector(plot, f"v({name})")).tolist()
+                                 for name in names}
+    swing = spice.vector(plot, "v(a_p)")[(time > first - 2 * period) & (time < first)]
+    figures["levels_v"] = [float(swing.min()), float(swing.max())]
+    figures["cx_v"] = float(np.interp(first, time, spice.vector(plot, "v(cx)")))
+    figures["cy_v"] = float(np.interp(first, time, spice.vector(plot, "v(cy)")))
+    figures["vtail_v"] = float(np.interp(first, time, spice.vector(plot, "v(vtail)")))
+    before, after = frequency_step(tap, step_time, period)
+    figures["dfdvtail_hz_per_v"] = (after - before) / DVTAIL
+    figures["frequency_hz"] = before
+    return figures
+
+
+# the in-lock run: the divided edge at RIPPLE_START and every period after it, the ripple read
+# in the last whole cycle of RIPPLE_CYCLES
+RIPPLE_START = 4e-9
+RIPPLE_CYCLES = 4
+
+# device noise
+
+def device_spectra(plot):
+    """Frequency and each device's output noise PSD (V^2/Hz) of one .noise run.
+
+    A device is an onoise vector that no other extends by a suffix of its own. The devices must
+    add up to the total, or the run is taken as garbled.
+    """
+    try:
+        frequency = np.asarray(plot["frequency"], dtype=float).real
+        total = np.asarray(plot["onoise_spectrum"], dtype=float)
+    except KeyError as error:
+        raise BenchError(f"noise output lacks {error}") from None
+    names = [key[len("onoise_"):] for key in plot if key.startswith("onoise_") and key != "onoise_spectrum"]
+    devices = [name for name in names if not any(name.startswith(other + "_") for other in names if other != name)]
+    if not devices:
+        raise BenchError("noise output holds no device's contribution")
+    spectra = {name: np.asarray(plot["onoise_" + name], dtype=float) ** 2 for name in devices}
+    if frequency.size < 2 or any(values.shape != frequency.shape for values in spectra.values()):
+        raise BenchError("noise output garbled: vectors of unequal length")
+    if not (np.all(np.isfinite(total)) and all(np.all(np.isfinite(values)) for values in spectra.values())):
+        raise BenchError("noise output holds a value that is not finite")
+    summed = np.sum(list(spectra.values()), axis=0)
+    if np.max(np.abs(summed / np.maximum(total ** 2, 1e-300) - 1)) > 0.01:
+        raise BenchError("the devices' noise does not add up to the total")
+    return frequency, spectra
+
+
+def instance(device):
+    """The instance path of a device's noise vector, without the kind letter or the model name
+    (q.xdut.xq1.qnpn13g2 gives xdut.xq1)."""
+    parts = device.split(".")
+    if len(parts) < 3:
+        raise BenchError(f"device name {device} has no instance path")
+    return ".".join(parts[1:-1])
+
+
+def group(spectra, rules):
+    """PSDs summed by source, each device going to the first source whose prefix its instance
+    path starts with; a device that no rule names is an error."""
+    grouped = {}
+    for device, values in spectra.items():
+        path = instance(device)
+        source = next((name for prefix, name in rules if path.startswith(prefix)), None)
+        if source is None:
+            raise BenchError(f"device {path} belongs to no noise source")
+        if source != "none":
+            grouped[source] = grouped.get(source, 0) + values
+    return grouped
+
+
+def split_white(frequency, values, white):
+    """A PSD's floor at a harmonic of the ring, where its noise folds down from, and the excess
+    of the PSD over that floor at each frequency."""
+    floor = float(np.interp(math.log(white), np.log(frequency), values))
+    return floor, np.maximum(values - floor, 0.0)
+
+
+def cyclostationary(isf, white, flicker, signs):
+    """PSD of dphi/dt (rad^2/s^2/Hz against frequency) of one device.
+
+    isf holds the sensitivity (rad/C) at each bias point, white its white PSD (A^2/Hz) there,
+    flicker its low-frequency excess at each bias point (rows) and frequency, and signs the
+    sign with which its current reaches the output there. The white part folds from every
+    harmonic, so the mean of isf^2 times the PSD counts; the slow part sees the mean of the
+    signed sensitivity only.
+    """
+    isf = np.asarray(isf, dtype=float)
+    white = np.asarray(white, dtype=float)
+    flicker = np.asarray(flicker, dtype=float)
+    signs = np.asarray(signs, dtype=float)
+    if flicker.ndim != 2 or not (isf.shape == white.shape == signs.shape == flicker.shape[:1]):
+        raise BenchError("cyclostationary noise needs one value a bias point")
+    slow = np.mean(isf[:, None] * signs[:, None] * np.sqrt(flicker), axis=0) ** 2
+    return np.mean(isf ** 2 * white) + slow
+
+
+def point_lines(index, settings, gain, source, plot_number):
+    lines = [f"alter {name} dc = {value:.6f}" for name, value in settings.items()]
+    lines += ["op"]
+    if gain:
+        lines += [f"let g = {gain}", f"write op{index}.raw g"]
+    lines += [f"noise v(sense) {source} {SWEEP}", f"setplot noise{plot_number}", f"write point{index}.raw all"]
+    return lines
+
+
+def collector(device):
+    return f"@q.xdut.{device}.qnpn13g2[ic]"
+
+
+def stage_noise(runs, deck, isf, carrier, parameters, sources, gain, rules, input_source, extra=()):
+    """Per source, the PSD of dphi/dt of one stage from .noise at each bias point.
+
+    bias maps each input source of the deck to its values over the cycle, gain is the
+    expression of the stage's steering (tail current to the outputs, -1 to 1) at a point."""
+    count = len(isf)
+    lines = []
+    for index in range(count):
+        settings = {source: values[index] for source, values in sources.items()}
+        lines += point_lines(index, settings, gain, input_source, 2 * index + 1)
+    runs.run(deck, control="\n".join(lines + list(extra)), **parameters)
+    per_point = []
+    signs = []
+    frequency = None
+    for index in range(count):
+        plot = spice.read_raw(runs.folder / f"point{index}.raw")[0]
+        frequency, spectra = device_spectra(plot)
+        per_point.append(spectra)
+        steering = float(spice.vector(spice.read_raw(runs.folder / f"op{index}.raw")[0], "g")[0])
+        signs.append(1.0 if steering >= 0 else -1.0)
+    results = {}
+    for device in per_point[0]:
+        path = instance(device)
+        source = next((name for prefix, name in rules if path.startswith(prefix)), None)
+        if source is None:
+            raise BenchError(f"device {path} belongs to no noise source")
+        if source == "none":
+            continue
+        # the tail's current reaches the outputs with the sign of the steering, so its noise
+        # folds down from even harmonics, the others' from odd ones
+        tail = path.split(".")[-1] in TAIL_DEVICES
+        harmonic = (2 if tail else 1) * carrier
+        whites, flickers = [], []
+        for spectra in per_point:
+            if device not in spectra:
+                raise BenchError(f"device {path} missing from a bias point's noise")
+            floor, excess = split_white(frequency, spectra[device], harmonic)
+            whites.append(floor)
+            flickers.append(excess)
+        steer = signs if tail else np.ones(count)
+        rate = cyclostationary(isf, whites, np.array(flickers), steer)
+        results[source] = results.get(source, 0) + rate
+    return frequency, results
+
+
+def inverter_noise(runs, ring, vdd, band):
+    _, gates = band_levels(band, vdd)
+    figure = ring["inverter"]
+    grid = np.arange(BIAS_POINTS) / BIAS_POINTS
+    isf = periodic(figure["phase"], figure["isf_rad_per_c"], grid)
+    low, high = ring["levels_v"]
+    parameters = dict(vtail=ring["vtail_v"], vhigh=high, vlow=low, **gates)
+    sources = {"vin_p": figure["bias"]["a_p"], "vin_n": figure["bias"]["a_n"]}
+    gain = (f"({collector('xq1')} - {collector('xq2')}) / ({collector('xq1')} + {collector('xq2')})")
+    return stage_noise(runs, "inverter", isf, 1 / ring["period_s"], parameters, sources, gain, [("xdut.", "ring")], "vin_p")
+
+
+def combiner_rules():
+    return [(f"xdut.{device}", "none") for device in SPLIT_DEVICES] + [
+        ("xdut.", "combiner"), ("xconv.", "none"), ("xbias.", "none"), ("xload_", "none")]
+
+
+def combiner_noise(runs, ring, vdd, point):
+    band, _, _, vctrl, *_ = point
+    _, gates = band_levels(band, vdd)
+    figure = ring["combiner"]
+    grid = np.arange(BIAS_POINTS) / BIAS_POINTS
+    isf = periodic(figure["phase"], figure["isf_rad_per_c"], grid)
+    low, high = ring["levels_v"]
+    parameters = dict(vtail=ring["vtail_v"], vhigh=high, vlow=low, vlock=vctrl, **gates)
+    sources = {f"v{name}": figure["bias"][name] for name in ("x_p", "x_n", "y_p", "y_n")}
+    left = f"{collector('xq1')} + {collector('xq3')}"
+    right = f"{collector('xq2')} + {collector('xq4')}"
+    gain = f"({left} - {right}) / ({left} + {right})"
+    # the split's own noise, referred to vctrl with the quad held so that the outputs carry
+    # the two halves of the tail
+    static = point_lines("_static", {"vx_p": high, "vx_n": low, "vy_p": low, "vy_n": high}, None, "vctl",
+                         2 * BIAS_POINTS + 1)
+    frequency, results = stage_noise(runs, "combiner", isf, 1 / ring["period_s"], parameters, sources, gain, combiner_rules(), "vctl",
+                                     static)
+    plot = spice.read_raw(runs.folder / "point_static.raw")[0]
+    split = referred(plot, [(f"xdut.{device}", "combiner") for device in SPLIT_DEVICES]
+                     + [("xdut.", "none"), ("xconv.", "converter"), ("xbias.", "vmid"), ("xload_", "none")])
+    return frequency, results, split
+
+
+def referred(plot, rules):
+    """PSD of each source referred to the noise analysis' input (V^2/Hz)."""
+    frequency, spectra = device_spectra(plot)
+    gain = spice.vector(plot, "onoise_spectrum") / spice.vector(plot, "inoise_spectrum")
+    if np.any(gain <= 0):
+        raise BenchError("noise run has no gain from its input")
+    return frequency, {source: values / gain ** 2 for source, values in group(spectra, rules).items()}
+
+
+def dac_noise(runs, band, vtails):
+    bits, _ = band_levels(band, 0.0)
+    runs.run("dac", vtails=vtails, **bits)
+    frequency, spectra = device_spectra(spice.read_raw(runs.folder / "dac.raw")[0])
+    return frequency, group(spectra, [("xdac.", "dac"), ("xbias.", "vmid"), ("xload_", "none"), ("xt", "none")])
+
+
+def pump_noise(runs, code, vctrl, pulse):
+    """Pump's noise current PSD (A^2/Hz) into the filter node, on for the in-lock pulse's share
+    of each reference period and off for the rest."""
+    bits = {f"bit{bit}": (code >> bit) & 1 for bit in range(3)}
+    runs.run("pump", vlock=vctrl, **bits)
+    duty = pulse * REFERENCE
+    if not 0 < duty < 1:
+        raise BenchError(f"in-lock pulse {pulse * 1e12:.0f} ps is not a share of the reference period")
+    rules = [("xcp.", "pump"), ("xls.", "pump"), ("xbias.", "pump"), ("xload_", "none")]
+    frequency, off = device_spectra(spice.read_raw(runs.folder / "pump_off.raw")[0])
+    _, on = device_spectra(spice.read_raw(runs.folder / "pump_on.raw")[0])
+    off, on = group(off, rules), group(on, rules)
+    return frequency, {"pump": duty * on["pump"] + (1 - duty) * off["pump"]}
+
+
+def filter_noise(runs, vctrl):
+    runs.run("filter", vlock=vctrl)
+    frequency, spectra = device_spectra(spice.read_raw(runs.folder / "filter.raw")[0])
+    return frequency, group(spectra, [("xlpf.", "filter"), ("hold", "none")])
+
+
+# loop
+
+def loop_response(frequency, charge_gain, loop_filter, kv, ratio, reference=REFERENCE):
+    """Open loop L and the filter's impedance Z at each frequency, with the detector's sampling
+    delay exp(-s T/2)."""
+    frequency = np.asarray(frequency, dtype=float)
+    s = 2j * math.pi * frequency
+    resistance, c1, c2 = loop_filter["r_ohm"], loop_filter["c1_f"], loop_filter["c2_f"]
+    values = [charge_gain, resistance, c1, c2, kv, ratio]
+    if not all(np.isfinite(value) and value > 0 for value in values):
+        raise BenchError(f"loop figures must be positive and finite: {values}")
+    impedance = (1 + s * resistance * c1) / (s * (c1 + c2) * (1 + s * resistance * c1 * c2 / (c1 + c2)))
+    loop = charge_gain / (2 * math.pi) * impedance * kv / (ratio * s) * np.exp(-s * 0.5 / reference)
+    return loop, impedance
+
+
+def output_psd(kind, frequency, psd, loop, impedance, kv, ratio, slope=None):
+    """Output phase PSD (rad^2/Hz) of a source of one kind:
+
+    vco: open-loop phase PSD of the oscillator; control: voltage PSD at vctrl; line: voltage PSD
+    of a line whose slope (Hz/V) moves the ring; pump: current PSD into the filter node;
+    reference: phase PSD at the detector's input (rad^2/Hz at the reference)."""
+    s = 2j * math.pi * np.asarray(frequency, dtype=float)
+    error = 1 / (1 + loop)
+    if kind == "vco":
+        transfer = error
+    elif kind == "control":
+        transfer = kv / s * error
+    elif kind == "line":
+        transfer = 2 * math.pi * slope / s * error
+    elif kind == "pump":
+        transfer = impedance * kv / s * error
+    elif kind == "reference":
+        transfer = ratio * loop * error
+    else:
+        raise BenchError(f"unknown kind of noise source {kind}")
+    return np.abs(transfer) ** 2 * np.asarray(psd, dtype=float)
+
+
+def jitter(frequency, psd, carrier, band=BAND):
+    """rms jitter (s) of a one-sided phase PSD integrated over the band."""
+    frequency = np.asarray(frequency, dtype=float)
+    psd = np.asarray(psd, dtype=float)
+    if frequency.shape != psd.shape or frequency.size < 2 or np.any(np.diff(frequency) <= 0):
+        raise BenchError("jitter needs a rising frequency grid and one PSD value at each point")
+    if not (frequency[0] <= band[0] and band[1] <= frequency[-1]) or np.any(psd < 0):
+        raise BenchError("the PSD does not cover the band or is negative")
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    return math.sqrt(np.trapezoid(psd[inside], frequency[inside])) / (2 * math.pi * carrier)
+
+
+def on_grid(frequency, values, grid):
+    """A PSD on another frequency grid, interpolated in log-log."""
+    frequency = np.asarray(frequency, dtype=float)
+    values = np.maximum(np.asarray(values, dtype=float), 1e-300)
+    if grid[0] < frequency[0] or grid[-1] > frequency[-1]:
+        raise BenchError("a noise sweep does not cover the band")
+    return np.exp(np.interp(np.log(grid), np.log(frequency), np.log(values)))
+
+
+def worst(by_target):
+    """The largest figure of a mapping from C to figure, with its C."""
+    if not by_target:
+        raise BenchError("no figure to take the worst of")
+    target = max(by_target, key=lambda key: (by_target[key], -key))
+    return target, by_target[target]
+
+
+# reference spur
+
+def cycle_window(cycle, start=RIPPLE_START, reference=REFERENCE):
+    """A reference period that begins a quarter period before the divided edge of a cycle."""
+    period = 1 / reference
+    begin = start + cycle * period - period / 4
+    return begin, begin + period
+
+
+def fundamental(time, current, window, reference=REFERENCE):
+    """Charge of a current over a window and the amplitude of its component at the reference."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.shape != current.shape or time.size < 4 or np.any(np.diff(time) <= 0):
+        raise BenchError("ripple needs a rising time vector and an equal current vector")
+    begin, end = window
+    if not (time[0] <= begin < end <= time[-1]):
+        raise BenchError("the ripple window lies outside the record")
+    inside = (time > begin) & (time < end)
+    grid = np.concatenate(([begin], time[inside], [end]))
+    values = np.interp(grid, time, current)
+    charge = float(np.trapezoid(values, grid))
+    phasor = np.trapezoid(values * np.exp(-2j * math.pi * reference * grid), grid)
+    return charge, float(2 * abs(phasor) * reference)
+
+
+def ripple_current(runs, code, vctrl, charge_gain):
+    """Amplitude (A) of the pump current's component at the reference in lock, at the offset
+    where a cycle's charge is zero, from one run at zero offset and one at that offset."""
+    bits = {f"bit{bit}": (code >> bit) & 1 for bit in range(3)}
+    offset = 0.0
+    window = cycle_window(RIPPLE_CYCLES - 2)
+    stop = window[1] + 1e-9
+    for run in range(2):
+        runs.run("ripple", csparams={"run_stop": stop}, vlock=vctrl, offset=offset, fref=REFERENCE, **bits)
+        plot = spice.read_raw(runs.folder / "ripple.raw")[0]
+        charge, amplitude = fundamental(spice.vector(plot, "time"), spice.vector(plot, "i(vq)"), window)
+        if run == 0:
+            offset -= charge / charge_gain
+            if abs(offset) > 1e-9:
+                raise BenchError(f"static offset {offset * 1e12:.0f} ps is out of range")
+    return amplitude, offset, charge
+
+
+def spur_dbc(amplitude, impedance, kv, reference=REFERENCE):
+    """Sideband of the ripple's frequency modulation, narrow-band: 20 log10(beta / 2)."""
+    beta = kv / (2 * math.pi) * amplitude * abs(impedance) / reference
+    if not beta > 0:
+        raise BenchError("the ripple gives no modulation")
+    return 20 * math.log10(beta / 2)
+
+
+def reference_spur(runs, figures, points):
+    """The worst spur over every lock point, from the ripple at the centre point's code,
+    scaled by each point's pump gain."""
+    gains = figures["pump"]["gain_a"]
+    centre = choose_points(points, (0.5,))[0]
+    code = loopgain.PUMP_CODE[centre[1]]
+    amplitude, offset, residual = ripple_current(runs, code, centre[3], gains[code])
+    spurs = []
+    for band, ratio, weight, vctrl, kv, *_ in points:
+        scale = gains[loopgain.PUMP_CODE[ratio]] / gains[code]
+        _, impedance = loop_response([REFERENCE], gains[loopgain.PUMP_CODE[ratio]], figures["filter"], kv, ratio)
+        spurs.append(spur_dbc(amplitude * scale, impedance[0], kv))
+    return max(spurs), {"amplitude_a": amplitude, "offset_s": offset, "residual_c": residual,
+                        "code": code, "spurs_dbc": spurs}
+
+
+# budget
+
+def budget(corner, figures, points, options=None):
+    """Jitter by source and in total at each target C, and the reference spur, as printed lines."""
+    options = options or {}
+    runs = Runs(corner)
+    before = spice.cpu_minutes()
+    vdd = corner["vdd"]
+    grid = np.geomspace(BAND[0], BAND[1], GRID_POINTS)
+    gains = figures["pump"]["gain_a"]
+    results = {}
+    spectra = {}
+    for target, point in zip(TARGETS, choose_points(points)):
+        band, ratio, weight, vctrl, kv, *_ = point
+        ring = ring_run(runs, point, vdd, options.get("kick_scale", 1.0), options.get("steps", STEPS_PER_CYCLE),
+                        options.get("kicks", KICKS))
+        charge_gain = gains[loopgain.PUMP_CODE[ratio]]
+        loop, impedance = loop_response(grid, charge_gain, figures["filter"], kv, ratio)
+        carrier = ratio * REFERENCE
+        parts = {}
+
+        frequency, rates = inverter_noise(runs, ring, vdd, band)
+        parts["ring"] = ("vco", STAGES * on_grid(frequency, rates["ring"], grid) / (2 * math.pi * grid) ** 2)
+        frequency, rates, (split_frequency, split) = combiner_noise(runs, ring, vdd, point)
+        vco_combiner = on_grid(frequency, rates["combiner"], grid) / (2 * math.pi * grid) ** 2
+        parts["combiner"] = ("vco", vco_combiner)
+        parts["combiner_split"] = ("control", on_grid(split_frequency, split["combiner"], grid))
+        parts["converter"] = ("control", on_grid(split_frequency, split["converter"], grid))
+        vmid_split = on_grid(split_frequency, split["vmid"], grid)
+        frequency, lines = dac_noise(runs, band, ring["levels_v"][1] - 0.9)
+        parts["dac"] = ("line", on_grid(frequency, lines["dac"], grid))
+        parts["vmid_dac"] = ("line", on_grid(frequency, lines["vmid"], grid))
+        parts["vmid"] = ("control", vmid_split)
+        frequency, pumped = pump_noise(runs, loopgain.PUMP_CODE[ratio], vctrl, figures["detector"]["pulse_s"])
+        parts["pump"] = ("pump", on_grid(frequency, pumped["pump"], grid))
+        frequency, filtered = filter_noise(runs, vctrl)
+        parts["filter"] = ("control", on_grid(frequency, filtered["filter"], grid))
+
+        outputs = {}
+        for name, (kind, psd) in parts.items():
+            source = name.split("_")[0]
+            out = output_psd(kind, grid, psd, loop, impedance, kv, ratio, ring["dfdvtail_hz_per_v"])
+            outputs[source] = outputs.get(source, 0) + out
+        total = np.sum(list(outputs.values()), axis=0)
+        results[target] = {"point": {"band": band, "n": ratio, "c": weight, "vctrl_v": vctrl,
+                                     "kv_rad_per_vs": kv},
+                           "jitter_s": {source: jitter(grid, psd, carrier) for source, psd in outputs.items()},
+                           "total_s": jitter(grid, total, carrier),
+                           "dfdvtail_hz_per_v": ring["dfdvtail_hz_per_v"],
+                           "isf": {node: ring[node] for node in ("inverter", "combiner")}}
+        spectra[target] = {"frequency_hz": grid.tolist(), "carrier_hz": carrier,
+                           **{source: psd.tolist() for source, psd in outputs.items()}}
+    spur, ripple = reference_spur(runs, figures, points)
+    (runs.folder / "noise.json").write_text(json.dumps({"results": results, "spectra": spectra, "ripple": ripple,
+                                                        "cpu_min": runs.cpu}, indent=1))
+    return {"results": results, "spur_dbc": spur, "ripple": ripple, "cpu": dict(runs.cpu),
+            "minutes": spice.cpu_minutes() - before}
+
+
+def report(budget_figures):
+    """Printed figures: the total once for each C, the spur, and each source at each C, all of
+    them estimates from .noise and the impulse sensitivity function."""
+    results = budget_figures["results"]
+    for target in TARGETS:
+        print(f"jitter_ps = {results[target]['total_s'] * 1e12:.4f}")
+    print(f"ref_spur_dbc = {budget_figures['spur_dbc']:.2f}")
+    for target in TARGETS:
+        label = f"c0{round(target * 10)}"
+        for source in SOURCES:
+            value = results[target]["jitter_s"].get(source)
+            if value is not None:
+                print(f"jitter_{source}_{label}_ps = {value * 1e12:.4f}")
+    for target in TARGETS:
+        point = results[target]["point"]
+        print(f"jitter at C = {target}: band {point['band']}, N = {point['n']}, C = {point['c']:.3f}; "
+              "estimate from .noise and the impulse sensitivity function", file=sys.stderr)
+    for name, minutes in budget_figures["cpu"].items():
+        print(f"noise runs {name}: {minutes:.2f} CPU-min", file=sys.stderr)
+    print(f"cpu_noise_min = {budget_figures['minutes']:.2f}")
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--blocks", type=pathlib.Path, required=True, help="blocks.json of a model bench run")
+    parser.add_argument("--kick-scale", type=float, default=1.0)
+    parser.add_argument("--steps", type=int, default=STEPS_PER_CYCLE)
+    parser.add_argument("--kicks", type=int, default=KICKS)
+    options = parser.parse_args(arguments)
+    try:
+        corner = spice.corner_from_env()
+        figures = json.loads(options.blocks.read_text())
+        points = loopgain.evaluate(figures)
+        figures = budget(corner, figures, points, {"kick_scale": options.kick_scale, "steps": options.steps,
+                                                   "kicks": options.kicks})
+    except BenchError as error:
+        print(f"noise budget failed: {error}", file=sys.stderr)
+        return 1
+    report(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,242 @@
+import math
+
+import numpy as np
+import pytest
+
+from bogvco import noise
+from bogvco.spice import BenchError
+
+CARRIER = 3e9
+GRID = np.geomspace(1e3, 1e8, 2001)
+
+
+def sine_isf(amplitude, count=64):
+    phases = np.arange(count) / count
+    return phases, amplitude * np.sin(2 * math.pi * phases)
+
+
+def closed_form_jitter(amplitude, white, band=noise.BAND, carrier=CARRIER):
+    """A sine sensitivity of amplitude A against white current noise S: dphi/dt has the PSD
+    A^2 S / 2, the phase S_phi = A^2 S / (2 (2 pi f)^2), integrated over the band."""
+    variance = amplitude ** 2 * white / 2 / (2 * math.pi) ** 2 * (1 / band[0] - 1 / band[1])
+    return math.sqrt(variance) / (2 * math.pi * carrier)
+
+
+def vco_jitter(amplitude, white, count=64):
+    _, isf = sine_isf(amplitude, count)
+    rate = noise.cyclostationary(isf, np.full(count, white), np.zeros((count, GRID.size)), np.ones(count))
+    return noise.jitter(GRID, rate / (2 * math.pi * GRID) ** 2, CARRIER)
+
+
+def test_sine_isf_and_white_source_integrate_to_the_closed_form():
+    amplitude, white = 2e13, 1e-22
+    assert vco_jitter(amplitude, white) == pytest.approx(closed_form_jitter(amplitude, white), rel=2e-3)
+
+
+@pytest.mark.parametrize("scale", [2.0, 0.5])
+def test_factor_of_two_in_the_sensitivity_or_the_source_shows(scale):
+    amplitude, white = 2e13, 1e-22
+    nominal = closed_form_jitter(amplitude, white)
+    assert vco_jitter(amplitude * scale, white) / nominal == pytest.approx(scale, rel=5e-3)
+    assert vco_jitter(amplitude, white * scale) / nominal == pytest.approx(math.sqrt(scale), rel=5e-3)
+
+
+def test_slow_noise_sees_only_the_signed_mean_of_the_sensitivity():
+    count = 32
+    phases = np.arange(count) / count
+    flicker = np.ones((count, 3))
+    odd = np.sin(2 * math.pi * phases)
+    # an odd sensitivity against a source of one sign averages out, against the steering's sign it
+    # gives the mean of |sin|, 2/pi
+    rate = noise.cyclostationary(odd, np.zeros(count), flicker, np.ones(count))
+    assert np.max(rate) == pytest.approx(0.0, abs=1e-20)
+    steered = noise.cyclostationary(odd, np.zeros(count), flicker, np.sign(odd + 1e-12))
+    assert steered == pytest.approx(np.full(3, (2 / math.pi) ** 2), rel=0.01)
+    offset = noise.cyclostationary(odd + 0.5, np.zeros(count), flicker, np.ones(count))
+    assert offset == pytest.approx(np.full(3, 0.25), rel=1e-6)
+
+
+def test_cyclostationary_rejects_unequal_points():
+    with pytest.raises(BenchError):
+        noise.cyclostationary(np.ones(4), np.ones(3), np.ones((4, 2)), np.ones(4))
+
+
+def loop_figures(bandwidth):
+    """Pump gain, filter and Kv whose loop crosses unity near bandwidth: far above the zero and
+    below the pole, L is Kd R Kv / (N s)."""
+    loop_filter = {"r_ohm": 4e3, "c1_f": 1e-7, "c2_f": 1e-15}
+    kv = 2 * math.pi * 2.7e9
+    ratio = 24
+    charge_gain = bandwidth * 4 * math.pi ** 2 * ratio / (loop_filter["r_ohm"] * kv)
+    return charge_gain, loop_filter, kv, ratio
+
+
+@pytest.mark.parametrize("bandwidth", [1.5e6, 3e6])
+def test_loop_transfer_with_a_known_bandwidth(bandwidth):
+    charge_gain, loop_filter, kv, ratio = loop_figures(bandwidth)
+    frequency = np.array([bandwidth / 100, bandwidth, bandwidth * 100])
+    loop, impedance = noise.loop_response(frequency, charge_gain, loop_filter, kv, ratio, reference=1e15)
+    assert abs(loop[1]) == pytest.approx(1.0, rel=0.01)
+    assert abs(loop[0]) == pytest.approx(100.0, rel=0.02)
+    assert abs(impedance[1]) == pytest.approx(4e3, rel=0.01)
+    vco = noise.output_psd("vco", frequency, np.ones(3), loop, impedance, kv, ratio)
+    assert vco[0] == pytest.approx(1e-4, rel=0.05)
+    assert vco[2] == pytest.approx(1.0, rel=0.02)
+    reference = noise.output_psd("reference", frequency, np.ones(3), loop, impedance, kv, ratio)
+    assert reference[0] == pytest.approx(ratio ** 2, rel=0.02)
+    assert reference[2] == pytest.approx(ratio ** 2 * 1e-4, rel=0.05)
+
+
+def test_control_noise_through_the_loop():
+    charge_gain, loop_filter, kv, ratio = loop_figures(3e6)
+    frequency = np.array([3e8])
+    loop, impedance = noise.loop_response(frequency, charge_gain, loop_filter, kv, ratio, reference=1e15)
+    control = noise.output_psd("control", frequency, np.ones(1), loop, impedance, kv, ratio)
+    assert control[0] == pytest.approx((kv / (2 * math.pi * 3e8)) ** 2, rel=0.02)
+    line = noise.output_psd("line", frequency, np.ones(1), loop, impedance, kv, ratio, slope=2e9)
+    assert line[0] == pytest.approx((2e9 / 3e8) ** 2, rel=0.02)
+    with pytest.raises(BenchError):
+        noise.output_psd("nokind", frequency, np.ones(1), loop, impedance, kv, ratio)
+
+
+def test_worst_picks_the_largest_in_both_orders():
+    assert noise.worst({0.1: 4.0, 0.5: 3.0, 0.9: 5.0}) == (0.9, 5.0)
+    assert noise.worst({0.9: 5.0, 0.5: 3.0, 0.1: 4.0}) == (0.9, 5.0)
+    assert noise.worst({0.1: 5.0, 0.5: 3.0, 0.9: 4.0}) == (0.1, 5.0)
+    assert noise.worst({0.9: 4.0, 0.5: 3.0, 0.1: 5.0}) == (0.1, 5.0)
+    with pytest.raises(BenchError):
+        noise.worst({})
+
+
+def test_lock_points_nearest_each_target_in_both_orders():
+    points = [(2, 24, 0.12, 1.7, 1.0), (4, 24, 0.47, 1.5, 1.0), (6, 28, 0.78, 1.3, 1.0)]
+    for order in (points, points[::-1]):
+        chosen = noise.choose_points(order)
+        assert [point[2] for point in chosen] == [0.12, 0.47, 0.78]
+    with pytest.raises(BenchError):
+        noise.choose_points([])
+
+
+def test_phase_steps_recover_each_step_with_its_sign():
+    period = 333e-12
+    kicks = np.array([5.2, 9.4, 13.7]) * period
+    steps = np.array([0.4e-12, -0.7e-12, 0.2e-12])
+    edges = np.arange(20) * period + 0.1e-12
+    for kick, step in zip(kicks, steps):
+        edges[edges > kick + 0.5 * period] += step
+    found = noise.phase_steps(edges, kicks, period, end=19.5 * period)
+    assert found == pytest.approx(steps, abs=1e-15)
+
+
+def test_phase_steps_fail_without_crossings():
+    period = 333e-12
+    with pytest.raises(BenchError):
+        noise.phase_steps(np.arange(3) * period, np.array([1.2 * period]), period, end=3 * period)
+    with pytest.raises(BenchError):
+        noise.phase_steps(np.arange(20) * period, np.array([5.2, 5.6]) * period, period, end=19 * period)
+
+
+def test_kick_phases_and_schedule():
+    period = 400e-12
+    schedule = noise.kick_schedule(period, kicks=4)
+    assert [kind for _, kind in schedule] == ["inverter", "combiner"] * 4
+    assert schedule[2][0] - schedule[0][0] == pytest.approx((2 * noise.SPACING + 0.25) * period)
+    edges = np.arange(40) * period + 50e-12
+    kicks = np.array([moment for moment, _ in schedule])
+    phases = noise.kick_phases(edges, kicks - noise.KICK_WIDTH / 2, period)
+    assert phases == pytest.approx(((kicks - 50e-12) / period) % 1.0)
+    text = noise.kick_sources(schedule, charge=1e-15, width=4e-12)
+    assert text.startswith("ikick_inverter b_n b_p pwl(0 0 ")
+    assert "0.0005" in text
+
+
+def test_periodic_interpolation_wraps():
+    values = noise.periodic([0.1, 0.6], [1.0, 2.0], np.array([0.1, 0.35, 0.85, 0.0]))
+    assert values == pytest.approx([1.0, 1.5, 1.5, 1.2])
+
+
+def plot_of(devices, total=None, frequency=(1e4, 1e5, 1e6)):
+    plot = {"frequency": np.array(frequency)}
+    spectra = {}
+    for name, value in devices.items():
+        spectra[f"onoise_{name}"] = np.full(len(frequency), value)
+        spectra[f"onoise_{name}_flicker"] = np.full(len(frequency), value / 2)
+    if total is None:
+        total = math.sqrt(sum(value ** 2 for value in devices.values()))
+    plot["onoise_spectrum"] = np.full(len(frequency), total)
+    plot.update(spectra)
+    return plot
+
+
+def test_device_spectra_sum_and_group():
+    plot = plot_of({"q.xdut.xq1.qnpn13g2": 3e-12, "n.xconv.xm6.nsg13_hv_pmos": 4e-12, "n.xbias.xmf.nsg13_hv_pmos": 1e-12})
+    frequency, spectra = noise.device_spectra(plot)
+    assert sorted(spectra) == ["n.xbias.xmf.nsg13_hv_pmos", "n.xconv.xm6.nsg13_hv_pmos", "q.xdut.xq1.qnpn13g2"]
+    assert spectra["q.xdut.xq1.qnpn13g2"][0] == pytest.approx(9e-24)
+    grouped = noise.group(spectra, [("xdut.", "combiner"), ("xconv.", "converter"), ("xbias.", "none")])
+    assert sorted(grouped) == ["combiner", "converter"]
+    assert grouped["converter"][1] == pytest.approx(16e-24)
+    with pytest.raises(BenchError):
+        noise.group(spectra, [("xdut.", "combiner")])
+
+
+@pytest.mark.parametrize("garble", ["total", "missing", "nan", "short", "empty"])
+def test_garbled_noise_output_fails(garble):
+    plot = plot_of({"q.xdut.xq1.qnpn13g2": 3e-12, "q.xdut.xq2.qnpn13g2": 4e-12})
+    if garble == "total":
+        plot["onoise_spectrum"] = plot["onoise_spectrum"] * 2
+    if garble == "missing":
+        del plot["onoise_spectrum"]
+    if garble == "nan":
+        plot["onoise_q.xdut.xq1.qnpn13g2"][1] = float("nan")
+    if garble == "short":
+        plot["onoise_q.xdut.xq2.qnpn13g2"] = plot["onoise_q.xdut.xq2.qnpn13g2"][:2]
+    if garble == "empty":
+        plot = {"frequency": plot["frequency"], "onoise_spectrum": plot["onoise_spectrum"]}
+    with pytest.raises(BenchError):
+        noise.device_spectra(plot)
+
+
+def test_white_floor_at_the_harmonic():
+    frequency = np.array([1e4, 1e6, 1e9, 3e9, 6e9])
+    values = np.array([10.0, 2.0, 1.0, 1.0, 0.25])
+    floor, excess = noise.split_white(frequency, values, 3e9)
+    assert floor == pytest.approx(1.0)
+    assert excess == pytest.approx([9.0, 1.0, 0.0, 0.0, 0.0])
+    floor, _ = noise.split_white(frequency, values, 6e9)
+    assert floor == pytest.approx(0.25)
+
+
+def test_jitter_needs_the_band():
+    with pytest.raises(BenchError):
+        noise.jitter(np.geomspace(1e5, 1e8, 10), np.ones(10), CARRIER)
+    with pytest.raises(BenchError):
+        noise.jitter(GRID, -np.ones(GRID.size), CARRIER)
+
+
+def test_ripple_fundamental_of_a_pulse():
+    reference = 125e6
+    period = 1 / reference
+    time = np.linspace(0, 2 * period, 20001)
+    width = 0.5e-9
+    current = np.where((time % period) < width, 50e-6, 0.0)
+    charge, amplitude = noise.fundamental(time, current, (0.2 * period, 1.2 * period))
+    assert charge == pytest.approx(50e-6 * width, rel=1e-3)
+    assert amplitude == pytest.approx(2 * 50e-6 / math.pi * math.sin(math.pi * width / period), rel=2e-3)
+    with pytest.raises(BenchError):
+        noise.fundamental(time, current, (period, 3 * period))
+
+
+def test_spur_of_a_known_modulation():
+    # 1 uA at the reference into 100 ohm on 1 GHz/V: 100 kHz of deviation, beta = 8e-4
+    kv = 2 * math.pi * 1e9
+    assert noise.spur_dbc(1e-6, 100.0, kv) == pytest.approx(20 * math.log10(4e-4), abs=1e-6)
+    assert noise.spur_dbc(2e-6, 100.0, kv) - noise.spur_dbc(1e-6, 100.0, kv) == pytest.approx(6.02, abs=0.01)
+    with pytest.raises(BenchError):
+        noise.spur_dbc(0.0, 100.0, kv)
+
+
+def test_band_levels():
+    bits, gates = noise.band_levels(5, 2.5)
+    assert bits == {"bit0": 1, "bit1": 0, "bit2": 1}
+    assert gates == {"hb0": 0.0, "hb1": 2.5, "hb2": 0.0}
