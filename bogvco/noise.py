@@ -651,15 +651,18 @@ def budget(corner, figures, points, options=None):
         parts["filter"] = ("control", on_grid(frequency, filtered["filter"], grid))
 
         outputs = {}
+        shares = {}
         for name, (kind, psd) in parts.items():
             source = name.split("_")[0]
             out = output_psd(kind, grid, psd, loop, impedance, kv, ratio, ring["dfdvtail_hz_per_v"])
             outputs[source] = outputs.get(source, 0) + out
+            shares[name] = jitter(grid, out, carrier)
         total = np.sum(list(outputs.values()), axis=0)
         results[target] = {"point": {"band": band, "n": ratio, "c": weight, "vctrl_v": vctrl,
                                      "kv_rad_per_vs": kv},
                            "jitter_s": {source: jitter(grid, psd, carrier) for source, psd in outputs.items()},
                            "total_s": jitter(grid, total, carrier),
+                           "parts_s": shares,
                            "dfdvtail_hz_per_v": ring["dfdvtail_hz_per_v"],
                            "isf": {node: ring[node] for node in ("inverter", "combiner")}}
         spectra[target] = {"frequency_hz": grid.tolist(), "carrier_hz": carrier,
