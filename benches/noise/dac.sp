@@ -35,6 +35,8 @@ xt5 tails vtail 0 0 sg13_hv_nmos w=259u l=0.9u ng=37
 xt6 tails vtail 0 0 sg13_hv_nmos w=259u l=0.9u ng=37
 xt7 tails vtail 0 0 sg13_hv_nmos w=259u l=0.9u ng=37
 
+* 1 Tohm from every node lets the operating points converge at ss
+.options rshunt=1e12
 .control
 noise v(vtail) vb0 dec 10 1e3 1e9 1
 setplot noise1

@@ -18,6 +18,8 @@ vsense out_p short 0
 csense short out_n 1
 hsense sense 0 vsense 1
 
+* 1 Tohm from every node lets the operating points converge at ss
+.options rshunt=1e12
 .control
 * bias points
 .endc

@@ -33,6 +33,8 @@ vsense vpump vhold 0
 vfix vhold 0 {vlock}
 hsense sense 0 vsense 1
 
+* 1 Tohm from every node lets the operating points converge at ss
+.options rshunt=1e12
 .control
 noise v(sense) vup dec 10 1e3 1e9 1
 setplot noise1
