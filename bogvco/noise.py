@@ -31,7 +31,7 @@ GRID_POINTS = 400
 # SPACING periods apart, after SETTLE periods of free running
 KICK_CHARGE = 0.25e-15
 KICK_WIDTH = 4e-12
-KICKS = 12
+KICKS = 10
 SPACING = 4
 SETTLE = 8
 STEPS_PER_CYCLE = 160
@@ -49,7 +49,7 @@ RIPPLE_START = 4e-9
 RIPPLE_CYCLES = 4
 
 # device noise
-BIAS_POINTS = 16
+BIAS_POINTS = 12
 STAGES = 5
 SWEEP = "dec 10 1e4 2e10 1"
 
