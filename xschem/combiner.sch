@@ -75,12 +75,12 @@ C {devices/lab_pin.sym} 280 350 0 0 {name=l34 sig_type=std_logic lab=cy}
 C {devices/lab_pin.sym} 320 380 0 1 {name=l35 sig_type=std_logic lab=k}
 C {devices/lab_pin.sym} 320 350 0 1 {name=l36 sig_type=std_logic lab=gnd}
 T {y diode} 370 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -1000 750 0 0 {name=R9 w=1u l=7.34u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -1000 750 0 0 {name=R9 w=1u l=29.35u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -1000 720 0 0 {name=l37 sig_type=std_logic lab=k}
 C {devices/lab_pin.sym} -1000 780 0 0 {name=l38 sig_type=std_logic lab=gnd}
-T {1.9 kohm at the diodes' 240 uA holds k at 0.42 to 0.60 V
-and the tail at 0.36 to 0.55 V over corners, with the
-lower pair's bases below their collectors} -930 730 0 0 0.2 0.2 {}
+T {7.7 kohm holds the diodes near 0.46 V, the tail
+at 0.28 to 0.4 V and the forward vbc of the
+lower pair below 40 mV over corners} -930 730 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -370 600 0 0 {name=M1 l=0.9u w=259u ng=37 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -350 570 0 1 {name=l39 sig_type=std_logic lab=t}
 C {devices/lab_pin.sym} -390 600 0 0 {name=l40 sig_type=std_logic lab=vtail}

@@ -12,33 +12,32 @@ C {devices/ipin.sym} -1300 -340 0 0 {name=p5 lab=ib}
 C {devices/opin.sym} -1300 -300 0 0 {name=p6 lab=cx}
 C {devices/opin.sym} -1300 -260 0 0 {name=p7 lab=cy}
 C {devices/ipin.sym} -1300 -220 0 0 {name=p8 lab=rst_n}
-C {sg13g2_pr/sg13_hv_pmos.sym} -800 -500 0 0 {name=M4 l=1u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -800 -500 0 0 {name=M4 l=1u w=60u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -780 -470 0 1 {name=l8 sig_type=std_logic lab=x2}
 C {devices/lab_pin.sym} -820 -500 0 0 {name=l9 sig_type=std_logic lab=x2}
 C {devices/lab_pin.sym} -780 -530 0 1 {name=l10 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} -780 -500 0 1 {name=l11 sig_type=std_logic lab=vcc}
-T {0.75 uA a square at 30 uA keeps vsg low, l = 1 um
-puts the mirror pole near 60 MHz} -710 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -800 -300 0 0 {name=M5 l=1u w=160u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {weak inversion for low vsg, l = 1 um
+puts the mirror pole above 100 MHz} -710 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -800 -300 0 0 {name=M5 l=1u w=60u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -780 -270 0 1 {name=l12 sig_type=std_logic lab=cx}
 C {devices/lab_pin.sym} -820 -300 0 0 {name=l13 sig_type=std_logic lab=x2}
 C {devices/lab_pin.sym} -780 -330 0 1 {name=l14 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} -780 -300 0 1 {name=l15 sig_type=std_logic lab=vcc}
-T {ix, four times m4, so the diodes run at four times
-the pair's current and their noise in C halves} -710 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 -500 0 0 {name=M6 l=1u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {ix, copy of m4} -710 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -500 0 0 {name=M6 l=1u w=60u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 -470 0 1 {name=l16 sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} 780 -500 0 0 {name=l17 sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} 820 -530 0 1 {name=l18 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 820 -500 0 1 {name=l19 sig_type=std_logic lab=vcc}
 T {low vsg at 58 uA keeps q1 out of
 saturation at vctrl = 1.8 V} 890 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 -300 0 0 {name=M7 l=1u w=160u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -300 0 0 {name=M7 l=1u w=60u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 -270 0 1 {name=l20 sig_type=std_logic lab=cy}
 C {devices/lab_pin.sym} 780 -300 0 0 {name=l21 sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} 820 -330 0 1 {name=l22 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 820 -300 0 1 {name=l23 sig_type=std_logic lab=vcc}
-T {iy, four times m6} 890 -320 0 0 0.2 0.2 {}
+T {iy, copy of m6} 890 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 800 -100 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 820 -130 0 1 {name=l24 sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} 780 -100 0 0 {name=l25 sig_type=std_logic lab=vctrl}
@@ -75,12 +74,12 @@ C {devices/lab_pin.sym} 780 300 0 0 {name=l43 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 820 330 0 1 {name=l44 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 820 300 0 1 {name=l45 sig_type=std_logic lab=gnd}
 T {matches m2} 890 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -500 0 0 {name=M8 l=1u w=6.67u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -500 0 0 {name=M8 l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -470 0 1 {name=l46 sig_type=std_logic lab=k}
 C {devices/lab_pin.sym} 1580 -500 0 0 {name=l47 sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} 1620 -530 0 1 {name=l48 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 1620 -500 0 1 {name=l49 sig_type=std_logic lab=vcc}
-T {one sixth of m6, a sixth of ic1} 1690 -520 0 0 0.2 0.2 {}
+T {one finger of m6, a sixth of ic1} 1690 -520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 -200 0 0 {name=M9 l=4u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -230 0 1 {name=l50 sig_type=std_logic lab=k}
 C {devices/lab_pin.sym} 1580 -200 0 0 {name=l51 sig_type=std_logic lab=k}

@@ -20,8 +20,8 @@ xbuf2 band2 band2_src vddl 0 sg13g2_buf_1
 
 * bias as the bias cell gives it, and the converter's currents from the bench
 ib_dac vcc_load ib_dac 20u
-icx vcc_load cx {weight*240u}
-icy vcc_load cy {(1-weight)*240u}
+icx vcc_load cx {weight*60u}
+icy vcc_load cy {(1-weight)*60u}
 
 * ring built from the leaf cells as in the vco subcircuit, without the converter
 xdac vcc vddl 0 band0 band1 band2 ib_dac vtail band0_hb band1_hb band2_hb 0 band_dac
