@@ -77,16 +77,12 @@ vcc, gnd    supply
 vctrl       in     control voltage
 vmid        in     reference voltage
 ib          in     20 uA bias
-cx          out    current sourced from vcc, Ix = 4 C Ic, into the combiner's Vx diode
-cy          out    current sourced from vcc, Iy = 4 (1 - C) Ic, into the combiner's Vy diode
+cx          out    current sourced from vcc, Ix = C * Ic, into the combiner's Vx diode
+cy          out    current sourced from vcc, Iy = (1 - C) * Ic, into the combiner's Vy diode
 rst_n       in     reset, vddl-domain CMOS, low bypasses the tail filter
 ==========  =====  ===============================================================
 
-Ic is 60 uA in the pair, and the output mirrors (M5 and M7, 160u/1u) copy their diodes (M4 and
-M6, 40u/1u) four times, so the combiner's diodes run at 240 uA. The diodes' shot noise and the
-output mirrors' noise in C fall by about half against a copy of one to one, which the noise budget
-showed above the converter's share (:doc:`noise`). The outputs hold their current for node
-voltages from 0.8 V to vcc - 0.6 V. The
+Ic is 60 uA. The outputs hold their current for node voltages from 0.8 V to vcc - 0.6 V. The
 combiner holds the translinear diodes, so that the split of its lower pair follows Ix / Iy.
 
 The emitter sinks M2 and M3 copy the ``ib`` diode M1 through a tail filter: R2 (rhigh, 100 kohm)
@@ -130,27 +126,6 @@ former cell's netlist with its start-up run left out. The change of C is the lar
 values of C that the deck prints (the five named points, thirteen points from 1.2 V to 1.8 V and
 the four compliance points). The other figures of the deck (Ic, input current, bandwidth, lag at
 3.2 MHz, noise at C = 0.5) are unchanged to the third digit.
-
-The output mirrors at four times the pair's current changed the deck's figures as below (blk_vtoc,
-schematic, the copy of one to one / the copy of four, each corner run once on each netlist). C,
-the tail's error and the input current stay within a few parts in a thousand, the diodes' V_BC
-at the edge of saturation rises but stays below the 0.43 V at which a 58 uA npn13G2 at 125 C
-draws 1 % more base current, and the mirror pole comes down to 50 to 67 MHz.
-
-=================================================  =============  =============  =============
-Figure (schematic)                                 tt             ss             ff
-=================================================  =============  =============  =============
-Ix + Iy at vmid (uA)                               60.1 / 240.0   60.1 / 239.9   60.1 / 240.1
-largest forward V_BC of Q1, vctrl to 1.8 V (V)     0.186 / 0.246  0.281 / 0.354  0.046 / 0.096
-bandwidth of Ix - Iy (MHz)                         129 / 59       107 / 50       148 / 67
-lag at 3.2 MHz (degrees)                           1.65 / 3.21    2.01 / 3.85    1.44 / 2.82
-noise at vctrl, C = 0.1, 100 kHz (nV/rtHz)         54.4 / 51.5    56.4 / 52.6    43.6 / 41.1
-noise at vctrl, C = 0.1, 1 MHz (nV/rtHz)           29.1 / 24.7    33.7 / 28.5    23.9 / 20.3
-noise at vctrl, C = 0.9, 1 MHz (nV/rtHz)           29.2 / 24.8    33.8 / 28.6    24.0 / 20.4
-=================================================  =============  =============  =============
-
-These figures load the outputs with one ideal npn13G2 diode each, so the combiner's own diodes are
-not in them; the noise budget takes the converter with the combiner's diode network (:doc:`noise`).
 
 At 1 MHz the filter takes out most of the bias cell's noise (about 30 nV/rtHz of the 41 at tt),
 which leaves the pair's own noise. Below the pole the resistor's noise raises the figures at
