@@ -625,3 +625,44 @@ The model's cases of the review of the landed logic and model, as fixed in the b
      - minor
      - Restarts at N = 20, 22, 26 and 28 after the cold start at N = 24.
      - Model bench cold_start row.
+
+
+Noise budget
+------------
+
+These rows are measured by the noise budget (:doc:`noise`) inside the model bench. Its figures
+are estimates from .noise and the impulse sensitivity function on the schematic, at the lock
+points nearest C = 0.1, 0.5 and 0.9 at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L7
+     - The converter and the combiner's translinear diodes gave about 3.1 ps by hand at tt
+       against the 2.0 ps budgeted for the converter, the diodes, the converter's tail and vmid.
+     - moderate
+     - The budget takes the noise of C from the converter with the bias cell and the combiner's
+       own diode network, referred to vctrl and carried through the measured Kv. It shows 2.23 to
+       2.83 ps from the converter, 1.46 to 2.84 ps from the combiner's split (lower pair, diodes
+       and R9) and 0.42 to 0.56 ps from the bias cell through vmid and the converter's tail over
+       C and corners, 2.74 to 3.98 ps together. The jitter row holds at every corner (at most
+       5.10 ps at ss), but the 4 ps stretch goal does not. One attempt at the fix (the
+       converter's output mirrors copying four times, so that the diodes ran at 240 uA) cut the
+       converter to 2.15 to 2.50 ps and the diodes to 0.86 to 1.96 ps at tt, but the oscillator
+       deck's operating point then failed at ff, and it was reverted. Still open.
+     - Model bench jitter_converter, jitter_combiner and jitter_vmid at each C and corner.
+   * - P4
+     - The combiner's translinear diodes at their first current and the converter's output
+       mirrors (about 2.1 and 1.7 ps by hand at C = 0.5).
+     - moderate
+     - The budget shows the split at 2.42, 2.56 and 2.84 ps at C = 0.5 at tt, ss and ff, its
+       largest, because a diode's noise moves C as C (1 - C), and the converter's output mirror
+       M7 and its diode M6 at about 15 nV/rtHz each at vctrl at 1 MHz and C = 0.9 at tt. The diodes
+       still run at their first current, after the attempt of L7 was reverted. Still open.
+     - Model bench jitter_combiner and jitter_converter at each C and corner.

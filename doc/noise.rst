@@ -1,0 +1,378 @@
+Noise budget
+============
+
+The noise budget estimates bogvco's random jitter from 10 kHz to 20 MHz and its reference spur
+at one corner. It runs inside the model bench (``python3 -m bogvco.lock --bench model``) after
+the block runs and the behavioural loop, from the same corner's header and netlist, and takes
+the lock points, pump gains, filter and in-lock pulse that the bench has just measured. ngspice's
+devices are silent in a transient, so every jitter figure is an estimate from .noise and the
+impulse sensitivity function, and every figure below comes from the schematic netlists with the
+kit's wire loads. No extracted layout enters.
+
+Lock points and loop
+--------------------
+
+For each of C = 0.1, 0.5 and 0.9 the budget takes the measured lock point (band, N, vctrl, Kv)
+whose C lies nearest. The loop at that point is the one of the loop model (:doc:`model`): the
+charge gain of the pump code that the bring-up code writes for that N, the fitted R, C1 and C2,
+the oscillator gain Kv measured at the point on transistors, and the detector's sampling delay.
+Each source reaches the output phase through its own transfer, with L the open loop and Z the
+filter's impedance:
+
+==============================  ====================================  ==========================
+Source enters as                Transfer to the output phase          Sources
+==============================  ====================================  ==========================
+phase of the free ring          1 / (1 + L)                           ring, combiner node
+voltage at vctrl                Kv / (s (1 + L))                      converter, combiner split,
+                                                                      vmid, filter
+voltage on the tail line        2π (df/dvtail) / (s (1 + L))          dac, bias through ib_dac
+current into the filter node    Z Kv / (s (1 + L))                    pump
+==============================  ====================================  ==========================
+
+Each output PSD is integrated over 10 kHz to 20 MHz on 400 points spaced in log, and the jitter
+is its rms phase over 2π f, with f = N × 125 MHz. The total is the sum of the sources' PSDs,
+which are independent.
+
+Ring sensitivity
+----------------
+
+``benches/noise/ring.sp`` holds the cells of the ``vco`` subcircuit (band DAC, converter,
+combiner, five inverters and the tap buffer, with its wire loads) and the bias cell, with vctrl
+at the lock point, so that current sources can reach the ring's inner nodes. The tap carries
+35 fF per side for its wire and the inputs of the divide-by-2 and the output buffer, an estimate.
+After eight periods of free running, triangular kicks of 0.25 fC and 4 ps go into inverter 1's
+output and the combiner's output in turn, four periods apart, each node's kicks stepping through
+its cycle in ten equal parts. The run uses a fixed step of 1/160 of the target period and
+reltol 1e-5.
+
+The tap's rising crossings from 1.5 periods after one kick to the next kick, and from 1.5
+periods after it to the kick after that, are fitted by one line with a step at the kick. The
+step Δt gives the sensitivity h = −2π Δt / (T q) in rad/C at the kick's phase after the kicked
+node's own rising crossing. A fit that leaves any crossing by more than 0.2 ps stops the bench.
+
+Inverter 1's output stands for all five inverter outputs. By the ring's symmetry each inverter's
+sensitivity and bias follow inverter 1's shifted by its own phase, so its noise adds the same
+phase noise, and the ring counts five times inverter 1. This holds only as far as the five
+stages are equal, and inverters 2 and 4 drive the combiner as well as the next inverter. The
+combiner's output has its own kicks.
+
+The same run steps the tail line by 5 mV at the gates, through a source between the DAC's filter
+and the tail devices, six periods after the last kick. The frequencies over six periods before
+the step and after two periods of settling give the ring's df/dvtail, from two windows of one
+transient rather than two transients, since an operating point of the ring costs more than its
+periods.
+
+Device noise
+------------
+
+The stages' noise comes from ``.noise`` at 12 bias points across one free-running cycle, with
+ngspice's default solver (KLU breaks .noise). The inputs of each stage are held at their values
+in the ring run, the tail line and band switches at their levels, and the outputs see a
+differential short (1 F through a 0 V source, read as 1 V/A by a current-controlled source), so
+the analysis gives each device's short-circuit noise current. The decks hold 1 Tohm from every
+node to ground, without which the combiner's operating points did not converge at ss. The PSD of dφ/dt from one device is
+
+.. math::
+
+   S_{\dot\phi}(f) = \overline{h^2 S_w} + \left(\overline{h\,\sigma \sqrt{S(f) - S_w}}\right)^2
+
+with the means over the bias points, S_w the device's PSD at the first harmonic of the ring
+(the second for the tail devices) and σ the sign with which its current reaches the outputs.
+The white part folds down from every harmonic, and the slow part sees only the mean of the
+signed sensitivity. σ is +1 except for the stage's tail device, whose current reaches the
+outputs with the sign of the stage's steering (the collector currents' difference over their
+sum at the bias point). The phase PSD of the free ring is S_φ̇ / (2πf)².
+
+=================  ==========================================  ===============================
+Deck               Circuit                                     Sources
+=================  ==========================================  ===============================
+``inverter.sp``    one ecl_inv at 12 bias points               ring (five times)
+``combiner.sp``    combiner with the converter at the lock     combiner node: quad, loads,
+                   point and the bias cell, 12 bias points     switches and tail
+``combiner.sp``    the same, quad held so that its outputs     combiner split (lower pair,
+(static point)     carry Ix and Iy, noise referred to vctrl    diodes, R9), converter, vmid
+``dac.sp``         bias cell and band DAC with seven tail      dac, bias through ib_dac
+                   devices, noise on vtail
+``pump.sp``        bias cell, level shifter and pump, output   pump
+                   held at the lock point, on and off
+``filter.sp``      lpf cell at the lock point, pump open       filter
+``ripple.sp``      detector, level shifter and pump in lock    reference spur
+=================  ==========================================  ===============================
+
+The split is taken with the quad held (x high, y low), where the outputs carry the two halves of
+the combiner's tail, so that every device that sets C (the converter, the bias cell through vmid
+and the converter's tail, the lower pair and the translinear diodes) shows as noise of Ix − Iy.
+Referred to vctrl by the run's own gain, it enters the loop through the measured Kv, as a change
+of C does. The combiner's tail moves both halves together and is counted with the combiner node.
+The vmid source is the bias cell through vmid and the converter's tail, and through ``ib_dac``
+to the tail line.
+
+The pump's PSD is that of its sources on for the in-lock pulse's share of the reference period
+(the detector's pulse measured by the model bench) and off for the rest. The filter's PSD is its
+own noise at vctrl with the pump open.
+
+The reference path, the detector and the dividers are not in the budget: no deck measures their
+edge noise, so the budget prints no figure for them and the total leaves them out.
+
+Reference spur
+--------------
+
+``ripple.sp`` runs the detector, level shifter and pump at the code of the C = 0.5 point, the
+reference and divided clock through 50 Ω and the pump into a source at that point's vctrl. A
+first run with the clocks aligned gives the charge of one cycle, and the static offset is that
+charge over the charge gain. A second run at that offset gives the pump current's component at
+the reference, I1, over one reference period. At every lock point the spur is the frequency
+modulation's sideband 20 log10(β/2), with β = (Kv/2π) I1 |Z(f_ref)| / f_ref, I1 scaled by the
+ratio of that point's pump gain, and the bench prints the worst.
+
+Results
+-------
+
+Figures are estimates from .noise and the impulse sensitivity function, on the schematic, from
+the model bench's own block runs at each corner with the budget as committed (ten kicks a node,
+160 steps a cycle, 12 bias points). The model bench was run by hand as ``python3 -m bogvco.lock
+--bench model`` with the corner's header, netlist and supplies in the variables that signoff sets,
+at ss and ff, because ``signoff sim`` ended its runs at its 30-minute time-out on the loaded
+machine. At tt the budget was run as ``python3 -m bogvco.noise --blocks blocks.json`` on the block
+figures of a model bench run at tt (``signoff sim signoff/bogvco.toml model --corner tt``) of the
+same cells. The combiner's figure in the printed ``jitter_combiner`` lines is its node and its
+split together.
+
+.. list-table:: tt, model bench, schematic
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - C = 0.1
+     - C = 0.5
+     - C = 0.9
+   * - lock point: band, N, C
+     - 2, 24, 0.117
+     - 6, 28, 0.519
+     - 4, 20, 0.884
+   * - Kv (GHz/V)
+     - 2.52
+     - 2.73
+     - 1.20
+   * - df/dvtail (GHz/V)
+     - 2.24
+     - 2.18
+     - 2.16
+   * - ring, five inverters (ps)
+     - 2.76
+     - 1.95
+     - 2.31
+   * - combiner node (ps)
+     - 1.74
+     - 1.16
+     - 1.15
+   * - combiner split (ps)
+     - 2.17
+     - 2.42
+     - 1.46
+   * - converter (ps)
+     - 2.68
+     - 2.54
+     - 2.44
+   * - bias through vmid and the converter tail (ps)
+     - 0.47
+     - 0.42
+     - 0.53
+   * - bias through ib_dac (ps)
+     - 0.11
+     - 0.12
+     - 0.25
+   * - band DAC tail line (ps)
+     - 0.14
+     - 0.13
+     - 0.28
+   * - pump (ps)
+     - 0.59
+     - 0.58
+     - 0.50
+   * - filter (ps)
+     - 0.81
+     - 0.78
+     - 0.61
+   * - total (ps)
+     - 4.88
+     - 4.32
+     - 3.97
+
+.. list-table:: ss, model bench, schematic
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - C = 0.1
+     - C = 0.5
+     - C = 0.9
+   * - lock point: band, N, C
+     - 3, 22, 0.106
+     - 6, 22, 0.522
+     - 6, 20, 0.767
+   * - Kv (GHz/V)
+     - 1.73
+     - 1.61
+     - 1.18
+   * - df/dvtail (GHz/V)
+     - 1.56
+     - 1.28
+     - 1.48
+   * - ring, five inverters (ps)
+     - 2.91
+     - 2.11
+     - 2.11
+   * - combiner node (ps)
+     - 1.77
+     - 1.26
+     - 0.88
+   * - combiner split (ps)
+     - 2.17
+     - 2.56
+     - 1.64
+   * - converter (ps)
+     - 2.83
+     - 2.65
+     - 2.36
+   * - bias through vmid and the converter tail (ps)
+     - 0.56
+     - 0.48
+     - 0.55
+   * - bias through ib_dac (ps)
+     - 0.15
+     - 0.15
+     - 0.21
+   * - band DAC tail line (ps)
+     - 0.16
+     - 0.14
+     - 0.20
+   * - pump (ps)
+     - 0.85
+     - 0.64
+     - 0.59
+   * - filter (ps)
+     - 0.83
+     - 0.80
+     - 0.67
+   * - total (ps)
+     - 5.10
+     - 4.57
+     - 3.83
+
+.. list-table:: ff, model bench, schematic
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - C = 0.1
+     - C = 0.5
+     - C = 0.9
+   * - lock point: band, N, C
+     - 0, 22, 0.101
+     - 3, 26, 0.495
+     - 2, 20, 0.806
+   * - Kv (GHz/V)
+     - 2.55
+     - 3.54
+     - 1.81
+   * - df/dvtail (GHz/V)
+     - 2.29
+     - 2.11
+     - 2.29
+   * - ring, five inverters (ps)
+     - 3.06
+     - 2.08
+     - 2.48
+   * - combiner node (ps)
+     - 1.96
+     - 1.30
+     - 0.85
+   * - combiner split (ps)
+     - 2.17
+     - 2.84
+     - 1.50
+   * - converter (ps)
+     - 2.53
+     - 2.76
+     - 2.23
+   * - bias through vmid and the converter tail (ps)
+     - 0.48
+     - 0.44
+     - 0.52
+   * - bias through ib_dac (ps)
+     - 0.11
+     - 0.09
+     - 0.15
+   * - band DAC tail line (ps)
+     - 0.16
+     - 0.11
+     - 0.20
+   * - pump (ps)
+     - 0.52
+     - 0.55
+     - 0.47
+   * - filter (ps)
+     - 0.80
+     - 0.87
+     - 0.66
+   * - total (ps)
+     - 5.06
+     - 4.79
+     - 3.88
+
+The limit is 6 ps at every C and corner, and the stretch goal 4 ps. The worst figure is 5.10 ps
+at ss and C = 0.1, where the ring, the converter and the combiner's split give about 2.9, 2.8
+and 2.2 ps. At ss and ff no lock point lies nearer C = 0.9 than 0.767 and 0.806, so those columns
+stand for the top of the range that locks there. The converter, the combiner's split and the
+bias cell through vmid together give 2.74 to 3.98 ps against the plan's 2.0 ps (see the note
+Converter and combiner diodes above their noise share), and the ring gives 1.95 to 3.06 ps
+against 1.5 ps. The band DAC's tail line, with its filter, stays at 0.11 to 0.28 ps, inside its
+0.5 ps, and the pump and filter together at 0.79 to 1.19 ps, inside their 1.5 ps.
+
+Reference spur:
+
+======  ==================  ==========================  =========================
+Corner  Worst spur (dBc)    I1 at the C = 0.5 code      Static offset of the run
+======  ==================  ==========================  =========================
+tt      -59.45              188 nA, code 4              6.96 ps
+ss      -58.80              271 nA, code 3              18.60 ps
+ff      -59.48              120 nA, code 3              16.00 ps
+======  ==================  ==========================  =========================
+
+The offset is the reference's lead at which a cycle's charge is zero in ``ripple.sp``, the
+detector, level shifter and pump alone with the filter node held, so it is the pump's own share
+of the static phase error and not the loop's.
+
+
+CPU
+---
+
+The budget's CPU time inside the model bench (``cpu_noise_min``), against its 5 CPU-minutes a
+corner:
+
+======  =====  ========  ========  ===============  ======
+Corner  Ring   Combiner  Ripple    Other noise      Total
+                                   decks
+======  =====  ========  ========  ===============  ======
+tt      2.95   0.65      0.38      0.14             4.23
+ss      3.25   0.70      0.39      0.17             4.65
+ff      3.19   0.61      0.51      0.20             4.63
+======  =====  ========  ========  ===============  ======
+
+The total includes the Python's own time. A first setting of twelve kicks a node and 16 bias
+points took 5.10 CPU-minutes at ss (with the converter of the reverted attempt in the note), so
+the budget takes ten kicks a node and 12 bias points. The whole model bench took 31.1 CPU-minutes at ss and 20.5 at ff in these runs on a
+loaded machine.
+
+Accuracy of the settings
+------------------------
+
+ACCURACY
+
+.. figure:: plots/phase_noise_ss.png
+
+   Phase noise L(f) by source at ss, band 3, N = 22, C = 0.106, the worst corner and C (model
+   bench at ss, schematic), an estimate from .noise and the impulse sensitivity function. Made by
+   ``bogvco.plots`` (``make phase-noise-plot CORNER=ss`` after a model bench run at ss) from the
+   bench's ``noise.json``.
