@@ -70,7 +70,8 @@ ngspice's default solver (KLU breaks .noise). The inputs of each stage are held 
 in the ring run, the tail line and band switches at their levels, and the outputs see a
 differential short (1 F through a 0 V source, read as 1 V/A by a current-controlled source), so
 the analysis gives each device's short-circuit noise current. The decks hold 1 Tohm from every
-node to ground, without which the combiner's operating points did not converge at ss. The PSD of dφ/dt from one device is
+node to ground, without which the combiner's operating points did not converge at ss. The PSD of
+dφ/dt from one device is
 
 .. math::
 
@@ -119,8 +120,8 @@ Reference spur
 
 ``ripple.sp`` runs the detector, level shifter and pump at the code of the C = 0.5 point, the
 reference and divided clock through 50 Ω and the pump into a source at that point's vctrl. A
-first run with the clocks aligned gives the charge of one cycle, and the static offset is that
-charge over the charge gain. A second run at that offset gives the pump current's component at
+first run with the clocks aligned gives the charge of one cycle, and the static offset is the
+lead that cancels that charge at the pump's charge gain. A second run at that offset gives the pump current's component at
 the reference, I1, over one reference period. At every lock point the spur is the frequency
 modulation's sideband 20 log10(β/2), with β = (Kv/2π) I1 |Z(f_ref)| / f_ref, I1 scaled by the
 ratio of that point's pump gain, and the bench prints the worst.
@@ -132,8 +133,8 @@ Figures are estimates from .noise and the impulse sensitivity function, on the s
 the model bench's own block runs at each corner with the budget as committed (ten kicks a node,
 160 steps a cycle, 12 bias points). The model bench was run by hand as ``python3 -m bogvco.lock
 --bench model`` with the corner's header, netlist and supplies in the variables that signoff sets,
-at ss and ff, because ``signoff sim`` ended its runs at its 30-minute time-out on the loaded
-machine. At tt the budget was run as ``python3 -m bogvco.noise --blocks blocks.json`` on the block
+at ss and ff, because a ``signoff sim`` run of the bench at ss ended at its 30-minute time-out on
+the loaded machine. At tt the budget was run as ``python3 -m bogvco.noise --blocks blocks.json`` on the block
 figures of a model bench run at tt (``signoff sim signoff/bogvco.toml model --corner tt``) of the
 same cells. The combiner's figure in the printed ``jitter_combiner`` lines is its node and its
 split together.
@@ -368,7 +369,16 @@ loaded machine.
 Accuracy of the settings
 ------------------------
 
-ACCURACY
+The kick's linearity was checked once at tt by doubling it to 0.5 fC (``python3 -m bogvco.noise
+--blocks blocks.json --kick-scale 2`` on the tt block figures, twelve kicks a node and 16 bias
+points, outside CI). The rms sensitivity of the inverter and combiner nodes moved by 0.4 to 1.4 %
+at the three lock points, and the jitter of each source by at most 1.1 % (the ring at C = 0.5),
+the totals by at most 0.2 %. The mean of the sensitivity, which carries the slow noise, moved far
+more (from 1.07e11 to 1.16e11 rad/C and from -2.75e11 to -5.35e11 rad/C at C = 0.5 and 0.9 for
+inverter 1, against an rms near 1e13), but the slow part of the ring's noise is small against its
+white part, so it moved the jitter little.
+
+LONGRUN
 
 .. figure:: plots/phase_noise_ss.png
 
