@@ -378,7 +378,22 @@ more (from 1.07e11 to 1.16e11 rad/C and from -2.75e11 to -5.35e11 rad/C at C = 0
 inverter 1, against an rms near 1e13), but the slow part of the ring's noise is small against its
 white part, so it moved the jitter little.
 
-LONGRUN
+The cost of the committed step and kick count was taken by one longer run at tt outside CI, with
+320 steps a cycle and twenty kicks a node (``python3 -m bogvco.noise --blocks blocks.json --steps
+320 --kicks 20`` on the tt block figures, 9.42 CPU-minutes against 4.23):
+
+==============================  ==================  ==================  ==================
+Figure at tt (ps)               C = 0.1             C = 0.5             C = 0.9
+==============================  ==================  ==================  ==================
+ring, committed / longer run    2.76 / 2.86         1.95 / 1.98         2.31 / 2.57
+combiner node                   1.74 / 1.81         1.16 / 1.18         1.15 / 1.12
+total                           4.88 / 4.96         4.32 / 4.34         3.97 / 4.12
+==============================  ==================  ==================  ==================
+
+The committed setting reads the ring 1.5 to 10 % low and the total 0.5 to 3.6 % low at tt. The
+other sources do not use the kicks and agree to the digits shown, and df/dvtail agrees within
+0.3 %. The worst figure, 5.10 ps at ss, would stand near 5.3 ps with the same error, inside the
+6 ps limit.
 
 .. figure:: plots/phase_noise_ss.png
 
