@@ -345,7 +345,6 @@ The offset is the reference's lead at which a cycle's charge is zero in ``ripple
 detector, level shifter and pump alone with the filter node held, so it is the pump's own share
 of the static phase error and not the loop's.
 
-
 CPU
 ---
 
@@ -363,8 +362,8 @@ ff      3.19   0.61      0.51      0.20             4.63
 
 The total includes the Python's own time. A first setting of twelve kicks a node and 16 bias
 points took 5.10 CPU-minutes at ss (with the converter of the reverted attempt in the note), so
-the budget takes ten kicks a node and 12 bias points. The whole model bench took 31.1 CPU-minutes at ss and 20.5 at ff in these runs on a
-loaded machine.
+the budget takes ten kicks a node and 12 bias points. The whole model bench took 31.1
+CPU-minutes at ss and 20.5 at ff in these runs on a loaded machine.
 
 Accuracy of the settings
 ------------------------
