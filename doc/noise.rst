@@ -123,7 +123,7 @@ reference and divided clock through 50 Ω and the pump into a source at that poi
 first run with the clocks aligned gives the charge of one cycle, and the static offset is the
 lead that cancels that charge at the pump's charge gain. A second run at that offset gives the pump current's component at
 the reference, I1, over one reference period. At every lock point the spur is the frequency
-modulation's sideband 20 log10(β/2), with β = (Kv/2π) I1 |Z(f_ref)| / f_ref, I1 scaled by the
+modulation's sideband 20 log10(β/2), with β = (Kv/2π) I1 abs(Z(f_ref)) / f_ref, I1 scaled by the
 ratio of that point's pump gain, and the bench prints the worst.
 
 Results
