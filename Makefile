@@ -12,7 +12,7 @@ CORNER ?= tt
 # a recipe that fails must not leave its target behind as up to date
 .DELETE_ON_ERROR:
 
-.PHONY: all netlists deps test lock osc model signoff pending clean logic logic-sims logic-bench logic-sta detector detector-crossings
+.PHONY: all netlists deps test lock osc model signoff pending clean logic logic-sims logic-bench logic-sta detector detector-crossings crossings
 
 all: netlists
 
@@ -51,6 +51,14 @@ detector-crossings: deps netlists
 	signoff sim -j 2 $(CONFIG) detector_n20 detector_n28 --corner tt,ss,ff --out build/signoff/detector-ratios
 	signoff sim -j 2 $(CONFIG) detector --corner ss --at temp=-40 --out build/signoff/detector-ss-cold
 	signoff sim -j 2 $(CONFIG) detector --corner ff --at temp=125 --at vdd=2.375 --at vddl=1.14 --out build/signoff/detector-ff-hot
+
+# every block bench at tt and at the four crossings of signoff/crossings.toml, outside CI, two runs
+# at a time
+CROSSING_BENCHES := blk_vco blk_vtoc blk_dac blk_divider blk_swallow blk_pfdcp blk_bias blk_outbuf detector
+
+crossings: deps netlists
+	signoff sim -j 2 signoff/crossings.toml $(CROSSING_BENCHES) --corner tt,ss_cold,ff_hot,ss_bcs,ff_wcs \
+	  --out build/signoff/crossings
 
 # vlnggen names its library after the first .v argument, so with SystemVerilog sources it
 # writes a bare ".so", which is renamed here
