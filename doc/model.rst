@@ -592,6 +592,89 @@ bogvco.behaviour`` at tt on the block figures in tests/cases, with the case forc
    preset holds vctrl at vmid through reset, the search tries bands 4, 2 and 3, counts band 4 as
    the next band up and keeps 3, and lock rises 3.45 µs after reset release.
 
+Filter bench and its planted fault
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bandwidth and margin rows take the whole model bench, too long to rerun for a planted fault,
+so the loop filter has a short bench of its own, ``filter`` (``benches/filter.sp``, run by
+``bogvco.filter``). One AC run drives the lpf cell alone from a source at 0.6 vdd. C1 + C2 is
+read at 1 kHz and C2 at 100 MHz, and R and C1 follow from the series branch at 1 MHz once C2 is
+taken off, with the series branch's rest at 100 MHz taken off C2 in turn. The zero is
+1/(2 pi R C1) and the ratio C1/C2.
+
+Three rows of the project's own judge the filter at every corner. Their bounds take the crossover
+as proportional to R and the margin as atan(f/fz) - atan(f/fp) less the detector's sampling delay
+(4.6 degrees at 3.2 MHz, in proportion to f), over the crossovers of 1.85 to 3.6 MHz that the loop
+is expected to span.
+
+==================  =============  ==============  ===============================================
+Row                 Figure         Bound           Derivation
+==================  =============  ==============  ===============================================
+filter_resistance   r_kohm         2.9 to 6.2      the crossovers stay within 1.5 to 5 MHz for R
+                                                   from 0.81 to 1.39 of its design value; the
+                                                   bounds add the resistor's spread on this bench
+                                                   at ss (+11.9 %) and ff (-10.6 %), which the
+                                                   converter's own rppd cancels in the loop
+filter_zero         zero_khz       390 to 1150     a 50 degree margin at every crossover with
+                                                   C1/C2 at 16 needs 387 to 1153 kHz
+filter_cap_ratio    cap_ratio      10.2 or more    a 50 degree margin at every crossover with the
+                                                   zero at 774 kHz needs 10.13 or more
+==================  =============  ==============  ===============================================
+
+==========================  ========  ========  ========  ==================================
+Figure (schematic)          tt        ss        ff        tt, R1 drawn twice as long (fault)
+==========================  ========  ========  ========  ==================================
+R (kohm)                    3.988     4.462     3.567     7.906
+C1, C2 (pF)                 51.59     56.76     46.43     51.59
+                            3.230     3.554     2.907     3.231
+zero (kHz)                  773.6     628.5     961.1     390.2
+pole (MHz)                  13.13     10.67     16.31     6.62
+C1/C2                       15.97     15.97     15.97     15.97
+largest phase lead (deg)    62.71     62.71     62.71     62.71
+CPU (min)                   0.006     0.006     0.006     0.005
+==========================  ========  ========  ========  ==================================
+
+The figures come from ``signoff sim signoff/bogvco.toml filter --corner tt,ss,ff`` on commit
+37f9976, and the last column from the same command in a copy of that tree with the planted fault
+applied; all are from the schematic. The model bench's own filter fit at tt (3.99 kohm, 51.6 pF,
+3.23 pF) agrees with the first column.
+
+The planted fault ``filter_resistor_doubled`` (``tests/faults/filter_resistor_doubled.patch``)
+draws the zero resistor 30.5 um long in place of 15.25 um, a slip of one factor of two in the
+resistor's length. It takes R to 7.06, 7.91 and 8.86 kohm at ff, tt and ss, so filter_resistance
+fails at all three corners, and filter_zero at ss (316 kHz) as well. Its [[fault]] entry names
+filter_resistance.
+
+One model bench run at tt with the fault applied, outside CI, shows how far it moves the model's
+rows. It was run as ``signoff sim signoff/bogvco.toml model --corner tt`` in a copy of commit
+37f9976 with the patch applied and the netlists and model rebuilt, on the schematic, and took
+11.77 CPU-minutes. The column without the fault is ``bogvco.loopgain.evaluate`` on that run's
+``blocks.json`` with the filter entry replaced by the unpatched cell's figures from the filter
+bench at tt (3.988 kohm, 51.59 pF, 3.230 pF), so both columns share the run's oscillator gains
+and pump gains at each of its 19 lock points; no separate unpatched model run was made.
+
+==========================================  =====================  =====================
+Figure (model, tt)                          Filter as drawn        R1 twice as long
+==========================================  =====================  =====================
+Filter fit R, C1, C2 (kohm, pF, pF)         3.988, 51.59, 3.230    7.906, 51.59, 3.231
+Bandwidth over 19 lock points (MHz)         1.79 to 3.68           3.01 to 5.66
+Lock points above 5 MHz                     0                      7
+Least phase margin (deg)                    56.3                   37.4
+Lock points below 50 deg                    0                      17
+Cold start, worst (us)                      not rerun              3.20
+Loss-of-reference flag, worst (periods)     not rerun              8.15
+Holdover error, worst (%)                   not rerun              0.404
+Relock, worst (us)                          not rerun              1.49
+==========================================  =====================  =====================
+
+The fault fails loop_bandwidth (5.66 MHz at band 2, N = 20) and phase_margin (37.4 degrees at the
+same point). The bandwidth grows by 1.55 to 1.68 times rather than 2, because the crossover moves
+up towards the pole, which falls to 6.6 MHz, and the margin falls by 4.5 to 21 degrees. The rows
+of the behavioural loop still pass with the fault, and the holdover error of 0.404 % is about
+twice the 0.213 % of the CI run of commit be90338 at tt, as the larger step across R would
+suggest. The unpatched behavioural loop was not rerun on this commit, so that comparison crosses
+commits.
+
 Limits of the model
 ~~~~~~~~~~~~~~~~~~~
 
