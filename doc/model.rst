@@ -668,11 +668,10 @@ Relock, worst (us)                          not rerun              1.49
 ==========================================  =====================  =====================
 
 The fault fails loop_bandwidth (5.66 MHz at band 2, N = 20) and phase_margin (37.4 degrees at the
-same point). The bandwidth grows by 1.55 to 1.68 times rather than 2, because the crossover moves
-up towards the pole, which falls to 6.6 MHz, and the margin falls by 4.5 to 21 degrees. The rows
+same point). The bandwidth grows by 1.54 to 1.68 times rather than 2, because the crossover moves
+up towards the pole, which falls to 6.6 MHz, and the margin falls by 2.5 to 19.8 degrees. The rows
 of the behavioural loop still pass with the fault, and the holdover error of 0.404 % is about
-twice the 0.213 % of the CI run of commit be90338 at tt, as the larger step across R would
-suggest. The unpatched behavioural loop was not rerun on this commit, so that comparison crosses
+twice the 0.213 % of the CI run of commit be90338 at tt. The unpatched behavioural loop was not rerun on this commit, so that comparison crosses
 commits.
 
 Limits of the model
