@@ -92,6 +92,43 @@ cold crossings with wcs passives. Its cause was not traced, and its share of the
 those crossings is not estimated here.
 
 
+Band DAC (blk_dac)
+------------------
+
+The DAC fed by the bias cell, with the ring's seven tails held as load and a running ring on a
+copy of the DAC.
+
+====================================  ==========  ==========  ==========  ==========  ==========
+Figure (schematic)                    tt          ss -40 C    ff 125 C    ss bcs      ff wcs
+====================================  ==========  ==========  ==========  ==========  ==========
+range, code 7 over code 0             2.119       failed      2.127       2.129       2.102
+tail probe at code 4 (uA)             27.20       failed      40.56       42.54       20.38
+vtail at code 4 (V)                   0.872       failed      0.853       0.973       0.805
+combiner sink over V_DS,sat (V)       0.096       failed      -0.075      -0.137      0.233
+inverter sink over V_DS,sat (V)       1.272       failed      1.140       1.095       1.408
+worst search step after 8 cycles (%)  0.023       failed      0.013       0.035       0.033
+worst restart after 16 cycles (%)     0.0001      failed      0.0000      0.0001      0.0004
+vtail step at preset release (mV)     -0.74       failed      -0.68       -0.26       -1.24
+vtail noise, 1 MHz (nV/rtHz)          3.03        failed      5.61        5.79        1.88
+ring at band 4, C = 0.5 (GHz)         3.121       failed      3.510       3.144       2.980
+df/dvtail (GHz/V)                     2.455       failed      3.486       2.723       1.575
+vtail jitter, estimate (ps rms)       0.19        failed      0.43        0.39        0.08
+====================================  ==========  ==========  ==========  ==========  ==========
+
+At ss_cold the deck reaches no operating point (gmin and source stepping and the transient
+operating point fail), as in the earlier runs of this bench at that point, so the column is
+empty; the range and headroom there come from a hand run without the ring's copy, given in the
+cells manual. The range holds at 2.10 to 2.13 at the other crossings.
+
+The tail current follows the bias cell, from 20.4 uA on the probe at ff_wcs to 42.5 uA at
+ss_bcs (27.2 at tt). At ff_hot and ss_bcs the combiner's tail sink then sits 0.075 V and 0.137 V
+below V_DS,sat. The bench feeds the combiner's diodes from fixed 30 uA sources, while in the IP
+the converter feeds them from the same bias cell. A copy of the deck with the converter cell in
+their place, fed by the bias cell, keeps the sink 0.125 V (ss_bcs) and 0.161 V (ff_hot) above
+V_DS,sat, and 0.093 V and 0.115 V at ss and ff (``signoff sim signoff/crossings.toml blk_dac
+--corner ss_bcs,ff_hot`` and ``--corner tt,ss,ff``). That copy reached no operating point at tt,
+so the bench keeps its fixed sources and the case stays listed.
+
 Swallow counter and align hold (blk_swallow)
 --------------------------------------------
 

@@ -625,3 +625,71 @@ The model's cases of the review of the landed logic and model, as fixed in the b
      - minor
      - Restarts at N = 20, 22, 26 and 28 after the cold start at N = 24.
      - Model bench cold_start row.
+
+
+Crossings of the block benches
+------------------------------
+
+Cases met when every block bench was run once at tt and at four crossings (ss at -40 C, ff at
+125 C with 2.375 V and 1.14 V, and each process with the passives of the other end), from the
+schematic. The figures are in the crossings manual (:doc:`crossings`).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - blk_dac put the combiner's tail sink 0.075 V below V_DS,sat at ff and 125 C and 0.137 V
+       below it at ss with bcs passives, where the bias cell gives 31 and 33 uA.
+     - moderate
+     - The bench feeds the combiner's diodes from fixed 30 uA sources, while in the IP the
+       converter feeds them from the same bias. A copy of the deck with the converter cell fed by
+       the bias cell keeps the sink 0.125 V and 0.161 V above V_DS,sat there, but reaches no
+       operating point at tt, so the bench was not changed.
+     - Hand runs in the crossings manual; ``signoff/pending`` (crossing-dac-combiner-headroom).
+   * - X2
+     - blk_dac reaches no operating point at ss and -40 C, so the band DAC has no figures there
+       from its bench.
+     - moderate
+     - None yet. The range and headroom at that point come from a hand run without the ring's
+       copy (cells manual).
+     - ``signoff/pending`` (crossing-dac-ss-cold).
+   * - X3
+     - blk_divider at ff with wcs passives (-40 C, 2.625 V) aborts its 2.5 GHz and 3.6 GHz
+       transients with "timestep too small" in the bench's clock driver, so N = 20, N = 28 and
+       the modulus loop have no figures there.
+     - moderate
+     - DIVIDER_FIX
+     - DIVIDER_COVER
+   * - X4
+     - blk_pfdcp's hold sweep ends at a lag of 2.0 ns, below the 2.06 ns trip at ss and -40 C, and
+       the deck printed a stale lag there.
+     - minor
+     - None. The detector bench measures the trip at every corner and crossing.
+     - Detector bench; ``signoff/pending`` (crossing-pfdcp-hold-sweep).
+   * - X5
+     - The in-lock pulse reaches 0.80 to 0.86 ns at ss with bcs passives, above the reset path's
+       design point of 0.4 to 0.8 ns; it is 0.42 to 0.44 ns at ff with wcs passives.
+     - minor
+     - None. The spread of the reset delay over the crossings (a ratio of 1.9) nearly fills the
+       window, and no row judges the width.
+     - Detector bench figures; ``signoff/pending`` (crossing-pfd-inlock-pulse).
+   * - X6
+     - The bias cell's current spans 14.5 to 33.2 uA over the crossings, and every block bench
+       but blk_dac feeds an ideal 20 uA, so the ring's swing, the dividers' tails and the output
+       buffer's swing have not been run with the bias current of the crossings.
+     - moderate
+     - None yet.
+     - ``signoff/pending`` (crossing-bias-tails).
+   * - X7
+     - A slip in the loop filter moves the model's bandwidth and margin rows, whose bench is too
+       long to rerun for a planted fault.
+     - moderate
+     - The filter bench (one AC run of the lpf cell) with rows on R, the zero and C1/C2, bounded
+       from the bandwidth and margin that the loop needs.
+     - Filter rows at tt, ss and ff; the fault filter_resistor_doubled fails filter_resistance.

@@ -11,6 +11,7 @@ vddl vddl 0 {vddl}
 
 * bias cell as the source of ib_dac
 xbias vcc vddl 0 vddl vmid_bias ib_dac ib_vtoc ib_cp ib_div2 ib_div23 ib_c2c ib_out bias
+xload_vtoc ib_vtoc ib_vtoc 0 0 sg13_hv_nmos w=10u l=0.5u ng=1
 xload_cp ib_cp ib_cp 0 0 sg13_hv_nmos w=10u l=0.5u ng=1
 xload_div2 ib_div2 ib_div2 0 0 sg13_hv_nmos w=10u l=0.5u ng=1
 xload_div23 ib_div23 ib_div23 0 0 sg13_hv_nmos w=10u l=0.5u ng=1
@@ -40,11 +41,8 @@ xdut vcc vddl 0 band0 band1 band2 ib_dac vtail band0_hb band1_hb band2_hb preset
 * the ring's seven tails as load, inputs held at the crossing of the 300 mV swing, where the
 * combiner's tail sink has the least headroom
 vhold hold 0 {vdd-0.15}
-
-* the converter at vmid, fed by the bias cell, drives the combiner's diodes, so that their level
-* follows the bias current as the tail does; fixed diode currents left the sink 0.14 V short of
-* V_DS,sat at ss with bcs passives, where the bias gives 33 uA
-xconv vcc 0 vmid_bias vmid_bias ib_vtoc cx cy vddl vtoc
+icx vcc cx 30u
+icy vcc cy 30u
 xcomb vcc 0 hold hold hold hold cx cy vtail band0_hb band1_hb band2_hb comb_p comb_n combiner
 xinv5 vcc 0 hold hold vtail band0_hb band1_hb band2_hb a_p a_n ecl_inv
 xinv1 vcc 0 hold hold vtail band0_hb band1_hb band2_hb b_p b_n ecl_inv

@@ -9,9 +9,10 @@ vvddl vddl 0 {vddl}
 vbench vddl_bench 0 {vddl}
 vdrv vcc_drv 0 {vdd}
 
-* tap buffer replica, 300 mV cml from a pulse source through 50 ohm
-vclk_p base_p 0 pulse({vdd-1.0} {vdd-0.6} 0 30p 30p {0.5/fin-30p} {1/fin})
-vclk_n base_n 0 pulse({vdd-0.6} {vdd-1.0} 0 30p 30p {0.5/fin-30p} {1/fin})
+* tap buffer replica, 300 mV cml from a pulse source through 50 ohm; the first edge waits
+* 100 ps, because an edge at 0 stopped the 2.5 and 3.6 GHz runs at ff with wcs passives
+vclk_p base_p 0 pulse({vdd-1.0} {vdd-0.6} 100p 30p 30p {0.5/fin-30p} {1/fin})
+vclk_n base_n 0 pulse({vdd-0.6} {vdd-1.0} 100p 30p 30p {0.5/fin-30p} {1/fin})
 rsrc_p base_p drv_p 50
 rsrc_n base_n drv_n 50
 xq1 clk_n drv_p drv_tail 0 npn13G2 Nx=2
