@@ -129,6 +129,36 @@ V_DS,sat, and 0.093 V and 0.115 V at ss and ff (``signoff sim signoff/crossings.
 --corner ss_bcs,ff_hot`` and ``--corner tt,ss,ff``). That copy reached no operating point at tt,
 so the bench keeps its fixed sources and the case stays listed.
 
+Divider chain (blk_divider)
+---------------------------
+
+====================================  ========  ========  ========  ========  ========
+Figure (schematic)                    tt        ss -40 C  ff 125 C  ss bcs    ff wcs
+====================================  ========  ========  ========  ========  ========
+divided period, 3.0 GHz, N = 24 (ns)  8.001     7.999     8.000     8.001     8.001
+N at 2.5 GHz, S = 0                   20.00     20.00     20.00     20.00     20.00
+N at 3.6 GHz, S = 4                   28.01     27.99     28.00     28.01     28.00
+modulus loop (ns)                     0.494     0.693     0.451     0.624     0.408
+modulus slack at 3.6 GHz (ns)         0.617     0.418     0.661     0.488     0.703
+converter duty, 900 MHz (%)           51.1      46.6      52.9      49.8      51.6
+vcc current (mA)                      3.06      2.81      3.13      3.02      3.16
+vddl current (mA)                     0.311     0.215     0.329     0.303     0.325
+====================================  ========  ========  ========  ========  ========
+
+In ``make crossings`` the ff_wcs run stopped its 2.5 GHz and 3.6 GHz transients 50 ps after the
+start with "timestep too small" in the bench's clock driver (an npn13G2 pair), so N = 20, N = 28
+and the modulus loop had no figures there. A hand run of the 2.5 GHz case alone stopped the same
+way. With the clock's first edge at 100 ps in place of 0 it ran, as it did with gear integration,
+so the bench's clock now starts at 100 ps. The ff_wcs column is from the bench so changed
+(``signoff sim -j 2 signoff/crossings.toml blk_divider --corner tt,ss,ff,ff_wcs``), which leaves the
+tt figures as they were to five digits, and gives at ss and ff N = 20.005 and 20.004, N =
+28.005 and 28.002 and a modulus loop of 0.649 and 0.384 ns.
+
+The chain divides correctly at every crossing. The modulus loop closes in 0.693 ns at ss_cold,
+the slowest point, inside the 0.8 ns that the modulus loop is allowed at the slow corner, with
+0.418 ns of slack at 3.6 GHz. The converter's duty stays within 46.6 % to 52.9 %, inside 45 % to
+55 %.
+
 Swallow counter and align hold (blk_swallow)
 --------------------------------------------
 

@@ -664,8 +664,9 @@ schematic. The figures are in the crossings manual (:doc:`crossings`).
        transients with "timestep too small" in the bench's clock driver, so N = 20, N = 28 and
        the modulus loop have no figures there.
      - moderate
-     - DIVIDER_FIX
-     - DIVIDER_COVER
+     - The bench's clock driver stopped on an edge at time 0. The clock's first edge is now at
+       100 ps, and the bench runs at tt, ss, ff and that crossing.
+     - blk_divider at tt, ss, ff and ff with wcs passives (crossings manual); no row reads it.
    * - X4
      - blk_pfdcp's hold sweep ends at a lag of 2.0 ns, below the 2.06 ns trip at ss and -40 C, and
        the deck printed a stale lag there.
