@@ -18,7 +18,7 @@ ff_wcs     ff         bcs  wcs       2.625     1.26      -40
 =========  =========  ===  ========  ========  ========  ======
 
 The crossings are corners of ``signoff/crossings.toml``, which includes the project's
-configuration and adds nothing else. ``signoff sim --at`` sets vdd, temp and deck parameters, but
+configuration and adds only these four corners. ``signoff sim --at`` sets vdd, temp and deck parameters, but
 not the kit's res, cap and hbt sections (``--at res=bcs`` is taken as a deck parameter and refused),
 so the passive crossings need corners of their own. The HBT follows the MOS process there.
 
@@ -28,8 +28,8 @@ so the passive crossings need corners of their own. The HBT follows the MOS proc
       blk_pfdcp blk_bias blk_outbuf detector --corner tt,ss_cold,ff_hot,ss_bcs,ff_wcs \
       --out build/signoff/crossings
 
-Every figure below comes from that command on commit 274da30, on the schematics with kit wire
-loads; none comes from an extracted layout. A figure marked "failed" was not produced because the
+Every figure below comes from that command on commit 274da30 unless its section names another
+run, on the schematics with kit wire loads; none comes from an extracted layout. A figure marked "failed" was not produced because the
 run's operating point or transient failed; the cause is given under the table. No row of the
 project reads these benches, so nothing here is judged by signoff, and the comparison with tt is
 the whole check.
@@ -54,10 +54,10 @@ vco subcircuit at vmid (GHz)  3.097     2.660     3.492     3.133     2.948
 ============================  ========  ========  ========  ========  ========
 
 The ring starts and runs at every crossing. At C = 0.5 band 4 runs from 2.677 GHz (ss_cold) to
-3.502 GHz (ff_hot), -14 % and +13 % from tt, inside the spread of about 25 % that the band DAC's
-range was sized for. The passive crossings stay within 5 % of tt, because the swing tracks the
-rppd loads while the bench's tail current does not: the tap swing falls to 295 mV with bcs
-resistors and rises to 372 mV with wcs resistors.
+3.502 GHz (ff_hot), -14 % and +13 % from tt, inside the spread of Td of about 25 % that the band DAC's
+range was sized for. At the passive crossings band 4 stays within 5 % of tt, while the tap swing
+falls to 295 mV with bcs resistors and rises to 372 mV with wcs resistors, because the bench's
+tail current is fixed.
 
 Converter (blk_vtoc)
 --------------------
@@ -86,11 +86,10 @@ tail after the reset release (%)  -0.21     -0.25     -0.10     -0.08     -0.38
 The law holds at every crossing: C = 0.5 +- 0.4 needs vctrl within 10 mV of vmid +- 0.22 V, and
 the centre slope stays within 2 % of tt. The input current peaks at 24.4 nA at ss_cold, inside
 the 100 nA budget, and q1's base-collector junction reaches 0.41 V forward there, the closest
-that any crossing comes to saturation. The noise at C = 0.1 with the bias cell
-feeding the tail rises from 29.1 nV/rtHz at tt to 41.3 at ss_cold and 47.2 at ff_wcs, the two
-cold crossings with wcs passives. Its cause was not traced, and its share of the jitter budget at
-those crossings is not estimated here.
-
+that any crossing comes to saturation. The noise at C = 0.1 with the bias cell feeding the tail
+rises from 29.1 nV/rtHz at tt to 41.3 at ss_cold and 47.2 at ff_wcs, the two cold crossings with
+wcs passives. Its cause was not traced, and its share of the jitter budget at those crossings is
+not estimated here.
 
 Band DAC (blk_dac)
 ------------------
@@ -116,8 +115,8 @@ vtail jitter, estimate (ps rms)       0.19        failed      0.43        0.39  
 ====================================  ==========  ==========  ==========  ==========  ==========
 
 At ss_cold the deck reaches no operating point (gmin and source stepping and the transient
-operating point fail), as in the earlier runs of this bench at that point, so the column is
-empty; the range and headroom there come from a hand run without the ring's copy, given in the
+operating point fail), as in the earlier runs of this bench at that point, so the column
+holds no figure; the range and headroom there come from a hand run without the ring's copy, given in the
 cells manual. The range holds at 2.10 to 2.13 at the other crossings.
 
 The tail current follows the bias cell, from 20.4 uA on the probe at ff_wcs to 42.5 uA at
@@ -244,7 +243,8 @@ leakage at 1.5 V with tri high (nA)      -0.000    -0.000    0.078     0.066    
 
 The hold sweep at ss_cold ends at a lag of 2.0 ns (40 cycles of 50 ps) and the hold trips later
 there (2.06 ns on the detector bench), so its measure found nothing, and signoff voided the run.
-The other figures of that column come from the same run, before the sweep. The deck's sweep
+The other figures of that column come from the same run, the long-pulse lags from the same sweep
+before the hold's measure. The deck's sweep
 should reach at least 2.5 ns; it was not lengthened, because the run takes 12 to 15 CPU-minutes
 and the detector bench measures the same trip at every crossing.
 
@@ -288,8 +288,9 @@ The cell starts with every ramp and its outputs hold at every crossing. Its curr
 spread met in these runs. A beta multiplier's current goes as 1/(mu R^2), so the hot crossings
 with bcs resistors raise it to 31.1 and 33.2 uA and the cold crossings with wcs resistors lower it
 to 15.1 and 14.5 uA, -29 % to +63 % of tt. The loop gain is set by ratios of currents and of
-rppd, so it does not follow, but every tail current of the IP does. Of the benches here only
-blk_dac takes its current from the bias cell. The others feed an ideal 20 uA, so the ring's swing
+rppd, so it does not follow, but every tail current of the IP does. Of the other benches only
+blk_dac and the noise copy in blk_vtoc take their current from the bias cell. The rest feed an
+ideal 20 uA, so the ring's swing
 and headroom, the dividers' tails and the output buffer's swing have not been run with the bias
 current of the crossings.
 
@@ -311,3 +312,21 @@ The enable and the power-up clear work at every crossing. The narrowest pulse st
 period or more, against the specification's 0.40, and the outputs stay at least 176 mV on the
 closed side through power-up. The bench feeds ib from an ideal 20 uA, so the swing here
 (382 to 421 mVpp) moves only with the rppd loads and the devices, not with the bias cell.
+
+Open cases
+----------
+
+=============================================  =========  ================================
+Case                                           Crossing   Pending row
+=============================================  =========  ================================
+blk_dac reaches no operating point             ss_cold    crossing-dac-ss-cold
+combiner sink below V_DS,sat in blk_dac        ff_hot,    crossing-dac-combiner-headroom
+with fixed diode currents                      ss_bcs
+blk_pfdcp hold sweep shorter than the trip     ss_cold    crossing-pfdcp-hold-sweep
+in-lock pulse above 0.8 ns                     ss_bcs     crossing-pfd-inlock-pulse
+tails not run at the bias current of the       all        crossing-bias-tails
+crossings
+=============================================  =========  ================================
+
+The blk_divider failure at ff_wcs was mended in the bench (see above), and every other bench ran
+to its end at every crossing.
