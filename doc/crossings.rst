@@ -227,7 +227,7 @@ level shifter delay (ps)                 353       492       359       553      
 level shifter UP - DN skew (ps)          -22.2     -26.6     -25.6     -29.9     -16.2
 long-pulse report, DN / UP lag (ps)      700       950       600       700       750
                                          750       1000      600       700       750
-hold trip, lag (ps)                      1550      failed    1300      1500      1600
+hold trip, lag (ps)                      1550      2050      1300      1500      1600
 hold after a 1 ns lag (V)                0.000     0.000     0.000     0.000     0.000
 hold / tri after the divided edge (ns)   1.97      2.69      1.66      2.12      1.93
                                          1.81      2.45      1.53      1.90      1.81
@@ -241,12 +241,13 @@ DN change at 1.1 V (%)                   -1.14     -0.66     -0.85     -0.53    
 leakage at 1.5 V with tri high (nA)      -0.000    -0.000    0.078     0.066     -0.000
 =======================================  ========  ========  ========  ========  ========
 
-The hold sweep at ss_cold ends at a lag of 2.0 ns (40 cycles of 50 ps) and the hold trips later
-there (2.06 ns on the detector bench), so its measure found nothing, and signoff voided the run.
-The other figures of that column come from the same run, the long-pulse lags from the same sweep
-before the hold's measure. The deck's sweep
-should reach at least 2.5 ns; it was not lengthened, because the run takes 12 to 15 CPU-minutes
-and the detector bench measures the same trip at every crossing.
+In ``make crossings`` the hold sweep ended at a lag of 2.0 ns (40 cycles of 50 ps), and at
+ss_cold the hold trips later (2.06 ns on the detector bench), so the measure of its first rise
+found nothing, the deck printed the long-pulse sweep's stale cycle as the hold's lag (950 ps), and
+signoff voided the run. The sweep now runs 50 cycles, to 2.5 ns. The ss_cold column is from the
+bench so changed (``signoff sim -j 2 signoff/crossings.toml blk_pfdcp --corner
+ss_cold,tt,ss,ff``), whose other figures at ss_cold equal those of the first run to every printed
+digit, and which leaves tt as it was.
 
 Every other part works at every crossing. The hold stays clear after a 1 ns lag, the power-up
 copy clears tri within 0.47 ns of clr, and the static UP and DN currents stay within 2.1 % of

@@ -668,11 +668,11 @@ schematic. The figures are in the crossings manual (:doc:`crossings`).
        100 ps, and the bench runs at tt, ss, ff and that crossing.
      - blk_divider at tt, ss, ff and ff with wcs passives (crossings manual); no row reads it.
    * - X4
-     - blk_pfdcp's hold sweep ends at a lag of 2.0 ns, below the 2.06 ns trip at ss and -40 C, and
-       the deck printed a stale lag there.
+     - blk_pfdcp's hold sweep ended at a lag of 2.0 ns, below the 2.06 ns trip at ss and -40 C,
+       and the deck printed a stale lag there.
      - minor
-     - None. The detector bench measures the trip at every corner and crossing.
-     - Detector bench; ``signoff/pending`` (crossing-pfdcp-hold-sweep).
+     - The sweep runs 50 cycles, to 2.5 ns; the trip there is then 2.05 ns.
+     - blk_pfdcp at tt, ss, ff and ss at -40 C (crossings manual); no row reads it.
    * - X5
      - The in-lock pulse reaches 0.80 to 0.86 ns at ss with bcs passives, above the reset path's
        design point of 0.4 to 0.8 ns; it is 0.42 to 0.44 ns at ff with wcs passives.

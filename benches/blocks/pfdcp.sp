@@ -59,8 +59,9 @@ xpfd1 vddl 0 ref1 div1 0 clr1 off up1 dn1 tri1 hold1 wide1 pfd
 + v(hold1)={vddl} v(tri1)={vddl} v(wide1)=0 v(xpfd1.wideup)=0 v(xpfd1.widedn)=0
 
 * lag sweeps in a run of their own, armed: the lag grows by one step a cycle from sweep_lag,
-* the reference lagging in copy sd (dn pulses) and div lagging in copy su (up pulses)
-.param sweep_start=4n sweep_lag=0 sweep_step=50p sweep_cycles=40
+* the reference lagging in copy sd (dn pulses) and div lagging in copy su (up pulses); 50 cycles
+* reach 2.5 ns, past the hold's trip of 2.06 ns at ss and -40 c
+.param sweep_start=4n sweep_lag=0 sweep_step=50p sweep_cycles=50
 vrefw refws 0 pulse(0 0 0 100p 100p 3.9n 8n)
 vdivsd divsds 0 pulse(0 0 0 100p 100p 3.9n 8n)
 vdivsu divsus 0 pulse(0 0 0 100p 100p 3.9n 8n)
