@@ -247,7 +247,7 @@ found nothing, the deck printed the long-pulse sweep's stale cycle as the hold's
 signoff voided the run. The sweep now runs 50 cycles, to 2.5 ns. The ss_cold column is from the
 bench so changed (``signoff sim -j 2 signoff/crossings.toml blk_pfdcp --corner
 ss_cold,tt,ss,ff``), whose other figures at ss_cold equal those of the first run to every printed
-digit, and which leaves tt as it was.
+digit, and which leaves tt as it was. At ss and ff the hold trips at lags of 1950 and 1200 ps.
 
 Every other part works at every crossing. The hold stays clear after a 1 ns lag, the power-up
 copy clears tri within 0.47 ns of clr, and the static UP and DN currents stay within 2.1 % of
@@ -323,11 +323,10 @@ Case                                           Crossing   Pending row
 blk_dac reaches no operating point             ss_cold    crossing-dac-ss-cold
 combiner sink below V_DS,sat in blk_dac        ff_hot,    crossing-dac-combiner-headroom
 with fixed diode currents                      ss_bcs
-blk_pfdcp hold sweep shorter than the trip     ss_cold    crossing-pfdcp-hold-sweep
 in-lock pulse above 0.8 ns                     ss_bcs     crossing-pfd-inlock-pulse
 tails not run at the bias current of the       all        crossing-bias-tails
 crossings
 =============================================  =========  ================================
 
-The blk_divider failure at ff_wcs was mended in the bench (see above), and every other bench ran
-to its end at every crossing.
+The blk_divider failure at ff_wcs and the short hold sweep of blk_pfdcp at ss_cold were mended in
+their benches (see above), and every other bench ran to its end at every crossing.
