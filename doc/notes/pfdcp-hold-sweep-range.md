@@ -7,5 +7,5 @@ as the hold's lag (950 ps). signoff voided the run for the failed measure (``mak
 
 The sweep now runs 50 cycles, to 2.5 ns. At ss with -40 C the hold then trips at a lag of
 2050 ps, and every other figure of that run and of the run at tt equals the earlier one. At ss and
-ff the hold trips at 1950 and 1200 ps
-(``signoff sim -j 2 signoff/crossings.toml blk_pfdcp --corner ss_cold,tt,ss,ff``).
+ff the hold trips at 1950 and 1200 ps (``signoff sim -j 2 signoff/crossings.toml blk_pfdcp --corner
+ss_cold,tt,ss,ff``).
