@@ -12,7 +12,7 @@ CORNER ?= tt
 # a recipe that fails must not leave its target behind as up to date
 .DELETE_ON_ERROR:
 
-.PHONY: all netlists deps test lock osc model signoff pending clean logic logic-sims logic-bench logic-sta detector detector-crossings
+.PHONY: all netlists deps test lock osc model signoff pending clean logic logic-sims logic-bench logic-sta detector detector-crossings lock-whole
 
 all: netlists
 
@@ -39,6 +39,10 @@ test: deps netlists
 
 lock: deps netlists
 	signoff sim $(CONFIG) lock --corner $(CORNER)
+
+# the lock bench's settling run with every block on transistors, outside CI, one corner at a time
+lock-whole: deps netlists
+	signoff sim $(CONFIG) lock_whole --corner $(CORNER) --out build/signoff/lock-whole-$(CORNER)
 
 osc: deps netlists
 	signoff sim $(CONFIG) osc --corner $(CORNER)

@@ -11,7 +11,7 @@ import sys
 
 import numpy as np
 
-from . import behaviour, blocks, kit, loopgain, measure, netlist, spice
+from . import agreement, behaviour, blocks, kit, loopgain, measure, netlist, spice
 from .spice import BenchError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -24,9 +24,10 @@ PHASE_AHEAD = 1e-9
 WINDOW = 0.15
 FITTED_STEP = 50e-12
 RELTOL = 1e-3
-OPEN_STOP = 12e-9
+OPEN_STOP = 9e-9
 OPEN_SETTLE = 4e-9
 SETTLED = 0.003
+SHORT_CYCLES = 10
 
 # the fitted loop settles within 0.6 us, and the settled error is read over its last 20 reference
 # cycles, which still hold the tail of the filter's zero
@@ -144,12 +145,13 @@ class Bench:
         self.stand_ins = dict(stand_ins or {})
         self.vco_table = vco_table
         self.cpu = {}
+        self.runs = []
         self.start = None
         self.groups = {}
         self.defined = corner["netlist"].read_text()
 
     def deck(self, name, band, stop, vctrl, forced, reference_delay, off, saves, clear=0,
-             stand_ins=None, first_point=False, guess=None):
+             stand_ins=None, first_point=False, guess=None, until=None):
         stand_ins = self.stand_ins if stand_ins is None else stand_ins
         corner = self.corner
         includes = [f".include {corner['header']}", f".include {corner['netlist']}"]
@@ -200,6 +202,8 @@ class Bench:
             reference = (f"vref ref_source 0 pulse(0 {{vddl}} {reference_delay:.6e} 100p 100p "
                          f"{period / 2 - 100e-12:.6e} {period:.6e})")
         control = f"vforce vctrl 0 {vctrl:.6f}" if forced else ""
+        if until is not None:
+            analysis = f"stop when {until}\n{analysis}"
         return f"""bogvco lock bench {name}
 {chr(10).join(includes)}
 
@@ -221,7 +225,7 @@ xpll vcc vddl 0 ref rst_n band0 band1 band2 icp0 icp1 icp2 s0 s1 s2 preset off a
 {chr(10).join(initial)}
 
 * 1 Gohm from every node settles the idle latch emitters; it leaks 1.5 nA from vctrl
-.options method=trap reltol={RELTOL} rshunt=1e9
+.options klu method=trap reltol={RELTOL} rshunt=1e9
 .control
 {analysis}
 write {name}.raw {' '.join(saves)}
@@ -241,7 +245,10 @@ write {name}.raw {' '.join(saves)}
 
     def simulate(self, name, **settings):
         self.folder.mkdir(parents=True, exist_ok=True)
-        spice.run(self.deck(name, **settings), self.folder, name, cpu=self.cpu)
+        used = {}
+        spice.run(self.deck(name, **settings), self.folder, name, cpu=used)
+        self.cpu[name] = self.cpu.get(name, 0.0) + used[name]
+        self.runs.append((name, used[name]))
         return spice.read_raw(self.folder / f"{name}.raw")[0]
 
     def start_state(self, band, vctrl):
@@ -287,11 +294,17 @@ write {name}.raw {' '.join(saves)}
         tap = spice.vector(plot, "v(xpll.tap_p)") - spice.vector(plot, "v(xpll.tap_n)")
         vmid = float(spice.vector(plot, "v(xpll.vmid)")[-1])
         middle = 0.5 * (OPEN_SETTLE + OPEN_STOP)
-        early = measure.frequency(time[time <= middle], tap[time <= middle], 0.0, OPEN_SETTLE, 8)
-        late = measure.frequency(time[time >= middle], tap[time >= middle], 0.0, middle, 8)
+        early = measure.frequency(time[time <= middle], tap[time <= middle], 0.0, OPEN_SETTLE, 4)
+        late = measure.frequency(time[time >= middle], tap[time >= middle], 0.0, middle, 4)
         if abs(late - early) > SETTLED * late:
             raise BenchError(f"{name}: frequency still moving ({early / 1e9:.4f} then {late / 1e9:.4f} GHz)")
         return measure.frequency(time, tap, 0.0, OPEN_SETTLE), vmid
+
+    def bias_point(self):
+        """vmid from the oscillator group's operating point at band 4 and 1.5 V, which the
+        open-loop runs then start from. Over 12 ns of the open loop there vmid moved by 0.2 uV."""
+        self.start_state(4, 1.5)
+        return float(spice.vector(self.groups[0], "v(xpll.vmid)")[0])
 
     def select_band(self):
         """Band and control voltage for N = 24, from the oscillator's own slope here.
@@ -299,7 +312,7 @@ write {name}.raw {' '.join(saves)}
         Returns the band, vctrl, the local slope, vmid and the points measured in that band.
         """
         target = RATIO * REFERENCE
-        _, vmid = self.open_loop(4, 1.5)
+        vmid = self.bias_point()
         band = 4
         tried = []
         for _ in range(8):
@@ -324,8 +337,10 @@ write {name}.raw {' '.join(saves)}
         raise BenchError(f"no band reaches {target / 1e9:.3f} GHz within vmid +- {WINDOW} V; tried {tried}")
 
     def first_divided_edge(self, band, vctrl):
+        # the run stops just after the edge, which it reaches within a few ns
         plot = self.simulate("first_edge", band=band, stop=14e-9, vctrl=vctrl, forced=False,
-                             reference_delay=None, off=1, saves=["v(div)"])
+                             reference_delay=None, off=1, saves=["v(div)"],
+                             until=f"v(div) > {0.8 * self.corner['vddl']:.4g}")
         edges = measure.crossings(spice.vector(plot, "time"), spice.vector(plot, "v(div)"),
                                   0.5 * self.corner["vddl"])
         if edges.size == 0:
@@ -339,6 +354,20 @@ write {name}.raw {' '.join(saves)}
         return self.simulate(name, band=band, stop=stop, vctrl=vctrl, forced=False,
                              reference_delay=first_edge - PHASE_AHEAD, off=0,
                              saves=["v(ref)", "v(div)", "v(xpll.tap_p)", "v(xpll.tap_n)", "v(vctrl)"])
+
+
+def fitted_bench(corner, bench, points):
+    """The settling run's bench: oscillator and divider fitted, started from the transistor
+    start state less the blocks that it replaces. The tap is static there, so the output buffer
+    only draws its bias."""
+    fitted = Bench(corner, {"vco": "beh", "divider": "beh", "outbuf": "static"}, fitted_table(points),
+                   folder="lock_fitted")
+    fitted.folder.mkdir(parents=True, exist_ok=True)
+    fitted.start = fitted.folder / "start_fitted.sp"
+    kept = [line for line in bench.start.read_text().splitlines()
+            if not line.startswith((".ic v(xpll.xvco.", ".ic v(xpll.xdivider.", ".ic v(xpll.xout."))]
+    fitted.start.write_text("\n".join(kept) + "\n")
+    return fitted
 
 
 def lock_point(points, target):
@@ -411,53 +440,61 @@ def main(arguments=None):
     if options.bench == "model":
         return model_bench()
     figures = {}
+    cpu = {}
     try:
         corner = spice.corner_from_env()
         bench = Bench(corner)
         band, vctrl, slope, vmid, points = bench.select_band()
+        cpu["band"] = spice.cpu_minutes()
         bench.start_state(band, vctrl)
         first = bench.first_divided_edge(band, vctrl)
+        cpu["start"] = spice.cpu_minutes() - cpu["band"]
         if options.form == "whole":
-            reference, divided, oscillator = edges(bench.settle("settle", band, vctrl, first, options.stop),
-                                                   corner["vddl"])
+            settled = bench.settle("settle", band, vctrl, first, options.stop)
+            reference, divided, oscillator = edges(settled, corner["vddl"])
             errors = measure.phase_errors(reference, divided)
             figures["phase_error_ps"] = measure.settled_error(errors) * 1e12
             figures["count_error"] = measure.count_error(oscillator, divided[-11:], RATIO)
             figures["correction_pct"] = measure.correction_pct(errors)
             figures["initial_error_ps"] = errors[0] * 1e12
-            figures["cpu_settle_min"] = bench.cpu["settle"]
+            transistors = errors[:SHORT_CYCLES + 1]
+            cpu["settle"] = bench.cpu["settle"]
         else:
-            # the tap is static in the fitted run, so the output buffer only draws its bias there
-            fitted = Bench(corner, {"vco": "beh", "divider": "beh", "outbuf": "static"}, fitted_table(points),
-                           folder="lock_fitted")
-            fitted.folder.mkdir(parents=True, exist_ok=True)
-            fitted.start = fitted.folder / "start_fitted.sp"
-            kept = [line for line in bench.start.read_text().splitlines()
-                    if not line.startswith((".ic v(xpll.xvco.", ".ic v(xpll.xdivider.", ".ic v(xpll.xout."))]
-            fitted.start.write_text("\n".join(kept) + "\n")
+            fitted = fitted_bench(corner, bench, points)
 
             # the two runs share nothing, so they go side by side, each in its own folder
             with futures.ThreadPoolExecutor(max_workers=1) as pool:
-                pending = pool.submit(bench.settle, "short", band, vctrl, first, first + 10.6 / REFERENCE)
+                pending = pool.submit(bench.settle, "short", band, vctrl, first,
+                                      first + (SHORT_CYCLES + 0.6) / REFERENCE)
                 fitted_first = fitted.first_divided_edge(band, vctrl)
                 settled = fitted.settle("settle", band, vctrl, fitted_first, options.stop)
                 short = pending.result()
 
             reference, divided, oscillator = edges(short, corner["vddl"])
-            errors = measure.phase_errors(reference, divided)
-            figures["count_error"] = measure.count_error(oscillator, divided[:11], RATIO)
-            figures["correction_pct"] = measure.correction_pct(errors)
-            figures["initial_error_ps"] = errors[0] * 1e12
-            figures["cpu_short_min"] = bench.cpu["short"]
-            np.savetxt(bench.folder / "phase_errors_short.csv", errors,
+            transistors = measure.phase_errors(reference, divided)
+            figures["count_error"] = measure.count_error(oscillator, divided[:SHORT_CYCLES + 1], RATIO)
+            figures["correction_pct"] = measure.correction_pct(transistors)
+            figures["initial_error_ps"] = transistors[0] * 1e12
+            np.savetxt(bench.folder / "phase_errors_short.csv", transistors,
                        header="phase error per reference cycle, transistors (s)")
 
             reference, divided, _ = edges(settled, corner["vddl"])
             errors = measure.phase_errors(reference, divided)
             figures["phase_error_ps"] = measure.settled_error(errors) * 1e12
             figures["settle_correction_pct"] = measure.correction_pct(errors)
-            figures["cpu_settle_min"] = fitted.cpu["settle"]
+            cpu["short"] = bench.cpu["short"]
+            cpu["settle"] = fitted.cpu["settle"] + fitted.cpu["first_edge"]
         np.savetxt(bench.folder / "phase_errors.csv", errors, header="phase error per reference cycle (s)")
+
+        # the behavioural loop from the same lock point and step, over the same cycles
+        before = spice.cpu_minutes()
+        step = agreement.block_figures(corner, PUMP_CODE, vctrl)
+        model = agreement.Model(corner, step, fitted_table(points), vctrl, corner["dir"] / "step")
+        response = model.phase_errors(PHASE_AHEAD, transistors.size - 1)
+        figures["model_error_pct"] = measure.response_difference_pct(response, transistors)
+        np.savetxt(corner["dir"] / "step_response.csv", np.column_stack([transistors, response]), delimiter=",",
+                   header="transistors_s,model_s", comments="")
+        cpu["model"] = spice.cpu_minutes() - before
     except BenchError as error:
         print(f"lock bench failed: {error}", file=sys.stderr)
         return 1
@@ -467,6 +504,8 @@ def main(arguments=None):
     print(f"kvco_ghz_per_v = {slope / 1e9:.4f}")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    for name, value in cpu.items():
+        print(f"cpu_{name}_min = {value:.2f}")
     print(f"cpu_min = {spice.cpu_minutes():.2f}")
     return 0
 

@@ -158,3 +158,17 @@ def overlaps(bands):
             raise BenchError("a band has no width")
         shares.append((min(high_a, high_b) - max(low_a, low_b)) / narrower)
     return shares
+
+
+def response_difference_pct(model, transistors):
+    """Largest difference of two phase-step responses, each per reference cycle as a share of
+    its own first error, in percent of the step. Both must cover the same cycles."""
+    model = np.asarray(model, dtype=float)
+    transistors = np.asarray(transistors, dtype=float)
+    if model.ndim != 1 or model.shape != transistors.shape or model.size < 2:
+        raise BenchError("the two responses need the same number of cycles, two or more")
+    if not (np.all(np.isfinite(model)) and np.all(np.isfinite(transistors))):
+        raise BenchError("a response holds a value that is not finite")
+    if model[0] == 0 or transistors[0] == 0 or np.sign(model[0]) != np.sign(transistors[0]):
+        raise BenchError("the two responses do not start from a step of the same sign")
+    return 100.0 * float(np.max(np.abs(model / model[0] - transistors / transistors[0])))

@@ -168,3 +168,39 @@ def test_weight_pair_missing_fails():
         netlist.weight_pair(COMBINER.replace("XQ6 ey cy t", "XQ6 ey q t"))
     with pytest.raises(BenchError):
         netlist.weight_pair("* nothing\n")
+
+
+def test_response_difference_of_a_known_step_response():
+    cycles = np.arange(11)
+    transistors = 1e-9 * np.exp(-cycles / 4.0)
+    # the model's response runs 10 % of the step above, from a step of its own size
+    model = 0.9e-9 * (np.exp(-cycles / 4.0) + 0.1 * (cycles == 6))
+    assert measure.response_difference_pct(model, transistors) == pytest.approx(10.0, abs=1e-9)
+    assert measure.response_difference_pct(transistors, model) == pytest.approx(10.0, abs=1e-9)
+    # a model that turns the wrong way is far off, not a few percent
+    assert measure.response_difference_pct(1e-9 * (2 - np.exp(-cycles / 4.0)), transistors) > 100
+    assert measure.response_difference_pct(transistors, transistors) == 0.0
+
+
+def test_response_difference_picks_the_worst_cycle_in_both_orders():
+    transistors = np.array([1.0, 0.5, 0.2, 0.0])
+    early = np.array([1.0, 0.65, 0.25, 0.05])
+    late = np.array([1.0, 0.55, 0.25, 0.15])
+    assert measure.response_difference_pct(early, transistors) == pytest.approx(15.0)
+    assert measure.response_difference_pct(late, transistors) == pytest.approx(15.0)
+    assert measure.response_difference_pct(transistors, early) == pytest.approx(15.0)
+    assert measure.response_difference_pct(transistors, late) == pytest.approx(15.0)
+
+
+def test_response_difference_rejects_garbled_input():
+    good = np.array([1e-9, 0.5e-9, 0.2e-9])
+    with pytest.raises(BenchError):
+        measure.response_difference_pct(good, good[:2])
+    with pytest.raises(BenchError):
+        measure.response_difference_pct(good, np.array([1e-9, np.nan, 0.0]))
+    with pytest.raises(BenchError):
+        measure.response_difference_pct(good, np.array([0.0, 0.5e-9, 0.2e-9]))
+    with pytest.raises(BenchError):
+        measure.response_difference_pct(-good, good)
+    with pytest.raises(BenchError):
+        measure.response_difference_pct(good[:1], good[:1])
