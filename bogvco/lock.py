@@ -3,7 +3,6 @@ runs at the corner, the loop gain at every band and N, and the behavioural loop 
 
 import argparse
 import json
-from concurrent import futures
 import pathlib
 import re
 import subprocess
@@ -112,6 +111,12 @@ rload_vtoc ib_vtoc gnd 40k
 """
     elif stand_ins.get("vco") == "beh" or stand_ins.get("divider") == "beh":
         raise BenchError("the oscillator and divider are swapped together")
+
+    # a zero-volt source between the pump and vctrl gives the pump's charge in each cycle
+    text, count = re.subn(r"^(xpump\s.*\s)vctrl(\s+\S+\s*)$", r"\g<1>pump_out\g<2>\nvpump_sense pump_out vctrl 0",
+                          text, flags=re.M)
+    if count != 1:
+        raise BenchError(f"pump output found {count} times in the top level")
     return text
 
 
@@ -353,7 +358,8 @@ write {name}.raw {' '.join(saves)}
     def settle(self, name, band, vctrl, first_edge, stop):
         return self.simulate(name, band=band, stop=stop, vctrl=vctrl, forced=False,
                              reference_delay=first_edge - PHASE_AHEAD, off=0,
-                             saves=["v(ref)", "v(div)", "v(xpll.tap_p)", "v(xpll.tap_n)", "v(vctrl)"])
+                             saves=["v(ref)", "v(div)", "v(xpll.tap_p)", "v(xpll.tap_n)", "v(vctrl)",
+                                    "i(v.xpll.vpump_sense)"])
 
 
 def fitted_bench(corner, bench, points):
@@ -395,6 +401,16 @@ def fitted_table(points):
     controls = [controls[0] - 1.0] + controls + [controls[-1] + 1.0]
     frequencies = ([frequencies[0] - low_slope] + frequencies + [frequencies[-1] + high_slope])
     return controls, [max(frequency, 1e8) for frequency in frequencies]
+
+
+def offset(plot, reference, errors, cycles):
+    """Static offset of the detector and pump, from their charge in each of the given cycles
+    against its phase error."""
+    charges = measure.cycle_charges(spice.vector(plot, "time"), spice.vector(plot, "i(v.xpll.vpump_sense)"),
+                                    reference[cycles], errors[cycles], 1.0 / REFERENCE)
+    if charges.size != errors[cycles].size:
+        raise BenchError("a cycle of the static offset runs past the record")
+    return measure.static_offset(errors[cycles], charges)[0]
 
 
 def edges(plot, vddl):
@@ -457,30 +473,35 @@ def main(arguments=None):
             figures["count_error"] = measure.count_error(oscillator, divided[-11:], RATIO)
             figures["correction_pct"] = measure.correction_pct(errors)
             figures["initial_error_ps"] = errors[0] * 1e12
+            figures["static_offset_ps"] = offset(settled, reference, errors, slice(-21, -1)) * 1e12
             transistors = errors[:SHORT_CYCLES + 1]
             cpu["settle"] = bench.cpu["settle"]
         else:
             fitted = fitted_bench(corner, bench, points)
 
-            # the two runs share nothing, so they go side by side, each in its own folder
-            with futures.ThreadPoolExecutor(max_workers=1) as pool:
-                pending = pool.submit(bench.settle, "short", band, vctrl, first,
-                                      first + (SHORT_CYCLES + 0.6) / REFERENCE)
-                fitted_first = fitted.first_divided_edge(band, vctrl)
-                settled = fitted.settle("settle", band, vctrl, fitted_first, options.stop)
-                short = pending.result()
+            # one run at a time, as signoff already runs the corners side by side
+            short = bench.settle("short", band, vctrl, first, first + (SHORT_CYCLES + 0.6) / REFERENCE)
+            fitted_first = fitted.first_divided_edge(band, vctrl)
+            settled = fitted.settle("settle", band, vctrl, fitted_first, options.stop)
 
             reference, divided, oscillator = edges(short, corner["vddl"])
             transistors = measure.phase_errors(reference, divided)
             figures["count_error"] = measure.count_error(oscillator, divided[:SHORT_CYCLES + 1], RATIO)
             figures["correction_pct"] = measure.correction_pct(transistors)
             figures["initial_error_ps"] = transistors[0] * 1e12
+            # the first cycle's pulse of about 1 ns lies off the pump's straight line
+            static = offset(short, reference, transistors, slice(1, SHORT_CYCLES))
             np.savetxt(bench.folder / "phase_errors_short.csv", transistors,
                        header="phase error per reference cycle, transistors (s)")
 
+            # the fitted run settles at its own static offset, which is replaced by the transistors'
             reference, divided, _ = edges(settled, corner["vddl"])
             errors = measure.phase_errors(reference, divided)
-            figures["phase_error_ps"] = measure.settled_error(errors) * 1e12
+            fitted_static = offset(settled, reference, errors, slice(-21, -1))
+            figures["phase_error_ps"] = measure.settled_error(errors - fitted_static + static) * 1e12
+            figures["fitted_error_ps"] = measure.settled_error(errors) * 1e12
+            figures["static_offset_ps"] = static * 1e12
+            figures["fitted_offset_ps"] = fitted_static * 1e12
             figures["settle_correction_pct"] = measure.correction_pct(errors)
             cpu["short"] = bench.cpu["short"]
             cpu["settle"] = fitted.cpu["settle"] + fitted.cpu["first_edge"]

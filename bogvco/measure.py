@@ -172,3 +172,43 @@ def response_difference_pct(model, transistors):
     if model[0] == 0 or transistors[0] == 0 or np.sign(model[0]) != np.sign(transistors[0]):
         raise BenchError("the two responses do not start from a step of the same sign")
     return 100.0 * float(np.max(np.abs(model / model[0] - transistors / transistors[0])))
+
+
+def cycle_charges(time, current, reference_edges, errors, period, lead=1e-9):
+    """Charge of a current in each reference cycle, over one period from lead before the
+    earlier of the reference edge and its divided edge; a cycle that runs past the record is
+    left out."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    reference_edges = np.asarray(reference_edges, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if time.shape != current.shape or time.size < 2 or np.any(np.diff(time) <= 0):
+        raise BenchError("charges need a rising time vector and an equal current vector")
+    if reference_edges.shape != errors.shape or not np.all(np.isfinite(current)):
+        raise BenchError("charges need one phase error per reference edge and a finite current")
+    charges = []
+    for edge, error in zip(reference_edges, errors):
+        start = min(edge, edge + error) - lead
+        if start < time[0] or start + period > time[-1]:
+            continue
+        grid = np.concatenate(([start], time[(time > start) & (time < start + period)], [start + period]))
+        values = np.interp(grid, time, current)
+        charges.append(float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid))))
+    return np.array(charges)
+
+
+def static_offset(errors, charges):
+    """Phase error at which the pump's charge per cycle is zero, from a straight line through
+    the charge against the phase error of each cycle, and the slope of that line (A)."""
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if errors.shape != charges.shape or errors.size < 3:
+        raise BenchError("the static offset needs three or more cycles, each with its charge")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+        raise BenchError("a phase error or charge is not finite")
+    if np.ptp(errors) < 1e-12:
+        raise BenchError("the phase errors span too little for a slope")
+    slope, intercept = np.polyfit(errors, charges, 1)
+    if slope <= 0:
+        raise BenchError(f"charge gain {slope:.3g} A is not positive: a reference ahead must charge vctrl")
+    return float(-intercept / slope), float(slope)

@@ -204,3 +204,51 @@ def test_response_difference_rejects_garbled_input():
         measure.response_difference_pct(-good, good)
     with pytest.raises(BenchError):
         measure.response_difference_pct(good[:1], good[:1])
+
+
+def pump_record(errors, gain, offset, period=8e-9, width=0.5e-9):
+    """Pump current of rectangular pulses, one a cycle: the net charge gain * (error - offset)
+    carried as a pulse of 50 uA, reference edges every period from 10 ns."""
+    time = np.arange(0.0, 10e-9 + (len(errors) + 1) * period, 1e-12)
+    current = np.zeros_like(time)
+    edges = 10e-9 + period * np.arange(len(errors))
+    for edge, error in zip(edges, errors):
+        charge = gain * (error - offset)
+        begin = edge + max(error, 0.0)
+        current[(time >= begin) & (time < begin + abs(charge) / 50e-6)] = 50e-6 * np.sign(charge)
+    return time, current, edges
+
+
+def test_static_offset_of_a_known_pump():
+    errors = np.array([900e-12, 700e-12, 500e-12, 300e-12, 150e-12, 40e-12, -20e-12])
+    time, current, edges = pump_record(errors, 46e-6, -25e-12)
+    charges = measure.cycle_charges(time, current, edges, errors, 8e-9)
+    assert charges == pytest.approx(46e-6 * (errors + 25e-12), abs=6e-17)
+    offset, gain = measure.static_offset(errors, charges)
+    assert offset == pytest.approx(-25e-12, abs=0.5e-12)
+    assert gain == pytest.approx(46e-6, rel=0.01)
+    # the sign of the offset follows the pump, and the order of the cycles does not matter
+    _, current, _ = pump_record(errors, 46e-6, 25e-12)
+    flipped = measure.cycle_charges(time, current, edges, errors, 8e-9)
+    assert measure.static_offset(errors, flipped)[0] == pytest.approx(25e-12, abs=0.5e-12)
+    assert measure.static_offset(errors[::-1], flipped[::-1])[0] == pytest.approx(25e-12, abs=0.5e-12)
+
+
+def test_cycle_charges_leave_out_a_cycle_past_the_record():
+    errors = np.array([100e-12, 50e-12])
+    time, current, edges = pump_record(errors, 46e-6, 0.0)
+    assert measure.cycle_charges(time[time < 20e-9], current[time < 20e-9], edges, errors, 8e-9).size == 1
+
+
+def test_static_offset_rejects_garbled_input():
+    errors = np.array([300e-12, 200e-12, 100e-12])
+    with pytest.raises(BenchError):
+        measure.static_offset(errors, errors[:2])
+    with pytest.raises(BenchError):
+        measure.static_offset(errors, np.array([1e-15, np.nan, 0.0]))
+    with pytest.raises(BenchError):
+        measure.static_offset(np.full(3, 1e-10), np.array([1e-15, 2e-15, 3e-15]))
+    with pytest.raises(BenchError):
+        measure.static_offset(errors, -46e-6 * errors)
+    with pytest.raises(BenchError):
+        measure.cycle_charges([0.0, 1e-9], [0.0], [0.5e-9], [0.0], 8e-9)
