@@ -609,3 +609,104 @@ Use
 runs at one corner are ``python3 -m bogvco.behaviour`` under signoff (the corner from its
 environment), or with ``--header`` and ``--netlist`` by hand, and ``--blocks`` names the block
 figures. ``bogvco.behaviour.figures`` returns the same figures to the model bench.
+
+Model against transistors
+-------------------------
+
+The lock bench (``python3 -m bogvco.lock``) compares the behavioural loop with the transistors on
+the same phase step. Both start at the lock point that the bench's open-loop runs give (the band
+and vctrl where the measured tuning meets 3.0 GHz), with the filter charged to that vctrl and the
+reference 1 ns ahead of the first divided edge, and both run ten reference cycles at N = 24.
+
+Step deck
+~~~~~~~~~
+
+The model's run is ``model/step.sp``, built from the parts of the behavioural loop: the divider
+(``model/divider.sp``) with its latency, the detector (``model/detector.sp``) with its in-lock
+pulse, the pump as its charge gain times UP − DN, and the corner's own lpf cell. The logic's
+outputs are tied (band fixed, pump code 4, arm low), and clr is held high until 1.5 ns so that a
+divided edge before the step does not set DN. The oscillator is an XSPICE d_osc at the tap rate
+whose table is the band's open-loop points of the lock bench, the same table that the fitted
+settling run uses, so the model's gain at the lock point is the oscillator gain measured there.
+The other figures come from the model bench's own decks at the corner, run by the lock bench:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 35 40
+
+   * - Figure
+     - Run
+     - Method
+   * - charge gain, in-lock pulse
+     - ``benches/model/pump.sp`` at code 4, filter held at the lock vctrl, 40 ns
+     - gain as in the model bench; the pulse is the longer of UP and DN in the aligned cycle at
+       12 ns
+   * - divider latency
+     - ``benches/model/divider.sp``
+     - as in the model bench
+
+``model_error_pct`` is the largest difference, over the eleven reference edges, of the two phase
+errors, each divided by its own first error, in percent of the step. Its row (model_agreement) is
+a stretch row of at most 20 %. The bench writes both responses to ``step_response.csv``.
+
+Static offset
+~~~~~~~~~~~~~
+
+A zero-volt source between the pump and vctrl gives the pump's charge in each reference cycle,
+and a straight line through that charge against the cycle's phase error meets zero at the loop's
+static offset. The ten cycles on transistors give it from cycles 1 to 9 (the first cycle's pulse
+of about 1 ns lies off the line), and the fitted settling run gives its own from its last 20
+cycles. The fitted run settles near its own offset, which lay within 1 ps of zero at tt, while the
+transistors settle at theirs (see the note on the static offset of the lock bench). The lock
+figure (``phase_error_ps``) is therefore the largest phase error of the fitted run's last 20
+cycles after its own offset is taken off and the transistors' put on. The fitted run's figure as
+it stands is printed as ``fitted_error_ps``, and both offsets as ``fitted_offset_ps`` and
+``static_offset_ps``.
+
+The whole form (``python3 -m bogvco.lock --form whole``, run outside CI by ``make lock-whole
+CORNER=X``, bench ``lock_whole``) runs the settling run with every block on transistors and prints
+its own phase error, the offset of its last 20 cycles and the model comparison over its first ten
+cycles.
+
+Results
+~~~~~~~
+
+Lock bench on the schematic (``signoff sim signoff/bogvco.toml lock --corner CORNER``, commit
+named with each column), with the oscillator gain measured on transistors and the model as
+above:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Band, lock vctrl (V), Kv (GHz/V)
+     - 4, 1.4631, 2.790
+     -
+     -
+   * - Model error over ten cycles (% of the step)
+     - 11.0
+     -
+     -
+   * - Static offset, transistors (ps)
+     - −26.4
+     -
+     -
+   * - Static offset, fitted run (ps)
+     - 0.26
+     -
+     -
+   * - Settled error, fitted run alone (ps)
+     - 25.6
+     -
+     -
+   * - Settled error with the transistors' offset (ps)
+     - 52.3
+     -
+     -
+   * - CPU: band selection, start, ten cycles, settling run, model, whole bench (min)
+     - 3.34, 0.37, 6.60, 2.67, 0.62, 13.60
+     -
+     -

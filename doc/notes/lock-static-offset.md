@@ -1,0 +1,33 @@
+# Static offset hidden by the fitted settling run
+
+The whole loop on transistors at tt settled at −25.3 ps (1.5 µs, first loop), while the two-run
+form's settling run, with the oscillator and divider fitted, settled at 0.87 ps. The detector and
+pump are transistors in both, so the offset of the pump alone could not explain the difference.
+
+A zero-volt source between the pump and vctrl gives the pump's charge in each reference cycle.
+A straight line through that charge against the cycle's phase error meets zero at the loop's
+static offset. Runs at tt on the schematic, started at the lock point of the lock bench (band 4,
+1.4631 V) with the reference 1 ns ahead unless noted, each read by that fit:
+
+| Run | Static offset (ps) | Slope (µA) |
+|---|---|---|
+| ten cycles, every block on transistors, cycles 1 to 9 | −26.2 | 50.6 |
+| ten cycles, fitted oscillator and divider, cycles 1 to 9 | −20.9 | 44.6 |
+| the same at a largest step of 5.6 ps instead of 50 ps | −18.8 | 44.7 |
+| fitted, 0.6 µs, last 20 cycles (−30 to −8 ps) | −0.4 | 53.1 |
+| fitted, reference started with the divided edge, cycles 1 to 9 (−46 to −5 ps) | about −2 | |
+| fitted, divided clock from a kit dfrbp_2 toggled at twice its rate, 0.6 µs, last 20 cycles | −9.8 | 52.6 |
+| the same, reference started with the divided edge, where the charge crosses zero | about −8.5 | |
+
+On transistors the line through cycles 1 to 9 also holds at −17.3 ps, where the charge was
+0.41 fC, within 0.04 fC of it, so the transistors' offset comes out of the ten-cycle run. In the
+fitted run the charge bends away from its line below about 60 ps, and the pump's charge at zero
+phase lies near zero, so that run settles at its own offset of about 0 ps. The time step is not
+the cause. A real flip-flop driving the divided clock moves the fitted offset by about 9 ps, a
+third of the difference, so most of it comes from the divider and oscillator on transistors, and
+it was not traced further.
+
+The lock bench now takes the static offset of the transistors from its ten-cycle run and the
+fitted run's own offset from its last 20 cycles, and judges the settled error of the fitted run
+with the first replaced by the second. The whole form prints the offset of its own last 20
+cycles, which is the figure that the two-run form must meet.
