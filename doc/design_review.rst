@@ -625,3 +625,49 @@ The model's cases of the review of the landed logic and model, as fixed in the b
      - minor
      - Restarts at N = 20, 22, 26 and 28 after the cold start at N = 24.
      - Model bench cold_start row.
+
+
+Lock bench: static offset, model agreement and bench time
+---------------------------------------------------------
+
+These rows carry L9 and the lock bench's part of V5 further, and add the comparison of the model
+with the transistors. They were worked on the lock bench at tt, ss and ff and on whole transistor
+runs outside CI, all on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L9
+     - The whole loop on transistors settles at its static offset (−26.4 ps at tt from the ten
+       cycles on transistors), while the fitted settling run settles at its own, within 1 ps of
+       zero at tt. The fitted divider's ideal edge is a third of the difference (a kit flip-flop
+       driving the fitted divided clock moved the fitted offset by about 9 ps), and the rest was
+       not traced.
+     - minor
+     - The pump's charge in each cycle is measured through a zero-volt source, and the static
+       offset is where a straight line through charge against phase error meets zero. The lock
+       figure is the fitted run's settled error with its own offset replaced by that of the ten
+       cycles on transistors.
+     - lock bench ``static_offset_ps``, ``fitted_offset_ps`` and ``phase_error_ps`` at every
+       corner; whole runs by ``make lock-whole`` outside CI (model manual, static offset).
+   * - A1
+     - The lock bench did not compare the model with the transistors, so the model agreement row
+       was not measured.
+     - minor
+     - The behavioural loop's parts in a step deck, started at the same lock point with the same
+       1 ns step, with the pump gain, in-lock pulse and divider latency from the model bench's
+       decks at the corner and the band's measured tuning table.
+     - lock bench ``model_error_pct`` (stretch row model_agreement) at every corner.
+   * - V5
+     - The lock bench took 14.8, 21.8 and 20.3 CPU minutes at tt, ss and ff (CI run of be90338)
+       against 15.
+     - serious
+     - vmid from an operating point instead of a 12 ns run, KLU, 9 ns open-loop runs, the first
+       divided edge from a run that stops at it.
+     - lock bench cpu_min and the CPU of each part at every corner.
