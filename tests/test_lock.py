@@ -23,6 +23,7 @@ def test_top_level_swaps_only_the_named_blocks():
     text = lock.top_netlist({"pfd": "static", "outbuf": "static"})
     assert " pfd_static\n" in text and " outbuf_static\n" in text
     assert " vco\n" in text and " cp\n" in text
+    assert " ib_cp pump_out cp\nvpump_sense pump_out vctrl 0\n" in text
     chain = lock.top_netlist({"vco": "beh", "divider": "beh"}, table)
     assert "tap_p tap_n div rst_n preset vco_divider_beh\n" in chain
     assert "xdivider" not in chain
