@@ -40,9 +40,11 @@ test: deps netlists
 lock: deps netlists
 	signoff sim $(CONFIG) lock --corner $(CORNER)
 
-# the lock bench's settling run with every block on transistors, outside CI, one corner at a time
+# the lock bench's settling run with every block on transistors, outside CI, one corner at a
+# time; WHOLE=lock_whole_short stops it at 0.3 us
+WHOLE ?= lock_whole
 lock-whole: deps netlists
-	signoff sim $(CONFIG) lock_whole --corner $(CORNER) --out build/signoff/lock-whole-$(CORNER)
+	signoff sim $(CONFIG) $(WHOLE) --corner $(CORNER) --out build/signoff/$(WHOLE)-$(CORNER)
 
 osc: deps netlists
 	signoff sim $(CONFIG) osc --corner $(CORNER)
