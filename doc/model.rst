@@ -671,8 +671,8 @@ cycles.
 Results
 ~~~~~~~
 
-Lock bench on the schematic (``signoff sim signoff/bogvco.toml lock --corner CORNER``, commit
-named with each column), with the oscillator gain measured on transistors and the model as
+Lock bench on the schematic (``signoff sim signoff/bogvco.toml lock --corner CORNER``, lock
+bench of commit 4bff31a), with the oscillator gain measured on transistors and the model as
 above:
 
 .. list-table::
@@ -684,29 +684,45 @@ above:
      - ff
    * - Band, lock vctrl (V), Kv (GHz/V)
      - 4, 1.4631, 2.790
-     -
+     - 5, 1.5178, 2.301
      -
    * - Model error over ten cycles (% of the step)
      - 11.0
-     -
+     - 19.4
      -
    * - Static offset, transistors (ps)
      - −26.4
-     -
+     - −31.9
      -
    * - Static offset, fitted run (ps)
      - 0.26
-     -
+     - 23.5
      -
    * - Settled error, fitted run alone (ps)
      - 25.6
-     -
+     - 11.4
      -
    * - Settled error with the transistors' offset (ps)
      - 52.3
-     -
+     - 58.4
      -
    * - CPU: band selection, start, ten cycles, settling run, model, whole bench (min)
      - 3.34, 0.37, 6.60, 2.67, 0.62, 13.60
+     - 7.58, 0.74, 6.65, 2.50, 0.66, 18.13
      -
-     -
+
+The model runs slower than the transistors at tt and ss. At tt the difference is largest at the
+ninth cycle (model 84.8 ps, transistors −15.4 ps, as a share of the step 8.9 % against −1.6 %).
+The transistors' pump gives 50.6 µA of charge per unit of phase error over cycles 1 to 9 of the ten
+cycles, where the pump deck gives 46.1 µA at the same vctrl and the fitted settling run 44.6 µA over
+its own first ten cycles. The fitted run, whose detector, pump and filter are the transistors',
+lies 2.9 % of the step from the model and 7.7 % from the transistors at that cycle, so most of the
+difference comes with the oscillator and divider on transistors. It was not traced further.
+
+At ss the transistors lose their first cycle: the pump there returns from its start state with
+off high about 2 ns after the release (the tri path at ss is 1.94 ns in the model bench), while
+the first reference edge comes 1.03 ns after it. The first cycle's charge is −20.5 fC where a
+1 ns step gives about +55 fC, vctrl falls by 3.8 mV, and the phase error grows to 969 ps before
+the loop turns it. The model's pump acts from the first edge, so the largest difference (19.4 % of
+the step) lies at the fourth edge. This is a start of the bench, not a fault of the loop: the
+settled figures and the count do not depend on it.
