@@ -719,9 +719,10 @@ its own first ten cycles. The fitted run, whose detector, pump and filter are th
 lies 2.9 % of the step from the model and 7.7 % from the transistors at that cycle, so most of the
 difference comes with the oscillator and divider on transistors. It was not traced further.
 
-At ss the transistors lose their first cycle: the pump there returns from its start state with
-off high about 2 ns after the release (the tri path at ss is 1.94 ns in the model bench), while
-the first reference edge comes 1.03 ns after it. The first cycle's charge is −20.5 fC where a
+At ss the transistors lose their first cycle. The start state is taken with off high, and after
+the release the pump's current stays below 0.4 µA until 2 ns, although the first reference edge
+comes at 1.03 ns (the tri path at ss is 1.94 ns in the model bench), so the first UP pulse
+delivers nothing and the first DN pulse does. The first cycle's charge is −20.5 fC where a
 1 ns step gives about +55 fC, vctrl falls by 3.8 mV, and the phase error grows to 969 ps before
 the loop turns it. The model's pump acts from the first edge, so the largest difference (19.4 % of
 the step) lies at the fourth edge. This is a start of the bench, not a fault of the loop: the
