@@ -685,33 +685,35 @@ above:
    * - Band, lock vctrl (V), Kv (GHz/V)
      - 4, 1.4631, 2.790
      - 5, 1.5178, 2.301
-     -
+     - 3, 1.3967, 2.669
    * - Model error over ten cycles (% of the step)
      - 11.0
      - 19.4
-     -
+     - 5.95
    * - Static offset, transistors (ps)
      - −26.4
      - −31.9
-     -
+     - 25.1
    * - Static offset, fitted run (ps)
      - 0.26
      - 23.5
-     -
+     - 38.4
    * - Settled error, fitted run alone (ps)
      - 25.6
      - 11.4
-     -
+     - 38.6
    * - Settled error with the transistors' offset (ps)
      - 52.3
      - 58.4
-     -
+     - 25.3
    * - CPU: band selection, start, ten cycles, settling run, model, whole bench (min)
      - 3.34, 0.37, 6.60, 2.67, 0.62, 13.60
      - 7.58, 0.74, 6.65, 2.50, 0.66, 18.13
-     -
+     - 6.39, 0.36, 8.52, 2.92, 0.86, 19.06
 
-The model runs slower than the transistors at tt and ss. At tt the difference is largest at the
+Every figure in the table met its row at all three corners, and the count error was 0. The model
+runs slower than the transistors at tt and ss and faster at ff, where it lies within 6 % of the
+step. At tt the difference is largest at the
 ninth cycle (model 84.8 ps, transistors −15.4 ps, as a share of the step 8.9 % against −1.6 %).
 The transistors' pump gives 50.6 µA of charge per unit of phase error over cycles 1 to 9 of the ten
 cycles, where the pump deck gives 46.1 µA at the same vctrl and the fitted settling run 44.6 µA over
