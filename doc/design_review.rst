@@ -655,7 +655,9 @@ runs outside CI, all on the schematic.
        figure is the fitted run's settled error with its own offset replaced by that of the ten
        cycles on transistors.
      - lock bench ``static_offset_ps``, ``fitted_offset_ps`` and ``phase_error_ps`` at every
-       corner; whole runs by ``make lock-whole`` outside CI (model manual, static offset).
+       corner. The whole run at tt (0.6 µs, ``make lock-whole``) settled at 45.4 ps, the lock
+       bench at 52.3 ps (25.6 ps before the offset is replaced), and their last 20 cycles lie
+       1.9 to 6.9 ps apart; the whole runs at ss and ff are in the model manual.
    * - A1
      - The lock bench did not compare the model with the transistors, so the model agreement row
        was not measured.
@@ -663,11 +665,14 @@ runs outside CI, all on the schematic.
      - The behavioural loop's parts in a step deck, started at the same lock point with the same
        1 ns step, with the pump gain, in-lock pulse and divider latency from the model bench's
        decks at the corner and the band's measured tuning table.
-     - lock bench ``model_error_pct`` (stretch row model_agreement) at every corner.
+     - lock bench ``model_error_pct`` (stretch row model_agreement): 11.0, 19.4 and 5.95 % at
+       tt, ss and ff.
    * - V5
      - The lock bench took 14.8, 21.8 and 20.3 CPU minutes at tt, ss and ff (CI run of be90338)
        against 15.
      - serious
      - vmid from an operating point instead of a 12 ns run, KLU, 9 ns open-loop runs, the first
        divided edge from a run that stops at it.
-     - lock bench cpu_min and the CPU of each part at every corner.
+     - lock bench cpu_min and the CPU of each part: 13.60, 18.13 and 19.06 CPU minutes at tt,
+       ss and ff (lock bench of 4bff31a on the schematic, on a machine shared with other
+       runs). ss and ff stay over 15 and stand in ``signoff/pending``.
