@@ -656,8 +656,9 @@ A zero-volt source between the pump and vctrl gives the pump's charge in each re
 and a straight line through that charge against the cycle's phase error meets zero at the loop's
 static offset. The ten cycles on transistors give it from cycles 1 to 9 (the first cycle's pulse
 of about 1 ns lies off the line), and the fitted settling run gives its own from its last 20
-cycles. The fitted run settles near its own offset, which lay within 1 ps of zero at tt, while the
-transistors settle at theirs (see the note on the static offset of the lock bench). The lock
+cycles. The fitted run settles near its own offset (0.26, 23.5 and 38.4 ps at tt, ss and ff), while the
+transistors settle at theirs (−26.4, −31.9 and 25.1 ps), see the note on the static offset of the
+lock bench. The lock
 figure (``phase_error_ps``) is therefore the largest phase error of the fitted run's last 20
 cycles after its own offset is taken off and the transistors' put on. The fitted run's figure as
 it stands is printed as ``fitted_error_ps``, and both offsets as ``fitted_offset_ps`` and
@@ -729,3 +730,45 @@ delivers nothing and the first DN pulse does. The first cycle's charge is −20.
 the loop turns it. The model's pump acts from the first edge, so the largest difference (19.4 % of
 the step) lies at the fourth edge. This is a start of the bench, not a fault of the loop: the
 settled figures and the count do not depend on it.
+
+Whole runs
+~~~~~~~~~~
+
+The whole form was run once a corner outside CI, on the schematic with the lock bench of commit
+4bff31a: at tt for 0.6 µs (``make lock-whole CORNER=tt``, bench ``lock_whole``), and at ss and ff
+for 0.3 µs (``make lock-whole WHOLE=lock_whole_short CORNER=X``), because a 0.6 µs run there did not
+fit the time at hand. The comparison takes the two-run form's settling run over the same cycles,
+with its own offset replaced by that of the ten cycles on transistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Length of the whole run (µs)
+     - 0.6
+     - 0.3
+     - 0.3
+   * - Whole run, largest error over its last 20 cycles (ps)
+     - 45.4
+     -
+     -
+   * - Whole run, static offset of its last 20 cycles (ps)
+     - −20.3
+     -
+     -
+   * - Two-run form over the same cycles, with the offset replaced and as it stands (ps)
+     - 52.3, 25.6
+     -
+     -
+   * - Largest difference of the two forms over those cycles, with the offset replaced and as
+       it stands (ps)
+     - 6.9, 24.8
+     -
+     -
+   * - CPU of the whole run's settling run and of the whole bench (min)
+     - 44.76, 49.10
+     -
+     -
