@@ -714,13 +714,14 @@ above:
 
 Every figure in the table met its row at all three corners, and the count error was 0. The model
 runs slower than the transistors at tt and ss and faster at ff, where it lies within 6 % of the
-step. At tt the difference is largest at the tenth edge (model 84.8 ps, transistors −15.4 ps, as
-a share of the step 8.9 % against −1.6 %). There the transistors' pump gives 50.6 µA of charge per
-unit of phase error over cycles 1 to 9, where the pump deck gives 46.1 µA at the same vctrl. A run
-of the fitted form over the same ten cycles (outside the bench, with the same start and the pump's
-sense source, see the note on the static offset) gave 44.6 µA, and at the tenth edge it lay 2.9 %
-of the step from the model and 7.7 % from the transistors. Most of the difference therefore comes
-with the oscillator and divider on transistors. It was not traced further.
+step. At tt the difference is largest at the eleventh edge (model 31.8 ps, transistors −72.6 ps,
+3.4 % and −7.6 % of the step). The transistors' pump gives 50.6 µA of charge per unit of phase
+error over cycles 1 to 9, where the pump deck gives 46.1 µA at the same vctrl. A run of the fitted
+form over the same ten cycles (outside the bench, with the same start and the pump's sense source,
+see the note on the static offset) gave 44.6 µA, and its error at the tenth edge, 57.7 ps, lay
+nearer the model's 84.8 ps (the step deck on the same figures) than the transistors' −16.3 ps.
+Most of the difference therefore comes with the oscillator and divider on transistors. It was not
+traced further.
 
 At ss the transistors lose their first cycle. The start state is taken with off high, and after
 the release the pump's current stays below 0.4 µA until 2 ns, although the first reference edge
@@ -728,7 +729,7 @@ comes at 1.03 ns (the tri path at ss is 1.94 ns in the model bench), so the firs
 delivers nothing and the first DN pulse does. The first cycle's charge is −20.5 fC where a
 1 ns step gives about +55 fC, vctrl falls by 3.8 mV, and the phase error grows to 969 ps before
 the loop turns it. The model's pump acts from the first edge, so the largest difference (19.4 % of
-the step) lies at the fourth edge. The cause lies in the bench's start, not in the loop, and the
+the step) lies at the fifth edge. The cause lies in the bench's start, not in the loop, and the
 settled figures and the count do not depend on it (see the note on the first cycle at ss).
 
 Whole runs

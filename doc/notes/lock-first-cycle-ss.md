@@ -2,7 +2,7 @@
 
 The model's step response at ss (lock bench of 4bff31a, schematic) lay 19.4 % of the step from the
 ten cycles on transistors, against 11.0 % at tt and 5.95 % at ff. On transistors the phase error
-grew from 949.7 ps to 969.4 ps over the first cycle, although the reference was 1 ns ahead, and
+grew from 949.7 ps to 969.4 ps over the first cycle (the largest difference, at the fifth edge, is 757.9 ps against the model's 570.5 ps), although the reference was 1 ns ahead, and
 vctrl fell from 1517.9 mV to 1514.1 mV.
 
 The pump's current through its sense source stayed below 0.4 µA until 2.0 ns after the release,
