@@ -28,6 +28,11 @@ third of the difference, so most of it comes from the divider and oscillator on 
 it was not traced further.
 
 The lock bench now takes the static offset of the transistors from its ten-cycle run and the
-fitted run's own offset from its last 20 cycles, and judges the settled error of the fitted run
-with the first replaced by the second. The whole form prints the offset of its own last 20
-cycles, which is the figure that the two-run form must meet.
+fitted run's own offset from its last 20 cycles, and judges the fitted run's settled error with
+its own offset replaced by the transistors'. At tt (lock bench of 4bff31a) the offsets were
+−26.4 ps and 0.26 ps and the settled figure 52.3 ps, against 25.6 ps for the fitted run alone. The
+whole run at tt (0.6 µs, `make lock-whole CORNER=tt`, 49.1 CPU minutes) settled at 45.4 ps with an
+offset of −20.3 ps over its last 20 cycles, and its last 20 cycles lie 1.9 to 6.9 ps from the
+two-run form's, where the fitted run alone lay up to 24.8 ps away. The 6 ps between the two
+offsets of the transistors is what remains; the ten cycles read the line at large errors, the
+whole run near zero.
