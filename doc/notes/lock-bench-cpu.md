@@ -25,8 +25,7 @@ With all four, the bench took 13.60 minutes at tt (band selection 3.34, start st
 edge 0.37, ten cycles 6.60, settling run 2.67, model 0.62), and the band, lock vctrl and Kv moved
 from 4, 1.4631 V and 2.7912 GHz/V to 4, 1.4631 V and 2.7902 GHz/V. The ss and ff corners walk one
 band further than tt, two open-loop runs more: ss took 18.13 minutes (band selection 7.58, ten
-cycles 6.65) and ff 19.06 (band selection 6.39, ten cycles 8.52), so both stay over 15. Both
-parts are transients of the whole loop, about 0.7 CPU minutes for each 10 ns at ss. The model's
+cycles 6.65) and ff 19.06 (band selection 6.39, ten cycles 8.52), so both stay over 15. The model's
 runs (pump, divider and step decks) added 0.6 to 0.9 minutes a corner.
 
 Not tried: one open-loop run instead of two in a band that the walk only passes through, which
