@@ -150,7 +150,6 @@ class Bench:
         self.stand_ins = dict(stand_ins or {})
         self.vco_table = vco_table
         self.cpu = {}
-        self.runs = []
         self.start = None
         self.groups = {}
         self.defined = corner["netlist"].read_text()
@@ -253,7 +252,6 @@ write {name}.raw {' '.join(saves)}
         used = {}
         spice.run(self.deck(name, **settings), self.folder, name, cpu=used)
         self.cpu[name] = self.cpu.get(name, 0.0) + used[name]
-        self.runs.append((name, used[name]))
         return spice.read_raw(self.folder / f"{name}.raw")[0]
 
     def start_state(self, band, vctrl):
