@@ -754,22 +754,22 @@ with its own offset replaced by that of the ten cycles on transistors.
      - 0.3
    * - Whole run, largest error over its last 20 cycles (ps)
      - 45.4
-     -
+     - 209.6
      -
    * - Whole run, static offset of its last 20 cycles (ps)
      - −20.3
-     -
+     - −2.4
      -
    * - Two-run form over the same cycles, with the offset replaced and as it stands (ps)
      - 52.3, 25.6
-     -
+     - 172.6, 117.1
      -
    * - Largest difference of the two forms over those cycles, with the offset replaced and as
        it stands (ps)
      - 6.9, 24.8
-     -
+     - 37.0, 92.5
      -
    * - CPU of the whole run's settling run and of the whole bench (min)
      - 44.76, 49.10
-     -
+     - 29.29, 39.91
      -
