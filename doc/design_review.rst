@@ -657,7 +657,9 @@ runs outside CI, all on the schematic.
      - lock bench ``static_offset_ps``, ``fitted_offset_ps`` and ``phase_error_ps`` at every
        corner. The whole run at tt (0.6 µs, ``make lock-whole``) settled at 45.4 ps, the lock
        bench at 52.3 ps (25.6 ps before the offset is replaced), and their last 20 cycles lie
-       1.9 to 6.9 ps apart; the whole runs at ss and ff are in the model manual.
+       1.9 to 6.9 ps apart. At ff (0.3 µs) they lie within 6.0 ps. At ss the 0.3 µs whole run
+       ends in the undershoot, 37 ps from the two-run form, so the row stays in
+       ``signoff/pending``.
    * - A1
      - The lock bench did not compare the model with the transistors, so the model agreement row
        was not measured.

@@ -755,21 +755,30 @@ with its own offset replaced by that of the ten cycles on transistors.
    * - Whole run, largest error over its last 20 cycles (ps)
      - 45.4
      - 209.6
-     -
+     - 150.9
    * - Whole run, static offset of its last 20 cycles (ps)
      - −20.3
      - −2.4
-     -
+     - 31.9
    * - Two-run form over the same cycles, with the offset replaced and as it stands (ps)
      - 52.3, 25.6
      - 172.6, 117.1
-     -
+     - 150.4, 137.2
    * - Largest difference of the two forms over those cycles, with the offset replaced and as
        it stands (ps)
      - 6.9, 24.8
      - 37.0, 92.5
-     -
+     - 6.0, 16.7
    * - CPU of the whole run's settling run and of the whole bench (min)
      - 44.76, 49.10
      - 29.29, 39.91
-     -
+     - 35.17, 43.91
+
+With the transistors' offset in place, the two forms lie within 6.9 ps of each other over the
+last 20 cycles at tt and 6.0 ps at ff, against 24.8 and 16.7 ps with the fitted run's own offset.
+At ss the whole run of 0.3 µs ends in the undershoot, where the transistors fall to −210 ps and
+the fitted run to about −170 ps, so the forms lie up to 37.0 ps apart there and 7.9 ps apart at the
+last cycle. The whole runs' own offsets differ from the ten cycles' by 6 ps at tt and ff and by
+29 ps at ss. The ten cycles read the pump's line at positive errors (UP longer than DN) and the
+whole runs at negative ones, so where the two currents differ the two lines meet zero at different
+errors. The whole run at ss was not run to 0.6 µs, so the settled agreement there is not shown.
