@@ -34,5 +34,12 @@ its own offset replaced by the transistors'. At tt (lock bench of 4bff31a) the o
 whole run at tt (0.6 µs, `make lock-whole CORNER=tt`, 49.1 CPU minutes) settled at 45.4 ps with an
 offset of −20.3 ps over its last 20 cycles, and its last 20 cycles lie 1.9 to 6.9 ps from the
 two-run form's, where the fitted run alone lay up to 24.8 ps away. The 6 ps between the two
-offsets of the transistors is what remains; the ten cycles read the line at large errors, the
-whole run near zero.
+offsets of the transistors is what remains.
+
+Whole runs of 0.3 µs at ss and ff (`make lock-whole WHOLE=lock_whole_short CORNER=X`) gave
+offsets of −2.4 and 31.9 ps over their last 20 cycles, against −31.9 and 25.1 ps from the ten
+cycles. The ten cycles read the pump's line at positive errors (UP longer than DN) and the whole
+runs at negative ones, so where the two currents differ the lines meet zero at different errors.
+At ff the two forms then lie within 6.0 ps; at ss the whole run ends in its undershoot, 37 ps
+from the two-run form and 7.9 ps at its last cycle, and a 0.6 µs run there was not made. A fit
+on both sides of zero, from a ten-cycle run with a step of each sign, was not tried.
