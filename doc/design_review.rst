@@ -909,3 +909,57 @@ schematic. The figures are in the crossings manual (:doc:`crossings`).
      - The filter bench (one AC run of the lpf cell) with rows on R, the zero and C1/C2, bounded
        from the bandwidth and margin that the loop needs.
      - Filter rows at tt, ss and ff; the fault filter_resistor_doubled fails filter_resistance.
+
+
+
+Lock bench: static offset, model agreement and bench time
+---------------------------------------------------------
+
+These rows carry L9 and the lock bench's part of V5 further, and add the comparison of the model
+with the transistors. They were worked on the lock bench at tt, ss and ff and on whole transistor
+runs outside CI, all on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L9
+     - The whole loop on transistors settles at its static offset (−26.4 ps at tt from the ten
+       cycles on transistors), while the fitted settling run settles at its own, within 1 ps of
+       zero at tt. The fitted divider's ideal edge is a third of the difference (a kit flip-flop
+       driving the fitted divided clock moved the fitted offset by about 9 ps), and the rest was
+       not traced.
+     - minor
+     - The pump's charge in each cycle is measured through a zero-volt source, and the static
+       offset is where a straight line through charge against phase error meets zero. The lock
+       figure is the fitted run's settled error with its own offset replaced by that of the ten
+       cycles on transistors.
+     - lock bench ``static_offset_ps``, ``fitted_offset_ps`` and ``phase_error_ps`` at every
+       corner. The whole run at tt (0.6 µs, ``make lock-whole``) settled at 45.4 ps, the lock
+       bench at 52.3 ps (25.6 ps before the offset is replaced), and their last 20 cycles lie
+       1.9 to 6.9 ps apart. At ff (0.3 µs) they lie within 6.0 ps. At ss the 0.3 µs whole run
+       ends in the undershoot, 37 ps from the two-run form, so the row stays in
+       ``signoff/pending``.
+   * - A1
+     - The lock bench did not compare the model with the transistors, so the model agreement row
+       was not measured.
+     - minor
+     - The behavioural loop's parts in a step deck, started at the same lock point with the same
+       1 ns step, with the pump gain, in-lock pulse and divider latency from the model bench's
+       decks at the corner and the band's measured tuning table.
+     - lock bench ``model_error_pct`` (stretch row model_agreement): 11.0, 19.4 and 5.95 % at
+       tt, ss and ff.
+   * - V5
+     - The lock bench took 14.8, 21.8 and 20.3 CPU minutes at tt, ss and ff (CI run of be90338)
+       against 15.
+     - serious
+     - vmid from an operating point instead of a 12 ns run, KLU, 9 ns open-loop runs, the first
+       divided edge from a run that stops at it.
+     - lock bench cpu_min and the CPU of each part: 13.60, 18.13 and 19.06 CPU minutes at tt,
+       ss and ff (lock bench of 4bff31a on the schematic, on a machine shared with other
+       runs). ss and ff stay over 15 and stand in ``signoff/pending``.

@@ -691,3 +691,176 @@ Use
 runs at one corner are ``python3 -m bogvco.behaviour`` under signoff (the corner from its
 environment), or with ``--header`` and ``--netlist`` by hand, and ``--blocks`` names the block
 figures. ``bogvco.behaviour.figures`` returns the same figures to the model bench.
+
+Model against transistors
+-------------------------
+
+The lock bench (``python3 -m bogvco.lock``) compares the behavioural loop with the transistors on
+the same phase step. Both start at the lock point that the bench's open-loop runs give (the band
+and vctrl where the measured tuning meets 3.0 GHz), with the filter charged to that vctrl and the
+reference 1 ns ahead of the first divided edge, and both run ten reference cycles at N = 24.
+
+Step deck
+~~~~~~~~~
+
+The model's run is ``model/step.sp``, built from the parts of the behavioural loop: the divider
+(``model/divider.sp``) with its latency, the detector (``model/detector.sp``) with its in-lock
+pulse, the pump as its charge gain times UP − DN, and the corner's own lpf cell. The logic's
+outputs are tied (band fixed, pump code 4, arm low), and clr is held high until 1.5 ns so that a
+divided edge before the step does not set DN. The oscillator is an XSPICE d_osc at the tap rate
+whose table is the band's open-loop points of the lock bench, the same table that the fitted
+settling run uses, so the model's gain at the lock point is the oscillator gain measured there.
+The other figures come from the model bench's own decks at the corner, run by the lock bench:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 35 40
+
+   * - Figure
+     - Run
+     - Method
+   * - charge gain, in-lock pulse
+     - ``benches/model/pump.sp`` at code 4, filter held at the lock vctrl, 40 ns
+     - gain as in the model bench; the pulse is the longer of UP and DN in the aligned cycle at
+       12 ns
+   * - divider latency
+     - ``benches/model/divider.sp``
+     - as in the model bench
+
+``model_error_pct`` is the largest difference, over the eleven reference edges, of the two phase
+errors, each divided by its own first error, in percent of the step. Its row (model_agreement) is
+a stretch row of at most 20 %. The bench writes both responses to ``step_response.csv``.
+
+Static offset
+~~~~~~~~~~~~~
+
+A zero-volt source between the pump and vctrl gives the pump's charge in each reference cycle,
+and a straight line through that charge against the cycle's phase error meets zero at the loop's
+static offset. The ten cycles on transistors give it from cycles 1 to 9 (the first cycle's pulse
+of about 1 ns lies off the line), and the fitted settling run gives its own from its last 20
+cycles. The fitted run settles near its own offset (0.26, 23.5 and 38.4 ps at tt, ss and ff), while the
+transistors settle at theirs (−26.4, −31.9 and 25.1 ps), see the note on the static offset of the
+lock bench. The lock
+figure (``phase_error_ps``) is therefore the largest phase error of the fitted run's last 20
+cycles after its own offset is taken off and the transistors' put on. The fitted run's figure as
+it stands is printed as ``fitted_error_ps``, and both offsets as ``fitted_offset_ps`` and
+``static_offset_ps``.
+
+The whole form (``python3 -m bogvco.lock --form whole``, run outside CI by ``make lock-whole
+CORNER=X``, bench ``lock_whole``) runs the settling run with every block on transistors and prints
+its own phase error, the offset of its last 20 cycles and the model comparison over its first ten
+cycles.
+
+Results
+~~~~~~~
+
+Lock bench on the schematic (``signoff sim signoff/bogvco.toml lock --corner CORNER``, lock
+bench of commit 4bff31a), with the oscillator gain measured on transistors and the model as
+above:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Band, lock vctrl (V), Kv (GHz/V)
+     - 4, 1.4631, 2.790
+     - 5, 1.5178, 2.301
+     - 3, 1.3967, 2.669
+   * - Model error over ten cycles (% of the step)
+     - 11.0
+     - 19.4
+     - 5.95
+   * - Static offset, transistors (ps)
+     - −26.4
+     - −31.9
+     - 25.1
+   * - Static offset, fitted run (ps)
+     - 0.26
+     - 23.5
+     - 38.4
+   * - Settled error, fitted run alone (ps)
+     - 25.6
+     - 11.4
+     - 38.6
+   * - Settled error with the transistors' offset (ps)
+     - 52.3
+     - 58.4
+     - 25.3
+   * - CPU: band selection, start, ten cycles, settling run, model, whole bench (min)
+     - 3.34, 0.37, 6.60, 2.67, 0.62, 13.60
+     - 7.58, 0.74, 6.65, 2.50, 0.66, 18.13
+     - 6.39, 0.36, 8.52, 2.92, 0.86, 19.06
+
+Every figure in the table met its row at all three corners, and the count error was 0. The model
+runs slower than the transistors at tt and ss and faster at ff, where it lies within 6 % of the
+step. At tt the difference is largest at the eleventh edge (model 31.8 ps, transistors −72.6 ps,
+3.4 % and −7.6 % of the step). The transistors' pump gives 50.6 µA of charge per unit of phase
+error over cycles 1 to 9, where the pump deck gives 46.1 µA at the same vctrl. A run of the fitted
+form over the same ten cycles (outside the bench, with the same start and the pump's sense source,
+see the note on the static offset) gave 44.6 µA, and its error at the tenth edge, 57.7 ps, lay
+nearer the model's 84.8 ps (the step deck on the same figures) than the transistors' −16.3 ps.
+Most of the difference therefore comes with the oscillator and divider on transistors. It was not
+traced further.
+
+At ss the transistors lose their first cycle. The start state is taken with off high, and after
+the release the pump's current stays below 0.4 µA until 2 ns, although the first reference edge
+comes at 1.03 ns (the tri path at ss is 1.94 ns in the model bench), so the first UP pulse
+delivers nothing and the first DN pulse does. The first cycle's charge is −20.5 fC where a
+1 ns step gives about +55 fC, vctrl falls by 3.8 mV, and the phase error grows to 969 ps before
+the loop turns it. The model's pump acts from the first edge, so the largest difference (19.4 % of
+the step) lies at the fifth edge. The cause lies in the bench's start, not in the loop, and the
+settled figures and the count do not depend on it (see the note on the first cycle at ss).
+
+Whole runs
+~~~~~~~~~~
+
+The whole form was run once a corner outside CI, on the schematic with the lock bench of commit
+4bff31a: at tt for 0.6 µs (``make lock-whole CORNER=tt``, bench ``lock_whole``), and at ss and ff
+for 0.3 µs (``make lock-whole WHOLE=lock_whole_short CORNER=X``), because a 0.6 µs run there did not
+fit the time at hand. The comparison takes the two-run form's settling run over the same cycles,
+with its own offset replaced by that of the ten cycles on transistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Length of the whole run (µs)
+     - 0.6
+     - 0.3
+     - 0.3
+   * - Whole run, largest error over its last 20 cycles (ps)
+     - 45.4
+     - 209.6
+     - 150.9
+   * - Whole run, static offset of its last 20 cycles (ps)
+     - −20.3
+     - −2.4
+     - 31.9
+   * - Two-run form over the same cycles, with the offset replaced and as it stands (ps)
+     - 52.3, 25.6
+     - 172.6, 117.1
+     - 150.4, 137.2
+   * - Largest difference of the two forms over those cycles, with the offset replaced and as
+       it stands (ps)
+     - 6.9, 24.8
+     - 37.0, 92.5
+     - 6.0, 16.7
+   * - CPU of the whole run's settling run and of the whole bench (min)
+     - 44.76, 49.10
+     - 29.29, 39.91
+     - 35.17, 43.91
+
+With the transistors' offset in place, the two forms lie within 6.9 ps of each other over the
+last 20 cycles at tt and 6.0 ps at ff, against 24.8 and 16.7 ps with the fitted run's own offset.
+At ss the whole run of 0.3 µs ends in the undershoot, where the transistors fall to −210 ps and
+the fitted run to about −170 ps, so the forms lie up to 37.0 ps apart there and 7.9 ps apart at the
+last cycle. The whole runs' own offsets differ from the ten cycles' by 6 ps at tt and ff and by
+29 ps at ss. The ten cycles read the pump's line at positive errors (UP longer than DN) and the
+whole runs at negative ones, so where the two currents differ the two lines meet zero at different
+errors. The whole run at ss was not run to 0.6 µs, so the settled agreement there is not shown.
