@@ -5,7 +5,7 @@ import pathlib
 
 import numpy as np
 
-from . import blocks, measure, netlist, spice
+from . import behaviour, blocks, measure, spice
 from .spice import BenchError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -67,16 +67,7 @@ class Model:
         self.table = table
         self.vctrl = vctrl
         self.cpu = {}
-        self.filter = netlist.subckt(pathlib.Path(corner["netlist"]).read_text(), "lpf")
-
-    def filter_nodes(self):
-        ports, lines = self.filter
-        nodes = set()
-        for line in lines:
-            for field in line.split()[1:3]:
-                if "=" not in field and field.lower() not in ports and field != "0":
-                    nodes.add(field.lower())
-        return sorted(nodes)
+        self.filter = behaviour.filter_nodes(pathlib.Path(corner["netlist"]).read_text())
 
     def simulate(self, name, reference_delay, stop):
         folder = self.folder / name
@@ -89,7 +80,7 @@ class Model:
         (folder / "kit.sp").write_text(f".include {self.corner['header']}\n.include {self.corner['netlist']}\n")
         (folder / "corner.sp").write_text(corner_text(self.figures))
         (folder / "oscillator.sp").write_text(oscillator_text(self.table))
-        nodes = ["vctrl"] + [f"xfilter.{node}" for node in self.filter_nodes()]
+        nodes = ["vctrl"] + [f"xfilter.{node}" for node in self.filter]
         # 1.234 ps keeps the last time point off an oscillator or reference edge
         (folder / "run.sp").write_text(
             f".param ref_frequency={1 / PERIOD:.6g} ref_delay={reference_delay:.6e} clear_end={CLEAR_END:.6e}\n"
