@@ -19,85 +19,107 @@ logic (reference clock): SPI, start-up, band search, lock detect, watchdog
 ## Results
 
 Transistor figures come from the schematic with junction areas and estimated wire loads; nothing
-is drawn or extracted yet. Model figures come from the model bench, whose loop gain and
-behavioural loop take every parameter from block runs on the schematic at the same corner, with
-the oscillator gain measured on transistors at every lock point. Each figure names its bench and
-corner. The lock figures use the specification's two-run form: the settling run (0.6 us) has the
-oscillator and divider behavioural, fitted at that corner to the open-loop points of the same
-bench, with every other block on transistors; the ten-cycle run has every block on transistors,
-started at the lock voltage with the reference 1 ns ahead. The phase error of the 0.6 us run is
-the tail of its settling, not the static offset.
+is drawn or extracted yet. Model figures come from the model bench, whose loop gain, noise budget
+and behavioural loop take every parameter from block runs on the schematic at the same corner,
+with the oscillator gain measured on transistors at every lock point. The lock figures use the
+specification's two-run form: the settling run (0.6 us) has the oscillator and divider
+behavioural, fitted at that corner to the open-loop points of the same bench, with every other
+block on transistors; the ten-cycle run has every block on transistors, started at the lock
+voltage with the reference 1 ns ahead. The settling run's phase error carries the static offset
+that the pump shows in the ten transistor cycles in place of its own, since the fitted divider's
+ideal edge hides it. Random jitter is an estimate from .noise and the impulse sensitivity
+function, never a transient figure.
 
-Every figure in the tables below comes from one `.ci/run` on a clean clone of commit be90338.
+Every figure in the tables below comes from one `.ci/run` on a clean clone of commit a08c194
+(schematic unless marked model).
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| Phase error, last 20 reference cycles of the 0.6 us settling run (ps) | 25.4 | 11 | 39.2 | at most 150 | lock bench, settling run (oscillator and divider fitted), schematic |
+| Phase error, last 20 reference cycles of the 0.6 us settling run, with the transistors' static offset (ps) | 52.3 | 58.4 | 25.3 | at most 150 | lock bench, settling run (oscillator and divider fitted) with the offset of the ten transistor cycles, schematic |
+| Static offset of the transistor pump in the loop (ps) | -26.4 | -31.9 | 25.1 |  | lock bench, ten cycles on transistors, schematic |
 | Count between divided edges less N, 10 cycles | 0 | 0 | 0 | 0 | lock bench, ten cycles on transistors, schematic |
-| Correction of a 1 ns error over 10 cycles (%) | 99.6 | 95.5 | 77.4 | at least 10 | lock bench, ten cycles on transistors, schematic |
-| Band and lock vctrl (V) | 4, 1.461 | 5, 1.516 | 3, 1.393 | | lock bench, open-loop runs, schematic |
-| Oscillator gain at the lock point (GHz/V) | 2.76 | 2.3 | 2.64 |  | lock bench, open-loop runs, schematic |
-| Band cover, C from 0.1 to 0.9 (GHz) | 1.424 to 5.214 | 1.171 to 4.063 | 1.750 to 6.789 | 2.4 to 3.6 inside | osc bench, schematic |
-| Smallest overlap of adjacent bands (band) | 0.817 | 0.827 | 0.810 | at least 0.25 | osc bench, schematic |
-| Largest Td fit error of a band (%) | 3.41 | 3.22 | 3.87 | at most 10 | osc bench, schematic |
-| Loop bandwidth, every band and N that can lock (MHz) | 2.05 to 3.66 (18 points) | 1.79 to 3.18 (18 points) | 2.11 to 4.06 (16 points) | 1.5 to 5 | model bench, loop gain from the oscillator gain measured on transistors at each lock point (model) |
-| Phase margin, same points (deg) | 57.2 | 57.6 | 55.1 | at least 50 | model bench, loop gain (model) |
-| Cold start, worst of reset at N = 24 and restart at 20, 22, 26 and 28 (us) | 3.2 | 3.46 | 3.3 | at most 5 | model bench, behavioural loop with the logic (model) |
-| Loss-of-reference flag, worst of the stops in lock and during a search (periods) | 8.09 | 9.75 | 8.07 | at most 16 | model bench, behavioural loop with the logic (model) |
-| Holdover error at clk_p and clk_n, 2 us after the flag (%) | 0.213 | 0.198 | 0.184 | at most 1 | model bench, behavioural loop with the logic (model) |
+| Correction of a 1 ns error over 10 cycles (%) | 92.3 | 95.6 | 88.5 | at least 10 | lock bench, ten cycles on transistors, schematic |
+| Model against transistors, same 1 ns step, largest difference (% of the step) | 11 | 19.4 | 5.95 | at most 20 (stretch) | lock bench, behavioural loop against ten cycles on transistors |
+| Band and lock vctrl (V) | 4, 1.463 | 5, 1.518 | 3, 1.397 | | lock bench, open-loop runs, schematic |
+| Oscillator gain at the lock point (GHz/V) | 2.79 | 2.3 | 2.67 |  | lock bench, open-loop runs, schematic |
+| Band cover, C from 0.1 to 0.9 (GHz) | 1.417 to 5.202 | 1.165 to 4.055 | 1.744 to 6.777 | 2.4 to 3.6 inside | osc bench, schematic |
+| Smallest overlap of adjacent bands (band) | 0.669 | 0.687 | 0.656 | at least 0.25 | osc bench, schematic |
+| Largest Td fit error of a band (%) | 4.16 | 3.98 | 4.74 | at most 10 | osc bench, schematic |
+| Loop bandwidth, every band and N that can lock (MHz) | 1.79 to 3.69 (19 points) | 1.82 to 3.18 (18 points) | 2.13 to 4.02 (16 points) | 1.5 to 5 | model bench, loop gain from the oscillator gain measured on transistors at each lock point (model) |
+| Phase margin, same points (deg) | 56.3 | 57.7 | 55.2 | at least 50 | model bench, loop gain (model) |
+| Random jitter 10 kHz to 20 MHz at C near 0.1, 0.5, 0.9 (ps rms, estimate) | 4.88, 4.32, 3.97 | 5.10, 4.57, 3.83 | 5.06, 4.79, 3.88 | at most 6 (4 stretch) | model bench, noise budget: estimate from .noise and the impulse sensitivity function (model) |
+| Reference spur (dBc) | -59.5 | -58.8 | -59.5 | at most -35 (stretch) | model bench, pump ripple in lock and the measured oscillator gain (model) |
+| Cold start, worst of reset at N = 24 and restart at 20, 22, 26 and 28 (us) | 3.2 | 3.2 | 3.3 | at most 5 | model bench, behavioural loop with the logic (model) |
+| Loss-of-reference flag, worst of the stops in lock and during a search (periods) | 8.15 | 9.89 | 8.07 | at most 16 | model bench, behavioural loop with the logic (model) |
+| Holdover error at clk_p and clk_n, 2 us after the flag (%) | 0.186 | 0.203 | 0.191 | at most 1 | model bench, behavioural loop with the logic (model) |
 | Relock, worst of the short outages and one long (us) | 1.49 | 1.34 | 1.49 | at most 3 | model bench, behavioural loop with the logic (model) |
-| Behavioural oscillator gain against the measured, worst lock point (%) | 2.49 | 0.72 | 0.70 | at most 5 (bench stops) | model bench (model against schematic) |
+| Behavioural oscillator gain against the measured, worst lock point (%) | 2.47 | 0.52 | 0.63 | at most 5 (bench stops) | model bench (model against schematic) |
+| Static phase error, 12 mismatch samples, least to greatest (ps) | -32.0 to 16.7 | -36.3 to 38.1 | 18.3 to 54.1 | -150 to 150 | pump bench, untrimmed, fixed seeds, schematic |
+| Narrowest output pulse through enable, disable and loss of reference (period) | 0.465 | 0.461 | 0.469 | at least 0.40 | output bench, buffer clocked by the ring, schematic |
+| Power from both supplies at 3.0 GHz, 50 ohm per side (mW) | 56.3 | | | at most 80 (tt) | power bench, whole PLL locked, schematic |
 | Hold trip, reference lag at N = 24 (ns) | 1.56 | 1.97 | 1.24 | at least 1.1 (own row) | detector bench, schematic |
 | Pump stop after the divided edge of a missing reference edge (ns) | 2.06 | 2.79 | 1.54 | at most 3 (own row) | detector bench, schematic |
 | Long-pulse report, reference lag (ns) | 0.707 | 0.917 | 0.587 | at least 0.2 (own row) | detector bench, schematic |
 | Long-pulse report, divided-clock lag (ns) | 0.686 | 0.932 | 0.571 | at least 0.2 (own row) | detector bench, schematic |
 | Hold trip less the larger long-pulse lag (ns) | 0.855 | 1.04 | 0.65 | at least 0.05 (own row) | detector bench, schematic |
 | In-lock UP and DN pulse (ns) | 0.616 | 0.877 | 0.456 |  | detector bench, schematic |
-| CPU time of the osc bench (min) | 3.53 | 8.54 | 6.34 | 10 budgeted | osc bench, whole |
-| CPU time of the lock bench (min) | 14.8 | 21.8 | 20.3 | 15 budgeted | lock bench, whole |
-| CPU time of the model bench (min) | 10.6 | 21.4 | 14.8 | 12 budgeted | model bench, whole |
-| CPU time of the detector bench (min) | 2.18 | 1.84 | 2.02 | 3 budgeted | detector bench, whole |
+| Loop filter resistance (kohm) | 3.988 | 4.462 | 3.567 | 2.9 to 6.2 (own row) | filter bench, schematic |
+| Loop filter zero (kHz) | 773.6 | 628.5 | 961.1 | 390 to 1150 (own row) | filter bench, schematic |
 
 | Logic figure | Value | Limit | Run |
 |---|---|---|---|
 | Failed checks of the logic bench | 0 | 0 | logic bench (Verilator around its per-slot loop model) |
 | Named checks run | 46 | at least 8 | logic bench |
 | Outputs unknown after reset | 0 | 0 | logic bench, Icarus reset test |
-| CPU time, build included (min) | 0.74 | | logic bench |
 | Worst setup slack, slow Liberty, ideal clocks (ns) | 2.075 | at least 0 | `make logic-sta` on the Yosys netlist, run outside CI (doc/logic.rst) |
 
-Both planted faults are caught: the watchdog counting only from the hold (logic bench) and the
-detector's hold stage started by UP instead of DN (detector bench, row detector_pump_stop). That
-CI run took about 26 minutes on eight cores with nothing else running, and ended SIGNOFF OPEN with
-22 of 30 specification items passed and every failing item on `signoff/pending`. Its benches took
-128 CPU minutes, and with the logic bench, the two faults' reruns and the build about 137, against
-the 200 budgeted for the whole of CI. The lock bench at ss and ff and the model bench at ss and ff
-are over their budgets of 15 and 12 minutes, which `signoff/pending` lists. The pump code is 3 at
-N = 22 and 26 and 4 at the other N, so that the bandwidth at ff stays below 4.2 MHz. The least
-bandwidth, 1.79 MHz at ss, lies inside the specification's 1.5 to 5 MHz but just below the
-design's aim of 1.8 MHz.
+Power at tt by block, from the same run (power bench, whole PLL locked at 3.0 GHz with 50 ohm per
+side, schematic): output buffer with its loads 26.5 mW, ring and combiner 15.0, divider chain 8.1,
+tap buffer 2.5, band DAC 2.2, bias 0.87, detector and pump 0.84, converter 0.33, logic stand-in
+below 0.001, in all 56.3 mW.
 
-The converter and the band DAC are the unfiltered cells. Their filtered tail lines met their own
-block benches but stopped the model bench's converter sweep at ff, so they were taken out again
-(doc/notes/tail-filters-ff-hang.md), and `signoff/pending` lists both.
+The noise budget (model bench, estimate from .noise and the impulse sensitivity function) puts
+the ring at 1.95 to 3.06 ps, the converter at 2.23 to 2.83 ps, the combiner with its diode split at
+1.73 to 3.13 ps, vmid at 0.44 to 0.59 ps, the band DAC's tail line at 0.11 to 0.28 ps, the filter
+resistor at 0.61 to 0.87 ps and the pump at 0.47 to 0.85 ps over the three corners and three
+values of C. The reference path, the detector and the dividers are not in the budget yet, and
+the converter, combiner split and vmid together exceed their 2.0 ps share (doc/noise.rst).
 
-The whole loop on transistors at tt (lock bench with `--form whole`, run once outside CI in the
-first loop) took 76.7 CPU minutes for its 1.5 us settling run and 83.7 minutes in all, so CI uses
-the two-run form. Its phase error over the last 20 cycles was 25.2 ps, the pump's static offset,
-which the fitted divider of the two-run form hides; `signoff/pending` lists that.
+| Bench CPU (min) | tt | ss | ff | Budget |
+|---|---|---|---|---|
+| osc | 4.21 | 8.84 | 7.4 | 10 |
+| lock | 12.6 | 17.1 | 16.8 | 15 |
+| model | 14.3 | 25 | 17.7 | 12, and 5 for the noise budget |
+| detector | 2.01 | 1.9 | 2.08 | 3 |
+| output | 1.25 | 2.02 | 1.86 | 3 |
+| filter | 0.006 | 0.005 | 0.005 |  |
+| pump, 12 samples (sum) | 8.21 | 7.34 | 7.71 | 12 a corner |
+| power | 4.74 | | | 8 |
+| logic | 0.67 | | | |
 
-Rows not yet built or met are listed with their reasons in `signoff/pending`. The stretch row of
-model agreement is printed as not measured until the lock bench compares the model with the
-transistors. The power row has no bench yet; the block benches at tt give about 6.1 mA for the
-ring, combiner and DAC, 1.0 mA for the tap buffer, 3.1 mA for the divider chain, 10 mA for the
-output buffer with its 50 ohm loads and 0.35 mA for the bias (schematic, blk_vco, blk_divider,
-blk_outbuf and blk_bias).
+The three planted faults are caught: the watchdog counting only from the hold (logic bench), the
+detector's hold stage started by UP instead of DN (detector bench, row detector_pump_stop) and the
+loop filter's zero resistor drawn twice its length (filter bench, row filter_resistance; it moves
+the model's least margin from 56.3 to 37.4 degrees and its greatest bandwidth from 3.68 to 5.66
+MHz at tt in one model bench run outside CI, doc/model.rst). That CI run took 33 minutes on eight
+cores with nothing else running and 171 CPU minutes in all (169 user, 2 system), against the 200
+budgeted. It ended SIGNOFF OPEN with 29 of 33 specification items passed and every failing item
+on `signoff/pending`. The lock bench at ss and ff and the model bench at every corner are over
+their budgets, which `signoff/pending` lists with their causes.
+
+The whole loop on transistors was run once outside CI at each corner (`make lock-whole`): at tt
+over 0.6 us its last 20 cycles lie within 6.9 ps of the two-run form (49.1 CPU minutes), at ff
+over 0.3 us within 6.0 ps (43.9), and at ss the 0.3 us run ends before it settles, 37 ps from the
+two-run form (39.9); doc/model.rst gives them. The block benches ran once at the four crossings
+(`make crossings`, doc/crossings.rst); the cases still open there are on `signoff/pending`.
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
 ![Cold start at tt, model](doc/plots/cold_start_tt.png)
+
+![Phase noise by source at ss, model, estimate from .noise and the impulse sensitivity function](doc/plots/phase_noise_ss.png)
 
 ## Use
 
@@ -111,10 +133,13 @@ make test
 ```
 
 `make osc` runs the oscillator bench, `make detector` the detector bench and `make
-detector-crossings` its runs at N = 20 and 28 and at the two crossings, `make model` builds the Verilog-A oscillator and the
-logic's library for the behavioural loop, `make logic` lints the logic and maps it to the kit's
-cells, `make logic-sta` times the mapped logic with OpenSTA, `make signoff` runs the whole sign-off and `make pending` prints what is not met or not
-built yet.
+detector-crossings` its runs at N = 20 and 28 and at the two crossings, `make pump` the pump bench,
+`make crossings` every block bench at the four crossings, `make lock-whole CORNER=X` the whole loop
+on transistors, and `make phase-noise-plot` draws the phase noise by source. `make model` builds
+the Verilog-A oscillator and the logic's library for the behavioural loop, `make logic` lints the
+logic and maps it to the kit's cells, `make logic-sta` times the mapped logic with OpenSTA, `make
+signoff` runs the whole sign-off and `make pending` prints what is not met or not built yet. Any
+bench runs alone with `signoff sim signoff/bogvco.toml BENCH --corner X`.
 
 ## Tools
 
@@ -130,12 +155,12 @@ Icarus Verilog 13, Yosys with read_slang, OpenVAF, g++, and the IHP SG13G2 kit u
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells, one schematic and symbol each |
-| spice/ | the oscillator, divider and top level above the leaf cells |
+| spice/ | the oscillator, divider and top level above the leaf cells, and their copies with a supply probe on each block for the power bench |
 | rtl/ | the logic (SystemVerilog) and its synthesis script |
 | tb/ | the logic bench, its loop model and the Icarus reset test |
-| bogvco/ | bench scripts, measurements and the loop gain (Python) |
-| benches/blocks/, benches/model/ | block testbenches for design work, and the model bench's block decks |
+| bogvco/ | bench scripts, measurements, the loop gain and the noise budget (Python) |
+| benches/ | the decks of the detector, pump, output, power and filter benches; osc/ the oscillator bench's decks, noise/ the noise budget's, model/ the model bench's block decks, blocks/ block testbenches for design work; crossings.toml, the crossing corners run outside CI |
 | model/ | Verilog-A oscillator, behavioural loop, logic wrapper for d_cosim, stand-ins of the blocks |
 | signoff/ | sign-off configuration, the copied limits, the pending list |
-| doc/ | cells and interfaces, logic, design review, notes on design failures, plots |
-| tests/ | pytest tests of the measurement code |
+| doc/ | cells and interfaces, logic, the model, the noise budget, the crossings, design review, notes on design failures, plots |
+| tests/ | pytest tests of the measurement code, and the planted faults in tests/faults/ |
