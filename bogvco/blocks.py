@@ -7,7 +7,7 @@ import numpy as np
 from scipy import optimize
 
 from . import kit, loopgain, netlist, osc, spice
-from .measure import crossings, fit_delay
+from .measure import charge, crossings, fit_delay
 from .spice import BenchError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -297,20 +297,6 @@ def oscillator(corner):
 
 
 # pump
-
-def charge(time, current, start, stop):
-    """Charge of a current over a window, trapezoidal, with the window's ends interpolated."""
-    time = np.asarray(time, dtype=float)
-    current = np.asarray(current, dtype=float)
-    if time.shape != current.shape or time.size < 2 or np.any(np.diff(time) <= 0):
-        raise BenchError("charge needs a rising time vector and an equal current vector")
-    if not (np.all(np.isfinite(current)) and time[0] <= start < stop <= time[-1]):
-        raise BenchError(f"window {start:.3g} to {stop:.3g} s lies outside the record or the current is not finite")
-    inside = (time > start) & (time < stop)
-    grid = np.concatenate(([start], time[inside], [stop]))
-    values = np.interp(grid, time, current)
-    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid)))
-
 
 def charge_gain(ahead_charge, behind_charge, offset):
     """Net charge per cycle over the phase offset; the static parts of the two cycles cancel."""

@@ -174,6 +174,20 @@ def response_difference_pct(model, transistors):
     return 100.0 * float(np.max(np.abs(model / model[0] - transistors / transistors[0])))
 
 
+def charge(time, current, start, stop):
+    """Charge of a current over a window, trapezoidal, with the window's ends interpolated."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.shape != current.shape or time.size < 2 or np.any(np.diff(time) <= 0):
+        raise BenchError("charge needs a rising time vector and an equal current vector")
+    if not (np.all(np.isfinite(current)) and time[0] <= start < stop <= time[-1]):
+        raise BenchError(f"window {start:.3g} to {stop:.3g} s lies outside the record or the current is not finite")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(grid, time, current)
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid)))
+
+
 def cycle_charges(time, current, reference_edges, errors, period, lead=1e-9):
     """Charge of a current in each reference cycle, over one period from lead before the
     earlier of the reference edge and its divided edge; a cycle that runs past the record is
@@ -191,9 +205,7 @@ def cycle_charges(time, current, reference_edges, errors, period, lead=1e-9):
         start = min(edge, edge + error) - lead
         if start < time[0] or start + period > time[-1]:
             continue
-        grid = np.concatenate(([start], time[(time > start) & (time < start + period)], [start + period]))
-        values = np.interp(grid, time, current)
-        charges.append(float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid))))
+        charges.append(charge(time, current, start, start + period))
     return np.array(charges)
 
 

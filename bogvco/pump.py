@@ -66,18 +66,8 @@ def cycle_figures(time, reference, divided, current, level, period, cycles=CYCLE
         if abs(offset) > NEAREST:
             raise BenchError(f"cycle {cycle}: offset {offset * 1e12:.0f} ps")
         offsets.append(offset)
-        charges.append(charge(time, current, start, stop))
+        charges.append(measure.charge(time, current, start, stop))
     return np.array(offsets), np.array(charges)
-
-
-def charge(time, current, start, stop):
-    """Integral of the current from start to stop, with the ends interpolated."""
-    if start < time[0] or stop > time[-1]:
-        raise BenchError("charge window outside the run")
-    inside = (time > start) & (time < stop)
-    points = np.concatenate(([start], time[inside], [stop]))
-    values = np.interp(points, time, current)
-    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(points)))
 
 
 def held_offsets(offsets, charges, held=HELD):

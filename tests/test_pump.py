@@ -86,15 +86,6 @@ def test_held_offsets_need_whole_groups_of_one_offset():
         pump.held_offsets(moved, charges)
 
 
-def test_charge_of_a_pulse():
-    time = np.linspace(0, 10e-9, 10001)
-    current = np.where((time >= 2e-9) & (time < 2.5e-9), 50e-6, 0.0)
-    assert pump.charge(time, current, 1e-9, 9e-9) == pytest.approx(25e-15, rel=2e-3)
-    assert pump.charge(time, current, 2.25e-9, 9e-9) == pytest.approx(12.5e-15, rel=2e-3)
-    with pytest.raises(BenchError):
-        pump.charge(time, current, 1e-9, 11e-9)
-
-
 def trapezoids(time, rises, width=4e-9, edge=100e-12, high=1.2):
     value = np.zeros_like(time)
     for rise in rises:
