@@ -35,13 +35,8 @@ def divided_times(ratio):
 
 def deck_text(corner, extra, ratio):
     high, low = divided_times(ratio)
-    text = DECK.read_text()
-    for token, value in (("%HEADER%", corner["header"]), ("%NETLIST%", corner["netlist"]),
-                         ("%CELLS%", extra), ("%THIGH%", f"{high:.6e}"), ("%TLOW%", f"{low:.6e}")):
-        if token not in text:
-            raise BenchError(f"{DECK} has no {token}")
-        text = text.replace(token, str(value))
-    return text
+    return spice.fill(DECK.read_text(), {"HEADER": corner["header"], "NETLIST": corner["netlist"], "CELLS": extra,
+                                         "THIGH": f"{high:.6e}", "TLOW": f"{low:.6e}"}, source=DECK.name)
 
 
 def edges(time, value, level, rising=True):

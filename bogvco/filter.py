@@ -15,12 +15,7 @@ LINE = re.compile(r"^(\w+) = (.*)$")
 
 
 def deck_text(header, netlist):
-    text = DECK.read_text()
-    for token, value in (("%HEADER%", header), ("%NETLIST%", netlist)):
-        if token not in text:
-            raise BenchError(f"{DECK} has no {token}")
-        text = text.replace(token, str(value))
-    return text
+    return spice.fill(DECK.read_text(), {"HEADER": header, "NETLIST": netlist}, source=DECK.name)
 
 
 def read_figures(text):

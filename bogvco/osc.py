@@ -1,7 +1,6 @@
 """Oscillator bench: band cover, overlap and the Td fit over eight bands and three values of C."""
 
 import pathlib
-import re
 import sys
 
 import numpy as np
@@ -61,7 +60,7 @@ class Bench:
                   "VCO": ROOT / "spice" / "vco.sp", "CELLS": self.extra, "STATE": state,
                   "CIRCUIT": DECKS / "circuit.sp", "NAME": name, "BAND": band, "VCTRL": f"{vctrl:.6f}",
                   "CX": self.probes[0], "CY": self.probes[1]}
-        return fill(path.read_text(), common, values)
+        return spice.fill(path.read_text(), values, common, path.name)
 
     def sweep(self, band, vmid, grid=SWEEP):
         """C against vctrl over vmid + grid by two dc sweeps from the middle of the grid outward,
@@ -194,20 +193,6 @@ class Bench:
                            / (time[inside][-1] - time[inside][0]))
             points.append((weight, measure.frequency(time, tap, 0.0, settle, cycles)))
         return points
-
-
-def fill(text, common, values):
-    """A deck with each %KEY% replaced. Every key of values must occur in the deck, and no
-    placeholder may be left over."""
-    unused = [key for key in values if f"%{key}%" not in text]
-    if unused:
-        raise BenchError(f"deck has no place for {', '.join(sorted(unused))}")
-    for key, value in {**common, **values}.items():
-        text = text.replace(f"%{key}%", str(value))
-    left = sorted(set(re.findall(r"%[A-Z_]+%", text)))
-    if left:
-        raise BenchError(f"deck left unfilled: {', '.join(left)}")
-    return text
 
 
 def failed_points(log, count):

@@ -34,18 +34,12 @@ BENCH_CELLS = ["sg13g2_tiehi", "sg13g2_tielo", "sg13g2_buf_1"]
 
 
 def deck_text(corner, cells, start, band, vctrl, period, stop, shunt=SHUNTS[0]):
-    text = DECK.read_text()
-    tokens = {"%HEADER%": corner["header"], "%NETLIST%": corner["netlist"], "%VCO%": ROOT / "spice" / "vco.sp",
-              "%CELLS%": cells, "%START%": start, "%BAND%": band, "%VCTRL%": f"{vctrl:.6f}",
-              "%PERIOD%": f"{period:.6e}",
-              "%STOP%": stop if isinstance(stop, str) else f"{stop:.6e}", "%SHUNT%": f"{shunt:.0e}"}
+    values = {"HEADER": corner["header"], "NETLIST": corner["netlist"], "VCO": ROOT / "spice" / "vco.sp",
+              "CELLS": cells, "START": start, "BAND": band, "VCTRL": f"{vctrl:.6f}", "PERIOD": f"{period:.6e}",
+              "STOP": stop if isinstance(stop, str) else f"{stop:.6e}", "SHUNT": f"{shunt:.0e}"}
     for bit in range(3):
-        tokens[f"%TIE{bit}%"] = "sg13g2_tiehi" if (band >> bit) & 1 else "sg13g2_tielo"
-    for token, value in tokens.items():
-        if token not in text:
-            raise BenchError(f"{DECK} has no {token}")
-        text = text.replace(token, str(value))
-    return text
+        values[f"TIE{bit}"] = "sg13g2_tiehi" if (band >> bit) & 1 else "sg13g2_tielo"
+    return spice.fill(DECK.read_text(), values, source=DECK.name)
 
 
 class Bench:

@@ -170,13 +170,9 @@ def check_probed(root=ROOT):
 
 
 def deck_text(corner, cells, start, levels):
-    text = DECK.read_text()
-    for token, value in (("%HEADER%", corner["header"]), ("%NETLIST%", corner["netlist"]),
-                         ("%CELLS%", cells), ("%ROOT%", ROOT), ("%START%", start),
-                         ("%LEVELS%", levels), ("%CYCLES%", CYCLES)):
-        if token not in text:
-            raise BenchError(f"{DECK} has no {token}")
-        text = text.replace(token, str(value))
+    text = spice.fill(DECK.read_text(), {"HEADER": corner["header"], "NETLIST": corner["netlist"], "CELLS": cells,
+                                         "ROOT": ROOT, "START": start, "LEVELS": levels, "CYCLES": CYCLES},
+                      source=DECK.name)
     ports, lines = netlist.subckt(text, "logic_ties")
     for line in lines:
         if line.split()[1].lower() not in ports:

@@ -31,17 +31,11 @@ END_SLACK = 1e-12
 
 def deck_text(corner, extra, vctrl, code, align):
     high, low = detector.divided_times(RATIO)
-    text = DECK.read_text()
-    replacements = {"%HEADER%": corner["header"], "%NETLIST%": corner["netlist"], "%CELLS%": extra,
-                    "%THIGH%": f"{high:.6e}", "%TLOW%": f"{low:.6e}", "%VLOCK%": f"{vctrl:.4f}",
-                    "%ALIGN%": f"{align:.4e}"}
+    values = {"HEADER": corner["header"], "NETLIST": corner["netlist"], "CELLS": extra, "THIGH": f"{high:.6e}",
+              "TLOW": f"{low:.6e}", "VLOCK": f"{vctrl:.4f}", "ALIGN": f"{align:.4e}"}
     for bit in range(3):
-        replacements[f"%BIT{bit}%"] = str((code >> bit) & 1)
-    for token, value in replacements.items():
-        if token not in text:
-            raise BenchError(f"{DECK} has no {token}")
-        text = text.replace(token, str(value))
-    return text
+        values[f"BIT{bit}"] = str((code >> bit) & 1)
+    return spice.fill(DECK.read_text(), values, source=DECK.name)
 
 
 def cycle_figures(time, reference, divided, current, level, period, cycles=CYCLES, first=FIRST):

@@ -2,6 +2,7 @@
 
 import os
 import pathlib
+import re
 import resource
 import shutil
 import subprocess
@@ -81,6 +82,20 @@ def run(deck_text, folder, name, tolerate=False, cpu=None, finished=None):
         detail = problems[0] if problems else f"exit code {result.returncode}"
         raise BenchError(f"ngspice run {name} failed ({detail}); see {log}")
     return log
+
+
+def fill(text, values, optional=None, source="deck"):
+    """A deck with each %KEY% replaced. Every key of values must occur in the deck, keys of
+    optional may, and no placeholder may be left over."""
+    missing = [key for key in values if f"%{key}%" not in text]
+    if missing:
+        raise BenchError(f"{source} has no place for {', '.join(f'%{key}%' for key in sorted(missing))}")
+    for key, value in {**(optional or {}), **values}.items():
+        text = text.replace(f"%{key}%", str(value))
+    left = sorted(set(re.findall(r"%[A-Z][A-Z0-9_]*%", text)))
+    if left:
+        raise BenchError(f"{source} left unfilled: {', '.join(left)}")
+    return text
 
 
 def cpu_minutes():

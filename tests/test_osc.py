@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from bogvco import osc
+from bogvco import osc, spice
 from bogvco.spice import BenchError
 
 
@@ -84,15 +84,15 @@ def test_lost_points_stand_only_beyond_a_rail():
 
 def test_fill_replaces_every_placeholder():
     text = "deck %NAME%\ndc vctl %START% %STOP% 0.06\nwrite %NAME%.raw\n"
-    filled = osc.fill(text, {"NAME": "sweep4"}, {"START": "1.0200", "STOP": "1.6200"})
+    filled = spice.fill(text, {"START": "1.0200", "STOP": "1.6200"}, {"NAME": "sweep4"})
     assert filled == "deck sweep4\ndc vctl 1.0200 1.6200 0.06\nwrite sweep4.raw\n"
 
 
 def test_fill_refuses_a_missing_or_unknown_placeholder():
     with pytest.raises(BenchError, match="STOP"):
-        osc.fill("dc vctl %START% %STOP% 0.06\n", {}, {"START": "1.0"})
+        spice.fill("dc vctl %START% %STOP% 0.06\n", {"START": "1.0"})
     with pytest.raises(BenchError, match="STEP"):
-        osc.fill("dc vctl %START% 1.6 0.06\n", {}, {"START": "1.0", "STEP": "0.06"})
+        spice.fill("dc vctl %START% 1.6 0.06\n", {"START": "1.0", "STEP": "0.06"})
 
 
 COMMON = ("HEADER", "NETLIST", "VCO", "CELLS", "STATE", "CIRCUIT", "NAME", "BAND", "VCTRL", "CX", "CY")
@@ -103,7 +103,7 @@ OWN = {"vmid": (), "point": (), "loads": (), "band": ("STOP", "STEP"), "series":
 def test_every_deck_fills_from_the_bench_keys():
     for analysis, own in OWN.items():
         text = (osc.DECKS / f"{analysis}.sp").read_text()
-        filled = osc.fill(text, {key: "x" for key in COMMON}, {key: "1" for key in own})
+        filled = spice.fill(text, {key: "1" for key in own}, {key: "x" for key in COMMON})
         assert "%" not in filled, analysis
         assert filled.splitlines()[0].startswith("bogvco oscillator bench"), analysis
 

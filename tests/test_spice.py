@@ -121,3 +121,11 @@ def test_a_failed_analysis_passes_only_with_tolerate_and_the_end_marker(tmp_path
     assert "could not be simulated" in log.read_text()
     with pytest.raises(BenchError):
         spice.run(FAILING_OP.replace("echo run end\n", ""), tmp_path, "cut", tolerate=True, finished="run end")
+
+
+def test_fill_names_a_missing_or_left_placeholder():
+    assert spice.fill("r1 a 0 %R%\n* %NOTE%\n", {"R": 1}, {"NOTE": "x", "UNUSED": 2}) == "r1 a 0 1\n* x\n"
+    with pytest.raises(BenchError, match="%BIT0%"):
+        spice.fill("x %A% %BIT0%\n", {"A": 1})
+    with pytest.raises(BenchError, match="%B%"):
+        spice.fill("x %A%\n", {"A": 1, "B": 2})
