@@ -23,7 +23,7 @@ PHASE_AHEAD = 1e-9
 WINDOW = 0.15
 FITTED_STEP = 50e-12
 RELTOL = 1e-3
-OPEN_STOP = 9e-9
+OPEN_STOP = 12e-9
 OPEN_SETTLE = 4e-9
 SETTLED = 0.003
 SHORT_CYCLES = 10
@@ -297,8 +297,8 @@ write {name}.raw {' '.join(saves)}
         tap = spice.vector(plot, "v(xpll.tap_p)") - spice.vector(plot, "v(xpll.tap_n)")
         vmid = float(spice.vector(plot, "v(xpll.vmid)")[-1])
         middle = 0.5 * (OPEN_SETTLE + OPEN_STOP)
-        early = measure.frequency(time[time <= middle], tap[time <= middle], 0.0, OPEN_SETTLE, 4)
-        late = measure.frequency(time[time >= middle], tap[time >= middle], 0.0, middle, 4)
+        early = measure.frequency(time[time <= middle], tap[time <= middle], 0.0, OPEN_SETTLE, 8)
+        late = measure.frequency(time[time >= middle], tap[time >= middle], 0.0, middle, 8)
         if abs(late - early) > SETTLED * late:
             raise BenchError(f"{name}: frequency still moving ({early / 1e9:.4f} then {late / 1e9:.4f} GHz)")
         return measure.frequency(time, tap, 0.0, OPEN_SETTLE), vmid

@@ -958,8 +958,9 @@ runs outside CI, all on the schematic.
      - The lock bench took 14.8, 21.8 and 20.3 CPU minutes at tt, ss and ff (CI run of be90338)
        against 15.
      - serious
-     - vmid from an operating point instead of a 12 ns run, KLU, 9 ns open-loop runs, the first
-       divided edge from a run that stops at it.
+     - vmid from an operating point instead of a 12 ns run, KLU, the first divided edge from a
+       run that stops at it. Open-loop runs of 9 ns were tried and withdrawn, because they
+       weakened the settling check to four periods a window.
      - lock bench cpu_min and the CPU of each part: 13.60, 18.13 and 19.06 CPU minutes at tt,
        ss and ff (lock bench of 4bff31a on the schematic, on a machine shared with other
        runs). ss and ff stay over 15 and stand in ``signoff/pending``.

@@ -17,7 +17,9 @@ Attempts, each measured on the lock bench at tt unless noted:
    68.9 s, and its frequency moved by 3e-10 of itself.
 3. Open-loop runs of 9 ns instead of 12, frequency from 4 ns on. Over the five runs of the
    rerun above, the window to 8 ns read at most 104 ppm below the window to 12 ns, about 40 µV
-   of vctrl at the lock point.
+   of vctrl at the lock point. This cut was withdrawn after the CI run of a08c194: its halves
+   held too few periods for the settling check's eight-cycle windows, so the check was run on
+   four, a weaker check than before. The runs are 12 ns again, with eight cycles a window.
 4. The first divided edge found by a run that stops just after it (`stop when`), about 5 ns
    in place of 14.
 
