@@ -138,23 +138,29 @@ logic-sta: build/logic/bogvco_logic_cells.v rtl/sta.tcl
 	  test -n "$$setup" -a -n "$$hold" || { echo "$$corner: slack missing"; exit 1; }; \
 	done
 
-# phase noise by source at one corner, from the noise.json of a model bench run in its default folder
-phase-noise-plot:
-	$(PYTHON) -m bogvco.plots --corner $(CORNER) --plots phase_noise
-
 pending:
 	@cat signoff/pending
 
 clean:
 	rm -rf build
 
-# datasheet tables and tuning plot from the build folder of a CI run, RUN=folder COMMIT=hash
+# every plot of the documents from the build folder of a CI run, RUN=folder COMMIT=hash, with the
+# run's own build/layout and build/flow beside that folder; a plot that can't be drawn is removed
+# and fails the target
 RUN ?= build/signoff
-.PHONY: datasheet
-datasheet:
-	@test -n "$(COMMIT)" || { echo "datasheet: give COMMIT, the commit that the run in $(RUN) built"; exit 1; }
-	$(PYTHON) -m bogvco.plots --plots tuning --osc $(RUN)/bogvco
+.PHONY: plots datasheet
+plots: deps
+	@test -n "$(COMMIT)" || { echo "plots: give COMMIT, the commit that the run in $(RUN) built"; exit 1; }
+	$(PYTHON) -m bogvco.plots --run $(RUN) --commit $(COMMIT) $(if $(PLOTS),--plots $(PLOTS))
+
+# datasheet tables and every plot from the build folder of a CI run, RUN=folder COMMIT=hash
+datasheet: plots
 	$(PYTHON) -m bogvco.datasheet $(RUN) $(COMMIT)
+
+# single plots of the same run
+phase-noise-plot:
+	$(MAKE) plots PLOTS=phase_noise
+
 
 # bring-up bench: the C driver by DPI-C against the logic and the loop model; the driver is
 # compiled alone first so that a warning fails the build
@@ -180,10 +186,10 @@ bringup-bench: build/bringup/bench/bench
 flow: deps
 	signoff sim $(CONFIG) flow --out build/signoff/flow
 
-# routed view of the logic from the final GDS of the last flow run, with the klayout module
-KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+# routed view of the logic, from the flow that the run in RUN made, RUN=folder COMMIT=hash
 flow-plot:
-	$(KLAYOUT_PYTHON) flow/render.py
+	$(MAKE) plots PLOTS=flow_routed
+
 # ring cells drawn from their scripts
 LAYOUT_CELLS := ecl_inv combiner
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
@@ -210,8 +216,6 @@ merged: layout netlists
 	    || exit 1; \
 	done
 
-# PNG of each drawn cell for the documents
-layout-plots: layout
-	for cell in $(LAYOUT_CELLS); do \
-	  $(KLAYOUT_PYTHON) layout/render.py build/layout/$$cell.gds doc/plots/layout_$$cell.png || exit 1; \
-	done
+# PNG of each drawn cell, from the GDS that the run in RUN was built from, RUN=folder COMMIT=hash
+layout-plots:
+	$(MAKE) plots PLOTS="$(LAYOUT_CELLS:%=layout_%)"

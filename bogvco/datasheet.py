@@ -107,21 +107,24 @@ JITTER_SOURCES = ("ring", "combiner", "converter", "dac", "vmid", "pump", "filte
 WEIGHTS = (("c01", "0.1"), ("c05", "0.5"), ("c09", "0.9"))
 
 PLOTS = [
-    ("tuning_tt.png", "Tuning curves at tt, frequency against vctrl in every band (osc bench at tt, schematic, "
-     "CI run of commit {commit}, drawn by ``python3 -m bogvco.plots --plots tuning``). Each band shows its three "
-     "measured points at C near 0.1, 0.5 and 0.9, joined by straight lines, with the measured slope df/dV drawn "
-     "through each point. The shaded span is 2.4 to 3.6 GHz.", None),
-    ("lock_tt.png", "Lock transient at tt, N = 24, schematic, from an earlier run of the lock bench at tt than "
-     "the CI run of the tables.", None),
-    ("cold_start_tt.png", "Cold start at tt, N = 24, model, from an earlier starts run of the model bench's "
-     "behavioural loop at tt than the CI run of the tables.", None),
-    ("phase_noise_ss.png", "Phase noise L(f) by source at ss at the worst C, model, an estimate from .noise and "
-     "the impulse sensitivity function, from an earlier run of the model bench at ss than the CI run of the "
-     "tables.", None),
-    ("layout_ecl_inv.png", "Layout of the ring inverter ecl_inv, drawn by its Magic script and rendered with "
-     "KLayout (``make layout-plots``).", "cell-layout"),
-    ("layout_combiner.png", "Layout of the combiner, drawn by its Magic script and rendered with KLayout "
-     "(``make layout-plots``).", "cell-layout"),
+    ("tuning_tt.png", "Tuning curves at tt, frequency against vctrl in every band (osc bench at tt, schematic with the "
+     "ring cells extracted, CI run of commit {commit}). Each band shows its measured points at C near 0.1, 0.5 and "
+     "0.9, joined by straight lines, with the measured slope df/dV drawn through each point. The shaded span is 2.4 "
+     "to 3.6 GHz.", None),
+    ("lock_tt.png", "Lock transient at tt, N = 24 (lock bench at tt, schematic with the ring cells extracted, CI run "
+     "of commit {commit}). The settling run has the oscillator and divider fitted, and a run of ten cycles from the "
+     "same start has every block on transistors.", None),
+    ("cold_start_tt.png", "Cold start at tt, N = 24 (model bench at tt, behavioural loop with the logic, model, CI "
+     "run of commit {commit}): vctrl, band and the lock flag from reset release.", None),
+    ("phase_noise.png", "Phase noise L(f) by source at the corner and C of the largest total jitter of the run, "
+     "named in the plot's title (model bench, noise budget, model, CI run of commit {commit}), an estimate from "
+     ".noise and the impulse sensitivity function.", None),
+    ("layout_ecl_inv.png", "Layout of the ring inverter ecl_inv, drawn by its Magic script in the build of the CI "
+     "run of commit {commit} and rendered with KLayout.", "cell-layout"),
+    ("layout_combiner.png", "Layout of the combiner, drawn by its Magic script in the build of the CI run of commit "
+     "{commit} and rendered with KLayout.", "cell-layout"),
+    ("flow_routed.png", "Routed logic from the final GDS of the OpenROAD stock flow (flow bench, CI run of commit "
+     "{commit}), rendered with KLayout.", None),
 ]
 
 

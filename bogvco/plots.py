@@ -1,31 +1,183 @@
-"""Plots for the datasheet, from the CSV and JSON files that the osc, lock and model benches and the
-behavioural loop leave in their run folders.
+"""Plots of the datasheet and the documents, all from the build folder of one signoff run.
 
-This generator writes doc/plots/*.png; the PNG files are committed with it.
+python3 -m bogvco.plots --run BUILD_FOLDER --commit COMMIT writes doc/plots/*.png, which are
+committed. BUILD_FOLDER is signoff's build folder of a CI run (build/signoff), with the run's own
+build/layout and build/flow beside it.
 """
 
 import argparse
+import importlib.util
+import io
 import json
+import math
+import os
 import pathlib
+import re
 import sys
+import tempfile
 
 import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
+from matplotlib import font_manager  # noqa: E402
+from PIL import Image, ImageDraw, ImageFont, PngImagePlugin  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-RUNS = ROOT / "build" / "signoff"
+PLOTS = ROOT / "doc" / "plots"
+CONFIGURATION = "bogvco"
+CORNER = "tt"
+REFERENCE = 125e6
+LIMIT_BYTES = 200_000
+COLOURS = 128
+FLOW_STAGE = "ihp-sg13g2/bogvco_logic/base"
+LAYOUT_CELLS = ("ecl_inv", "combiner")
+
+# netlist of each kind of plot
+TRANSISTORS = "schematic, ring cells extracted"
+MODEL = "model"
+LAYOUT = "layout"
 
 
-def tuning(runs, corner, output):
-    source = runs / "spec" / "osc" / corner / "osc" / "curves.csv"
-    data = np.genfromtxt(source, delimiter=",", names=True)
-    for name in ("band", "vctrl", "f_hz", "dfdc_hz", "dcdv_per_v"):
-        if name not in (data.dtype.names or ()) or not np.all(np.isfinite(data[name])):
-            raise ValueError(f"{source}: column {name} missing or not a number")
-    figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
+class PlotError(Exception):
+    pass
+
+
+def source_line(commit, bench, kind, corner=None):
+    where = f" at {corner}" if corner else ""
+    return f"{bench} bench{where}, CI run of {commit}, {kind}"
+
+
+# inputs
+
+def need(path):
+    if not path.is_file():
+        raise PlotError(f"no {path}")
+    return path
+
+
+def read_columns(path, names):
+    """Named columns of a CSV file with a header line, every value a finite number."""
+    try:
+        data = np.genfromtxt(need(path), delimiter=",", names=True)
+    except ValueError as error:
+        raise PlotError(f"{path}: {error}") from None
+    if data.ndim != 1 or data.size < 2:
+        raise PlotError(f"{path}: fewer than two rows")
+    for name in names:
+        if name not in (data.dtype.names or ()):
+            raise PlotError(f"{path}: column {name} missing")
+        if not np.all(np.isfinite(data[name])):
+            raise PlotError(f"{path}: column {name} not a number in every row")
+    return data
+
+
+def read_series(path):
+    """One finite number a line, after comment lines."""
+    try:
+        data = np.atleast_1d(np.loadtxt(need(path)))
+    except ValueError as error:
+        raise PlotError(f"{path}: {error}") from None
+    if data.ndim != 1 or data.size < 2 or not np.all(np.isfinite(data)):
+        raise PlotError(f"{path}: not one finite number a line")
+    return data
+
+
+def read_json(path):
+    try:
+        return json.loads(need(path).read_text())
+    except json.JSONDecodeError as error:
+        raise PlotError(f"{path}: {error}") from None
+
+
+def field(mapping, name, where):
+    if not isinstance(mapping, dict) or name not in mapping:
+        raise PlotError(f"{where}: no {name}")
+    return mapping[name]
+
+
+def finite(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise PlotError(f"{where}: {value!r} is not a number")
+    return float(value)
+
+
+def bench_folder(run, bench, corner):
+    folder = run / CONFIGURATION / "spec" / bench / corner
+    if not folder.is_dir():
+        raise PlotError(f"no run folder {folder}: the {bench} bench did not run at {corner}")
+    return folder
+
+
+def printed(folder, name):
+    """Values printed as 'name = number' in a bench's command.log."""
+    path = need(folder / "command.log")
+    values = []
+    for line in path.read_text().splitlines():
+        key, equals, value = line.partition("=")
+        if equals and key.strip() == name:
+            try:
+                values.append(finite(float(value), f"{path}: {name}"))
+            except ValueError:
+                raise PlotError(f"{path}: garbled line {line.strip()!r}") from None
+    if not values:
+        raise PlotError(f"{folder / 'command.log'} has no {name}")
+    return values
+
+
+# output
+
+def save(image, output, title):
+    """A palette PNG under the size limit, with its title as text, written whole or not at all."""
+    image = image.convert("RGB").quantize(COLOURS, dither=Image.Dither.NONE)
+    text = PngImagePlugin.PngInfo()
+    text.add_itxt("Title", title)
+    buffer = io.BytesIO()
+    image.save(buffer, format="PNG", optimize=True, pnginfo=text)
+    if buffer.tell() >= LIMIT_BYTES:
+        raise PlotError(f"{output.name} would be {buffer.tell()} bytes, over {LIMIT_BYTES}")
+    output.parent.mkdir(parents=True, exist_ok=True)
+    partial = output.with_name(output.name + ".part")
+    partial.write_bytes(buffer.getvalue())
+    partial.replace(output)
+
+
+def save_figure(figure, output, title):
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png", dpi=100)
+    plt.close(figure)
+    buffer.seek(0)
+    save(Image.open(buffer), output, title)
+
+
+def framed(raster, title, output):
+    """A rendered layout under a title band, pixel for pixel."""
+    picture = Image.open(raster).convert("RGB")
+    font = ImageFont.truetype(font_manager.findfont("DejaVu Sans"), 18)
+    lines = title.split("\n")
+    band = 12 + 24 * len(lines)
+    canvas = Image.new("RGB", (picture.width, picture.height + band), "white")
+    canvas.paste(picture, (0, band))
+    draw = ImageDraw.Draw(canvas)
+    for index, line in enumerate(lines):
+        draw.text((picture.width // 2, 8 + 24 * index), line, fill="black", font=font, anchor="ma")
+    save(canvas, output, title)
+
+
+def renderer(path):
+    specification = importlib.util.spec_from_file_location(f"render_{path.parent.name}", path)
+    module = importlib.util.module_from_spec(specification)
+    specification.loader.exec_module(module)
+    return module
+
+
+# plots
+
+def tuning(run, corner, output, commit):
+    source = bench_folder(run, "osc", corner) / "osc" / "curves.csv"
+    data = read_columns(source, ("band", "vctrl", "f_hz", "dfdc_hz", "dcdv_per_v"))
+    figure, axis = plt.subplots(figsize=(6, 4.2))
     for band in np.unique(data["band"]):
         rows = np.sort(data[data["band"] == band], order="vctrl")
         line, = axis.plot(rows["vctrl"], rows["f_hz"] / 1e9, marker="o", label=f"band {int(band)}")
@@ -39,38 +191,41 @@ def tuning(runs, corner, output):
     axis.axhspan(2.4, 3.6, color="0.9", zorder=0)
     axis.set_xlabel("vctrl (V)")
     axis.set_ylabel("frequency (GHz)")
-    axis.set_title(f"Tuning curves at {corner}, schematic, osc bench")
+    title = f"Tuning curves at {corner}\n{source_line(commit, 'osc', TRANSISTORS)}"
+    axis.set_title(title, fontsize=9)
     axis.legend(fontsize=7, ncol=2)
     axis.grid(alpha=0.3)
     figure.tight_layout()
-    figure.savefig(output)
-    plt.close(figure)
+    save_figure(figure, output, title)
 
 
-def lock(runs, corner, output):
-    folder = runs / "spec" / "lock" / corner / "lock"
-    settling = np.loadtxt(folder / "phase_errors.csv")
-    short = np.loadtxt(folder / "phase_errors_short.csv")
-    figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
-    axis.plot(np.arange(settling.size) * 8e-3, settling * 1e12, marker=".",
+def lock(run, corner, output, commit):
+    folder = bench_folder(run, "lock", corner) / "lock"
+    settling = read_series(folder / "phase_errors.csv")
+    short = read_series(folder / "phase_errors_short.csv")
+    period_us = 1e6 / REFERENCE
+    figure, axis = plt.subplots(figsize=(6, 4.2))
+    axis.plot(np.arange(settling.size) * period_us, settling * 1e12, marker=".",
               label="settling run, oscillator and divider fitted")
-    axis.plot(np.arange(short.size) * 8e-3, short * 1e12, marker="o", fillstyle="none",
+    axis.plot(np.arange(short.size) * period_us, short * 1e12, marker="o", fillstyle="none",
               label="ten cycles, every block on transistors")
     axis.axhline(150, color="0.6", linestyle="--")
     axis.axhline(-150, color="0.6", linestyle="--")
-    axis.set_xlabel("time (us)")
+    axis.set_xlabel("time from the first divided edge (us)")
     axis.set_ylabel("phase error, div - ref (ps)")
     axis.legend(fontsize=8)
-    axis.set_title(f"Lock transient at {corner}, N = 24, schematic, lock bench")
+    title = f"Lock transient at {corner}, N = 24\n{source_line(commit, 'lock', TRANSISTORS)}"
+    axis.set_title(title, fontsize=9)
     axis.grid(alpha=0.3)
     figure.tight_layout()
-    figure.savefig(output)
+    save_figure(figure, output, title)
 
 
-def cold_start(runs, corner, output):
-    data = np.genfromtxt(runs / corner / "cold_start.csv", delimiter=",", names=True)
+def cold_start(run, corner, output, commit):
+    source = bench_folder(run, "model", corner) / "behaviour" / "cold_start.csv"
+    data = read_columns(source, ("time_s", "vctrl_v", "band", "lock"))
     time = data["time_s"] * 1e6
-    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5), dpi=100,
+    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5),
                                           gridspec_kw={"height_ratios": [3, 2]})
     upper.plot(time, data["vctrl_v"], color="C0")
     upper.set_ylabel("vctrl (V)")
@@ -85,64 +240,163 @@ def cold_start(runs, corner, output):
     lower.set_xlabel("time from reset release (us)")
     lower.grid(alpha=0.3)
     lower.legend(handles=lower.get_lines() + flag.get_lines(), fontsize=8, loc="center right")
-    upper.set_title(f"Cold start at {corner}, N = 24, model, behavioural loop")
+    title = f"Cold start at {corner}, N = 24, behavioural loop\n{source_line(commit, 'model', MODEL)}"
+    upper.set_title(title, fontsize=9)
     figure.tight_layout()
-    figure.savefig(output)
+    save_figure(figure, output, title)
 
 
-def phase_noise(runs, corner, output):
-    data = json.loads((runs / "spec" / "model" / corner / "noise" / "noise.json").read_text())
-    results = data["results"]
-    target = max(results, key=lambda key: results[key]["total_s"])
-    spectra = data["spectra"][target]
-    point = results[target]["point"]
-    frequency = np.array(spectra["frequency_hz"])
-    figure, axis = plt.subplots(figsize=(6, 4.2), dpi=100)
+def noise_points(run):
+    """Every jitter point of the model bench's noise budgets, at every corner that it ran:
+    (corner, target, result, spectra)."""
+    model = run / CONFIGURATION / "spec" / "model"
+    corners = sorted(path for path in model.iterdir() if path.is_dir()) if model.is_dir() else []
+    if not corners:
+        raise PlotError(f"no run folder in {model}: the model bench did not run")
+    points = []
+    for folder in corners:
+        path = folder / "noise" / "noise.json"
+        data = read_json(path)
+        results = field(data, "results", path)
+        spectra = field(data, "spectra", path)
+        if not isinstance(results, dict) or not results:
+            raise PlotError(f"{path}: no jitter points")
+        for target, result in results.items():
+            where = f"{path}: point {target}"
+            finite(field(result, "total_s", where), where)
+            point = field(result, "point", where)
+            for name in ("band", "n", "c"):
+                finite(field(point, name, where), f"{where}: {name}")
+            points.append((folder.name, target, result, field(spectra, target, f"{path}: spectra")))
+    return points
+
+
+def worst_point(points):
+    """The point of the largest total jitter, the first of equals."""
+    if not points:
+        raise PlotError("no jitter points")
+    return max(points, key=lambda point: point[2]["total_s"])
+
+
+def phase_noise(run, output, commit):
+    corner, target, result, spectra = worst_point(noise_points(run))
+    where = f"model bench at {corner}, point {target}"
+    frequency = np.array(field(spectra, "frequency_hz", where), dtype=float)
     sources = [name for name in spectra if name not in ("frequency_hz", "carrier_hz")]
-    total = np.sum([np.array(spectra[name]) for name in sources], axis=0)
-    for name in sorted(sources, key=lambda name: -np.trapezoid(spectra[name], frequency)):
-        jitter = results[target]["jitter_s"][name] * 1e12
-        axis.semilogx(frequency, 10 * np.log10(np.array(spectra[name]) / 2), label=f"{name}, {jitter:.2f} ps")
+    if not sources:
+        raise PlotError(f"{where}: no source spectra")
+    curves = {}
+    for name in sources:
+        curve = np.array(spectra[name], dtype=float)
+        if curve.shape != frequency.shape or not np.all(np.isfinite(curve)) or np.any(curve <= 0):
+            raise PlotError(f"{where}: spectrum of {name} garbled")
+        curves[name] = curve
+    jitter = field(result, "jitter_s", where)
+    point = result["point"]
+    figure, axis = plt.subplots(figsize=(6, 4.4))
+    for name in sorted(sources, key=lambda name: -np.trapezoid(curves[name], frequency)):
+        share = finite(field(jitter, name, f"{where}: jitter_s"), f"{where}: jitter of {name}") * 1e12
+        axis.semilogx(frequency, 10 * np.log10(curves[name] / 2), label=f"{name}, {share:.2f} ps")
+    total = np.sum(list(curves.values()), axis=0)
     axis.semilogx(frequency, 10 * np.log10(total / 2), color="k", linewidth=2,
-                  label=f"total, {results[target]['total_s'] * 1e12:.2f} ps")
+                  label=f"total, {result['total_s'] * 1e12:.2f} ps")
     axis.set_xlabel("offset from the carrier (Hz)")
     axis.set_ylabel("L(f) (dBc/Hz)")
-    axis.set_title(f"Phase noise by source at {corner}, band {point['band']}, N = {point['n']}, "
-                   f"C = {point['c']:.2f}\nmodel bench, estimate from .noise and the impulse sensitivity function",
-                   fontsize=9)
+    title = (f"Phase noise by source at {corner}, band {int(point['band'])}, N = {int(point['n'])}, "
+             f"C = {float(point['c']):.3f}, worst total of the run\n"
+             f"{source_line(commit, 'model', MODEL, corner)}\n"
+             "estimate from .noise and the impulse sensitivity function")
+    axis.set_title(title, fontsize=8)
     axis.legend(fontsize=7, ncol=2)
     axis.grid(alpha=0.3, which="both")
     figure.tight_layout()
-    figure.savefig(output)
+    save_figure(figure, output, title)
+
+
+def cell_layout(run, cell, output, commit):
+    gds = need(run.parent / "layout" / f"{cell}.gds")
+    with tempfile.TemporaryDirectory() as folder:
+        raster = pathlib.Path(folder) / "cell.png"
+        renderer(ROOT / "layout" / "render.py").render(gds, raster)
+        framed(raster, f"Layout of {cell}, drawn by its Magic script\nbuild of the CI run of {commit}, {LAYOUT}",
+               output)
+
+
+def routed_logic(run, output, commit):
+    """The flow's final GDS beside the run, checked against the cell count and core area that
+    the run's flow bench printed, so that a later flow run is not drawn as this one."""
+    flow = run.parent / "flow"
+    bench = bench_folder(run, "flow", CORNER)
+    metrics = read_json(flow / "logs" / FLOW_STAGE / "6_report.json")
+    for name, key in (("cells", "finish__design__instance__count__stdcell"),
+                      ("core_area_um2", "finish__design__core__area")):
+        value = finite(field(metrics, key, flow / "logs" / FLOW_STAGE / "6_report.json"), key)
+        if not any(abs(value - figure) <= 0.1 + 1e-6 * abs(value) for figure in printed(bench, name)):
+            raise PlotError(f"{flow} is from another flow run: {key} {value} where the flow bench printed "
+                            f"{name} = {printed(bench, name)[0]}")
+    gds = need(flow / "results" / FLOW_STAGE / "6_final.gds")
+    with tempfile.TemporaryDirectory() as folder:
+        raster = pathlib.Path(folder) / "routed.png"
+        renderer(ROOT / "flow" / "render.py").render(gds, raster)
+        framed(raster, f"Routed logic, OpenROAD stock flow\nflow bench, CI run of {commit}, {LAYOUT}", output)
+
+
+def plots(run, commit):
+    """Every plot as name: (file, drawing)."""
+    found = {
+        "tuning": ("tuning_tt.png", lambda output: tuning(run, CORNER, output, commit)),
+        "lock": ("lock_tt.png", lambda output: lock(run, CORNER, output, commit)),
+        "cold_start": ("cold_start_tt.png", lambda output: cold_start(run, CORNER, output, commit)),
+        "phase_noise": ("phase_noise.png", lambda output: phase_noise(run, output, commit)),
+        "flow_routed": ("flow_routed.png", lambda output: routed_logic(run, output, commit)),
+    }
+    for cell in LAYOUT_CELLS:
+        found[f"layout_{cell}"] = (f"layout_{cell}.png",
+                                   lambda output, cell=cell: cell_layout(run, cell, output, commit))
+    return found
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--osc", type=pathlib.Path, default=RUNS / "bogvco.sim.osc",
-                        help="output folder of the osc bench's signoff sim run")
-    parser.add_argument("--lock", type=pathlib.Path, default=RUNS / "bogvco.sim.lock",
-                        help="output folder of the lock bench's signoff sim run")
-    parser.add_argument("--model", type=pathlib.Path, default=ROOT / "build" / "behaviour",
-                        help="folder of the behavioural loop's runs, one folder a corner")
-    parser.add_argument("--noise", type=pathlib.Path, default=RUNS / "bogvco.sim.model",
-                        help="output folder of the model bench's signoff sim run")
-    parser.add_argument("--plots", nargs="+", choices=("tuning", "lock", "cold_start", "phase_noise"),
-                        default=("tuning", "lock", "cold_start"))
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--run", type=pathlib.Path, required=True,
+                        help="signoff build folder of a CI run (build/signoff)")
+    parser.add_argument("--commit", required=True, help="commit that the run built")
+    parser.add_argument("--plots", nargs="+", help="names of the plots to draw, else every plot")
+    parser.add_argument("--out", type=pathlib.Path, default=PLOTS)
     options = parser.parse_args(arguments)
-    plots = ROOT / "doc" / "plots"
-    plots.mkdir(parents=True, exist_ok=True)
+    if not re.fullmatch(r"[0-9a-f]{7,40}", options.commit):
+        print(f"plots: {options.commit!r} is not a commit", file=sys.stderr)
+        return 1
+    table = plots(options.run, options.commit)
+    chosen = options.plots or list(table)
+    unknown = sorted(set(chosen) - set(table))
+    if unknown:
+        print(f"plots: no plot {', '.join(unknown)}; known: {', '.join(table)}", file=sys.stderr)
+        return 1
     status = 0
-    for name, function, runs in (("tuning", tuning, options.osc), ("lock", lock, options.lock),
-                                 ("cold_start", cold_start, options.model),
-                                 ("phase_noise", phase_noise, options.noise)):
-        if name not in options.plots:
-            continue
+    for name in chosen:
+        file, draw = table[name]
+        output = options.out / file
         try:
-            function(runs, options.corner, plots / f"{name}_{options.corner}.png")
-        except (OSError, KeyError, ValueError) as error:
-            print(f"{name} plot not made: {error}", file=sys.stderr)
+            draw(output)
+        except (PlotError, OSError) as error:
+            # a plot of an older run must not stand as if drawn from this one
+            output.unlink(missing_ok=True)
+            print(f"plots: {file} not drawn, removed: {error}", file=sys.stderr)
             status = 1
+            continue
+        print(f"{output} {os.path.getsize(output)} bytes")
+
+    # every PNG in the folder is a plot of this table and within the limit
+    if not options.plots:
+        files = {file for file, _ in table.values()}
+        for path in sorted(options.out.glob("*.png")):
+            if path.name not in files:
+                print(f"plots: {path} is drawn by no plot of this run", file=sys.stderr)
+                status = 1
+            elif path.stat().st_size >= LIMIT_BYTES:
+                print(f"plots: {path} is {path.stat().st_size} bytes, over {LIMIT_BYTES}", file=sys.stderr)
+                status = 1
     return status
 
 

@@ -294,6 +294,9 @@ the budget.
 Plots
 -----
 
+Every plot below is drawn by ``make plots RUN=build/signoff COMMIT=hash`` from the build folder of the
+same CI run as the tables, and its title names that run's commit, its bench and its netlist.
+
 .. include:: datasheet_figures.rst
    :start-after: .. begin plots
    :end-before: .. end plots

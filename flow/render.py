@@ -9,33 +9,39 @@ import klayout.lay as lay
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "flow" / "results" / "ihp-sg13g2" / "bogvco_logic" / "base" / "6_final.gds"
-PNG = ROOT / "doc" / "plots" / "flow_routed.png"
+LAYERS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
+
+# a dense routed block at 1600 pixels made a PNG of 1.9 MB; 900 keeps the palette PNG under 200 kB
+PIXELS = 900
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--gds", type=pathlib.Path, default=GDS)
-    parser.add_argument("--out", type=pathlib.Path, default=PNG)
-    parser.add_argument("--pixels", type=int, default=1600)
-    arguments = parser.parse_args()
-
-    layers = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
-    for path in (arguments.gds, layers):
-        if not path.is_file():
-            print(f"no {path}", file=sys.stderr)
-            return 1
-
+def render(gds, png, pixels=PIXELS):
+    for path in (gds, LAYERS):
+        if not pathlib.Path(path).is_file():
+            raise FileNotFoundError(f"no {path}")
     view = lay.LayoutView()
-    view.load_layout(str(arguments.gds), 0)
-    view.load_layer_props(str(layers))
+    view.load_layout(str(gds), 0)
+    view.load_layer_props(str(LAYERS))
     view.max_hier()
     view.zoom_fit()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
-    arguments.out.parent.mkdir(parents=True, exist_ok=True)
-    view.save_image_with_options(str(arguments.out), arguments.pixels, arguments.pixels,
-                                 0, 2, 0, view.box(), False)
+    pathlib.Path(png).parent.mkdir(parents=True, exist_ok=True)
+    view.save_image_with_options(str(png), pixels, pixels, 0, 2, 0, view.box(), False)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--gds", type=pathlib.Path, default=GDS)
+    parser.add_argument("--out", type=pathlib.Path, required=True)
+    parser.add_argument("--pixels", type=int, default=PIXELS)
+    arguments = parser.parse_args()
+    try:
+        render(arguments.gds, arguments.out, arguments.pixels)
+    except FileNotFoundError as error:
+        print(error, file=sys.stderr)
+        return 1
     print(f"wrote {arguments.out}")
     return 0
 

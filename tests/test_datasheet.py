@@ -9,7 +9,7 @@ from bogvco import datasheet
 from bogvco.datasheet import DatasheetError
 
 CASE = pathlib.Path(__file__).parent / "cases" / "datasheet"
-PLOTS = ("tuning_tt.png", "lock_tt.png", "cold_start_tt.png", "phase_noise_ss.png")
+PLOTS = ("tuning_tt.png", "lock_tt.png", "cold_start_tt.png", "phase_noise.png", "flow_routed.png")
 
 
 @pytest.fixture

@@ -1,6 +1,15 @@
+import json
+
+import klayout.db as db
+import numpy as np
 import pytest
+from PIL import Image
 
 from bogvco import plots
+from bogvco.plots import PlotError
+
+COMMIT = "abc1234"
+STAGE = "ihp-sg13g2/bogvco_logic/base"
 
 CURVES = """band,c_target,c,vctrl,f_hz,dfdc_hz,dcdv_per_v
 0,0.1,0.099,1.70,2.2e+09,-1.46e+09,-1.07
@@ -10,30 +19,232 @@ CURVES = """band,c_target,c,vctrl,f_hz,dfdc_hz,dcdv_per_v
 """
 
 
-def curves(tmp_path, text):
-    folder = tmp_path / "spec" / "osc" / "tt" / "osc"
-    folder.mkdir(parents=True)
-    (folder / "curves.csv").write_text(text)
+def noise(totals):
+    """noise.json of one corner with a total for each target C."""
+    frequency = np.logspace(4, 7.3, 40)
+    results, spectra = {}, {}
+    for index, (target, total) in enumerate(totals.items()):
+        results[target] = {"point": {"band": 3 + index, "n": 22, "c": float(target) + 0.01, "offset": 0.002},
+                           "jitter_s": {"ring": total * 0.8, "pump": total * 0.6},
+                           "total_s": total}
+        spectra[target] = {"frequency_hz": frequency.tolist(), "carrier_hz": 2.75e9,
+                           "ring": (1e-9 / frequency).tolist(), "pump": (1e-12 * np.ones(40)).tolist()}
+    return json.dumps({"results": results, "spectra": spectra})
 
 
-def test_tuning_plot_is_drawn_from_the_curves(tmp_path):
-    curves(tmp_path, CURVES)
-    plots.tuning(tmp_path, "tt", tmp_path / "tuning.png")
-    assert (tmp_path / "tuning.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+def write(path, text):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
 
 
-def test_tuning_plot_without_vctrl_fails(tmp_path):
-    curves(tmp_path, CURVES.replace("vctrl", "vtune"))
-    with pytest.raises(ValueError, match="vctrl"):
-        plots.tuning(tmp_path, "tt", tmp_path / "tuning.png")
+def gds(path, boxes=((0, 0, 4000, 3000), (500, 500, 1500, 2500))):
+    layout = db.Layout()
+    cell = layout.create_cell("top")
+    for layer, box in enumerate(boxes):
+        cell.shapes(layout.layer(8 + layer, 0)).insert(db.Box(*box))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(path))
 
 
-def test_tuning_plot_with_a_garbled_point_fails(tmp_path):
-    curves(tmp_path, CURVES.replace("1.9e+09", "fast"))
-    with pytest.raises(ValueError, match="f_hz"):
-        plots.tuning(tmp_path, "tt", tmp_path / "tuning.png")
+@pytest.fixture
+def run(tmp_path):
+    """A signoff run's build folder as a CI run leaves it, with build/layout and build/flow beside."""
+    build = tmp_path / "build"
+    run = build / "signoff"
+    spec = run / "bogvco" / "spec"
+    write(spec / "osc" / "tt" / "osc" / "curves.csv", CURVES)
+    errors = "# phase error per reference cycle (s)\n" + "\n".join(
+        f"{1e-9 * 0.6 ** cycle:.4e}" for cycle in range(75)) + "\n"
+    write(spec / "lock" / "tt" / "lock" / "phase_errors.csv", errors)
+    write(spec / "lock" / "tt" / "lock" / "phase_errors_short.csv", "\n".join(errors.splitlines()[:12]) + "\n")
+    time = np.arange(-1e-6, 4e-6, 2e-9)
+    rows = ["time_s,vctrl_v,band,lock"] + [f"{t:.6e},{1.5 + 0.1 * np.tanh(t * 1e6):.4f},{4 if t < 1e-6 else 3},"
+                                           f"{int(t > 3e-6)}" for t in time]
+    write(spec / "model" / "tt" / "behaviour" / "cold_start.csv", "\n".join(rows) + "\n")
+    write(spec / "model" / "tt" / "noise" / "noise.json", noise({"0.1": 3e-12, "0.5": 2e-12, "0.9": 2.5e-12}))
+    write(spec / "model" / "ss" / "noise" / "noise.json", noise({"0.1": 3.5e-12, "0.5": 4e-12, "0.9": 2e-12}))
+    write(spec / "flow" / "tt" / "command.log", "route_violations = 0\ncells = 1234\ncore_area_um2 = 5678.9\n")
+    write(build / "flow" / "logs" / STAGE / "6_report.json",
+          json.dumps({"finish__design__instance__count__stdcell": 1234, "finish__design__core__area": 5678.9}))
+    gds(build / "flow" / "results" / STAGE / "6_final.gds")
+    for cell in plots.LAYOUT_CELLS:
+        gds(build / "layout" / f"{cell}.gds")
+    return run
 
 
-def test_tuning_plot_without_curves_fails(tmp_path):
-    with pytest.raises(OSError):
-        plots.tuning(tmp_path, "tt", tmp_path / "tuning.png")
+def title(path):
+    data = path.read_bytes()
+    assert data[:8] == b"\x89PNG\r\n\x1a\n"
+    assert len(data) < 200_000
+    return Image.open(path).text["Title"]
+
+
+def test_tuning_plot_names_its_run(run, tmp_path):
+    plots.tuning(run, "tt", tmp_path / "tuning.png", COMMIT)
+    text = title(tmp_path / "tuning.png")
+    assert "osc bench" in text and COMMIT in text and "schematic, ring cells extracted" in text
+
+
+def test_tuning_plot_without_vctrl_fails(run, tmp_path):
+    path = run / "bogvco" / "spec" / "osc" / "tt" / "osc" / "curves.csv"
+    path.write_text(CURVES.replace("vctrl", "vtune"))
+    with pytest.raises(PlotError, match="vctrl"):
+        plots.tuning(run, "tt", tmp_path / "tuning.png", COMMIT)
+
+
+def test_tuning_plot_with_a_garbled_point_fails(run, tmp_path):
+    path = run / "bogvco" / "spec" / "osc" / "tt" / "osc" / "curves.csv"
+    path.write_text(CURVES.replace("1.9e+09", "fast"))
+    with pytest.raises(PlotError, match="f_hz"):
+        plots.tuning(run, "tt", tmp_path / "tuning.png", COMMIT)
+
+
+def test_tuning_plot_without_the_osc_bench_fails(tmp_path):
+    with pytest.raises(PlotError, match="osc bench did not run"):
+        plots.tuning(tmp_path, "tt", tmp_path / "tuning.png", COMMIT)
+
+
+def test_lock_plot_names_its_run(run, tmp_path):
+    plots.lock(run, "tt", tmp_path / "lock.png", COMMIT)
+    text = title(tmp_path / "lock.png")
+    assert "lock bench" in text and COMMIT in text and "schematic, ring cells extracted" in text
+
+
+def test_lock_plot_with_a_garbled_line_fails(run, tmp_path):
+    path = run / "bogvco" / "spec" / "lock" / "tt" / "lock" / "phase_errors_short.csv"
+    path.write_text(path.read_text().replace("1.0000e-09", "locked"))
+    with pytest.raises(PlotError, match="phase_errors_short.csv"):
+        plots.lock(run, "tt", tmp_path / "lock.png", COMMIT)
+
+
+def test_lock_plot_without_the_settling_run_fails(run, tmp_path):
+    (run / "bogvco" / "spec" / "lock" / "tt" / "lock" / "phase_errors.csv").unlink()
+    with pytest.raises(PlotError, match="phase_errors.csv"):
+        plots.lock(run, "tt", tmp_path / "lock.png", COMMIT)
+
+
+def test_cold_start_plot_names_its_run(run, tmp_path):
+    plots.cold_start(run, "tt", tmp_path / "cold.png", COMMIT)
+    text = title(tmp_path / "cold.png")
+    assert "model bench" in text and COMMIT in text and "model" in text.split(", ")[-1]
+
+
+def test_cold_start_plot_without_lock_column_fails(run, tmp_path):
+    path = run / "bogvco" / "spec" / "model" / "tt" / "behaviour" / "cold_start.csv"
+    path.write_text(path.read_text().replace(",lock", ",locked"))
+    with pytest.raises(PlotError, match="lock"):
+        plots.cold_start(run, "tt", tmp_path / "cold.png", COMMIT)
+
+
+def test_phase_noise_plot_is_of_the_worst_corner_and_c(run, tmp_path):
+    plots.phase_noise(run, tmp_path / "noise.png", COMMIT)
+    text = title(tmp_path / "noise.png")
+    assert "at ss, band 4, N = 22, C = 0.510" in text
+    assert "model bench at ss" in text and COMMIT in text and "impulse sensitivity function" in text
+
+
+@pytest.mark.parametrize("first, second", [(3e-12, 4e-12), (4e-12, 3e-12)])
+def test_worst_point_across_corners(first, second):
+    points = [("tt", "0.5", {"total_s": first}, {}), ("ss", "0.5", {"total_s": second}, {})]
+    corner = "tt" if first > second else "ss"
+    assert plots.worst_point(points)[0] == corner
+    assert plots.worst_point(points[::-1])[0] == corner
+
+
+@pytest.mark.parametrize("first, second", [(3e-12, 4e-12), (4e-12, 3e-12)])
+def test_worst_point_across_c(first, second):
+    points = [("ff", "0.1", {"total_s": first}, {}), ("ff", "0.9", {"total_s": second}, {})]
+    target = "0.1" if first > second else "0.9"
+    assert plots.worst_point(points)[1] == target
+    assert plots.worst_point(points[::-1])[1] == target
+
+
+def test_no_jitter_point_fails():
+    with pytest.raises(PlotError, match="no jitter points"):
+        plots.worst_point([])
+
+
+def test_phase_noise_point_without_n_fails(run, tmp_path):
+    path = run / "bogvco" / "spec" / "model" / "ss" / "noise" / "noise.json"
+    data = json.loads(path.read_text())
+    del data["results"]["0.9"]["point"]["n"]
+    path.write_text(json.dumps(data))
+    with pytest.raises(PlotError, match="point 0.9: no n"):
+        plots.phase_noise(run, tmp_path / "noise.png", COMMIT)
+
+
+def test_phase_noise_of_a_corner_without_its_budget_fails(run, tmp_path):
+    (run / "bogvco" / "spec" / "model" / "ss" / "noise" / "noise.json").unlink()
+    with pytest.raises(PlotError, match="ss/noise/noise.json"):
+        plots.phase_noise(run, tmp_path / "noise.png", COMMIT)
+
+
+def test_phase_noise_with_a_cut_file_fails(run, tmp_path):
+    path = run / "bogvco" / "spec" / "model" / "tt" / "noise" / "noise.json"
+    path.write_text(path.read_text()[:200])
+    with pytest.raises(PlotError, match="noise.json"):
+        plots.phase_noise(run, tmp_path / "noise.png", COMMIT)
+
+
+def test_cell_layout_names_its_run(run, tmp_path):
+    plots.cell_layout(run, "ecl_inv", tmp_path / "cell.png", COMMIT)
+    text = title(tmp_path / "cell.png")
+    assert "ecl_inv" in text and COMMIT in text and "layout" in text
+
+
+def test_cell_layout_without_its_gds_fails(run, tmp_path):
+    (run.parent / "layout" / "combiner.gds").unlink()
+    with pytest.raises(PlotError, match="combiner.gds"):
+        plots.cell_layout(run, "combiner", tmp_path / "cell.png", COMMIT)
+
+
+def test_routed_logic_names_its_run(run, tmp_path):
+    plots.routed_logic(run, tmp_path / "routed.png", COMMIT)
+    text = title(tmp_path / "routed.png")
+    assert "flow bench" in text and COMMIT in text and "layout" in text
+
+
+def test_routed_logic_of_another_flow_run_fails(run, tmp_path):
+    path = run.parent / "flow" / "logs" / STAGE / "6_report.json"
+    path.write_text(json.dumps({"finish__design__instance__count__stdcell": 1250, "finish__design__core__area": 5678.9}))
+    with pytest.raises(PlotError, match="another flow run"):
+        plots.routed_logic(run, tmp_path / "routed.png", COMMIT)
+
+
+def test_routed_logic_without_the_flow_bench_fails(run, tmp_path):
+    (run / "bogvco" / "spec" / "flow" / "tt" / "command.log").unlink()
+    with pytest.raises(PlotError, match="command.log"):
+        plots.routed_logic(run, tmp_path / "routed.png", COMMIT)
+
+
+def test_a_busy_picture_over_the_limit_is_not_written(tmp_path):
+    noise_image = Image.fromarray(np.random.default_rng(1).integers(0, 255, (800, 800, 3), dtype=np.uint8))
+    with pytest.raises(PlotError, match="over 200000"):
+        plots.save(noise_image, tmp_path / "busy.png", "busy")
+    assert not (tmp_path / "busy.png").exists()
+
+
+def test_main_draws_every_plot(run, tmp_path):
+    out = tmp_path / "plots"
+    assert plots.main(["--run", str(run), "--commit", COMMIT, "--out", str(out)]) == 0
+    assert sorted(path.name for path in out.iterdir()) == sorted(
+        ["tuning_tt.png", "lock_tt.png", "cold_start_tt.png", "phase_noise.png", "flow_routed.png",
+         "layout_ecl_inv.png", "layout_combiner.png"])
+
+
+def test_main_removes_a_plot_that_it_cannot_draw(run, tmp_path, capsys):
+    out = tmp_path / "plots"
+    out.mkdir()
+    (out / "lock_tt.png").write_bytes(b"older run")
+    (run / "bogvco" / "spec" / "lock" / "tt" / "lock" / "phase_errors.csv").unlink()
+    assert plots.main(["--run", str(run), "--commit", COMMIT, "--out", str(out), "--plots", "lock"]) == 1
+    assert not (out / "lock_tt.png").exists()
+    assert "lock_tt.png not drawn" in capsys.readouterr().err
+
+
+def test_main_fails_on_a_png_that_no_plot_draws(run, tmp_path, capsys):
+    out = tmp_path / "plots"
+    out.mkdir()
+    (out / "phase_noise_ss.png").write_bytes(b"older name")
+    assert plots.main(["--run", str(run), "--commit", COMMIT, "--out", str(out)]) == 1
+    assert "phase_noise_ss.png is drawn by no plot" in capsys.readouterr().err
