@@ -13,6 +13,8 @@ import re
 import sys
 import tomllib
 
+from PIL import Image
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "doc" / "datasheet_figures.rst"
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
@@ -107,18 +109,19 @@ JITTER_SOURCES = ("ring", "combiner", "converter", "dac", "vmid", "pump", "filte
 WEIGHTS = (("c01", "0.1"), ("c05", "0.5"), ("c09", "0.9"))
 
 PLOTS = [
-    ("tuning_tt.png", "Tuning curves at tt, frequency against vctrl in every band (osc bench at tt, schematic with the "
-     "ring cells extracted, CI run of commit {commit}). Each band shows its measured points at C near 0.1, 0.5 and "
-     "0.9, joined by straight lines, with the measured slope df/dV drawn through each point. The shaded span is 2.4 "
-     "to 3.6 GHz.", None),
-    ("lock_tt.png", "Lock transient at tt, N = 24 (lock bench at tt, schematic with the ring cells extracted, CI run "
-     "of commit {commit}). The settling run has the oscillator and divider fitted, and a run of ten cycles from the "
-     "same start has every block on transistors.", None),
-    ("cold_start_tt.png", "Cold start at tt, N = 24 (model bench at tt, behavioural loop with the logic, model, CI "
-     "run of commit {commit}): vctrl, band and the lock flag from reset release.", None),
+    ("tuning_tt.png", "Tuning curves at tt, frequency against vctrl in every band (osc bench at tt, CI run of commit "
+     "{commit}, schematic with ecl_inv and combiner extracted). Each band shows its measured points at C near 0.1, "
+     "0.5 and 0.9, joined by straight lines, with the measured slope df/dV drawn through each point. The shaded span "
+     "is 2.4 to 3.6 GHz.", None),
+    ("lock_tt.png", "Lock transient at tt, N = 24 (lock bench at tt, CI run of commit {commit}). A run of ten cycles "
+     "has every block on the schematic with ecl_inv and combiner extracted, and the settling run from the same start "
+     "has the oscillator and divider behavioural, fitted to the ring's measured points.", None),
+    ("cold_start_tt.png", "Cold start at tt, N = 24 (model bench at tt, CI run of commit {commit}, model): vctrl, "
+     "band and the lock flag of the behavioural loop with the logic from reset release.", None),
     ("phase_noise.png", "Phase noise L(f) by source at the corner and C of the largest total jitter of the run, "
-     "named in the plot's title (model bench, noise budget, model, CI run of commit {commit}), an estimate from "
-     ".noise and the impulse sensitivity function.", None),
+     "both named in the plot's title (model bench, CI run of commit {commit}, noise sources on the schematic with "
+     "ecl_inv and combiner extracted, through the loop model), an estimate from .noise and the impulse sensitivity "
+     "function.", None),
     ("layout_ecl_inv.png", "Layout of the ring inverter ecl_inv, drawn by its Magic script in the build of the CI "
      "run of commit {commit} and rendered with KLayout.", "cell-layout"),
     ("layout_combiner.png", "Layout of the combiner, drawn by its Magic script in the build of the CI run of commit "
@@ -622,10 +625,21 @@ def pending_table(pending, configurations_found):
     return lines
 
 
+def plot_title(path):
+    """The title that bogvco.plots wrote into a PNG."""
+    try:
+        with Image.open(path) as image:
+            return image.text.get("Title", "")
+    except (OSError, SyntaxError) as error:
+        raise DatasheetError(f"{path}: {error}") from None
+
+
 def plots_part(pending, commit, plots):
     lines = [".. begin plots", ""]
     for name, caption, key in PLOTS:
         if (plots / name).is_file():
+            if f"CI run of {commit}," not in plot_title(plots / name):
+                raise DatasheetError(f"{plots / name} is not drawn from the CI run of {commit}")
             lines += [f".. figure:: plots/{name}", "", "   " + caption.format(commit=commit), ""]
         elif key:
             reason = pending_reason(pending, key)

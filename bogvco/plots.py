@@ -24,6 +24,8 @@ import numpy as np  # noqa: E402
 from matplotlib import font_manager  # noqa: E402
 from PIL import Image, ImageDraw, ImageFont, PngImagePlugin  # noqa: E402
 
+from . import datasheet  # noqa: E402
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PLOTS = ROOT / "doc" / "plots"
 CONFIGURATION = "bogvco"
@@ -31,13 +33,20 @@ CORNER = "tt"
 REFERENCE = 125e6
 LIMIT_BYTES = 200_000
 COLOURS = 128
+ROUTED_COLOURS = 64
 FLOW_STAGE = "ihp-sg13g2/bogvco_logic/base"
 LAYOUT_CELLS = ("ecl_inv", "combiner")
 
-# netlist of each kind of plot
-TRANSISTORS = "schematic, ring cells extracted"
+# jitter points of the model bench, in the order it prints them
+TARGETS = (0.1, 0.5, 0.9)
+
+# printed C and total against the noise budget's own, to the digits printed
+C_DIGITS = 5e-4
+TOTAL_DIGITS_PS = 5e-4
+
 MODEL = "model"
 LAYOUT = "layout"
+EXTRACTED = re.compile(r"\* (?P<cell>\S+), extracted\b.*")
 
 
 class PlotError(Exception):
@@ -110,6 +119,24 @@ def bench_folder(run, bench, corner):
     return folder
 
 
+def netlist_kind(folder):
+    """The netlist that a bench ran, from the cells that signoff wrote for it: the schematic, with
+    every cell that signoff marks as extracted named."""
+    path = need(folder / "cells.spice")
+    text = path.read_text()
+    if not re.search(r"^\.subckt ", text, re.MULTILINE):
+        raise PlotError(f"{path}: no cell")
+    extracted = []
+    for line in text.splitlines():
+        match = EXTRACTED.fullmatch(line.strip())
+        if match and match["cell"] not in extracted:
+            extracted.append(match["cell"])
+    if not extracted:
+        return "schematic"
+    names = extracted[0] if len(extracted) == 1 else ", ".join(extracted[:-1]) + " and " + extracted[-1]
+    return f"schematic with {names} extracted"
+
+
 def printed(folder, name):
     """Values printed as 'name = number' in a bench's command.log."""
     path = need(folder / "command.log")
@@ -128,9 +155,9 @@ def printed(folder, name):
 
 # output
 
-def save(image, output, title):
+def save(image, output, title, colours=COLOURS):
     """A palette PNG under the size limit, with its title as text, written whole or not at all."""
-    image = image.convert("RGB").quantize(COLOURS, dither=Image.Dither.NONE)
+    image = image.convert("RGB").quantize(colours, dither=Image.Dither.NONE)
     text = PngImagePlugin.PngInfo()
     text.add_itxt("Title", title)
     buffer = io.BytesIO()
@@ -151,7 +178,7 @@ def save_figure(figure, output, title):
     save(Image.open(buffer), output, title)
 
 
-def framed(raster, title, output):
+def framed(raster, title, output, colours=COLOURS):
     """A rendered layout under a title band, pixel for pixel."""
     picture = Image.open(raster).convert("RGB")
     font = ImageFont.truetype(font_manager.findfont("DejaVu Sans"), 18)
@@ -162,7 +189,7 @@ def framed(raster, title, output):
     draw = ImageDraw.Draw(canvas)
     for index, line in enumerate(lines):
         draw.text((picture.width // 2, 8 + 24 * index), line, fill="black", font=font, anchor="ma")
-    save(canvas, output, title)
+    save(canvas, output, title, colours)
 
 
 def renderer(path):
@@ -175,8 +202,9 @@ def renderer(path):
 # plots
 
 def tuning(run, corner, output, commit):
-    source = bench_folder(run, "osc", corner) / "osc" / "curves.csv"
-    data = read_columns(source, ("band", "vctrl", "f_hz", "dfdc_hz", "dcdv_per_v"))
+    folder = bench_folder(run, "osc", corner)
+    kind = netlist_kind(folder)
+    data = read_columns(folder / "osc" / "curves.csv", ("band", "vctrl", "f_hz", "dfdc_hz", "dcdv_per_v"))
     figure, axis = plt.subplots(figsize=(6, 4.2))
     for band in np.unique(data["band"]):
         rows = np.sort(data[data["band"] == band], order="vctrl")
@@ -191,7 +219,7 @@ def tuning(run, corner, output, commit):
     axis.axhspan(2.4, 3.6, color="0.9", zorder=0)
     axis.set_xlabel("vctrl (V)")
     axis.set_ylabel("frequency (GHz)")
-    title = f"Tuning curves at {corner}\n{source_line(commit, 'osc', TRANSISTORS)}"
+    title = f"Tuning curves at {corner}\n{source_line(commit, 'osc', kind)}"
     axis.set_title(title, fontsize=9)
     axis.legend(fontsize=7, ncol=2)
     axis.grid(alpha=0.3)
@@ -200,13 +228,14 @@ def tuning(run, corner, output, commit):
 
 
 def lock(run, corner, output, commit):
-    folder = bench_folder(run, "lock", corner) / "lock"
-    settling = read_series(folder / "phase_errors.csv")
-    short = read_series(folder / "phase_errors_short.csv")
+    folder = bench_folder(run, "lock", corner)
+    kind = netlist_kind(folder)
+    settling = read_series(folder / "lock" / "phase_errors.csv")
+    short = read_series(folder / "lock" / "phase_errors_short.csv")
     period_us = 1e6 / REFERENCE
     figure, axis = plt.subplots(figsize=(6, 4.2))
     axis.plot(np.arange(settling.size) * period_us, settling * 1e12, marker=".",
-              label="settling run, oscillator and divider fitted")
+              label="settling run, behavioural oscillator and divider")
     axis.plot(np.arange(short.size) * period_us, short * 1e12, marker="o", fillstyle="none",
               label="ten cycles, every block on transistors")
     axis.axhline(150, color="0.6", linestyle="--")
@@ -214,7 +243,8 @@ def lock(run, corner, output, commit):
     axis.set_xlabel("time from the first divided edge (us)")
     axis.set_ylabel("phase error, div - ref (ps)")
     axis.legend(fontsize=8)
-    title = f"Lock transient at {corner}, N = 24\n{source_line(commit, 'lock', TRANSISTORS)}"
+    title = (f"Lock transient at {corner}, N = 24\n{source_line(commit, 'lock', kind)}\n"
+             "settling run with the oscillator and divider fitted to the ring's measured points")
     axis.set_title(title, fontsize=9)
     axis.grid(alpha=0.3)
     figure.tight_layout()
@@ -240,34 +270,28 @@ def cold_start(run, corner, output, commit):
     lower.set_xlabel("time from reset release (us)")
     lower.grid(alpha=0.3)
     lower.legend(handles=lower.get_lines() + flag.get_lines(), fontsize=8, loc="center right")
-    title = f"Cold start at {corner}, N = 24, behavioural loop\n{source_line(commit, 'model', MODEL)}"
+    title = f"Cold start at {corner}, N = 24, behavioural loop with the logic\n{source_line(commit, 'model', MODEL)}"
     upper.set_title(title, fontsize=9)
     figure.tight_layout()
     save_figure(figure, output, title)
 
 
-def noise_points(run):
-    """Every jitter point of the model bench's noise budgets, at every corner that it ran:
-    (corner, target, result, spectra)."""
-    model = run / CONFIGURATION / "spec" / "model"
-    corners = sorted(path for path in model.iterdir() if path.is_dir()) if model.is_dir() else []
-    if not corners:
-        raise PlotError(f"no run folder in {model}: the model bench did not run")
+def jitter_points(folder, corner):
+    """The jitter points that the model bench printed at one corner, one for each C of TARGETS,
+    as dicts of corner, target, total_ps, band, n and c."""
+    totals = printed(folder, "jitter_ps")
+    if len(totals) != len(TARGETS):
+        raise PlotError(f"{folder / 'command.log'}: {len(totals)} jitter_ps, wanted {len(TARGETS)}")
     points = []
-    for folder in corners:
-        path = folder / "noise" / "noise.json"
-        data = read_json(path)
-        results = field(data, "results", path)
-        spectra = field(data, "spectra", path)
-        if not isinstance(results, dict) or not results:
-            raise PlotError(f"{path}: no jitter points")
-        for target, result in results.items():
-            where = f"{path}: point {target}"
-            finite(field(result, "total_s", where), where)
-            point = field(result, "point", where)
-            for name in ("band", "n", "c"):
-                finite(field(point, name, where), f"{where}: {name}")
-            points.append((folder.name, target, result, field(spectra, target, f"{path}: spectra")))
+    for target, total in zip(TARGETS, totals):
+        label = f"jitter_c0{round(target * 10)}"
+        point = {"corner": corner, "target": target, "total_ps": total}
+        for name in ("band", "n", "c"):
+            values = printed(folder, f"{label}_{name}")
+            if len(values) != 1:
+                raise PlotError(f"{folder / 'command.log'}: {label}_{name} printed {len(values)} times")
+            point[name] = values[0]
+        points.append(point)
     return points
 
 
@@ -275,36 +299,67 @@ def worst_point(points):
     """The point of the largest total jitter, the first of equals."""
     if not points:
         raise PlotError("no jitter points")
-    return max(points, key=lambda point: point[2]["total_s"])
+    return max(points, key=lambda point: point["total_ps"])
 
 
-def phase_noise(run, output, commit):
-    corner, target, result, spectra = worst_point(noise_points(run))
-    where = f"model bench at {corner}, point {target}"
+def budget_spectra(folder, point):
+    """Spectra of one jitter point from the corner's noise.json, which must hold the point and
+    total that the bench printed, so that a budget of another run is not drawn as this one."""
+    path = folder / "noise" / "noise.json"
+    data = read_json(path)
+    where = f"{path}: point {point['target']}"
+    result = field(field(data, "results", path), str(point["target"]), path)
+    spectra = field(field(data, "spectra", path), str(point["target"]), path)
+    budget = field(result, "point", where)
+    total = finite(field(result, "total_s", where), where) * 1e12
+    for name in ("band", "n"):
+        if finite(field(budget, name, where), f"{where}: {name}") != point[name]:
+            raise PlotError(f"{where}: {name} {budget[name]} where the bench printed {point[name]:g}")
+    if abs(finite(field(budget, "c", where), f"{where}: c") - point["c"]) > C_DIGITS:
+        raise PlotError(f"{where}: C {budget['c']} where the bench printed {point['c']:g}")
+    if abs(total - point["total_ps"]) > TOTAL_DIGITS_PS:
+        raise PlotError(f"{where}: total {total:.4f} ps where the bench printed {point['total_ps']:g}")
+
     frequency = np.array(field(spectra, "frequency_hz", where), dtype=float)
-    sources = [name for name in spectra if name not in ("frequency_hz", "carrier_hz")]
-    if not sources:
-        raise PlotError(f"{where}: no source spectra")
+    if frequency.ndim != 1 or frequency.size < 2 or not np.all(np.isfinite(frequency)) or np.any(frequency <= 0):
+        raise PlotError(f"{where}: frequency grid garbled")
     curves = {}
-    for name in sources:
+    for name in spectra:
+        if name in ("frequency_hz", "carrier_hz"):
+            continue
         curve = np.array(spectra[name], dtype=float)
         if curve.shape != frequency.shape or not np.all(np.isfinite(curve)) or np.any(curve <= 0):
             raise PlotError(f"{where}: spectrum of {name} garbled")
-        curves[name] = curve
-    jitter = field(result, "jitter_s", where)
-    point = result["point"]
-    figure, axis = plt.subplots(figsize=(6, 4.4))
-    for name in sorted(sources, key=lambda name: -np.trapezoid(curves[name], frequency)):
-        share = finite(field(jitter, name, f"{where}: jitter_s"), f"{where}: jitter of {name}") * 1e12
-        axis.semilogx(frequency, 10 * np.log10(curves[name] / 2), label=f"{name}, {share:.2f} ps")
-    total = np.sum(list(curves.values()), axis=0)
-    axis.semilogx(frequency, 10 * np.log10(total / 2), color="k", linewidth=2,
-                  label=f"total, {result['total_s'] * 1e12:.2f} ps")
+        share = finite(field(field(result, "jitter_s", where), name, f"{where}: jitter_s"), f"{where}: {name}")
+        curves[name] = (curve, share * 1e12)
+    if not curves:
+        raise PlotError(f"{where}: no source spectra")
+    return frequency, curves, total
+
+
+def phase_noise(run, output, commit, corners):
+    """Phase noise by source at the point of the largest total jitter that the model bench
+    printed at any of the corners."""
+    points = []
+    for corner in corners:
+        points += jitter_points(bench_folder(run, "model", corner), corner)
+    point = worst_point(points)
+    folder = bench_folder(run, "model", point["corner"])
+    kind = netlist_kind(folder)
+    frequency, curves, total = budget_spectra(folder, point)
+
+    figure, axis = plt.subplots(figsize=(6, 4.6))
+    for name in sorted(curves, key=lambda name: -np.trapezoid(curves[name][0], frequency)):
+        curve, share = curves[name]
+        axis.semilogx(frequency, 10 * np.log10(curve / 2), label=f"{name}, {share:.2f} ps")
+    axis.semilogx(frequency, 10 * np.log10(np.sum([curve for curve, _ in curves.values()], axis=0) / 2),
+                  color="k", linewidth=2, label=f"total, {total:.2f} ps")
     axis.set_xlabel("offset from the carrier (Hz)")
     axis.set_ylabel("L(f) (dBc/Hz)")
-    title = (f"Phase noise by source at {corner}, band {int(point['band'])}, N = {int(point['n'])}, "
-             f"C = {float(point['c']):.3f}, worst total of the run\n"
-             f"{source_line(commit, 'model', MODEL, corner)}\n"
+    title = (f"Phase noise by source at {point['corner']}, band {point['band']:.0f}, N = {point['n']:.0f}, "
+             f"C = {point['c']:.3f}\nlargest total jitter of {', '.join(corners)} at C of "
+             f"{', '.join(f'{target:g}' for target in TARGETS)}\n"
+             f"{source_line(commit, 'model', MODEL, point['corner'])}, sources on the {kind}\n"
              "estimate from .noise and the impulse sensitivity function")
     axis.set_title(title, fontsize=8)
     axis.legend(fontsize=7, ncol=2)
@@ -338,16 +393,28 @@ def routed_logic(run, output, commit):
     with tempfile.TemporaryDirectory() as folder:
         raster = pathlib.Path(folder) / "routed.png"
         renderer(ROOT / "flow" / "render.py").render(gds, raster)
-        framed(raster, f"Routed logic, OpenROAD stock flow\nflow bench, CI run of {commit}, {LAYOUT}", output)
+        # the routed block's many wire edges take a smaller palette to stay well under the limit
+        framed(raster, f"Routed logic, OpenROAD stock flow\nflow bench, CI run of {commit}, {LAYOUT}", output,
+               ROUTED_COLOURS)
 
 
-def plots(run, commit):
+def jitter_corners(root=ROOT):
+    """Corners at which the configuration judges the jitter row."""
+    configuration = datasheet.load_configuration(root / "signoff" / f"{CONFIGURATION}.toml", root)
+    for row in configuration["rows"]:
+        if row["name"] == "jitter":
+            return row.get("corners") or configuration["corners"]
+    raise PlotError(f"configuration {CONFIGURATION} has no jitter row")
+
+
+def plots(run, commit, corners=None):
     """Every plot as name: (file, drawing)."""
     found = {
         "tuning": ("tuning_tt.png", lambda output: tuning(run, CORNER, output, commit)),
         "lock": ("lock_tt.png", lambda output: lock(run, CORNER, output, commit)),
         "cold_start": ("cold_start_tt.png", lambda output: cold_start(run, CORNER, output, commit)),
-        "phase_noise": ("phase_noise.png", lambda output: phase_noise(run, output, commit)),
+        "phase_noise": ("phase_noise.png",
+                        lambda output: phase_noise(run, output, commit, corners or jitter_corners())),
         "flow_routed": ("flow_routed.png", lambda output: routed_logic(run, output, commit)),
     }
     for cell in LAYOUT_CELLS:
@@ -363,11 +430,13 @@ def main(arguments=None):
     parser.add_argument("--commit", required=True, help="commit that the run built")
     parser.add_argument("--plots", nargs="+", help="names of the plots to draw, else every plot")
     parser.add_argument("--out", type=pathlib.Path, default=PLOTS)
+    parser.add_argument("--corners", nargs="+",
+                        help="corners of the phase-noise plot's worst point, else those of the jitter row")
     options = parser.parse_args(arguments)
     if not re.fullmatch(r"[0-9a-f]{7,40}", options.commit):
         print(f"plots: {options.commit!r} is not a commit", file=sys.stderr)
         return 1
-    table = plots(options.run, options.commit)
+    table = plots(options.run, options.commit, options.corners)
     chosen = options.plots or list(table)
     unknown = sorted(set(chosen) - set(table))
     if unknown:

@@ -11,8 +11,8 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "flow" / "results" / "ihp-sg13g2" / "bogvco_logic" / "base" / "6_final.gds"
 LAYERS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 
-# a dense routed block at 1600 pixels made a PNG of 1.9 MB; 900 keeps the palette PNG under 200 kB
-PIXELS = 900
+# the routed logic at 1600 pixels made a PNG of 1.9 MB, and at 900 pixels a palette PNG of 188 kB
+PIXELS = 800
 
 
 def render(gds, png, pixels=PIXELS):

@@ -4,6 +4,7 @@ import shutil
 
 import docutils.core
 import pytest
+from PIL import Image, PngImagePlugin
 
 from bogvco import datasheet
 from bogvco.datasheet import DatasheetError
@@ -18,8 +19,14 @@ def project(tmp_path):
     shutil.copytree(CASE, root)
     (root / "doc" / "plots").mkdir(parents=True)
     for name in PLOTS:
-        (root / "doc" / "plots" / name).write_bytes(b"")
+        plot(root / "doc" / "plots" / name, f"{name}\nbench, CI run of abc1234, model")
     return root
+
+
+def plot(path, title):
+    text = PngImagePlugin.PngInfo()
+    text.add_itxt("Title", title)
+    Image.new("P", (4, 4)).save(path, pnginfo=text)
 
 
 def generate(root):
@@ -182,6 +189,18 @@ def test_missing_build_folder_fails(project):
 def test_missing_plot_fails(project):
     (project / "doc" / "plots" / "lock_tt.png").unlink()
     with pytest.raises(DatasheetError, match="lock_tt.png"):
+        generate(project)
+
+
+def test_plot_of_another_run_fails(project):
+    plot(project / "doc" / "plots" / "phase_noise.png", "Phase noise\nmodel bench at ss, CI run of abc1235, model")
+    with pytest.raises(DatasheetError, match="phase_noise.png is not drawn from the CI run of abc1234"):
+        generate(project)
+
+
+def test_plot_that_is_no_png_fails(project):
+    (project / "doc" / "plots" / "tuning_tt.png").write_bytes(b"CI run of abc1234,")
+    with pytest.raises(DatasheetError, match="tuning_tt.png"):
         generate(project)
 
 

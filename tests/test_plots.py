@@ -19,17 +19,43 @@ CURVES = """band,c_target,c,vctrl,f_hz,dfdc_hz,dcdv_per_v
 """
 
 
+CELLS = """* The cells of bench osc
+* ecl_inv, extracted by the project
+* ecl_inv
+.subckt ecl_inv vcc gnd in_p in_n vtail band0_hb band1_hb band2_hb out_p out_n
+.ends
+* combiner, extracted by the project
+* combiner
+.subckt combiner vcc gnd x_p x_n y_p y_n cx cy vtail band0_hb band1_hb band2_hb out_p out_n
+.ends
+* vtoc
+.subckt vtoc vcc gnd vctrl vmid ib cx cy rst_n
+.ends
+"""
+
+
 def noise(totals):
-    """noise.json of one corner with a total for each target C."""
+    """noise.json and command.log of one model bench corner, with a total in ps for each C."""
     frequency = np.logspace(4, 7.3, 40)
     results, spectra = {}, {}
+    log = [f"jitter_ps = {total:.4f}" for total in totals.values()]
     for index, (target, total) in enumerate(totals.items()):
-        results[target] = {"point": {"band": 3 + index, "n": 22, "c": float(target) + 0.01, "offset": 0.002},
-                           "jitter_s": {"ring": total * 0.8, "pump": total * 0.6},
-                           "total_s": total}
+        point = {"band": 3 + index, "n": 22, "c": float(target) + 0.004, "offset": 0.002}
+        results[target] = {"point": point, "jitter_s": {"ring": total * 0.8e-12, "pump": total * 0.6e-12},
+                           "total_s": total * 1e-12}
         spectra[target] = {"frequency_hz": frequency.tolist(), "carrier_hz": 2.75e9,
                            "ring": (1e-9 / frequency).tolist(), "pump": (1e-12 * np.ones(40)).tolist()}
-    return json.dumps({"results": results, "spectra": spectra})
+        label = f"jitter_c0{round(float(target) * 10)}"
+        log += [f"{label}_band = {point['band']}", f"{label}_n = {point['n']}", f"{label}_c = {point['c']:.3f}",
+                f"{label}_offset_pct = 0.200"]
+    return json.dumps({"results": results, "spectra": spectra}), "\n".join(log + ["ref_spur_dbc = -70.1"]) + "\n"
+
+
+def model_corner(spec, corner, totals):
+    budget, log = noise(totals)
+    write(spec / "model" / corner / "noise" / "noise.json", budget)
+    write(spec / "model" / corner / "command.log", log)
+    write(spec / "model" / corner / "cells.spice", CELLS)
 
 
 def write(path, text):
@@ -53,6 +79,8 @@ def run(tmp_path):
     run = build / "signoff"
     spec = run / "bogvco" / "spec"
     write(spec / "osc" / "tt" / "osc" / "curves.csv", CURVES)
+    write(spec / "osc" / "tt" / "cells.spice", CELLS)
+    write(spec / "lock" / "tt" / "cells.spice", CELLS)
     errors = "# phase error per reference cycle (s)\n" + "\n".join(
         f"{1e-9 * 0.6 ** cycle:.4e}" for cycle in range(75)) + "\n"
     write(spec / "lock" / "tt" / "lock" / "phase_errors.csv", errors)
@@ -61,8 +89,9 @@ def run(tmp_path):
     rows = ["time_s,vctrl_v,band,lock"] + [f"{t:.6e},{1.5 + 0.1 * np.tanh(t * 1e6):.4f},{4 if t < 1e-6 else 3},"
                                            f"{int(t > 3e-6)}" for t in time]
     write(spec / "model" / "tt" / "behaviour" / "cold_start.csv", "\n".join(rows) + "\n")
-    write(spec / "model" / "tt" / "noise" / "noise.json", noise({"0.1": 3e-12, "0.5": 2e-12, "0.9": 2.5e-12}))
-    write(spec / "model" / "ss" / "noise" / "noise.json", noise({"0.1": 3.5e-12, "0.5": 4e-12, "0.9": 2e-12}))
+    model_corner(spec, "tt", {"0.1": 3.0, "0.5": 2.0, "0.9": 2.5})
+    model_corner(spec, "ss", {"0.1": 3.5, "0.5": 4.0, "0.9": 2.0})
+    model_corner(spec, "ff", {"0.1": 3.2, "0.5": 2.2, "0.9": 2.1})
     write(spec / "flow" / "tt" / "command.log", "route_violations = 0\ncells = 1234\ncore_area_um2 = 5678.9\n")
     write(build / "flow" / "logs" / STAGE / "6_report.json",
           json.dumps({"finish__design__instance__count__stdcell": 1234, "finish__design__core__area": 5678.9}))
@@ -82,7 +111,7 @@ def title(path):
 def test_tuning_plot_names_its_run(run, tmp_path):
     plots.tuning(run, "tt", tmp_path / "tuning.png", COMMIT)
     text = title(tmp_path / "tuning.png")
-    assert "osc bench" in text and COMMIT in text and "schematic, ring cells extracted" in text
+    assert "osc bench" in text and COMMIT in text and "schematic with ecl_inv and combiner extracted" in text
 
 
 def test_tuning_plot_without_vctrl_fails(run, tmp_path):
@@ -107,7 +136,8 @@ def test_tuning_plot_without_the_osc_bench_fails(tmp_path):
 def test_lock_plot_names_its_run(run, tmp_path):
     plots.lock(run, "tt", tmp_path / "lock.png", COMMIT)
     text = title(tmp_path / "lock.png")
-    assert "lock bench" in text and COMMIT in text and "schematic, ring cells extracted" in text
+    assert "lock bench" in text and COMMIT in text and "schematic with ecl_inv and combiner extracted" in text
+    assert "oscillator and divider fitted" in text
 
 
 def test_lock_plot_with_a_garbled_line_fails(run, tmp_path):
@@ -136,27 +166,49 @@ def test_cold_start_plot_without_lock_column_fails(run, tmp_path):
         plots.cold_start(run, "tt", tmp_path / "cold.png", COMMIT)
 
 
+CORNERS = ["tt", "ss", "ff"]
+MODEL = ("bogvco", "spec", "model")
+
+
 def test_phase_noise_plot_is_of_the_worst_corner_and_c(run, tmp_path):
-    plots.phase_noise(run, tmp_path / "noise.png", COMMIT)
+    plots.phase_noise(run, tmp_path / "noise.png", COMMIT, CORNERS)
     text = title(tmp_path / "noise.png")
-    assert "at ss, band 4, N = 22, C = 0.510" in text
+    assert "at ss, band 4, N = 22, C = 0.504" in text and "of tt, ss, ff at C of 0.1, 0.5, 0.9" in text
     assert "model bench at ss" in text and COMMIT in text and "impulse sensitivity function" in text
+    assert "sources on the schematic with ecl_inv and combiner extracted" in text
 
 
-@pytest.mark.parametrize("first, second", [(3e-12, 4e-12), (4e-12, 3e-12)])
+def test_phase_noise_plot_takes_only_the_given_corners(run, tmp_path):
+    plots.phase_noise(run, tmp_path / "noise.png", COMMIT, ["tt", "ff"])
+    assert "at ff, band 3, N = 22, C = 0.104" in title(tmp_path / "noise.png")
+
+
+def test_jitter_points_as_printed(run):
+    points = plots.jitter_points(run.joinpath(*MODEL, "tt"), "tt")
+    assert [point["target"] for point in points] == [0.1, 0.5, 0.9]
+    assert [point["total_ps"] for point in points] == [3.0, 2.0, 2.5]
+    assert [(point["band"], point["n"], point["c"]) for point in points] == [(3, 22, 0.104), (4, 22, 0.504),
+                                                                             (5, 22, 0.904)]
+
+
+def point(corner, target, total):
+    return {"corner": corner, "target": target, "total_ps": total}
+
+
+@pytest.mark.parametrize("first, second", [(3.0, 4.0), (4.0, 3.0)])
 def test_worst_point_across_corners(first, second):
-    points = [("tt", "0.5", {"total_s": first}, {}), ("ss", "0.5", {"total_s": second}, {})]
+    points = [point("tt", 0.5, first), point("ss", 0.5, second)]
     corner = "tt" if first > second else "ss"
-    assert plots.worst_point(points)[0] == corner
-    assert plots.worst_point(points[::-1])[0] == corner
+    assert plots.worst_point(points)["corner"] == corner
+    assert plots.worst_point(points[::-1])["corner"] == corner
 
 
-@pytest.mark.parametrize("first, second", [(3e-12, 4e-12), (4e-12, 3e-12)])
+@pytest.mark.parametrize("first, second", [(3.0, 4.0), (4.0, 3.0)])
 def test_worst_point_across_c(first, second):
-    points = [("ff", "0.1", {"total_s": first}, {}), ("ff", "0.9", {"total_s": second}, {})]
-    target = "0.1" if first > second else "0.9"
-    assert plots.worst_point(points)[1] == target
-    assert plots.worst_point(points[::-1])[1] == target
+    points = [point("ff", 0.1, first), point("ff", 0.9, second)]
+    target = 0.1 if first > second else 0.9
+    assert plots.worst_point(points)["target"] == target
+    assert plots.worst_point(points[::-1])["target"] == target
 
 
 def test_no_jitter_point_fails():
@@ -164,26 +216,109 @@ def test_no_jitter_point_fails():
         plots.worst_point([])
 
 
-def test_phase_noise_point_without_n_fails(run, tmp_path):
-    path = run / "bogvco" / "spec" / "model" / "ss" / "noise" / "noise.json"
+def test_phase_noise_of_a_corner_that_did_not_run_fails(run, tmp_path):
+    with pytest.raises(PlotError, match="model bench did not run at sf"):
+        plots.phase_noise(run, tmp_path / "noise.png", COMMIT, CORNERS + ["sf"])
+
+
+def test_phase_noise_without_the_point_figures_fails(run, tmp_path):
+    path = run.joinpath(*MODEL, "tt", "command.log")
+    path.write_text("".join(line + "\n" for line in path.read_text().splitlines() if "_band" not in line))
+    with pytest.raises(PlotError, match="has no jitter_c01_band"):
+        plots.phase_noise(run, tmp_path / "noise.png", COMMIT, CORNERS)
+
+
+def test_phase_noise_with_two_totals_fails(run, tmp_path):
+    path = run.joinpath(*MODEL, "ff", "command.log")
+    path.write_text(path.read_text().replace("jitter_ps = 2.1000\n", ""))
+    with pytest.raises(PlotError, match="2 jitter_ps, wanted 3"):
+        plots.phase_noise(run, tmp_path / "noise.png", COMMIT, CORNERS)
+
+
+def test_phase_noise_with_a_garbled_total_fails(run, tmp_path):
+    path = run.joinpath(*MODEL, "tt", "command.log")
+    path.write_text(path.read_text().replace("jitter_ps = 2.0000", "jitter_ps = 2.0 ps"))
+    with pytest.raises(PlotError, match="garbled line 'jitter_ps = 2.0 ps'"):
+        plots.phase_noise(run, tmp_path / "noise.png", COMMIT, CORNERS)
+
+
+def test_phase_noise_of_a_budget_from_another_run_fails(run, tmp_path):
+    path = run.joinpath(*MODEL, "ss", "noise", "noise.json")
     data = json.loads(path.read_text())
-    del data["results"]["0.9"]["point"]["n"]
+    data["results"]["0.5"]["total_s"] = 4.1e-12
     path.write_text(json.dumps(data))
-    with pytest.raises(PlotError, match="point 0.9: no n"):
-        plots.phase_noise(run, tmp_path / "noise.png", COMMIT)
+    with pytest.raises(PlotError, match="total 4.1000 ps where the bench printed 4"):
+        plots.phase_noise(run, tmp_path / "noise.png", COMMIT, CORNERS)
 
 
-def test_phase_noise_of_a_corner_without_its_budget_fails(run, tmp_path):
-    (run / "bogvco" / "spec" / "model" / "ss" / "noise" / "noise.json").unlink()
+def test_phase_noise_of_a_budget_at_another_c_fails(run, tmp_path):
+    path = run.joinpath(*MODEL, "ss", "noise", "noise.json")
+    data = json.loads(path.read_text())
+    data["results"]["0.5"]["point"]["c"] = 0.48
+    path.write_text(json.dumps(data))
+    with pytest.raises(PlotError, match="C 0.48 where the bench printed 0.504"):
+        plots.phase_noise(run, tmp_path / "noise.png", COMMIT, CORNERS)
+
+
+def test_phase_noise_point_without_n_fails(run, tmp_path):
+    path = run.joinpath(*MODEL, "ss", "noise", "noise.json")
+    data = json.loads(path.read_text())
+    del data["results"]["0.5"]["point"]["n"]
+    path.write_text(json.dumps(data))
+    with pytest.raises(PlotError, match="point 0.5: no n"):
+        plots.phase_noise(run, tmp_path / "noise.png", COMMIT, CORNERS)
+
+
+def test_phase_noise_without_its_budget_fails(run, tmp_path):
+    run.joinpath(*MODEL, "ss", "noise", "noise.json").unlink()
     with pytest.raises(PlotError, match="ss/noise/noise.json"):
-        plots.phase_noise(run, tmp_path / "noise.png", COMMIT)
+        plots.phase_noise(run, tmp_path / "noise.png", COMMIT, CORNERS)
 
 
-def test_phase_noise_with_a_cut_file_fails(run, tmp_path):
-    path = run / "bogvco" / "spec" / "model" / "tt" / "noise" / "noise.json"
+def test_phase_noise_with_a_cut_budget_fails(run, tmp_path):
+    path = run.joinpath(*MODEL, "ss", "noise", "noise.json")
     path.write_text(path.read_text()[:200])
     with pytest.raises(PlotError, match="noise.json"):
-        plots.phase_noise(run, tmp_path / "noise.png", COMMIT)
+        plots.phase_noise(run, tmp_path / "noise.png", COMMIT, CORNERS)
+
+
+def test_phase_noise_with_a_garbled_spectrum_fails(run, tmp_path):
+    path = run.joinpath(*MODEL, "ss", "noise", "noise.json")
+    data = json.loads(path.read_text())
+    data["spectra"]["0.5"]["pump"][3] = -1e-12
+    path.write_text(json.dumps(data))
+    with pytest.raises(PlotError, match="spectrum of pump garbled"):
+        plots.phase_noise(run, tmp_path / "noise.png", COMMIT, CORNERS)
+
+
+def test_jitter_row_corners_from_the_configuration():
+    assert plots.jitter_corners() == ["tt", "ss", "ff"]
+
+
+def test_netlist_kind_names_the_extracted_cells(run):
+    assert plots.netlist_kind(run / "bogvco" / "spec" / "osc" / "tt") == "schematic with ecl_inv and combiner extracted"
+
+
+def test_netlist_kind_without_extraction_is_the_schematic(run):
+    path = run / "bogvco" / "spec" / "osc" / "tt" / "cells.spice"
+    path.write_text(CELLS.replace(", extracted by the project", ""))
+    assert plots.netlist_kind(path.parent) == "schematic"
+
+
+def test_netlist_kind_with_one_cell_extracted(run):
+    path = run / "bogvco" / "spec" / "osc" / "tt" / "cells.spice"
+    path.write_text(CELLS.replace("* combiner, extracted by the project\n", ""))
+    assert plots.netlist_kind(path.parent) == "schematic with ecl_inv extracted"
+
+
+def test_netlist_kind_without_cells_fails(run):
+    path = run / "bogvco" / "spec" / "lock" / "tt" / "cells.spice"
+    path.write_text("* The cells of bench lock\n")
+    with pytest.raises(PlotError, match="no cell"):
+        plots.netlist_kind(path.parent)
+    path.unlink()
+    with pytest.raises(PlotError, match="cells.spice"):
+        plots.netlist_kind(path.parent)
 
 
 def test_cell_layout_names_its_run(run, tmp_path):
