@@ -296,6 +296,7 @@ Plots
 
 Every plot below is drawn by ``make plots RUN=build/signoff COMMIT=hash`` from the build folder of the
 same CI run as the tables, and its title names that run's commit, its bench and its netlist.
+``make datasheet`` stops on a plot whose title names another run.
 
 .. include:: datasheet_figures.rst
    :start-after: .. begin plots

@@ -108,7 +108,8 @@ Routed view
 .. image:: plots/flow_routed.png
    :width: 60 %
 
-``make flow-plot`` renders ``doc/plots/flow_routed.png`` from the final GDS of the last flow run
-(``build/flow/results/ihp-sg13g2/bogvco_logic/base/6_final.gds``) with the kit's layer colours,
-through the klayout module of ``$PYTHON_EXE`` (``flow/render.py``). The committed view is of the
-run above.
+``make flow-plot RUN=build/signoff COMMIT=hash`` renders ``doc/plots/flow_routed.png`` with the
+kit's layer colours (``flow/render.py``) from the final GDS that the CI run's flow bench left in
+``build/flow/results/ihp-sg13g2/bogvco_logic/base/6_final.gds``. The flow's own cell count and core
+area must equal those that the bench printed, so a later flow run is not drawn as that one. The
+title names the run.

@@ -229,5 +229,6 @@ Figures
 .. image:: plots/layout_combiner.png
    :alt: combiner layout
 
-``make layout-plots`` renders both from the built GDS in the kit's layer colours
-(``layout/render.py``).
+``make layout-plots RUN=build/signoff COMMIT=hash`` renders both in the kit's layer colours
+(``layout/render.py``) from the GDS in ``build/layout`` beside the CI run's folder, and each title
+names that run.

@@ -588,9 +588,10 @@ bogvco.behaviour`` at tt on the block figures in tests/cases, with the case forc
 
 .. figure:: plots/cold_start_tt.png
 
-   Cold start at tt, N = 24, model (behavioural loop, starts run of the model bench at tt). The
-   preset holds vctrl at vmid through reset, the search tries bands 4, 2 and 3, counts band 4 as
-   the next band up and keeps 3, and lock rises 3.45 µs after reset release.
+   Cold start at tt, N = 24, model (behavioural loop with the logic, model bench at tt of the CI
+   run named in the title). The preset holds vctrl at vmid through reset, the search tries bands
+   until one holds the loop, and the lock flag rises after the time that the datasheet's cold
+   start row gives.
 
 Filter bench and its planted fault
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -517,9 +517,10 @@ other sources do not use the kicks and agree to the digits shown, and df/dvtail 
 0.3 %. The worst total of the present cells would stand up to 3.6 % higher with the same error,
 inside the 6 ps limit.
 
-.. figure:: plots/phase_noise_ss.png
+.. figure:: plots/phase_noise.png
 
-   Phase noise L(f) by source at ss, band 3, N = 22, C = 0.114, the C of the worst figure at ss
-   (model bench at ss of 30e9e16, schematic), an estimate from .noise and the impulse sensitivity
-   function. Made by ``bogvco.plots`` (``python3 -m bogvco.plots --corner ss --plots phase_noise
-   --noise`` on that run's folder) from the bench's ``noise.json``.
+   Phase noise L(f) by source at the corner and C of the largest total jitter of the model bench
+   at tt, ss and ff, an estimate from .noise and the impulse sensitivity function, with the noise
+   sources on the schematic with ecl_inv and combiner extracted and carried through the loop
+   model. The title names the corner, band, N, C and the CI run. ``make plots`` draws it from
+   that run's ``noise.json``, whose point and total must equal the figures that the bench printed.
