@@ -146,12 +146,14 @@ clean:
 
 # every plot of the documents from the build folder of a CI run, RUN=folder COMMIT=hash, with the
 # run's own build/layout and build/flow beside that folder; a plot that can't be drawn is removed
-# and fails the target
+# and fails the target. The phase-noise plot takes the worst point of the jitter row's corners, or
+# of PLOT_CORNERS for a run of fewer corners.
 RUN ?= build/signoff
 .PHONY: plots datasheet
 plots: deps
 	@test -n "$(COMMIT)" || { echo "plots: give COMMIT, the commit that the run in $(RUN) built"; exit 1; }
-	$(PYTHON) -m bogvco.plots --run $(RUN) --commit $(COMMIT) $(if $(PLOTS),--plots $(PLOTS))
+	$(PYTHON) -m bogvco.plots --run $(RUN) --commit $(COMMIT) $(if $(PLOTS),--plots $(PLOTS)) \
+	  $(if $(PLOT_CORNERS),--corners $(PLOT_CORNERS))
 
 # datasheet tables and every plot from the build folder of a CI run, RUN=folder COMMIT=hash
 datasheet: plots
