@@ -119,6 +119,11 @@ def bench_folder(run, bench, corner):
     return folder
 
 
+def listed(names):
+    names = list(names)
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
 def netlist_kind(folder):
     """The netlist that a bench ran, from the cells that signoff wrote for it: the schematic, with
     every cell that signoff marks as extracted named."""
@@ -133,8 +138,7 @@ def netlist_kind(folder):
             extracted.append(match["cell"])
     if not extracted:
         return "schematic"
-    names = extracted[0] if len(extracted) == 1 else ", ".join(extracted[:-1]) + " and " + extracted[-1]
-    return f"schematic with {names} extracted"
+    return f"schematic with {listed(extracted)} extracted"
 
 
 def printed(folder, name):
@@ -348,7 +352,7 @@ def phase_noise(run, output, commit, corners):
     kind = netlist_kind(folder)
     frequency, curves, total = budget_spectra(folder, point)
 
-    figure, axis = plt.subplots(figsize=(6, 4.6))
+    figure, axis = plt.subplots(figsize=(6, 5))
     for name in sorted(curves, key=lambda name: -np.trapezoid(curves[name][0], frequency)):
         curve, share = curves[name]
         axis.semilogx(frequency, 10 * np.log10(curve / 2), label=f"{name}, {share:.2f} ps")
@@ -357,10 +361,9 @@ def phase_noise(run, output, commit, corners):
     axis.set_xlabel("offset from the carrier (Hz)")
     axis.set_ylabel("L(f) (dBc/Hz)")
     title = (f"Phase noise by source at {point['corner']}, band {point['band']:.0f}, N = {point['n']:.0f}, "
-             f"C = {point['c']:.3f}\nlargest total jitter of {', '.join(corners)} at C of "
-             f"{', '.join(f'{target:g}' for target in TARGETS)}\n"
-             f"{source_line(commit, 'model', MODEL, point['corner'])}, sources on the {kind}\n"
-             "estimate from .noise and the impulse sensitivity function")
+             f"C = {point['c']:.3f}\nlargest total jitter of C = {listed(f'{target:g}' for target in TARGETS)} "
+             f"at {listed(corners)}\n{source_line(commit, 'model', MODEL, point['corner'])}\n"
+             f"noise sources on the {kind}\nestimate from .noise and the impulse sensitivity function")
     axis.set_title(title, fontsize=8)
     axis.legend(fontsize=7, ncol=2)
     axis.grid(alpha=0.3, which="both")

@@ -173,7 +173,7 @@ MODEL = ("bogvco", "spec", "model")
 def test_phase_noise_plot_is_of_the_worst_corner_and_c(run, tmp_path):
     plots.phase_noise(run, tmp_path / "noise.png", COMMIT, CORNERS)
     text = title(tmp_path / "noise.png")
-    assert "at ss, band 4, N = 22, C = 0.504" in text and "of tt, ss, ff at C of 0.1, 0.5, 0.9" in text
+    assert "at ss, band 4, N = 22, C = 0.504" in text and "of C = 0.1, 0.5 and 0.9 at tt, ss and ff" in text
     assert "model bench at ss" in text and COMMIT in text and "impulse sensitivity function" in text
     assert "sources on the schematic with ecl_inv and combiner extracted" in text
 
