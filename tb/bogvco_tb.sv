@@ -222,6 +222,7 @@ module bogvco_tb;
   int windows_run = 0;
   int held_run = 0;
   int held_run_at_storm = 0;
+  int held_run_max = 0;
   int declarations = 0;
   int declarations_not_four = 0;
   int last_run_before_lock = -1;
@@ -241,6 +242,7 @@ module bogvco_tb;
           && !(dut.u_lockdet.window_lor || dut.lor_ref || dut.lor_event))
         held_run++;
       else held_run = 0;
+      if (held_run > held_run_max) held_run_max = held_run;
     end
     if (dut.u_lockdet.counted && dut.u_lockdet.storm) begin
       drops_by_storm++;
@@ -1564,6 +1566,391 @@ module bogvco_tb;
                     in_search, settles, counts, ok, s, band, t_lock_rise - t_second));
   endtask
 
+
+  // hold, flag, close and relock of one return that stops again, for the K3 cases
+  real t_new_hold = -1.0;
+  real hold_after_divided = -1.0;
+  real pump_after_hold = 0.0;
+  real pump_before_hold = 0.0;
+  real clock_gap = 0.0;
+  real watch_gap = 0.0;
+  bit  stayed_flagged = 1'b0;
+  bit  stayed_off = 1'b0;
+
+  // waits from the return's last edge until 3.1 us after the latest flag, watching lor, off, the
+  // hold, the pump and both clocks; the charge before the hold counts from the watchdog's clear
+  task automatic watch_after_return(input real t_edge, input int holds);
+    real t_clear;
+    real charge;
+    real gap;
+    t_new_hold = -1.0;
+    hold_after_divided = -1.0;
+    pump_after_hold = 0.0;
+    pump_before_hold = 0.0;
+    clock_gap = 0.0;
+    watch_gap = 0.0;
+    stayed_flagged = 1'b1;
+    stayed_off = 1'b1;
+    t_clear = -1.0;
+    charge = model.charge_total;
+    while ($realtime - t_lor_rise < 3100.0 || $realtime - t_edge < 16.0 * PERIOD) begin
+      #(0.5);
+      if (!lor) stayed_flagged = 1'b0;
+      if (!off) stayed_off = 1'b0;
+      if (t_clear < 0.0 && t_watch_clr > t_edge) begin
+        t_clear = t_watch_clr;
+        pump_after_hold += model.charge_total - charge;
+        charge = model.charge_total;
+      end
+      if (t_new_hold < 0.0 && model.hold_count > holds) begin
+        t_new_hold = model.hold_time;
+        hold_after_divided = model.hold_time - model.last_div_edge;
+        pump_before_hold += model.charge_total - charge;
+        charge = model.charge_total;
+      end
+      gap = $realtime - model.last_div_edge;
+      if (gap > clock_gap) clock_gap = gap;
+      gap = $realtime - t_watch_rise;
+      if (gap > watch_gap) watch_gap = gap;
+      if ($realtime - t_edge > 5000.0) break;
+    end
+    pump_after_hold += model.charge_total - charge;
+  endtask
+
+  // full return after the close: gated until lock, relock within 3 us
+  task automatic return_gated(output bit ok, output bit gated, output real relock);
+    real t_return;
+    model.resume();
+    `WAIT_FOR(model.first_return_edge > 0.0, 100.0)
+    t_return = model.first_return_edge;
+    gated = 1'b1;
+    while ($realtime - t_return < 3500.0 && !lock) begin
+      #(1.0);
+      if ((en || arm || align) && !lock) gated = 1'b0;
+    end
+    ok = lock && t_lock_rise - t_return <= 3000.0;
+    relock = t_lock_rise - t_return;
+    #(200.0);
+    if (!en) ok = 1'b0;
+  endtask
+
+  // a single edge after the flag, rising or falling at four points of the watchdog's cycle;
+  // the watchdog clears only after two changes, so lor stays set and the gate closes 3 us after
+  // the flag with the divided clock running
+  task automatic case_k3_single_edge();
+    bit  ok;
+    bit  all_ok;
+    bit  gated;
+    real t_flag;
+    real t_edge;
+    real held_charge;
+    real close_ns;
+    real relock;
+    real latest_relock;
+    int  flags;
+    int  clrs;
+    int  aligns;
+    int  engages;
+    int  holds;
+    string reason;
+    power_up(1.0);
+    wait_until_lock(6000.0, ok);
+    all_ok = ok;
+    reason = ok ? "" : " no first lock;";
+    latest_relock = 0.0;
+    for (int run = 0; run < 8; run++) begin
+      #(500.0);
+      @(posedge dut.u_watchdog.watch_clk);
+      model.stop_request = run % 2 == 0 ? 1 : 2;
+      `WAIT_FOR(model.ref_stopped, 100.0)
+      `WAIT_FOR(hold, 10.0)
+      #(0.5);
+      held_charge = model.charge_total;
+      `WAIT_FOR(lor, 300.0)
+      t_flag = t_lor_rise;
+      flags = lor_rises;
+      clrs = watch_clrs;
+      aligns = align_rises;
+      engages = model.align_holds;
+      holds = model.hold_count;
+      #(100.0 + PERIOD * real'(run / 2));
+      model.stop_countdown = 1;
+      model.resume();
+      `WAIT_FOR(model.ref_stopped, 100.0)
+      t_edge = model.last_ref_edge;
+      watch_after_return(t_edge, holds);
+      held_charge = model.charge_total - held_charge;
+      close_ns = t_en_fall - t_flag;
+      $display("value K3_single_edge_close%0d_ns = %0.4f", run, close_ns);
+      if (!stayed_flagged || !stayed_off || !hold || lor_rises != flags || watch_clrs != clrs
+          || align_rises != aligns || model.align_holds != engages
+          || magnitude(held_charge) > 1e-18 || clock_gap > PERIOD + 0.1
+          || watch_gap > 2.0 * PERIOD + 0.1 || close_ns < 2990.0 || close_ns > 3030.0
+          || t_watch_preset <= t_en_fall || t_arm_fall < t_en_fall || arm
+          || magnitude(model.v2 - VMID) > 1e-4) begin
+        all_ok = 1'b0;
+        reason = {reason, $sformatf(" run %0d: lor held %0d, off held %0d, hold %0d, new flags %0d, clr %0d, align %0d, counter holds %0d, charge %0.3g C, clock gaps %0.1f and %0.1f ns, en fell %0.1f ns after the flag, preset %0.1f ns after en, arm %0d, vctrl %0.4f V;",
+                                    run, stayed_flagged, stayed_off, hold, lor_rises - flags,
+                                    watch_clrs - clrs, align_rises - aligns,
+                                    model.align_holds - engages, held_charge, clock_gap,
+                                    watch_gap, close_ns, t_watch_preset - t_en_fall, arm,
+                                    model.v2)};
+      end
+      return_gated(ok, gated, relock);
+      if (relock > latest_relock) latest_relock = relock;
+      if (!ok || !gated) begin
+        all_ok = 1'b0;
+        reason = {reason, $sformatf(" run %0d: relock %0d after %0.0f ns, gated %0d;", run, ok,
+                                    relock, gated)};
+      end
+    end
+    value("K3_single_edge_relock_us", latest_relock / 1000.0);
+    check("K3_single_edge", all_ok, reason);
+  endtask
+
+  // a return of three falling edges at eight points of the watchdog's cycle, stopped before the
+  // watchdog's clear: align rises with no reference edge after it, the counter is released by
+  // its own time-out, the hold stops the pump again and lor is flagged again, and the gate
+  // closes 3 us after that flag
+  task automatic case_k3_return_timeout();
+    bit  ok;
+    bit  all_ok;
+    bit  gated;
+    real t_edge;
+    real t_flag;
+    real held_charge;
+    real flag_periods;
+    real latest_flag;
+    real longest_gap;
+    real close_ns;
+    real relock;
+    int  flags;
+    int  clrs;
+    int  aligns;
+    int  engages;
+    int  holds;
+    string reason;
+    power_up(1.0);
+    wait_until_lock(6000.0, ok);
+    all_ok = ok;
+    reason = ok ? "" : " no first lock;";
+    latest_flag = 0.0;
+    longest_gap = 0.0;
+    for (int run = 0; run < 8; run++) begin
+      #(500.0);
+      @(posedge dut.u_watchdog.watch_clk);
+      model.stop_request = run % 2 == 0 ? 1 : 2;
+      `WAIT_FOR(model.ref_stopped, 100.0)
+      `WAIT_FOR(hold, 10.0)
+      #(0.5);
+      held_charge = model.charge_total;
+      `WAIT_FOR(lor, 300.0)
+      t_flag = t_lor_rise;
+      flags = lor_rises;
+      clrs = watch_clrs;
+      aligns = align_rises;
+      engages = model.align_holds;
+      holds = model.hold_count;
+      #(100.0 + PERIOD * real'(run / 2));
+      held_charge = model.charge_total - held_charge;
+      model.stop_countdown = run % 2 == 0 ? 5 : 6;
+      model.resume();
+      `WAIT_FOR(model.ref_stopped, 100.0)
+      t_edge = model.last_ref_edge;
+      watch_after_return(t_edge, holds);
+      flag_periods = (t_lor_rise - t_edge) / PERIOD;
+      close_ns = t_en_fall - t_lor_rise;
+      if (flag_periods > latest_flag) latest_flag = flag_periods;
+      if (clock_gap > longest_gap) longest_gap = clock_gap;
+      $display("value K3_return_timeout_flag%0d_periods = %0.4f", run, flag_periods);
+      if (magnitude(held_charge) > 1e-18 || watch_clrs != clrs + 1 || t_watch_clr <= t_edge
+          || align_rises != aligns + 1 || t_align_rise <= t_edge
+          || model.align_holds != engages + 1 || model.align_engage <= t_edge
+          || magnitude(model.align_release - model.align_engage - model.ALIGN_TIMEOUT) > 0.01
+          || t_new_hold < model.align_release || hold_after_divided > 3.0 || !hold
+          || magnitude(pump_before_hold) > 3.0e-9 * 46.6e-6 || magnitude(pump_after_hold) > 1e-18
+          || lor_rises != flags + 1 || t_lor_rise <= t_edge || flag_periods > 16.0 || !lor
+          || clock_gap > PERIOD + model.ALIGN_TIMEOUT + model.ALIGN_LATENCY + 1.0
+          || watch_gap > 2.0 * (PERIOD + model.ALIGN_TIMEOUT + model.ALIGN_LATENCY + 1.0)
+          || close_ns < 2990.0 || close_ns > 3030.0 || t_watch_preset <= t_en_fall || arm) begin
+        all_ok = 1'b0;
+        reason = {reason, $sformatf(" run %0d: charge in the outage %0.3g C, clr %0d at %0.1f ns after the last edge, align %0d at %0.1f, counter held %0d at %0.1f for %0.1f ns, hold %0.2f ns after the divided edge, charge %0.3g C before and %0.3g C after the hold, flags %0d at %0.2f periods, clock gaps %0.1f and %0.1f ns, en fell %0.1f ns after the flag, arm %0d;",
+                                    run, held_charge, watch_clrs - clrs, t_watch_clr - t_edge,
+                                    align_rises - aligns, t_align_rise - t_edge,
+                                    model.align_holds - engages, model.align_engage - t_edge,
+                                    model.align_release - model.align_engage, hold_after_divided,
+                                    pump_before_hold, pump_after_hold, lor_rises - flags,
+                                    flag_periods, clock_gap, watch_gap, close_ns, arm)};
+      end
+      return_gated(ok, gated, relock);
+      if (!ok || !gated) begin
+        all_ok = 1'b0;
+        reason = {reason, $sformatf(" run %0d: relock %0d after %0.0f ns, gated %0d;", run, ok,
+                                    relock, gated)};
+      end
+    end
+    value("K3_return_timeout_latest_flag_periods", latest_flag);
+    value("K3_return_timeout_longest_gap_ns", longest_gap);
+    check("K3_return_timeout", all_ok, reason);
+  endtask
+
+  // lor_seen across reads of other registers: BAND before the first STATUS read, NDIV between
+  // the two
+  task automatic case_k3_lor_seen();
+    bit ok;
+    bit relocked;
+    logic [7:0] status_before;
+    logic [7:0] band_read;
+    logic [7:0] first;
+    logic [7:0] ndiv_read;
+    logic [7:0] second;
+    bit seen_outage;
+    bit seen_band;
+    bit seen_first;
+    bit seen_ndiv;
+    power_up(1.0);
+    wait_until_lock(6000.0, ok);
+    #(300.0);
+    spi_read(7'h04, status_before);
+    outage(1'b0, 300.0);
+    wait_until_lock(3000.0, relocked);
+    #(300.0);
+    seen_outage = dut.u_spi.lor_seen;
+    spi_read(7'h03, band_read);
+    seen_band = dut.u_spi.lor_seen;
+    spi_read(7'h04, first);
+    seen_first = dut.u_spi.lor_seen;
+    spi_read(7'h01, ndiv_read);
+    seen_ndiv = dut.u_spi.lor_seen;
+    spi_read(7'h04, second);
+    check("K3_lor_seen_read", ok && relocked && lor_rises == 1 && status_before == 8'h01
+          && seen_outage && band_read == 8'h04 && seen_band && first == 8'h11 && !seen_first
+          && ndiv_read == 8'h02 && !seen_ndiv && second == 8'h01,
+          $sformatf("lock %0d, relock %0d, flags %0d, STATUS 0x%02h, lor_seen %0d after the outage, BAND 0x%02h, lor_seen %0d, STATUS 0x%02h, lor_seen %0d, NDIV 0x%02h, lor_seen %0d, STATUS 0x%02h",
+                    ok, relocked, lor_rises, status_before, seen_outage, band_read, seen_band, first,
+                    seen_first, ndiv_read, seen_ndiv, second));
+  endtask
+
+  // outages of 0.8 and 2.0 us (3.1 and 7.8 windows of 32 cycles) with the hold armed, each
+  // started at four points of a lock window and ended before the 3 us close
+  task automatic case_k3_outage_windows();
+    bit  ok;
+    bit  all_ok;
+    bit  armed;
+    bit  gate_open;
+    bit  flag_seen;
+    bit  hold_at_flag;
+    real lengths[2];
+    int  frozen[4];
+    real t_stop;
+    real t_return;
+    real relock;
+    real latest_relock;
+    real error;
+    real worst;
+    real run_worst;
+    real run_step;
+    real step;
+    int  falls;
+    int  lock_drops;
+    int  flags;
+    int  storms;
+    int  holds;
+    int  held_most;
+    logic [7:0] ctrl;
+    string reason;
+    lengths = '{800.0, 2000.0};
+    frozen = '{1, 3, 16, 31};
+    power_up(1.0);
+    wait_until_lock(6000.0, ok);
+    #(300.0);
+    spi_read(7'h00, ctrl);
+    all_ok = ok && ctrl == 8'h03;
+    reason = ok ? "" : " no first lock;";
+    if (ctrl != 8'h03) reason = {reason, $sformatf(" CTRL 0x%02h;", ctrl)};
+    worst = 0.0;
+    step = 0.0;
+    latest_relock = 0.0;
+    held_most = 0;
+    for (int run = 0; run < 8; run++) begin
+      #(1000.0);
+      // the stop comes after the next rising edge, which leaves the window timer at frozen[]
+      for (int cycle = 0; cycle < 40; cycle++) begin
+        @(negedge ref_logic);
+        if (dut.u_lockdet.timer == 5'(frozen[run % 4] - 1)) break;
+      end
+      falls = en_falls;
+      lock_drops = lock_falls;
+      flags = lor_rises;
+      storms = drops_by_storm;
+      holds = model.hold_count;
+      held_run_max = 0;
+      armed = lock && arm;
+      gate_open = en;
+      flag_seen = 1'b0;
+      hold_at_flag = 1'b0;
+      run_worst = 0.0;
+      run_step = 0.0;
+      model.stop_request = 1;
+      `WAIT_FOR(model.ref_stopped, 100.0)
+      t_stop = model.last_ref_edge;
+      while ($realtime - t_stop < lengths[run / 4]) begin
+        #(1.0);
+        if (!arm) armed = 1'b0;
+        if (!en) gate_open = 1'b0;
+        if (lor && !flag_seen) begin
+          flag_seen = 1'b1;
+          hold_at_flag = hold;
+        end
+        error = magnitude(divided_error());
+        if (flag_seen && error > run_worst) run_worst = error;
+        if (!flag_seen && error > run_step) run_step = error;
+      end
+      model.resume();
+      `WAIT_FOR(model.first_return_edge > 0.0, 100.0)
+      t_return = model.first_return_edge;
+      while ($realtime - t_return < 3000.0 && !lock) begin
+        #(1.0);
+        if (!arm) armed = 1'b0;
+        if (!en) gate_open = 1'b0;
+        error = magnitude(divided_error());
+        if (error > run_worst) run_worst = error;
+      end
+      ok = lock;
+      relock = t_lock_rise - t_return;
+      repeat (2 * 32) begin
+        #(PERIOD);
+        if (!arm) armed = 1'b0;
+        if (!en) gate_open = 1'b0;
+        error = magnitude(divided_error());
+        if (error > run_worst) run_worst = error;
+      end
+      if (run_worst > worst) worst = run_worst;
+      if (run_step > step) step = run_step;
+      if (relock > latest_relock) latest_relock = relock;
+      if (held_run_max > held_most) held_most = held_run_max;
+      $display("value K3_outage_windows_error%0d_percent = %0.4f", run, 100.0 * run_worst);
+      if (!ok || !lock || relock > 3000.0 || !armed || !gate_open || en_falls != falls || !en
+          || !flag_seen || !hold_at_flag || model.hold_count <= holds || lor_rises != flags + 1
+          || lock_falls != lock_drops + 1 || t_lock_fall < t_lor_rise
+          || t_lock_fall - t_lor_rise > 1.0 || drops_by_storm != storms || held_run_max >= 3
+          || run_worst >= 0.01 || run_step >= 0.04) begin
+        all_ok = 1'b0;
+        reason = {reason, $sformatf(" %0.1f us from timer %0d: relock %0d after %0.0f ns, armed throughout %0d, open throughout %0d, en falls %0d, hold at the flag %0d, flags %0d, lock falls %0d at %0.2f ns after lor, storm drops %0d, held windows in a row %0d, error %0.3f %% from the flag and %0.3f %% before it;",
+                                    lengths[run / 4] / 1000.0, frozen[run % 4], ok, relock,
+                                    armed, gate_open, en_falls - falls, hold_at_flag,
+                                    lor_rises - flags, lock_falls - lock_drops,
+                                    t_lock_fall - t_lor_rise, drops_by_storm - storms,
+                                    held_run_max, 100.0 * run_worst, 100.0 * run_step)};
+      end
+    end
+    value("K3_outage_windows_error_percent", 100.0 * worst);
+    value("K3_outage_windows_step_percent", 100.0 * step);
+    value("K3_outage_windows_relock_us", latest_relock / 1000.0);
+    value("K3_outage_windows_held_run", real'(held_most));
+    check("K3_outage_windows", all_ok, reason);
+  endtask
+
   // whole-bench bound in simulated time
   initial begin
     #(10.0e6);
@@ -1610,6 +1997,10 @@ module bogvco_tb;
     case_v6_running();
     case_w2();
     case_restart_search();
+    case_k3_single_edge();
+    case_k3_return_timeout();
+    case_k3_lor_seen();
+    case_k3_outage_windows();
     value("W3_band_to_open_min_ns", band_to_open_min);
     check("W3_band_settled", band_to_open_min >= 8.0 * PERIOD - 0.01,
           $sformatf("the band moved %0.1f ns before the preset opened", band_to_open_min));

@@ -84,6 +84,7 @@ module loop_model (
   int  align_holds = 0;
   int  align_rises = 0;
   real align_release = -1.0;
+  real align_engage = -1.0;
 
   // divider: phase in divided cycles at phase_time, advancing at f_div per ns; an edge that was
   // planned runs only while its generation is current
@@ -276,6 +277,7 @@ module loop_model (
         if (planned == generation && align_state == 1) begin
           align_state = 2;
           phase_time = $realtime;
+          align_engage = $realtime;
           align_holds++;
           release_later(ALIGN_TIMEOUT);
         end
