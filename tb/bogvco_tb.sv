@@ -1827,8 +1827,8 @@ module bogvco_tb;
           && seen_outage && band_read == 8'h04 && seen_band && first == 8'h11 && !seen_first
           && ndiv_read == 8'h02 && !seen_ndiv && second == 8'h01,
           $sformatf("lock %0d, relock %0d, flags %0d, STATUS 0x%02h, lor_seen %0d after the outage, BAND 0x%02h, lor_seen %0d, STATUS 0x%02h, lor_seen %0d, NDIV 0x%02h, lor_seen %0d, STATUS 0x%02h",
-                    ok, relocked, lor_rises, status_before, seen_outage, band_read, seen_band, first,
-                    seen_first, ndiv_read, seen_ndiv, second));
+                    ok, relocked, lor_rises, status_before, seen_outage, band_read, seen_band,
+                    first, seen_first, ndiv_read, seen_ndiv, second));
   endtask
 
   // outages of 0.8 and 2.0 us (3.1 and 7.8 windows of 32 cycles) with the hold armed, each
