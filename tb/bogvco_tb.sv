@@ -223,6 +223,8 @@ module bogvco_tb;
   int held_run = 0;
   int held_run_at_storm = 0;
   int held_run_max = 0;
+  int hold_lor_run = 0;
+  int hold_lor_run_max = 0;
   int declarations = 0;
   int declarations_not_four = 0;
   int last_run_before_lock = -1;
@@ -243,6 +245,11 @@ module bogvco_tb;
         held_run++;
       else held_run = 0;
       if (held_run > held_run_max) held_run_max = held_run;
+      if ((dut.u_lockdet.window_hold || dut.hold_ref)
+          && (dut.u_lockdet.window_lor || dut.lor_ref || dut.lor_event))
+        hold_lor_run++;
+      else hold_lor_run = 0;
+      if (hold_lor_run > hold_lor_run_max) hold_lor_run_max = hold_lor_run;
     end
     if (dut.u_lockdet.counted && dut.u_lockdet.storm) begin
       drops_by_storm++;
@@ -1831,25 +1838,67 @@ module bogvco_tb;
                     first, seen_first, ndiv_read, seen_ndiv, second));
   endtask
 
+  // arm, gate and divided frequency through outages and their relocks; the error is kept
+  // apart for the step across R before a flag, the holdover after it and the relock
+  bit  outage_armed = 1'b0;
+  bit  outage_open = 1'b0;
+  bit  outage_flagged = 1'b0;
+  bit  outage_hold_at_flags = 1'b0;
+  real outage_first_flag = -1.0;
+  real outage_step = 0.0;
+  real outage_holdover = 0.0;
+  real outage_relock = 0.0;
+
+  task automatic outage_track_start();
+    outage_armed = lock && arm;
+    outage_open = en;
+    outage_flagged = 1'b0;
+    outage_hold_at_flags = 1'b1;
+    outage_first_flag = -1.0;
+    outage_step = 0.0;
+    outage_holdover = 0.0;
+    outage_relock = 0.0;
+  endtask
+
+  task automatic outage_stop();
+    outage_flagged = 1'b0;
+    model.stop_request = 1;
+    `WAIT_FOR(model.ref_stopped, 100.0)
+  endtask
+
+  task automatic outage_track(input real length, input bit until_lock);
+    real begin_time;
+    real error;
+    begin_time = $realtime;
+    while ($realtime - begin_time < length && !(until_lock && lock)) begin
+      #(1.0);
+      if (!arm) outage_armed = 1'b0;
+      if (!en) outage_open = 1'b0;
+      if (lor && !outage_flagged) begin
+        outage_flagged = 1'b1;
+        if (outage_first_flag < 0.0) outage_first_flag = t_lor_rise;
+        if (!hold) outage_hold_at_flags = 1'b0;
+      end
+      error = magnitude(divided_error());
+      if (!model.ref_stopped) begin
+        if (error > outage_relock) outage_relock = error;
+      end else if (outage_flagged) begin
+        if (error > outage_holdover) outage_holdover = error;
+      end else if (error > outage_step) outage_step = error;
+    end
+  endtask
+
   // outages of 0.8 and 2.0 us (3.1 and 7.8 windows of 32 cycles) with the hold armed, each
   // started at four points of a lock window and ended before the 3 us close
   task automatic case_k3_outage_windows();
     bit  ok;
     bit  all_ok;
-    bit  armed;
-    bit  gate_open;
-    bit  flag_seen;
-    bit  hold_at_flag;
     real lengths[2];
     int  frozen[4];
-    real t_stop;
     real t_return;
     real relock;
     real latest_relock;
-    real error;
     real worst;
-    real run_worst;
-    real run_step;
     real step;
     int  falls;
     int  lock_drops;
@@ -1885,63 +1934,38 @@ module bogvco_tb;
       storms = drops_by_storm;
       holds = model.hold_count;
       held_run_max = 0;
-      armed = lock && arm;
-      gate_open = en;
-      flag_seen = 1'b0;
-      hold_at_flag = 1'b0;
-      run_worst = 0.0;
-      run_step = 0.0;
-      model.stop_request = 1;
-      `WAIT_FOR(model.ref_stopped, 100.0)
-      t_stop = model.last_ref_edge;
-      while ($realtime - t_stop < lengths[run / 4]) begin
-        #(1.0);
-        if (!arm) armed = 1'b0;
-        if (!en) gate_open = 1'b0;
-        if (lor && !flag_seen) begin
-          flag_seen = 1'b1;
-          hold_at_flag = hold;
-        end
-        error = magnitude(divided_error());
-        if (flag_seen && error > run_worst) run_worst = error;
-        if (!flag_seen && error > run_step) run_step = error;
-      end
+      outage_track_start();
+      outage_stop();
+      outage_track(lengths[run / 4], 1'b0);
       model.resume();
       `WAIT_FOR(model.first_return_edge > 0.0, 100.0)
       t_return = model.first_return_edge;
-      while ($realtime - t_return < 3000.0 && !lock) begin
-        #(1.0);
-        if (!arm) armed = 1'b0;
-        if (!en) gate_open = 1'b0;
-        error = magnitude(divided_error());
-        if (error > run_worst) run_worst = error;
-      end
+      outage_track(3000.0, 1'b1);
       ok = lock;
       relock = t_lock_rise - t_return;
-      repeat (2 * 32) begin
-        #(PERIOD);
-        if (!arm) armed = 1'b0;
-        if (!en) gate_open = 1'b0;
-        error = magnitude(divided_error());
-        if (error > run_worst) run_worst = error;
-      end
-      if (run_worst > worst) worst = run_worst;
-      if (run_step > step) step = run_step;
+      outage_track(2.0 * WINDOW, 1'b0);
+      if (outage_holdover > worst) worst = outage_holdover;
+      if (outage_relock > worst) worst = outage_relock;
+      if (outage_step > step) step = outage_step;
       if (relock > latest_relock) latest_relock = relock;
       if (held_run_max > held_most) held_most = held_run_max;
-      $display("value K3_outage_windows_error%0d_percent = %0.4f", run, 100.0 * run_worst);
-      if (!ok || !lock || relock > 3000.0 || !armed || !gate_open || en_falls != falls || !en
-          || !flag_seen || !hold_at_flag || model.hold_count <= holds || lor_rises != flags + 1
-          || lock_falls != lock_drops + 1 || t_lock_fall < t_lor_rise
-          || t_lock_fall - t_lor_rise > 1.0 || drops_by_storm != storms || held_run_max >= 3
-          || run_worst >= 0.01 || run_step >= 0.04) begin
+      $display("value K3_outage_windows_error%0d_percent = %0.4f", run,
+               100.0 * (outage_holdover > outage_relock ? outage_holdover : outage_relock));
+      if (!ok || relock > 3000.0 || !outage_armed || !outage_open || en_falls != falls || !en
+          || !outage_hold_at_flags || model.hold_count <= holds || lor_rises != flags + 1
+          || lock_falls != lock_drops + 1 || t_lock_fall < outage_first_flag
+          || t_lock_fall - outage_first_flag > 1.0 || drops_by_storm != storms
+          || held_run_max >= 3 || outage_holdover >= 0.01 || outage_relock >= 0.01
+          || outage_step >= 0.04) begin
         all_ok = 1'b0;
-        reason = {reason, $sformatf(" %0.1f us from timer %0d: relock %0d after %0.0f ns, armed throughout %0d, open throughout %0d, en falls %0d, hold at the flag %0d, flags %0d, lock falls %0d at %0.2f ns after lor, storm drops %0d, held windows in a row %0d, error %0.3f %% from the flag and %0.3f %% before it;",
+        reason = {reason, $sformatf(" %0.1f us from timer %0d: relock %0d after %0.0f ns, armed throughout %0d, open throughout %0d, en falls %0d, hold at the flag %0d, flags %0d, lock falls %0d at %0.2f ns after lor, storm drops %0d, held windows in a row %0d, error %0.3f %% in holdover, %0.3f %% in the relock, %0.3f %% before the flag;",
                                     lengths[run / 4] / 1000.0, frozen[run % 4], ok, relock,
-                                    armed, gate_open, en_falls - falls, hold_at_flag,
-                                    lor_rises - flags, lock_falls - lock_drops,
-                                    t_lock_fall - t_lor_rise, drops_by_storm - storms,
-                                    held_run_max, 100.0 * run_worst, 100.0 * run_step)};
+                                    outage_armed, outage_open, en_falls - falls,
+                                    outage_hold_at_flags, lor_rises - flags,
+                                    lock_falls - lock_drops, t_lock_fall - outage_first_flag,
+                                    drops_by_storm - storms, held_run_max,
+                                    100.0 * outage_holdover, 100.0 * outage_relock,
+                                    100.0 * outage_step)};
       end
     end
     value("K3_outage_windows_error_percent", 100.0 * worst);
@@ -1949,6 +1973,60 @@ module bogvco_tb;
     value("K3_outage_windows_relock_us", latest_relock / 1000.0);
     value("K3_outage_windows_held_run", real'(held_most));
     check("K3_outage_windows", all_ok, reason);
+  endtask
+
+  // three outages of 200 ns, 32 reference cycles apart, so that three windows in a row see the
+  // hold and lor; the three-held-windows rule must not count them
+  task automatic case_k3_outage_burst();
+    bit  ok;
+    real t_return;
+    int  falls;
+    int  lock_drops;
+    int  flags;
+    int  storms;
+    int  holds;
+    power_up(1.0);
+    wait_until_lock(6000.0, ok);
+    #(1000.0);
+    for (int cycle = 0; cycle < 40; cycle++) begin
+      @(negedge ref_logic);
+      if (dut.u_lockdet.timer == 5'd15) break;
+    end
+    falls = en_falls;
+    lock_drops = lock_falls;
+    flags = lor_rises;
+    storms = drops_by_storm;
+    holds = model.hold_count;
+    held_run_max = 0;
+    hold_lor_run_max = 0;
+    outage_track_start();
+    for (int burst = 0; burst < 3; burst++) begin
+      outage_stop();
+      outage_track(200.0, 1'b0);
+      model.resume();
+      `WAIT_FOR(model.first_return_edge > 0.0, 100.0)
+      if (burst < 2) outage_track(32.0 * PERIOD - 1.0, 1'b0);
+    end
+    t_return = model.first_return_edge;
+    outage_track(3000.0, 1'b1);
+    ok = lock && t_lock_rise - t_return <= 3000.0;
+    outage_track(2.0 * WINDOW, 1'b0);
+    value("K3_outage_burst_hold_lor_windows", real'(hold_lor_run_max));
+    value("K3_outage_burst_holdover_percent", 100.0 * outage_holdover);
+    value("K3_outage_burst_relock_percent", 100.0 * outage_relock);
+    value("K3_outage_burst_relock_us", ok ? (t_lock_rise - t_return) / 1000.0 : -1.0);
+    check("K3_outage_burst", ok && outage_armed && outage_open && en_falls == falls && en
+          && outage_hold_at_flags && model.hold_count >= holds + 3 && lor_rises == flags + 3
+          && lock_falls == lock_drops + 1 && t_lock_fall >= outage_first_flag
+          && t_lock_fall - outage_first_flag <= 1.0 && drops_by_storm == storms
+          && held_run_max == 0 && hold_lor_run_max >= 3 && outage_holdover < 0.01
+          && outage_relock < 0.04 && outage_step < 0.04,
+          $sformatf("relock %0d after %0.0f ns, armed throughout %0d, open throughout %0d, en falls %0d, hold at each flag %0d, holds %0d, flags %0d, lock falls %0d at %0.2f ns after the first flag, storm drops %0d, held windows %0d, windows with the hold and lor in a row %0d, error %0.3f %% in holdover, %0.3f %% in the relocks, %0.3f %% before the flags",
+                    ok, t_lock_rise - t_return, outage_armed, outage_open, en_falls - falls,
+                    outage_hold_at_flags, model.hold_count - holds, lor_rises - flags,
+                    lock_falls - lock_drops, t_lock_fall - outage_first_flag,
+                    drops_by_storm - storms, held_run_max, hold_lor_run_max,
+                    100.0 * outage_holdover, 100.0 * outage_relock, 100.0 * outage_step));
   endtask
 
   // whole-bench bound in simulated time
@@ -2001,6 +2079,7 @@ module bogvco_tb;
     case_k3_return_timeout();
     case_k3_lor_seen();
     case_k3_outage_windows();
+    case_k3_outage_burst();
     value("W3_band_to_open_min_ns", band_to_open_min);
     check("W3_band_settled", band_to_open_min >= 8.0 * PERIOD - 0.01,
           $sformatf("the band moved %0.1f ns before the preset opened", band_to_open_min));
