@@ -1574,26 +1574,26 @@ module bogvco_tb;
   endtask
 
 
-  // hold, flag, close and relock of one return that stops again, for the K3 cases
+  // hold, flag, pump and clocks after a return that stops again
   real t_new_hold = -1.0;
   real hold_after_divided = -1.0;
-  real pump_after_hold = 0.0;
-  real pump_before_hold = 0.0;
+  real pump_held = 0.0;
+  real pump_free = 0.0;
   real clock_gap = 0.0;
   real watch_gap = 0.0;
   bit  stayed_flagged = 1'b0;
   bit  stayed_off = 1'b0;
 
-  // waits from the return's last edge until 3.1 us after the latest flag, watching lor, off, the
-  // hold, the pump and both clocks; the charge before the hold counts from the watchdog's clear
+  // waits from the return's last edge until 3.1 us after the latest flag; the pump's charge is
+  // kept apart while a hold is set and from the watchdog's clear to the next hold
   task automatic watch_after_return(input real t_edge, input int holds);
     real t_clear;
     real charge;
     real gap;
     t_new_hold = -1.0;
     hold_after_divided = -1.0;
-    pump_after_hold = 0.0;
-    pump_before_hold = 0.0;
+    pump_held = 0.0;
+    pump_free = 0.0;
     clock_gap = 0.0;
     watch_gap = 0.0;
     stayed_flagged = 1'b1;
@@ -1606,13 +1606,13 @@ module bogvco_tb;
       if (!off) stayed_off = 1'b0;
       if (t_clear < 0.0 && t_watch_clr > t_edge) begin
         t_clear = t_watch_clr;
-        pump_after_hold += model.charge_total - charge;
+        pump_held += model.charge_total - charge;
         charge = model.charge_total;
       end
       if (t_new_hold < 0.0 && model.hold_count > holds) begin
         t_new_hold = model.hold_time;
         hold_after_divided = model.hold_time - model.last_div_edge;
-        pump_before_hold += model.charge_total - charge;
+        pump_free += model.charge_total - charge;
         charge = model.charge_total;
       end
       gap = $realtime - model.last_div_edge;
@@ -1621,7 +1621,7 @@ module bogvco_tb;
       if (gap > watch_gap) watch_gap = gap;
       if ($realtime - t_edge > 5000.0) break;
     end
-    pump_after_hold += model.charge_total - charge;
+    pump_held += model.charge_total - charge;
   endtask
 
   // full return after the close: gated until lock, relock within 3 us
@@ -1724,7 +1724,6 @@ module bogvco_tb;
     bit  all_ok;
     bit  gated;
     real t_edge;
-    real t_flag;
     real held_charge;
     real flag_periods;
     real latest_flag;
@@ -1752,7 +1751,6 @@ module bogvco_tb;
       #(0.5);
       held_charge = model.charge_total;
       `WAIT_FOR(lor, 300.0)
-      t_flag = t_lor_rise;
       flags = lor_rises;
       clrs = watch_clrs;
       aligns = align_rises;
@@ -1775,7 +1773,7 @@ module bogvco_tb;
           || model.align_holds != engages + 1 || model.align_engage <= t_edge
           || magnitude(model.align_release - model.align_engage - model.ALIGN_TIMEOUT) > 0.01
           || t_new_hold < model.align_release || hold_after_divided > 3.0 || !hold
-          || magnitude(pump_before_hold) > 3.0e-9 * 46.6e-6 || magnitude(pump_after_hold) > 1e-18
+          || magnitude(pump_free) > 3.0e-9 * model.GAIN_CODE4 || magnitude(pump_held) > 1e-18
           || lor_rises != flags + 1 || t_lor_rise <= t_edge || flag_periods > 16.0 || !lor
           || clock_gap > PERIOD + model.ALIGN_TIMEOUT + model.ALIGN_LATENCY + 1.0
           || watch_gap > 2.0 * (PERIOD + model.ALIGN_TIMEOUT + model.ALIGN_LATENCY + 1.0)
@@ -1786,7 +1784,7 @@ module bogvco_tb;
                                     align_rises - aligns, t_align_rise - t_edge,
                                     model.align_holds - engages, model.align_engage - t_edge,
                                     model.align_release - model.align_engage, hold_after_divided,
-                                    pump_before_hold, pump_after_hold, lor_rises - flags,
+                                    pump_free, pump_held, lor_rises - flags,
                                     flag_periods, clock_gap, watch_gap, close_ns, arm)};
       end
       return_gated(ok, gated, relock);
