@@ -1728,6 +1728,8 @@ module bogvco_tb;
     real flag_periods;
     real latest_flag;
     real longest_gap;
+    real latest_hold;
+    real largest_free;
     real close_ns;
     real relock;
     int  flags;
@@ -1742,6 +1744,8 @@ module bogvco_tb;
     reason = ok ? "" : " no first lock;";
     latest_flag = 0.0;
     longest_gap = 0.0;
+    latest_hold = 0.0;
+    largest_free = 0.0;
     for (int run = 0; run < 8; run++) begin
       #(500.0);
       @(posedge dut.u_watchdog.watch_clk);
@@ -1767,6 +1771,9 @@ module bogvco_tb;
       close_ns = t_en_fall - t_lor_rise;
       if (flag_periods > latest_flag) latest_flag = flag_periods;
       if (clock_gap > longest_gap) longest_gap = clock_gap;
+      if (hold_after_divided > latest_hold) latest_hold = hold_after_divided;
+      if (magnitude(pump_free) > largest_free) largest_free = magnitude(pump_free);
+      $display("value K3_return_timeout_close%0d_ns = %0.4f", run, close_ns);
       $display("value K3_return_timeout_flag%0d_periods = %0.4f", run, flag_periods);
       if (magnitude(held_charge) > 1e-18 || watch_clrs != clrs + 1 || t_watch_clr <= t_edge
           || align_rises != aligns + 1 || t_align_rise <= t_edge
@@ -1796,6 +1803,8 @@ module bogvco_tb;
     end
     value("K3_return_timeout_latest_flag_periods", latest_flag);
     value("K3_return_timeout_longest_gap_ns", longest_gap);
+    value("K3_return_timeout_latest_hold_ns", latest_hold);
+    value("K3_return_timeout_free_charge_fc", largest_free * 1e15);
     check("K3_return_timeout", all_ok, reason);
   endtask
 
