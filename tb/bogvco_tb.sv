@@ -1688,6 +1688,7 @@ module bogvco_tb;
       watch_after_return(t_edge, holds);
       held_charge = model.charge_total - held_charge;
       close_ns = t_en_fall - t_flag;
+      $display("value K3_single_edge_edge%0d_ns = %0.4f", run, t_edge - t_flag);
       $display("value K3_single_edge_close%0d_ns = %0.4f", run, close_ns);
       if (!stayed_flagged || !stayed_off || !hold || lor_rises != flags || watch_clrs != clrs
           || align_rises != aligns || model.align_holds != engages
@@ -1773,6 +1774,8 @@ module bogvco_tb;
       if (clock_gap > longest_gap) longest_gap = clock_gap;
       if (hold_after_divided > latest_hold) latest_hold = hold_after_divided;
       if (magnitude(pump_free) > largest_free) largest_free = magnitude(pump_free);
+      $display("value K3_return_timeout_clear%0d_ns = %0.4f", run, t_watch_clr - t_edge);
+      $display("value K3_return_timeout_align%0d_ns = %0.4f", run, t_align_rise - t_edge);
       $display("value K3_return_timeout_close%0d_ns = %0.4f", run, close_ns);
       $display("value K3_return_timeout_flag%0d_periods = %0.4f", run, flag_periods);
       if (magnitude(held_charge) > 1e-18 || watch_clrs != clrs + 1 || t_watch_clr <= t_edge
