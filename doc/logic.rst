@@ -148,8 +148,10 @@ them. While locked, the count less 32 accumulates across windows, and lock drops
 reaches +2 or -2. A window in which the hold or lor is seen is discarded and zeroes the
 accumulator. Three counted windows in a row in which the hold was seen and lor was not drop lock,
 close the gate and disarm the hold, because a divided clock that runs ahead by more than the
-hold's trip every few cycles is a frequency error that the hold hides. The lock state is cleared
-at every flag, and a long outage clears it too. The lock output is the lock state gated by the
+hold's trip every few cycles is a frequency error that the hold hides. The windows count
+reference cycles, so an outage adds no window however long it lasts, and a window that sees lor
+is never a held window even when it sees the hold. The lock state is cleared at every flag, and a
+long outage clears it too. The lock output is the lock state gated by the
 watchdog's lor, so it drops at the flag while the reference-domain logic is stopped. cal_fail is
 set when no lock follows within 64 windows of release, and then the gate stays closed until the
 next sequence.
@@ -194,6 +196,12 @@ align, whether or not lor was set, so the pump is re-enabled without a new searc
 sequence's off ORed with lor, so the pump is tri-stated from the flag even though the
 reference-domain logic has no clock. Each flag also toggles an event line, so the reference
 domain sees a flag that the watchdog cleared before the reference returned.
+
+The change count advances at most once a watchdog cycle (two reference periods in lock), so two
+falling reference edges in one cycle count as one change. A return shorter than two changes,
+such as a single reference edge, raises no clr and no align and leaves lor set, so the gate
+closes 3 us after the flag as for a long outage. A counted change stays counted until the clear,
+so after a return of one change the reference's real return ends the outage at its first change.
 
 Once lor has lasted 187 watchdog cycles from the flag (3.0 us at 16 ns), the gate closes (en
 falls at once, and the reference domain closes its gate state and disarms the hold when it runs
@@ -280,10 +288,12 @@ running through it. Every wait in the bench gives up after a bound and the whole
 The Icarus test (``tb/reset_test.sv``) drives rst_n low and then high with every other input
 unknown, and counts the output bits that are X or Z.
 
-The figures below come from one run of ``python3 -m bogvco.logic`` from a clean build (the loop
-model, 46 checks, 0 failures, 0 unknown outputs, 0.74 CPU-minutes with the build, of which the
-simulation takes 0.01). The same run through ``signoff sim signoff/bogvco.toml logic --corner
-tt`` gives the same figures. Every figure is from the loop model, not from a transistor netlist.
+The figures below come from one run of ``python3 -m bogvco.logic`` at commit 95dbe41 from a
+clean build (the loop model, 51 checks, 0 failures, 0 unknown outputs). Lint and mapping took
+0.02 CPU-minutes, the build of the bench 0.73 with one compile job, and the command itself 0.02
+(the Icarus build and both simulations, of which the Verilator bench takes 0.6 s). The same run
+through ``signoff sim signoff/bogvco.toml logic`` gives the same figures. Every figure is from
+the loop model, not from a transistor netlist.
 
 =====================  =========  ==========================================================
 Check                  Finding    Case and result
@@ -333,11 +343,25 @@ V6_running_no_flag     V6         20 us of reference with the divided clock at 1
 W2_search_outage       W2         N = 28, Td 1.2: a 1 us outage in each of the four steps of the search, each counted again, lock at band 7
 G4_restart_search      G4         restart at N = 20 during the search, the search runs again from its settling cycles, lock 3.20 us after the second command at the band of restart_n20
 W3_band_settled        W3         over every sequence of the bench, the band last changed at least 64 ns before the preset opened
-G4_lock_windows        G4         all 123 lock declarations of the bench came after exactly four equal windows
+K3_single_edge         K3         a single rising or falling edge 104 to 132 ns after the flag, at four points of the watchdog's cycle: lor stays set with no clr, no align and no counter hold, both clocks run without a gap, hold and off stay set with no pump charge, en falls 3.01 us after the flag and before the preset, arm falls with it, relock from vmid at most 1.78 us after the return with en, arm and align low until lock
+K3_return_timeout      K3         a return of three falling edges at eight points, stopped before the watchdog's clear: clr and align on one watchdog edge 20.4 to 28.4 ns after the last edge, the counter held at its terminal count and released by its own 12 ns time-out, longest divided-clock gap 20.6 ns, hold 2.0 ns after the first divided edge (93 fC of pump charge before it, none after), lor again 9.18 to 9.19 periods after the last edge (the counter's hold stretches one sample interval), en falls 3.01 us after that flag, relock from vmid
+K3_lor_seen_read       K3         after a 300 ns outage and its relock, a BAND read leaves lor_seen set, STATUS reads 0x11 and clears it, an NDIV read leaves it clear, and STATUS then reads 0x01
+K3_outage_windows      K3         0.8 and 2.0 us outages (3.1 and 7.8 windows) stopped at window cycles 1, 3, 16 and 31 with lor_gate clear: hold set at the flag, arm high throughout, lock falls with lor and returns within 1.44 us, en open throughout, no held window and no storm drop, divided error at most 0.92 % from the flag through the relock and 1.11 % before the flag
+K3_outage_burst        K3         three 200 ns outages 32 reference cycles apart, so that three windows in a row see the hold and lor: no storm drop, gate open, arm high, lock falls at the first flag and returns 1.16 us after the last return, holdover error at most 0.33 %, 1.17 % in the relocks
+G4_lock_windows        G4         all 154 lock declarations of the bench came after exactly four equal windows
 =====================  =========  ==========================================================
 
 G1_hold_storm locks at C = 0.92 rather than 0.90 because the bench's converter reaches C = 1.0,
 so a ring 4 % faster than a lock at 0.90 is still within the band. From 0.92 the drift ends
 0.7 % beyond the band's top, as S1_drift ends 0.7 % below its bottom.
+
+The divided error before the flag in K3_outage_windows is the step across R from the one 2 ns DN
+pulse after the missing edge, which relaxes with the filter's 12 ns and which the bogvco
+architecture (Budgets) bounds below 4 %. The case holds it to 4 % and the error from the flag
+through the relock to 1 %. In K3_outage_burst each return comes while the last relock still
+settles, and the first UP pulses of each relock (the divided edge 1 ns behind the reference, a
+setting of the bench) lift the relocks' error to 1.17 %. That case holds the holdover after each
+flag to 1 %, as the specification's holdover row judges it, and the relocks to the 4 % of that
+step.
 
 No check is a listed miss.
