@@ -18,9 +18,13 @@ REFERENCE = 125e6
 STOP_SHARE = 0.1
 NEAR_ZERO = 30e-12
 SPAN = 6e-9
-ON_FROM = 1.35e-9
-ON_TO = 1.55e-9
+# on value over 0.2 ns that end 0.2 ns before tri rises; the fast path starts to cut about
+# 0.1 ns before tri's mid-swing at ff, and DN settles only 1.4 ns after the edge at ss
+ON_LENGTH = 0.2e-9
+ON_LEAD = 0.2e-9
 MIN_ON = 5e-6
+# twice the row's 3 ns, so a stop that meets the row has 3 ns of quiet record after it
+MIN_WINDOW = 6e-9
 BENCH_CELLS = ["sg13g2_dfrbp_2", "sg13g2_buf_1"]
 
 
@@ -109,28 +113,46 @@ def missing_edge(time, divided, reference, level):
     raise BenchError("no missing reference edge")
 
 
-def pump_stop(time, current, edge, share=STOP_SHARE, span=SPAN):
-    """Time from the divided edge until the pump current stays below share of its on value.
+def stop_window(time, divided, reference, edge, level):
+    """End of the pump stop's window: the next divided or reference edge after the missing one,
+    which starts the next cycle's pulses, or the record's end."""
+    later = [found[found > edge + 1e-9] for found in (edges(time, divided, level), edges(time, reference, level))]
+    return min([float(time[-1])] + [float(found[0]) for found in later if found.size])
 
-    The on value is the mean current from ON_FROM to ON_TO after the edge, while DN is fully on
-    and before any corner's hold. A current still on at the end of the span gives the span."""
-    on_window = (time >= edge + ON_FROM) & (time <= edge + ON_TO)
+
+def pump_stop(time, current, edge, end, cut, share=STOP_SHARE):
+    """Time from the divided edge to the last time the pump current's magnitude lies at or above
+    share of its on value, judged up to `end`, with the on value and the window's length.
+
+    The on value is the mean magnitude over ON_LENGTH that end ON_LEAD before tri rises (`cut`,
+    after the edge), while DN is fully on. A current still at or above the share at the window's
+    end gives the window's length, a lower bound."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if end > time[-1]:
+        raise BenchError(f"the record ends {(end - time[-1]) * 1e9:.2f} ns before the stop window")
+    if end - edge < MIN_WINDOW:
+        raise BenchError(f"stop window of {(end - edge) * 1e9:.2f} ns, {MIN_WINDOW * 1e9:.0f} ns needed "
+                         f"to show the current settled")
+    on_window = (time >= edge + cut - ON_LEAD - ON_LENGTH) & (time <= edge + cut - ON_LEAD)
     if np.count_nonzero(on_window) < 2:
         raise BenchError("no samples in the on window")
-    on = abs(np.mean(current[on_window]))
+    on = float(np.mean(np.abs(current[on_window])))
     if on < MIN_ON:
         raise BenchError(f"pump current {on * 1e6:.2f} uA in the on window, DN never reached the pump")
-    window = (time >= edge) & (time <= edge + span)
+
+    window = (time >= edge) & (time <= end)
     times = time[window]
     values = np.abs(current[window])
-    above = np.nonzero(values > share * on)[0]
+    level = share * on
+    above = np.nonzero(values >= level)[0]
     last = above[-1]
     if last + 1 >= times.size:
-        return span, on
+        return end - edge, on, end - edge
     t0, t1 = times[last], times[last + 1]
     v0, v1 = values[last], values[last + 1]
-    stop = t0 + (share * on - v0) * (t1 - t0) / (v1 - v0)
-    return stop - edge, on
+    stop = t0 + (v0 - level) * (t1 - t0) / (v0 - v1)
+    return stop - edge, on, end - edge
 
 
 def rise_or_span(time, value, level, edge, span=SPAN):
@@ -164,7 +186,8 @@ def analyse(folder, vddl):
     edge = missing_edge(time, div, spice.vector(plot, "v(ref)"), level)
     hold_delay = rise_or_span(time, spice.vector(plot, "v(hold)"), level, edge)
     tri_delay = rise_or_span(time, spice.vector(plot, "v(tri)"), level, edge)
-    stop, on = pump_stop(time, spice.vector(plot, "i(vq)"), edge)
+    end = stop_window(time, div, spice.vector(plot, "v(ref)"), edge, level)
+    stop, on, window = pump_stop(time, spice.vector(plot, "i(vq)"), edge, end, tri_delay)
 
     figures["pulse_up_ns"] = up_width * 1e9
     figures["pulse_dn_ns"] = dn_width * 1e9
@@ -177,6 +200,7 @@ def analyse(folder, vddl):
     figures["tri_set_ns"] = tri_delay * 1e9
     figures["pump_stop_ns"] = stop * 1e9
     figures["pump_on_ua"] = on * 1e6
+    figures["pump_window_ns"] = window * 1e9
     return figures
 
 

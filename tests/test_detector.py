@@ -104,31 +104,105 @@ def test_missing_edge_found():
         detector.missing_edge(time, div, square(time, divided, 3.9e-9), LEVEL)
 
 
-def test_pump_stop_known_ramp():
-    time = np.arange(0, 10e-9, STEP)
-    edge = 1e-9
-    on = 50e-6
+def pump_wave(time, edge, on=50e-6, fall_at=2.5e-9):
+    """DN on from 0.4 ns after the edge, falling to zero over 0.5 ns from fall_at."""
     current = np.where(time < edge + 0.4e-9, 0.0, -on)
-    ramp = (time >= edge + 2.5e-9) & (time <= edge + 3.0e-9)
-    current[ramp] = -on * (1 - (time[ramp] - edge - 2.5e-9) / 0.5e-9)
-    current[time > edge + 3.0e-9] = 0.0
-    stop, measured_on = detector.pump_stop(time, current, edge)
-    assert measured_on == pytest.approx(on)
-    assert stop == pytest.approx(2.95e-9, abs=2e-12)
-    stop, _ = detector.pump_stop(time, -current, edge)
-    assert stop == pytest.approx(2.95e-9, abs=2e-12)
-    current[(time > edge + 3.5e-9) & (time < edge + 3.7e-9)] = -0.2 * on
-    stop, _ = detector.pump_stop(time, current, edge)
-    assert stop == pytest.approx(3.7e-9, abs=2e-12)
+    ramp = (time >= edge + fall_at) & (time <= edge + fall_at + 0.5e-9)
+    current[ramp] = -on * (1 - (time[ramp] - edge - fall_at) / 0.5e-9)
+    current[time > edge + fall_at + 0.5e-9] = 0.0
+    return current
 
 
-def test_pump_stop_still_on_gives_the_span():
+def test_pump_stop_known_ramp():
+    time = np.arange(0, 12e-9, STEP)
+    edge = 1e-9
+    current = pump_wave(time, edge)
+    stop, on, window = detector.pump_stop(time, current, edge, edge + 8e-9, 2.6e-9)
+    assert on == pytest.approx(50e-6)
+    assert stop == pytest.approx(2.95e-9, abs=2e-12)
+    assert window == pytest.approx(8e-9)
+    stop, _, _ = detector.pump_stop(time, -current, edge, edge + 8e-9, 2.6e-9)
+    assert stop == pytest.approx(2.95e-9, abs=2e-12)
+
+
+def test_pump_stop_counts_a_late_kick():
+    time = np.arange(0, 12e-9, STEP)
+    edge = 1e-9
+    current = pump_wave(time, edge, fall_at=1.0e-9)
+    stop, _, _ = detector.pump_stop(time, current, edge, edge + 8e-9, 1.1e-9)
+    assert stop == pytest.approx(1.45e-9, abs=2e-12)
+
+    # below 10 % after the fall, then a kick of 20 % that ends 3.0 ns after the edge
+    kick = (time > edge + 2.5e-9) & (time < edge + 3.0e-9)
+    current[kick] = -0.2 * 50e-6
+    stop, _, _ = detector.pump_stop(time, current, edge, edge + 8e-9, 1.1e-9)
+    assert stop == pytest.approx(3.0e-9, abs=2e-12)
+
+    # the kick's sign does not matter
+    current[kick] = 0.2 * 50e-6
+    stop, _, _ = detector.pump_stop(time, current, edge, edge + 8e-9, 1.1e-9)
+    assert stop == pytest.approx(3.0e-9, abs=2e-12)
+
+    # a kick of 8 % stays below the share
+    current[kick] = 0.08 * 50e-6
+    stop, _, _ = detector.pump_stop(time, current, edge, edge + 8e-9, 1.1e-9)
+    assert stop == pytest.approx(1.45e-9, abs=2e-12)
+
+
+def test_pump_stop_on_value_before_tri():
+    time = np.arange(0, 12e-9, STEP)
+    edge = 1e-9
+    current = pump_wave(time, edge, fall_at=1.0e-9)
+    # a spike of twice the on current as the cut begins stays out of the on value
+    current[(time > edge + 0.95e-9) & (time < edge + 1.05e-9)] = -100e-6
+    stop, on, _ = detector.pump_stop(time, current, edge, edge + 8e-9, 1.1e-9)
+    assert on == pytest.approx(50e-6)
+    assert stop == pytest.approx(1.45e-9, abs=2e-12)
+
+
+def test_pump_stop_kick_at_the_window_end_gives_the_window():
+    time = np.arange(0, 12e-9, STEP)
+    edge = 1e-9
+    current = pump_wave(time, edge, fall_at=1.0e-9)
+    current[(time > edge + 7.5e-9) & (time < edge + 8.5e-9)] = -20e-6
+    stop, _, window = detector.pump_stop(time, current, edge, edge + 8e-9, 1.1e-9)
+    assert stop == window == pytest.approx(8e-9)
+    assert stop > 3e-9
+
+
+def test_pump_stop_still_on_gives_the_window():
     time = np.arange(0, 10e-9, STEP)
     current = np.where(time > 1.3e-9, 50e-6, 0.0)
-    stop, _ = detector.pump_stop(time, current, 1e-9)
-    assert stop == pytest.approx(detector.SPAN)
+    stop, _, _ = detector.pump_stop(time, current, 1e-9, 9e-9, detector.SPAN)
+    assert stop == pytest.approx(8e-9)
     with pytest.raises(BenchError):
-        detector.pump_stop(time, np.zeros_like(time), 1e-9)
+        detector.pump_stop(time, np.zeros_like(time), 1e-9, 9e-9, detector.SPAN)
+
+
+def test_pump_stop_fails_on_a_short_record_or_window():
+    time = np.arange(0, 10e-9, STEP)
+    edge = 1e-9
+    current = pump_wave(time, edge, fall_at=1.0e-9)
+    with pytest.raises(BenchError):
+        detector.pump_stop(time, current, edge, edge + 10e-9, 1.1e-9)
+    short = time < edge + 4e-9
+    with pytest.raises(BenchError):
+        detector.pump_stop(time[short], current[short], edge, time[short][-1], 1.1e-9)
+    with pytest.raises(BenchError):
+        detector.pump_stop(time, current, edge, edge + 5e-9, 1.1e-9)
+
+
+def test_stop_window_ends_at_the_next_edge():
+    time = np.arange(0, 40e-9, 10e-12)
+    divided = [2e-9, 10e-9, 18e-9, 26e-9]
+    div = square(time, divided, 2.6e-9)
+    ref = square(time, [2.1e-9, 17.9e-9, 25.9e-9], 3.9e-9)
+    end = detector.stop_window(time, div, ref, 10e-9, LEVEL)
+    assert end == pytest.approx(17.9e-9 + 25e-12, abs=2e-12)
+    end = detector.stop_window(time, div, square(time, [2.1e-9], 3.9e-9), 10e-9, LEVEL)
+    assert end == pytest.approx(18e-9 + 25e-12, abs=2e-12)
+    end = detector.stop_window(time, div, ref, 26e-9, LEVEL)
+    assert end == pytest.approx(time[-1])
 
 
 def test_rise_or_span():
