@@ -318,9 +318,14 @@ def code_gains(codes, gains):
     return np.interp(np.arange(8), codes, gains).tolist()
 
 
-def pump_stop(time, divided, tri, current, vddl, after=MISSING_EDGE - 1e-9):
-    """Divided edge of a missing reference edge to tri and to the end of the pump's DN current
-    (its return through half of its peak), as (tri after the edge, current stop after tri)."""
+def pump_stop(time, divided, tri, current, vddl, after=MISSING_EDGE - 1e-9, share=0.1, lead=0.2e-9, length=0.2e-9,
+              quiet=2e-9, least=5e-6):
+    """Divided edge of a missing reference edge to tri and to the end of the pump's DN current,
+    as (tri after the edge, current stop after tri).
+
+    The current stops at the last time its magnitude lies at or above share of its on value, the
+    mean DN current over `length` that ends `lead` before tri rises, judged to the record's end,
+    which must lie `quiet` or more after the stop."""
     half = 0.5 * vddl
     edges = crossings(time, divided, half)
     edges = edges[edges >= after]
@@ -331,19 +336,30 @@ def pump_stop(time, divided, tri, current, vddl, after=MISSING_EDGE - 1e-9):
     raised = raised[raised >= edge]
     if raised.size == 0:
         raise BenchError("tri never rises after the missing reference edge")
+    cut = float(raised[0])
     time = np.asarray(time, dtype=float)
     current = np.asarray(current, dtype=float)
-    window = (time >= edge) & (time <= raised[0] + 4e-9)
-    if not np.any(window):
-        raise BenchError("no current record after the missing reference edge")
-    peak = float(np.min(current[window]))
-    if peak >= 0:
-        raise BenchError("no DN current after the missing reference edge")
-    returns = crossings(time, current, 0.5 * peak)
-    returns = returns[returns > edge]
-    if returns.size == 0:
-        raise BenchError("the pump's DN current never stops after the missing reference edge")
-    return float(raised[0] - edge), float(returns[0] - raised[0])
+
+    on_window = (time >= cut - lead - length) & (time <= cut - lead)
+    if np.count_nonzero(on_window) < 2:
+        raise BenchError("no current record before tri rises")
+    on = -float(np.mean(current[on_window]))
+    if on < least:
+        raise BenchError(f"DN current of {on * 1e6:.2f} uA before tri rises, no DN current after the missing "
+                         f"reference edge")
+
+    window = time >= edge
+    times = time[window]
+    values = np.abs(current[window])
+    level = share * on
+    last = np.nonzero(values >= level)[0][-1]
+    if last + 1 >= times.size or times[-1] - times[last] < quiet:
+        raise BenchError(f"the pump's current is not below {share:.0%} of its on value for "
+                         f"{quiet * 1e9:.1f} ns before the record ends")
+    t0, t1 = times[last], times[last + 1]
+    v0, v1 = values[last], values[last + 1]
+    stop = t0 + (v0 - level) * (t1 - t0) / (v0 - v1)
+    return cut - edge, float(stop - cut)
 
 
 def pump(runs, vhold):

@@ -215,21 +215,46 @@ def test_detector_figures_fail_on_edges_off_the_sweep_or_no_hold():
 
 # pump's tri path
 
-def tri_waves(tri_at=46.0e-9, stop_at=47.1e-9, current=-46e-6):
+def tri_waves(tri_at=46.0e-9, stop_at=47.1e-9, current=-46e-6, fall=0.5e-9):
+    """Divided edge at 44 ns, tri rising at tri_at, and the DN current falling linearly over
+    `fall` to zero at stop_at."""
     time = np.arange(40e-9, 50e-9, 2e-12)
     divided = pulses(time, [(44e-9, 48e-9)], 1.2)
     tri = pulses(time, [(tri_at, 60e-9)], 1.2)
-    pump_current = current * pulses(time, [(44.05e-9, stop_at)])
+    pump_current = current * pulses(time, [(44.05e-9, 60e-9)]) * np.clip((stop_at - time) / fall, 0, 1)
     return time, divided, tri, pump_current
 
 
 def test_pump_stop_of_known_edges():
+    # 10 % of the on value 0.05 ns before the end of a 0.5 ns fall
     tri, stop = blocks.pump_stop(*tri_waves(), 1.2)
     assert tri == pytest.approx(2.0e-9, abs=3e-12)
-    assert stop == pytest.approx(1.1e-9, abs=3e-12)
+    assert stop == pytest.approx(1.05e-9, abs=3e-12)
     tri, stop = blocks.pump_stop(*tri_waves(tri_at=45.0e-9, stop_at=47.2e-9), 1.2)
     assert tri == pytest.approx(1.0e-9, abs=3e-12)
-    assert stop == pytest.approx(2.2e-9, abs=3e-12)
+    assert stop == pytest.approx(2.15e-9, abs=3e-12)
+
+
+def test_pump_stop_counts_a_late_kick_of_either_sign():
+    time, divided, tri, current = tri_waves()
+    kick = (time > 47.5e-9) & (time < 47.8e-9)
+    current[kick] = -0.2 * 46e-6
+    assert blocks.pump_stop(time, divided, tri, current, 1.2)[1] == pytest.approx(1.8e-9, abs=3e-12)
+    current[kick] = 0.2 * 46e-6
+    assert blocks.pump_stop(time, divided, tri, current, 1.2)[1] == pytest.approx(1.8e-9, abs=3e-12)
+    current[kick] = 0.05 * 46e-6
+    assert blocks.pump_stop(time, divided, tri, current, 1.2)[1] == pytest.approx(1.05e-9, abs=3e-12)
+
+
+def test_pump_stop_fails_without_quiet_record_after_the_stop():
+    time, divided, tri, current = tri_waves()
+    current[(time > 48.5e-9) & (time < 48.7e-9)] = 20e-6
+    with pytest.raises(BenchError):
+        blocks.pump_stop(time, divided, tri, current, 1.2)
+    time, divided, tri, current = tri_waves()
+    short = time < 48.5e-9
+    with pytest.raises(BenchError):
+        blocks.pump_stop(time[short], divided[short], tri[short], current[short], 1.2)
 
 
 def test_pump_stop_fails_without_tri_or_current():
