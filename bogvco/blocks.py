@@ -339,6 +339,8 @@ def pump_stop(time, divided, tri, current, vddl, after=MISSING_EDGE - 1e-9, shar
     cut = float(raised[0])
     time = np.asarray(time, dtype=float)
     current = np.asarray(current, dtype=float)
+    if time.shape != current.shape or not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
+        raise BenchError("pump current record differs from its time in length or holds a value that is not finite")
 
     on_window = (time >= cut - lead - length) & (time <= cut - lead)
     if np.count_nonzero(on_window) < 2:

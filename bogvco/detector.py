@@ -129,6 +129,10 @@ def pump_stop(time, current, edge, end, cut, share=STOP_SHARE):
     end gives the window's length, a lower bound."""
     time = np.asarray(time, dtype=float)
     current = np.asarray(current, dtype=float)
+    if time.shape != current.shape or time.size < 2:
+        raise BenchError("pump current and time records differ in length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))) or np.any(np.diff(time) < 0):
+        raise BenchError("pump current record holds a value that is not finite or a time step back")
     if end > time[-1]:
         raise BenchError(f"the record ends {(end - time[-1]) * 1e9:.2f} ns before the stop window")
     if end - edge < MIN_WINDOW:

@@ -257,6 +257,27 @@ def test_pump_stop_fails_without_quiet_record_after_the_stop():
         blocks.pump_stop(time[short], divided[short], tri[short], current[short], 1.2)
 
 
+def test_pump_stop_takes_the_last_of_two_kicks_in_either_order():
+    early = (47.3e-9, 47.5e-9)
+    late = (47.7e-9, 47.9e-9)
+    for first, second, expected in ((0.2, 0.15, 1.9e-9), (0.15, 0.2, 1.9e-9), (0.2, 0.08, 1.5e-9),
+                                    (0.08, 0.2, 1.9e-9)):
+        time, divided, tri, current = tri_waves()
+        current[(time > early[0]) & (time < early[1])] = -first * 46e-6
+        current[(time > late[0]) & (time < late[1])] = second * 46e-6
+        assert blocks.pump_stop(time, divided, tri, current, 1.2)[1] == pytest.approx(expected, abs=3e-12)
+
+
+def test_pump_stop_fails_on_a_garbled_record():
+    time, divided, tri, current = tri_waves()
+    current[(time > 47.5e-9) & (time < 47.6e-9)] = np.nan
+    with pytest.raises(BenchError):
+        blocks.pump_stop(time, divided, tri, current, 1.2)
+    time, divided, tri, current = tri_waves()
+    with pytest.raises(BenchError):
+        blocks.pump_stop(time, divided, tri, current[:-10], 1.2)
+
+
 def test_pump_stop_fails_without_tri_or_current():
     time, divided, tri, current = tri_waves()
     with pytest.raises(BenchError):

@@ -149,6 +149,20 @@ def test_pump_stop_counts_a_late_kick():
     assert stop == pytest.approx(1.45e-9, abs=2e-12)
 
 
+def test_pump_stop_takes_the_last_of_two_kicks_in_either_order():
+    time = np.arange(0, 12e-9, STEP)
+    edge = 1e-9
+    early = (time > edge + 2.0e-9) & (time < edge + 2.2e-9)
+    late = (time > edge + 2.6e-9) & (time < edge + 2.8e-9)
+    for first, second, expected in ((0.2, 0.15, 2.8e-9), (0.15, 0.2, 2.8e-9), (0.2, 0.08, 2.2e-9),
+                                    (0.08, 0.2, 2.8e-9)):
+        current = pump_wave(time, edge, fall_at=1.0e-9)
+        current[early] = -first * 50e-6
+        current[late] = second * 50e-6
+        stop, _, _ = detector.pump_stop(time, current, edge, edge + 8e-9, 1.1e-9)
+        assert stop == pytest.approx(expected, abs=2e-12)
+
+
 def test_pump_stop_on_value_before_tri():
     time = np.arange(0, 12e-9, STEP)
     edge = 1e-9
@@ -192,6 +206,20 @@ def test_pump_stop_fails_on_a_short_record_or_window():
         detector.pump_stop(time, current, edge, edge + 5e-9, 1.1e-9)
 
 
+def test_pump_stop_fails_on_a_garbled_record():
+    time = np.arange(0, 12e-9, STEP)
+    edge = 1e-9
+    current = pump_wave(time, edge, fall_at=1.0e-9)
+    garbled = current.copy()
+    garbled[(time > edge + 3e-9) & (time < edge + 3.1e-9)] = np.nan
+    with pytest.raises(BenchError):
+        detector.pump_stop(time, garbled, edge, edge + 8e-9, 1.1e-9)
+    with pytest.raises(BenchError):
+        detector.pump_stop(time, current[:-10], edge, edge + 8e-9, 1.1e-9)
+    with pytest.raises(BenchError):
+        detector.pump_stop(time[::-1], current, edge, edge + 8e-9, 1.1e-9)
+
+
 def test_stop_window_ends_at_the_next_edge():
     time = np.arange(0, 40e-9, 10e-12)
     divided = [2e-9, 10e-9, 18e-9, 26e-9]
@@ -199,6 +227,8 @@ def test_stop_window_ends_at_the_next_edge():
     ref = square(time, [2.1e-9, 17.9e-9, 25.9e-9], 3.9e-9)
     end = detector.stop_window(time, div, ref, 10e-9, LEVEL)
     assert end == pytest.approx(17.9e-9 + 25e-12, abs=2e-12)
+    end = detector.stop_window(time, div, square(time, [2.1e-9, 18.1e-9, 26.1e-9], 3.9e-9), 10e-9, LEVEL)
+    assert end == pytest.approx(18e-9 + 25e-12, abs=2e-12)
     end = detector.stop_window(time, div, square(time, [2.1e-9], 3.9e-9), 10e-9, LEVEL)
     assert end == pytest.approx(18e-9 + 25e-12, abs=2e-12)
     end = detector.stop_window(time, div, ref, 26e-9, LEVEL)
