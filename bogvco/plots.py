@@ -8,12 +8,16 @@ import argparse
 import json
 import pathlib
 import sys
+import tomllib
 
 import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
+
+from . import detector, spice  # noqa: E402
+from .spice import BenchError  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "signoff"
@@ -116,6 +120,50 @@ def phase_noise(runs, corner, output):
     figure.savefig(output)
 
 
+def corner_vddl(corner, limits=ROOT / "signoff" / "bogvco.limits.toml"):
+    for entry in tomllib.loads(pathlib.Path(limits).read_text()).get("corner", []):
+        if entry.get("name") == corner:
+            return float(entry["params"]["vddl"])
+    raise ValueError(f"no corner {corner} with a vddl in {limits}")
+
+
+def pump_stop(sources, corner, vddl, output, span=4e-9):
+    """Magnitude of the pump current after the missing reference edge, one trace for each
+    detector stop run given as (label, run folder)."""
+    level = vddl / 2
+    figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
+    for index, (label, folder) in enumerate(sources):
+        plot = spice.read_raw(pathlib.Path(folder) / "detector_stop.raw")[0]
+        time = spice.vector(plot, "time")
+        divided, reference = spice.vector(plot, "v(div)"), spice.vector(plot, "v(ref)")
+        current = spice.vector(plot, "i(vq)")
+        edge = detector.missing_edge(time, divided, reference, level)
+        tri = detector.rise_or_span(time, spice.vector(plot, "v(tri)"), level, edge)
+        end = detector.stop_window(time, divided, reference, edge, level)
+        stop, on, _ = detector.pump_stop(time, current, edge, end, tri)
+        shown = (time >= edge) & (time <= edge + span)
+        color = f"C{index}"
+        axis.semilogy((time[shown] - edge) * 1e9, np.maximum(np.abs(current[shown]), 1e-9) * 1e6, color=color,
+                      linewidth=0.8, label=f"{label}: stop {stop * 1e9:.2f} ns")
+        axis.axhline(detector.STOP_SHARE * on * 1e6, color=color, linestyle="--", linewidth=0.8)
+        axis.axvline(stop * 1e9, color=color, linestyle=":", linewidth=1)
+        falls = detector.edges(time, divided, level, rising=False)
+        falls = falls[(falls > edge) & (falls < edge + span)]
+        if falls.size:
+            axis.axvline((falls[0] - edge) * 1e9, color="0.5", linewidth=3, alpha=0.2)
+    axis.set_ylim(0.1, 200)
+    axis.set_xlim(0, span * 1e9)
+    axis.set_xlabel("time after the divided edge (ns)")
+    axis.set_ylabel("|pump current into the filter| (uA)")
+    axis.set_title(f"Missing reference edge at {corner}, N = 24, schematic\n"
+                   f"dashed: 10 % of the on value, grey: div falls", fontsize=9)
+    axis.legend(fontsize=7, loc="upper right")
+    axis.grid(alpha=0.3, which="both")
+    figure.tight_layout()
+    figure.savefig(output)
+    plt.close(figure)
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
@@ -127,7 +175,9 @@ def main(arguments=None):
                         help="folder of the behavioural loop's runs, one folder a corner")
     parser.add_argument("--noise", type=pathlib.Path, default=RUNS / "bogvco.sim.model",
                         help="output folder of the model bench's signoff sim run")
-    parser.add_argument("--plots", nargs="+", choices=("tuning", "lock", "cold_start", "phase_noise"),
+    parser.add_argument("--stop", nargs="+", default=(), metavar="LABEL=FOLDER",
+                        help="run folders holding detector_stop.raw, for the pump_stop plot")
+    parser.add_argument("--plots", nargs="+", choices=("tuning", "lock", "cold_start", "phase_noise", "pump_stop"),
                         default=("tuning", "lock", "cold_start"))
     options = parser.parse_args(arguments)
     plots = ROOT / "doc" / "plots"
@@ -142,6 +192,16 @@ def main(arguments=None):
             function(runs, options.corner, plots / f"{name}_{options.corner}.png")
         except (OSError, KeyError, ValueError) as error:
             print(f"{name} plot not made: {error}", file=sys.stderr)
+            status = 1
+    if "pump_stop" in options.plots:
+        try:
+            sources = [tuple(entry.split("=", 1)) for entry in options.stop]
+            if not sources or any(len(source) != 2 for source in sources):
+                raise ValueError("give --stop LABEL=FOLDER for each detector stop run")
+            pump_stop(sources, options.corner, corner_vddl(options.corner),
+                      plots / f"pump_stop_{options.corner}.png")
+        except (OSError, KeyError, ValueError, BenchError) as error:
+            print(f"pump_stop plot not made: {error}", file=sys.stderr)
             status = 1
     return status
 
