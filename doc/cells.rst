@@ -508,14 +508,22 @@ up        the reference period one step shorter, so div lags by one more step a 
 stop      the reference at div's period, its edges near div's, for four cycles, then one
           reference pulse cancelled by a second source in series, with gear integration:
           ``hold_set_ns`` and ``tri_set_ns`` after the divided edge, and ``pump_stop_ns``, the
-          time from that edge until the pump current into the filter stays below 10 % of its
-          on value (``pump_on_ua``, its mean from 1.35 to 1.55 ns after the edge)
+          last time after that edge at which the magnitude of the pump current into the filter
+          lies at or above 10 % of its on value (``pump_on_ua``, its mean magnitude over the
+          0.2 ns that end 0.2 ns before ``tri`` rises)
 ========  ===================================================================================
 
 ``wide_margin_ns`` is the hold's trip less the larger long-pulse lag. A flag that never sets in
-its sweep gives the largest lag of the sweep, and a signal that does not rise or a current that
-does not stop within 6 ns gives 6 ns. The rows of the project's own (``signoff/bogvco.toml``)
-are judged at every corner:
+its sweep gives the largest lag of the sweep, and a signal that does not rise within 6 ns gives
+6 ns. The pump current is judged with either sign and every late kick counted, up to the next
+divided or reference edge (the next cycle's pulses) or the record's end, whichever comes first.
+That window (``pump_window_ns``, about 8 ns) must be at least 6 ns long, twice the row's bound,
+so a stop that meets the row has at least 3 ns of quiet record after it; a shorter window fails
+the bench, and a current still at or above 10 % at the window's end gives the window's length.
+The stop run integrates with gear because the trapezoidal rule rings in the filter current after
+the cut, from step to step with either sign and no net charge, until the next source breakpoint
+(6 to 14 uA at ff with 20 ps steps, against a 10 % level of 4.6 uA), and a judgement on the
+magnitude counts that ringing as current. The rows of the project's own (``signoff/bogvco.toml``) are judged at every corner:
 
 =========================  ====================  =======  =======================================
 Row                        Figure                Bound    Reason
@@ -540,22 +548,25 @@ the ss corner already runs at 2.375 V and 1.14 V), from the schematic with kit w
 Figure (schematic)                      tt         ss         ff         ss -40 C   ff 125 C 
 ======================================  =========  =========  =========  =========  =========
 hold trip, lag (ns)                     1.56       1.97       1.24       2.06       1.31     
-pump stop after the divided edge (ns)   2.06       2.79       1.54       2.82       1.79     
+pump stop after the divided edge (ns)   2.06       2.78       1.54       2.82       1.79     
 tri after the divided edge (ns)         1.81       2.36       1.39       2.46       1.53     
 hold after the divided edge (ns)        1.98       2.59       1.51       2.70       1.67     
-pump on current (uA)                    46.0       43.2       45.0       46.7       44.4     
+pump on current (uA)                    46.0       45.3       46.4       47.2       43.9     
+pump stop window (ns)                   7.96       7.87       8.00       7.87       7.99     
 long-pulse report, DN side, lag (ns)    0.71       0.92       0.59       1.02       0.58     
 long-pulse report, UP side, lag (ns)    0.69       0.93       0.57       1.03       0.61     
 report below the hold (ns)              0.85       1.04       0.65       1.03       0.70     
 in-lock UP / DN pulse (ns)              0.59/0.62  0.88/0.84  0.46/0.44  0.78/0.79  0.57/0.56
-CPU (min)                               1.95       1.96       2.23       2.58       2.04     
+CPU (min)                               1.80       1.88       1.85       2.27       1.64     
 ======================================  =========  =========  =========  =========  =========
 
 Every row is met at the five points. The hold stays clear with the reference 1 ns late at every
 point, the pump stops within 3 ns of the divided edge, and the long-pulse report stays clear at
 zero and at 150 ps of offset on both sides and sets at least 0.65 ns before the hold. ``tri``
 rises before ``hold``, because the match drives it while the hold flop's clock to output is still
-under way. The CPU time is that of the whole bench at the corner.
+under way. The CPU time is that of the whole bench at the corner. With the detector's hold stage
+started from the reference side instead (the planted fault ``detector_stage_from_reference``),
+the hold and ``tri`` do not rise within 6 ns and the pump stop at ff is the whole 8 ns window.
 
 At N = 20 and 28 (the benches ``detector_n20`` and ``detector_n28``, which no row reads, from
 ``signoff sim -j 1 signoff/bogvco.toml detector_n20 detector_n28 --corner tt,ss,ff``; ``make
@@ -575,7 +586,10 @@ in-lock UP / DN pulse (ns)              0.59/0.62  0.88/0.84  0.46/0.44  0.59/0.
 ======================================  =========  =========  =========  =========  =========  =========
 
 The stages start on DN and UP, not on div, so N moves no figure by more than 0.05 ns; the
-divided clock's high and low times are all that N changes in the bench.
+divided clock's high and low times are all that N changes in the bench. These runs took the pump
+stop as the last crossing of 10 % within a fixed 6 ns and the on value from 1.35 to 1.55 ns after
+the edge. On the same waveforms at N = 24 that measurement and the present one give pump stops
+within 0.01 ns of each other at all five points.
 
 blk_pfdcp still runs on the new cells (``signoff sim signoff/bogvco.toml blk_pfdcp --corner tt``,
 schematic): the hold stays clear after a 1 ns lag, its power-up copy keeps ``tri`` high until
