@@ -91,11 +91,15 @@ Every run below is on transistors, with the corner's supplies, temperature and m
    * - pump's tri path
      - ``benches/model/pump.sp``, code 4
      - the same run goes on with the hold armed at 41 ns and the reference edge at 44 ns missing.
-       The tri path is the time from tri rising to the pump's DN current falling back through
-       half its peak, and the pump stop the time from the divided edge to that point. At ff the
-       pump's own fast path stops the current 62 ps before tri reaches mid-swing (model bench,
-       CI run of be90338), and the loop takes such a path at 11 ps, the least that its buffer
-       allows, so its pump stops later than the cell's
+       The tri path is the time from tri rising to the last time the magnitude of the pump's
+       current lies at or above 10 % of its DN value (its mean over the 0.2 ns that end 0.2 ns
+       before tri rises), judged to the record's end, which must lie 2 ns or more after it. The
+       pump stop is the time from the divided edge to that point. The figures below came from
+       the earlier measure, the first fall of the DN current through half its peak, and the
+       model bench has not run with the present one. At ff the pump's own fast path stopped the
+       current 62 ps before tri reached mid-swing on that measure (model bench, CI run of
+       be90338), and the loop takes such a path at 11 ps, the least that its buffer allows, so
+       its pump stops later than the cell's
    * - detector pulse and lag bounds
      - ``benches/model/detector.sp``
      - two copies of the pfd cell, each loaded by its level shifter, the reference through 50 Ω
