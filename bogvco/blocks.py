@@ -32,6 +32,12 @@ GAIN_SETTLE = 1.2e-9
 GAIN_CYCLES = 6
 REPAIRS = 3
 
+# jitter points: C exactly at each target, in the band nearest a settable N, with the pair's mean
+# C within JITTER_TOLERANCE of the target after at most JITTER_RECENTRES new centres
+JITTER_TARGETS = (0.1, 0.5, 0.9)
+JITTER_TOLERANCE = 0.02
+JITTER_RECENTRES = 2
+
 # pump windows of one cycle each, the reference ahead at 20 ns and behind at 36 ns, clear of the
 # aligned cycles around them
 AHEAD_WINDOW = (14e-9, 22e-9)
@@ -293,7 +299,92 @@ def oscillator(corner):
             list(zip(curve["c"], curve["f_hz"], curve["vctrl_v"])), measured)
         bands[str(band)] = {"c": weights, "vctrl_v": controls, "f_hz": frequencies, "measured": indices}
         delays.append(fit_delay(weights, frequencies)[0])
-    return vmid, {"td_s": delays, "bands": bands, "gain": gain}, converter
+
+    jitter = []
+    for target in JITTER_TARGETS:
+        band, ratio, _ = jitter_band(bands, target)
+        jitter.append(jitter_point(run, band, ratio, target, *actives[str(band)]))
+    return vmid, {"td_s": delays, "bands": bands, "gain": gain, "jitter": jitter}, converter
+
+
+# jitter points
+
+def settable_ratio(frequency):
+    """The settable N (even, 20 to 28) whose multiple of the reference lies nearest a frequency,
+    the lower N on a tie."""
+    if not (np.isfinite(frequency) and frequency > 0):
+        raise BenchError(f"frequency {frequency} is not usable")
+    return min(loopgain.RATIOS, key=lambda ratio: (abs(frequency - ratio * loopgain.REFERENCE), ratio))
+
+
+def jitter_band(bands, target):
+    """(band, N, f) of the band whose curve at C = target lies nearest a settable N times the
+    reference, with that N and the curve's frequency there; the lower band on a tie.
+
+    bands maps each band to its points (c rising, f_hz). A band whose points do not reach the
+    target is passed over.
+    """
+    if not (np.isfinite(target) and 0 < target < 1):
+        raise BenchError(f"target C = {target} is not usable")
+    found = []
+    for band, curve in bands.items():
+        try:
+            weights = np.asarray(curve["c"], dtype=float)
+            frequencies = np.asarray(curve["f_hz"], dtype=float)
+        except (KeyError, TypeError, ValueError) as error:
+            raise BenchError(f"band {band}: curve garbled: {error!r}") from None
+        check_curve(weights, frequencies)
+        if not weights[0] <= target <= weights[-1]:
+            continue
+        frequency = float(np.interp(target, weights, frequencies))
+        ratio = settable_ratio(frequency)
+        found.append((abs(frequency - ratio * loopgain.REFERENCE), int(band), ratio, frequency))
+    if not found:
+        raise BenchError(f"no band's curve reaches C = {target}")
+    _, band, ratio, frequency = min(found)
+    return band, ratio, frequency
+
+
+def pair_centre(low, high):
+    """vctrl, frequency, C, Kv (rad/s/V) and dC/dV at the middle of two runs, each (vctrl, f, C)."""
+    values = [float(value) for value in (*low, *high)]
+    if not all(np.isfinite(value) for value in values):
+        raise BenchError(f"pair figures must be finite: {values}")
+    (low_v, low_f, low_c), (high_v, high_f, high_c) = low, high
+    if not high_v > low_v:
+        raise BenchError(f"the upper run's vctrl {high_v:.4f} V is not above the lower's {low_v:.4f} V")
+    if not (low_f > 0 and high_f > 0 and 0 <= low_c <= 1 and 0 <= high_c <= 1):
+        raise BenchError(f"pair figures out of range: f {low_f:.4g}, {high_f:.4g} Hz, C {low_c:.3f}, {high_c:.3f}")
+    span = high_v - low_v
+    gain = (high_f - low_f) / span
+    slope = (high_c - low_c) / span
+    if not (gain > 0 and slope < 0):
+        raise BenchError(f"between {low_v:.4f} and {high_v:.4f} V the frequency must rise and C fall with vctrl")
+    return 0.5 * (low_v + high_v), 0.5 * (low_f + high_f), 0.5 * (low_c + high_c), 2 * np.pi * gain, slope
+
+
+def jitter_point(run, band, ratio, target, vctrl_axis, weight_axis):
+    """The ring at C = target in one band: vctrl from the converter's curve, and the mean C,
+    frequency and Kv of two runs at vctrl -+ loopgain.OFFSET. When C lies more than
+    JITTER_TOLERANCE from the target, vctrl moves by the pair's own dC/dV, at most
+    JITTER_RECENTRES times.
+
+    run(band, vctrl, name) returns (vctrl, frequency, C) of one run.
+    """
+    vctrl = loopgain.crossing(vctrl_axis, weight_axis, target)
+    label = f"jitter_c0{round(target * 10)}_b{band}"
+    for attempt in range(JITTER_RECENTRES + 1):
+        low = run(band, vctrl - loopgain.OFFSET, f"{label}_{attempt}_low")
+        high = run(band, vctrl + loopgain.OFFSET, f"{label}_{attempt}_high")
+        centre, frequency, weight, kv, slope = pair_centre(low, high)
+        if abs(weight - target) <= JITTER_TOLERANCE:
+            reference = ratio * loopgain.REFERENCE
+            return {"target": target, "band": band, "n": ratio, "c": weight, "vctrl_v": centre,
+                    "f_ring_hz": frequency, "kv_rad_per_vs": kv, "offset": (frequency - reference) / reference,
+                    "low": list(low), "high": list(high), "runs": 2 * (attempt + 1)}
+        vctrl = centre + (target - weight) / slope
+    raise BenchError(f"band {band}: C = {weight:.3f} still more than {JITTER_TOLERANCE} from {target} after "
+                     f"{JITTER_RECENTRES} new centres")
 
 
 # pump

@@ -1,6 +1,10 @@
 """Noise budget of the loop at one corner, from transistor runs at that corner: the ring's phase
 sensitivity from charge kicks, device noise from .noise at bias points across the cycle, and
-each source through the loop's transfer at a lock point near C of 0.1, 0.5 and 0.9.
+each source through the loop's transfer at C of exactly 0.1, 0.5 and 0.9.
+
+The ring runs at its own frequency f_ring at each C, in the band nearest a settable N, and the
+loop at that N is taken through Kvco/N, which does not depend on N: Kv and the tail line's
+slope are scaled by N fref / f_ring, and the ring's open-loop phase noise by (N fref / f_ring)^2.
 
 Every jitter figure here is an estimate from .noise and the impulse sensitivity function, because
 ngspice's devices are silent in a transient."""
@@ -164,6 +168,41 @@ class Runs(blocks.Corner):
             return self.folder
 
 
+# jitter points
+
+def jitter_points(figures, targets=TARGETS):
+    """The block runs' jitter point at each target C, checked, as dicts."""
+    try:
+        found = figures["oscillator"]["jitter"]
+        points = [{"target": float(point["target"]), "band": int(point["band"]), "n": int(point["n"]),
+                   "c": float(point["c"]), "vctrl_v": float(point["vctrl_v"]),
+                   "f_ring_hz": float(point["f_ring_hz"]), "kv_rad_per_vs": float(point["kv_rad_per_vs"]),
+                   "offset": float(point["offset"])} for point in found]
+    except (KeyError, TypeError, ValueError) as error:
+        raise BenchError(f"jitter points missing or garbled: {error!r}") from None
+    if [point["target"] for point in points] != list(targets):
+        raise BenchError(f"jitter points at C = {[point['target'] for point in points]}, wanted {list(targets)}")
+    for point in points:
+        values = [point[key] for key in ("c", "vctrl_v", "f_ring_hz", "kv_rad_per_vs", "offset")]
+        if not (all(math.isfinite(value) for value in values) and point["f_ring_hz"] > 0
+                and point["kv_rad_per_vs"] > 0 and 0 <= point["band"] <= 7 and point["n"] in loopgain.PUMP_CODE):
+            raise BenchError(f"jitter point not usable: {point}")
+    return points
+
+
+def output_scale(ratio, frequency, reference=REFERENCE, limit=0.1):
+    """N fref / f_ring, the factor that takes the ring's Kv and frequency noise at its own
+    frequency to the output at N fref; an offset beyond limit is an error."""
+    if ratio not in loopgain.PUMP_CODE:
+        raise BenchError(f"N = {ratio} cannot be set")
+    if not (math.isfinite(frequency) and frequency > 0):
+        raise BenchError(f"ring frequency {frequency} is not usable")
+    factor = ratio * reference / frequency
+    if abs(1 / factor - 1) > limit:
+        raise BenchError(f"ring at {frequency / 1e9:.4f} GHz lies more than {limit:.0%} from N = {ratio}")
+    return factor
+
+
 # lock points
 
 def choose_points(points, targets=TARGETS):
@@ -282,11 +321,11 @@ def frequency_step(edges, moment, period, window=WINDOW, skip=2):
     return ((before.size - 1) / (before[-1] - before[0]), (after.size - 1) / (after[-1] - after[0]))
 
 
-def ring_run(runs, point, vdd, kick_scale=1.0, steps=STEPS_PER_CYCLE, kicks=KICKS, name="ring"):
+def ring_run(runs, band, vctrl, frequency, vdd, kick_scale=1.0, steps=STEPS_PER_CYCLE, kicks=KICKS):
     """Phase sensitivity of inverter 1's and the combiner's outputs (rad/C against phase), the
-    ring's slope to the tail line (Hz/V), and the stages' inputs over one cycle."""
-    band, ratio, _, vctrl, *_ = point
-    period = 1.0 / (ratio * REFERENCE)
+    ring's slope to the tail line (Hz/V), and the stages' inputs over one cycle, with the kicks
+    spaced by the period of the ring's own frequency."""
+    period = 1.0 / frequency
     schedule = kick_schedule(period, kicks)
     charge = KICK_CHARGE * kick_scale
     kicked_end = schedule[-1][0] + SPACING * period
@@ -496,8 +535,7 @@ def combiner_rules():
         ("xdut.", "combiner"), ("xconv.", "none"), ("xbias.", "none"), ("xload_", "none")]
 
 
-def combiner_noise(runs, ring, vdd, point):
-    band, _, _, vctrl, *_ = point
+def combiner_noise(runs, ring, vdd, band, vctrl):
     _, gates = band_levels(band, vdd)
     figure = ring["combiner"]
     grid = np.arange(BIAS_POINTS) / BIAS_POINTS
@@ -905,19 +943,23 @@ def budget(corner, figures, points, options=None):
     spectra = {}
     spur, ripple, ripple_plot = reference_spur(runs, figures, points)
     edges = edge_budget(runs, points, ripple_plot)
-    for target, point in zip(TARGETS, choose_points(points)):
-        band, ratio, weight, vctrl, kv, *_ = point
-        ring = ring_run(runs, point, vdd, options.get("kick_scale", 1.0), options.get("steps", STEPS_PER_CYCLE),
-                        options.get("kicks", KICKS))
+    for target, point in zip(TARGETS, jitter_points(figures)):
+        band, ratio, vctrl = point["band"], point["n"], point["vctrl_v"]
+        factor = output_scale(ratio, point["f_ring_hz"])
+        kv = point["kv_rad_per_vs"] * factor
+        ring = ring_run(runs, band, vctrl, point["f_ring_hz"], vdd, options.get("kick_scale", 1.0),
+                        options.get("steps", STEPS_PER_CYCLE), options.get("kicks", KICKS))
+        slope = ring["dfdvtail_hz_per_v"] * factor
         charge_gain = gains[loopgain.PUMP_CODE[ratio]]
         loop, impedance = loop_response(grid, charge_gain, figures["filter"], kv, ratio)
         carrier = ratio * REFERENCE
         parts = {}
 
+        # the ring's phase noise at its own frequency, taken to the output's
         frequency, rates = inverter_noise(runs, ring, vdd, band)
-        parts["ring"] = ("vco", STAGES * on_grid(frequency, rates["ring"], grid) / (2 * math.pi * grid) ** 2)
-        frequency, rates, (split_frequency, split) = combiner_noise(runs, ring, vdd, point)
-        vco_combiner = on_grid(frequency, rates["combiner"], grid) / (2 * math.pi * grid) ** 2
+        parts["ring"] = ("vco", factor ** 2 * STAGES * on_grid(frequency, rates["ring"], grid) / (2 * math.pi * grid) ** 2)
+        frequency, rates, (split_frequency, split) = combiner_noise(runs, ring, vdd, band, vctrl)
+        vco_combiner = factor ** 2 * on_grid(frequency, rates["combiner"], grid) / (2 * math.pi * grid) ** 2
         parts["combiner"] = ("vco", vco_combiner)
         parts["combiner_split"] = ("control", on_grid(split_frequency, split["combiner"], grid))
         parts["converter"] = ("control", on_grid(split_frequency, split["converter"], grid))
@@ -938,16 +980,19 @@ def budget(corner, figures, points, options=None):
         shares = {}
         for name, (kind, psd) in parts.items():
             source = name.split("_")[0]
-            out = output_psd(kind, grid, psd, loop, impedance, kv, ratio, ring["dfdvtail_hz_per_v"])
+            out = output_psd(kind, grid, psd, loop, impedance, kv, ratio, slope)
             outputs[source] = outputs.get(source, 0) + out
             shares[name] = jitter(grid, out, carrier)
         total = np.sum(list(outputs.values()), axis=0)
-        results[target] = {"point": {"band": band, "n": ratio, "c": weight, "vctrl_v": vctrl,
-                                     "kv_rad_per_vs": kv},
+        results[target] = {"point": {"band": band, "n": ratio, "c": point["c"], "vctrl_v": vctrl,
+                                     "f_ring_hz": point["f_ring_hz"], "offset": point["offset"],
+                                     "scale": factor, "kv_rad_per_vs": kv,
+                                     "kv_ring_rad_per_vs": point["kv_rad_per_vs"]},
                            "jitter_s": {source: jitter(grid, psd, carrier) for source, psd in outputs.items()},
                            "total_s": jitter(grid, total, carrier),
                            "parts_s": shares,
                            "dfdvtail_hz_per_v": ring["dfdvtail_hz_per_v"],
+                           "ring_frequency_hz": ring["frequency_hz"],
                            "isf": {node: ring[node] for node in ("inverter", "combiner")}}
         spectra[target] = {"frequency_hz": grid.tolist(), "carrier_hz": carrier,
                            **{source: psd.tolist() for source, psd in outputs.items()}}
@@ -965,6 +1010,13 @@ def report(budget_figures):
     results = budget_figures["results"]
     for target in TARGETS:
         print(f"jitter_ps = {results[target]['total_s'] * 1e12:.4f}")
+    for target in TARGETS:
+        label = f"jitter_c0{round(target * 10)}"
+        point = results[target]["point"]
+        print(f"{label}_band = {point['band']}")
+        print(f"{label}_n = {point['n']}")
+        print(f"{label}_c = {point['c']:.3f}")
+        print(f"{label}_offset_pct = {point['offset'] * 100:.3f}")
     print(f"ref_spur_dbc = {budget_figures['spur_dbc']:.2f}")
     for target in TARGETS:
         label = f"c0{round(target * 10)}"
@@ -974,8 +1026,8 @@ def report(budget_figures):
                 print(f"jitter_{source}_{label}_ps = {value * 1e12:.4f}")
     for target in TARGETS:
         point = results[target]["point"]
-        print(f"jitter at C = {target}: band {point['band']}, N = {point['n']}, C = {point['c']:.3f}; "
-              "estimate from .noise and the impulse sensitivity function", file=sys.stderr)
+        print(f"jitter at C = {target}: band {point['band']}, N = {point['n']}, C = {point['c']:.3f}, "
+              f"f_ring {point['f_ring_hz'] / 1e9:.4f} GHz ({point['offset'] * 100:+.2f} % from N fref); estimate from .noise and the impulse sensitivity function", file=sys.stderr)
     for name, minutes in budget_figures["cpu"].items():
         print(f"noise runs {name}: {minutes:.2f} CPU-min", file=sys.stderr)
     print(f"cpu_noise_min = {budget_figures['minutes']:.2f}")
