@@ -375,3 +375,103 @@ def test_merged_curve_that_rises_raises():
     scaled = [(weight, law(weight, 50e-12), 1.8 - weight) for weight in (0.1, 0.5, 0.9)]
     with pytest.raises(BenchError):
         blocks.merge_curve(scaled, [(0.7, law(0.2, 50e-12), 1.1)])
+
+
+def test_settable_ratio_is_even_and_inside_20_to_28():
+    assert blocks.settable_ratio(3.01e9) == 24
+    # 21 x 125 MHz lies nearer, but only even N can be set
+    assert blocks.settable_ratio(2.64e9) == 22
+    assert blocks.settable_ratio(2.61e9) == 20
+    # 16 and 32 lie nearer, but N stays within 20 to 28
+    assert blocks.settable_ratio(2.0e9) == 20
+    assert blocks.settable_ratio(4.1e9) == 28
+    for garbled in (float("nan"), 0.0, -3e9):
+        with pytest.raises(BenchError):
+            blocks.settable_ratio(garbled)
+
+
+def jitter_bands(low, high):
+    return {"2": {"c": [0.1, 0.5, 0.9], "f_hz": [low, 2.9e9, 2.4e9]},
+            "5": {"c": [0.1, 0.5, 0.9], "f_hz": [high, 3.6e9, 3.2e9]}}
+
+
+def test_jitter_band_of_a_known_curve():
+    bands = jitter_bands(3.3e9, 4.2e9)
+    # band 2 at 2.4 GHz lies 100 MHz from N = 20, band 5 at 3.2 GHz 50 MHz from 26
+    assert blocks.jitter_band(bands, 0.9) == (5, 26, pytest.approx(3.2e9))
+    # halfway along the curves: band 2 at 3.1 GHz, band 5 at 3.9 GHz
+    assert blocks.jitter_band(bands, 0.3) == (2, 24, pytest.approx(3.1e9))
+    # 100 MHz from N = 24 and from 28: the lower band
+    assert blocks.jitter_band(bands, 0.5) == (2, 24, pytest.approx(2.9e9))
+
+
+def test_jitter_band_takes_the_nearer_in_both_orders():
+    # band 2 20 MHz from N = 26 against band 5 200 MHz from 28, then band 2 50 MHz from 26
+    # against band 5 10 MHz from 28
+    for bands, expected in ((jitter_bands(3.27e9, 3.7e9), (2, 26)), (jitter_bands(3.3e9, 3.51e9), (5, 28))):
+        assert blocks.jitter_band(bands, 0.1)[:2] == expected
+        assert blocks.jitter_band(dict(reversed(list(bands.items()))), 0.1)[:2] == expected
+
+
+def test_jitter_band_fails_without_a_curve_at_the_target():
+    bands = jitter_bands(3.3e9, 4.2e9)
+    with pytest.raises(BenchError):
+        blocks.jitter_band(bands, 0.05)
+    with pytest.raises(BenchError):
+        blocks.jitter_band({"2": {"c": [0.1, 0.5]}}, 0.5)
+    with pytest.raises(BenchError):
+        blocks.jitter_band({"2": {"c": [0.1, 0.5], "f_hz": [3e9, float("nan")]}}, 0.3)
+
+
+def converter_runs(offset):
+    """A band whose runs give C = 0.5 - 2 (vctrl - 1.4) + offset and f = 3 GHz + 3 GHz/V (vctrl - 1.4)."""
+    calls = []
+
+    def run(band, vctrl, name):
+        calls.append(name)
+        return vctrl, 3e9 + 3e9 * (vctrl - 1.4), 0.5 - 2 * (vctrl - 1.4) + offset
+
+    return run, calls
+
+
+def test_jitter_point_of_a_known_band():
+    run, calls = converter_runs(0.005)
+    point = blocks.jitter_point(run, 3, 24, 0.5, np.array([1.2, 1.4, 1.6]), np.array([0.9, 0.5, 0.1]))
+    assert point["c"] == pytest.approx(0.505)
+    assert point["vctrl_v"] == pytest.approx(1.4)
+    assert point["f_ring_hz"] == pytest.approx(3e9)
+    assert point["kv_rad_per_vs"] == pytest.approx(2 * np.pi * 3e9)
+    assert point["offset"] == pytest.approx(0.0)
+    assert point["runs"] == 2 and len(calls) == 2
+
+
+def test_jitter_point_centres_again_on_the_converter_slope():
+    # the converter's curve puts C 0.03 off, so the second pair lies 15 mV higher and on the target
+    run, calls = converter_runs(0.03)
+    point = blocks.jitter_point(run, 3, 24, 0.5, np.array([1.2, 1.4, 1.6]), np.array([0.9, 0.5, 0.1]))
+    assert point["c"] == pytest.approx(0.5)
+    assert point["vctrl_v"] == pytest.approx(1.415)
+    assert point["offset"] == pytest.approx(0.045 / 3)
+    assert point["runs"] == 4 and calls[-1] == "jitter_c05_b3_1_high"
+
+
+def test_jitter_point_fails_when_c_stays_off():
+    # each pair's C lies 0.05 further off than the last, so every new centre misses by 0.05
+    calls = []
+
+    def run(band, vctrl, name):
+        calls.append(name)
+        return vctrl, 3e9 + 3e9 * (vctrl - 1.4), 0.5 - 2 * (vctrl - 1.4) + 0.05 * ((len(calls) + 1) // 2)
+
+    with pytest.raises(BenchError, match="still more than"):
+        blocks.jitter_point(run, 3, 24, 0.5, np.array([1.2, 1.4, 1.6]), np.array([0.9, 0.5, 0.1]))
+    assert len(calls) == 2 * (blocks.JITTER_RECENTRES + 1)
+
+
+def test_pair_centre_fails_on_garbled_runs():
+    with pytest.raises(BenchError):
+        blocks.pair_centre((1.4, 3e9, 0.5), (1.37, 3.1e9, 0.45))
+    with pytest.raises(BenchError):
+        blocks.pair_centre((1.4, 3e9, 0.5), (1.43, 2.9e9, 0.45))
+    with pytest.raises(BenchError):
+        blocks.pair_centre((1.4, float("nan"), 0.5), (1.43, 3.1e9, 0.45))

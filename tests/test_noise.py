@@ -108,6 +108,65 @@ def test_worst_picks_the_largest_in_both_orders():
         noise.worst({})
 
 
+def jitter_figures():
+    points = [{"target": 0.1, "band": 2, "n": 26, "c": 0.104, "vctrl_v": 1.62, "f_ring_hz": 3.2e9,
+               "kv_rad_per_vs": 2e10, "offset": -0.0154},
+              {"target": 0.5, "band": 4, "n": 24, "c": 0.497, "vctrl_v": 1.47, "f_ring_hz": 3.03e9,
+               "kv_rad_per_vs": 2.1e10, "offset": 0.01},
+              {"target": 0.9, "band": 5, "n": 22, "c": 0.91, "vctrl_v": 1.31, "f_ring_hz": 2.7e9,
+               "kv_rad_per_vs": 1.4e10, "offset": -0.0182}]
+    return {"oscillator": {"jitter": points}}
+
+
+def test_jitter_points_read_in_order():
+    points = noise.jitter_points(jitter_figures())
+    assert [point["n"] for point in points] == [26, 24, 22]
+    assert points[2]["f_ring_hz"] == 2.7e9
+
+
+@pytest.mark.parametrize("garble", ["missing", "no_frequency", "text", "order", "odd_n", "negative_kv", "nan"])
+def test_garbled_jitter_points_fail(garble):
+    figures = jitter_figures()
+    points = figures["oscillator"]["jitter"]
+    if garble == "missing":
+        del figures["oscillator"]["jitter"]
+    elif garble == "no_frequency":
+        del points[1]["f_ring_hz"]
+    elif garble == "text":
+        points[0]["c"] = "0.1o4"
+    elif garble == "order":
+        points.reverse()
+    elif garble == "odd_n":
+        points[1]["n"] = 23
+    elif garble == "negative_kv":
+        points[2]["kv_rad_per_vs"] = -1.4e10
+    else:
+        points[0]["vctrl_v"] = float("nan")
+    with pytest.raises(BenchError):
+        noise.jitter_points(figures)
+
+
+def test_output_scale_of_a_known_offset():
+    # a ring at 3.2 GHz taken to N = 26, 3.25 GHz
+    assert noise.output_scale(26, 3.2e9) == pytest.approx(3.25 / 3.2)
+    assert noise.output_scale(22, 2.8e9) == pytest.approx(2.75 / 2.8)
+    for ratio, frequency in ((25, 3.125e9), (24, 2.5e9), (24, float("nan")), (24, 0.0)):
+        with pytest.raises(BenchError):
+            noise.output_scale(ratio, frequency)
+
+
+def test_scaled_kv_gives_the_rings_own_loop_gain():
+    # Kv scaled by N fref / f_ring at N gives the loop of the ring's own Kv at N' = f_ring / fref
+    charge_gain, loop_filter, kv, _ = loop_figures(3e6)
+    frequency = np.geomspace(1e4, 1e8, 5)
+    factor = noise.output_scale(26, 3.2e9)
+    scaled, _ = noise.loop_response(frequency, charge_gain, loop_filter, kv * factor, 26)
+    own, _ = noise.loop_response(frequency, charge_gain, loop_filter, kv, 3.2e9 / noise.REFERENCE)
+    unscaled, _ = noise.loop_response(frequency, charge_gain, loop_filter, kv, 26)
+    assert scaled == pytest.approx(own, rel=1e-9)
+    assert np.abs(unscaled / own) == pytest.approx(np.full(5, 3.2 / 3.25), rel=1e-9)
+
+
 def test_lock_points_nearest_each_target_in_both_orders():
     points = [(2, 24, 0.12, 1.7, 1.0), (4, 24, 0.47, 1.5, 1.0), (6, 28, 0.78, 1.3, 1.0)]
     for order in (points, points[::-1]):
