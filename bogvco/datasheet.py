@@ -31,7 +31,7 @@ TITLES = {
     "loop_bandwidth": ("Loop bandwidth, every band and N that can lock",
                        "model bench, loop gain with the oscillator gain measured at each lock point"),
     "phase_margin": ("Phase margin, every band and N that can lock", "model bench, loop gain"),
-    "jitter": ("Random jitter 10 kHz to 20 MHz, worst of C near 0.1, 0.5 and 0.9",
+    "jitter": ("Random jitter 10 kHz to 20 MHz, worst of C of 0.1, 0.5 and 0.9",
                "model bench, noise budget, estimate from .noise and the impulse sensitivity function"),
     "jitter_stretch": ("Random jitter 10 kHz to 20 MHz, stretch",
                        "model bench, noise budget, estimate from .noise and the impulse sensitivity function"),
@@ -515,6 +515,23 @@ def jitter_table(run, corners):
                 parts.append("not run" if values is None else number(values[0]))
             row.append(", ".join(parts))
         rows.append(row)
+    points = [("band, N", ("band", "n"), lambda values: ", ".join(f"{value:.0f}" for value in values)),
+              ("C", ("c",), lambda values: number(values[0])),
+              ("offset from N x 125 MHz (%)", ("offset_pct",), lambda values: number(values[0]))]
+    for title, names, text in points:
+        row = [title]
+        for corner in corners:
+            parts = []
+            for key, _ in WEIGHTS:
+                values = [run.figure("bogvco", "model", f"jitter_{key}_{name}", corner) for name in names]
+                if any(value is None for value in values):
+                    parts.append("not run")
+                    continue
+                if any(len(value) != 1 for value in values):
+                    raise DatasheetError(f"model bench at {corner} printed jitter_{key} point figures more than once")
+                parts.append(text([value[0] for value in values]))
+            row.append("; ".join(parts) if title == "band, N" else ", ".join(parts))
+        rows.append(row)
     total = ["total (root sum of squares)"]
     for corner in corners:
         values = run.figure("bogvco", "model", "jitter_ps", corner)
@@ -526,7 +543,7 @@ def jitter_table(run, corners):
             total.append(", ".join(number(value) for value in values))
     rows.append(total)
     lines = [".. begin jitter", ""]
-    lines += list_table(["Source (ps rms at C near 0.1, 0.5, 0.9)"] + corners, rows) + ["", ".. end jitter", ""]
+    lines += list_table(["Source (ps rms at C of 0.1, 0.5, 0.9)"] + corners, rows) + ["", ".. end jitter", ""]
     return lines
 
 

@@ -215,6 +215,10 @@ def model_log(flags, relocks, long_index=2):
             lines.append(f"stop{index}_gate_lead_ns = 15.6")
     lines += ["search_flag_periods = 9.9", "search_relock_us = 3.0", "holdover_error_pct = 0.19"]
     lines += [f"jitter_{source}_{key}_ps = 1.5" for key, _ in datasheet.WEIGHTS for source in datasheet.JITTER_SOURCES]
+    for key, band, ratio, weight, offset in (("c01", 2, 26, 0.104, -1.5), ("c05", 4, 24, 0.497, 1.0),
+                                             ("c09", 5, 22, 0.91, -0.25)):
+        lines += [f"jitter_{key}_band = {band}", f"jitter_{key}_n = {ratio}", f"jitter_{key}_c = {weight}",
+                  f"jitter_{key}_offset_pct = {offset}"]
     lines += ["jitter_ps = 4.9", "jitter_ps = 4.3", "jitter_ps = 4.0", "cpu_min = 15"]
     return "\n".join(lines) + "\n"
 
@@ -251,6 +255,17 @@ def test_jitter_table_by_source_and_weight(project):
     jitter = rows(project)["jitter"]
     assert jitter["ring"][1:] == ["1.5, 1.5, 1.5"] * 3
     assert jitter["total (root sum of squares)"][1:] == ["4.9, 4.3, 4"] * 3
+    assert jitter["band, N"][1:] == ["2, 26; 4, 24; 5, 22"] * 3
+    assert jitter["C"][1:] == ["0.104, 0.497, 0.91"] * 3
+    assert jitter["offset from N x 125 MHz (%)"][1:] == ["-1.5, 1, -0.25"] * 3
+
+
+def test_jitter_table_needs_each_point(project):
+    add_model(project, [8.1, 7.0, 8.0], [None, 1.3, 2.4])
+    log = project / "run" / "bogvco" / "spec" / "model" / "ff" / "command.log"
+    log.write_text(log.read_text().replace("jitter_c09_n = 22\n", ""))
+    with pytest.raises(DatasheetError, match="jitter_c09_n"):
+        generate(project)
 
 
 def test_jitter_needs_one_total_a_weight(project):
