@@ -4,20 +4,40 @@ Noise budget
 The noise budget estimates bogvco's random jitter from 10 kHz to 20 MHz and its reference spur
 at one corner. It runs inside the model bench (``python3 -m bogvco.lock --bench model``) after
 the block runs and the behavioural loop, from the same corner's header and netlist, and takes
-the lock points, pump gains, filter and in-lock pulse that the bench has just measured. ngspice's
-devices are silent in a transient, so every jitter figure is an estimate from .noise and the
-impulse sensitivity function, and every figure below comes from the schematic netlists with the
-kit's wire loads. No extracted layout enters.
+the jitter points, lock points, pump gains, filter and in-lock pulse that the bench has just
+measured. ngspice's devices are silent in a transient, so every jitter figure is an estimate from
+.noise and the impulse sensitivity function. The decks under ``benches/noise`` instantiate the
+cells by name from the netlist that signoff writes for the corner, so ecl_inv and combiner come
+from their extracted layouts with each MOS device's fingers joined (``make merged``), and every
+other cell (band DAC, converter, bias, pump, level shifter, detector, filter and dividers) from
+its schematic with estimated wire loads.
 
-Lock points and loop
---------------------
+Jitter points and loop
+----------------------
 
-For each of C = 0.1, 0.5 and 0.9 the budget takes the measured lock point (band, N, vctrl, Kv)
-whose C lies nearest. The loop at that point is the one of the loop model (:doc:`model`): the
-charge gain of the pump code that the bring-up code writes for that N, the fitted R, C1 and C2,
-the oscillator gain Kv measured at the point on transistors, and the detector's sampling delay.
-Each source reaches the output phase through its own transfer, with L the open loop and Z the
-filter's impedance:
+A locked loop drifts to any C of its band with temperature and supply, so the budget is taken at
+C of exactly 0.1, 0.5 and 0.9, not at the lock points. The model bench's block runs place every
+band's curve of frequency against C (:doc:`model`). For each target C, each band's curve gives
+its ring frequency at that C, and the settable N nearest it (even, 20 to 28), and the band whose
+frequency lies nearest its N × 125 MHz is taken, the lower band on a tie. vctrl for exactly that
+C comes from the band's converter curve, and two runs of the ring on transistors at vctrl ∓ 15 mV
+(the short runs of the lock points) give the point's C, its frequency f_ring and the oscillator
+gain Kv, as the means and the slope of the two. When C lies more than 0.02 from the target, vctrl
+moves by the pair's own dC/dvctrl and the pair runs again, at most twice, and the bench stops if C
+still misses. The model bench prints each point's band, N, C and its offset (f_ring − N × 125 MHz)
+/ (N × 125 MHz) as ``jitter_c01_band``, ``jitter_c01_n``, ``jitter_c01_c`` and
+``jitter_c01_offset_pct`` (and ``c05``, ``c09``), and the block runs keep vctrl, f_ring and Kv in
+``blocks.json``.
+
+The ring at C runs at f_ring, not at N × 125 MHz. The loop is taken at that N with its pump code,
+through Kv/N, which does not depend on N: Kv and the tail line's df/dvtail are scaled by
+N × 125 MHz / f_ring, so that the loop gain is the ring's own Kv/N' with N' = f_ring / 125 MHz,
+and the open-loop phase noise of the ring and the combiner node, measured at f_ring, is scaled
+to the output frequency N × 125 MHz by (N × 125 MHz / f_ring)². An offset beyond 10 % stops the
+bench. The loop at the point is otherwise the one of the loop model: the charge gain of the pump
+code that the bring-up code writes for that N, the fitted R, C1 and C2, and the detector's
+sampling delay. Each source reaches the output phase through its own transfer, with L the open
+loop and Z the filter's impedance:
 
 ==============================  ====================================  ==========================
 Source enters as                Transfer to the output phase          Sources
@@ -40,12 +60,12 @@ Ring sensitivity
 
 ``benches/noise/ring.sp`` holds the cells of the ``vco`` subcircuit (band DAC, converter,
 combiner, five inverters and the tap buffer, with its wire loads) and the bias cell, with vctrl
-at the lock point, so that current sources can reach the ring's inner nodes. The tap carries
+at the jitter point, so that current sources can reach the ring's inner nodes. The tap carries
 35 fF per side for its wire and the inputs of the divide-by-2 and the output buffer, an estimate.
 After eight periods of free running, triangular kicks of 0.25 fC and 4 ps go into inverter 1's
 output and the combiner's output in turn, four periods apart, each node's kicks stepping through
-its cycle in ten equal parts. The run uses a fixed step of 1/160 of the target period and
-reltol 1e-5.
+its cycle in ten equal parts. The kicks are spaced by the period of f_ring, and the run uses a
+fixed step of 1/160 of that period and reltol 1e-5.
 
 The tap's rising crossings from 1.5 periods after one kick to the next kick, and from 1.5
 periods after it to the kick after that, are fitted by one line with a step at the kick. The
@@ -90,15 +110,15 @@ sum at the bias point). The phase PSD of the free ring is S_φ̇ / (2πf)².
 Deck               Circuit                                     Sources
 =================  ==========================================  ===============================
 ``inverter.sp``    one ecl_inv at 12 bias points               ring (five times)
-``combiner.sp``    combiner with the converter at the lock     combiner node: quad, loads,
+``combiner.sp``    combiner with the converter at the jitter   combiner node: quad, loads,
                    point and the bias cell, 12 bias points     switches and tail
 ``combiner.sp``    the same, quad held so that its outputs     combiner split (lower pair,
 (static point)     carry Ix and Iy, noise referred to vctrl    diodes, R9), converter, vmid
 ``dac.sp``         bias cell and band DAC with seven tail      dac, bias through ib_dac
                    devices, noise on vtail
 ``pump.sp``        bias cell, level shifter and pump, output   pump
-                   held at the lock point, on and off
-``filter.sp``      lpf cell at the lock point, pump open       filter
+                   held at the jitter point, on and off
+``filter.sp``      lpf cell at the jitter point, pump open     filter
 ``ripple.sp``      detector, level shifter and pump in lock    reference spur
 =================  ==========================================  ===============================
 
@@ -169,7 +189,7 @@ DN come from one reset and end both pulses together, so they are left out. The t
 (in band, multiplied by N).
 
 The edges are taken once a corner, at the lock point nearest C = 0.5 (its N for the divider and
-its pump code for the detector), and referred through each point's own loop. The divider's held
+its pump code for the detector), and referred through each jitter point's own loop. The divider's held
 operating points start from the divider run's own operating point (see the note Divider's held
 operating points). The divider run's bias comes from the bias cell, and the reference edge's
 stimulus is the ripple run's pulse source through 50 Ω with 100 ps edges.
