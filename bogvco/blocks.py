@@ -38,6 +38,10 @@ JITTER_TARGETS = (0.1, 0.5, 0.9)
 JITTER_TOLERANCE = 0.02
 JITTER_RECENTRES = 2
 
+# a band's curve ends at the C measured for 0.1 and 0.9, which can miss them by a few hundredths,
+# so its end segments are extended by this much to choose the band
+JITTER_REACH = 0.03
+
 # pump windows of one cycle each, the reference ahead at 20 ns and behind at 36 ns, clear of the
 # aligned cycles around them
 AHEAD_WINDOW = (14e-9, 22e-9)
@@ -321,8 +325,9 @@ def jitter_band(bands, target):
     """(band, N, f) of the band whose curve at C = target lies nearest a settable N times the
     reference, with that N and the curve's frequency there; the lower band on a tie.
 
-    bands maps each band to its points (c rising, f_hz). A band whose points do not reach the
-    target is passed over.
+    bands maps each band to its points (c rising, f_hz). Beyond the curve's ends its end segments
+    are extended by at most JITTER_REACH, and a band that does not reach the target then is
+    passed over.
     """
     if not (np.isfinite(target) and 0 < target < 1):
         raise BenchError(f"target C = {target} is not usable")
@@ -334,9 +339,18 @@ def jitter_band(bands, target):
         except (KeyError, TypeError, ValueError) as error:
             raise BenchError(f"band {band}: curve garbled: {error!r}") from None
         check_curve(weights, frequencies)
-        if not weights[0] <= target <= weights[-1]:
+        if not weights[0] - JITTER_REACH <= target <= weights[-1] + JITTER_REACH:
             continue
-        frequency = float(np.interp(target, weights, frequencies))
+        if target < weights[0]:
+            ends = slice(0, 2)
+        elif target > weights[-1]:
+            ends = slice(-2, None)
+        else:
+            ends = None
+        if ends is None:
+            frequency = float(np.interp(target, weights, frequencies))
+        else:
+            frequency = float(np.polyval(np.polyfit(weights[ends], frequencies[ends], 1), target))
         ratio = settable_ratio(frequency)
         found.append((abs(frequency - ratio * loopgain.REFERENCE), int(band), ratio, frequency))
     if not found:

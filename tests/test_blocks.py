@@ -413,10 +413,18 @@ def test_jitter_band_takes_the_nearer_in_both_orders():
         assert blocks.jitter_band(dict(reversed(list(bands.items()))), 0.1)[:2] == expected
 
 
+def test_jitter_band_extends_the_end_segments_a_little():
+    bands = jitter_bands(3.3e9, 4.2e9)
+    # band 2's end segments fall 1 GHz and 1.25 GHz per unit of C
+    assert blocks.jitter_band({"2": bands["2"]}, 0.08) == (2, 26, pytest.approx(3.32e9))
+    assert blocks.jitter_band({"2": bands["2"]}, 0.92) == (2, 20, pytest.approx(2.375e9))
+
+
 def test_jitter_band_fails_without_a_curve_at_the_target():
     bands = jitter_bands(3.3e9, 4.2e9)
-    with pytest.raises(BenchError):
-        blocks.jitter_band(bands, 0.05)
+    for target in (0.06, 0.94):
+        with pytest.raises(BenchError):
+            blocks.jitter_band(bands, target)
     with pytest.raises(BenchError):
         blocks.jitter_band({"2": {"c": [0.1, 0.5]}}, 0.5)
     with pytest.raises(BenchError):
