@@ -283,9 +283,11 @@ Random jitter by source
 -----------------------
 
 The noise budget of the model bench takes each source's .noise at the bias points of the cycle
-and the ring's impulse sensitivity function at the lock point nearest each C, and integrates from
-10 kHz to 20 MHz (model, estimate). The reference path, the detector and the dividers are not in
-the budget.
+and the ring's impulse sensitivity function at C of 0.1, 0.5 and 0.9, and integrates from 10 kHz
+to 20 MHz (model, estimate). Each C is run in the band whose frequency there lies nearest a
+settable N times 125 MHz, with the loop at that N, and the table gives each point's band, N, C
+and offset from N × 125 MHz. The reference path, the detector and the dividers enter as white
+timing noise on their edges.
 
 .. include:: datasheet_figures.rst
    :start-after: .. begin jitter

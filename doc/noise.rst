@@ -19,7 +19,9 @@ A locked loop drifts to any C of its band with temperature and supply, so the bu
 C of exactly 0.1, 0.5 and 0.9, not at the lock points. The model bench's block runs place every
 band's curve of frequency against C (:doc:`model`). For each target C, each band's curve gives
 its ring frequency at that C, and the settable N nearest it (even, 20 to 28), and the band whose
-frequency lies nearest its N × 125 MHz is taken, the lower band on a tie. vctrl for exactly that
+frequency lies nearest its N × 125 MHz is taken, the lower band on a tie. A curve's measured ends
+can stop a few hundredths short of 0.1 or 0.9, so its end segments are extended by at most 0.03
+in C for this choice. vctrl for exactly that
 C comes from the band's converter curve, and two runs of the ring on transistors at vctrl ∓ 15 mV
 (the short runs of the lock points) give the point's C, its frequency f_ring and the oscillator
 gain Kv, as the means and the slope of the two. When C lies more than 0.02 from the target, vctrl
