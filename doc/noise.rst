@@ -210,20 +210,17 @@ ratio of that point's pump gain, and the bench prints the worst.
 Results
 -------
 
-Figures are estimates from .noise and the impulse sensitivity function, on the schematic, from
-the model bench's own block runs at each corner with the budget as committed (ten kicks a node,
-160 steps a cycle, 12 bias points, the edges of this document's Edges section), on the cells
-with the converter of attempt 3 in the note Converter and combiner diodes above their noise
-share. At ss and ff they come from ``signoff sim signoff/bogvco.toml model --corner ss`` and
-``--corner ff`` (model bench of 30e9e16). At tt the model bench stopped in its noise budget,
-because a deck under benches/noise was edited while it ran, so the budget was run as
-``python3 -m bogvco.noise --blocks blocks.json`` on the block figures of that run, with its
-corner's header and netlist in the variables that signoff sets. The combiner's figure in the
-printed ``jitter_combiner`` lines is its node and its split together, and the reference path,
-the detector and the dividers print as ``jitter_reference``, ``jitter_detector`` and
+Figures are estimates from .noise and the impulse sensitivity function, from the model bench's
+own block runs at each corner with the budget as committed (ten kicks a node, 160 steps a cycle,
+12 bias points, the edges of this document's Edges section), with ecl_inv and combiner extracted
+and every other cell schematic. They come from ``signoff sim signoff/bogvco.toml model --corner
+tt`` (and ``ss``, ``ff``) on commit 583665b, one corner at a time outside CI. Kv and df/dvtail are
+the ring's own at f_ring, before the scaling to N × 125 MHz. The combiner's figure in the printed
+``jitter_combiner`` lines is its node and its split together, and the reference path, the
+detector and the dividers print as ``jitter_reference``, ``jitter_detector`` and
 ``jitter_divider``.
 
-.. list-table:: tt, model bench, schematic
+.. list-table:: tt, model bench, ring cells extracted
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -231,246 +228,259 @@ the detector and the dividers print as ``jitter_reference``, ``jitter_detector``
      - C = 0.1
      - C = 0.5
      - C = 0.9
-   * - lock point: band, N, C
-     - 2, 24, 0.125
-     - 5, 26, 0.480
-     - 4, 20, 0.891
-   * - Kv (GHz/V)
-     - 2.31
-     - 3.15
-     - 1.15
-   * - df/dvtail (GHz/V)
-     - 2.32
-     - 2.05
-     - 2.20
+   * - jitter point: band, N, C
+     - 2, 24, 0.100
+     - 3, 20, 0.500
+     - 6, 24, 0.899
+   * - offset from N × 125 MHz (%)
+     - -1.18
+     - +0.53
+     - +0.58
+   * - Kv at f_ring (GHz/V)
+     - 1.97
+     - 2.48
+     - 1.35
+   * - df/dvtail at f_ring (GHz/V)
+     - 2.64
+     - 2.04
+     - 2.64
    * - ring, five inverters (ps)
-     - 2.88
-     - 2.00
-     - 2.58
+     - 2.78
+     - 1.91
+     - 2.12
    * - combiner node (ps)
-     - 1.81
-     - 1.28
-     - 1.03
+     - 1.85
+     - 1.14
+     - 1.05
    * - combiner split (ps)
-     - 1.29
-     - 1.71
+     - 1.12
+     - 1.63
      - 0.64
    * - converter (ps)
+     - 1.13
+     - 1.43
      - 1.23
-     - 1.49
-     - 1.19
-   * - bias through vmid and the converter tail (ps)
-     - 0.39
-     - 0.48
-     - 0.52
-   * - bias through ib_dac (ps)
-     - 0.12
-     - 0.10
-     - 0.26
-   * - band DAC tail line (ps)
-     - 0.16
-     - 0.12
-     - 0.30
-   * - pump (ps)
-     - 0.58
-     - 0.65
-     - 0.49
-   * - filter (ps)
-     - 0.78
-     - 0.93
-     - 0.59
-   * - reference path (ps)
-     - 0.03
-     - 0.03
-     - 0.03
-   * - detector (ps)
-     - 0.20
-     - 0.20
-     - 0.17
-   * - dividers (ps)
-     - 0.18
-     - 0.19
-     - 0.16
-   * - converter, split and vmid together (ps)
-     - 1.82
-     - 2.32
-     - 1.44
-   * - total (ps)
-     - 4.00
-     - 3.52
-     - 3.26
-
-.. list-table:: ss, model bench, schematic
-   :header-rows: 1
-   :widths: 40 20 20 20
-
-   * - Figure
-     - C = 0.1
-     - C = 0.5
-     - C = 0.9
-   * - lock point: band, N, C
-     - 3, 22, 0.114
-     - 6, 22, 0.527
-     - 6, 20, 0.775
-   * - Kv (GHz/V)
-     - 1.54
-     - 1.76
-     - 1.15
-   * - df/dvtail (GHz/V)
-     - 1.61
-     - 1.39
-     - 1.58
-   * - ring, five inverters (ps)
-     - 2.90
-     - 2.03
-     - 2.01
-   * - combiner node (ps)
-     - 1.82
-     - 1.08
-     - 0.80
-   * - combiner split (ps)
-     - 1.23
-     - 1.47
-     - 0.78
-   * - converter (ps)
-     - 1.26
-     - 1.37
-     - 1.16
-   * - bias through vmid and the converter tail (ps)
-     - 0.45
-     - 0.50
-     - 0.53
-   * - bias through ib_dac (ps)
-     - 0.18
-     - 0.15
-     - 0.23
-   * - band DAC tail line (ps)
-     - 0.19
-     - 0.14
-     - 0.22
-   * - pump (ps)
-     - 0.76
-     - 0.66
-     - 0.58
-   * - filter (ps)
-     - 0.78
-     - 0.84
-     - 0.66
-   * - reference path (ps)
-     - 0.04
-     - 0.04
-     - 0.03
-   * - detector (ps)
-     - 0.33
-     - 0.35
-     - 0.33
-   * - dividers (ps)
-     - 0.24
-     - 0.25
-     - 0.23
-   * - converter, split and vmid together (ps)
-     - 1.82
-     - 2.07
-     - 1.49
-   * - total (ps)
-     - 4.05
-     - 3.31
-     - 2.82
-
-.. list-table:: ff, model bench, schematic
-   :header-rows: 1
-   :widths: 40 20 20 20
-
-   * - Figure
-     - C = 0.1
-     - C = 0.5
-     - C = 0.9
-   * - lock point: band, N, C
-     - 0, 22, 0.108
-     - 3, 26, 0.496
-     - 2, 20, 0.811
-   * - Kv (GHz/V)
-     - 2.37
-     - 3.96
-     - 1.73
-   * - df/dvtail (GHz/V)
-     - 2.39
-     - 2.14
-     - 2.34
-   * - ring, five inverters (ps)
-     - 3.23
-     - 1.93
-     - 2.32
-   * - combiner node (ps)
-     - 2.04
-     - 1.24
-     - 1.04
-   * - combiner split (ps)
-     - 1.34
-     - 1.72
-     - 0.76
-   * - converter (ps)
-     - 1.18
-     - 1.46
-     - 1.11
    * - bias through vmid and the converter tail (ps)
      - 0.38
      - 0.46
-     - 0.49
+     - 0.52
    * - bias through ib_dac (ps)
-     - 0.12
-     - 0.08
-     - 0.16
+     - 0.17
+     - 0.11
+     - 0.29
    * - band DAC tail line (ps)
-     - 0.18
-     - 0.10
-     - 0.22
+     - 0.21
+     - 0.13
+     - 0.31
    * - pump (ps)
-     - 0.50
-     - 0.57
-     - 0.46
+     - 0.55
+     - 0.64
+     - 0.49
    * - filter (ps)
-     - 0.77
-     - 0.93
-     - 0.65
+     - 0.72
+     - 0.89
+     - 0.58
    * - reference path (ps)
      - 0.03
      - 0.03
      - 0.03
    * - detector (ps)
-     - 0.14
-     - 0.15
-     - 0.13
+     - 0.19
+     - 0.21
+     - 0.18
    * - dividers (ps)
-     - 0.15
+     - 0.17
+     - 0.19
      - 0.16
-     - 0.14
    * - converter, split and vmid together (ps)
-     - 1.82
-     - 2.30
-     - 1.43
+     - 1.64
+     - 2.22
+     - 1.48
    * - total (ps)
-     - 4.35
-     - 3.44
-     - 3.04
+     - 3.85
+     - 3.34
+     - 2.93
+
+.. list-table:: ss, model bench, ring cells extracted
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - C = 0.1
+     - C = 0.5
+     - C = 0.9
+   * - jitter point: band, N, C
+     - 4, 24, 0.100
+     - 5, 20, 0.500
+     - 7, 20, 0.899
+   * - offset from N × 125 MHz (%)
+     - +0.50
+     - -0.02
+     - +4.10
+   * - Kv at f_ring (GHz/V)
+     - 1.55
+     - 1.74
+     - 0.89
+   * - df/dvtail at f_ring (GHz/V)
+     - 1.80
+     - 1.42
+     - 1.61
+   * - ring, five inverters (ps)
+     - 2.59
+     - 1.84
+     - 2.00
+   * - combiner node (ps)
+     - 1.64
+     - 1.13
+     - 0.98
+   * - combiner split (ps)
+     - 1.04
+     - 1.51
+     - 0.67
+   * - converter (ps)
+     - 1.15
+     - 1.35
+     - 1.25
+   * - bias through vmid and the converter tail (ps)
+     - 0.42
+     - 0.46
+     - 0.53
+   * - bias through ib_dac (ps)
+     - 0.18
+     - 0.13
+     - 0.32
+   * - band DAC tail line (ps)
+     - 0.18
+     - 0.13
+     - 0.29
+   * - pump (ps)
+     - 1.02
+     - 0.70
+     - 0.53
+   * - filter (ps)
+     - 0.70
+     - 0.82
+     - 0.56
+   * - reference path (ps)
+     - 0.04
+     - 0.04
+     - 0.03
+   * - detector (ps)
+     - 0.35
+     - 0.38
+     - 0.31
+   * - dividers (ps)
+     - 0.24
+     - 0.27
+     - 0.22
+   * - converter, split and vmid together (ps)
+     - 1.61
+     - 2.08
+     - 1.52
+   * - total (ps)
+     - 3.71
+     - 3.22
+     - 2.87
+
+.. list-table:: ff, model bench, ring cells extracted
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - C = 0.1
+     - C = 0.5
+     - C = 0.9
+   * - jitter point: band, N, C
+     - 1, 26, 0.101
+     - 2, 22, 0.500
+     - 3, 22, 0.900
+   * - offset from N × 125 MHz (%)
+     - -1.13
+     - +0.08
+     - +0.38
+   * - Kv at f_ring (GHz/V)
+     - 2.56
+     - 3.35
+     - 1.53
+   * - df/dvtail at f_ring (GHz/V)
+     - 2.91
+     - 2.27
+     - 2.71
+   * - ring, five inverters (ps)
+     - 2.75
+     - 2.01
+     - 2.43
+   * - combiner node (ps)
+     - 1.89
+     - 1.22
+     - 1.06
+   * - combiner split (ps)
+     - 1.22
+     - 1.72
+     - 0.64
+   * - converter (ps)
+     - 1.14
+     - 1.46
+     - 1.21
+   * - bias through vmid and the converter tail (ps)
+     - 0.38
+     - 0.46
+     - 0.57
+   * - bias through ib_dac (ps)
+     - 0.15
+     - 0.09
+     - 0.26
+   * - band DAC tail line (ps)
+     - 0.21
+     - 0.12
+     - 0.32
+   * - pump (ps)
+     - 0.49
+     - 0.57
+     - 0.44
+   * - filter (ps)
+     - 0.74
+     - 0.92
+     - 0.61
+   * - reference path (ps)
+     - 0.03
+     - 0.03
+     - 0.02
+   * - detector (ps)
+     - 0.12
+     - 0.13
+     - 0.11
+   * - dividers (ps)
+     - 0.14
+     - 0.16
+     - 0.13
+   * - converter, split and vmid together (ps)
+     - 1.71
+     - 2.30
+     - 1.49
+   * - total (ps)
+     - 3.87
+     - 3.48
+     - 3.17
 
 The limit is 6 ps at every C and corner, and the stretch goal 4 ps. The worst figure is
-4.35 ps at ff and C = 0.1, where the ring leads. The converter, the combiner's split and the
-bias cell through vmid together give 1.43 to 2.32 ps against the plan's 2.0 ps, missed at C = 0.5
-(see the note Converter and combiner diodes above their noise share), and the ring gives
-1.93 to 3.23 ps against 1.5 ps. The band DAC's tail line stays at 0.10 to 0.30 ps, inside its 0.5 ps, the
-pump at 0.46 to 0.76 ps and the filter at 0.59 to 0.93 ps, and the reference path, the detector and the
-dividers at 0.03 to 0.04, 0.13 to 0.35 and 0.14 to 0.25 ps, together inside their 1.0 ps.
+3.87 ps at ff and C = 0.1, where the ring leads. The converter, the combiner's split and the
+bias cell through vmid together give 1.48 to 2.30 ps against the plan's 2.0 ps, missed at C = 0.5
+at every corner (see the note Converter and combiner diodes above their noise share), and the
+ring gives 1.84 to 2.78 ps against 1.5 ps. The band DAC's tail line stays at 0.12 to 0.32 ps,
+inside its 0.5 ps, the pump at 0.44 to 1.02 ps and the filter at 0.56 to 0.92 ps, and the
+reference path, the detector and the dividers at 0.02 to 0.04, 0.11 to 0.38 and 0.13 to 0.27 ps,
+together inside their 1.0 ps.
 
-The edges' white timing on one edge, summed over each source's nodes, at the point nearest
+The edges' white timing on one edge, summed over each source's nodes, at the lock point nearest
 C = 0.5:
 
 ======  ========  ====  ====================  ====================  ====================
 Corner  N         Code  Reference path (ps)   Detector (ps)         Dividers (ps)
 ======  ========  ====  ====================  ====================  ====================
-tt      26        3     0.099                 0.493                 0.467
-ss      22        3     0.126                 0.930                 0.655
-ff      26        3     0.083                 0.320                 0.390
+tt      20        4     0.097                 0.492                 0.461
+ss      20        4     0.126                 0.944                 0.666
+ff      22        3     0.083                 0.290                 0.393
 ======  ========  ====  ====================  ====================  ====================
 
 Reference spur:
@@ -478,9 +488,9 @@ Reference spur:
 ======  ==================  ==========================  =========================
 Corner  Worst spur (dBc)    I1 at the C = 0.5 code      Static offset of the run
 ======  ==================  ==========================  =========================
-tt      -57.68              189 nA, code 3              -2.96 ps
-ss      -59.16              247 nA, code 3              21.33 ps
-ff      -58.84              113 nA, code 3              16.70 ps
+tt      -58.73              194 nA, code 4              5.81 ps
+ss      -57.62              355 nA, code 4              24.90 ps
+ff      -59.57              105 nA, code 3              17.39 ps
 ======  ==================  ==========================  =========================
 
 The offset is the reference's lead at which a cycle's charge is zero in ``ripple.sp``, the
@@ -497,16 +507,17 @@ runs:
 Corner  Ring   Combiner  Ripple    Edges   Other noise      Total
                                            decks
 ======  =====  ========  ========  ======  ===============  ======
-tt      2.25   0.28      0.26      1.16    0.10             4.14
-ss      2.45   0.57      0.27      3.32    0.13             6.83
-ff      2.59   0.45      0.27      1.40    0.17             4.98
+tt      1.99   0.38      0.27      1.31    0.07             4.12
+ss      2.26   0.55      0.26      3.22    0.11             6.50
+ff      2.31   0.39      0.23      1.47    0.13             4.62
 ======  =====  ========  ========  ======  ===============  ======
 
 The total includes the Python's own time. The edges take the detector's edge deck, the divider
-run and the divider's edge deck. At ss the divider's edge deck alone took 2.38 CPU-minutes,
-because every held operating point there went through gmin stepping (see the note Divider's held
-operating points), so the budget is over its 5 CPU-minutes at ss. The whole model bench took
-27.45 CPU-minutes at ss and 19.39 at ff in these runs, on a machine shared with other runs.
+run and the divider's edge deck. At ss every held operating point of the divider's edge deck
+failed dynamic gmin stepping before true gmin stepping converged, and that deck alone took
+1.94 CPU-minutes (see the note Divider's held operating points), so the budget is over its
+5 CPU-minutes at ss. The whole model bench took 13.34, 18.29 and 17.35 CPU-minutes at tt, ss and
+ff in these runs, ss and ff side by side on two cores.
 
 Accuracy of the settings
 ------------------------
