@@ -4,20 +4,42 @@ Noise budget
 The noise budget estimates bogvco's random jitter from 10 kHz to 20 MHz and its reference spur
 at one corner. It runs inside the model bench (``python3 -m bogvco.lock --bench model``) after
 the block runs and the behavioural loop, from the same corner's header and netlist, and takes
-the lock points, pump gains, filter and in-lock pulse that the bench has just measured. ngspice's
-devices are silent in a transient, so every jitter figure is an estimate from .noise and the
-impulse sensitivity function, and every figure below comes from the schematic netlists with the
-kit's wire loads. No extracted layout enters.
+the jitter points, lock points, pump gains, filter and in-lock pulse that the bench has just
+measured. ngspice's devices are silent in a transient, so every jitter figure is an estimate from
+.noise and the impulse sensitivity function. The decks under ``benches/noise`` instantiate the
+cells by name from the netlist that signoff writes for the corner, so ecl_inv and combiner come
+from their extracted layouts with each MOS device's fingers joined (``make merged``), and every
+other cell (band DAC, converter, bias, pump, level shifter, detector, filter and dividers) from
+its schematic with estimated wire loads.
 
-Lock points and loop
---------------------
+Jitter points and loop
+----------------------
 
-For each of C = 0.1, 0.5 and 0.9 the budget takes the measured lock point (band, N, vctrl, Kv)
-whose C lies nearest. The loop at that point is the one of the loop model (:doc:`model`): the
-charge gain of the pump code that the bring-up code writes for that N, the fitted R, C1 and C2,
-the oscillator gain Kv measured at the point on transistors, and the detector's sampling delay.
-Each source reaches the output phase through its own transfer, with L the open loop and Z the
-filter's impedance:
+A locked loop drifts to any C of its band with temperature and supply, so the budget is taken at
+C of exactly 0.1, 0.5 and 0.9, not at the lock points. The model bench's block runs place every
+band's curve of frequency against C (:doc:`model`). For each target C, each band's curve gives
+its ring frequency at that C, and the settable N nearest it (even, 20 to 28), and the band whose
+frequency lies nearest its N × 125 MHz is taken, the lower band on a tie. A curve's measured ends
+can stop a few hundredths short of 0.1 or 0.9, so its end segments are extended by at most 0.03
+in C for this choice. vctrl for exactly that
+C comes from the band's converter curve, and two runs of the ring on transistors at vctrl ∓ 15 mV
+(the short runs of the lock points) give the point's C, its frequency f_ring and the oscillator
+gain Kv, as the means and the slope of the two. When C lies more than 0.02 from the target, vctrl
+moves by the pair's own dC/dvctrl and the pair runs again, at most twice, and the bench stops if C
+still misses. The model bench prints each point's band, N, C and its offset (f_ring − N × 125 MHz)
+/ (N × 125 MHz) as ``jitter_c01_band``, ``jitter_c01_n``, ``jitter_c01_c`` and
+``jitter_c01_offset_pct`` (and ``c05``, ``c09``), and the block runs keep vctrl, f_ring and Kv in
+``blocks.json``.
+
+The ring at C runs at f_ring, not at N × 125 MHz. The loop is taken at that N with its pump code,
+through Kv/N, which does not depend on N: Kv and the tail line's df/dvtail are scaled by
+N × 125 MHz / f_ring, so that the loop gain is the ring's own Kv/N' with N' = f_ring / 125 MHz,
+and the open-loop phase noise of the ring and the combiner node, measured at f_ring, is scaled
+to the output frequency N × 125 MHz by (N × 125 MHz / f_ring)². An offset beyond 10 % stops the
+bench. The loop at the point is otherwise the one of the loop model: the charge gain of the pump
+code that the bring-up code writes for that N, the fitted R, C1 and C2, and the detector's
+sampling delay. Each source reaches the output phase through its own transfer, with L the open
+loop and Z the filter's impedance:
 
 ==============================  ====================================  ==========================
 Source enters as                Transfer to the output phase          Sources
@@ -40,12 +62,12 @@ Ring sensitivity
 
 ``benches/noise/ring.sp`` holds the cells of the ``vco`` subcircuit (band DAC, converter,
 combiner, five inverters and the tap buffer, with its wire loads) and the bias cell, with vctrl
-at the lock point, so that current sources can reach the ring's inner nodes. The tap carries
+at the jitter point, so that current sources can reach the ring's inner nodes. The tap carries
 35 fF per side for its wire and the inputs of the divide-by-2 and the output buffer, an estimate.
 After eight periods of free running, triangular kicks of 0.25 fC and 4 ps go into inverter 1's
 output and the combiner's output in turn, four periods apart, each node's kicks stepping through
-its cycle in ten equal parts. The run uses a fixed step of 1/160 of the target period and
-reltol 1e-5.
+its cycle in ten equal parts. The kicks are spaced by the period of f_ring, and the run uses a
+fixed step of 1/160 of that period and reltol 1e-5.
 
 The tap's rising crossings from 1.5 periods after one kick to the next kick, and from 1.5
 periods after it to the kick after that, are fitted by one line with a step at the kick. The
@@ -90,15 +112,15 @@ sum at the bias point). The phase PSD of the free ring is S_φ̇ / (2πf)².
 Deck               Circuit                                     Sources
 =================  ==========================================  ===============================
 ``inverter.sp``    one ecl_inv at 12 bias points               ring (five times)
-``combiner.sp``    combiner with the converter at the lock     combiner node: quad, loads,
+``combiner.sp``    combiner with the converter at the jitter   combiner node: quad, loads,
                    point and the bias cell, 12 bias points     switches and tail
 ``combiner.sp``    the same, quad held so that its outputs     combiner split (lower pair,
 (static point)     carry Ix and Iy, noise referred to vctrl    diodes, R9), converter, vmid
 ``dac.sp``         bias cell and band DAC with seven tail      dac, bias through ib_dac
                    devices, noise on vtail
 ``pump.sp``        bias cell, level shifter and pump, output   pump
-                   held at the lock point, on and off
-``filter.sp``      lpf cell at the lock point, pump open       filter
+                   held at the jitter point, on and off
+``filter.sp``      lpf cell at the jitter point, pump open     filter
 ``ripple.sp``      detector, level shifter and pump in lock    reference spur
 =================  ==========================================  ===============================
 
@@ -169,7 +191,7 @@ DN come from one reset and end both pulses together, so they are left out. The t
 (in band, multiplied by N).
 
 The edges are taken once a corner, at the lock point nearest C = 0.5 (its N for the divider and
-its pump code for the detector), and referred through each point's own loop. The divider's held
+its pump code for the detector), and referred through each jitter point's own loop. The divider's held
 operating points start from the divider run's own operating point (see the note Divider's held
 operating points). The divider run's bias comes from the bias cell, and the reference edge's
 stimulus is the ripple run's pulse source through 50 Ω with 100 ps edges.
@@ -188,20 +210,17 @@ ratio of that point's pump gain, and the bench prints the worst.
 Results
 -------
 
-Figures are estimates from .noise and the impulse sensitivity function, on the schematic, from
-the model bench's own block runs at each corner with the budget as committed (ten kicks a node,
-160 steps a cycle, 12 bias points, the edges of this document's Edges section), on the cells
-with the converter of attempt 3 in the note Converter and combiner diodes above their noise
-share. At ss and ff they come from ``signoff sim signoff/bogvco.toml model --corner ss`` and
-``--corner ff`` (model bench of 30e9e16). At tt the model bench stopped in its noise budget,
-because a deck under benches/noise was edited while it ran, so the budget was run as
-``python3 -m bogvco.noise --blocks blocks.json`` on the block figures of that run, with its
-corner's header and netlist in the variables that signoff sets. The combiner's figure in the
-printed ``jitter_combiner`` lines is its node and its split together, and the reference path,
-the detector and the dividers print as ``jitter_reference``, ``jitter_detector`` and
+Figures are estimates from .noise and the impulse sensitivity function, from the model bench's
+own block runs at each corner with the budget as committed (ten kicks a node, 160 steps a cycle,
+12 bias points, the edges of this document's Edges section), with ecl_inv and combiner extracted
+and every other cell schematic. They come from ``signoff sim signoff/bogvco.toml model --corner
+tt`` (and ``ss``, ``ff``) on commit 583665b, one corner at a time outside CI. Kv and df/dvtail are
+the ring's own at f_ring, before the scaling to N × 125 MHz. The combiner's figure in the printed
+``jitter_combiner`` lines is its node and its split together, and the reference path, the
+detector and the dividers print as ``jitter_reference``, ``jitter_detector`` and
 ``jitter_divider``.
 
-.. list-table:: tt, model bench, schematic
+.. list-table:: tt, model bench, ring cells extracted
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -209,246 +228,259 @@ the detector and the dividers print as ``jitter_reference``, ``jitter_detector``
      - C = 0.1
      - C = 0.5
      - C = 0.9
-   * - lock point: band, N, C
-     - 2, 24, 0.125
-     - 5, 26, 0.480
-     - 4, 20, 0.891
-   * - Kv (GHz/V)
-     - 2.31
-     - 3.15
-     - 1.15
-   * - df/dvtail (GHz/V)
-     - 2.32
-     - 2.05
-     - 2.20
+   * - jitter point: band, N, C
+     - 2, 24, 0.100
+     - 3, 20, 0.500
+     - 6, 24, 0.899
+   * - offset from N × 125 MHz (%)
+     - -1.18
+     - +0.53
+     - +0.58
+   * - Kv at f_ring (GHz/V)
+     - 1.97
+     - 2.48
+     - 1.35
+   * - df/dvtail at f_ring (GHz/V)
+     - 2.64
+     - 2.04
+     - 2.64
    * - ring, five inverters (ps)
-     - 2.88
-     - 2.00
-     - 2.58
+     - 2.78
+     - 1.91
+     - 2.12
    * - combiner node (ps)
-     - 1.81
-     - 1.28
-     - 1.03
+     - 1.85
+     - 1.14
+     - 1.05
    * - combiner split (ps)
-     - 1.29
-     - 1.71
+     - 1.12
+     - 1.63
      - 0.64
    * - converter (ps)
+     - 1.13
+     - 1.43
      - 1.23
-     - 1.49
-     - 1.19
-   * - bias through vmid and the converter tail (ps)
-     - 0.39
-     - 0.48
-     - 0.52
-   * - bias through ib_dac (ps)
-     - 0.12
-     - 0.10
-     - 0.26
-   * - band DAC tail line (ps)
-     - 0.16
-     - 0.12
-     - 0.30
-   * - pump (ps)
-     - 0.58
-     - 0.65
-     - 0.49
-   * - filter (ps)
-     - 0.78
-     - 0.93
-     - 0.59
-   * - reference path (ps)
-     - 0.03
-     - 0.03
-     - 0.03
-   * - detector (ps)
-     - 0.20
-     - 0.20
-     - 0.17
-   * - dividers (ps)
-     - 0.18
-     - 0.19
-     - 0.16
-   * - converter, split and vmid together (ps)
-     - 1.82
-     - 2.32
-     - 1.44
-   * - total (ps)
-     - 4.00
-     - 3.52
-     - 3.26
-
-.. list-table:: ss, model bench, schematic
-   :header-rows: 1
-   :widths: 40 20 20 20
-
-   * - Figure
-     - C = 0.1
-     - C = 0.5
-     - C = 0.9
-   * - lock point: band, N, C
-     - 3, 22, 0.114
-     - 6, 22, 0.527
-     - 6, 20, 0.775
-   * - Kv (GHz/V)
-     - 1.54
-     - 1.76
-     - 1.15
-   * - df/dvtail (GHz/V)
-     - 1.61
-     - 1.39
-     - 1.58
-   * - ring, five inverters (ps)
-     - 2.90
-     - 2.03
-     - 2.01
-   * - combiner node (ps)
-     - 1.82
-     - 1.08
-     - 0.80
-   * - combiner split (ps)
-     - 1.23
-     - 1.47
-     - 0.78
-   * - converter (ps)
-     - 1.26
-     - 1.37
-     - 1.16
-   * - bias through vmid and the converter tail (ps)
-     - 0.45
-     - 0.50
-     - 0.53
-   * - bias through ib_dac (ps)
-     - 0.18
-     - 0.15
-     - 0.23
-   * - band DAC tail line (ps)
-     - 0.19
-     - 0.14
-     - 0.22
-   * - pump (ps)
-     - 0.76
-     - 0.66
-     - 0.58
-   * - filter (ps)
-     - 0.78
-     - 0.84
-     - 0.66
-   * - reference path (ps)
-     - 0.04
-     - 0.04
-     - 0.03
-   * - detector (ps)
-     - 0.33
-     - 0.35
-     - 0.33
-   * - dividers (ps)
-     - 0.24
-     - 0.25
-     - 0.23
-   * - converter, split and vmid together (ps)
-     - 1.82
-     - 2.07
-     - 1.49
-   * - total (ps)
-     - 4.05
-     - 3.31
-     - 2.82
-
-.. list-table:: ff, model bench, schematic
-   :header-rows: 1
-   :widths: 40 20 20 20
-
-   * - Figure
-     - C = 0.1
-     - C = 0.5
-     - C = 0.9
-   * - lock point: band, N, C
-     - 0, 22, 0.108
-     - 3, 26, 0.496
-     - 2, 20, 0.811
-   * - Kv (GHz/V)
-     - 2.37
-     - 3.96
-     - 1.73
-   * - df/dvtail (GHz/V)
-     - 2.39
-     - 2.14
-     - 2.34
-   * - ring, five inverters (ps)
-     - 3.23
-     - 1.93
-     - 2.32
-   * - combiner node (ps)
-     - 2.04
-     - 1.24
-     - 1.04
-   * - combiner split (ps)
-     - 1.34
-     - 1.72
-     - 0.76
-   * - converter (ps)
-     - 1.18
-     - 1.46
-     - 1.11
    * - bias through vmid and the converter tail (ps)
      - 0.38
      - 0.46
-     - 0.49
+     - 0.52
    * - bias through ib_dac (ps)
-     - 0.12
-     - 0.08
-     - 0.16
+     - 0.17
+     - 0.11
+     - 0.29
    * - band DAC tail line (ps)
-     - 0.18
-     - 0.10
-     - 0.22
+     - 0.21
+     - 0.13
+     - 0.31
    * - pump (ps)
-     - 0.50
-     - 0.57
-     - 0.46
+     - 0.55
+     - 0.64
+     - 0.49
    * - filter (ps)
-     - 0.77
-     - 0.93
-     - 0.65
+     - 0.72
+     - 0.89
+     - 0.58
    * - reference path (ps)
      - 0.03
      - 0.03
      - 0.03
    * - detector (ps)
-     - 0.14
-     - 0.15
-     - 0.13
+     - 0.19
+     - 0.21
+     - 0.18
    * - dividers (ps)
-     - 0.15
+     - 0.17
+     - 0.19
      - 0.16
-     - 0.14
    * - converter, split and vmid together (ps)
-     - 1.82
-     - 2.30
-     - 1.43
+     - 1.64
+     - 2.22
+     - 1.48
    * - total (ps)
-     - 4.35
-     - 3.44
-     - 3.04
+     - 3.85
+     - 3.34
+     - 2.93
+
+.. list-table:: ss, model bench, ring cells extracted
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - C = 0.1
+     - C = 0.5
+     - C = 0.9
+   * - jitter point: band, N, C
+     - 4, 24, 0.100
+     - 5, 20, 0.500
+     - 7, 20, 0.899
+   * - offset from N × 125 MHz (%)
+     - +0.50
+     - -0.02
+     - +4.10
+   * - Kv at f_ring (GHz/V)
+     - 1.55
+     - 1.74
+     - 0.89
+   * - df/dvtail at f_ring (GHz/V)
+     - 1.80
+     - 1.42
+     - 1.61
+   * - ring, five inverters (ps)
+     - 2.59
+     - 1.84
+     - 2.00
+   * - combiner node (ps)
+     - 1.64
+     - 1.13
+     - 0.98
+   * - combiner split (ps)
+     - 1.04
+     - 1.51
+     - 0.67
+   * - converter (ps)
+     - 1.15
+     - 1.35
+     - 1.25
+   * - bias through vmid and the converter tail (ps)
+     - 0.42
+     - 0.46
+     - 0.53
+   * - bias through ib_dac (ps)
+     - 0.18
+     - 0.13
+     - 0.32
+   * - band DAC tail line (ps)
+     - 0.18
+     - 0.13
+     - 0.29
+   * - pump (ps)
+     - 1.02
+     - 0.70
+     - 0.53
+   * - filter (ps)
+     - 0.70
+     - 0.82
+     - 0.56
+   * - reference path (ps)
+     - 0.04
+     - 0.04
+     - 0.03
+   * - detector (ps)
+     - 0.35
+     - 0.38
+     - 0.31
+   * - dividers (ps)
+     - 0.24
+     - 0.27
+     - 0.22
+   * - converter, split and vmid together (ps)
+     - 1.61
+     - 2.08
+     - 1.52
+   * - total (ps)
+     - 3.71
+     - 3.22
+     - 2.87
+
+.. list-table:: ff, model bench, ring cells extracted
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - C = 0.1
+     - C = 0.5
+     - C = 0.9
+   * - jitter point: band, N, C
+     - 1, 26, 0.101
+     - 2, 22, 0.500
+     - 3, 22, 0.900
+   * - offset from N × 125 MHz (%)
+     - -1.13
+     - +0.08
+     - +0.38
+   * - Kv at f_ring (GHz/V)
+     - 2.56
+     - 3.35
+     - 1.53
+   * - df/dvtail at f_ring (GHz/V)
+     - 2.91
+     - 2.27
+     - 2.71
+   * - ring, five inverters (ps)
+     - 2.75
+     - 2.01
+     - 2.43
+   * - combiner node (ps)
+     - 1.89
+     - 1.22
+     - 1.06
+   * - combiner split (ps)
+     - 1.22
+     - 1.72
+     - 0.64
+   * - converter (ps)
+     - 1.14
+     - 1.46
+     - 1.21
+   * - bias through vmid and the converter tail (ps)
+     - 0.38
+     - 0.46
+     - 0.57
+   * - bias through ib_dac (ps)
+     - 0.15
+     - 0.09
+     - 0.26
+   * - band DAC tail line (ps)
+     - 0.21
+     - 0.12
+     - 0.32
+   * - pump (ps)
+     - 0.49
+     - 0.57
+     - 0.44
+   * - filter (ps)
+     - 0.74
+     - 0.92
+     - 0.61
+   * - reference path (ps)
+     - 0.03
+     - 0.03
+     - 0.02
+   * - detector (ps)
+     - 0.12
+     - 0.13
+     - 0.11
+   * - dividers (ps)
+     - 0.14
+     - 0.16
+     - 0.13
+   * - converter, split and vmid together (ps)
+     - 1.71
+     - 2.30
+     - 1.49
+   * - total (ps)
+     - 3.87
+     - 3.48
+     - 3.17
 
 The limit is 6 ps at every C and corner, and the stretch goal 4 ps. The worst figure is
-4.35 ps at ff and C = 0.1, where the ring leads. The converter, the combiner's split and the
-bias cell through vmid together give 1.43 to 2.32 ps against the plan's 2.0 ps, missed at C = 0.5
-(see the note Converter and combiner diodes above their noise share), and the ring gives
-1.93 to 3.23 ps against 1.5 ps. The band DAC's tail line stays at 0.10 to 0.30 ps, inside its 0.5 ps, the
-pump at 0.46 to 0.76 ps and the filter at 0.59 to 0.93 ps, and the reference path, the detector and the
-dividers at 0.03 to 0.04, 0.13 to 0.35 and 0.14 to 0.25 ps, together inside their 1.0 ps.
+3.87 ps at ff and C = 0.1, where the ring leads. The converter, the combiner's split and the
+bias cell through vmid together give 1.48 to 2.30 ps against the plan's 2.0 ps, missed at C = 0.5
+at every corner (see the note Converter and combiner diodes above their noise share), and the
+ring gives 1.84 to 2.78 ps against 1.5 ps. The band DAC's tail line stays at 0.12 to 0.32 ps,
+inside its 0.5 ps, the pump at 0.44 to 1.02 ps and the filter at 0.56 to 0.92 ps, and the
+reference path, the detector and the dividers at 0.02 to 0.04, 0.11 to 0.38 and 0.13 to 0.27 ps,
+together inside their 1.0 ps.
 
-The edges' white timing on one edge, summed over each source's nodes, at the point nearest
+The edges' white timing on one edge, summed over each source's nodes, at the lock point nearest
 C = 0.5:
 
 ======  ========  ====  ====================  ====================  ====================
 Corner  N         Code  Reference path (ps)   Detector (ps)         Dividers (ps)
 ======  ========  ====  ====================  ====================  ====================
-tt      26        3     0.099                 0.493                 0.467
-ss      22        3     0.126                 0.930                 0.655
-ff      26        3     0.083                 0.320                 0.390
+tt      20        4     0.097                 0.492                 0.461
+ss      20        4     0.126                 0.944                 0.666
+ff      22        3     0.083                 0.290                 0.393
 ======  ========  ====  ====================  ====================  ====================
 
 Reference spur:
@@ -456,9 +488,9 @@ Reference spur:
 ======  ==================  ==========================  =========================
 Corner  Worst spur (dBc)    I1 at the C = 0.5 code      Static offset of the run
 ======  ==================  ==========================  =========================
-tt      -57.68              189 nA, code 3              -2.96 ps
-ss      -59.16              247 nA, code 3              21.33 ps
-ff      -58.84              113 nA, code 3              16.70 ps
+tt      -58.73              194 nA, code 4              5.81 ps
+ss      -57.62              355 nA, code 4              24.90 ps
+ff      -59.57              105 nA, code 3              17.39 ps
 ======  ==================  ==========================  =========================
 
 The offset is the reference's lead at which a cycle's charge is zero in ``ripple.sp``, the
@@ -475,16 +507,17 @@ runs:
 Corner  Ring   Combiner  Ripple    Edges   Other noise      Total
                                            decks
 ======  =====  ========  ========  ======  ===============  ======
-tt      2.25   0.28      0.26      1.16    0.10             4.14
-ss      2.45   0.57      0.27      3.32    0.13             6.83
-ff      2.59   0.45      0.27      1.40    0.17             4.98
+tt      1.99   0.38      0.27      1.31    0.07             4.12
+ss      2.26   0.55      0.26      3.22    0.11             6.50
+ff      2.31   0.39      0.23      1.47    0.13             4.62
 ======  =====  ========  ========  ======  ===============  ======
 
 The total includes the Python's own time. The edges take the detector's edge deck, the divider
-run and the divider's edge deck. At ss the divider's edge deck alone took 2.38 CPU-minutes,
-because every held operating point there went through gmin stepping (see the note Divider's held
-operating points), so the budget is over its 5 CPU-minutes at ss. The whole model bench took
-27.45 CPU-minutes at ss and 19.39 at ff in these runs, on a machine shared with other runs.
+run and the divider's edge deck. At ss every held operating point of the divider's edge deck
+failed dynamic gmin stepping before true gmin stepping converged, and that deck alone took
+1.94 CPU-minutes (see the note Divider's held operating points), so the budget is over its
+5 CPU-minutes at ss. The whole model bench took 13.34, 18.29 and 17.35 CPU-minutes at tt, ss and
+ff in these runs, ss and ff side by side on two cores.
 
 Accuracy of the settings
 ------------------------
