@@ -15,6 +15,7 @@ import pathlib
 import re
 import sys
 import tempfile
+import tomllib
 
 import matplotlib
 
@@ -24,7 +25,8 @@ import numpy as np  # noqa: E402
 from matplotlib import font_manager  # noqa: E402
 from PIL import Image, ImageDraw, ImageFont, PngImagePlugin  # noqa: E402
 
-from . import datasheet  # noqa: E402
+from . import datasheet, detector, spice  # noqa: E402
+from .spice import BenchError  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PLOTS = ROOT / "doc" / "plots"
@@ -43,6 +45,12 @@ TARGETS = (0.1, 0.5, 0.9)
 # printed C and total against the noise budget's own, to the digits printed
 C_DIGITS = 5e-4
 TOTAL_DIGITS_PS = 5e-4
+STOP_DIGITS_NS = 1e-4
+
+# the detector bench's missing reference edge, at the corner of the largest pump stop in CI
+STOP_CORNER = "ff"
+STOP_RATIO = 24
+STOP_SPAN = 4e-9
 
 MODEL = "model"
 LAYOUT = "layout"
@@ -371,6 +379,59 @@ def phase_noise(run, output, commit, corners):
     save_figure(figure, output, title)
 
 
+def corner_vddl(corner, limits=ROOT / "signoff" / f"{CONFIGURATION}.limits.toml"):
+    for entry in tomllib.loads(pathlib.Path(limits).read_text()).get("corner", []):
+        if entry.get("name") == corner:
+            return float(entry["params"]["vddl"])
+    raise PlotError(f"no corner {corner} with a vddl in {limits}")
+
+
+def pump_stop(run, corner, output, commit, span=STOP_SPAN):
+    """Magnitude of the pump current after the detector bench's missing reference edge, with the
+    stop measured as the bench measures it, which must equal the stop that the bench printed."""
+    folder = bench_folder(run, "detector", corner)
+    kind = netlist_kind(folder)
+    printed_stop = printed(folder, "pump_stop_ns")
+    level = corner_vddl(corner) / 2
+    try:
+        plot = spice.read_raw(folder / f"detector_n{STOP_RATIO}" / "detector_stop.raw")[0]
+        time = spice.vector(plot, "time")
+        divided, reference = spice.vector(plot, "v(div)"), spice.vector(plot, "v(ref)")
+        current = spice.vector(plot, "i(vq)")
+        edge = detector.missing_edge(time, divided, reference, level)
+        tri = detector.rise_or_span(time, spice.vector(plot, "v(tri)"), level, edge)
+        end = detector.stop_window(time, divided, reference, edge, level)
+        stop, on, _ = detector.pump_stop(time, current, edge, end, tri)
+    except BenchError as error:
+        raise PlotError(f"{folder}: {error}") from None
+    if len(printed_stop) != 1 or abs(stop * 1e9 - printed_stop[0]) > STOP_DIGITS_NS:
+        raise PlotError(f"{folder}: pump stop {stop * 1e9:.4f} ns from the record where the bench printed "
+                        f"{', '.join(f'{value:g}' for value in printed_stop)}")
+
+    figure, axis = plt.subplots(figsize=(6, 4.2))
+    shown = (time >= edge) & (time <= edge + span)
+    axis.semilogy((time[shown] - edge) * 1e9, np.maximum(np.abs(current[shown]), 1e-9) * 1e6, color="C0",
+                  linewidth=0.8, label=f"pump current, stop {stop * 1e9:.2f} ns")
+    axis.axhline(detector.STOP_SHARE * on * 1e6, color="C0", linestyle="--", linewidth=0.8,
+                 label=f"{detector.STOP_SHARE:.0%} of the on value, {on * 1e6:.1f} uA")
+    axis.axvline(stop * 1e9, color="C0", linestyle=":", linewidth=1)
+    falls = detector.edges(time, divided, level, rising=False)
+    falls = falls[(falls > edge) & (falls < edge + span)]
+    if falls.size:
+        axis.axvline((falls[0] - edge) * 1e9, color="0.5", linewidth=3, alpha=0.2, label="div falls")
+    axis.set_ylim(0.1, 200)
+    axis.set_xlim(0, span * 1e9)
+    axis.set_xlabel("time after the divided edge (ns)")
+    axis.set_ylabel("|pump current into the filter| (uA)")
+    title = (f"Missing reference edge at {corner}, N = {STOP_RATIO}\n"
+             f"{source_line(commit, 'detector', kind, corner)}")
+    axis.set_title(title, fontsize=9)
+    axis.legend(fontsize=7, loc="upper right")
+    axis.grid(alpha=0.3, which="both")
+    figure.tight_layout()
+    save_figure(figure, output, title)
+
+
 def cell_layout(run, cell, output, commit):
     gds = need(run.parent / "layout" / f"{cell}.gds")
     with tempfile.TemporaryDirectory() as folder:
@@ -418,6 +479,7 @@ def plots(run, commit, corners=None):
         "cold_start": ("cold_start_tt.png", lambda output: cold_start(run, CORNER, output, commit)),
         "phase_noise": ("phase_noise.png",
                         lambda output: phase_noise(run, output, commit, corners or jitter_corners())),
+        "pump_stop": (f"pump_stop_{STOP_CORNER}.png", lambda output: pump_stop(run, STOP_CORNER, output, commit)),
         "flow_routed": ("flow_routed.png", lambda output: routed_logic(run, output, commit)),
     }
     for cell in LAYOUT_CELLS:

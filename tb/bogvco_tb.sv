@@ -222,6 +222,9 @@ module bogvco_tb;
   int windows_run = 0;
   int held_run = 0;
   int held_run_at_storm = 0;
+  int held_run_max = 0;
+  int hold_lor_run = 0;
+  int hold_lor_run_max = 0;
   int declarations = 0;
   int declarations_not_four = 0;
   int last_run_before_lock = -1;
@@ -241,6 +244,12 @@ module bogvco_tb;
           && !(dut.u_lockdet.window_lor || dut.lor_ref || dut.lor_event))
         held_run++;
       else held_run = 0;
+      if (held_run > held_run_max) held_run_max = held_run;
+      if ((dut.u_lockdet.window_hold || dut.hold_ref)
+          && (dut.u_lockdet.window_lor || dut.lor_ref || dut.lor_event))
+        hold_lor_run++;
+      else hold_lor_run = 0;
+      if (hold_lor_run > hold_lor_run_max) hold_lor_run_max = hold_lor_run;
     end
     if (dut.u_lockdet.counted && dut.u_lockdet.storm) begin
       drops_by_storm++;
@@ -1564,6 +1573,472 @@ module bogvco_tb;
                     in_search, settles, counts, ok, s, band, t_lock_rise - t_second));
   endtask
 
+
+  // hold, flag, pump and clocks after a return that stops again
+  real t_new_hold = -1.0;
+  real hold_after_divided = -1.0;
+  real pump_held = 0.0;
+  real pump_free = 0.0;
+  real clock_gap = 0.0;
+  real watch_gap = 0.0;
+  bit  stayed_flagged = 1'b0;
+  bit  stayed_off = 1'b0;
+
+  // waits from the return's last edge until 3.1 us after the latest flag; the pump's charge is
+  // kept apart while a hold is set and from the watchdog's clear to the next hold
+  task automatic watch_after_return(input real t_edge, input int holds);
+    real t_clear;
+    real charge;
+    real gap;
+    t_new_hold = -1.0;
+    hold_after_divided = -1.0;
+    pump_held = 0.0;
+    pump_free = 0.0;
+    clock_gap = 0.0;
+    watch_gap = 0.0;
+    stayed_flagged = 1'b1;
+    stayed_off = 1'b1;
+    t_clear = -1.0;
+    charge = model.charge_total;
+    while ($realtime - t_lor_rise < 3100.0 || $realtime - t_edge < 16.0 * PERIOD) begin
+      #(0.5);
+      if (!lor) stayed_flagged = 1'b0;
+      if (!off) stayed_off = 1'b0;
+      if (t_clear < 0.0 && t_watch_clr > t_edge) begin
+        t_clear = t_watch_clr;
+        pump_held += model.charge_total - charge;
+        charge = model.charge_total;
+      end
+      if (t_new_hold < 0.0 && model.hold_count > holds) begin
+        t_new_hold = model.hold_time;
+        hold_after_divided = model.hold_time - model.last_div_edge;
+        pump_free += model.charge_total - charge;
+        charge = model.charge_total;
+      end
+      gap = $realtime - model.last_div_edge;
+      if (gap > clock_gap) clock_gap = gap;
+      gap = $realtime - t_watch_rise;
+      if (gap > watch_gap) watch_gap = gap;
+      if ($realtime - t_edge > 5000.0) break;
+    end
+    pump_held += model.charge_total - charge;
+  endtask
+
+  // full return after the close: gated until lock, relock within 3 us
+  task automatic return_gated(output bit ok, output bit gated, output real relock);
+    real t_return;
+    model.resume();
+    `WAIT_FOR(model.first_return_edge > 0.0, 100.0)
+    t_return = model.first_return_edge;
+    gated = 1'b1;
+    while ($realtime - t_return < 3500.0 && !lock) begin
+      #(1.0);
+      if ((en || arm || align) && !lock) gated = 1'b0;
+    end
+    ok = lock && t_lock_rise - t_return <= 3000.0;
+    relock = t_lock_rise - t_return;
+    #(200.0);
+    if (!en) ok = 1'b0;
+  endtask
+
+  // a single edge after the flag, rising or falling at four points of the watchdog's cycle;
+  // the watchdog clears only after two changes, so lor stays set and the gate closes 3 us after
+  // the flag with the divided clock running
+  task automatic case_k3_single_edge();
+    bit  ok;
+    bit  all_ok;
+    bit  gated;
+    real t_flag;
+    real t_edge;
+    real held_charge;
+    real close_ns;
+    real relock;
+    real latest_relock;
+    int  flags;
+    int  clrs;
+    int  aligns;
+    int  engages;
+    int  holds;
+    string reason;
+    power_up(1.0);
+    wait_until_lock(6000.0, ok);
+    all_ok = ok;
+    reason = ok ? "" : " no first lock;";
+    latest_relock = 0.0;
+    for (int run = 0; run < 8; run++) begin
+      #(500.0);
+      @(posedge dut.u_watchdog.watch_clk);
+      model.stop_request = run % 2 == 0 ? 1 : 2;
+      `WAIT_FOR(model.ref_stopped, 100.0)
+      `WAIT_FOR(hold, 10.0)
+      #(0.5);
+      held_charge = model.charge_total;
+      `WAIT_FOR(lor, 300.0)
+      t_flag = t_lor_rise;
+      flags = lor_rises;
+      clrs = watch_clrs;
+      aligns = align_rises;
+      engages = model.align_holds;
+      holds = model.hold_count;
+      #(100.0 + PERIOD * real'(run / 2));
+      model.stop_countdown = 1;
+      model.resume();
+      `WAIT_FOR(model.ref_stopped, 100.0)
+      t_edge = model.last_ref_edge;
+      watch_after_return(t_edge, holds);
+      held_charge = model.charge_total - held_charge;
+      close_ns = t_en_fall - t_flag;
+      $display("value K3_single_edge_edge%0d_ns = %0.4f", run, t_edge - t_flag);
+      $display("value K3_single_edge_close%0d_ns = %0.4f", run, close_ns);
+      if (!stayed_flagged || !stayed_off || !hold || lor_rises != flags || watch_clrs != clrs
+          || align_rises != aligns || model.align_holds != engages
+          || magnitude(held_charge) > 1e-18 || clock_gap > PERIOD + 0.1
+          || watch_gap > 2.0 * PERIOD + 0.1 || close_ns < 2990.0 || close_ns > 3030.0
+          || t_watch_preset <= t_en_fall || t_arm_fall < t_en_fall || arm
+          || magnitude(model.v2 - VMID) > 1e-4) begin
+        all_ok = 1'b0;
+        reason = {reason, $sformatf(" run %0d: lor held %0d, off held %0d, hold %0d, new flags %0d, clr %0d, align %0d, counter holds %0d, charge %0.3g C, clock gaps %0.1f and %0.1f ns, en fell %0.1f ns after the flag, preset %0.1f ns after en, arm %0d, vctrl %0.4f V;",
+                                    run, stayed_flagged, stayed_off, hold, lor_rises - flags,
+                                    watch_clrs - clrs, align_rises - aligns,
+                                    model.align_holds - engages, held_charge, clock_gap,
+                                    watch_gap, close_ns, t_watch_preset - t_en_fall, arm,
+                                    model.v2)};
+      end
+      return_gated(ok, gated, relock);
+      if (relock > latest_relock) latest_relock = relock;
+      if (!ok || !gated) begin
+        all_ok = 1'b0;
+        reason = {reason, $sformatf(" run %0d: relock %0d after %0.0f ns, gated %0d;", run, ok,
+                                    relock, gated)};
+      end
+    end
+    value("K3_single_edge_relock_us", latest_relock / 1000.0);
+    check("K3_single_edge", all_ok, reason);
+  endtask
+
+  // a return of three falling edges at eight points of the watchdog's cycle, stopped before the
+  // watchdog's clear: align rises with no reference edge after it, the counter is released by
+  // its own time-out, the hold stops the pump again and lor is flagged again, and the gate
+  // closes 3 us after that flag
+  task automatic case_k3_return_timeout();
+    bit  ok;
+    bit  all_ok;
+    bit  gated;
+    real t_edge;
+    real held_charge;
+    real flag_periods;
+    real latest_flag;
+    real longest_gap;
+    real latest_hold;
+    real largest_free;
+    real close_ns;
+    real relock;
+    int  flags;
+    int  clrs;
+    int  aligns;
+    int  engages;
+    int  holds;
+    string reason;
+    power_up(1.0);
+    wait_until_lock(6000.0, ok);
+    all_ok = ok;
+    reason = ok ? "" : " no first lock;";
+    latest_flag = 0.0;
+    longest_gap = 0.0;
+    latest_hold = 0.0;
+    largest_free = 0.0;
+    for (int run = 0; run < 8; run++) begin
+      #(500.0);
+      @(posedge dut.u_watchdog.watch_clk);
+      model.stop_request = run % 2 == 0 ? 1 : 2;
+      `WAIT_FOR(model.ref_stopped, 100.0)
+      `WAIT_FOR(hold, 10.0)
+      #(0.5);
+      held_charge = model.charge_total;
+      `WAIT_FOR(lor, 300.0)
+      flags = lor_rises;
+      clrs = watch_clrs;
+      aligns = align_rises;
+      engages = model.align_holds;
+      holds = model.hold_count;
+      #(100.0 + PERIOD * real'(run / 2));
+      held_charge = model.charge_total - held_charge;
+      model.stop_countdown = run % 2 == 0 ? 5 : 6;
+      model.resume();
+      `WAIT_FOR(model.ref_stopped, 100.0)
+      t_edge = model.last_ref_edge;
+      watch_after_return(t_edge, holds);
+      flag_periods = (t_lor_rise - t_edge) / PERIOD;
+      close_ns = t_en_fall - t_lor_rise;
+      if (flag_periods > latest_flag) latest_flag = flag_periods;
+      if (clock_gap > longest_gap) longest_gap = clock_gap;
+      if (hold_after_divided > latest_hold) latest_hold = hold_after_divided;
+      if (magnitude(pump_free) > largest_free) largest_free = magnitude(pump_free);
+      $display("value K3_return_timeout_clear%0d_ns = %0.4f", run, t_watch_clr - t_edge);
+      $display("value K3_return_timeout_align%0d_ns = %0.4f", run, t_align_rise - t_edge);
+      $display("value K3_return_timeout_close%0d_ns = %0.4f", run, close_ns);
+      $display("value K3_return_timeout_flag%0d_periods = %0.4f", run, flag_periods);
+      if (magnitude(held_charge) > 1e-18 || watch_clrs != clrs + 1 || t_watch_clr <= t_edge
+          || align_rises != aligns + 1 || t_align_rise <= t_edge
+          || model.align_holds != engages + 1 || model.align_engage <= t_edge
+          || magnitude(model.align_release - model.align_engage - model.ALIGN_TIMEOUT) > 0.01
+          || t_new_hold < model.align_release || hold_after_divided > 3.0 || !hold
+          || magnitude(pump_free) > 3.0e-9 * model.GAIN_CODE4 || magnitude(pump_held) > 1e-18
+          || lor_rises != flags + 1 || t_lor_rise <= t_edge || flag_periods > 16.0 || !lor
+          || clock_gap > PERIOD + model.ALIGN_TIMEOUT + model.ALIGN_LATENCY + 1.0
+          || watch_gap > 2.0 * (PERIOD + model.ALIGN_TIMEOUT + model.ALIGN_LATENCY + 1.0)
+          || close_ns < 2990.0 || close_ns > 3030.0 || t_watch_preset <= t_en_fall || arm) begin
+        all_ok = 1'b0;
+        reason = {reason, $sformatf(" run %0d: charge in the outage %0.3g C, clr %0d at %0.1f ns after the last edge, align %0d at %0.1f, counter held %0d at %0.1f for %0.1f ns, hold %0.2f ns after the divided edge, charge %0.3g C before and %0.3g C after the hold, flags %0d at %0.2f periods, clock gaps %0.1f and %0.1f ns, en fell %0.1f ns after the flag, arm %0d;",
+                                    run, held_charge, watch_clrs - clrs, t_watch_clr - t_edge,
+                                    align_rises - aligns, t_align_rise - t_edge,
+                                    model.align_holds - engages, model.align_engage - t_edge,
+                                    model.align_release - model.align_engage, hold_after_divided,
+                                    pump_free, pump_held, lor_rises - flags,
+                                    flag_periods, clock_gap, watch_gap, close_ns, arm)};
+      end
+      return_gated(ok, gated, relock);
+      if (!ok || !gated) begin
+        all_ok = 1'b0;
+        reason = {reason, $sformatf(" run %0d: relock %0d after %0.0f ns, gated %0d;", run, ok,
+                                    relock, gated)};
+      end
+    end
+    value("K3_return_timeout_latest_flag_periods", latest_flag);
+    value("K3_return_timeout_longest_gap_ns", longest_gap);
+    value("K3_return_timeout_latest_hold_ns", latest_hold);
+    value("K3_return_timeout_free_charge_fc", largest_free * 1e15);
+    check("K3_return_timeout", all_ok, reason);
+  endtask
+
+  // lor_seen across reads of other registers: BAND before the first STATUS read, NDIV between
+  // the two
+  task automatic case_k3_lor_seen();
+    bit ok;
+    bit relocked;
+    logic [7:0] status_before;
+    logic [7:0] band_read;
+    logic [7:0] first;
+    logic [7:0] ndiv_read;
+    logic [7:0] second;
+    bit seen_outage;
+    bit seen_band;
+    bit seen_first;
+    bit seen_ndiv;
+    power_up(1.0);
+    wait_until_lock(6000.0, ok);
+    #(300.0);
+    spi_read(7'h04, status_before);
+    outage(1'b0, 300.0);
+    wait_until_lock(3000.0, relocked);
+    #(300.0);
+    seen_outage = dut.u_spi.lor_seen;
+    spi_read(7'h03, band_read);
+    seen_band = dut.u_spi.lor_seen;
+    spi_read(7'h04, first);
+    seen_first = dut.u_spi.lor_seen;
+    spi_read(7'h01, ndiv_read);
+    seen_ndiv = dut.u_spi.lor_seen;
+    spi_read(7'h04, second);
+    check("K3_lor_seen_read", ok && relocked && lor_rises == 1 && status_before == 8'h01
+          && seen_outage && band_read == 8'h04 && seen_band && first == 8'h11 && !seen_first
+          && ndiv_read == 8'h02 && !seen_ndiv && second == 8'h01,
+          $sformatf("lock %0d, relock %0d, flags %0d, STATUS 0x%02h, lor_seen %0d after the outage, BAND 0x%02h, lor_seen %0d, STATUS 0x%02h, lor_seen %0d, NDIV 0x%02h, lor_seen %0d, STATUS 0x%02h",
+                    ok, relocked, lor_rises, status_before, seen_outage, band_read, seen_band,
+                    first, seen_first, ndiv_read, seen_ndiv, second));
+  endtask
+
+  // arm, gate and divided frequency through outages and their relocks; the error is kept
+  // apart for the step across R before a flag, the holdover after it and the relock
+  bit  outage_armed = 1'b0;
+  bit  outage_open = 1'b0;
+  bit  outage_flagged = 1'b0;
+  bit  outage_hold_at_flags = 1'b0;
+  real outage_first_flag = -1.0;
+  real outage_step = 0.0;
+  real outage_holdover = 0.0;
+  real outage_relock = 0.0;
+
+  task automatic outage_track_start();
+    outage_armed = lock && arm;
+    outage_open = en;
+    outage_flagged = 1'b0;
+    outage_hold_at_flags = 1'b1;
+    outage_first_flag = -1.0;
+    outage_step = 0.0;
+    outage_holdover = 0.0;
+    outage_relock = 0.0;
+  endtask
+
+  task automatic outage_stop();
+    outage_flagged = 1'b0;
+    model.stop_request = 1;
+    `WAIT_FOR(model.ref_stopped, 100.0)
+  endtask
+
+  task automatic outage_track(input real length, input bit until_lock);
+    real begin_time;
+    real error;
+    begin_time = $realtime;
+    while ($realtime - begin_time < length && !(until_lock && lock)) begin
+      #(1.0);
+      if (!arm) outage_armed = 1'b0;
+      if (!en) outage_open = 1'b0;
+      if (lor && !outage_flagged) begin
+        outage_flagged = 1'b1;
+        if (outage_first_flag < 0.0) outage_first_flag = t_lor_rise;
+        if (!hold) outage_hold_at_flags = 1'b0;
+      end
+      error = magnitude(divided_error());
+      if (!model.ref_stopped) begin
+        if (error > outage_relock) outage_relock = error;
+      end else if (outage_flagged) begin
+        if (error > outage_holdover) outage_holdover = error;
+      end else if (error > outage_step) outage_step = error;
+    end
+  endtask
+
+  // outages of 0.8 and 2.0 us (3.1 and 7.8 windows of 32 cycles) with the hold armed, each
+  // started at four points of a lock window and ended before the 3 us close
+  task automatic case_k3_outage_windows();
+    bit  ok;
+    bit  all_ok;
+    real lengths[2];
+    int  frozen[4];
+    real t_return;
+    real relock;
+    real latest_relock;
+    real worst;
+    real step;
+    int  falls;
+    int  lock_drops;
+    int  flags;
+    int  storms;
+    int  holds;
+    int  held_most;
+    logic [7:0] ctrl;
+    string reason;
+    lengths = '{800.0, 2000.0};
+    frozen = '{1, 3, 16, 31};
+    power_up(1.0);
+    wait_until_lock(6000.0, ok);
+    #(300.0);
+    spi_read(7'h00, ctrl);
+    all_ok = ok && ctrl == 8'h03;
+    reason = ok ? "" : " no first lock;";
+    if (ctrl != 8'h03) reason = {reason, $sformatf(" CTRL 0x%02h;", ctrl)};
+    worst = 0.0;
+    step = 0.0;
+    latest_relock = 0.0;
+    held_most = 0;
+    for (int run = 0; run < 8; run++) begin
+      #(1000.0);
+      // the stop comes after the next rising edge, which leaves the window timer at frozen[]
+      for (int cycle = 0; cycle < 40; cycle++) begin
+        @(negedge ref_logic);
+        if (dut.u_lockdet.timer == 5'(frozen[run % 4] - 1)) break;
+      end
+      falls = en_falls;
+      lock_drops = lock_falls;
+      flags = lor_rises;
+      storms = drops_by_storm;
+      holds = model.hold_count;
+      held_run_max = 0;
+      outage_track_start();
+      outage_stop();
+      outage_track(lengths[run / 4], 1'b0);
+      model.resume();
+      `WAIT_FOR(model.first_return_edge > 0.0, 100.0)
+      t_return = model.first_return_edge;
+      outage_track(3000.0, 1'b1);
+      ok = lock;
+      relock = t_lock_rise - t_return;
+      outage_track(2.0 * WINDOW, 1'b0);
+      if (outage_holdover > worst) worst = outage_holdover;
+      if (outage_relock > worst) worst = outage_relock;
+      if (outage_step > step) step = outage_step;
+      if (relock > latest_relock) latest_relock = relock;
+      if (held_run_max > held_most) held_most = held_run_max;
+      $display("value K3_outage_windows_error%0d_percent = %0.4f", run,
+               100.0 * (outage_holdover > outage_relock ? outage_holdover : outage_relock));
+      if (!ok || relock > 3000.0 || !outage_armed || !outage_open || en_falls != falls || !en
+          || !outage_hold_at_flags || model.hold_count <= holds || lor_rises != flags + 1
+          || lock_falls != lock_drops + 1 || t_lock_fall < outage_first_flag
+          || t_lock_fall - outage_first_flag > 1.0 || drops_by_storm != storms
+          || held_run_max >= 3 || outage_holdover >= 0.01 || outage_relock >= 0.01
+          || outage_step >= 0.04) begin
+        all_ok = 1'b0;
+        reason = {reason, $sformatf(" %0.1f us from timer %0d: relock %0d after %0.0f ns, armed throughout %0d, open throughout %0d, en falls %0d, hold at the flag %0d, flags %0d, lock falls %0d at %0.2f ns after lor, storm drops %0d, held windows in a row %0d, error %0.3f %% in holdover, %0.3f %% in the relock, %0.3f %% before the flag;",
+                                    lengths[run / 4] / 1000.0, frozen[run % 4], ok, relock,
+                                    outage_armed, outage_open, en_falls - falls,
+                                    outage_hold_at_flags, lor_rises - flags,
+                                    lock_falls - lock_drops, t_lock_fall - outage_first_flag,
+                                    drops_by_storm - storms, held_run_max,
+                                    100.0 * outage_holdover, 100.0 * outage_relock,
+                                    100.0 * outage_step)};
+      end
+    end
+    value("K3_outage_windows_error_percent", 100.0 * worst);
+    value("K3_outage_windows_step_percent", 100.0 * step);
+    value("K3_outage_windows_relock_us", latest_relock / 1000.0);
+    value("K3_outage_windows_held_run", real'(held_most));
+    check("K3_outage_windows", all_ok, reason);
+  endtask
+
+  // three outages of 200 ns, 32 reference cycles apart, so that three windows in a row see the
+  // hold and lor; the three-held-windows rule must not count them
+  task automatic case_k3_outage_burst();
+    bit  ok;
+    real t_return;
+    int  falls;
+    int  lock_drops;
+    int  flags;
+    int  storms;
+    int  holds;
+    power_up(1.0);
+    wait_until_lock(6000.0, ok);
+    #(1000.0);
+    for (int cycle = 0; cycle < 40; cycle++) begin
+      @(negedge ref_logic);
+      if (dut.u_lockdet.timer == 5'd15) break;
+    end
+    falls = en_falls;
+    lock_drops = lock_falls;
+    flags = lor_rises;
+    storms = drops_by_storm;
+    holds = model.hold_count;
+    held_run_max = 0;
+    hold_lor_run_max = 0;
+    outage_track_start();
+    for (int burst = 0; burst < 3; burst++) begin
+      outage_stop();
+      outage_track(200.0, 1'b0);
+      model.resume();
+      `WAIT_FOR(model.first_return_edge > 0.0, 100.0)
+      if (burst < 2) outage_track(32.0 * PERIOD - 1.0, 1'b0);
+    end
+    t_return = model.first_return_edge;
+    outage_track(3000.0, 1'b1);
+    ok = lock && t_lock_rise - t_return <= 3000.0;
+    outage_track(2.0 * WINDOW, 1'b0);
+    value("K3_outage_burst_hold_lor_windows", real'(hold_lor_run_max));
+    value("K3_outage_burst_holdover_percent", 100.0 * outage_holdover);
+    value("K3_outage_burst_relock_percent", 100.0 * outage_relock);
+    value("K3_outage_burst_relock_us", ok ? (t_lock_rise - t_return) / 1000.0 : -1.0);
+    check("K3_outage_burst", ok && outage_armed && outage_open && en_falls == falls && en
+          && outage_hold_at_flags && model.hold_count >= holds + 3 && lor_rises == flags + 3
+          && lock_falls == lock_drops + 1 && t_lock_fall >= outage_first_flag
+          && t_lock_fall - outage_first_flag <= 1.0 && drops_by_storm == storms
+          && held_run_max == 0 && hold_lor_run_max >= 3 && outage_holdover < 0.01
+          && outage_relock < 0.04 && outage_step < 0.04,
+          $sformatf("relock %0d after %0.0f ns, armed throughout %0d, open throughout %0d, en falls %0d, hold at each flag %0d, holds %0d, flags %0d, lock falls %0d at %0.2f ns after the first flag, storm drops %0d, held windows %0d, windows with the hold and lor in a row %0d, error %0.3f %% in holdover, %0.3f %% in the relocks, %0.3f %% before the flags",
+                    ok, t_lock_rise - t_return, outage_armed, outage_open, en_falls - falls,
+                    outage_hold_at_flags, model.hold_count - holds, lor_rises - flags,
+                    lock_falls - lock_drops, t_lock_fall - outage_first_flag,
+                    drops_by_storm - storms, held_run_max, hold_lor_run_max,
+                    100.0 * outage_holdover, 100.0 * outage_relock, 100.0 * outage_step));
+  endtask
+
   // whole-bench bound in simulated time
   initial begin
     #(10.0e6);
@@ -1610,6 +2085,11 @@ module bogvco_tb;
     case_v6_running();
     case_w2();
     case_restart_search();
+    case_k3_single_edge();
+    case_k3_return_timeout();
+    case_k3_lor_seen();
+    case_k3_outage_windows();
+    case_k3_outage_burst();
     value("W3_band_to_open_min_ns", band_to_open_min);
     check("W3_band_settled", band_to_open_min >= 8.0 * PERIOD - 0.01,
           $sformatf("the band moved %0.1f ns before the preset opened", band_to_open_min));

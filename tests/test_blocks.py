@@ -215,21 +215,67 @@ def test_detector_figures_fail_on_edges_off_the_sweep_or_no_hold():
 
 # pump's tri path
 
-def tri_waves(tri_at=46.0e-9, stop_at=47.1e-9, current=-46e-6):
+def tri_waves(tri_at=46.0e-9, stop_at=47.1e-9, current=-46e-6, fall=0.5e-9):
+    """Divided edge at 44 ns, tri rising at tri_at, and the DN current falling linearly over
+    `fall` to zero at stop_at."""
     time = np.arange(40e-9, 50e-9, 2e-12)
     divided = pulses(time, [(44e-9, 48e-9)], 1.2)
     tri = pulses(time, [(tri_at, 60e-9)], 1.2)
-    pump_current = current * pulses(time, [(44.05e-9, stop_at)])
+    pump_current = current * pulses(time, [(44.05e-9, 60e-9)]) * np.clip((stop_at - time) / fall, 0, 1)
     return time, divided, tri, pump_current
 
 
 def test_pump_stop_of_known_edges():
+    # 10 % of the on value 0.05 ns before the end of a 0.5 ns fall
     tri, stop = blocks.pump_stop(*tri_waves(), 1.2)
     assert tri == pytest.approx(2.0e-9, abs=3e-12)
-    assert stop == pytest.approx(1.1e-9, abs=3e-12)
+    assert stop == pytest.approx(1.05e-9, abs=3e-12)
     tri, stop = blocks.pump_stop(*tri_waves(tri_at=45.0e-9, stop_at=47.2e-9), 1.2)
     assert tri == pytest.approx(1.0e-9, abs=3e-12)
-    assert stop == pytest.approx(2.2e-9, abs=3e-12)
+    assert stop == pytest.approx(2.15e-9, abs=3e-12)
+
+
+def test_pump_stop_counts_a_late_kick_of_either_sign():
+    time, divided, tri, current = tri_waves()
+    kick = (time > 47.5e-9) & (time < 47.8e-9)
+    current[kick] = -0.2 * 46e-6
+    assert blocks.pump_stop(time, divided, tri, current, 1.2)[1] == pytest.approx(1.8e-9, abs=3e-12)
+    current[kick] = 0.2 * 46e-6
+    assert blocks.pump_stop(time, divided, tri, current, 1.2)[1] == pytest.approx(1.8e-9, abs=3e-12)
+    current[kick] = 0.05 * 46e-6
+    assert blocks.pump_stop(time, divided, tri, current, 1.2)[1] == pytest.approx(1.05e-9, abs=3e-12)
+
+
+def test_pump_stop_fails_without_quiet_record_after_the_stop():
+    time, divided, tri, current = tri_waves()
+    current[(time > 48.5e-9) & (time < 48.7e-9)] = 20e-6
+    with pytest.raises(BenchError):
+        blocks.pump_stop(time, divided, tri, current, 1.2)
+    time, divided, tri, current = tri_waves()
+    short = time < 48.5e-9
+    with pytest.raises(BenchError):
+        blocks.pump_stop(time[short], divided[short], tri[short], current[short], 1.2)
+
+
+def test_pump_stop_takes_the_last_of_two_kicks_in_either_order():
+    early = (47.3e-9, 47.5e-9)
+    late = (47.7e-9, 47.9e-9)
+    for first, second, expected in ((0.2, 0.15, 1.9e-9), (0.15, 0.2, 1.9e-9), (0.2, 0.08, 1.5e-9),
+                                    (0.08, 0.2, 1.9e-9)):
+        time, divided, tri, current = tri_waves()
+        current[(time > early[0]) & (time < early[1])] = -first * 46e-6
+        current[(time > late[0]) & (time < late[1])] = second * 46e-6
+        assert blocks.pump_stop(time, divided, tri, current, 1.2)[1] == pytest.approx(expected, abs=3e-12)
+
+
+def test_pump_stop_fails_on_a_garbled_record():
+    time, divided, tri, current = tri_waves()
+    current[(time > 47.5e-9) & (time < 47.6e-9)] = np.nan
+    with pytest.raises(BenchError):
+        blocks.pump_stop(time, divided, tri, current, 1.2)
+    time, divided, tri, current = tri_waves()
+    with pytest.raises(BenchError):
+        blocks.pump_stop(time, divided, tri, current[:-10], 1.2)
 
 
 def test_pump_stop_fails_without_tri_or_current():
@@ -375,3 +421,111 @@ def test_merged_curve_that_rises_raises():
     scaled = [(weight, law(weight, 50e-12), 1.8 - weight) for weight in (0.1, 0.5, 0.9)]
     with pytest.raises(BenchError):
         blocks.merge_curve(scaled, [(0.7, law(0.2, 50e-12), 1.1)])
+
+
+def test_settable_ratio_is_even_and_inside_20_to_28():
+    assert blocks.settable_ratio(3.01e9) == 24
+    # 21 x 125 MHz lies nearer, but only even N can be set
+    assert blocks.settable_ratio(2.64e9) == 22
+    assert blocks.settable_ratio(2.61e9) == 20
+    # 16 and 32 lie nearer, but N stays within 20 to 28
+    assert blocks.settable_ratio(2.0e9) == 20
+    assert blocks.settable_ratio(4.1e9) == 28
+    for garbled in (float("nan"), 0.0, -3e9):
+        with pytest.raises(BenchError):
+            blocks.settable_ratio(garbled)
+
+
+def jitter_bands(low, high):
+    return {"2": {"c": [0.1, 0.5, 0.9], "f_hz": [low, 2.9e9, 2.4e9]},
+            "5": {"c": [0.1, 0.5, 0.9], "f_hz": [high, 3.6e9, 3.2e9]}}
+
+
+def test_jitter_band_of_a_known_curve():
+    bands = jitter_bands(3.3e9, 4.2e9)
+    # band 2 at 2.4 GHz lies 100 MHz from N = 20, band 5 at 3.2 GHz 50 MHz from 26
+    assert blocks.jitter_band(bands, 0.9) == (5, 26, pytest.approx(3.2e9))
+    # halfway along the curves: band 2 at 3.1 GHz, band 5 at 3.9 GHz
+    assert blocks.jitter_band(bands, 0.3) == (2, 24, pytest.approx(3.1e9))
+    # 100 MHz from N = 24 and from 28: the lower band
+    assert blocks.jitter_band(bands, 0.5) == (2, 24, pytest.approx(2.9e9))
+
+
+def test_jitter_band_takes_the_nearer_in_both_orders():
+    # band 2 20 MHz from N = 26 against band 5 200 MHz from 28, then band 2 50 MHz from 26
+    # against band 5 10 MHz from 28
+    for bands, expected in ((jitter_bands(3.27e9, 3.7e9), (2, 26)), (jitter_bands(3.3e9, 3.51e9), (5, 28))):
+        assert blocks.jitter_band(bands, 0.1)[:2] == expected
+        assert blocks.jitter_band(dict(reversed(list(bands.items()))), 0.1)[:2] == expected
+
+
+def test_jitter_band_extends_the_end_segments_a_little():
+    bands = jitter_bands(3.3e9, 4.2e9)
+    # band 2's end segments fall 1 GHz and 1.25 GHz per unit of C
+    assert blocks.jitter_band({"2": bands["2"]}, 0.08) == (2, 26, pytest.approx(3.32e9))
+    assert blocks.jitter_band({"2": bands["2"]}, 0.92) == (2, 20, pytest.approx(2.375e9))
+
+
+def test_jitter_band_fails_without_a_curve_at_the_target():
+    bands = jitter_bands(3.3e9, 4.2e9)
+    for target in (0.06, 0.94):
+        with pytest.raises(BenchError):
+            blocks.jitter_band(bands, target)
+    with pytest.raises(BenchError):
+        blocks.jitter_band({"2": {"c": [0.1, 0.5]}}, 0.5)
+    with pytest.raises(BenchError):
+        blocks.jitter_band({"2": {"c": [0.1, 0.5], "f_hz": [3e9, float("nan")]}}, 0.3)
+
+
+def converter_runs(offset):
+    """A band whose runs give C = 0.5 - 2 (vctrl - 1.4) + offset and f = 3 GHz + 3 GHz/V (vctrl - 1.4)."""
+    calls = []
+
+    def run(band, vctrl, name):
+        calls.append(name)
+        return vctrl, 3e9 + 3e9 * (vctrl - 1.4), 0.5 - 2 * (vctrl - 1.4) + offset
+
+    return run, calls
+
+
+def test_jitter_point_of_a_known_band():
+    run, calls = converter_runs(0.005)
+    point = blocks.jitter_point(run, 3, 24, 0.5, np.array([1.2, 1.4, 1.6]), np.array([0.9, 0.5, 0.1]))
+    assert point["c"] == pytest.approx(0.505)
+    assert point["vctrl_v"] == pytest.approx(1.4)
+    assert point["f_ring_hz"] == pytest.approx(3e9)
+    assert point["kv_rad_per_vs"] == pytest.approx(2 * np.pi * 3e9)
+    assert point["offset"] == pytest.approx(0.0)
+    assert point["runs"] == 2 and len(calls) == 2
+
+
+def test_jitter_point_centres_again_on_the_converter_slope():
+    # the converter's curve puts C 0.03 off, so the second pair lies 15 mV higher and on the target
+    run, calls = converter_runs(0.03)
+    point = blocks.jitter_point(run, 3, 24, 0.5, np.array([1.2, 1.4, 1.6]), np.array([0.9, 0.5, 0.1]))
+    assert point["c"] == pytest.approx(0.5)
+    assert point["vctrl_v"] == pytest.approx(1.415)
+    assert point["offset"] == pytest.approx(0.045 / 3)
+    assert point["runs"] == 4 and calls[-1] == "jitter_c05_b3_1_high"
+
+
+def test_jitter_point_fails_when_c_stays_off():
+    # each pair's C lies 0.05 further off than the last, so every new centre misses by 0.05
+    calls = []
+
+    def run(band, vctrl, name):
+        calls.append(name)
+        return vctrl, 3e9 + 3e9 * (vctrl - 1.4), 0.5 - 2 * (vctrl - 1.4) + 0.05 * ((len(calls) + 1) // 2)
+
+    with pytest.raises(BenchError, match="still more than"):
+        blocks.jitter_point(run, 3, 24, 0.5, np.array([1.2, 1.4, 1.6]), np.array([0.9, 0.5, 0.1]))
+    assert len(calls) == 2 * (blocks.JITTER_RECENTRES + 1)
+
+
+def test_pair_centre_fails_on_garbled_runs():
+    with pytest.raises(BenchError):
+        blocks.pair_centre((1.4, 3e9, 0.5), (1.37, 3.1e9, 0.45))
+    with pytest.raises(BenchError):
+        blocks.pair_centre((1.4, 3e9, 0.5), (1.43, 2.9e9, 0.45))
+    with pytest.raises(BenchError):
+        blocks.pair_centre((1.4, float("nan"), 0.5), (1.43, 3.1e9, 0.45))

@@ -58,6 +58,35 @@ def model_corner(spec, corner, totals):
     write(spec / "model" / corner / "cells.spice", CELLS)
 
 
+def write_raw(path, vectors):
+    names = list(vectors)
+    header = ["Title: stop", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {len(vectors[names[0]])}", "Variables:"]
+    header += [f"\t{index}\t{name}\tunknown" for index, name in enumerate(names)]
+    header.append("Binary:")
+    data = np.column_stack([np.asarray(vectors[name], dtype="<f8") for name in names])
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_bytes(("\n".join(header) + "\n").encode() + data.tobytes())
+
+
+def pulses(time, rises, width, high=1.26):
+    return high * np.any([(time >= rise) & (time < rise + width) for rise in rises], axis=0)
+
+
+def stop_run(folder, stop_ns=1.504, with_current=True):
+    """The detector bench at ff: reference edge at 18 ns missing, DN on from 18.4 ns until 19.5 ns,
+    which the bench's measure puts at 1.504 ns on its 10 ps steps."""
+    time = np.arange(0, 40e-9, 10e-12)
+    vectors = {"time": time, "v(div)": pulses(time, [2e-9, 10e-9, 18e-9, 26e-9, 34e-9], 2.6e-9),
+               "v(ref)": pulses(time, [2.05e-9, 10.05e-9, 26.05e-9, 34.05e-9], 3.9e-9),
+               "v(tri)": pulses(time, [19.4e-9], 20e-9)}
+    if with_current:
+        vectors["i(vq)"] = -50e-6 * ((time >= 18.4e-9) & (time < 19.5e-9))
+    write_raw(folder / "detector_n24" / "detector_stop.raw", vectors)
+    write(folder / "command.log", f"pump_on_ua = 50.0000\npump_stop_ns = {stop_ns:.4f}\ncpu_min = 1.80\n")
+    write(folder / "cells.spice", "* The cells of bench detector\n* pfd\n.subckt pfd ref div up dn\n.ends\n")
+
+
 def write(path, text):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
@@ -96,6 +125,7 @@ def run(tmp_path):
     write(build / "flow" / "logs" / STAGE / "6_report.json",
           json.dumps({"finish__design__instance__count__stdcell": 1234, "finish__design__core__area": 5678.9}))
     gds(build / "flow" / "results" / STAGE / "6_final.gds")
+    stop_run(spec / "detector" / "ff")
     for cell in plots.LAYOUT_CELLS:
         gds(build / "layout" / f"{cell}.gds")
     return run
@@ -321,6 +351,43 @@ def test_netlist_kind_without_cells_fails(run):
         plots.netlist_kind(path.parent)
 
 
+def test_pump_stop_plot_names_its_run(run, tmp_path):
+    plots.pump_stop(run, "ff", tmp_path / "stop.png", COMMIT)
+    text = title(tmp_path / "stop.png")
+    assert "detector bench at ff" in text and COMMIT in text and text.endswith(", schematic")
+
+
+@pytest.mark.parametrize("printed", [1.40, 1.60])
+def test_pump_stop_unlike_the_printed_one_fails(run, tmp_path, printed):
+    stop_run(run / "bogvco" / "spec" / "detector" / "ff", printed)
+    with pytest.raises(PlotError, match="where the bench printed"):
+        plots.pump_stop(run, "ff", tmp_path / "stop.png", COMMIT)
+
+
+def test_pump_stop_without_a_current_fails(run, tmp_path):
+    stop_run(run / "bogvco" / "spec" / "detector" / "ff", with_current=False)
+    with pytest.raises(PlotError, match="i\\(vq\\)"):
+        plots.pump_stop(run, "ff", tmp_path / "stop.png", COMMIT)
+
+
+def test_pump_stop_without_its_record_fails(run, tmp_path):
+    (run / "bogvco" / "spec" / "detector" / "ff" / "detector_n24" / "detector_stop.raw").unlink()
+    with pytest.raises(PlotError, match="detector_stop.raw"):
+        plots.pump_stop(run, "ff", tmp_path / "stop.png", COMMIT)
+
+
+def test_pump_stop_without_the_detector_bench_fails(run, tmp_path):
+    with pytest.raises(PlotError, match="detector bench did not run at ss"):
+        plots.pump_stop(run, "ss", tmp_path / "stop.png", COMMIT)
+
+
+def test_corner_vddl_from_the_limits():
+    assert plots.corner_vddl("ff") == pytest.approx(1.26)
+    assert plots.corner_vddl("ss") == pytest.approx(1.14)
+    with pytest.raises(PlotError):
+        plots.corner_vddl("nocorner")
+
+
 def test_cell_layout_names_its_run(run, tmp_path):
     plots.cell_layout(run, "ecl_inv", tmp_path / "cell.png", COMMIT)
     text = title(tmp_path / "cell.png")
@@ -363,7 +430,7 @@ def test_main_draws_every_plot(run, tmp_path):
     out = tmp_path / "plots"
     assert plots.main(["--run", str(run), "--commit", COMMIT, "--out", str(out)]) == 0
     assert sorted(path.name for path in out.iterdir()) == sorted(
-        ["tuning_tt.png", "lock_tt.png", "cold_start_tt.png", "phase_noise.png", "flow_routed.png",
+        ["tuning_tt.png", "lock_tt.png", "cold_start_tt.png", "phase_noise.png", "pump_stop_ff.png", "flow_routed.png",
          "layout_ecl_inv.png", "layout_combiner.png"])
 
 
