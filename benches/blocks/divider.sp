@@ -1,4 +1,4 @@
-blk_divider divider chain from a cml clock to the counter output
+blk_divider divider chain on the bias cell from a cml clock to the counter output
 .include ../../spice/divider.sp
 .param fin=3.0g sw0=0 sw1=1 sw2=0
 .options method=trap
@@ -21,10 +21,13 @@ itail drv_tail 0 1m
 xr1 vcc_drv clk_p 0 rppd w=2u l=2.04u m=1 b=0
 xr2 vcc_drv clk_n 0 rppd w=2u l=2.04u m=1 b=0
 
-* bias currents as the bias cell gives them
-ib_div2 vcc ib_div2 20u
-ib_div23 vcc ib_div23 20u
-ib_c2c vcc ib_c2c 20u
+* bias cell on a supply of its own, so that vcc carries the chain alone; ib_out, an equal
+* output, feeds the converter's static copy, and the rest load diodes like their blocks' mirrors
+vbias vcc_bias 0 {vdd}
+xbias vcc_bias vddl 0 vddl vmid ib_dac ib_vtoc ib_cp ib_div2 ib_div23 ib_c2c ib_copy bias
+xload_dac ib_dac ib_dac 0 0 sg13_hv_nmos w=10u l=2u ng=2
+xload_vtoc ib_vtoc ib_vtoc 0 0 sg13_hv_nmos w=10u l=2u ng=1
+xload_cp ib_cp ib_cp 0 0 sg13_hv_nmos w=13.4u l=2u ng=16
 
 * swallow count through kit buffers
 vs0 s0_src 0 {sw0*vddl}
@@ -48,7 +51,6 @@ xwire div 0 cparasitic c=8f
 
 * static copy of the converter, for its share of the vcc current
 vvcc_c2c vcc_c2c 0 {vdd}
-ib_copy vcc_c2c ib_copy 20u
 vhigh in_high 0 {vdd}
 vlow in_low 0 {vdd-0.3}
 xc2c_copy vcc_c2c vddl_bench 0 in_high in_low ib_copy c2c_copy cml2cmos

@@ -1,4 +1,4 @@
-blk_outbuf output buffer, enable toggled at 16 clock phases
+blk_outbuf output buffer on the bias cell, enable toggled at 16 clock phases
 .param freq=3.0g
 .param period={1/freq}
 .param hold={6.0625*period}
@@ -19,7 +19,16 @@ vload vcc_load 0 {vdd}
 vtap vcc_tap 0 {vdd}
 vvddl vddl 0 {vddl}
 vbuf vddl_buf 0 {vddl}
-ibias vcc ib 20u
+
+* bias cell on a supply of its own, its unused outputs on diodes like their blocks' mirrors
+vbias vcc_bias 0 {vdd}
+xbias vcc_bias vddl 0 vddl vmid ib_dac ib_vtoc ib_cp ib_div2 ib_div23 ib_c2c ib bias
+xload_dac ib_dac ib_dac 0 0 sg13_hv_nmos w=10u l=2u ng=2
+xload_vtoc ib_vtoc ib_vtoc 0 0 sg13_hv_nmos w=10u l=2u ng=1
+xload_cp ib_cp ib_cp 0 0 sg13_hv_nmos w=13.4u l=2u ng=16
+xload_div2 ib_div2 ib_div2 0 0 sg13_hv_nmos w=10u l=0.5u ng=1
+xload_div23 ib_div23 ib_div23 0 0 sg13_hv_nmos w=10u l=0.5u ng=1
+xload_c2c ib_c2c ib_c2c 0 0 sg13_hv_nmos w=10u l=0.5u ng=1
 
 * tap buffer replica, 300 mV CML
 vclk_p base_p 0 pulse(1.45 1.75 0 20p 20p {period/2-20p} {period})

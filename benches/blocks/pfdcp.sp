@@ -1,4 +1,4 @@
-blk_pfdcp: phase detector, level shifter, charge pump and loop filter
+blk_pfdcp: phase detector, level shifter, charge pump and loop filter on the bias cell
 
 * supplies
 vcc vcc 0 {vdd}
@@ -33,8 +33,14 @@ vpre preset 0 pwl(0 {vddl} 14n {vddl} 14.1n 0)
 vb0 icp0 0 0
 vb1 icp1 0 0
 vb2 icp2 0 {vddl}
-vmid vmid 0 1.5
-iib vcc ib 20u
+
+* bias cell as the source of ib and vmid; ib_dac and ib_vtoc, equal outputs, feed the static and
+* preset copies, and the rest load diodes like their blocks' mirrors
+xbias vcc vddl 0 vddl vmid ib2 ib3 ib ib_div2 ib_div23 ib_c2c ib_out bias
+xload_div2 ib_div2 ib_div2 0 0 sg13_hv_nmos w=10u l=0.5u ng=1
+xload_div23 ib_div23 ib_div23 0 0 sg13_hv_nmos w=10u l=0.5u ng=1
+xload_c2c ib_c2c ib_c2c 0 0 sg13_hv_nmos w=10u l=0.5u ng=1
+xload_out ib_out ib_out 0 0 sg13_hv_nmos w=10u l=1u ng=1
 
 * detector, level shifter, pump and filter
 xpfd vddl 0 ref div arm clr off up dn tri hold wide pfd
@@ -89,7 +95,6 @@ rsup sups sup 1k
 vsdn sdns 0 pwl(0 0 400n 0 400.1n {vddl} 700n {vddl} 700.1n 0)
 rsdn sdns sdn 1k
 vstri stri 0 pwl(0 0 1 0)
-iib2 vcc ib2 20u
 xls2 vcc vddl 0 sup sdn s_up_h s_up_hb s_dn_h s_dn_hb lvlshift
 xcp2 vcc vddl 0 s_up_h s_up_hb s_dn_h s_dn_hb stri 0 icp0 icp1 icp2 vmid ib2 vp2 cp
 vforce vp2 0 pwl(0 1.5 200n 1.5 200.1n 1.1 300n 1.1 300.1n 1.9 400n 1.9 400.1n 1.5 500n 1.5 500.1n 1.1
@@ -98,7 +103,6 @@ vforce vp2 0 pwl(0 1.5 200n 1.5 200.1n 1.1 300n 1.1 300.1n 1.9 400n 1.9 400.1n 1
 * preset copy, held at 0 V through 100 Mohm until preset rises at 100 ns
 vpre3 spre 0 pwl(0 0 100n 0 100.1n {vddl})
 vtri3 stri3 0 {vddl}
-iib3 vcc ib3 20u
 xls3 vcc vddl 0 0 0 p_up_h p_up_hb p_dn_h p_dn_hb lvlshift
 xcp3 vcc vddl 0 p_up_h p_up_hb p_dn_h p_dn_hb stri3 spre icp0 icp1 icp2 vmid ib3 v3 cp
 xlpf3 v3 0 lpf
@@ -191,9 +195,10 @@ let err = abs(v(v3)-v(vmid))
 meas tran tlast when err=5m fall=last > /dev/null
 meas tran verr find err at=1.1u > /dev/null
 meas tran vcap find v(xlpf3.vcap) at=1.1u > /dev/null
+meas tran vmid_end find v(vmid) at=1.1u > /dev/null
 let tsettle = (tlast - 100n)/1n
 let verrmv = verr/1m
-let vcaperr = (vcap - 1.5)/1m
+let vcaperr = (vcap - vmid_end)/1m
 set tsettle = "$&tsettle"
 set verrmv = "$&verrmv"
 set vcaperr = "$&vcaperr"

@@ -1,4 +1,4 @@
-blk_swallow prescaler, converter and swallow counter with the align hold
+blk_swallow prescaler, converter and swallow counter on the bias cell with the align hold
 .param fin=1.5g sw0=0 sw1=1 sw2=0 tedge=100p
 .param talign1=12.5n talign2=28.5n talign3=30n tref0=8n tref=8n
 .options method=trap
@@ -20,9 +20,14 @@ itail drv_tail 0 1m
 xr1 vcc_drv clk_p 0 rppd w=2u l=2.04u m=1 b=0
 xr2 vcc_drv clk_n 0 rppd w=2u l=2.04u m=1 b=0
 
-* bias currents as the bias cell gives them
-ib_div23 vcc ib_div23 20u
-ib_c2c vcc ib_c2c 20u
+* bias cell on a supply of its own, its unused outputs on diodes like their blocks' mirrors
+vbias vcc_bias 0 {vdd}
+xbias vcc_bias vddl 0 vddl vmid ib_dac ib_vtoc ib_cp ib_div2 ib_div23 ib_c2c ib_out bias
+xload_dac ib_dac ib_dac 0 0 sg13_hv_nmos w=10u l=2u ng=2
+xload_vtoc ib_vtoc ib_vtoc 0 0 sg13_hv_nmos w=10u l=2u ng=1
+xload_cp ib_cp ib_cp 0 0 sg13_hv_nmos w=13.4u l=2u ng=16
+xload_div2 ib_div2 ib_div2 0 0 sg13_hv_nmos w=10u l=0.5u ng=1
+xload_out ib_out ib_out 0 0 sg13_hv_nmos w=10u l=1u ng=1
 
 * swallow count and align through kit buffers
 vs0 s0_src 0 {sw0*vddl}

@@ -1,4 +1,4 @@
-vtoc converter, control voltage to combiner weight C
+vtoc converter on the bias cell, control voltage to combiner weight C
 
 .param tramp=10n thold=1u tpreset=128n
 .csparam release={tramp+thold} preset_end={tramp+thold+tpreset} stop={tramp+thold+1u}
@@ -11,9 +11,18 @@ vcc vcc 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 vddl vddl 0 dc {vddl} pwl(0 0 {tramp} {vddl})
 vrst rst_src 0 dc {vddl} pwl(0 0 {tramp+thold} 0 {tramp+thold+100p} {vddl})
 xrst rst_n rst_src vddl 0 sg13g2_buf_1
-iib vcc ib 20u
-vctrl vctrl 0 1.5
-vmid vmid 0 1.5
+
+* bias cell as the source of ib and vmid, its unused outputs on diodes like their blocks' mirrors
+xbias vcc vddl 0 rst_n vmid ib_dac ib ib_cp ib_div2 ib_div23 ib_c2c ib_out bias
+xload_dac ib_dac ib_dac 0 0 sg13_hv_nmos w=10u l=2u ng=2
+xload_cp ib_cp ib_cp 0 0 sg13_hv_nmos w=13.4u l=2u ng=16
+xload_div2 ib_div2 ib_div2 0 0 sg13_hv_nmos w=10u l=0.5u ng=1
+xload_div23 ib_div23 ib_div23 0 0 sg13_hv_nmos w=10u l=0.5u ng=1
+xload_c2c ib_c2c ib_c2c 0 0 sg13_hv_nmos w=10u l=0.5u ng=1
+xload_out ib_out ib_out 0 0 sg13_hv_nmos w=10u l=1u ng=1
+
+* vctrl set from vmid, so that the sweep's points sit at the same offsets at every corner
+vctrl vctrl vmid 0
 
 xdut vcc 0 vctrl vmid ib cx cy rst_n vtoc
 
@@ -28,29 +37,12 @@ vemit emit 0 0.5
 hx out mid vmx 1
 hy mid 0 vmy -1
 
-* a copy fed by the bias cell, whose output noise reaches C through the tail
-xbias vcc vddl 0 rst_n vmid_bias ib_dac ib_bias ib_cp ib_div2 ib_div23 ib_c2c ib_out bias
-xload_dac ib_dac ib_dac 0 0 sg13_hv_nmos w=10u l=0.5u ng=1
-xload_cp ib_cp ib_cp 0 0 sg13_hv_nmos w=10u l=0.5u ng=1
-xload_div2 ib_div2 ib_div2 0 0 sg13_hv_nmos w=10u l=0.5u ng=1
-xload_div23 ib_div23 ib_div23 0 0 sg13_hv_nmos w=10u l=0.5u ng=1
-xload_c2c ib_c2c ib_c2c 0 0 sg13_hv_nmos w=10u l=0.5u ng=1
-xload_out ib_out ib_out 0 0 sg13_hv_nmos w=10u l=0.5u ng=1
-vctrl_copy vctrl_copy 0 1.5
-xcopy vcc 0 vctrl_copy vmid ib_bias cx_copy cy_copy rst_n vtoc
-vmx_copy cx_copy lx_copy 0
-vmy_copy cy_copy ly_copy 0
-xlx_copy lx_copy lx_copy emit 0 npn13G2 Nx=1
-xly_copy ly_copy ly_copy emit 0 npn13G2 Nx=1
-hx_copy out_copy mid_copy vmx_copy 1
-hy_copy mid_copy 0 vmy_copy -1
-
 .control
 set num_threads=1
 
-* transfer from vctrl = 1.2 to 1.8 V, index 8 is vmid - 0.22 V
+* transfer from vmid - 0.3 V to vmid + 0.3 V, index 8 is vmid - 0.22 V
 save all @n.xdut.xm2.nsg13_hv_nmos[vdss] @n.xdut.xm3.nsg13_hv_nmos[vdss]
-dc vctrl 1.2 1.8 0.01
+dc vctrl -0.3 0.3 0.01
 let ix = i(vmx)
 let iy = i(vmy)
 let c = ix/(ix + iy)
@@ -79,25 +71,28 @@ let sat_e1 = v(xdut.e1) - @n.xdut.xm2.nsg13_hv_nmos[vdss]
 let sat_e2 = v(xdut.e2) - @n.xdut.xm3.nsg13_hv_nmos[vdss]
 let sink_margin_min = min(vecmin(sat_e1), vecmin(sat_e2))
 let vib = v(ib)[30]
+let offset = v(vctrl) - v(vmid)
+let vmid_v = v(vmid)[30]
 meas dc vctrl_c1 find v(vctrl) when c=0.1
 meas dc vctrl_c9 find v(vctrl) when c=0.9
-set vctrl_c1 = $&vctrl_c1
-set vctrl_c9 = $&vctrl_c9
-let c_1200 = c[0]
-let c_1250 = c[5]
-let c_1300 = c[10]
-let c_1350 = c[15]
-let c_1400 = c[20]
-let c_1450 = c[25]
-let c_1500 = c[30]
-let c_1550 = c[35]
-let c_1600 = c[40]
-let c_1650 = c[45]
-let c_1700 = c[50]
-let c_1750 = c[55]
-let c_1800 = c[60]
-print c_m220 c_m110 c_0 c_p110 c_p220
-print c_1200 c_1250 c_1300 c_1350 c_1400 c_1450 c_1500 c_1550 c_1600 c_1650 c_1700 c_1750 c_1800
+meas dc offset_c1 find offset when c=0.1
+meas dc offset_c9 find offset when c=0.9
+set offset_c1 = $&offset_c1
+set offset_c9 = $&offset_c9
+let c_m300 = c[0]
+let c_m250 = c[5]
+let c_m200 = c[10]
+let c_m150 = c[15]
+let c_m100 = c[20]
+let c_m050 = c[25]
+let c_p050 = c[35]
+let c_p100 = c[40]
+let c_p150 = c[45]
+let c_p200 = c[50]
+let c_p250 = c[55]
+let c_p300 = c[60]
+print c_m220 c_m110 c_0 c_p110 c_p220 vmid_v
+print c_m300 c_m250 c_m200 c_m150 c_m100 c_m050 c_p050 c_p100 c_p150 c_p200 c_p250 c_p300
 print slope_m220 slope_m110 slope_0 slope_p110 slope_p220 slope_end_ratio
 print ic_ua iin_max_na iin_min_na vib
 print vbc_q1_max vbc_q2_max vsink_e1_min vsink_e2_min sink_margin_min
@@ -108,14 +103,14 @@ set emit_hi = $&emit_hi_v
 
 * compliance ends, lowest output at 0.8 V and highest at vcc - 0.6 V
 alter vemit dc=$emit_lo
-dc vctrl 1.28 1.72 0.44
+dc vctrl -0.22 0.22 0.44
 let c_lo = i(vmx)/(i(vmx) + i(vmy))
 let c_m220_out_lo = c_lo[0]
 let c_p220_out_lo = c_lo[1]
 let out_lo_min = vecmin(v(cx))
 print c_m220_out_lo c_p220_out_lo out_lo_min
 alter vemit dc=$emit_hi
-dc vctrl 1.28 1.72 0.44
+dc vctrl -0.22 0.22 0.44
 let c_hi = i(vmx)/(i(vmx) + i(vmy))
 let c_m220_out_hi = c_hi[0]
 let c_p220_out_hi = c_hi[1]
@@ -142,26 +137,24 @@ let noise_1m_pa = onoise_spectrum[4]*1e12
 let en_1m_nv = inoise_spectrum[4]*1e9
 print noise_10k_pa noise_1m_pa en_1m_nv
 
-* noise of the bias-fed copy at C = 0.1 and 0.9, where the tail's noise reaches C
-alter vctrl_copy ac=1
-alter vctrl_copy dc=$vctrl_c1
-noise v(out_copy) vctrl_copy dec 2 10k 10meg
+* noise at C = 0.1 and 0.9, where the bias cell's tail noise reaches C
+alter vctrl dc=$offset_c1
+noise v(out) vctrl dec 2 10k 10meg
 setplot previous
 let en_c1_10k_nv = inoise_spectrum[0]*1e9
 let en_c1_100k_nv = inoise_spectrum[2]*1e9
 let en_c1_1m_nv = inoise_spectrum[4]*1e9
 let en_c1_10m_nv = inoise_spectrum[6]*1e9
 print en_c1_10k_nv en_c1_100k_nv en_c1_1m_nv en_c1_10m_nv
-alter vctrl_copy dc=$vctrl_c9
-noise v(out_copy) vctrl_copy dec 2 10k 10meg
+alter vctrl dc=$offset_c9
+noise v(out) vctrl dec 2 10k 10meg
 setplot previous
 let en_c9_10k_nv = inoise_spectrum[0]*1e9
 let en_c9_100k_nv = inoise_spectrum[2]*1e9
 let en_c9_1m_nv = inoise_spectrum[4]*1e9
 let en_c9_10m_nv = inoise_spectrum[6]*1e9
 print en_c9_10k_nv en_c9_100k_nv en_c9_1m_nv en_c9_10m_nv
-alter vctrl_copy dc=1.5
-alter vctrl_copy ac=0
+alter vctrl dc=0
 alter vctrl ac=0
 
 * start-up: tail current at reset release and at the end of the 16-cycle preset wait
