@@ -1,6 +1,6 @@
-blk_vco interpolating ring at band 4, C from bench currents, tap into two cml input replicas
+blk_vco interpolating ring at band 4 on the bias cell, C from bench currents, tap into two cml input replicas
 .include ../../spice/vco.sp
-.param code=4 weight=0.5 vmid=1.5 offset=0
+.param code=4 weight=0.5 offset=0
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)} bit2={floor(code/4)}
 .options method=trap
 
@@ -18,10 +18,21 @@ xbuf0 band0 band0_src vddl 0 sg13g2_buf_1
 xbuf1 band1 band1_src vddl 0 sg13g2_buf_1
 xbuf2 band2 band2_src vddl 0 sg13g2_buf_1
 
-* bias as the bias cell gives it, and the converter's currents from the bench
-ib_dac vcc_load ib_dac 20u
-icx vcc_load cx {weight*60u}
-icy vcc_load cy {(1-weight)*60u}
+* bias cell on a supply of its own, its unused outputs on diodes like their blocks' mirrors
+vbias vcc_bias 0 {vdd}
+xbias vcc_bias vddl 0 vddl vmid_bias ib_dac ib_vtoc ib_cp ib_div2 ib_div23 ib_c2c ib_out bias
+vpvtoc ib_vtoc ld_vtoc 0
+xld_vtoc ld_vtoc ld_vtoc 0 0 sg13_hv_nmos w=10u l=2u ng=1
+xld_cp ib_cp ib_cp 0 0 sg13_hv_nmos w=13.4u l=2u ng=16
+xld_div2 ib_div2 ib_div2 0 0 sg13_hv_nmos w=10u l=0.5u ng=1
+xld_div23 ib_div23 ib_div23 0 0 sg13_hv_nmos w=10u l=0.5u ng=1
+xld_c2c ib_c2c ib_c2c 0 0 sg13_hv_nmos w=10u l=0.5u ng=1
+xld_out ib_out ib_out 0 0 sg13_hv_nmos w=10u l=1u ng=1
+
+* the converter's outputs set C exactly: 24 times the bias cell's ib_vtoc, as the
+* converter gives, split by the weight
+fcx vcc_load cx vpvtoc {24*weight}
+fcy vcc_load cy vpvtoc {24*(1-weight)}
 
 * ring built from the leaf cells as in the vco subcircuit, without the converter
 xdac vcc vddl 0 band0 band1 band2 ib_dac vtail band0_hb band1_hb band2_hb 0 band_dac
@@ -78,11 +89,16 @@ ro6 vcc_load out_f 1k
 
 * the vco subcircuit itself, with its converter, on its own supply
 vwhole vcc_whole 0 {vdd}
-vmid vmid 0 {vmid}
-vctrl vctrl 0 {vmid+offset}
-ib_dac2 vcc_load ib_dac2 20u
-ib_vtoc vcc_load ib_vtoc 20u
-xvco vcc_whole vddl 0 vctrl vmid band0 band1 band2 ib_dac2 ib_vtoc whole_p whole_n vddl 0 vco
+vbias2 vcc_bias2 0 {vdd}
+xbias2 vcc_bias2 vddl 0 vddl vmid ib_dac2 ib_vtoc2 ib_cp2 ib_div2_2 ib_div23_2 ib_c2c2 ib_out2
++ bias
+xld_cp2 ib_cp2 ib_cp2 0 0 sg13_hv_nmos w=13.4u l=2u ng=16
+xld_div2_2 ib_div2_2 ib_div2_2 0 0 sg13_hv_nmos w=10u l=0.5u ng=1
+xld_div23_2 ib_div23_2 ib_div23_2 0 0 sg13_hv_nmos w=10u l=0.5u ng=1
+xld_c2c2 ib_c2c2 ib_c2c2 0 0 sg13_hv_nmos w=10u l=0.5u ng=1
+xld_out2 ib_out2 ib_out2 0 0 sg13_hv_nmos w=10u l=1u ng=1
+vctrl vctrl vmid {offset}
+xvco vcc_whole vddl 0 vctrl vmid band0 band1 band2 ib_dac2 ib_vtoc2 whole_p whole_n vddl 0 vco
 xw_whole_p whole_p 0 cparasitic c=15f
 xw_whole_n whole_n 0 cparasitic c=15f
 
@@ -94,7 +110,8 @@ let weights[2] = 0.5
 let weights[3] = 0.55
 let weights[4] = 0.9
 let freqs = vector(5)
-let figures = vector(6)
+let figures = vector(9)
+save all @n.xcomb.xm1.nsg13_hv_nmos[vdss] @n.xinv1.xm1.nsg13_hv_nmos[vdss]
 let index = 0
 while index < 5
   let w = weights[index]
@@ -115,6 +132,14 @@ while index < 5
     let figures[1] = -iring/1m
     let figures[2] = -itapbuf/1m
     let figures[3] = tstart/1n
+    meas tran ibias avg i(vpvtoc) from=$&t1 to=$&t2 > /dev/null
+    let figures[6] = ibias/1u
+    let comb_margin = v(xcomb.t) - @n.xcomb.xm1.nsg13_hv_nmos[vdss]
+    let inv_margin = v(xinv1.tail) - @n.xinv1.xm1.nsg13_hv_nmos[vdss]
+    meas tran comb_low min comb_margin from=$&t1 to=$&t2 > /dev/null
+    meas tran inv_low min inv_margin from=$&t1 to=$&t2 > /dev/null
+    let figures[7] = comb_low
+    let figures[8] = inv_low
     let whole = v(whole_p) - v(whole_n)
     meas tran w1 when whole=0 rise=1 td=3n > /dev/null
     meas tran w2 when whole=0 rise=9 td=3n > /dev/null
@@ -135,6 +160,11 @@ let tap_buffer_ma = figures[2]
 let start_ns = figures[3]
 let vco_vmid_ghz = figures[4]
 let vco_ma = figures[5]
-print f_c01_ghz f_c05_ghz f_c09_ghz dfdc_ghz tap_swing_mv ring_ma tap_buffer_ma start_ns vco_vmid_ghz vco_ma
+let bias_ua = figures[6]
+let comb_sink_v = figures[7]
+let inv_sink_v = figures[8]
+let stand_in_pct = 100*(f_c05_ghz - vco_vmid_ghz)/vco_vmid_ghz
+print f_c01_ghz f_c05_ghz f_c09_ghz dfdc_ghz tap_swing_mv ring_ma tap_buffer_ma start_ns vco_vmid_ghz vco_ma bias_ua
+print comb_sink_v inv_sink_v stand_in_pct
 .endc
 .end
