@@ -73,7 +73,7 @@ meas tran ivddl avg i(vvddl) from=$&t1 to=$&t2 > /dev/null
 meas tran ic2c avg i(vvcc_c2c) from=$&t1 to=$&t2 > /dev/null
 let vcc_ma = -ivcc/1m
 let vddl_ma = -ivddl/1m
-let prescaler_ma = (ic2c - ivcc)/1m - 0.04
+let prescaler_ma = (ic2c - ivcc)/1m
 print vcc_ma vddl_ma prescaler_ma
 
 * 2.5 GHz, s = 0: n = 20
