@@ -40,64 +40,67 @@ hy mid 0 vmy -1
 .control
 set num_threads=1
 
-* transfer from vmid - 0.3 V to vmid + 0.3 V, index 8 is vmid - 0.22 V
+* transfer from vmid - 0.4 V to vmid + 0.4 V, the pump's range, index 18 is vmid - 0.22 V; the
+* input current, junctions and sinks are judged from vmid - 0.3 V to vmid + 0.3 V (index 10 to 70)
 save all @n.xdut.xm2.nsg13_hv_nmos[vdss] @n.xdut.xm3.nsg13_hv_nmos[vdss]
-dc vctrl -0.3 0.3 0.01
+dc vctrl -0.4 0.4 0.01
 let ix = i(vmx)
 let iy = i(vmy)
 let c = ix/(ix + iy)
 let iin = -i(vctrl)
-let c_m220 = c[8]
-let c_m110 = c[19]
-let c_0 = c[30]
-let c_p110 = c[41]
-let c_p220 = c[52]
-let slope_m220 = (c[7] - c[9])/0.02
-let slope_m110 = (c[18] - c[20])/0.02
-let slope_0 = (c[29] - c[31])/0.02
-let slope_p110 = (c[40] - c[42])/0.02
-let slope_p220 = (c[51] - c[53])/0.02
+let c_m220 = c[18]
+let c_m110 = c[29]
+let c_0 = c[40]
+let c_p110 = c[51]
+let c_p220 = c[62]
+let slope_m220 = (c[17] - c[19])/0.02
+let slope_m110 = (c[28] - c[30])/0.02
+let slope_0 = (c[39] - c[41])/0.02
+let slope_p110 = (c[50] - c[52])/0.02
+let slope_p220 = (c[61] - c[63])/0.02
 let slope_end_ratio = (slope_m220 + slope_p220)/(2*slope_0)
-let ic_ua = (ix[30] + iy[30])*1e6
-let iin_max_na = vecmax(iin)*1e9
-let iin_min_na = vecmin(iin)*1e9
+let ic_ua = (ix[40] + iy[40])*1e6
+let iin_max_na = vecmax(iin[10,70])*1e9
+let iin_min_na = vecmin(iin[10,70])*1e9
 let vbc1 = v(vctrl) - v(xdut.x1)
 let vbc2 = v(vmid) - v(xdut.x2)
-let vbc_q1_max = vecmax(vbc1)
-let vbc_q2_max = vecmax(vbc2)
-let vsink_e1_min = vecmin(v(xdut.e1))
-let vsink_e2_min = vecmin(v(xdut.e2))
+let vbc_q1_max = vecmax(vbc1[10,70])
+let vbc_q2_max = vecmax(vbc2[10,70])
+let vsink_e1_min = vecmin(v(xdut.e1)[10,70])
+let vsink_e2_min = vecmin(v(xdut.e2)[10,70])
 let sat_e1 = v(xdut.e1) - @n.xdut.xm2.nsg13_hv_nmos[vdss]
 let sat_e2 = v(xdut.e2) - @n.xdut.xm3.nsg13_hv_nmos[vdss]
-let sink_margin_min = min(vecmin(sat_e1), vecmin(sat_e2))
-let vib = v(ib)[30]
+let sink_margin_min = min(vecmin(sat_e1[10,70]), vecmin(sat_e2[10,70]))
+let vib = v(ib)[40]
 let offset = v(vctrl) - v(vmid)
-let vmid_v = v(vmid)[30]
+let vmid_v = v(vmid)[40]
 meas dc vctrl_c1 find v(vctrl) when c=0.1
 meas dc vctrl_c9 find v(vctrl) when c=0.9
 meas dc offset_c1 find offset when c=0.1
 meas dc offset_c9 find offset when c=0.9
 set offset_c1 = $&offset_c1
 set offset_c9 = $&offset_c9
-let c_m300 = c[0]
-let c_m250 = c[5]
-let c_m200 = c[10]
-let c_m150 = c[15]
-let c_m100 = c[20]
-let c_m050 = c[25]
-let c_p050 = c[35]
-let c_p100 = c[40]
-let c_p150 = c[45]
-let c_p200 = c[50]
-let c_p250 = c[55]
-let c_p300 = c[60]
+let c_m400 = c[0]
+let c_m300 = c[10]
+let c_m250 = c[15]
+let c_m200 = c[20]
+let c_m150 = c[25]
+let c_m100 = c[30]
+let c_m050 = c[35]
+let c_p050 = c[45]
+let c_p100 = c[50]
+let c_p150 = c[55]
+let c_p200 = c[60]
+let c_p250 = c[65]
+let c_p300 = c[70]
+let c_p400 = c[80]
 print c_m220 c_m110 c_0 c_p110 c_p220 vmid_v
-print c_m300 c_m250 c_m200 c_m150 c_m100 c_m050 c_p050 c_p100 c_p150 c_p200 c_p250 c_p300
+print c_m400 c_m300 c_m250 c_m200 c_m150 c_m100 c_m050 c_p050 c_p100 c_p150 c_p200 c_p250 c_p300 c_p400
 print slope_m220 slope_m110 slope_0 slope_p110 slope_p220 slope_end_ratio
 print ic_ua iin_max_na iin_min_na vib
 print vbc_q1_max vbc_q2_max vsink_e1_min vsink_e2_min sink_margin_min
-let emit_lo_v = 0.8 - (v(cx)[52] - 0.5)
-let emit_hi_v = v(vcc)[0] - 0.6 - (v(cy)[52] - 0.5)
+let emit_lo_v = 0.8 - (v(cx)[62] - 0.5)
+let emit_hi_v = v(vcc)[0] - 0.6 - (v(cy)[62] - 0.5)
 set emit_lo = $&emit_lo_v
 set emit_hi = $&emit_hi_v
 
