@@ -100,12 +100,17 @@ print n_3g6
 let clock = v(xdut.half_p) - v(xdut.half_n)
 let level = v(xdut.xdiv23.x) - v(xdut.xdiv23.vref)
 meas tran tmod when v(xdut.mod)=$&half fall=1 from=$&t1 > /dev/null
-meas tran tlevel when level=0 rise=1 from=$&tmod > /dev/null
 meas tran tpre when v(xdut.pre)=$&half rise=last from=$&t1 to=$&tmod > /dev/null
 meas tran tedge when clock=0 rise=last from=$&t1 to=$&tpre > /dev/null
+
+* x can pass vref before mod reaches half vddl where the switch is weak, so the search starts at
+* the converter's edge
+meas tran tlevel when level=0 rise=1 from=$&tpre > /dev/null
+meas tran level_low min level from=$&t1 to=$&tmod > /dev/null
 let modulus_loop_ns = (tlevel - tedge)/1n
 let modulus_slack_ns = (tedge + 2/1.8g - tlevel)/1n
-print modulus_loop_ns modulus_slack_ns
+let mod_margin_mv = -level_low/1m
+print modulus_loop_ns modulus_slack_ns mod_margin_mv
 
 * 3.6 GHz, s = 0: converter duty at 900 MHz
 alterparam sw2=0
