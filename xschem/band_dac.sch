@@ -115,12 +115,20 @@ C {devices/lab_pin.sym} -80 650 0 1 {name=l63 sig_type=std_logic lab=shift0_p}
 C {devices/lab_pin.sym} -120 680 0 0 {name=l64 sig_type=std_logic lab=band0_b}
 C {devices/lab_pin.sym} -80 710 0 1 {name=l65 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} -80 680 0 1 {name=l66 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_hv_pmos.sym} -400 520 0 0 {name=M16 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -400 520 0 0 {name=M16 l=20u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -380 490 0 1 {name=l67 sig_type=std_logic lab=vcc}
-C {devices/lab_pin.sym} -420 520 0 0 {name=l68 sig_type=std_logic lab=shift0_p}
+C {devices/lab_pin.sym} -420 520 0 0 {name=l68 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} -380 550 0 1 {name=l69 sig_type=std_logic lab=shift0_n}
 C {devices/lab_pin.sym} -380 520 0 1 {name=l70 sig_type=std_logic lab=vcc}
-T {weak cross-coupled pull-ups} -330 500 0 0 0.2 0.2 {}
+T {weak pull-up, gate on gnd,
+0.5 to 1.2 uA while band0 is
+high; as a cross-coupled pair
+the shifter had a second state
+that stopped the operating
+point at ss and -40 C} -400 320 0 0 0.2 0.2 {}
+T {the only cross-coupled device
+left, so the output edges
+stay fast both ways} -100 400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -100 520 0 0 {name=M17 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -80 490 0 1 {name=l71 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} -120 520 0 0 {name=l72 sig_type=std_logic lab=shift0_n}
@@ -170,9 +178,9 @@ C {devices/lab_pin.sym} -80 1100 0 1 {name=l103 sig_type=std_logic lab=shift1_p}
 C {devices/lab_pin.sym} -120 1130 0 0 {name=l104 sig_type=std_logic lab=band1_b}
 C {devices/lab_pin.sym} -80 1160 0 1 {name=l105 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} -80 1130 0 1 {name=l106 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_hv_pmos.sym} -400 970 0 0 {name=M24 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -400 970 0 0 {name=M24 l=20u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -380 940 0 1 {name=l107 sig_type=std_logic lab=vcc}
-C {devices/lab_pin.sym} -420 970 0 0 {name=l108 sig_type=std_logic lab=shift1_p}
+C {devices/lab_pin.sym} -420 970 0 0 {name=l108 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} -380 1000 0 1 {name=l109 sig_type=std_logic lab=shift1_n}
 C {devices/lab_pin.sym} -380 970 0 1 {name=l110 sig_type=std_logic lab=vcc}
 C {sg13g2_pr/sg13_hv_pmos.sym} -100 970 0 0 {name=M25 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -222,9 +230,9 @@ C {devices/lab_pin.sym} -80 1550 0 1 {name=l143 sig_type=std_logic lab=shift2_p}
 C {devices/lab_pin.sym} -120 1580 0 0 {name=l144 sig_type=std_logic lab=band2_b}
 C {devices/lab_pin.sym} -80 1610 0 1 {name=l145 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} -80 1580 0 1 {name=l146 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_hv_pmos.sym} -400 1420 0 0 {name=M32 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -400 1420 0 0 {name=M32 l=20u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -380 1390 0 1 {name=l147 sig_type=std_logic lab=vcc}
-C {devices/lab_pin.sym} -420 1420 0 0 {name=l148 sig_type=std_logic lab=shift2_p}
+C {devices/lab_pin.sym} -420 1420 0 0 {name=l148 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} -380 1450 0 1 {name=l149 sig_type=std_logic lab=shift2_n}
 C {devices/lab_pin.sym} -380 1420 0 1 {name=l150 sig_type=std_logic lab=vcc}
 C {sg13g2_pr/sg13_hv_pmos.sym} -100 1420 0 0 {name=M33 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -338,9 +346,9 @@ C {devices/lab_pin.sym} 2120 650 0 1 {name=l197 sig_type=std_logic lab=preset_h}
 C {devices/lab_pin.sym} 2080 680 0 0 {name=l198 sig_type=std_logic lab=preset_b}
 C {devices/lab_pin.sym} 2120 710 0 1 {name=l199 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 2120 680 0 1 {name=l200 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 520 0 0 {name=M41 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 520 0 0 {name=M41 l=5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 490 0 1 {name=l201 sig_type=std_logic lab=vcc}
-C {devices/lab_pin.sym} 1780 520 0 0 {name=l202 sig_type=std_logic lab=preset_h}
+C {devices/lab_pin.sym} 1780 520 0 0 {name=l202 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 1820 550 0 1 {name=l203 sig_type=std_logic lab=preset_hb}
 C {devices/lab_pin.sym} 1820 520 0 1 {name=l204 sig_type=std_logic lab=vcc}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2100 520 0 0 {name=M42 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -348,7 +356,12 @@ C {devices/lab_pin.sym} 2120 490 0 1 {name=l205 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 2080 520 0 0 {name=l206 sig_type=std_logic lab=preset_hb}
 C {devices/lab_pin.sym} 2120 550 0 1 {name=l207 sig_type=std_logic lab=preset_h}
 C {devices/lab_pin.sym} 2120 520 0 1 {name=l208 sig_type=std_logic lab=vcc}
-T {weak cross-coupled pull-ups; preset_h drives m36} 2170 500 0 0 0.2 0.2 {}
+T {pull-up with its gate on gnd,
+as in the band shifters; 3 to
+7 uA while preset is high, so
+m43 is on within about 20 ns
+of the preset's fall} 1800 360 0 0 0.2 0.2 {}
+T {cross-coupled; preset_h drives m36} 2170 500 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1350 -100 0 0 {name=CDIODE model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} 1350 -130 0 0 {name=l209 sig_type=std_logic lab=diode}
 C {devices/lab_pin.sym} 1350 -70 0 0 {name=l210 sig_type=std_logic lab=gnd}

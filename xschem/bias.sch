@@ -372,20 +372,24 @@ C {devices/lab_pin.sym} 1140 1330 0 1 {name=l95 sig_type=std_logic lab=rst_hb}
 C {devices/lab_pin.sym} 1100 1300 0 0 {name=l96 sig_type=std_logic lab=rst_h}
 C {devices/lab_pin.sym} 1140 1270 0 1 {name=l97 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 1140 1300 0 1 {name=l98 sig_type=std_logic lab=vcc}
-T {weak cross-coupled load} 1080 1350 0 0 0.2 0.2 {}
+T {pulls rst_hb up
+once rst_h is low} 1080 1350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 1300 0 0 {name=ML4
 w=0.3u
-l=1u
+l=20u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1420 1330 0 1 {name=l99 sig_type=std_logic lab=rst_h}
-C {devices/lab_pin.sym} 1380 1300 0 0 {name=l100 sig_type=std_logic lab=rst_hb}
+C {devices/lab_pin.sym} 1380 1300 0 0 {name=l100 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 1420 1270 0 1 {name=l101 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 1420 1300 0 1 {name=l102 sig_type=std_logic lab=vcc}
-T {same as ml3} 1360 1350 0 0 0.2 0.2 {}
+T {weak pull-up, gate on gnd, 0.5 to 1.2 uA
+during reset only; as a cross-coupled pair
+the shifter had a second state that stopped
+operating points at ss and -40 C} 1360 1350 0 0 0.2 0.2 {}
 T {wire loads at 0.1 fF/um} 0 1470 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cpara.sym} 0 1560 0 0 {name=CW1
 C=15f

@@ -1,6 +1,8 @@
 blk_dac band DAC tail line, band steps with the bypass closed, bypass release and noise
 .param tref=8n tedge=100p topen={160*tref} tstop={topen+600n} delta=5m fcross=3e6
+.param held={vdd-0.15} tramp=20n cswing=0.22
 .csparam tref={tref} topen={topen} tstop={tstop} delta={delta} fcross={fcross} supply={vdd} logic={vddl}
+.csparam held={held} hstep={held/50} cswing={cswing}
 .options method=trap
 
 * 1 Tohm from every node lets the operating points of the held loads converge at ff
@@ -9,10 +11,8 @@ blk_dac band DAC tail line, band steps with the bypass closed, bypass release an
 vcc vcc 0 dc {vdd} ac 1
 vddl vddl 0 {vddl}
 
-* bias cell as the source of ib_dac
+* bias cell as the source of ib_dac, of the converter's ib and of the ring copy's DAC
 xbias vcc vddl 0 vddl vmid_bias ib_dac ib_vtoc ib_cp ib_div2 ib_div23 ib_c2c ib_out bias
-xload_vtoc ib_vtoc ib_vtoc 0 0 sg13_hv_nmos w=10u l=0.5u ng=1
-xload_cp ib_cp ib_cp 0 0 sg13_hv_nmos w=10u l=0.5u ng=1
 xload_div2 ib_div2 ib_div2 0 0 sg13_hv_nmos w=10u l=0.5u ng=1
 xload_div23 ib_div23 ib_div23 0 0 sg13_hv_nmos w=10u l=0.5u ng=1
 xload_c2c ib_c2c ib_c2c 0 0 sg13_hv_nmos w=10u l=0.5u ng=1
@@ -39,10 +39,16 @@ xbufp preset preset_src vddl 0 sg13g2_buf_1
 xdut vcc vddl 0 band0 band1 band2 ib_dac vtail band0_hb band1_hb band2_hb preset band_dac
 
 * the ring's seven tails as load, inputs held at the crossing of the 300 mV swing, where the
-* combiner's tail sink has the least headroom
-vhold hold 0 {vdd-0.15}
-icx vcc cx 30u
-icy vcc cy 30u
+* combiner's tail sink has the least headroom. The held inputs start at 0 V, where the operating
+* point converges, and reach their level by a dc sweep or a ramp; from vdd - 0.15 V at once the
+* operating point failed at tt and ss -40 C.
+vhold hold 0 dc 0 pwl(0 0 {tramp} {held})
+
+* the converter on the bias cell feeds the combiner's diodes, as in the IP; vctrl from vmid sets C
+vc vctrl vmid_bias dc 0
+xconv vcc 0 vctrl vmid_bias ib_vtoc conv_x conv_y vddl vtoc
+vmx conv_x cx 0
+vmy conv_y cy 0
 xcomb vcc 0 hold hold hold hold cx cy vtail band0_hb band1_hb band2_hb comb_p comb_n combiner
 xinv5 vcc 0 hold hold vtail band0_hb band1_hb band2_hb a_p a_n ecl_inv
 xinv1 vcc 0 hold hold vtail band0_hb band1_hb band2_hb b_p b_n ecl_inv
@@ -64,7 +70,6 @@ xprobe probe_drain vtail 0 0 sg13_hv_nmos w=7u l=0.9u ng=1
 * a running ring at band 4 and C = 0.5 on a DAC copy, its tail line offset by vdelta; the
 * ring's own cells are unpowered until the df/dvtail runs
 vcc_ring vcc_ring 0 0
-iring_dac vcc ib_ring 20u
 ircx vcc_ring rcx 0
 ircy vcc_ring rcy 0
 vrb0 rb0_src 0 0
@@ -73,7 +78,7 @@ vrb2 rb2_src 0 {vddl}
 xrbuf0 rb0 rb0_src vddl 0 sg13g2_buf_1
 xrbuf1 rb1 rb1_src vddl 0 sg13g2_buf_1
 xrbuf2 rb2 rb2_src vddl 0 sg13g2_buf_1
-xrdac vcc vddl 0 rb0 rb1 rb2 ib_ring rtail_dac rb0_hb rb1_hb rb2_hb 0 band_dac
+xrdac vcc vddl 0 rb0 rb1 rb2 ib_cp rtail_dac rb0_hb rb1_hb rb2_hb 0 band_dac
 vdelta rtail rtail_dac 0
 xrcomb vcc_ring 0 rx_p rx_n ry_p ry_n rcx rcy rtail rb0_hb rb1_hb rb2_hb rz_p rz_n combiner
 xrinv5 vcc_ring 0 rz_p rz_n rtail rb0_hb rb1_hb rb2_hb ra_p ra_n ecl_inv
@@ -91,11 +96,26 @@ xw_rtap_n rtap_n 0 cparasitic c=15f
 
 .control
 set filetype=binary
+* ngspice's transient operating point off: it took the sources' values at time zero, not the
+* altered code, and left vmid unsettled
+optran 1 1 1 0 10u 0
 save all @n.xcomb.xm1.nsg13_hv_nmos[vdss] @n.xinv1.xm1.nsg13_hv_nmos[vdss]
 
-* settled tail current and vtail at each code, bypass closed
+* settled tail current and vtail at each code, bypass closed, C = 0.5; each point is the end of a
+* dc sweep of the held inputs from 0 V, and a sweep that stops short ends the run
 let settled = vector(8)
 let levels = vector(8)
+let combiner_margins = vector(3)
+let weights = vector(3)
+let points = 0
+let last = 0
+let hold_end = 0
+let vdss = 0
+let inverter_margin = 0
+let side = 0
+let offset = 0
+let diode_x = 0
+let diode_y = 0
 let code = 0
 while code < 8
   let bit0 = (code - 2*floor(code/2))*logic
@@ -104,17 +124,79 @@ while code < 8
   alter vb0 dc=$&bit0
   alter vb1 dc=$&bit1
   alter vb2 dc=$&bit2
-  op
-  let settled[code] = i(vprobe)
-  let levels[code] = v(vtail)
+  let points = 0
+  dc vhold 0 $&held $&hstep
+  let points = length(v(hold))
+  if points < 51
+    echo "error: the held inputs' sweep stopped at code $&code"
+    quit 1
+  end
+  let last = points - 1
+  let hold_end = v(hold)[last]
+  if abs(hold_end - held) > 1e-6
+    echo "error: the held inputs' sweep ended at $&hold_end V"
+    quit 1
+  end
+  let settled[code] = i(vprobe)[last]
+  let levels[code] = v(vtail)[last]
   if code = 7
-    let combiner_margin = v(xcomb.t) - @n.xcomb.xm1.nsg13_hv_nmos[vdss]
-    let inverter_margin = v(xinv1.tail) - @n.xinv1.xm1.nsg13_hv_nmos[vdss]
-    set combiner_margin_v = "$&combiner_margin"
-    set inverter_margin_v = "$&inverter_margin"
+    let vdss = @n.xinv1.xm1.nsg13_hv_nmos[vdss]
+    let inverter_margin = v(xinv1.tail)[last] - vdss[last]
+
+    * combiner sink at C near 0.1, 0.5 and 0.9
+    let side = 0
+    while side < 3
+      let offset = cswing*(1 - side)
+      alter vc dc=$&offset
+      let points = 0
+      dc vhold 0 $&held $&hstep
+      let points = length(v(hold))
+      if points < 51
+        echo "error: the held inputs' sweep stopped at C side $&side"
+        quit 1
+      end
+      let last = points - 1
+      let hold_end = v(hold)[last]
+      if abs(hold_end - held) > 1e-6
+        echo "error: the held inputs' sweep ended at $&hold_end V"
+        quit 1
+      end
+      let vdss = @n.xcomb.xm1.nsg13_hv_nmos[vdss]
+      let combiner_margins[side] = v(xcomb.t)[last] - vdss[last]
+      let weights[side] = i(vmx)[last]/(i(vmx)[last] + i(vmy)[last])
+      if side = 1
+        let diode_x = i(vmx)[last]
+        let diode_y = i(vmy)[last]
+      end
+      let side = side + 1
+    end
+    alter vc dc=0
   end
   let code = code + 1
 end
+let combiner_margin = combiner_margins[1]
+if combiner_margins[0] < combiner_margin
+  let combiner_margin = combiner_margins[0]
+end
+if combiner_margins[2] < combiner_margin
+  let combiner_margin = combiner_margins[2]
+end
+let diode_ua = (diode_x + diode_y)*1e6
+let combiner_c1_v = combiner_margins[0]
+let combiner_c5_v = combiner_margins[1]
+let combiner_c9_v = combiner_margins[2]
+let weight_c1 = weights[0]
+let weight_c5 = weights[1]
+let weight_c9 = weights[2]
+set combiner_margin_v = "$&combiner_margin"
+set inverter_margin_v = "$&inverter_margin"
+set diode_ua = "$&diode_ua"
+set combiner_c1_v = "$&combiner_c1_v"
+set combiner_c5_v = "$&combiner_c5_v"
+set combiner_c9_v = "$&combiner_c9_v"
+set weight_c1 = "$&weight_c1"
+set weight_c5 = "$&weight_c5"
+set weight_c9 = "$&weight_c9"
 let range = settled[7]/settled[0]
 let tail_c4_ua = settled[4]*1e6
 let vtail_c4_v = levels[4]
@@ -204,7 +286,8 @@ while index < 16
   let index = index + 1
 end
 
-* vtail noise at code 4 with the preset low; the phase integral leaves out the ring's gain
+* vtail noise at code 4 with the preset low; the phase integral leaves out the ring's gain. The
+* held inputs sit at 0 V here, because an operating point with them at vdd - 0.15 V failed at tt
 alter vpreset dc=0
 noise v(vtail) vcc dec 20 10k 20meg
 setplot previous
@@ -224,10 +307,11 @@ set vtail_1m_nv = "$&vtail_1m_nv"
 set vtail_10m_nv = "$&vtail_10m_nv"
 set phase_unit_total = "$&phase_unit_total"
 
-* df/dvtail of the running ring, vtail offset by +delta and -delta
+* df/dvtail of the running ring, vtail offset by +delta and -delta, its combiner's diodes on the
+* converter's currents at C = 0.5
 alter vcc_ring dc=$&supply
-alter ircx dc=30u
-alter ircy dc=30u
+alter ircx dc=$&diode_x
+alter ircy dc=$&diode_y
 setplot const
 let ring_f = vector(2)
 let side = 0
@@ -252,6 +336,13 @@ echo "range = $range"
 echo "tail_c4_ua = $tail_c4_ua"
 echo "vtail_c4_v = $vtail_c4_v"
 echo "combiner_margin_v = $combiner_margin_v"
+echo "combiner_c1_v = $combiner_c1_v"
+echo "combiner_c5_v = $combiner_c5_v"
+echo "combiner_c9_v = $combiner_c9_v"
+echo "weight_c1 = $weight_c1"
+echo "weight_c5 = $weight_c5"
+echo "weight_c9 = $weight_c9"
+echo "diode_ua = $diode_ua"
 echo "inverter_margin_v = $inverter_margin_v"
 echo "step_4_6_pct = $step_error_0"
 echo "step_6_7_pct = $step_error_1"
