@@ -45,7 +45,7 @@ xdut vcc vddl 0 band0 band1 band2 ib_dac vtail band0_hb band1_hb band2_hb preset
 vhold hold 0 dc 0 pwl(0 0 {tramp} {held})
 
 * the converter on the bias cell feeds the combiner's diodes, as in the IP; vctrl from vmid sets C
-vc vctrl vmid_bias dc 0
+vc vctrl vmid_bias dc 0 pwl(0 0 1 0)
 xconv vcc 0 vctrl vmid_bias ib_vtoc conv_x conv_y vddl vtoc
 vmx conv_x cx 0
 vmy conv_y cy 0
@@ -143,60 +143,9 @@ while code < 8
     let vdss = @n.xinv1.xm1.nsg13_hv_nmos[vdss]
     let inverter_margin = v(xinv1.tail)[last] - vdss[last]
 
-    * combiner sink at C near 0.1, 0.5 and 0.9
-    let side = 0
-    while side < 3
-      let offset = cswing*(1 - side)
-      alter vc dc=$&offset
-      let points = 0
-      dc vhold 0 $&held $&hstep
-      let points = length(v(hold))
-      if points < 51
-        echo "error: the held inputs' sweep stopped at C side $&side"
-        quit 1
-      end
-      let last = points - 1
-      let hold_end = v(hold)[last]
-      if abs(hold_end - held) > 1e-6
-        echo "error: the held inputs' sweep ended at $&hold_end V"
-        quit 1
-      end
-      let vdss = @n.xcomb.xm1.nsg13_hv_nmos[vdss]
-      let combiner_margins[side] = v(xcomb.t)[last] - vdss[last]
-      let weights[side] = i(vmx)[last]/(i(vmx)[last] + i(vmy)[last])
-      if side = 1
-        let diode_x = i(vmx)[last]
-        let diode_y = i(vmy)[last]
-      end
-      let side = side + 1
-    end
-    alter vc dc=0
   end
   let code = code + 1
 end
-let combiner_margin = combiner_margins[1]
-if combiner_margins[0] < combiner_margin
-  let combiner_margin = combiner_margins[0]
-end
-if combiner_margins[2] < combiner_margin
-  let combiner_margin = combiner_margins[2]
-end
-let diode_ua = (diode_x + diode_y)*1e6
-let combiner_c1_v = combiner_margins[0]
-let combiner_c5_v = combiner_margins[1]
-let combiner_c9_v = combiner_margins[2]
-let weight_c1 = weights[0]
-let weight_c5 = weights[1]
-let weight_c9 = weights[2]
-set combiner_margin_v = "$&combiner_margin"
-set inverter_margin_v = "$&inverter_margin"
-set diode_ua = "$&diode_ua"
-set combiner_c1_v = "$&combiner_c1_v"
-set combiner_c5_v = "$&combiner_c5_v"
-set combiner_c9_v = "$&combiner_c9_v"
-set weight_c1 = "$&weight_c1"
-set weight_c5 = "$&weight_c5"
-set weight_c9 = "$&weight_c9"
 let range = settled[7]/settled[0]
 let tail_c4_ua = settled[4]*1e6
 let vtail_c4_v = levels[4]
@@ -307,18 +256,87 @@ set vtail_1m_nv = "$&vtail_1m_nv"
 set vtail_10m_nv = "$&vtail_10m_nv"
 set phase_unit_total = "$&phase_unit_total"
 
+* combiner sink at code 7 and C near 0.1, 0.5 and 0.9, in one run: the held inputs ramp up, then
+* vctrl steps out to each side. A dc sweep of the held inputs from 0 V with vctrl already off
+* centre found no first point at ss and -40 C.
+alter @vb0[pwl] = [ 0 $&logic 1 $&logic ]
+alter @vb1[pwl] = [ 0 $&logic 1 $&logic ]
+alter @vb2[pwl] = [ 0 $&logic 1 $&logic ]
+alter vb0 dc=$&logic
+alter vb1 dc=$&logic
+alter vb2 dc=$&logic
+alter vpreset dc=$&logic
+let c_low = cswing
+let c_high = -cswing
+alter @vc[pwl] = [ 0 0 60n 0 100n $&c_low 140n $&c_low 220n $&c_high 260n $&c_high ]
+tran 0.5n 260n
+let vdss = @n.xcomb.xm1.nsg13_hv_nmos[vdss]
+let margin = v(xcomb.t) - vdss
+let weight = i(vmx)/(i(vmx) + i(vmy))
+meas tran hold_end find v(hold) at=60n > /dev/null
+if abs(hold_end - held) > 1e-6
+  echo "error: the held inputs' ramp ended at $&hold_end V"
+  quit 1
+end
+meas tran combiner_c5 find margin at=60n > /dev/null
+meas tran combiner_c1 find margin at=140n > /dev/null
+meas tran combiner_c9 find margin at=260n > /dev/null
+meas tran weight_c5 find weight at=60n > /dev/null
+meas tran weight_c1 find weight at=140n > /dev/null
+meas tran weight_c9 find weight at=260n > /dev/null
+meas tran diode_x_c5 find i(vmx) at=60n > /dev/null
+meas tran diode_y_c5 find i(vmy) at=60n > /dev/null
+let diode_x = diode_x_c5
+let diode_y = diode_y_c5
+let combiner_margins[0] = combiner_c1
+let combiner_margins[1] = combiner_c5
+let combiner_margins[2] = combiner_c9
+let weights[0] = weight_c1
+let weights[1] = weight_c5
+let weights[2] = weight_c9
+alter @vc[pwl] = [ 0 0 1 0 ]
+let combiner_margin = combiner_margins[1]
+if combiner_margins[0] < combiner_margin
+  let combiner_margin = combiner_margins[0]
+end
+if combiner_margins[2] < combiner_margin
+  let combiner_margin = combiner_margins[2]
+end
+let diode_ua = (diode_x + diode_y)*1e6
+let combiner_c1_v = combiner_margins[0]
+let combiner_c5_v = combiner_margins[1]
+let combiner_c9_v = combiner_margins[2]
+let weight_c1 = weights[0]
+let weight_c5 = weights[1]
+let weight_c9 = weights[2]
+set combiner_margin_v = "$&combiner_margin"
+set inverter_margin_v = "$&inverter_margin"
+set diode_ua = "$&diode_ua"
+set combiner_c1_v = "$&combiner_c1_v"
+set combiner_c5_v = "$&combiner_c5_v"
+set combiner_c9_v = "$&combiner_c9_v"
+set weight_c1 = "$&weight_c1"
+set weight_c5 = "$&weight_c5"
+set weight_c9 = "$&weight_c9"
+
 * df/dvtail of the running ring, vtail offset by +delta and -delta, its combiner's diodes on the
 * converter's currents at C = 0.5
 alter vcc_ring dc=$&supply
 alter ircx dc=$&diode_x
 alter ircy dc=$&diode_y
+
+* the held part stays at its operating point through the ring's runs. Its combiner's lower pair
+* saturates there with the inputs at 0 V, and from a 4 ps first step the run stopped at its
+* first time point at ff, so the runs start from a 20 ps step and keep 4 ps as the largest
+alter @vhold[pwl] = [ 0 0 1 0 ]
+alter @vpreset[pwl] = [ 0 0 1 0 ]
 setplot const
 let ring_f = vector(2)
 let side = 0
 while side < 2
   let offset = delta*(1 - 2*side)
   alter vdelta dc=$&offset
-  tran 4p 9n 0 4p
+  tran 20p 9n 0 4p
   let tap = v(rtap_p) - v(rtap_n)
   meas tran t1 when tap=0 rise=1 td=3n > /dev/null
   meas tran t2 when tap=0 rise=9 td=3n > /dev/null
