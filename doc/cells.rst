@@ -210,7 +210,12 @@ equals that of 50 kohm and 32 pF while the smaller capacitor settles faster. M36
 shorts R1 while ``preset`` is high, so a band written during the search or the kept band written
 before the preset opens settles within 8 reference cycles. M43, a 30u dummy on the opposite
 phase, takes back part of M36's charge when the preset falls. ``preset`` is shifted to
-``preset_h`` by a vddl inverter and a cross-coupled sg13_hv pair, as the band bits are.
+``preset_h`` by a vddl inverter and an sg13_hv shifter, as the band bits are. Each shifter
+keeps one cross-coupled pull-up, on the side that drives the mirror, so that its output edges
+stay fast both ways. The other pull-up is a weak pMOS with its gate on gnd (20u/0.3u in the band
+shifters, 5u/0.5u in the preset shifter), which carries 0.5 to 1.2 uA while its bit is high. As a
+cross-coupled pair the shifter had a second state, and at ss with -40 C the operating point of
+the DAC stopped there.
 
 The testbench blk_dac feeds ``ib_dac`` from the bias cell and loads ``vtail`` and the segment
 enables with the ring's seven stages (five inverters, the tap buffer and the combiner) with their
@@ -226,45 +231,51 @@ times df/dvtail is taken as frequency noise, shaped by 1 - H of a linear loop wi
 3 MHz and its zero and pole a factor of 4 away, and integrated from 10 kHz to 20 MHz. That jitter
 figure is an estimate from .noise, and it leaves out the ring's own device noise.
 
-=================================================  ===============  ===============  ===============
-Figure (schematic)                                 tt               ss               ff
-=================================================  ===============  ===============  ===============
-range, tail current at code 7 over code 0          2.119            2.129            2.107
-vtail at code 4 (V)                                0.872            0.908            0.839
-combiner tail sink, V_DS - V_DS,sat at code 7 (V)  0.096            0.008            0.113
-worst search step after 8 cycles (%)               0.023            0.146            0.004
-worst restart to code 4 after 16 cycles (%)        0.0001           0.0010           0.0005
-preset falls: largest vtail excursion (mV)         -3.6             -2.5             -5.1
-preset falls: vtail 8 cycles later (mV)            -0.74            -0.35            -1.28
-preset falls: tail current 8 cycles later (%)      -0.55            -0.20            -1.08
-preset falls: vtail 600 ns later (mV)              -0.61            -0.30            -1.01
-vtail noise at 10 kHz (nV/rtHz)                    139 / 122        182 / 160        111 / 97
-vtail noise at 1 MHz (nV/rtHz)                     38.5 / 3.0       49.8 / 3.5       30.8 / 3.0
-vtail noise at 10 MHz (nV/rtHz)                    16.5 / 0.27      18.9 / 0.29      14.6 / 0.27
-ring at band 4, C = 0.5 (GHz)                      3.121            2.427            4.001
-df/dvtail (GHz/V)                                  2.455            1.855            3.003
-vtail jitter, estimate, 3 MHz loop (ps rms)        3.00 / 0.19      3.66 / 0.21      2.34 / 0.18
-=================================================  ===============  ===============  ===============
+=================================================  ========  ========  ========
+Figure (schematic)                                 tt        ss        ff
+=================================================  ========  ========  ========
+range, tail current at code 7 over code 0          2.119     2.129     2.107
+vtail at code 4 (V)                                0.872     0.908     0.839
+combiner tail sink over V_DS,sat, C near 0.1 (V)   0.209     0.251     0.198
+same, C = 0.5 (V)                                  0.203     0.245     0.192
+same, C near 0.9 (V)                               0.188     0.231     0.176
+inverter tail sink over V_DS,sat, code 7 (V)       1.272     1.154     1.377
+worst search step after 8 cycles (%)               0.024     0.141     0.003
+worst restart to code 4 after 16 cycles (%)        0.0001    0.0009    0.0001
+preset falls: largest vtail excursion (mV)         -3.6      -2.5      -5.0
+preset falls: vtail 8 cycles later (mV)            -0.76     -0.47     -1.27
+preset falls: tail current 8 cycles later (%)      -0.56     -0.26     -1.08
+preset falls: vtail 600 ns later (mV)              -0.61     -0.29     -1.00
+vtail noise at 10 kHz (nV/rtHz)                    122       160       97
+vtail noise at 1 MHz (nV/rtHz)                     2.9       3.3       2.9
+vtail noise at 10 MHz (nV/rtHz)                    0.27      0.29      0.27
+ring at band 4, C = 0.5 (GHz)                      3.100     2.472     3.938
+df/dvtail (GHz/V)                                  2.598     1.595     3.285
+vtail jitter, estimate, 3 MHz loop (ps rms)        0.19      0.17      0.19
+=================================================  ========  ========  ========
 
-Noise and jitter are given as the first-cut cell (no filter, one times the current) / this cell.
-The figures come from the schematic with kit wire loads, from ``signoff sim signoff/bogvco.toml
-blk_dac --corner X`` (2 to 3 CPU-minutes a corner). The first-cut figures come from the same deck
-with the first cut's netlist in place of the cell. At tt and ss the first cut's range is within
-0.001, vtail within 10 uV and the sink's headroom within 0.1 mV of this cell's, so the wider
-mirrors leave the range and the ring's headroom as they were. The first cut's band steps at ff are
-not given. Its range there came out as 1.29 and one step as 38 %, which points to an operating
-point that did not land on its code; that run was not examined further.
+The figures come from the schematic with kit wire loads, from ``signoff sim -j 5
+benches/crossings.toml blk_dac --corner tt,ss,ff,ss_cold,ff_hot`` on commit 0d66550 (3 to 5 CPU-minutes a
+corner). At ss with -40 C, 2.375 V and wcs passives the deck reaches its operating point at
+every code, with a range of 2.122 (:doc:`crossings`). The combiner's diodes are fed by the converter
+cell on the bias cell, as in the IP, at about 24 times the bias current (488 uA at tt), and
+vctrl is set 0.22 V either side of vmid, which gives a weight of 0.114 and 0.890 at tt, 0.192
+and 0.812 at ss and 0.064 and 0.941 at ff. The sink's margin at those three points comes from
+one transient at code 7 in which the held inputs ramp to vdd - 0.15 V in 20 ns and vctrl then
+steps out to each side. A dc sweep of the held inputs from 0 V with vctrl already off centre
+found no first point at ss with -40 C. At that point the transient gives 0.164, 0.161 and 0.143
+V, and dc sweeps of the same deck, with vctrl stepped at every level of the inputs, gave 0.163,
+0.161 and 0.144 V (9.7 CPU-minutes).
 
-At ss with -40 C (2.375 V, vddl 1.14 V) blk_dac reaches no operating point with the running ring's
-copy in the deck, and in an operating point without it the band shifters' latches land on either
-state. The range and headroom there were taken by hand from blk_dac's loads and probe without the
-ring's copy, started from zero with the supplies ramped in 100 ns and the code held at 0 or at 7,
-and read after 1.19 us. This cell and the first cut give the same figures to four digits: the tail
-probe carries 12.16 uA at code 0 and 25.80 uA at code 7 (a range of 2.122), vtail is 0.861 V and
-0.939 V, and the combiner's tail sink keeps 0.211 V above V_DS,sat at code 7.
+The first cut of the DAC (no filter, one times the current) gave, with the bias cell feeding
+``ib_dac`` in the earlier deck with fixed diode currents, 139, 182 and 111 nV/rtHz at 10 kHz,
+38.5, 49.8 and 30.8 nV/rtHz at 1 MHz and a vtail jitter estimate of 3.00, 3.66 and 2.34 ps at
+tt, ss and ff. At tt and ss its range was within 0.001 and vtail within 10 uV of this cell's.
+Its band steps at ff are not given. Its range there came out as 1.29 and one step as 38 %, which
+points to an operating point that did not land on its code; that run was not examined further.
 
 Every search step settles within 0.15 % of its tail current in 8 cycles with the bypass closed.
-When the preset falls, vtail moves by -0.35 to -1.28 mV, which relaxes through R1 and C1 (2.1 us).
+When the preset falls, vtail moves by -0.47 to -1.27 mV, which relaxes through R1 and C1 (2.1 us).
 The tail current moves by up to 1.1 %, but the ring's frequency follows vtail by df/dvtail, so the
 frequency moves by about 0.06 % at tt, 0.03 % at ss and 0.10 % at ff. The dummy leaves the step
 negative at every corner, so a wider dummy would reduce it further. Below the pole the resistor's
@@ -272,7 +283,7 @@ noise holds vtail near its former level at 10 kHz, where the loop suppresses it.
 
 The first cut's estimate (3.0 ps at tt) is twice the 1.5 ps of the review, which took 19 nV/rtHz
 at 1 MHz from the DAC alone; with the bias cell feeding ``ib_dac`` the deck gives 38.5. The
-filtered line gives 0.18 to 0.21 ps against its 0.5 ps budget. By arithmetic the resistor's part
+filtered line gives 0.17 to 0.19 ps against its 0.5 ps budget. By arithmetic the resistor's part
 scales as the crossover to the power -1.5, so a crossover of 1.85 MHz would about double it; that
 case was not run.
 
