@@ -212,8 +212,8 @@ before the preset opens settles within 8 reference cycles. M43, a 30u dummy on t
 phase, takes back part of M36's charge when the preset falls. ``preset`` is shifted to
 ``preset_h`` by a vddl inverter and an sg13_hv shifter, as the band bits are. Each shifter
 keeps one cross-coupled pull-up, on the side that drives the mirror, so that its output edges
-stay fast both ways. The other pull-up is a weak pMOS with its gate on gnd (20u/0.3u in the band
-shifters, 5u/0.5u in the preset shifter), which carries 0.5 to 1.2 uA while its bit is high. As a
+stay fast both ways. The other pull-up is a weak pMOS with its gate on gnd (0.3u/20u in the band
+shifters, 0.5u/5u in the preset shifter), which carries 0.5 to 1.2 uA while its bit is high. As a
 cross-coupled pair the shifter had a second state, and at ss with -40 C the operating point of
 the DAC stopped there.
 

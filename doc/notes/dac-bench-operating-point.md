@@ -16,7 +16,7 @@ Each level shifter of the band bits and of the preset was a pair of sg13_hv pMOS
 cross-coupled over two nMOS pull-downs. With both sides weak, the pair had a second state with
 both outputs part way up, and at ss with -40 °C the solver settled there. The shifter of the
 bias cell's reset had the same form. Each now keeps the cross-coupled pull-up on the side that
-drives the mirror, and the other is a long pMOS with its gate on gnd (20u/0.3u, 5u/0.5u in the
+drives the mirror, and the other is a long pMOS with its gate on gnd (0.3u/20u, 0.5u/5u in the
 preset shifter), which carries 0.5 to 1.2 µA while its input is high. The shifter has one state
 for each input, and its edges stay fast both ways.
 
