@@ -68,7 +68,7 @@ detector-crossings: deps netlists merged
 CROSSING_BENCHES := blk_vco blk_vtoc blk_dac blk_divider blk_swallow blk_pfdcp blk_bias blk_outbuf detector
 
 crossings: deps netlists merged
-	signoff sim -j 2 benches/crossings.toml $(CROSSING_BENCHES) --corner tt,ss_cold,ff_hot,ss_bcs,ff_wcs \
+	signoff sim -j 6 benches/crossings.toml $(CROSSING_BENCHES) --corner tt,ss_cold,ff_hot,ss_bcs,ff_wcs \
 	  --out build/signoff/crossings; status=$$?; \
 	python3 -m bogvco.crossings --values build/signoff/crossings/spec/values.csv && exit $$status
 
