@@ -1,4 +1,4 @@
-blk_divider divider chain from a cml clock to the counter output
+blk_divider divider chain on the bias cell from a cml clock to the counter output
 .include ../../spice/divider.sp
 .param fin=3.0g sw0=0 sw1=1 sw2=0
 .options method=trap
@@ -21,10 +21,13 @@ itail drv_tail 0 1m
 xr1 vcc_drv clk_p 0 rppd w=2u l=2.04u m=1 b=0
 xr2 vcc_drv clk_n 0 rppd w=2u l=2.04u m=1 b=0
 
-* bias currents as the bias cell gives them
-ib_div2 vcc ib_div2 20u
-ib_div23 vcc ib_div23 20u
-ib_c2c vcc ib_c2c 20u
+* bias cell on a supply of its own, so that vcc carries the chain alone; ib_out, an equal
+* output, feeds the converter's static copy, and the rest load diodes like their blocks' mirrors
+vbias vcc_bias 0 {vdd}
+xbias vcc_bias vddl 0 vddl vmid ib_dac ib_vtoc ib_cp ib_div2 ib_div23 ib_c2c ib_copy bias
+xload_dac ib_dac ib_dac 0 0 sg13_hv_nmos w=10u l=2u ng=2
+xload_vtoc ib_vtoc ib_vtoc 0 0 sg13_hv_nmos w=10u l=2u ng=1
+xload_cp ib_cp ib_cp 0 0 sg13_hv_nmos w=13.4u l=2u ng=16
 
 * swallow count through kit buffers
 vs0 s0_src 0 {sw0*vddl}
@@ -48,7 +51,6 @@ xwire div 0 cparasitic c=8f
 
 * static copy of the converter, for its share of the vcc current
 vvcc_c2c vcc_c2c 0 {vdd}
-ib_copy vcc_c2c ib_copy 20u
 vhigh in_high 0 {vdd}
 vlow in_low 0 {vdd-0.3}
 xc2c_copy vcc_c2c vddl_bench 0 in_high in_low ib_copy c2c_copy cml2cmos
@@ -71,7 +73,7 @@ meas tran ivddl avg i(vvddl) from=$&t1 to=$&t2 > /dev/null
 meas tran ic2c avg i(vvcc_c2c) from=$&t1 to=$&t2 > /dev/null
 let vcc_ma = -ivcc/1m
 let vddl_ma = -ivddl/1m
-let prescaler_ma = (ic2c - ivcc)/1m - 0.04
+let prescaler_ma = (ic2c - ivcc)/1m
 print vcc_ma vddl_ma prescaler_ma
 
 * 2.5 GHz, s = 0: n = 20
@@ -98,12 +100,17 @@ print n_3g6
 let clock = v(xdut.half_p) - v(xdut.half_n)
 let level = v(xdut.xdiv23.x) - v(xdut.xdiv23.vref)
 meas tran tmod when v(xdut.mod)=$&half fall=1 from=$&t1 > /dev/null
-meas tran tlevel when level=0 rise=1 from=$&tmod > /dev/null
 meas tran tpre when v(xdut.pre)=$&half rise=last from=$&t1 to=$&tmod > /dev/null
 meas tran tedge when clock=0 rise=last from=$&t1 to=$&tpre > /dev/null
+
+* x can pass vref before mod reaches half vddl where the switch is weak, so the search starts at
+* the converter's edge
+meas tran tlevel when level=0 rise=1 from=$&tpre > /dev/null
+meas tran level_low min level from=$&t1 to=$&tmod > /dev/null
 let modulus_loop_ns = (tlevel - tedge)/1n
 let modulus_slack_ns = (tedge + 2/1.8g - tlevel)/1n
-print modulus_loop_ns modulus_slack_ns
+let mod_margin_mv = -level_low/1m
+print modulus_loop_ns modulus_slack_ns mod_margin_mv
 
 * 3.6 GHz, s = 0: converter duty at 900 MHz
 alterparam sw2=0
