@@ -6,8 +6,9 @@ the bogvco architecture and working cases by arithmetic; no simulation was run i
 Two later rounds were held on the first loop on transistors and on the plan as revised after it.
 The rounds after those read the landed logic, model and circuits (G, M, P, V and W rows), and their
 rows are grouped below by the part that carries the fix: the logic, the swallow counter's align
-hold, the detector and pump, the tail lines, the loop gain and the behavioural loop. Every fix is
-in the architecture and in the part named. No limit was eased. The last
+hold, the detector and pump, the tail lines, the loop gain and the behavioural loop. The last
+two rounds read the signed-off IP (K rows) and the plan beyond the specification (Z rows). Every
+fix is in the architecture and in the part named. No limit was eased. The last
 column names the test or run that covers the case, or says that the part is not built yet; such
 cases also stand in ``signoff/pending``.
 
@@ -1241,3 +1242,148 @@ cells.
        the gnd rail 0.6 um wide for 480 uA. Nothing else in the cell moved.
      - drc, lvs and pex of signoff/ring.toml: no violation, 26 devices and 14 ports matched,
        175.8 fF of wiring, 2635 um2; ring_top lowest 3.96 GHz at ss against 3.6.
+
+Review of the built IP
+----------------------
+
+This round read the signed-off IP and ran checks of its own that share no code with the project
+(detector at five corner points, a linear loop model against the lock bench's ten cycles, twenty
+single-line slips in the RTL, temperature drift after calibration, the ring's noise at C = 0.1),
+against one clean-clone CI run. The detector's statements, the loop's step and the drift held.
+The rows below are the cases that it found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - The jitter row was judged at the lock point nearest each C rather than at C itself, so
+       the point named 0.9 lay at C = 0.72 at ss and the point named 0.1 at 0.19 at ff. A
+       locked loop drifts to any C of its band, and the oscillator gain is lowest at the ends.
+     - serious
+     - The noise budget runs the ring at C of exactly 0.1, 0.5 and 0.9, in the band whose output
+       lies nearest a settable N times 125 MHz, with the oscillator gain measured there on
+       transistors and the loop at that N and its pump code (:doc:`noise`). The model bench runs
+       of 583665b put every point within 0.001 of its C.
+     - Model bench rows jitter and jitter_stretch; ``jitter_c01_c``, ``jitter_c05_c`` and
+       ``jitter_c09_c`` printed with band, N and offset at every corner.
+   * - K2
+     - At the passive crossings the combiner's tail sink sat 0.075 and 0.137 V below V_DS,sat,
+       the band DAC had no operating point at ss with -40 C, and every block bench but blk_dac
+       ran on an ideal 20 uA where the bias cell gives 14.5 to 33.2 uA.
+     - serious
+     - K2_FIX
+     - K2_COVER
+   * - K3
+     - The logic bench had no case for a reference that returns with a single edge after an
+       outage, for lor_seen across a read of another register, or for an outage of three lock
+       windows with the hold set and shorter than the 3 us close.
+     - moderate
+     - Cases K3_single_edge, K3_return_timeout, K3_lor_seen_read, K3_outage_windows and
+       K3_outage_burst, each with its own expected outputs (:doc:`logic`).
+     - Logic bench, 51 checks in the run of 95dbe41; the planted fault
+       logic_count_from_hold is still caught.
+   * - K4
+     - The lock plot showed an older 1.5 us schematic run, the phase-noise plot a point that the
+       cited run does not have, the tuning plot was labelled schematic, and the routed-logic
+       picture was 1.9 MB.
+     - minor
+     - ``make plots RUN=... COMMIT=...`` draws every committed plot from one CI run, names that
+       run and the netlist kind in its title, and keeps each PNG under 200 kB.
+     - README and datasheet captions; tests of bogvco.plots; file sizes.
+   * - K5
+     - The wide variant as first sketched switched its second combiner with a register bit, which
+       costs the basic ring about one stage delay at C = 0 and its top frequency at ss.
+     - serious
+     - A build variant with its own configuration and limits. The basic ring is unchanged.
+     - Not built yet; the wide rows and cells stand in ``signoff/pending``.
+   * - K6
+     - After a missing reference edge at ff, a check of its own judged the pump's current on its
+       magnitude, late kicks included, and gave a stop 2.64 ns after the divided edge, where the
+       detector bench gave 1.54 ns.
+     - minor
+     - The detector bench judges the magnitude until the next clock edge and fails on a window
+       shorter than 6 ns. The 2.64 ns was traced to trapezoidal ringing after the cut, which
+       carries no net charge (note on the pump stop judged on the current's magnitude, with its
+       waveform). The bench's 1.54 ns stands.
+     - Detector bench row detector_pump_stop at ff; unit tests of the stop measure.
+   * - K7
+     - The buffer's block testbench gives 400.1, 433.0 and 381.6 mVpp at tt, ss and ff on the
+       schematic, and no row judges the output swing.
+     - moderate
+     - The buffer's tail sized for 400 mVpp at ff and 3.6 GHz with its drawn wires, judged by the
+       outbuf configuration.
+     - Not built yet; outbuf:spec:outbuf_swing and cell-outbuf stand in ``signoff/pending``.
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+This round read the plan's repairs, drawn blocks and wide variant with the built design's
+figures and worked them by arithmetic. No simulation was run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Z1
+     - The wide ring's span of 1.94 comes from a law that gives the combiners no delay. With the
+       second combiner's stage delay it is about 1.73, and the basic bands give 1.77 at tt,
+       against the row's 1.8.
+     - serious
+     - Slow the x paths by about 25 % with dummy load, and budget the span with the combiners'
+       delays on schematic cells before drawing.
+     - Not built yet; wide:spec:band_span in ``signoff/pending``.
+   * - Z2
+     - The same stage makes band 7 at C = 0.1 run 1.375 times slower, so the ss top of 3.963 GHz
+       falls to about 2.88 GHz, and more tail current from the DAC does not help in the drawn
+       cells.
+     - serious
+     - Wide inverter and combiner cells of their own, with loads that hold 300 mV at about 1.25
+       times the current at the top codes and sinks sized for it.
+     - Not built yet; wide:spec:band_cover_high and cell-vco_wide in ``signoff/pending``.
+   * - Z3
+     - The wide benches at the plan's figures come to about 78 CPU-minutes against 45, and CI
+       with the drawn CML path passes 250 CPU-minutes.
+     - serious
+     - One transient per band with vctrl stepped through the three values of C, the wide model
+       taking its gain points from the same runs, and every new bench budgeted from measured
+       figures.
+     - Not built yet; the README's CPU table gives each bench's CPU of the CI run.
+   * - Z4
+     - The wide configuration had no holdover, flag or relock row, while its leakage and pump
+       kick give 1.05 to 1.15 % against 1 %.
+     - serious
+     - Holdover, flag and relock rows in the wide limits, and pump codes that keep the bandwidth
+       below about 4.2 MHz at the ff lock points.
+     - Not built yet; wide:spec:holdover, wide:spec:lor_flag and wide:spec:relock in
+       ``signoff/pending``.
+   * - Z5
+     - The bring-up code writes ICP per N and cannot tell which variant it drives.
+     - moderate
+     - STATUS bit 5 reads the variant, and the bring-up code keeps a table of pump codes for each.
+     - Not built yet; stands with the wide variant in ``signoff/pending``.
+   * - Z6
+     - The buffer's 8 mA into 25 ohm gives exactly 400 mVpp before loss, 379 mVpp with a
+       back-termination 10 % low, and about 290 mVpp at the crossings' lowest bias.
+     - moderate
+     - Size the tail with margin (about 10 mA) or set it from a replica of the back-termination.
+     - Not built yet; outbuf:spec:outbuf_swing in ``signoff/pending``. The crossings run gives
+       the schematic's swing on the bias cell (:doc:`crossings`).
+   * - Z7
+     - The nearest multiple of 125 MHz at ss and C = 0.9 (2.625 GHz) is N = 21, which the
+       divider cannot set.
+     - minor
+     - The budget takes the nearest settable N (even, 20 to 28), prints the offset from N times
+       125 MHz and uses Kvco/N at that C. At ss and C = 0.9 the run of 583665b takes band 7 and
+       N = 20 with an offset of +4.10 %.
+     - Model bench, ``jitter_c09_n`` and ``jitter_c09_offset_pct`` at every corner.
