@@ -1277,8 +1277,16 @@ The rows below are the cases that it found.
        the band DAC had no operating point at ss with -40 C, and every block bench but blk_dac
        ran on an ideal 20 uA where the bias cell gives 14.5 to 33.2 uA.
      - serious
-     - K2_FIX
-     - K2_COVER
+     - The band DAC's level shifters keep one cross-coupled pull-up and a weak pull-up with its
+       gate on gnd on the other side, so they have one state for each input and the DAC's
+       operating point is found at ss with -40 C. blk_dac feeds the combiner's diodes from the
+       converter on the bias cell, as the IP does, so the diode line rises with the tail: the sink
+       keeps 0.143 V or more over V_DS,sat at every crossing. Every block bench takes its currents
+       from the bias cell. That run found the ring's swing, the converter's window, the buffer's
+       swing and the pump's UP source following the bias cell's 1/(mu R^2) current, which
+       ``signoff/pending`` lists with their figures.
+     - Rows of ``benches/crossings.toml`` judged by ``make crossings``, figures in
+       :doc:`crossings` from the run of 5fa237a (schematic).
    * - K3
      - The logic bench had no case for a reference that returns with a single edge after an
        outage, for lor_seen across a read of another register, or for an outage of three lock
