@@ -36,35 +36,37 @@ that the pump shows in the ten transistor cycles in place of its own, since the 
 ideal edge hides it. Random jitter is an estimate from .noise and the impulse sensitivity
 function, never a transient figure.
 
-Every figure in the tables below comes from one `.ci/run` on a clean clone of commit 773ce8b
+Every figure in the tables below comes from one `.ci/run` on a clean clone of commit 81a3c5d
 (schematic, with ecl_inv and combiner extracted, unless marked model).
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| Phase error, last 20 reference cycles of the 0.6 us settling run, with the transistors' static offset (ps) | 48.8 | 59.4 | 19.8 | at most 150 | lock bench, settling run (oscillator and divider fitted) with the offset of the ten transistor cycles, schematic |
+| Phase error, last 20 reference cycles of the 0.6 us settling run, with the transistors' static offset (ps) | 49.4 | 59.8 | 20.1 | at most 150 | lock bench, settling run (oscillator and divider fitted) with the offset of the ten transistor cycles, schematic |
 | Static offset of the transistor pump in the loop (ps) | -27.9 | -32.9 | 19.7 |  | lock bench, ten cycles on transistors, schematic |
 | Count between divided edges less N, 10 cycles | 0 | 0 | 0 | 0 | lock bench, ten cycles on transistors, schematic |
 | Correction of a 1 ns error over 10 cycles (%) | 85.2 | 97.1 | 93.3 | at least 10 | lock bench, ten cycles on transistors, schematic |
-| Model against transistors, same 1 ns step, largest difference (% of the step) | 12.1 | 19.2 | 5.85 | at most 20 (stretch) | lock bench, behavioural loop against ten cycles on transistors |
+| Model against transistors, same 1 ns step, largest difference (% of the step) | 12.1 | 19.2 | 5.84 | at most 20 (stretch) | lock bench, behavioural loop against ten cycles on transistors |
 | Band and lock vctrl (V) | 4, 1.469 | 5, 1.505 | 3, 1.424 | | lock bench, open-loop runs, schematic |
-| Oscillator gain at the lock point (GHz/V) | 3.24 | 2.3 | 2.84 |  | lock bench, open-loop runs, schematic |
+| Oscillator gain at the lock point (GHz/V) | 3.24 | 2.30 | 2.84 |  | lock bench, open-loop runs, schematic |
 | Band cover, C from 0.1 to 0.9 (GHz) | 1.397 to 5.038 | 1.151 to 3.963 | 1.718 to 6.496 | 2.4 to 3.6 inside | osc bench, schematic |
 | Smallest overlap of adjacent bands (band) | 0.671 | 0.690 | 0.656 | at least 0.25 | osc bench, schematic |
 | Largest Td fit error of a band (%) | 3.95 | 3.82 | 4.42 | at most 10 | osc bench, schematic |
 | Loop bandwidth, every band and N that can lock (MHz) | 1.63 to 4.11 (19 points) | 1.89 to 3.41 (17 points) | 2.00 to 4.51 (15 points) | 1.5 to 5 | model bench, loop gain from the oscillator gain measured on transistors at each lock point (model) |
 | Phase margin, same points (deg) | 55.2 | 56.9 | 54.5 | at least 50 | model bench, loop gain (model) |
-| Random jitter 10 kHz to 20 MHz at C near 0.1, 0.5, 0.9 (ps rms, estimate) | 3.94, 3.38, 3.08 | 3.71, 3.23, 2.78 | 3.47, 3.37, 2.64 | at most 6 (4 stretch) | model bench, noise budget: estimate from .noise and the impulse sensitivity function (model) |
+| Random jitter 10 kHz to 20 MHz at C = 0.1, 0.5, 0.9 (ps rms, estimate) | 3.88, 3.40, 2.91 | 3.69, 3.19, 2.82 | 3.90, 3.39, 3.24 | at most 6 (4 stretch) | model bench, noise budget: estimate from .noise and the impulse sensitivity function (model) |
+| Jitter points: C as run, band and N at C = 0.1, 0.5, 0.9 | 0.100, 0.500, 0.899; 2 and 24, 3 and 20, 6 and 24 | 0.100, 0.500, 0.899; 4 and 24, 5 and 20, 7 and 20 | 0.101, 0.500, 0.900; 1 and 26, 2 and 22, 3 and 22 | C within 0.02 (own row) | model bench, ring on transistors at each point (schematic, ring cells extracted) |
+| Jitter points: ring frequency less N x 125 MHz (%) | -1.18, +0.54, +0.58 | +0.50, -0.02, +4.10 | -1.13, +0.08, +0.38 |  | model bench, ring on transistors at each point |
 | Reference spur (dBc) | -58.7 | -57.6 | -59.6 | at most -35 (stretch) | model bench, pump ripple in lock and the measured oscillator gain (model) |
-| Cold start, worst of reset at N = 24 and restart at 20, 22, 26 and 28 (us) | 3.2 | 3.2 | 3.3 | at most 5 | model bench, behavioural loop with the logic (model) |
-| Loss-of-reference flag, worst of the stops in lock and during a search (periods) | 8.24 | 9.64 | 8.08 | at most 16 | model bench, behavioural loop with the logic (model) |
-| Holdover error at clk_p and clk_n, 2 us after the flag (%) | 0.218 | 0.232 | 0.219 | at most 1 | model bench, behavioural loop with the logic (model) |
+| Cold start, worst of reset at N = 24 and restart at 20, 22, 26 and 28 (us) | 3.20 | 3.20 | 3.30 | at most 5 | model bench, behavioural loop with the logic (model) |
+| Loss-of-reference flag, worst of the stops in lock and during a search (periods) | 8.24 | 9.64 | 8.17 | at most 16 | model bench, behavioural loop with the logic (model) |
+| Holdover error at clk_p and clk_n, 2 us after the flag (%) | 0.230 | 0.250 | 0.591 | at most 1 | model bench, behavioural loop with the logic (model) |
 | Relock, worst of the short outages and one long (us) | 1.49 | 1.49 | 1.49 | at most 3 | model bench, behavioural loop with the logic (model) |
 | Behavioural oscillator gain against the measured, worst lock point (%) | 0.93 | 0.78 | 1.52 | at most 5 (bench stops) | model bench (model against schematic) |
-| Static phase error, 12 mismatch samples, least to greatest (ps) | -32.0 to 16.7 | -36.3 to 38.1 | 18.3 to 54.1 | -150 to 150 | pump bench, untrimmed, fixed seeds, schematic |
-| Narrowest output pulse through enable, disable and loss of reference (period) | 0.465 | 0.461 | 0.469 | at least 0.40 | output bench, buffer clocked by the ring, schematic |
+| Static phase error, 12 mismatch samples, least to greatest (ps) | -32.0 to 16.7 | -36.3 to 38.1 | 17.8 to 54.1 | -150 to 150 | pump bench, untrimmed, fixed seeds, schematic |
+| Narrowest output pulse through enable, disable and loss of reference (period) | 0.464 | 0.462 | 0.470 | at least 0.40 | output bench, buffer clocked by the ring, schematic |
 | Power from both supplies at 3.0 GHz, 50 ohm per side (mW) | 58.0 | | | at most 80 (tt) | power bench, whole PLL locked, schematic |
 | Hold trip, reference lag at N = 24 (ns) | 1.56 | 1.97 | 1.24 | at least 1.1 (own row) | detector bench, schematic |
-| Pump stop after the divided edge of a missing reference edge (ns) | 2.06 | 2.79 | 1.54 | at most 3 (own row) | detector bench, schematic |
+| Pump stop after the divided edge of a missing reference edge (ns) | 2.06 | 2.78 | 1.54 | at most 3 (own row) | detector bench, schematic |
 | Long-pulse report, reference lag (ns) | 0.707 | 0.917 | 0.587 | at least 0.2 (own row) | detector bench, schematic |
 | Long-pulse report, divided-clock lag (ns) | 0.686 | 0.932 | 0.571 | at least 0.2 (own row) | detector bench, schematic |
 | Hold trip less the larger long-pulse lag (ns) | 0.855 | 1.04 | 0.65 | at least 0.05 (own row) | detector bench, schematic |
@@ -75,7 +77,7 @@ Every figure in the tables below comes from one `.ci/run` on a clean clone of co
 | Logic figure | Value | Limit | Run |
 |---|---|---|---|
 | Failed checks of the logic bench | 0 | 0 | logic bench (Verilator around its per-slot loop model) |
-| Named checks run | 46 | at least 8 | logic bench |
+| Named cases run | 51 | at least 8 | logic bench |
 | Outputs unknown after reset | 0 | 0 | logic bench, Icarus reset test |
 | Worst setup slack, slow Liberty, ideal clocks (ns) | 2.075 | at least 0 | `make logic-sta` on the Yosys netlist, run outside CI (doc/logic.rst) |
 
@@ -91,7 +93,7 @@ the note on the converter's diode noise).
 
 | Other figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| Drawn ring at band 7 and C = 0.1 (GHz) | 5.038 | 3.962 | 6.490 | at least 3.6 | ring bench, signoff/ring.toml, extracted |
+| Drawn ring at band 7 and C = 0.1 (GHz) | 5.039 | 3.962 | 6.490 | at least 3.6 | ring bench, signoff/ring.toml, extracted |
 | Logic routing violations, setup and hold slack (ns) | 0, 3.350, 0.102 | | | 0, at least 0, at least 0 | flow bench, stock OpenROAD flow, worst of slow and fast Liberty with a 5 % derate |
 | Failed checks of the C bring-up code (17 cases) | 0 | | | 0 | bringup bench, C by DPI-C against the logic and the loop model |
 
@@ -99,15 +101,19 @@ Both drawn cells have zero DRC errors and an LVS match in the same run (doc/layo
 
 | Bench CPU (min) | tt | ss | ff | Budget |
 |---|---|---|---|---|
-| osc | 3.39 | 5.73 | 6.31 | 10 |
-| lock | 10 | 11.7 | 12.6 | 15 |
-| model | 14.4 | 21.1 | 19.4 | 12, and 5 for the noise budget |
-| detector | 1.95 | 1.78 | 2.01 | 3 |
-| output | 1.3 | 1.62 | 1.84 | 3 |
-| filter | 0.005 | 0.005 | 0.005 |  |
-| pump, 12 samples (sum) | 6.63 | 6.49 | 7.04 | 12 a corner |
-| power | 2.74 | | | 8 |
-| logic | 0.7 | | | |
+| osc | 5.40 | 8.15 | 8.08 | 10 |
+| lock | 16.1 | 18.2 | 18.9 | 15 |
+| model, whole | 22.4 | 31.1 | 28.8 | 17 |
+| model, of which the noise budget | 6.41 | 8.85 | 6.19 | 5 |
+| detector | 3.01 | 2.61 | 3.08 | 3 |
+| output | 1.95 | 2.32 | 2.27 | 3 |
+| filter | 0.006 | 0.006 | 0.006 |  |
+| pump, 12 samples (sum) | 10.8 | 10.2 | 10.2 | 12 a corner |
+| power | 4.51 | | | 8 |
+| logic | 1.14 | | | |
+| flow | 5.74 | | | |
+| bring-up | 0.31 | | | |
+| ring (signoff/ring.toml) | 0.71 | 0.52 | 0.77 | |
 
 The three planted faults are caught: the watchdog counting only from the hold (logic bench), the
 detector's hold stage started by UP instead of DN (detector bench, row detector_pump_stop) and the
@@ -115,26 +121,30 @@ loop filter's zero resistor drawn twice its length (filter bench, row filter_res
 the model's least margin from 56.3 to 37.4 degrees and its greatest bandwidth from 3.68 to 5.66
 MHz at tt in one model bench run outside CI, doc/model.rst), and so are the bring-up driver taking
 a clear busy bit as lock (bringup bench) and an open tail strap in ecl_inv's layout (LVS of
-signoff/ring.toml). That CI run took 28.7 minutes on eight cores with nothing else running and
-152 CPU minutes in all (149 user, 3 system), against the 200 budgeted. It ended SIGNOFF PASS for
+signoff/ring.toml). That CI run took 42.6 minutes on eight cores with nothing else running and
+228 CPU minutes in all (224 user, 4 system), against the 200 budgeted. It ended SIGNOFF PASS for
 both configurations, with 34 of 34 specification items and 4 of 4 faults passed in bogvco and
-2 of 2 and 1 of 1 in ring. The model bench at ss and ff and its noise budget at ss are over their
-own budgets, which `signoff/pending` lists with their causes. The ring bench took 0.55, 0.37 and
-0.56, the flow bench 3.65 and the bring-up bench 0.25 CPU minutes.
+2 of 2 and 1 of 1 in ring. Every bench took about 1.5 times its CPU of the run of 773ce8b (152
+CPU minutes), the detector bench too, whose circuit did not change. Alone on this machine the
+detector bench at tt took 2.37 CPU minutes, against 1.80 on the machine of the earlier runs and
+3.01 within this CI run. The total, the lock and model
+benches and the noise budget at every corner, and the detector bench at tt and ff are over their
+budgets, which `signoff/pending` lists.
 
 The whole loop on transistors was run once outside CI at each corner (`make lock-whole`): at tt
 over 0.6 us its last 20 cycles lie within 6.9 ps of the two-run form (49.1 CPU minutes), at ff
 over 0.3 us within 6.0 ps (43.9), and at ss over 0.6 us 10.3 to 14.6 ps from the two-run form
-(53.6, schematic cells); doc/model.rst and the note on the lock's static offset give them. The block benches ran once at the four crossings
-(`make crossings`, doc/crossings.rst); the cases still open there are on `signoff/pending`.
+(53.6, schematic cells); doc/model.rst and the note on the lock's static offset give them. The block benches ran once at the four crossings on the bias cell
+(`make crossings`, run of 5fa237a, doc/crossings.rst); the cases still open there are on
+`signoff/pending`.
 
-![Tuning curves at tt](doc/plots/tuning_tt.png)
+![Tuning curves at tt, osc bench, CI run of 81a3c5d, schematic with ecl_inv and combiner extracted](doc/plots/tuning_tt.png)
 
-![Lock transient at tt](doc/plots/lock_tt.png)
+![Lock transient at tt, lock bench, CI run of 81a3c5d, schematic with ecl_inv and combiner extracted](doc/plots/lock_tt.png)
 
-![Cold start at tt, model](doc/plots/cold_start_tt.png)
+![Cold start at tt, model bench, CI run of 81a3c5d, model](doc/plots/cold_start_tt.png)
 
-![Phase noise by source at ss, model, estimate from .noise and the impulse sensitivity function](doc/plots/phase_noise_ss.png)
+![Phase noise by source at ff and C = 0.1, the largest total jitter, model bench, CI run of 81a3c5d, model, estimate from .noise and the impulse sensitivity function](doc/plots/phase_noise.png)
 
 ## Use
 
