@@ -361,14 +361,8 @@ def jitter_band(bands, target):
 
 def pair_centre(low, high):
     """vctrl, frequency, C, Kv (rad/s/V) and dC/dV at the middle of two runs, each (vctrl, f, C)."""
-    values = [float(value) for value in (*low, *high)]
-    if not all(np.isfinite(value) for value in values):
-        raise BenchError(f"pair figures must be finite: {values}")
+    loopgain.check_pair(low, high)
     (low_v, low_f, low_c), (high_v, high_f, high_c) = low, high
-    if not high_v > low_v:
-        raise BenchError(f"the upper run's vctrl {high_v:.4f} V is not above the lower's {low_v:.4f} V")
-    if not (low_f > 0 and high_f > 0 and 0 <= low_c <= 1 and 0 <= high_c <= 1):
-        raise BenchError(f"pair figures out of range: f {low_f:.4g}, {high_f:.4g} Hz, C {low_c:.3f}, {high_c:.3f}")
     span = high_v - low_v
     gain = (high_f - low_f) / span
     slope = (high_c - low_c) / span

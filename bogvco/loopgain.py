@@ -82,14 +82,9 @@ def candidates(bands, converters):
     return found
 
 
-def pair_point(low, high, target):
-    """Lock vctrl, C and Kv (rad/s/V) from the runs at the two sides of a lock point.
-
-    low and high are (vctrl, frequency, C) of the runs below and above it. The lock point is
-    interpolated between them, or continued straight past them, and the returned distance is how
-    far (V) it lies outside them, 0 inside.
-    """
-    values = [float(value) for value in (*low, *high, target)]
+def check_pair(low, high):
+    """Fails unless two runs, each (vctrl, f, C), are finite, in order and in range."""
+    values = [float(value) for value in (*low, *high)]
     if not all(np.isfinite(value) for value in values):
         raise BenchError(f"pair figures must be finite: {values}")
     (low_v, low_f, low_c), (high_v, high_f, high_c) = low, high
@@ -97,6 +92,19 @@ def pair_point(low, high, target):
         raise BenchError(f"the upper run's vctrl {high_v:.4f} V is not above the lower's {low_v:.4f} V")
     if not (low_f > 0 and high_f > 0 and 0 <= low_c <= 1 and 0 <= high_c <= 1):
         raise BenchError(f"pair figures out of range: f {low_f:.4g}, {high_f:.4g} Hz, C {low_c:.3f}, {high_c:.3f}")
+
+
+def pair_point(low, high, target):
+    """Lock vctrl, C and Kv (rad/s/V) from the runs at the two sides of a lock point.
+
+    low and high are (vctrl, frequency, C) of the runs below and above it. The lock point is
+    interpolated between them, or continued straight past them, and the returned distance is how
+    far (V) it lies outside them, 0 inside.
+    """
+    if not np.isfinite(float(target)):
+        raise BenchError(f"pair figures must be finite: {[*low, *high, target]}")
+    check_pair(low, high)
+    (low_v, low_f, low_c), (high_v, high_f, high_c) = low, high
     slope = (high_f - low_f) / (high_v - low_v)
     if not slope > 0:
         raise BenchError(f"frequency falls with vctrl between {low_v:.4f} and {high_v:.4f} V")
