@@ -124,12 +124,11 @@ a clear busy bit as lock (bringup bench) and an open tail strap in ecl_inv's lay
 signoff/ring.toml). That CI run took 42.6 minutes on eight cores with nothing else running and
 228 CPU minutes in all (224 user, 4 system), against the 200 budgeted. It ended SIGNOFF PASS for
 both configurations, with 34 of 34 specification items and 4 of 4 faults passed in bogvco and
-2 of 2 and 1 of 1 in ring. Every bench took about 1.5 times its CPU of the run of 773ce8b (152
+2 of 2 and 1 of 1 in ring. Every bench took 1.3 to 1.7 times its CPU of the run of 773ce8b (152
 CPU minutes), the detector bench too, whose circuit did not change. Alone on this machine the
 detector bench at tt took 2.37 CPU minutes, against 1.80 on the machine of the earlier runs and
-3.01 within this CI run. The total, the lock and model
-benches and the noise budget at every corner, and the detector bench at tt and ff are over their
-budgets, which `signoff/pending` lists.
+3.01 within this CI run. The total, the lock and model benches and the noise budget at every
+corner, and the detector bench at tt and ff are over their budgets, which `signoff/pending` lists.
 
 The whole loop on transistors was run once outside CI at each corner (`make lock-whole`): at tt
 over 0.6 us its last 20 cycles lie within 6.9 ps of the two-run form (49.1 CPU minutes), at ff
