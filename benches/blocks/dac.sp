@@ -142,7 +142,6 @@ while code < 8
   if code = 7
     let vdss = @n.xinv1.xm1.nsg13_hv_nmos[vdss]
     let inverter_margin = v(xinv1.tail)[last] - vdss[last]
-
   end
   let code = code + 1
 end

@@ -226,14 +226,23 @@ set dnlo = "$&dnlo"
 set dnhi = "$&dnhi"
 
 * leakage into vctrl with tri high and dn high, as after a missing reference edge
-alter @vsdn[pwl] = [ 0 $vl 1 $vl ]
-alter @vstri[pwl] = [ 0 $vl 1 $vl ]
-foreach v 1.1 1.5 1.9
-  alter @vforce[pwl] = [ 0 $v 1 $v ]
-  op
-  let leak = i(vforce)/1n
-  set leak_$v = "$&leak"
-end
+* one transient from the copy's quiet state, tri and dn rising at 10 ns and the output stepped
+* every 300 ns. An operating point with tri and dn already high found no solution at ss and
+* -40 C, and 100 ns steps left 2 nA of settling current in the average at 1.9 V.
+alter @vsup[pwl] = [ 0 0 1 0 ]
+alter @vsdn[pwl] = [ 0 0 10n 0 10.1n $vl ]
+alter @vstri[pwl] = [ 0 0 10n 0 10.1n $vl ]
+alter @vforce[pwl] = [ 0 1.5 300n 1.5 300.1n 1.1 600n 1.1 600.1n 1.9 900n 1.9 ]
+tran 0.5n 900n
+meas tran leak15 avg i(vforce) from=280n to=300n > /dev/null
+meas tran leak11 avg i(vforce) from=580n to=600n > /dev/null
+meas tran leak19 avg i(vforce) from=880n to=900n > /dev/null
+let leak = leak11/1n
+set leak_1.1 = "$&leak"
+let leak = leak15/1n
+set leak_1.5 = "$&leak"
+let leak = leak19/1n
+set leak_1.9 = "$&leak"
 
 * third run: lag sweeps with the pump copies held
 alter @vsup[pwl] = [ 0 0 1 0 ]
