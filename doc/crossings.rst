@@ -247,15 +247,22 @@ static DN current at 1.5 V (uA)          50.29     37.64     75.00     78.93    
 UP less DN over their mean (%)           1.5       1.4       -5.2      -24.2     2.4
 UP change at 1.9 V (%)                   -2.3      -2.3      -27.0     -32.4     -0.5
 DN change at 1.1 V (%)                   -1.13     -0.78     -0.76     -0.52     -2.20
-leakage at 1.5 V with tri high (nA)      -0.000    -0.000    0.078     0.066     -0.000
+leakage at 1.5 V with tri high (nA)      -0.000    -0.002    0.078     0.066     -0.000
 =======================================  ========  ========  ========  ========  ========
 
-At ss_cold the run stopped at the operating point of its leakage step (tri and DN held high, the
-output forced to 1.1 V): gmin stepping, source stepping and the transient operating point failed,
-so signoff voided the whole run and the column holds no figure. The detector bench ran at that
-point (above). Because one run gave no value, signoff gives the row crossing_pfdcp_hold_clear no
-value at any point, and the hold after a 1 ns lag is read from the other four runs' logs (0.000 V
-at each).
+In ``make crossings`` the ss_cold run stopped at the operating point of its leakage step (tri and
+DN held high, the output forced to 1.1 V): gmin stepping, source stepping and the transient
+operating point failed, so signoff voided the whole run, and because one run gave no value it gave
+the row crossing_pfdcp_hold_clear no value at any point. The step is now one transient from the
+static copy's quiet state, with tri and DN rising at 10 ns and the output held at 1.5, 1.1 and
+1.9 V for 300 ns each, the current averaged over the last 20 ns of each. The ss_cold column is
+from the bench so changed (``signoff sim -j 2 benches/crossings.toml blk_pfdcp --corner
+ss_cold,tt``, commit 7544ff8), whose other figures at tt equal those of the first run to every
+printed digit. The row holds at both points (0.000 V). The transient's leakage is an upper bound
+that still holds settling current: at tt it gives 0.000, -0.021 and -0.511 nA at 1.1, 1.5 and
+1.9 V, and -0.002 and -0.616 nA at ss_cold, where the operating points of the first run gave
+-0.000 nA at tt at every voltage. Every figure lies far inside the 100 nA of leakage that the
+holdover estimate assumes.
 
 The pump's current follows the bias cell: the charge gain runs from 34.6 uA (ff_wcs) to 68.6 uA
 (ff_hot), against 47.0 uA at tt. At the hot crossings the UP source runs out of headroom. At
@@ -328,17 +335,16 @@ crossing_vtoc_window_high       ss_cold, ff_hot, ss_bcs,    -0.181, -0.310, -0.3
                                 ff_wcs                      against -0.23 to -0.21
 crossing_divider_modulus_loop   ss_bcs                      0.803 ns against at most 0.8
 crossing_divider_duty           ff_wcs                      55.48 % against 45 to 55
-crossing_pfdcp_hold_clear       every point, no value       the ss_cold run voided
 ==============================  ==========================  ====================================
 
 Every miss and the open cases without a row stand in ``signoff/pending`` with these figures: the
 converter's window and the tap and buffer swings that follow the bias cell, the divider's
-modulus loop and duty, blk_pfdcp's operating point at ss_cold, the pump's UP source at the hot
-crossings and the in-lock pulse at ss_bcs. The first of them has one cause. The beta multiplier's
+modulus loop and duty, the pump's UP source at the hot crossings and the in-lock pulse at ss_bcs. The first of them has one cause. The beta multiplier's
 current goes as 1/(mu R^2), so every I times R of the IP (the ring's and the buffer's swings, the
 converter's window) goes as 1/(mu R). A bias output whose current times an rppd is held, such as
 a reference voltage over an rppd, would hold them, and it is not built.
 
 The combiner's tail sink (blk_vco and blk_dac), the band DAC's operating point at ss_cold and
 the block benches' currents from the bias cell were the cases listed after the previous run of
-the crossings. Each is now mended and judged by a row above.
+the crossings. Each is now mended and judged by a row above. blk_pfdcp's stop at ss_cold was
+found in this run and mended in the bench, as its section gives.
