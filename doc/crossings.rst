@@ -37,8 +37,8 @@ the rows of ``benches/crossings.toml`` at the corners that each names::
       --out build/signoff/crossings
     python3 -m bogvco.crossings --values build/signoff/crossings/spec/values.csv
 
-Every figure below comes from that command on commit 5fa237a, on the schematics with kit wire
-loads and with no extracted layout. It took 41 minutes on six cores. The rows and their figures
+Every figure below comes from that command on commit 5fa237a unless its section names another
+run, on the schematics with kit wire loads and with no extracted layout. It took 41 minutes on six cores. The rows and their figures
 are in the last section.
 
 Oscillator (blk_vco)
@@ -48,7 +48,7 @@ Band 4, with the band DAC and the converter on the bias cell. The combiner's dio
 the stand-in for the converter at 24 times the bias current.
 
 ===============================  ========  ========  ========  ========  ========
-Figure (schematic)               tt        ss -40 C  ff 125 C  ss bcs    ff wcs  
+Figure (schematic)               tt        ss -40 C  ff 125 C  ss bcs    ff wcs
 ===============================  ========  ========  ========  ========  ========
 f at C = 0.1 (GHz)               3.860     3.256     4.574     4.104     3.613
 f at C = 0.5 (GHz)               3.101     2.620     3.657     3.303     2.890
@@ -77,7 +77,7 @@ Converter (blk_vtoc)
 --------------------
 
 ================================  ========  ========  ========  ========  ========
-Figure (schematic)                tt        ss -40 C  ff 125 C  ss bcs    ff wcs  
+Figure (schematic)                tt        ss -40 C  ff 125 C  ss bcs    ff wcs
 ================================  ========  ========  ========  ========  ========
 vctrl for C = 0.1 (V)             1.732     1.753     1.613     1.742     1.724
 vctrl for C = 0.9 (V)             1.275     1.389     0.985     1.077     1.371
@@ -114,7 +114,7 @@ The DAC fed by the bias cell, with the ring's seven tails held as load, the comb
 by the converter on the bias cell, and a running ring on a copy of the DAC.
 
 ===========================================  ========  ========  ========  ========  ========
-Figure (schematic)                           tt        ss -40 C  ff 125 C  ss bcs    ff wcs  
+Figure (schematic)                           tt        ss -40 C  ff 125 C  ss bcs    ff wcs
 ===========================================  ========  ========  ========  ========  ========
 range, code 7 over code 0                    2.119     2.122     2.127     2.129     2.102
 tail probe at code 4 (uA)                    27.20     19.97     40.56     42.54     20.38
@@ -145,7 +145,7 @@ Divider chain (blk_divider)
 ---------------------------
 
 ====================================  ========  ========  ========  ========  ========
-Figure (schematic)                    tt        ss -40 C  ff 125 C  ss bcs    ff wcs  
+Figure (schematic)                    tt        ss -40 C  ff 125 C  ss bcs    ff wcs
 ====================================  ========  ========  ========  ========  ========
 divided period, 3.0 GHz, N = 24 (ns)  8.001     8.002     7.999     7.998     8.001
 N at 2.5 GHz, S = 0                   20.01     20.00     20.00     20.00     20.00
@@ -169,7 +169,7 @@ Swallow counter and align hold (blk_swallow)
 --------------------------------------------
 
 ============================================  ========  ========  ========  ========  ========
-Figure (schematic)                            tt        ss -40 C  ff 125 C  ss bcs    ff wcs  
+Figure (schematic)                            tt        ss -40 C  ff 125 C  ss bcs    ff wcs
 ============================================  ========  ========  ========  ========  ========
 N, S = 2                                      23.99     23.99     23.97     23.94     23.99
 divided high, N = 24 (ns)                     2.629     2.608     2.647     2.619     2.644
@@ -196,7 +196,7 @@ Detector and pump (detector)
 At N = 24, the detector bench as CI runs it, with its ideal 20 uA.
 
 =====================================  ========  ========  ========  ========  ========
-Figure (schematic)                     tt        ss -40 C  ff 125 C  ss bcs    ff wcs  
+Figure (schematic)                     tt        ss -40 C  ff 125 C  ss bcs    ff wcs
 =====================================  ========  ========  ========  ========  ========
 hold trip, lag (ns)                    1.56      2.06      1.31      1.52      1.64
 pump stop after the divided edge (ns)  2.06      2.82      1.79      2.31      1.96
@@ -224,7 +224,7 @@ Phase detector, level shifters and pump (blk_pfdcp)
 The pump and its level shifters on the bias cell.
 
 =======================================  ========  ========  ========  ========  ========
-Figure (schematic)                       tt        ss -40 C  ff 125 C  ss bcs    ff wcs  
+Figure (schematic)                       tt        ss -40 C  ff 125 C  ss bcs    ff wcs
 =======================================  ========  ========  ========  ========  ========
 in-lock UP pulse (ps)                    571       761       542       802       420
 in-lock DN pulse (ps)                    571       761       541       801       419
@@ -279,7 +279,7 @@ Bias (blk_bias)
 ---------------
 
 ===========================================  ========  ========  ========  ========  ========
-Figure (schematic)                           tt        ss -40 C  ff 125 C  ss bcs    ff wcs  
+Figure (schematic)                           tt        ss -40 C  ff 125 C  ss bcs    ff wcs
 ===========================================  ========  ========  ========  ========  ========
 vmid (V)                                     1.503     1.571     1.296     1.407     1.547
 each ib output (uA)                          20.37     15.10     31.05     33.20     14.53
@@ -304,7 +304,7 @@ Output buffer (blk_outbuf)
 --------------------------
 
 =================================  ========  ========  ========  ========  ========
-Figure (schematic)                 tt        ss -40 C  ff 125 C  ss bcs    ff wcs  
+Figure (schematic)                 tt        ss -40 C  ff 125 C  ss bcs    ff wcs
 =================================  ========  ========  ========  ========  ========
 narrowest pulse (period)           0.489     0.487     0.490     0.488     0.489
 swing (mVpp)                       407.1     319.5     585.9     635.4     311.0
