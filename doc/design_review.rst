@@ -1268,7 +1268,7 @@ The rows below are the cases that it found.
      - serious
      - The noise budget runs the ring at C of exactly 0.1, 0.5 and 0.9, in the band whose output
        lies nearest a settable N times 125 MHz, with the oscillator gain measured there on
-       transistors and the loop at that N and its pump code (:doc:`noise`). The CI run of 81a3c5d
+       transistors and the loop at that N and its pump code (:doc:`noise`). The CI run of e32cfff
        puts every point within 0.001 of its C.
      - Model bench rows jitter and jitter_stretch; ``jitter_c01_c``, ``jitter_c05_c`` and
        ``jitter_c09_c`` printed with band, N and offset at every corner.
