@@ -62,15 +62,14 @@ detector-crossings: deps netlists merged
 	signoff sim -j 2 $(CONFIG) detector --corner ss --at temp=-40 --out build/signoff/detector-ss-cold
 	signoff sim -j 2 $(CONFIG) detector --corner ff --at temp=125 --at vdd=2.375 --at vddl=1.14 --out build/signoff/detector-ff-hot
 
-# every block bench at tt and at the four crossings of benches/crossings.toml, outside CI, two
-# runs at a time; signoff sim judges each row at every corner it runs, so the crossing rows are
-# judged again at their own corners, and a failed run or a missed row fails the target
+# every block bench at tt and at the four crossings of benches/crossings.toml, outside CI, six
+# runs at a time; signoff sim judges every row at each corner that it runs and exits non-zero on a
+# failed run or a missed row
 CROSSING_BENCHES := blk_vco blk_vtoc blk_dac blk_divider blk_swallow blk_pfdcp blk_bias blk_outbuf detector
 
 crossings: deps netlists merged
 	signoff sim -j 6 benches/crossings.toml $(CROSSING_BENCHES) --corner tt,ss_cold,ff_hot,ss_bcs,ff_wcs \
-	  --out build/signoff/crossings; status=$$?; \
-	python3 -m bogvco.crossings --values build/signoff/crossings/spec/values.csv && exit $$status
+	  --out build/signoff/crossings
 
 # vlnggen names its library after the first .v argument, so with SystemVerilog sources it
 # writes a bare ".so", which is renamed here

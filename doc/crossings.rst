@@ -29,13 +29,14 @@ bias cell's spread over the crossings (14.5 to 33.2 uA against 20.4 uA at tt). T
 which CI runs, keeps its ideal 20 uA, and blk_pfdcp runs the same detector, level shifters and
 pump on the bias cell.
 
-``make crossings`` runs the nine benches at the five points, six runs at a time, and then judges
-the rows of ``benches/crossings.toml`` at the corners that each names::
+``make crossings`` runs the nine benches at the five points, six runs at a time::
 
     signoff sim -j 6 benches/crossings.toml blk_vco blk_vtoc blk_dac blk_divider blk_swallow \
       blk_pfdcp blk_bias blk_outbuf detector --corner tt,ss_cold,ff_hot,ss_bcs,ff_wcs \
       --out build/signoff/crossings
-    python3 -m bogvco.crossings --values build/signoff/crossings/spec/values.csv
+
+signoff sim judges every row of ``benches/crossings.toml`` at each of the five points, and exits
+non-zero on a failed run or a missed row. Every crossing row names all five points.
 
 Every figure below comes from that command on commit 5fa237a unless its section names another
 run, on the schematics with kit wire loads and with no extracted layout. It took 41 minutes on six cores. The rows and their figures
@@ -323,7 +324,7 @@ here. The drawn buffer's row in its own configuration will judge it.
 Rows and open cases
 -------------------
 
-``python3 -m bogvco.crossings`` judged the rows of ``benches/crossings.toml`` on the run above.
+signoff sim judged the rows of ``benches/crossings.toml`` on the run above.
 Every row is met at every point except these.
 
 ==============================  ==========================  ====================================
