@@ -1,4 +1,4 @@
-bogvco detector bench: hold trip, long-pulse bounds and pump stop
+bogvco detector bench: hold trip, long-pulse bounds, long-pulse clear and pump stop
 
 .include %HEADER%
 .include %NETLIST%
@@ -29,9 +29,11 @@ xcount div divn clk divn vddl vddl 0 sg13g2_dfrbp_2
 xdivwire div 0 cparasitic c=3f
 xdivlogic divlogic div vddl 0 sg13g2_buf_1
 
-* reference through 50 ohm; vmiss cancels one pulse exactly in the stop run
+* reference through 50 ohm; vmiss cancels one pulse exactly in the stop run, and vlate carries
+* the whole reference of the clear run
 vref refa 0 pulse(0 {vddl} {lead} 100p 100p 3.9n {period+step})
-vmiss refs refa pulse(0 0 0 100p 100p 3.9n 1)
+vmiss refb refa pulse(0 0 0 100p 100p 3.9n 1)
+vlate refs refb pwl(0 0 1 0)
 rref refs ref 50
 
 * detector controls: cleared for the first 2 ns, armed after
@@ -91,5 +93,15 @@ let tstop = tmiss + 2*period
 option method=gear
 tran 20p $&tstop 0 20p
 write detector_stop.raw
+
+* reference late for a few cycles after clr, then aligned, hold disarmed
+option method=trap
+alter @vref[pulse] = [ 0 0 0 100p 100p 3.9n 1 ]
+alter @vmiss[pulse] = [ 0 0 0 100p 100p 3.9n 1 ]
+alter @varm[pwl] = [ 0 0 1 0 ]
+alter @vlate[pwl] = [ %CLEAR_REFERENCE% ]
+let tstop = %CLEAR_STOP%
+tran 20p $&tstop 0 100p
+write detector_clear.raw
 .endc
 .end

@@ -27,6 +27,18 @@ MIN_ON = 5e-6
 MIN_WINDOW = 6e-9
 BENCH_CELLS = ["sg13g2_dfrbp_2", "sg13g2_buf_1"]
 
+# clear run: the reference as in the stop run's aligned cycles, 1.5 ns late in cycles 2 to 4 after
+# clr (the divided edge leads as in an acquisition), then aligned for nine cycles
+CLEAR_START = 0.2e-9
+CLEAR_LATE = 1.5e-9
+CLEAR_LATE_CYCLES = (2, 3, 4)
+CLEAR_CYCLES = 14
+CLEAR_EDGE = 100e-12
+CLEAR_HIGH = 3.9e-9
+# a late cycle lags by more than LATE_LAG, an aligned one by less than ALIGNED_LAG either way
+LATE_LAG = 1.0e-9
+ALIGNED_LAG = 0.2e-9
+
 
 def divided_times(ratio):
     """High and low times of the divided clock at N = ratio, locked at ratio times 125 MHz."""
@@ -37,10 +49,24 @@ def divided_times(ratio):
     return high, ratio * ring - high
 
 
+def clear_reference(period, vddl):
+    """PWL points of the clear run's reference and the run's stop time."""
+    points = [(0.0, 0.0)]
+    for cycle in range(CLEAR_CYCLES):
+        rise = CLEAR_START + cycle * period + (CLEAR_LATE if cycle in CLEAR_LATE_CYCLES else 0.0)
+        points += [(rise, 0.0), (rise + CLEAR_EDGE, vddl), (rise + CLEAR_EDGE + CLEAR_HIGH, vddl),
+                   (rise + 2 * CLEAR_EDGE + CLEAR_HIGH, 0.0)]
+    stop = CLEAR_START + (CLEAR_CYCLES - 1) * period + 0.5 * period
+    return " ".join(f"{time:.6e} {value:.4g}" for time, value in points), stop
+
+
 def deck_text(corner, extra, ratio):
     high, low = divided_times(ratio)
+    reference, stop = clear_reference(high + low, corner["vddl"])
     return spice.fill(DECK.read_text(), {"HEADER": corner["header"], "NETLIST": corner["netlist"], "CELLS": extra,
-                                         "THIGH": f"{high:.6e}", "TLOW": f"{low:.6e}"}, source=DECK.name)
+                                         "THIGH": f"{high:.6e}", "TLOW": f"{low:.6e}",
+                                         "CLEAR_REFERENCE": reference, "CLEAR_STOP": f"{stop:.6e}"},
+                      source=DECK.name)
 
 
 def edges(time, value, level, rising=True):
@@ -101,6 +127,40 @@ def pulse_widths_near_zero(time, divided, reference, up, down, level, start):
             raise BenchError("detector pulse does not end")
         widths.append(fall[0] - rise[0])
     return widths
+
+
+def clear_cycles(time, divided, reference, flag, level, start):
+    """Aligned cycles, counted by their divided edges, until the flag falls for good after the
+    late cycles that set it.
+
+    The cycles after start that lag by more than LATE_LAG must come first and set the flag, and
+    every later cycle must lie within ALIGNED_LAG. A flag that falls before the first aligned
+    divided edge gives 0, and one still high at the record's end gives the aligned cycles of the
+    record plus one, a lower bound."""
+    own = edges(time, divided, level)
+    other = edges(time, reference, level)
+    own = own[(own > start) & (own < time[-1] - 1e-9)]
+    if own.size == 0 or other.size == 0:
+        raise BenchError("no cycles in the clear run")
+    lags = np.array([other[np.argmin(np.abs(other - edge))] - edge for edge in own])
+    late = np.nonzero(lags > LATE_LAG)[0]
+    if late.size == 0:
+        raise BenchError("the clear run has no late cycle")
+    if np.any(np.diff(late) != 1):
+        raise BenchError("the late cycles of the clear run are not consecutive")
+    aligned = own[late[-1] + 1:]
+    if aligned.size == 0 or np.any(np.abs(lags[late[-1] + 1:]) > ALIGNED_LAG):
+        raise BenchError(f"the clear run's cycles after the late ones do not lie within "
+                         f"{ALIGNED_LAG * 1e12:.0f} ps")
+    high = np.asarray(flag) > level
+    set_window = (time > own[late[0]]) & (time < aligned[0])
+    if not np.any(high[set_window]):
+        raise BenchError("the late cycles of the clear run never set the flag")
+    if high[-1]:
+        return aligned.size + 1
+    falls = edges(time, flag, level, rising=False)
+    falls = falls[falls > own[late[0]]]
+    return int(np.count_nonzero(aligned <= falls[-1]))
 
 
 def missing_edge(time, divided, reference, level):
@@ -184,6 +244,11 @@ def analyse(folder, vddl):
     wide_up = lag_at_set(time, spice.vector(plot, "v(ref)"), spice.vector(plot, "v(div)"),
                          spice.vector(plot, "v(wide)"), level, start)
 
+    plot = spice.read_raw(folder / "detector_clear.raw")[0]
+    time = spice.vector(plot, "time")
+    wide_clear = clear_cycles(time, spice.vector(plot, "v(div)"), spice.vector(plot, "v(ref)"),
+                              spice.vector(plot, "v(wide)"), level, start)
+
     plot = spice.read_raw(folder / "detector_stop.raw")[0]
     time = spice.vector(plot, "time")
     div = spice.vector(plot, "v(div)")
@@ -200,6 +265,7 @@ def analyse(folder, vddl):
     figures["wide_dn_lag_ns"] = wide_dn * 1e9
     figures["wide_up_lag_ns"] = wide_up * 1e9
     figures["wide_margin_ns"] = (hold_lag - max(wide_dn, wide_up)) * 1e9
+    figures["wide_clear_cycles"] = wide_clear
     figures["hold_set_ns"] = hold_delay * 1e9
     figures["tri_set_ns"] = tri_delay * 1e9
     figures["pump_stop_ns"] = stop * 1e9

@@ -34,12 +34,15 @@ ahold hold_next hold_clock NULL clr hold NULL hold_flop
 .model hold_flop d_dff(clk_delay={hold_rise - hold_lag - order_path - gate_delay} set_delay={gate_delay} reset_delay={gate_delay}
 + rise_delay={gate_delay} fall_delay={gate_delay})
 
-* long pulse: dn without up wide_dn_lag after the divided edge, up without dn wide_up_lag after
-* the reference edge
-adn_clock div_d dn_clock dn_sample
-.model dn_sample d_buffer(rise_delay={wide_dn_lag + order_path} fall_delay={wide_dn_lag + order_path})
-aup_clock ref_d up_clock up_sample
-.model up_sample d_buffer(rise_delay={wide_up_lag + order_path} fall_delay={wide_up_lag + order_path})
+* long pulse: a stage started by dn ends wide_dn_lag after it and clocks dn without up, and one
+* started by up ends wide_up_lag after it and clocks up without dn; as on the cell, a stage whose
+* pulse falls first never ends, so its flop is not clocked in that cycle
+adn_late dn dn_late dn_stage
+.model dn_stage d_buffer(rise_delay={wide_dn_lag} fall_delay={wide_dn_lag})
+adn_clock [dn dn_late] dn_clock gate_and
+aup_late up up_late up_stage
+.model up_stage d_buffer(rise_delay={wide_up_lag} fall_delay={wide_up_lag})
+aup_clock [up up_late] up_clock gate_and
 awide_dn dn_only dn_clock NULL clr wide_dn NULL flop
 awide_up up_only up_clock NULL clr wide_up NULL flop
 awide [wide_dn wide_up] wide gate_or

@@ -104,6 +104,79 @@ def test_missing_edge_found():
         detector.missing_edge(time, div, square(time, divided, 3.9e-9), LEVEL)
 
 
+@pytest.fixture
+def clear_run():
+    time = np.arange(0, 110e-9, STEP)
+    divided = 0.25e-9 + 8e-9 * np.arange(14)
+    lags = np.where(np.isin(np.arange(14), (2, 3, 4)), 1.46e-9, -0.04e-9)
+    return time, divided, divided + lags
+
+
+def report(time, rises, falls):
+    """A flag high from each rise to the fall that follows it."""
+    value = np.zeros_like(time)
+    for rise, fall in zip(rises, falls):
+        value = np.maximum(value, step_at(time, rise) - step_at(time, fall))
+    return value
+
+
+def test_clear_cycles_counts_aligned_cycles(clear_run):
+    time, divided, reference = clear_run
+    div = square(time, divided, 2.7e-9)
+    ref = square(time, reference, 3.9e-9)
+    for cycles in (1, 3):
+        flag = report(time, [divided[2] + 2e-9], [divided[4 + cycles] + 0.9e-9])
+        assert detector.clear_cycles(time, div, ref, flag, LEVEL, 12e-9) == cycles
+
+
+def test_clear_cycles_flag_still_high_gives_a_bound(clear_run):
+    time, divided, reference = clear_run
+    div = square(time, divided, 2.7e-9)
+    ref = square(time, reference, 3.9e-9)
+    aligned = np.count_nonzero((divided > divided[4]) & (divided < time[-1] - 1e-9))
+    flag = step_at(time, divided[2] + 2e-9)
+    assert detector.clear_cycles(time, div, ref, flag, LEVEL, 12e-9) == aligned + 1
+    # a fall followed by a late rise leaves the flag high as well
+    flag = report(time, [divided[2] + 2e-9, divided[9] + 1e-9], [divided[6] + 1e-9, time[-1] + 1e-9])
+    assert detector.clear_cycles(time, div, ref, flag, LEVEL, 12e-9) == aligned + 1
+
+
+def test_clear_cycles_fall_before_the_first_aligned_edge(clear_run):
+    time, divided, reference = clear_run
+    div = square(time, divided, 2.7e-9)
+    ref = square(time, reference, 3.9e-9)
+    flag = report(time, [divided[2] + 2e-9], [divided[4] + 3e-9])
+    assert detector.clear_cycles(time, div, ref, flag, LEVEL, 12e-9) == 0
+
+
+def test_clear_cycles_fails_on_a_wrong_run(clear_run):
+    time, divided, reference = clear_run
+    div = square(time, divided, 2.7e-9)
+    ref = square(time, reference, 3.9e-9)
+    with pytest.raises(BenchError):
+        detector.clear_cycles(time, div, ref, np.zeros_like(time), LEVEL, 12e-9)
+    flag = step_at(time, divided[2] + 2e-9)
+    with pytest.raises(BenchError):
+        detector.clear_cycles(time, div, square(time, divided - 0.04e-9, 3.9e-9), flag, LEVEL, 12e-9)
+    skewed = reference.copy()
+    skewed[8] += 0.3e-9
+    with pytest.raises(BenchError):
+        detector.clear_cycles(time, div, square(time, skewed, 3.9e-9), flag, LEVEL, 12e-9)
+
+
+def test_clear_reference_puts_three_cycles_late():
+    text, stop = detector.clear_reference(8e-9, 1.2)
+    values = np.array(text.split(), dtype=float).reshape(-1, 2)
+    rises = values[1::4, 0]
+    assert rises.size == detector.CLEAR_CYCLES
+    assert np.all(np.diff(values[:, 0]) >= 0)
+    offsets = rises - detector.CLEAR_START - 8e-9 * np.arange(rises.size)
+    assert offsets == pytest.approx([1.5e-9 if cycle in (2, 3, 4) else 0.0 for cycle in range(rises.size)],
+                                    abs=1e-15)
+    assert values[:, 1].max() == pytest.approx(1.2)
+    assert stop == pytest.approx(detector.CLEAR_START + 13.5 * 8e-9)
+
+
 def pump_wave(time, edge, on=50e-6, fall_at=2.5e-9):
     """DN on from 0.4 ns after the edge, falling to zero over 0.5 ns from fall_at."""
     current = np.where(time < edge + 0.4e-9, 0.0, -on)
@@ -250,6 +323,6 @@ def test_deck_needs_its_tokens(tmp_path, monkeypatch):
     deck = tmp_path / "deck.sp"
     deck.write_text("title\n.include %HEADER%\n")
     monkeypatch.setattr(detector, "DECK", deck)
-    corner = {"header": "h", "netlist": "n"}
+    corner = {"header": "h", "netlist": "n", "vddl": 1.2}
     with pytest.raises(BenchError):
         detector.deck_text(corner, "e", 24)
