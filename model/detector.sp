@@ -43,7 +43,13 @@ adn_clock [dn dn_late] dn_clock gate_and
 aup_late up up_late up_stage
 .model up_stage d_buffer(rise_delay={wide_up_lag} fall_delay={wide_up_lag})
 aup_clock [up up_late] up_clock gate_and
-awide_dn dn_only dn_clock NULL clr wide_dn NULL flop
-awide_up up_only up_clock NULL clr wide_up NULL flop
-awide [wide_dn wide_up] wide gate_or
+awide_dn dn_only dn_clock NULL long_clear wide_dn NULL flop
+awide_up up_only up_clock NULL long_clear wide_up NULL flop
+awide_any [wide_dn wide_up] wide_any gate_or
+
+* report of the last cycle, taken as its later pulse ends; the long-pulse flops are held clear
+* between pulses, one gate after the report's clock
+aidle [~up ~dn] idle gate_and
+along_clear [idle clr] long_clear gate_or
+areport wide_any idle NULL clr wide NULL flop
 .ends

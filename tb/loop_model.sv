@@ -24,7 +24,7 @@ module loop_model (
   localparam real GAIN_CODE4 = 46.6e-6;
   localparam real RESET_DELAY = 0.2;
   localparam real TRIP = 2.0;
-  localparam real WIDE_BOUND = 0.9;
+  localparam real WIDE_LAG = 0.7;
   localparam real VCTRL_MIN = 0.2;
   localparam real VCTRL_MAX = 2.3;
 
@@ -67,7 +67,6 @@ module loop_model (
   int  dn_id = 0;
   bit  up = 1'b0;
   bit  dn = 1'b0;
-  bit  long_pulse = 1'b0;
   real charge_total = 0.0;
 
   // records
@@ -141,13 +140,15 @@ module loop_model (
     wide = 1'b0;
   end
 
-  // detector
+  // detector; the long-pulse report is taken at each reset, from the time for which the first
+  // edge's pulse ran alone, and holds until the next reset or clr
   task automatic detector_reset_later();
     fork
       begin
         #(RESET_DELAY);
         if (up && dn) begin
-          if ($realtime - t_up > WIDE_BOUND || $realtime - t_dn > WIDE_BOUND) long_pulse = 1'b1;
+          wide = (t_up > t_dn ? t_up - t_dn : t_dn - t_up) > WIDE_LAG;
+          if (wide) wide_count++;
           up = 1'b0;
           dn = 1'b0;
           pump_update();
@@ -166,15 +167,6 @@ module loop_model (
 
   always @(posedge div) begin
     automatic int id;
-    fork
-      begin
-        #(WIDE_BOUND);
-        wide = long_pulse || (dn && $realtime - t_dn >= WIDE_BOUND - 1e-3) ||
-               (up && $realtime - t_up >= WIDE_BOUND - 1e-3);
-        long_pulse = 1'b0;
-        if (wide) wide_count++;
-      end
-    join_none
     if (!clr && !dn) begin
       dn = 1'b1;
       t_dn = $realtime;
@@ -201,6 +193,7 @@ module loop_model (
     up = 1'b0;
     dn = 1'b0;
     hold = 1'b0;
+    wide = 1'b0;
     pump_update();
   end
 

@@ -105,6 +105,7 @@ N 290 3280 380 3280 {}
 N 380 3280 380 3220 {}
 N 380 3220 440 3220 {}
 N 560 3200 660 3200 {}
+N 990 3200 1100 3200 {}
 C {iopin.sym} -400 -200 0 1 {name=p1 lab=vddl}
 C {iopin.sym} -400 -160 0 1 {name=p2 lab=gnd}
 C {ipin.sym} -300 -20 0 0 {name=p3 lab=ref}
@@ -116,7 +117,7 @@ C {opin.sym} 940 -20 0 0 {name=p8 lab=up}
 C {opin.sym} 940 280 0 0 {name=p9 lab=dn}
 C {opin.sym} 1160 1540 0 0 {name=p10 lab=tri}
 C {opin.sym} 760 1440 0 0 {name=p11 lab=hold}
-C {opin.sym} 660 3200 0 0 {name=p12 lab=wide}
+C {opin.sym} 1100 3200 0 0 {name=p12 lab=wide}
 T {detector flops} -100 -140 0 0 0.5 0.5 {}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 0 0 0 0 {name=xup VDD=vddl VSS=gnd prefix=sg13g2_ }
 C {lab_pin.sym} -90 0 0 0 {name=l201 sig_type=std_logic lab=vddl}
@@ -362,19 +363,36 @@ T {long-pulse report} -40 2940 0 0 0.5 0.5 {}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 200 3300 0 0 {name=xwdn VDD=vddl VSS=gnd prefix=sg13g2_ }
 C {lab_pin.sym} 110 3280 0 0 {name=l262 sig_type=std_logic lab=divw}
 C {lab_pin.sym} 110 3300 0 0 {name=l263 sig_type=std_logic lab=dnonly}
-C {lab_pin.sym} 110 3320 0 0 {name=l264 sig_type=std_logic lab=clrb}
+C {lab_pin.sym} 110 3320 0 0 {name=l264 sig_type=std_logic lab=longb}
 C {lab_pin.sym} 290 3300 0 1 {name=l265 sig_type=std_logic lab=widednn}
 C {lab_pin.sym} 380 3280 0 1 {name=l266 sig_type=std_logic lab=widedn}
-T {dn without up at the end of the short stage on dn, cleared by clr} 0 3370 0 0 0.2 0.2 {}
+T {dn without up at the end of the short stage on dn, cleared at each detector reset} 0 3370 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 200 3100 0 0 {name=xwup VDD=vddl VSS=gnd prefix=sg13g2_ }
 C {lab_pin.sym} 110 3080 0 0 {name=l267 sig_type=std_logic lab=refw}
 C {lab_pin.sym} 110 3100 0 0 {name=l268 sig_type=std_logic lab=uponly}
-C {lab_pin.sym} 110 3120 0 0 {name=l269 sig_type=std_logic lab=clrb}
+C {lab_pin.sym} 110 3120 0 0 {name=l269 sig_type=std_logic lab=longb}
 C {lab_pin.sym} 290 3100 0 1 {name=l270 sig_type=std_logic lab=wideupn}
 C {lab_pin.sym} 380 3080 0 1 {name=l271 sig_type=std_logic lab=wideup}
-T {up without dn at the end of the short stage on up, cleared by clr} 0 3030 0 0 0.2 0.2 {}
+T {up without dn at the end of the short stage on up, cleared at each detector reset} 0 3030 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_or2_1.sym} 500 3200 0 0 {name=xwide VDD=vddl VSS=gnd prefix=sg13g2_ }
-T {either side, to the logic} 460 3260 0 0 0.2 0.2 {}
+T {either side in this cycle} 460 3260 0 0 0.2 0.2 {}
+C {lab_pin.sym} 660 3200 0 1 {name=l272 sig_type=std_logic lab=wideany}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 900 3220 0 0 {name=xwrep VDD=vddl VSS=gnd prefix=sg13g2_ }
+C {lab_pin.sym} 810 3200 0 0 {name=l273 sig_type=std_logic lab=idle}
+C {lab_pin.sym} 810 3220 0 0 {name=l274 sig_type=std_logic lab=wideany}
+C {lab_pin.sym} 810 3240 0 0 {name=l275 sig_type=std_logic lab=clrb}
+C {lab_pin.sym} 990 3220 0 1 {name=l276 sig_type=std_logic lab=widen}
+T {the report of the last cycle, taken as its pulses end, so a short cycle clears it; clr is its only other reset} 760 3280 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_and2_1.sym} 300 3520 0 0 {name=xidle VDD=vddl VSS=gnd prefix=sg13g2_ }
+C {lab_pin.sym} 240 3500 0 0 {name=l277 sig_type=std_logic lab=upqn}
+C {lab_pin.sym} 240 3540 0 0 {name=l278 sig_type=std_logic lab=dnqn}
+C {lab_pin.sym} 360 3520 0 1 {name=l282 sig_type=std_logic lab=idle}
+T {rises as the later pulse ends, half the reset after it starts, so a long-pulse flop clocked just before the reset has settled; from the flops' own Q_N, off the pulse path} 160 3580 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 600 3520 0 0 {name=xlongclr VDD=vddl VSS=gnd prefix=sg13g2_ }
+C {lab_pin.sym} 540 3500 0 0 {name=l279 sig_type=std_logic lab=idle}
+C {lab_pin.sym} 540 3540 0 0 {name=l280 sig_type=std_logic lab=clr}
+C {lab_pin.sym} 660 3520 0 1 {name=l281 sig_type=std_logic lab=longb}
+T {holds the long-pulse flops clear between pulses, one gate after the report's clock, which is its hold margin} 500 3620 0 0 0.2 0.2 {}
 T {wires} 0 3990 0 0 0.5 0.5 {}
 C {sg13g2_pr/cap_cpara.sym} 80 4140 0 0 {name=CW_upq model=cparasitic C=1.5f spiceprefix=X}
 C {lab_pin.sym} 80 4110 0 0 {name=l117 sig_type=std_logic lab=upq}
@@ -480,3 +498,23 @@ C {sg13g2_pr/cap_cpara.sym} 300 4540 0 0 {name=CW_wide model=cparasitic C=6f spi
 C {lab_pin.sym} 300 4510 0 0 {name=l167 sig_type=std_logic lab=wide}
 C {lab_pin.sym} 300 4570 0 0 {name=l168 sig_type=std_logic lab=gnd}
 T {60 um of wire} 240 4635 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 520 4540 0 0 {name=CW_idle model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 520 4510 0 0 {name=l169 sig_type=std_logic lab=idle}
+C {lab_pin.sym} 520 4570 0 0 {name=l170 sig_type=std_logic lab=gnd}
+T {20 um of wire} 460 4635 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 740 4540 0 0 {name=CW_longb model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 740 4510 0 0 {name=l171 sig_type=std_logic lab=longb}
+C {lab_pin.sym} 740 4570 0 0 {name=l172 sig_type=std_logic lab=gnd}
+T {20 um of wire} 680 4635 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 960 4540 0 0 {name=CW_wideany model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 960 4510 0 0 {name=l173 sig_type=std_logic lab=wideany}
+C {lab_pin.sym} 960 4570 0 0 {name=l174 sig_type=std_logic lab=gnd}
+T {10 um of wire} 900 4635 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1180 4540 0 0 {name=CW_upqn model=cparasitic C=1.5f spiceprefix=X}
+C {lab_pin.sym} 1180 4510 0 0 {name=l175 sig_type=std_logic lab=upqn}
+C {lab_pin.sym} 1180 4570 0 0 {name=l176 sig_type=std_logic lab=gnd}
+T {15 um of wire} 1120 4635 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1400 4540 0 0 {name=CW_dnqn model=cparasitic C=1.5f spiceprefix=X}
+C {lab_pin.sym} 1400 4510 0 0 {name=l177 sig_type=std_logic lab=dnqn}
+C {lab_pin.sym} 1400 4570 0 0 {name=l178 sig_type=std_logic lab=gnd}
+T {15 um of wire} 1340 4635 0 0 0.2 0.2 {}
