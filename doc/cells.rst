@@ -473,10 +473,17 @@ and the pump judge the same instant. ``clr`` is the hold flop's only reset. A DN
 runs as long as DN is high, so the end of the stage never races the falling edge of div, which
 comes 2.67 ns after its rising edge at N = 24.
 
-Two shorter stages (54 fF), one started by DN and one by UP, clock two flops that sample DN
-without UP and UP without DN. ``wide`` is their OR and stays set until ``clr``. The bound no
-longer depends on the in-lock pulse, because in lock UP and DN are high together. A dummy
-precharge and discharge pair loads UP as the hold stage loads DN.
+Two shorter stages (54 fF), one started by DN and one by UP, clock two long-pulse flops that
+sample DN without UP and UP without DN. The bound does not depend on the in-lock pulse, because
+in lock UP and DN are high together. A stage ends only while its pulse is high, so a flop is
+clocked only in a cycle whose pulse outlasts the stage. The long-pulse flops are therefore held
+clear while UP and DN are both low (an and2 of the UP and DN flops' Q_N outputs, so the pulse
+path carries no extra load) and are released as each cycle's first pulse starts. A report flop
+takes their OR on the same and2's rising edge, as the cycle's later pulse ends, one nor2 and a
+flop reset before the clear reaches its input. ``wide`` is that report: it tells whether the last
+completed cycle had a long one-sided pulse, and it falls at the end of the first cycle that has
+none. ``clr`` clears it and holds the long-pulse flops clear. A dummy precharge and discharge pair
+loads UP as the hold stage loads DN.
 
 ==========  ======  ===============================================================
 Port        Dir     Function
@@ -485,13 +492,13 @@ vddl, gnd   supply
 ref         in      reference, CMOS, after the 50 ohm input
 div         in      divided clock
 arm         in      enables the hold (lock detected)
-clr         in      clears the hold flop, the UP and DN flops and the two long-pulse flops
+clr         in      clears the hold flop, the UP and DN flops, the long-pulse flops and the report
 off         in      holds the pump during start-up
 up, dn      out     detector pulses, CMOS
 tri         out     stops the pump: the hold, ``off``, or the match before the hold flop sets
 hold        out     state of the hold flop, to the logic
-wide        out     DN without UP or UP without DN was seen at the end of a short stage, to the
-                    logic's lock rule
+wide        out     DN without UP or UP without DN at the end of a short stage in the last
+                    completed cycle, to the logic's lock rule
 ==========  ======  ===============================================================
 
 Detector bench
@@ -504,7 +511,7 @@ divided clock comes from the swallow cell's output flip-flop (a kit dfrbp_2) tog
 through 50 ohm whose edges lie the divided clock's high time and low time apart: 8, 8 and 12
 ring cycles high out of N = 20, 24 and 28 (3.20, 2.67 and 3.43 ns), as a copy of the divider
 bench run at tt gave them. ``clr`` is high for the first 2 ns and the pump's preset for the first
-10 ns, and figures are taken from 12 ns on. Three transient runs follow:
+10 ns, and figures are taken from 12 ns on. Four transient runs follow:
 
 ========  ===================================================================================
 Run       Stimulus and figures
@@ -522,6 +529,12 @@ stop      the reference at div's period, its edges near div's, for four cycles, 
           last time after that edge at which the magnitude of the pump current into the filter
           lies at or above 10 % of its on value (``pump_on_ua``, its mean magnitude over the
           0.2 ns that end 0.2 ns before ``tri`` rises)
+clear     the reference at div's period, 1.5 ns late in the second to fourth cycles after
+          ``clr`` falls (the divided edge leads by 1.46 ns) and near div's edges (40 ps of lag)
+          for the nine cycles after them, hold disarmed, trapezoidal integration:
+          ``wide_clear_cycles``, the aligned cycles counted by their divided edges up to the
+          fall of ``wide`` after which it stays low. The late cycles must set ``wide``, and a
+          ``wide`` still high at the record's end gives the aligned cycles plus one (ten)
 ========  ===================================================================================
 
 ``wide_margin_ns`` is the hold's trip less the larger long-pulse lag. A flag that never sets in
@@ -549,33 +562,40 @@ detector_wide_dn           wide_dn_lag_ns        >= 0.2   the lag one step befor
 detector_wide_up           wide_up_lag_ns        >= 0.2   as detector_wide_dn
 detector_wide_below_hold   wide_margin_ns        >= 0.05  the report sets one step or more before
                                                           the hold
+detector_wide_clears       wide_clear_cycles     <= 1     the lock rule needs ``wide`` low in
+                                                          every cycle of four windows once the
+                                                          lag lies inside the bound
 =========================  ====================  =======  =======================================
 
 At N = 24 (``signoff sim signoff/bogvco.toml detector --corner tt,ss,ff``, and at the crossings
 ``--corner ss --at temp=-40`` and ``--corner ff --at temp=125 --at vdd=2.375 --at vddl=1.14``;
-the ss corner already runs at 2.375 V and 1.14 V), from the schematic with kit wire loads:
+the ss corner already runs at 2.375 V and 1.14 V), from the schematic with kit wire loads, on the
+cells of 118ad73:
 
 ======================================  =========  =========  =========  =========  =========
-Figure (schematic)                      tt         ss         ff         ss -40 C   ff 125 C 
+Figure (schematic)                      tt         ss         ff         ss -40 C   ff 125 C
 ======================================  =========  =========  =========  =========  =========
-hold trip, lag (ns)                     1.56       1.97       1.24       2.06       1.31     
-pump stop after the divided edge (ns)   2.06       2.78       1.54       2.82       1.79     
-tri after the divided edge (ns)         1.81       2.36       1.39       2.46       1.53     
-hold after the divided edge (ns)        1.98       2.59       1.51       2.70       1.67     
-pump on current (uA)                    46.0       45.3       46.4       47.2       43.9     
-pump stop window (ns)                   7.96       7.87       8.00       7.87       7.99     
-long-pulse report, DN side, lag (ns)    0.71       0.92       0.59       1.02       0.58     
-long-pulse report, UP side, lag (ns)    0.69       0.93       0.57       1.03       0.61     
-report below the hold (ns)              0.85       1.04       0.65       1.03       0.70     
-in-lock UP / DN pulse (ns)              0.59/0.62  0.88/0.84  0.46/0.44  0.78/0.79  0.57/0.56
-CPU (min)                               1.80       1.88       1.85       2.27       1.64     
+hold trip, lag (ns)                     1.56       1.97       1.24       2.11       1.31
+pump stop after the divided edge (ns)   2.06       2.78       1.54       2.81       1.79
+tri after the divided edge (ns)         1.81       2.36       1.39       2.45       1.53
+hold after the divided edge (ns)        1.98       2.58       1.51       2.69       1.66
+pump on current (uA)                    46.0       45.3       46.4       47.2       43.9
+pump stop window (ns)                   7.96       7.87       8.00       7.87       7.99
+long-pulse report, DN side, lag (ns)    0.71       0.92       0.59       1.02       0.58
+long-pulse report, UP side, lag (ns)    0.74       0.92       0.57       1.03       0.60
+report below the hold (ns)              0.83       1.04       0.65       1.08       0.70
+aligned cycles until the report falls   1          1          1          1          1
+in-lock UP / DN pulse (ns)              0.58/0.61  0.88/0.84  0.44/0.42  0.78/0.80  0.57/0.56
+CPU (min)                               3.48       3.27       3.83       4.27       3.50
 ======================================  =========  =========  =========  =========  =========
 
 Every row is met at the five points. The hold stays clear with the reference 1 ns late at every
 point, the pump stops within 3 ns of the divided edge, and the long-pulse report stays clear at
-zero and at 150 ps of offset on both sides and sets at least 0.65 ns before the hold. ``tri``
-rises before ``hold``, because the match drives it while the hold flop's clock to output is still
-under way. The CPU time is that of the whole bench at the corner. With the detector's hold stage
+zero and at 150 ps of offset on both sides and sets at least 0.65 ns before the hold. After three
+cycles with the divided edge 1.46 ns ahead, the report falls at the end of the first aligned cycle
+at every point. ``tri`` rises before ``hold``, because the match drives it while the hold flop's
+clock to output is still under way. The CPU time is that of the whole bench at the corner, run
+with more runs than cores on the machine, so it lies above the figure of a CI run. With the detector's hold stage
 started from the reference side instead (the planted fault ``detector_stage_from_reference``),
 the hold and ``tri`` do not rise within 6 ns and the pump stop at ff is the whole 8 ns window.
 
@@ -585,27 +605,25 @@ detector-crossings`` runs the same with two runs at a time, and the two crossing
 schematic:
 
 ======================================  =========  =========  =========  =========  =========  =========
-Figure (schematic)                      N=20 tt    N=20 ss    N=20 ff    N=28 tt    N=28 ss    N=28 ff  
+Figure (schematic)                      N=20 tt    N=20 ss    N=20 ff    N=28 tt    N=28 ss    N=28 ff
 ======================================  =========  =========  =========  =========  =========  =========
-hold trip, lag (ns)                     1.56       1.97       1.24       1.56       1.97       1.24     
-pump stop after the divided edge (ns)   2.06       2.79       1.54       2.06       2.79       1.54     
-tri after the divided edge (ns)         1.81       2.36       1.39       1.81       2.36       1.39     
-long-pulse report, DN side, lag (ns)    0.71       0.92       0.59       0.71       0.92       0.59     
-long-pulse report, UP side, lag (ns)    0.73       0.93       0.57       0.73       0.93       0.57     
-report below the hold (ns)              0.83       1.04       0.65       0.83       1.04       0.65     
-in-lock UP / DN pulse (ns)              0.59/0.62  0.88/0.84  0.46/0.44  0.59/0.62  0.88/0.84  0.46/0.44
+hold trip, lag (ns)                     1.56       1.97       1.24       1.56       1.97       1.24
+pump stop after the divided edge (ns)   2.06       2.78       1.54       2.06       2.78       1.54
+tri after the divided edge (ns)         1.81       2.36       1.39       1.81       2.36       1.39
+long-pulse report, DN side, lag (ns)    0.71       0.92       0.59       0.71       0.92       0.59
+long-pulse report, UP side, lag (ns)    0.74       0.92       0.57       0.74       0.92       0.57
+report below the hold (ns)              0.82       1.04       0.65       0.82       1.04       0.65
+aligned cycles until the report falls   1          1          1          1          1          1
+in-lock UP / DN pulse (ns)              0.58/0.61  0.88/0.84  0.44/0.42  0.59/0.61  0.88/0.84  0.44/0.43
 ======================================  =========  =========  =========  =========  =========  =========
 
 The stages start on DN and UP, not on div, so N moves no figure by more than 0.05 ns; the
-divided clock's high and low times are all that N changes in the bench. These runs took the pump
-stop as the last crossing of 10 % within a fixed 6 ns and the on value from 1.35 to 1.55 ns after
-the edge. On the same waveforms at N = 24 that measurement and the present one give pump stops
-within 0.01 ns of each other at all five points.
+divided clock's high and low times are all that N changes in the bench.
 
-blk_pfdcp still runs on the new cells (``signoff sim signoff/bogvco.toml blk_pfdcp --corner tt``,
-schematic): the hold stays clear after a 1 ns lag, its power-up copy keeps ``tri`` high until
-``clr`` and clears 0.34 ns after it, and its static pump currents at 1.5 V are 50.16 uA (UP) and
-49.38 uA (DN), 1.57 % apart. Its other figures are in its run log and are not quoted here.
+blk_pfdcp runs on the cells of 118ad73 on the bias cell (``signoff sim benches/crossings.toml
+blk_pfdcp --corner tt``, schematic): the hold stays clear after a 1 ns lag, its power-up copy keeps
+``tri`` high until ``clr`` and clears 0.32 ns after it, and its static pump currents at 1.5 V are
+51.06 uA (UP) and 50.29 uA (DN), 1.52 % apart. Its other figures are in its run log and are not quoted here.
 
 ``lvlshift``: vcc vddl gnd up dn up_h up_hb dn_h dn_hb. Two matched channels, UP and DN skew
 within 50 ps.

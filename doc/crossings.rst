@@ -194,53 +194,59 @@ more than 2 ps.
 Detector and pump (detector)
 ----------------------------
 
-At N = 24, the detector bench as CI runs it, with its ideal 20 uA.
+At N = 24, the detector bench as CI runs it, with its ideal 20 uA, on the cells of 118ad73
+(``signoff sim -j 4 benches/crossings.toml detector blk_pfdcp --corner
+ss_cold,ff_hot,ss_bcs,ff_wcs``, and the detector bench at tt). The CPU times come from runs that
+shared the machine's eight cores with more runs than cores.
 
 =====================================  ========  ========  ========  ========  ========
 Figure (schematic)                     tt        ss -40 C  ff 125 C  ss bcs    ff wcs
 =====================================  ========  ========  ========  ========  ========
-hold trip, lag (ns)                    1.56      2.06      1.31      1.52      1.64
-pump stop after the divided edge (ns)  2.06      2.82      1.79      2.31      1.96
-tri after the divided edge (ns)        1.81      2.46      1.53      1.90      1.81
-hold after the divided edge (ns)       1.98      2.70      1.67      2.13      1.93
+hold trip, lag (ns)                    1.56      2.11      1.31      1.52      1.64
+pump stop after the divided edge (ns)  2.06      2.81      1.79      2.31      1.96
+tri after the divided edge (ns)        1.81      2.45      1.53      1.90      1.81
+hold after the divided edge (ns)       1.98      2.69      1.66      2.13      1.92
 pump on current (uA)                   46.0      47.2      43.9      43.5      47.4
 pump stop window (ns)                  7.96      7.87      7.99      7.87      8.00
-long-pulse report, DN side, lag (ns)   0.71      1.02      0.58      0.67      0.79
-long-pulse report, UP side, lag (ns)   0.69      1.03      0.61      0.73      0.77
-report below the hold (ns)             0.85      1.03      0.70      0.79      0.85
-in-lock UP pulse (ns)                  0.59      0.78      0.57      0.86      0.46
-in-lock DN pulse (ns)                  0.62      0.79      0.56      0.84      0.44
-CPU (min)                              3.05      3.36      3.07      3.01      2.97
+long-pulse report, DN side, lag (ns)   0.71      1.02      0.58      0.72      0.79
+long-pulse report, UP side, lag (ns)   0.74      1.03      0.60      0.73      0.72
+report below the hold (ns)             0.83      1.08      0.70      0.79      0.85
+aligned cycles until the report falls  1         1         1         1         1
+in-lock UP pulse (ns)                  0.58      0.78      0.57      0.87      0.44
+in-lock DN pulse (ns)                  0.61      0.80      0.56      0.84      0.42
+CPU (min)                              3.48      5.01      3.91      3.79      4.40
 =====================================  ========  ========  ========  ========  ========
 
 Every detector row of the project's own holds at the four crossings: the hold trip is at least
-1.31 ns (row: at least 1.1), the pump stops within 2.82 ns (at most 3), the long-pulse report
+1.31 ns (row: at least 1.1), the pump stops within 2.81 ns (at most 3), the long-pulse report
 sets at a lag of 0.58 ns or more (at least 0.2) and 0.70 ns or more before the hold (at least
-0.05). The longest pump stop is at ss_cold, 0.18 ns inside the row. ss_bcs has the longest
-in-lock pulse (0.86 ns, slow logic at 125 C).
+0.05), and it falls at the end of the first aligned cycle (at most 1). The longest pump stop is
+at ss_cold, 0.19 ns inside the row. ss_bcs has the longest in-lock pulse (0.87 ns, slow logic at
+125 C).
 
 Phase detector, level shifters and pump (blk_pfdcp)
 ---------------------------------------------------
 
-The pump and its level shifters on the bias cell.
+The pump and its level shifters on the bias cell, every column from the same runs as the detector
+bench's (blk_pfdcp at tt with ``--corner tt``).
 
 =======================================  ========  ========  ========  ========  ========
 Figure (schematic)                       tt        ss -40 C  ff 125 C  ss bcs    ff wcs
 =======================================  ========  ========  ========  ========  ========
-in-lock UP pulse (ps)                    571       761       542       802       420
-in-lock DN pulse (ps)                    571       761       541       801       419
-charge a cycle, in phase (fC)            2.46      2.01      -0.25     -6.58     0.88
-charge gain, code 4 (uA)                 46.95     35.94     68.60     68.07     34.59
-reset delay (ps)                         190       241       190       268       140
-level shifter delay (ps)                 353       492       359       553       238
-level shifter UP - DN skew (ps)          -22.2     -27.1     -24.1     -28.9     -16.6
-long-pulse report, DN lag (ps)           700       950       600       700       750
-long-pulse report, UP lag (ps)           750       1000      600       700       750
+in-lock UP pulse (ps)                    569       757       539       798       418
+in-lock DN pulse (ps)                    568       757       538       798       417
+charge a cycle, in phase (fC)            2.48      2.04      -0.21     -6.51     0.84
+charge gain, code 4 (uA)                 46.81     36.00     68.66     68.15     34.41
+reset delay (ps)                         190       241       190       269       140
+level shifter delay (ps)                 353       492       359       554       239
+level shifter UP - DN skew (ps)          -22.3     -27.0     -24.2     -29.2     -17.0
+long-pulse report, DN lag (ps)           700       1000      600       700       750
+long-pulse report, UP lag (ps)           700       1000      600       700       750
 hold trip, lag (ps)                      1550      2050      1300      1500      1600
 hold after a 1 ns lag (V)                0.000     0.000     0.000     0.000     0.000
-hold after the divided edge (ns)         1.97      2.69      1.66      2.12      1.93
-tri after the divided edge (ns)          1.81      2.45      1.53      1.90      1.81
-power-up copy, tri clear after clr (ns)  0.34      0.46      0.32      0.47      0.25
+hold after the divided edge (ns)         1.97      2.68      1.66      2.11      1.92
+tri after the divided edge (ns)          1.81      2.45      1.53      1.89      1.81
+power-up copy, tri clear after clr (ns)  0.32      0.44      0.30      0.45      0.24
 preset settling (ns)                     526       622       417       451       578
 C1 left from vmid after the preset (mV)  -21.8     -59.9     -5.6      -6.5      -56.3
 static UP current at 1.5 V (uA)          51.06     38.17     71.20     61.92     38.22
@@ -248,33 +254,26 @@ static DN current at 1.5 V (uA)          50.29     37.64     75.00     78.93    
 UP less DN over their mean (%)           1.5       1.4       -5.2      -24.2     2.4
 UP change at 1.9 V (%)                   -2.3      -2.3      -27.0     -32.4     -0.5
 DN change at 1.1 V (%)                   -1.13     -0.78     -0.76     -0.52     -2.20
-leakage at 1.5 V with tri high (nA)      -0.000    -0.002    0.078     0.066     -0.000
+leakage at 1.5 V with tri high (nA)      -0.021    -0.002    0.248     0.064     0.008
 =======================================  ========  ========  ========  ========  ========
 
-In ``make crossings`` the ss_cold run stopped at the operating point of its leakage step (tri and
-DN held high, the output forced to 1.1 V): gmin stepping, source stepping and the transient
-operating point failed, so signoff voided the whole run, and because one run gave no value it gave
-the row crossing_pfdcp_hold_clear no value at any point. The step is now one transient from the
-static copy's quiet state, with tri and DN rising at 10 ns and the output held at 1.5, 1.1 and
-1.9 V for 300 ns each, the current averaged over the last 20 ns of each. The ss_cold column is
-from the bench so changed (``signoff sim -j 2 benches/crossings.toml blk_pfdcp --corner
-ss_cold,tt``, commit 7544ff8), whose other figures at tt equal those of the first run to every
-printed digit. The row holds at both points (0.000 V). The transient's leakage is an upper bound
-that still holds settling current: at tt it gives 0.000, -0.021 and -0.511 nA at 1.1, 1.5 and
-1.9 V, and -0.002 and -0.616 nA at ss_cold, where the operating points of the first run gave
--0.000 nA at tt at every voltage. Every figure lies far inside the 100 nA of leakage that the
-holdover estimate assumes.
+The leakage step is one transient from the static copy's quiet state, with tri and DN rising at
+10 ns and the output held at 1.5, 1.1 and 1.9 V for 300 ns each, the current averaged over the last
+20 ns of each, because an operating point with tri and DN held high was not found at ss_cold (note
+on blk_pfdcp at ss and -40 C). The row holds at every point (0.000 V). The transient's leakage is
+an upper bound that still holds settling current, and every figure lies far inside the 100 nA of
+leakage that the holdover estimate assumes.
 
-The pump's current follows the bias cell: the charge gain runs from 34.6 uA (ff_wcs) to 68.6 uA
-(ff_hot), against 47.0 uA at tt. At the hot crossings the UP source runs out of headroom. At
+The pump's current follows the bias cell: the charge gain runs from 34.4 uA (ff_wcs) to 68.7 uA
+(ff_hot), against 46.8 uA at tt. At the hot crossings the UP source runs out of headroom. At
 1.5 V it gives 61.9 uA against DN's 78.9 uA at ss_bcs (-24.2 %), and -5.2 % at ff_hot, and at
 1.9 V it loses 27 and 32 %. At the sign-off corners the pump bench's static phase error holds.
 At ss_bcs the offset that balances the charge, the in-lock pulse times (I_DN - I_UP)/I_UP, comes
 by arithmetic to 0.8 ns x 17.0/61.9 = 0.22 ns, above the specification's 150 ps. That was not
 simulated in the loop, and no crossing row judges it.
 
-The in-lock pulse spans 420 ps (ff_wcs) to 802 ps (ss_bcs), against the design point of 0.4 to
-0.8 ns for the reset path, and the detector bench gives 0.44 to 0.86 ns over the same crossings.
+The in-lock pulse spans 418 ps (ff_wcs) to 798 ps (ss_bcs), against the design point of 0.4 to
+0.8 ns for the reset path, and the detector bench gives 0.42 to 0.87 ns over the same crossings.
 
 Bias (blk_bias)
 ---------------

@@ -1327,6 +1327,13 @@ The rows below are the cases that it found.
      - The buffer's tail sized for 400 mVpp at ff and 3.6 GHz with its drawn wires, judged by the
        outbuf configuration.
      - Not built yet; outbuf:spec:outbuf_swing and cell-outbuf stand in ``signoff/pending``.
+   * - K8
+     - wide stayed set after acquisition, because long pulses alone clocked its flops, so some
+       starts never locked at ff.
+     - serious
+     - A report flop takes the long-pulse flops as each cycle ends, and they clear between
+       pulses.
+     - Row detector_wide_clears; model cold_start.
 
 Review of the plan beyond the specification
 -------------------------------------------

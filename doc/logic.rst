@@ -30,7 +30,7 @@ ref       in    125 MHz reference, the logic's clock (rising edge)
 rst_n     in    asynchronous reset, active low
 div       in    divided clock from the pulse-swallow counter (rising edge is the divided edge)
 hold      in    the pfd cell's hold flop
-wide      in    the pfd cell's long-pulse report, high until its next sample
+wide      in    the pfd cell's long-pulse report of its last completed cycle
 sclk      in    SPI clock, mode 0, at most 15 MHz
 csn       in    SPI chip select, active low
 mosi      in    SPI data in
@@ -274,8 +274,9 @@ band of the first loop's osc bench at tt (schematic) and a scale that each case 
 instead hold the divided clock at a fixed share of its target. The converter is a piecewise-linear
 C against vctrl built from the band 4 slopes of that bench, C = 0.5 at vmid (1.4977 V). The
 detector resets 0.2 ns after its second edge, its hold sets when DN is still high 2 ns after a
-divided edge while arm is high and clears only on clr, and wide reports a pulse longer than
-0.9 ns until the next divided edge. The pump gives 46.6 uA at code 4, scaled as (4 + code)/8,
+divided edge while arm is high and clears only on clr. wide is taken at each reset, high when
+the first edge of the cycle led the second by more than 0.7 ns and low otherwise, and clr clears
+it. The pump gives 46.6 uA at code 4, scaled as (4 + code)/8,
 and is tri-stated by off or hold. The filter is R = 3.8 kohm, C1 = 54 pF and C2 = 3.4 pF, solved
 exactly between slots, and preset drives vctrl to vmid while C1 follows through R. The divider
 is a phase accumulator, held at its terminal count after align rises until a reference edge or
@@ -288,11 +289,10 @@ running through it. Every wait in the bench gives up after a bound and the whole
 The Icarus test (``tb/reset_test.sv``) drives rst_n low and then high with every other input
 unknown, and counts the output bits that are X or Z.
 
-The figures below come from one run of ``python3 -m bogvco.logic`` at commit 95dbe41 from a
-clean build (the loop model, 51 checks, 0 failures, 0 unknown outputs). Lint and mapping took
-0.02 CPU-minutes, the build of the bench 0.73 with one compile job, and the command itself 0.02
-(the Icarus build and both simulations, of which the Verilator bench takes 0.6 s). The same run
-through ``signoff sim signoff/bogvco.toml logic`` gives the same figures. Every figure is from
+The figures below come from one run of ``python3 -m bogvco.logic`` at commit 118ad73 from a
+clean build (the loop model, 51 checks, 0 failures, 0 unknown outputs), which took 1.08
+CPU-minutes in all, most of it the build of the bench with one compile job; the Verilator bench
+itself runs in under 1 s. Every figure is from
 the loop model, not from a transistor netlist.
 
 =====================  =========  ==========================================================
@@ -343,7 +343,7 @@ V6_running_no_flag     V6         20 us of reference with the divided clock at 1
 W2_search_outage       W2         N = 28, Td 1.2: a 1 us outage in each of the four steps of the search, each counted again, lock at band 7
 G4_restart_search      G4         restart at N = 20 during the search, the search runs again from its settling cycles, lock 3.20 us after the second command at the band of restart_n20
 W3_band_settled        W3         over every sequence of the bench, the band last changed at least 64 ns before the preset opened
-K3_single_edge         K3         a single rising or falling edge 104 to 132 ns after the flag, at four points of the watchdog's cycle: lor stays set with no clr, no align and no counter hold, both clocks run without a gap, hold and off stay set with no pump charge, en falls 3.01 us after the flag and before the preset, arm falls with it, relock from vmid at most 1.78 us after the return with en, arm and align low until lock
+K3_single_edge         K3         a single rising or falling edge 104 to 132 ns after the flag, at four points of the watchdog's cycle: lor stays set with no clr, no align and no counter hold, both clocks run without a gap, hold and off stay set with no pump charge, en falls 3.01 us after the flag and before the preset, arm falls with it, relock from vmid at most 1.59 us after the return with en, arm and align low until lock
 K3_return_timeout      K3         a return of three falling edges at eight points, stopped before the watchdog's clear: clr and align on one watchdog edge 20.4 to 28.4 ns after the last edge, the counter held at its terminal count and released by its own 12 ns time-out, longest divided-clock gap 20.6 ns, hold 2.0 ns after the first divided edge (93 fC of pump charge before it, none after), lor again 9.18 to 9.19 periods after the last edge (the counter's hold stretches one sample interval), en falls 3.01 us after that flag, relock from vmid
 K3_lor_seen_read       K3         after a 300 ns outage and its relock, a BAND read leaves lor_seen set, STATUS reads 0x11 and clears it, an NDIV read leaves it clear, and STATUS then reads 0x01
 K3_outage_windows      K3         0.8 and 2.0 us outages (3.1 and 7.8 windows) stopped at window cycles 1, 3, 16 and 31 with lor_gate clear: hold set at the flag, arm high throughout, lock falls with lor and returns within 1.44 us, en open throughout, no held window and no storm drop, divided error at most 0.92 % from the flag through the relock and 1.11 % before the flag

@@ -306,8 +306,10 @@ Parts
      - XSPICE reset-type detector (``model/detector.sp``) whose in-lock pulse is the measured one,
        and clr clears it. The hold, armed by arm, samples DN without UP at the hold's lag after
        each divided edge, rises at the measured time after that edge and is cleared only by clr.
-       The long-pulse report samples DN without UP at the DN sampler's lag after the divided
-       edge and UP without DN at the UP sampler's lag after the reference edge.
+       The long-pulse flops sample DN without UP at the DN sampler's lag after DN rises and UP
+       without DN at the UP sampler's lag after UP rises, each only while its pulse is still
+       high, and are held clear while UP and DN are both low. The report takes their OR as the
+       cycle's later pulse ends, and clr clears it.
      - detector pulse_s, hold_lag_s, hold_rise_s, wide_dn_lag_s, wide_up_lag_s
    * - Pump
      - Current gain(code) × (UP − DN) into vctrl, tri-stated while off or hold is high after the
@@ -537,7 +539,8 @@ the gain check and the fit of these figures used the band curves' gain:
      -
      - 12 a corner
 
-The block figures that set the behavioural loop at each corner, from the runs above:
+The block figures that set the behavioural loop at each corner, from the runs above in the model
+bench at tt, ss and ff on the cells of 118ad73 (schematic):
 
 .. list-table::
    :header-rows: 1
@@ -547,25 +550,25 @@ The block figures that set the behavioural loop at each corner, from the runs ab
      - ss
      - ff
    * - in-lock pulse (ps)
-     - 550
-     - 777
-     - 401
+     - 568
+     - 803
+     - 414
    * - hold lag, hold rise after the divided edge (ns)
-     - 0.75, 2.01
-     - 1.15, 2.84
-     - 0.55, 1.47
+     - 1.55, 1.97
+     - 1.95, 2.57
+     - 1.15, 1.51
    * - long-pulse lags, DN and UP samplers (ns)
-     - 0.15, 0.15
-     - 0.25, 0.25
-     - 0.15, 0.15
+     - 0.65, 0.65
+     - 0.85, 0.85
+     - 0.55, 0.55
    * - tri to pump off, divided edge to pump off (ns)
-     - 1.07, 3.15
-     - 1.94, 4.90
-     - 0.68, 2.20
+     - 0.24, 2.05
+     - 0.36, 2.71
+     - 2.56, 3.95
    * - divider latency at 3.0 GHz (ps)
-     - 542
-     - 727
-     - 409
+     - 555
+     - 746
+     - 418
    * - kit flip-flop clock to output (ps)
      - 222
      - 313
