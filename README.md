@@ -36,41 +36,42 @@ that the pump shows in the ten transistor cycles in place of its own, since the 
 ideal edge hides it. Random jitter is an estimate from .noise and the impulse sensitivity
 function, never a transient figure.
 
-Every figure in the tables below comes from one `.ci/run` on a clean clone of commit e32cfff
+Every figure in the tables below comes from one `.ci/run` on a clean clone of commit aae160e
 (schematic, with ecl_inv and combiner extracted, unless marked model).
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| Phase error, last 20 reference cycles of the 0.6 us settling run, with the transistors' static offset (ps) | 49.4 | 59.8 | 20.1 | at most 150 | lock bench, settling run (oscillator and divider fitted) with the offset of the ten transistor cycles, schematic |
-| Static offset of the transistor pump in the loop (ps) | -27.9 | -32.9 | 19.7 |  | lock bench, ten cycles on transistors, schematic |
+| Phase error, last 20 reference cycles of the 0.6 us settling run, with the transistors' static offset (ps) | 48.7 | 60.5 | 19.6 | at most 150 | lock bench, settling run (oscillator and divider fitted) with the offset of the ten transistor cycles, schematic |
+| Static offset of the transistor pump in the loop (ps) | -28.2 | -33.6 | 19.6 |  | lock bench, ten cycles on transistors, schematic |
 | Count between divided edges less N, 10 cycles | 0 | 0 | 0 | 0 | lock bench, ten cycles on transistors, schematic |
-| Correction of a 1 ns error over 10 cycles (%) | 85.2 | 97.1 | 93.3 | at least 10 | lock bench, ten cycles on transistors, schematic |
-| Model against transistors, same 1 ns step, largest difference (% of the step) | 12.1 | 19.2 | 5.84 | at most 20 (stretch) | lock bench, behavioural loop against ten cycles on transistors |
+| Correction of a 1 ns error over 10 cycles (%) | 85.2 | 97.2 | 93.3 | at least 10 | lock bench, ten cycles on transistors, schematic |
+| Model against transistors, same 1 ns step, largest difference (% of the step) | 11.8 | 19.4 | 5.78 | at most 20 (stretch) | lock bench, behavioural loop against ten cycles on transistors |
 | Band and lock vctrl (V) | 4, 1.469 | 5, 1.505 | 3, 1.424 | | lock bench, open-loop runs, schematic |
 | Oscillator gain at the lock point (GHz/V) | 3.24 | 2.30 | 2.84 |  | lock bench, open-loop runs, schematic |
 | Band cover, C from 0.1 to 0.9 (GHz) | 1.397 to 5.038 | 1.151 to 3.963 | 1.718 to 6.496 | 2.4 to 3.6 inside | osc bench, schematic |
 | Smallest overlap of adjacent bands (band) | 0.671 | 0.690 | 0.656 | at least 0.25 | osc bench, schematic |
 | Largest Td fit error of a band (%) | 3.95 | 3.82 | 4.42 | at most 10 | osc bench, schematic |
-| Loop bandwidth, every band and N that can lock (MHz) | 1.63 to 4.11 (19 points) | 1.89 to 3.41 (17 points) | 2.00 to 4.51 (15 points) | 1.5 to 5 | model bench, loop gain from the oscillator gain measured on transistors at each lock point (model) |
+| Loop bandwidth, every band and N that can lock (MHz) | 1.63 to 4.11 (19 points) | 1.90 to 3.42 (17 points) | 2.00 to 4.51 (15 points) | 1.5 to 5 | model bench, loop gain from the oscillator gain measured on transistors at each lock point (model) |
 | Phase margin, same points (deg) | 55.2 | 56.9 | 54.5 | at least 50 | model bench, loop gain (model) |
-| Random jitter 10 kHz to 20 MHz at C = 0.1, 0.5, 0.9 (ps rms, estimate) | 3.88, 3.40, 2.91 | 3.69, 3.19, 2.82 | 3.90, 3.39, 3.24 | at most 6 (4 stretch) | model bench, noise budget: estimate from .noise and the impulse sensitivity function (model) |
+| Random jitter 10 kHz to 20 MHz at C = 0.1, 0.5, 0.9 (ps rms, estimate) | 3.88, 3.40, 2.91 | 3.68, 3.18, 2.82 | 3.91, 3.39, 3.24 | at most 6 (4 stretch) | model bench, noise budget: estimate from .noise and the impulse sensitivity function (model) |
 | Jitter points: C as run, band and N at C = 0.1, 0.5, 0.9 | 0.100, 0.500, 0.899; 2 and 24, 3 and 20, 6 and 24 | 0.100, 0.500, 0.899; 4 and 24, 5 and 20, 7 and 20 | 0.101, 0.500, 0.900; 1 and 26, 2 and 22, 3 and 22 | C within 0.02 (own row) | model bench, ring on transistors at each point (schematic, ring cells extracted) |
 | Jitter points: ring frequency less N x 125 MHz (%) | -1.18, +0.54, +0.58 | +0.50, -0.02, +4.10 | -1.13, +0.08, +0.38 |  | model bench, ring on transistors at each point |
-| Reference spur (dBc) | -58.7 | -57.6 | -59.6 | at most -35 (stretch) | model bench, pump ripple in lock and the measured oscillator gain (model) |
+| Reference spur (dBc) | -58.8 | -57.7 | -60.5 | at most -35 (stretch) | model bench, pump ripple in lock and the measured oscillator gain (model) |
 | Cold start, worst of reset at N = 24 and restart at 20, 22, 26 and 28 (us) | 3.20 | 3.20 | 3.30 | at most 5 | model bench, behavioural loop with the logic (model) |
 | Loss-of-reference flag, worst of the stops in lock and during a search (periods) | 8.24 | 9.64 | 8.17 | at most 16 | model bench, behavioural loop with the logic (model) |
-| Holdover error at clk_p and clk_n, 2 us after the flag (%) | 0.230 | 0.250 | 0.591 | at most 1 | model bench, behavioural loop with the logic (model) |
+| Holdover error at clk_p and clk_n, 2 us after the flag (%) | 0.227 | 0.245 | 0.591 | at most 1 | model bench, behavioural loop with the logic (model) |
 | Relock, worst of the short outages and one long (us) | 1.49 | 1.49 | 1.49 | at most 3 | model bench, behavioural loop with the logic (model) |
 | Behavioural oscillator gain against the measured, worst lock point (%) | 0.93 | 0.78 | 1.52 | at most 5 (bench stops) | model bench (model against schematic) |
-| Static phase error, 12 mismatch samples, least to greatest (ps) | -32.0 to 16.7 | -36.3 to 38.1 | 17.8 to 54.1 | -150 to 150 | pump bench, untrimmed, fixed seeds, schematic |
+| Static phase error, 12 mismatch samples, least to greatest (ps) | -52.7 to 7.5 | -70.3 to 30.1 | 12.9 to 56.3 | -150 to 150 | pump bench, untrimmed, fixed seeds, schematic |
 | Narrowest output pulse through enable, disable and loss of reference (period) | 0.464 | 0.462 | 0.470 | at least 0.40 | output bench, buffer clocked by the ring, schematic |
 | Power from both supplies at 3.0 GHz, 50 ohm per side (mW) | 58.0 | | | at most 80 (tt) | power bench, whole PLL locked, schematic |
 | Hold trip, reference lag at N = 24 (ns) | 1.56 | 1.97 | 1.24 | at least 1.1 (own row) | detector bench, schematic |
 | Pump stop after the divided edge of a missing reference edge (ns) | 2.06 | 2.78 | 1.54 | at most 3 (own row) | detector bench, schematic |
 | Long-pulse report, reference lag (ns) | 0.707 | 0.917 | 0.587 | at least 0.2 (own row) | detector bench, schematic |
-| Long-pulse report, divided-clock lag (ns) | 0.686 | 0.932 | 0.571 | at least 0.2 (own row) | detector bench, schematic |
-| Hold trip less the larger long-pulse lag (ns) | 0.855 | 1.04 | 0.65 | at least 0.05 (own row) | detector bench, schematic |
-| In-lock UP and DN pulse (ns) | 0.616 | 0.877 | 0.456 |  | detector bench, schematic |
+| Long-pulse report, divided-clock lag (ns) | 0.736 | 0.924 | 0.571 | at least 0.2 (own row) | detector bench, schematic |
+| Hold trip less the larger long-pulse lag (ns) | 0.826 | 1.04 | 0.65 | at least 0.05 (own row) | detector bench, schematic |
+| Long-pulse report, aligned cycles until it falls after a 1.46 ns lead (cycles) | 1 | 1 | 1 | at most 1 (own row) | detector bench, schematic |
+| In-lock UP and DN pulse (ns) | 0.613 | 0.876 | 0.444 |  | detector bench, schematic |
 | Loop filter resistance (kohm) | 3.988 | 4.462 | 3.567 | 2.9 to 6.2 (own row) | filter bench, schematic |
 | Loop filter zero (kHz) | 773.6 | 628.5 | 961.1 | 390 to 1150 (own row) | filter bench, schematic |
 
@@ -101,19 +102,19 @@ Both drawn cells have zero DRC errors and an LVS match in the same run (doc/layo
 
 | Bench CPU (min) | tt | ss | ff | Budget |
 |---|---|---|---|---|
-| osc | 3.74 | 6.26 | 6.36 | 10 |
-| lock | 11.95 | 13.73 | 14.59 | 15 |
-| model, whole | 17.1 | 24.8 | 22.9 | 17 |
-| model, of which the noise budget | 5.22 | 7.43 | 5.01 | 5 |
-| detector | 2.23 | 2.01 | 2.34 | 3 |
-| output | 1.40 | 1.77 | 1.73 | 3 |
-| filter | 0.006 | 0.006 | 0.006 |  |
-| pump, 12 samples (sum) | 7.44 | 7.15 | 8.16 | 12 a corner |
-| power | 2.90 | | | 8 |
-| logic | 0.86 | | | |
-| flow | 4.11 | | | |
-| bring-up | 0.29 | | | |
-| ring (signoff/ring.toml) | 0.70 | 0.49 | 0.62 | |
+| osc | 4.73 | 8.13 | 8.02 | 10 |
+| lock | 16.18 | 18.15 | 19.39 | 15 |
+| model, whole | 22.3 | 31.7 | 29.3 | 17 |
+| model, of which the noise budget | 6.54 | 9.51 | 6.92 | 5 |
+| detector | 4.15 | 3.77 | 4.21 | 3 |
+| output | 1.86 | 2.30 | 2.50 | 3 |
+| filter | 0.009 | 0.008 | 0.007 |  |
+| pump, 12 samples (sum) | 10.73 | 10.17 | 11.25 | 12 a corner |
+| power | 4.25 | | | 8 |
+| logic | 1.13 | | | |
+| flow | 5.13 | | | |
+| bring-up | 0.32 | | | |
+| ring (signoff/ring.toml) | 0.60 | 0.45 | 0.66 | |
 
 The three planted faults are caught: the watchdog counting only from the hold (logic bench), the
 detector's hold stage started by UP instead of DN (detector bench, row detector_pump_stop) and the
@@ -121,29 +122,38 @@ loop filter's zero resistor drawn twice its length (filter bench, row filter_res
 the model's least margin from 56.3 to 37.4 degrees and its greatest bandwidth from 3.68 to 5.66
 MHz at tt in one model bench run outside CI, doc/model.rst), and so are the bring-up driver taking
 a clear busy bit as lock (bringup bench) and an open tail strap in ecl_inv's layout (LVS of
-signoff/ring.toml). That CI run took 34.1 minutes on eight cores with nothing else running and
-175 CPU minutes in all (172 user, 3 system), against the 200 budgeted. It ended SIGNOFF PASS for
-both configurations, with 34 of 34 specification items and 4 of 4 faults passed in bogvco and
-2 of 2 and 1 of 1 in ring. A first clean-clone run of 81a3c5d on the same machine, 1.5 hours
-earlier, gave every figure of both configurations the same and took 42.6 minutes and 228 CPU
-minutes, every bench 1.25 to 1.56 times its CPU here, so the CPU time of this machine moves by that
-much from run to run. The model bench and its noise budget are over their own budgets, which
-`signoff/pending` lists.
+signoff/ring.toml). That CI run took 45.2 minutes on eight cores with nothing else running and
+235 CPU minutes in all (231 user, 4 system), against the 200 budgeted. It ended SIGNOFF PASS for
+both configurations, with 35 of 35 specification items and 4 of 4 faults passed in bogvco and
+2 of 2 and 1 of 1 in ring. Against the clean-clone run of e32cfff (175 CPU minutes) the osc
+bench, which holds no pfd cell, took 1.26 to 1.30 times its CPU and the other benches 0.86 to
+1.47 times, as a run of 81a3c5d (228) had before that, so the CPU time of this machine moves by
+that much from run to run. The detector bench took 1.6 to
+1.9 times its CPU of that run: its run with the reference late after clr adds about 0.67 CPU
+minutes a corner (one deck run alone with and without it, 3.93 against 3.26 CPU minutes at tt,
+after this CI run). The lock, model, noise budget and detector benches are over their own budgets
+in this run and the whole run over its 200, which `signoff/pending` lists.
+
+The twelve mismatch samples of the pump bench are not the draws of the run of e32cfff: the pfd
+cell gained five kit cells, so the devices that follow them in the netlist take other draws from
+the same seed.
 
 The whole loop on transistors was run once outside CI at each corner (`make lock-whole`): at tt
 over 0.6 us its last 20 cycles lie within 6.9 ps of the two-run form (49.1 CPU minutes), at ff
 over 0.3 us within 6.0 ps (43.9), and at ss over 0.6 us 10.3 to 14.6 ps from the two-run form
-(53.6, schematic cells); doc/model.rst and the note on the lock's static offset give them. The block benches ran once at the four crossings on the bias cell
-(`make crossings`, run of 5fa237a, doc/crossings.rst); the cases still open there are on
+(53.6, schematic cells), all on the pfd cell before its long-pulse report took the last cycle;
+doc/model.rst and the note on the lock's static offset give them. The block benches ran once at the four crossings on the bias cell
+(`make crossings`, run of 5fa237a, and the detector bench and blk_pfdcp again on the cells of
+118ad73, doc/crossings.rst); the cases still open there are on
 `signoff/pending`.
 
-![Tuning curves at tt, osc bench, CI run of e32cfff, schematic with ecl_inv and combiner extracted](doc/plots/tuning_tt.png)
+![Tuning curves at tt, osc bench, CI run of aae160e, schematic with ecl_inv and combiner extracted](doc/plots/tuning_tt.png)
 
-![Lock transient at tt, lock bench, CI run of e32cfff, schematic with ecl_inv and combiner extracted](doc/plots/lock_tt.png)
+![Lock transient at tt, lock bench, CI run of aae160e, schematic with ecl_inv and combiner extracted](doc/plots/lock_tt.png)
 
-![Cold start at tt, model bench, CI run of e32cfff, model](doc/plots/cold_start_tt.png)
+![Cold start at tt, model bench, CI run of aae160e, model](doc/plots/cold_start_tt.png)
 
-![Phase noise by source at ff and C = 0.1, the largest total jitter, model bench, CI run of e32cfff, model, estimate from .noise and the impulse sensitivity function](doc/plots/phase_noise.png)
+![Phase noise by source at ff and C = 0.1, the largest total jitter, model bench, CI run of aae160e, model, estimate from .noise and the impulse sensitivity function](doc/plots/phase_noise.png)
 
 ## Use
 
