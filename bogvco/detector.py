@@ -74,6 +74,11 @@ def edges(time, value, level, rising=True):
     return np.asarray(found, dtype=float)
 
 
+def nearest_lags(own, other):
+    """Lag of the other clock's nearest edge behind each own edge."""
+    return np.array([other[np.argmin(np.abs(other - edge))] - edge for edge in own])
+
+
 def pair_lag(own, other, at):
     """Lag of the other clock's nearest edge behind the own edge at or before `at`."""
     before = own[own <= at]
@@ -100,7 +105,7 @@ def lag_at_set(time, own_clock, other_clock, flag, level, start):
     own = own[(own > start) & (own < time[-1] - 4e-9)]
     if own.size == 0:
         raise BenchError("no whole cycle after the start")
-    return max(other[np.argmin(np.abs(other - edge))] - edge for edge in own)
+    return float(np.max(nearest_lags(own, other)))
 
 
 def pulse_widths_near_zero(time, divided, reference, up, down, level, start):
@@ -110,7 +115,7 @@ def pulse_widths_near_zero(time, divided, reference, up, down, level, start):
     own = own[own > start]
     if own.size == 0 or other.size == 0:
         raise BenchError("no cycles after the start")
-    lags = np.array([other[np.argmin(np.abs(other - edge))] - edge for edge in own])
+    lags = nearest_lags(own, other)
     index = int(np.argmin(np.abs(lags)))
     if abs(lags[index]) > NEAR_ZERO:
         raise BenchError(f"no cycle within {NEAR_ZERO * 1e12:.0f} ps of zero lag")
@@ -142,7 +147,7 @@ def clear_cycles(time, divided, reference, flag, level, start):
     own = own[(own > start) & (own < time[-1] - 1e-9)]
     if own.size == 0 or other.size == 0:
         raise BenchError("no cycles in the clear run")
-    lags = np.array([other[np.argmin(np.abs(other - edge))] - edge for edge in own])
+    lags = nearest_lags(own, other)
     late = np.nonzero(lags > LATE_LAG)[0]
     if late.size == 0:
         raise BenchError("the clear run has no late cycle")

@@ -602,7 +602,7 @@ the hold and ``tri`` do not rise within 6 ns and the pump stop at ff is the whol
 At N = 20 and 28 (the benches ``detector_n20`` and ``detector_n28``, which no row reads, from
 ``signoff sim -j 1 signoff/bogvco.toml detector_n20 detector_n28 --corner tt,ss,ff``; ``make
 detector-crossings`` runs the same with two runs at a time, and the two crossings), from the
-schematic:
+schematic on the cells of 118ad73:
 
 ======================================  =========  =========  =========  =========  =========  =========
 Figure (schematic)                      N=20 tt    N=20 ss    N=20 ff    N=28 tt    N=28 ss    N=28 ff

@@ -387,7 +387,7 @@ C {sg13g2_stdcells/sg13g2_and2_1.sym} 300 3520 0 0 {name=xidle VDD=vddl VSS=gnd 
 C {lab_pin.sym} 240 3500 0 0 {name=l277 sig_type=std_logic lab=upqn}
 C {lab_pin.sym} 240 3540 0 0 {name=l278 sig_type=std_logic lab=dnqn}
 C {lab_pin.sym} 360 3520 0 1 {name=l282 sig_type=std_logic lab=idle}
-T {rises as the later pulse ends, half the reset after it starts, so a long-pulse flop clocked just before the reset has settled; from the flops' own Q_N, off the pulse path} 160 3580 0 0 0.2 0.2 {}
+T {rises as the later pulse ends, about 0.3 ns after the reset starts at tt, so a long-pulse flop clocked just before the reset has settled; from the flops' own Q_N, off the pulse path} 160 3580 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_nor2_1.sym} 600 3520 0 0 {name=xlongclr VDD=vddl VSS=gnd prefix=sg13g2_ }
 C {lab_pin.sym} 540 3500 0 0 {name=l279 sig_type=std_logic lab=idle}
 C {lab_pin.sym} 540 3540 0 0 {name=l280 sig_type=std_logic lab=clr}

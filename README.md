@@ -134,9 +134,9 @@ minutes a corner (one deck run alone with and without it, 3.93 against 3.26 CPU 
 after this CI run). The lock, model, noise budget and detector benches are over their own budgets
 in this run and the whole run over its 200, which `signoff/pending` lists.
 
-The twelve mismatch samples of the pump bench are not the draws of the run of e32cfff: the pfd
-cell gained five kit cells, so the devices that follow them in the netlist take other draws from
-the same seed.
+The twelve mismatch samples of the pump bench give other figures than in the run of e32cfff with
+the same seeds. The pfd cell gained five kit cells, which changes the netlist that each sample is
+drawn over; that this alone moves the draws is likely but was not checked by a run.
 
 The whole loop on transistors was run once outside CI at each corner (`make lock-whole`): at tt
 over 0.6 us its last 20 cycles lie within 6.9 ps of the two-run form (49.1 CPU minutes), at ff
