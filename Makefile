@@ -12,7 +12,7 @@ CORNER ?= tt
 # a recipe that fails must not leave its target behind as up to date
 .DELETE_ON_ERROR:
 
-.PHONY: layout merged layout-plots all netlists deps test lock osc model signoff pending clean logic logic-sims logic-bench logic-sta detector detector-crossings pump crossings phase-noise-plot lock-whole
+.PHONY: layout widespace merged layout-plots all netlists deps test lock osc model signoff pending clean logic logic-sims logic-bench logic-sta detector detector-crossings pump crossings phase-noise-plot lock-whole
 
 all: netlists
 
@@ -208,6 +208,10 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/devices.py
 	@if grep -qi '^error\|unknown command\|not found\|invalid' build/layout/$*.log \
 	  || ! grep -q 'Generating output for cell $*$$' build/layout/$*.log; then \
 	  tail -20 build/layout/$*.log; rm -f $@; exit 1; fi
+
+# wide-line spacing of the drawn cells (M1.e, M1.f, Mn.e, Mn.f), which the kit's deck passes unseen
+widespace: layout
+	$(KLAYOUT_PYTHON) layout/widespace.py $(LAYOUT_CELLS:%=build/layout/%.gds)
 
 # the ring cells' extracted netlists with each MOS device's fingers joined and every device named
 # as in the schematic, which the benches simulate in place of one device per finger

@@ -42,7 +42,8 @@ collector bars and the resistor feet, the resistors, the band lines on Metal3, t
 in one NWell with a common thick-oxide marker, and the vcc rail over its n-tap strip. The
 npn13G2 cells abut at a pitch of 6.7 um. In ecl_inv both emitters of Q1 lie left of the cell's
 centre line and both of Q2 right of it. In the combiner the quad is ordered Q4, Q2, Q1, Q3, so
-the ex pair sits in the middle and the ey pair outside it.
+the ex pair sits in the middle and the ey pair outside it. The quad's base bars leave the cell's
+edges side by side on Metal1, x 0.5 um wide and y 0.6 um wide, 0.22 um apart (M1.e).
 
 Every device and wire of out_p lies in the left half and mirrors the matching one of out_n in the
 right half about x = 25 um: collectors, loads, band branches and their switches, and the input
@@ -120,18 +121,25 @@ that netlist in their ``extracted`` key, and signoff matches it with the schemat
 Magic's. In ``signoff/bogvco.toml`` both cells carry their layout and this netlist, so every
 bench of the loop simulates them extracted.
 
-==========  =================  ==================================  ====================
-Cell        DRC (kit's deck)   LVS                                 Wiring (pex), fF
-==========  =================  ==================================  ====================
-ecl_inv     no violation       18 devices and 10 ports match       148.5
-combiner    no violation       26 devices and 14 ports match       175.8
-==========  =================  ==================================  ====================
+==========  =================  ==================  ==================================  ====================
+Cell        DRC (kit's deck)   Wide-line spacing   LVS                                 Wiring (pex), fF
+==========  =================  ==================  ==================================  ====================
+ecl_inv     no violation       no violation        18 devices and 10 ports match       148.5
+combiner    no violation       no violation        26 devices and 14 ports match       175.1
+==========  =================  ==================  ==================================  ====================
 
-These are the drc, lvs and pex checks of ``signoff run -j 2 signoff/ring.toml`` on the layouts
-built from the scripts, run after R9 was redrawn at 3.67 um. With R9 at its earlier 29.35 um the
-combiner held 180.4 fF of wiring. Density and antenna rules are not run on these cells. On the joined
-netlist the pex check also counts the cells' own rppd (8 and 9) as resistors of wiring. Magic
-extracted no wire resistance, since the cells use capacitance only.
+The DRC, LVS and wiring columns are the drc, lvs and pex checks of ``signoff run
+signoff/ring.toml --only drc,lvs,pex`` on the layouts built from the scripts. Density and antenna
+rules are not run on these cells. On the joined netlist the pex check also counts the cells' own
+rppd (8 and 9) as resistors of wiring. Magic extracted no wire resistance, since the cells use
+capacitance only.
+
+The kit's deck does not report a breach of the wide-line spacing rules M1.e, M1.f, Mn.e and Mn.f
+between two facing lines. It measures the metal against its own sized copy with shielding on,
+and the copy's edges hide the pair. ``make widespace`` (``layout/widespace.py``) checks these four
+rules on both cells with shielding off, and prints each rule's count and places. CI runs it after
+``make layout`` and stops on any violation. The row tool-drc-wide-space in signoff/pending records
+the deck's gap.
 
 Ring bench
 ----------

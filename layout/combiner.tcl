@@ -48,14 +48,16 @@ foreach {x} {14.95 35.05} {
     rect via2 [expr {$x - 0.35}] 22.65 [expr {$x + 0.35}] 23.35
 }
 rect metal3 14.0 22.3 36.0 23.7
-rect metal1 14.45 19.6 15.45 21.8
-rect metal1 0 19.6 15.45 20.2
+# base bars: x_n and x_p at 18.9 to 19.4, y_n and y_p 0.22 um above them at 19.62 to 20.22 (M1.e:
+# 0.22 um beside a line wider than 0.3 um over a run of more than 1 um)
+rect metal1 14.45 19.62 15.45 21.8
+rect metal1 0 19.62 15.45 20.22
 rect metal1 21.15 18.9 22.15 21.8
 rect metal1 0 18.9 22.15 19.4
 rect metal1 27.85 18.9 28.85 21.8
 rect metal1 27.85 18.9 50 19.4
-rect metal1 34.55 19.6 35.55 21.8
-rect metal1 34.55 19.6 50 20.2
+rect metal1 34.55 19.62 35.55 21.8
+rect metal1 34.55 19.62 50 20.22
 
 loads combiner 23.0 22.45
 

@@ -22,8 +22,8 @@ The datasheet (doc/datasheet.rst) gives the IP's pins, registers, electrical cha
 every corner, timing and plots.
 
 Transistor figures come from the schematic with junction areas and estimated wire loads, except
-for the ring's two leaf cells, ecl_inv and combiner. These are drawn in Magic, clean in DRC and
-matched by LVS in their own configuration (signoff/ring.toml), and every bench of the loop
+for the ring's two leaf cells, ecl_inv and combiner. These are drawn in Magic, clean in the kit's DRC deck
+and in the project's wide-line spacing check, and matched by LVS in their own configuration (signoff/ring.toml), and every bench of the loop
 simulates them from their extracted layouts, with each MOS device's fingers joined into one
 device (doc/layout.rst). Model figures come from the model bench, whose loop gain, noise budget
 and behavioural loop take every parameter from block runs on the schematic at the same corner,
@@ -98,7 +98,7 @@ the note on the converter's diode noise).
 | Logic routing violations, setup and hold slack (ns) | 0, 3.350, 0.102 | | | 0, at least 0, at least 0 | flow bench, stock OpenROAD flow, worst of slow and fast Liberty with a 5 % derate |
 | Failed checks of the C bring-up code (17 cases) | 0 | | | 0 | bringup bench, C by DPI-C against the logic and the loop model |
 
-Both drawn cells have zero DRC errors and an LVS match in the same run (doc/layout.rst).
+Both drawn cells have zero DRC errors in the kit's deck and in the wide-line spacing check of `make widespace`, which the deck does not report, and an LVS match in the same run (doc/layout.rst).
 
 | Bench CPU (min) | tt | ss | ff | Budget |
 |---|---|---|---|---|
@@ -166,7 +166,8 @@ make lock
 make test
 ```
 
-`make layout` draws the ring's two cells from their Magic scripts, `make merged` extracts them and
+`make layout` draws the ring's two cells from their Magic scripts, `make widespace` checks their
+wide-line spacing, `make merged` extracts them and
 joins each device's fingers, and `make layout-plots` renders them. `make osc` runs the oscillator bench, `make detector` the detector bench and `make
 detector-crossings` its runs at N = 20 and 28 and at the two crossings, `make pump` the pump bench,
 `make crossings` every block bench at the four crossings, `make lock-whole CORNER=X` the whole loop
