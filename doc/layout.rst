@@ -129,7 +129,8 @@ combiner    no violation       no violation        26 devices and 14 ports match
 ==========  =================  ==================  ==================================  ====================
 
 The DRC, LVS and wiring columns are the drc, lvs and pex checks of ``signoff run
-signoff/ring.toml --only drc,lvs,pex`` on the layouts built from the scripts. Density and antenna
+signoff/ring.toml`` on the layouts built from the scripts, in the CI run of 8c33ad6, and the
+wide-line spacing column is ``make widespace`` in the same run. Density and antenna
 rules are not run on these cells. On the joined netlist the pex check also counts the cells' own
 rppd (8 and 9) as resistors of wiring. Magic extracted no wire resistance, since the cells use
 capacitance only.
@@ -161,17 +162,17 @@ after 1.2 ns together with C averaged over the same cycles. A run whose C misses
 =======  ===========  ======  ============  =======  ============================
 Corner   top_ghz      C       vctrl, V      cpu_min  top_ghz, finger by finger
 =======  ===========  ======  ============  =======  ============================
-tt       5.0384       0.0998  1.7175        0.56     5.0646
-ss       3.9616       0.0997  1.6791        0.38     4.0286
-ff       6.4904       0.0999  1.7355        0.58     6.3803
+tt       5.0432       0.0998  1.7175        0.47     5.0646
+ss       3.9651       0.0997  1.6790        0.34     4.0286
+ff       6.4969       0.0998  1.7355        0.49     6.3803
 =======  ===========  ======  ============  =======  ============================
 
-The figures are from the extracted layout with the fingers joined and R9 at 3.67 um (``signoff
-run -j 2 signoff/ring.toml``, which passed whole), on a machine shared with other runs. Each
-corner took two runs, the second after one move of its aim. The last column is the same bench
+The figures are from the extracted layout with the fingers joined (``signoff run
+signoff/ring.toml`` in the CI run of 8c33ad6, which passed whole). Each corner took two runs, the
+second after one move of its aim. The last column is the same bench
 on Magic's netlist with one device for each finger, from the whole run before ``make merged``
 existed, with R9 drawn at 29.35 um and the diodes at their earlier current, and it was not run
-again. The row ring_top (at least 3.6 GHz) holds at every corner, the lowest being 3.96 GHz at
+again. The row ring_top (at least 3.6 GHz) holds at every corner, the lowest being 3.97 GHz at
 ss.
 
 Loop benches on the extracted cells

@@ -36,34 +36,34 @@ that the pump shows in the ten transistor cycles in place of its own, since the 
 ideal edge hides it. Random jitter is an estimate from .noise and the impulse sensitivity
 function, never a transient figure.
 
-Every figure in the tables below comes from one `.ci/run` on a clean clone of commit aae160e
+Every figure in the tables below comes from one `.ci/run` on a clean clone of commit 8c33ad6
 (schematic, with ecl_inv and combiner extracted, unless marked model).
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| Phase error, last 20 reference cycles of the 0.6 us settling run, with the transistors' static offset (ps) | 48.7 | 60.5 | 19.6 | at most 150 | lock bench, settling run (oscillator and divider fitted) with the offset of the ten transistor cycles, schematic |
-| Static offset of the transistor pump in the loop (ps) | -28.2 | -33.6 | 19.6 |  | lock bench, ten cycles on transistors, schematic |
+| Phase error, last 20 reference cycles of the 0.6 us settling run, with the transistors' static offset (ps) | 50.2 | 52.6 | 19.7 | at most 150 | lock bench, settling run (oscillator and divider fitted) with the offset of the ten transistor cycles, schematic |
+| Static offset of the transistor pump in the loop (ps) | -28.0 | -25.1 | 19.7 |  | lock bench, ten cycles on transistors, schematic |
 | Count between divided edges less N, 10 cycles | 0 | 0 | 0 | 0 | lock bench, ten cycles on transistors, schematic |
-| Correction of a 1 ns error over 10 cycles (%) | 85.2 | 97.2 | 93.3 | at least 10 | lock bench, ten cycles on transistors, schematic |
-| Model against transistors, same 1 ns step, largest difference (% of the step) | 11.8 | 19.4 | 5.78 | at most 20 (stretch) | lock bench, behavioural loop against ten cycles on transistors |
-| Band and lock vctrl (V) | 4, 1.469 | 5, 1.505 | 3, 1.424 | | lock bench, open-loop runs, schematic |
+| Correction of a 1 ns error over 10 cycles (%) | 85.3 | 92.1 | 93.2 | at least 10 | lock bench, ten cycles on transistors, schematic |
+| Model against transistors, same 1 ns step, largest difference (% of the step) | 11.8 | 13.8 | 5.88 | at most 20 (stretch) | lock bench, behavioural loop against ten cycles on transistors |
+| Band and lock vctrl (V) | 4, 1.469 | 5, 1.504 | 3, 1.424 | | lock bench, open-loop runs, schematic |
 | Oscillator gain at the lock point (GHz/V) | 3.24 | 2.30 | 2.84 |  | lock bench, open-loop runs, schematic |
-| Band cover, C from 0.1 to 0.9 (GHz) | 1.397 to 5.038 | 1.151 to 3.963 | 1.718 to 6.496 | 2.4 to 3.6 inside | osc bench, schematic |
+| Band cover, C from 0.1 to 0.9 (GHz) | 1.398 to 5.043 | 1.151 to 3.966 | 1.719 to 6.503 | 2.4 to 3.6 inside | osc bench, schematic |
 | Smallest overlap of adjacent bands (band) | 0.671 | 0.690 | 0.656 | at least 0.25 | osc bench, schematic |
-| Largest Td fit error of a band (%) | 3.95 | 3.82 | 4.42 | at most 10 | osc bench, schematic |
-| Loop bandwidth, every band and N that can lock (MHz) | 1.63 to 4.11 (19 points) | 1.90 to 3.42 (17 points) | 2.00 to 4.51 (15 points) | 1.5 to 5 | model bench, loop gain from the oscillator gain measured on transistors at each lock point (model) |
-| Phase margin, same points (deg) | 55.2 | 56.9 | 54.5 | at least 50 | model bench, loop gain (model) |
-| Random jitter 10 kHz to 20 MHz at C = 0.1, 0.5, 0.9 (ps rms, estimate) | 3.88, 3.40, 2.91 | 3.68, 3.18, 2.82 | 3.91, 3.39, 3.24 | at most 6 (4 stretch) | model bench, noise budget: estimate from .noise and the impulse sensitivity function (model) |
-| Jitter points: C as run, band and N at C = 0.1, 0.5, 0.9 | 0.100, 0.500, 0.899; 2 and 24, 3 and 20, 6 and 24 | 0.100, 0.500, 0.899; 4 and 24, 5 and 20, 7 and 20 | 0.101, 0.500, 0.900; 1 and 26, 2 and 22, 3 and 22 | C within 0.02 (own row) | model bench, ring on transistors at each point (schematic, ring cells extracted) |
-| Jitter points: ring frequency less N x 125 MHz (%) | -1.18, +0.54, +0.58 | +0.50, -0.02, +4.10 | -1.13, +0.08, +0.38 |  | model bench, ring on transistors at each point |
-| Reference spur (dBc) | -58.8 | -57.7 | -60.5 | at most -35 (stretch) | model bench, pump ripple in lock and the measured oscillator gain (model) |
+| Largest Td fit error of a band (%) | 3.97 | 3.84 | 4.45 | at most 10 | osc bench, schematic |
+| Loop bandwidth, every band and N that can lock (MHz) | 1.62 to 4.12 (19 points) | 1.90 to 3.43 (17 points) | 1.99 to 4.51 (15 points) | 1.5 to 5 | model bench, loop gain from the oscillator gain measured on transistors at each lock point (model) |
+| Phase margin, same points (deg) | 55.1 | 56.9 | 54.4 | at least 50 | model bench, loop gain (model) |
+| Random jitter 10 kHz to 20 MHz at C = 0.1, 0.5, 0.9 (ps rms, estimate) | 3.83, 3.32, 3.18 | 3.67, 3.23, 2.86 | 3.86, 3.44, 3.25 | at most 6 (4 stretch) | model bench, noise budget: estimate from .noise and the impulse sensitivity function (model) |
+| Jitter points: C as run, band and N at C = 0.1, 0.5, 0.9 | 0.100, 0.500, 0.898; 2 and 24, 3 and 20, 5 and 22 | 0.100, 0.500, 0.899; 4 and 24, 5 and 20, 7 and 20 | 0.101, 0.500, 0.900; 1 and 26, 2 and 22, 3 and 22 | C within 0.02 (own row) | model bench, ring on transistors at each point (schematic, ring cells extracted) |
+| Jitter points: ring frequency less N x 125 MHz (%) | -1.09, +0.59, -0.54 | +0.59, +0.04, +4.15 | -1.02, +0.14, +0.43 |  | model bench, ring on transistors at each point |
+| Reference spur (dBc) | -58.8 | -57.7 | -60.7 | at most -35 (stretch) | model bench, pump ripple in lock and the measured oscillator gain (model) |
 | Cold start, worst of reset at N = 24 and restart at 20, 22, 26 and 28 (us) | 3.20 | 3.20 | 3.30 | at most 5 | model bench, behavioural loop with the logic (model) |
-| Loss-of-reference flag, worst of the stops in lock and during a search (periods) | 8.24 | 9.64 | 8.17 | at most 16 | model bench, behavioural loop with the logic (model) |
-| Holdover error at clk_p and clk_n, 2 us after the flag (%) | 0.227 | 0.245 | 0.591 | at most 1 | model bench, behavioural loop with the logic (model) |
+| Loss-of-reference flag, worst of the stops in lock and during a search (periods) | 8.21 | 9.61 | 8.17 | at most 16 | model bench, behavioural loop with the logic (model) |
+| Holdover error at clk_p and clk_n, 2 us after the flag (%) | 0.227 | 0.245 | 0.593 | at most 1 | model bench, behavioural loop with the logic (model) |
 | Relock, worst of the short outages and one long (us) | 1.49 | 1.49 | 1.49 | at most 3 | model bench, behavioural loop with the logic (model) |
-| Behavioural oscillator gain against the measured, worst lock point (%) | 0.93 | 0.78 | 1.52 | at most 5 (bench stops) | model bench (model against schematic) |
+| Behavioural oscillator gain against the measured, worst lock point (%) | 1.08 | 0.84 | 1.48 | at most 5 (bench stops) | model bench (model against schematic) |
 | Static phase error, 12 mismatch samples, least to greatest (ps) | -52.7 to 7.5 | -70.3 to 30.1 | 12.9 to 56.3 | -150 to 150 | pump bench, untrimmed, fixed seeds, schematic |
-| Narrowest output pulse through enable, disable and loss of reference (period) | 0.464 | 0.462 | 0.470 | at least 0.40 | output bench, buffer clocked by the ring, schematic |
+| Narrowest output pulse through enable, disable and loss of reference (period) | 0.465 | 0.462 | 0.470 | at least 0.40 | output bench, buffer clocked by the ring, schematic |
 | Power from both supplies at 3.0 GHz, 50 ohm per side (mW) | 58.0 | | | at most 80 (tt) | power bench, whole PLL locked, schematic |
 | Hold trip, reference lag at N = 24 (ns) | 1.56 | 1.97 | 1.24 | at least 1.1 (own row) | detector bench, schematic |
 | Pump stop after the divided edge of a missing reference edge (ns) | 2.06 | 2.78 | 1.54 | at most 3 (own row) | detector bench, schematic |
@@ -94,7 +94,7 @@ the note on the converter's diode noise).
 
 | Other figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| Drawn ring at band 7 and C = 0.1 (GHz) | 5.039 | 3.962 | 6.490 | at least 3.6 | ring bench, signoff/ring.toml, extracted |
+| Drawn ring at band 7 and C = 0.1 (GHz) | 5.043 | 3.965 | 6.497 | at least 3.6 | ring bench, signoff/ring.toml, extracted |
 | Logic routing violations, setup and hold slack (ns) | 0, 3.350, 0.102 | | | 0, at least 0, at least 0 | flow bench, stock OpenROAD flow, worst of slow and fast Liberty with a 5 % derate |
 | Failed checks of the C bring-up code (17 cases) | 0 | | | 0 | bringup bench, C by DPI-C against the logic and the loop model |
 
@@ -102,19 +102,19 @@ Both drawn cells have zero DRC errors in the kit's deck and in the wide-line spa
 
 | Bench CPU (min) | tt | ss | ff | Budget |
 |---|---|---|---|---|
-| osc | 4.73 | 8.13 | 8.02 | 10 |
-| lock | 16.18 | 18.15 | 19.39 | 15 |
-| model, whole | 22.3 | 31.7 | 29.3 | 17 |
-| model, of which the noise budget | 6.54 | 9.51 | 6.92 | 5 |
-| detector | 4.15 | 3.77 | 4.21 | 3 |
-| output | 1.86 | 2.30 | 2.50 | 3 |
-| filter | 0.009 | 0.008 | 0.007 |  |
-| pump, 12 samples (sum) | 10.73 | 10.17 | 11.25 | 12 a corner |
-| power | 4.25 | | | 8 |
-| logic | 1.13 | | | |
-| flow | 5.13 | | | |
-| bring-up | 0.32 | | | |
-| ring (signoff/ring.toml) | 0.60 | 0.45 | 0.66 | |
+| osc | 3.69 | 5.74 | 6.64 | 10 |
+| lock | 12.70 | 14.27 | 15.74 | 15 |
+| model, whole | 16.91 | 22.67 | 22.14 | 17 |
+| model, of which the noise budget | 5.32 | 7.31 | 5.38 | 5 |
+| detector | 3.25 | 2.51 | 2.85 | 3 |
+| output | 1.58 | 1.95 | 2.16 | 3 |
+| filter | 0.004 | 0.004 | 0.004 |  |
+| pump, 12 samples (sum) | 7.72 | 8.34 | 8.79 | 12 a corner |
+| power | 3.74 | | | 8 |
+| logic | 0.88 | | | |
+| flow | 4.61 | | | |
+| bring-up | 0.26 | | | |
+| ring (signoff/ring.toml) | 0.47 | 0.34 | 0.49 | |
 
 The three planted faults are caught: the watchdog counting only from the hold (logic bench), the
 detector's hold stage started by UP instead of DN (detector bench, row detector_pump_stop) and the
@@ -122,17 +122,14 @@ loop filter's zero resistor drawn twice its length (filter bench, row filter_res
 the model's least margin from 56.3 to 37.4 degrees and its greatest bandwidth from 3.68 to 5.66
 MHz at tt in one model bench run outside CI, doc/model.rst), and so are the bring-up driver taking
 a clear busy bit as lock (bringup bench) and an open tail strap in ecl_inv's layout (LVS of
-signoff/ring.toml). That CI run took 45.2 minutes on eight cores with nothing else running and
-235 CPU minutes in all (231 user, 4 system), against the 200 budgeted. It ended SIGNOFF PASS for
-both configurations, with 35 of 35 specification items and 4 of 4 faults passed in bogvco and
-2 of 2 and 1 of 1 in ring. Against the clean-clone run of e32cfff (175 CPU minutes) the osc
-bench, which holds no pfd cell, took 1.26 to 1.30 times its CPU and the other benches 0.86 to
-1.47 times, as a run of 81a3c5d (228) had before that, so the CPU time of this machine moves by
-that much from run to run. The detector bench took 1.6 to
-1.9 times its CPU of that run: its run with the reference late after clr adds about 0.67 CPU
-minutes a corner (one deck run alone with and without it, 3.93 against 3.26 CPU minutes at tt,
-after this CI run). The lock, model, noise budget and detector benches are over their own budgets
-in this run and the whole run over its 200, which `signoff/pending` lists.
+signoff/ring.toml). That CI run took 33.2 minutes on eight cores with nothing else running and
+180.5 CPU minutes in all (178.5 user, 2.0 system), within the 200 budgeted. It ended SIGNOFF PASS
+for both configurations, with 35 of 35 specification items and 4 of 4 faults passed in bogvco and
+2 of 2 and 1 of 1 in ring. The run of aae160e, whose design differs from this one only in the
+combiner's base bars, took 235 CPU minutes, with its osc bench at 1.21 to 1.42 times the CPU of
+this one, so the CPU time of this machine moves by that much from run to run. In this run the
+lock bench at ff, the model bench at ss and ff, the noise budget at every corner and the detector
+bench at tt are over their own budgets, which `signoff/pending` lists.
 
 The twelve mismatch samples of the pump bench give other figures than in the run of e32cfff with
 the same seeds. The pfd cell gained five kit cells, which changes the netlist that each sample is
@@ -147,13 +144,13 @@ doc/model.rst and the note on the lock's static offset give them. The block benc
 118ad73, doc/crossings.rst); the cases still open there are on
 `signoff/pending`.
 
-![Tuning curves at tt, osc bench, CI run of aae160e, schematic with ecl_inv and combiner extracted](doc/plots/tuning_tt.png)
+![Tuning curves at tt, osc bench, CI run of 8c33ad6, schematic with ecl_inv and combiner extracted](doc/plots/tuning_tt.png)
 
-![Lock transient at tt, lock bench, CI run of aae160e, schematic with ecl_inv and combiner extracted](doc/plots/lock_tt.png)
+![Lock transient at tt, lock bench, CI run of 8c33ad6, schematic with ecl_inv and combiner extracted](doc/plots/lock_tt.png)
 
-![Cold start at tt, model bench, CI run of aae160e, model](doc/plots/cold_start_tt.png)
+![Cold start at tt, model bench, CI run of 8c33ad6, model](doc/plots/cold_start_tt.png)
 
-![Phase noise by source at ff and C = 0.1, the largest total jitter, model bench, CI run of aae160e, model, estimate from .noise and the impulse sensitivity function](doc/plots/phase_noise.png)
+![Phase noise by source at ff and C = 0.1, the largest total jitter, model bench, CI run of 8c33ad6, model, estimate from .noise and the impulse sensitivity function](doc/plots/phase_noise.png)
 
 ## Use
 
