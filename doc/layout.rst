@@ -138,7 +138,7 @@ capacitance only.
 The kit's deck does not report a breach of the wide-line spacing rules M1.e, M1.f, Mn.e and Mn.f
 between two facing lines. It measures the metal against its own sized copy with shielding on,
 and the copy's edges hide the pair. ``make widespace`` (``layout/widespace.py``) checks these four
-rules on both cells with shielding off, and prints each rule's count and places. CI runs it after
+rules on both cells with shielding off and the kit's own rule values (the file its deck reads), and prints each rule's count and places. CI runs it after
 ``make layout`` and stops on any violation. The row tool-drc-wide-space in signoff/pending records
 the deck's gap.
 

@@ -94,3 +94,23 @@ def test_missing_or_garbled_file_fails(tmp_path, capsys):
         widespace.check(garbled)
     assert widespace.main([str(garbled)]) == 1
     assert widespace.main([]) == 2
+
+
+def test_rule_values_are_the_kits():
+    values = widespace.kit_values()
+    assert values["M1_e"] == (0.22, 0.3, 1.0)
+    assert values["Mn_e"] == (0.24, 0.39, 1.0)
+    assert values["M1_f"] == (0.6, 10.0, 10.0)
+
+
+def test_missing_or_incomplete_rule_values_fail(tmp_path):
+    with pytest.raises(widespace.SpaceError):
+        widespace.kit_values(tmp_path / "none.json")
+    partial = tmp_path / "partial.json"
+    partial.write_text('{"drc_rules": {"M1_e": 0.22, "M1_e_w": 0.3}}')
+    with pytest.raises(widespace.SpaceError):
+        widespace.kit_values(partial)
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text('{"drc_rules": ')
+    with pytest.raises(widespace.SpaceError):
+        widespace.kit_values(garbled)
